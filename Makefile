@@ -1,0 +1,50 @@
+# okaskew
+PYTHON   ?= python3
+CONFIG   := signoff/okaskew.toml
+CORNER   ?= tt
+BUILD    := build
+
+.PHONY: setup build rtl sizing unit rtl-test test signoff pending \
+        loop acquire line pd tdc clean
+
+# Tools and Python packages
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# Build from source
+build: rtl
+
+rtl: $(BUILD)/rtl/okaskew_ctrl.vvp
+
+$(BUILD)/rtl/okaskew_ctrl.vvp: rtl/*.sv benches/ctrl_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s ctrl_cosim rtl/*.sv benches/ctrl_cosim.sv
+
+sizing:
+	$(PYTHON) sizing/tables.py
+
+# Tests
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+test: build unit rtl-test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# Benches, one corner (CORNER=tt by default)
+loop acquire line pd tdc:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD)

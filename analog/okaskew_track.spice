@@ -1,0 +1,33 @@
+* okaskew tracking path
+.subckt okaskew_track clk_in clk_fb clk_out clk_ctl ref fb_seen fe fl ce cl
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53
++ ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27
++ ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15
++ inv off tdc fb_clr vdd vss
+
+* receivers
+xrx_in clk_in ref vdd vss rx
+xrx_fb clk_fb fbr vdd vss rx
+
+* delay path
+xline ref cout fbr ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 tdc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 vdd vss coarse_line
+xfine cout fout ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 vdd vss fine_line
+xmux fout inv off mux_y vdd vss inv_mux
+xout mux_y clk_out vdd vss out_buf
+
+* controller clock and phase detector
+xdiv ref clk_ctl strobe vdd vss div8
+xpd ref fbr strobe fe fl ce cl vdd vss window_pd
+
+* first feedback edge
+xfbclr fb_clr vss vss vdd vdd fb_clr_n sky130_fd_sc_hd__inv_1
+xfbseen fbr vdd fb_clr_n vss vss vdd vdd fb_seen sky130_fd_sc_hd__dfrtp_1
+
+* wire estimates on the long nets
+Cw_ref ref vss 10f $ wire estimate, REF spans line, divider, detector and snapshot
+Cw_fbr fbr vss 6f $ wire estimate
+Cw_cout cout vss 1f $ wire estimate
+Cw_fout fout vss 1f $ wire estimate
+Cw_mux_y mux_y vss 1f $ wire estimate
+Cw_strobe strobe vss 3f $ wire estimate
+.ends

@@ -1,0 +1,191 @@
+"""Loop deck builder."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+N_CT, N_FT, N_Q, N_FDC = 28, 16, 54, 16
+PARENTS = ["analog/coarse_line.spice", "analog/snapshot.spice", "analog/okaskew_track.spice",
+           "analog/okaskew_tdc.spice", "analog/okaskew.spice", "benches/tree.spice"]
+
+
+def bus(name, width):
+    return [f"{name}{i}" for i in range(width)]
+
+
+def core_ports():
+    return (["clk_in", "clk_fb", "clk_out", "clk_ctl", "fb_seen", "fe", "fl", "ce", "cl"]
+            + bus("q", N_Q) + bus("fdc", N_FDC) + bus("ct", N_CT) + bus("ft", N_FT)
+            + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "vdd_ip", "0"])
+
+
+# Controller vectors, LSB first; d_cosim takes its node lists MSB first
+CTRL_IN = ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"] + bus("q", N_Q) + bus("fdc", N_FDC)
+CTRL_OUT = (bus("ct", N_CT) + bus("ft", N_FT)
+            + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"]
+            + bus("ccode", 5) + bus("fcode", 5))
+# Outputs that drive analog blocks pass a kit buffer; the rest are monitors
+BUFFERED = set(bus("ct", N_CT) + bus("ft", N_FT) + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr"])
+
+
+# One thread, the kit's own settings, and the default trtol kept with d_cosim
+# present: ngspice otherwise drops trtol to 1 for every XSPICE device, which
+# multiplies the time steps of the whole deck.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset xtrtol=7\n"
+OPTIONS = ".options method=trap klu"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff environment variable {missing} is not set")
+
+
+def compile_controller(workdir, defines):
+    """Compile the controller and its cosim wrapper with Icarus."""
+    out = workdir / "ctrl"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/ctrl_cosim.sv")]
+    cmd = ["iverilog", "-g2012", "-s", "ctrl_cosim", "-o", str(out)]
+    cmd += [f"-D{k}={v}" if v is not None else f"-D{k}" for k, v in defines.items()]
+    cmd += sources
+    result = subprocess.run(cmd, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stderr)
+    return out
+
+
+def includes(e):
+    lines = [f".include {e['header']}", f".include {KIT_CELLS}", f".include {e['netlist']}"]
+    lines += [f".include {ROOT / p}" for p in PARENTS]
+    return lines
+
+
+def controller_lines(vddx, idle=()):
+    """d_cosim instance with bridges; each analog-driving output through a kit buffer.
+
+    Inputs named in idle are tied low (blocks left out of the deck).
+    """
+    lines = [
+        f".model ctl_in adc_bridge in_low={0.45 * vddx:.3f} in_high={0.55 * vddx:.3f} rise_delay=1p fall_delay=1p",
+        f".model ctl_out dac_bridge out_low=0 out_high={vddx:.3f} t_rise=40p t_fall=40p input_load=1f",
+        '.model ctl_model d_cosim simulation="ivlng" sim_args=["ctrl"] delay=1p',
+    ]
+    dig_in = [f"d_{n}" for n in CTRL_IN]
+    lines.append(f"actl_in [{' '.join('0' if n in idle else n for n in CTRL_IN)}] [{' '.join(dig_in)}] ctl_in")
+    lines.append(f"actl [{' '.join(reversed(dig_in))}] [{' '.join(f'd_{n}' for n in reversed(CTRL_OUT))}] ctl_model")
+    lines.append(f"actl_out [{' '.join(f'd_{n}' for n in CTRL_OUT)}] "
+                 f"[{' '.join(('l_' + n) if n in BUFFERED else ('m_' + n) for n in CTRL_OUT)}] ctl_out")
+    for n in CTRL_OUT:
+        if n in BUFFERED:
+            lines.append(f"xbuf_{n} l_{n} 0 0 vdd_aux vdd_aux {n} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
+    """CLK_IN from a 50 ohm source, reg_clk, supplies."""
+    period = 1.0 / freq_hz
+    high = period / 2 - edge_ps * 1e-12
+    return [
+        "vdd_ip vdd_ip 0 {vdd}",
+        "vdd_aux vdd_aux 0 {vdd}",
+        "vdd_tree vdd_tree 0 {vdd}",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {start:.4e} {edge_ps}p {edge_ps}p {high:.6e} {period:.6e})",
+        "rclk clk_src clk_in 50",
+        "cpad clk_in 0 150f",
+        "vreg reg_clk 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)",
+        "xtree clk_out clk_fb jump vdd_tree 0 bench_tree",
+    ]
+
+
+def run_ngspice(deck_text, workdir, name):
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "simulation interrupted" in text.lower() or "fatal" in text.lower():
+        tail = "\n".join(text.splitlines()[-30:])
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file (time, value pairs) into time and a dict of arrays."""
+    import numpy as np
+    if not path.exists():
+        raise BenchError(f"no waveform file {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path.name}: expected {2 * len(names)} columns, found {data.shape}")
+    return data[:, 0], {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+def progress(message):
+    print(f"[{Path(sys.argv[0]).stem}] {message}", flush=True)
+
+
+def core_instance():
+    return "xcore " + " ".join(core_ports()) + " okaskew"
+
+
+def track_instance():
+    """Tracking path alone; the idle TDC blocks are left as their load on the taps."""
+    ports = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "ref", "fb_seen", "fe", "fl", "ce", "cl"]
+             + bus("tap", N_Q) + bus("ct", N_CT) + bus("ft", N_FT)
+             + ["inv", "off", "tdc", "fb_clr", "vdd_ip", "0"])
+    lines = ["xtrack " + " ".join(ports) + " okaskew_track"]
+    # one snapshot saff input pair and a tap_select gate: about 6 fF a tap
+    lines += [f"xtapload{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75" for k in range(N_Q)]
+    return lines
+
+
+MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off"]
+            + bus("m_ccode", 5) + bus("m_fcode", 5))
+
+
+def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True):
+    """Run the transistor deck with the controller in d_cosim; return time and waveforms.
+
+    CLK_IN starts at start, after the register writes: the deck is static before
+    it, so ngspice passes that time quickly.
+    """
+    compile_controller(e["dir"], defines)
+    jump = (f"vjump jump 0 pwl(0 0 {t_jump:.4e} 0 {t_jump + 50e-12:.4e} {vddx:.3f})"
+            if t_jump is not None else "vjump jump 0 0")
+    lines = [f"* okaskew closed loop ({name})"] + includes(e)
+    lines += source_lines(freq_hz, vddx, start=start)
+    lines += [jump, "vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})"]
+    if full:
+        lines += [core_instance()]
+        lines += controller_lines(vddx)
+    else:
+        lines += track_instance()
+        lines += controller_lines(vddx, idle=set(bus("q", N_Q) + bus("fdc", N_FDC)))
+        lines += [f"cidle_{n} {n} 0 1f" for n in ("arm_c", "arm_f")]
+    lines += [
+        OPTIONS,
+        f".tran 5p {t_end:.4e}",
+        ".control", "run",
+        f"wrdata {name}.txt " + " ".join(f"v({m})" for m in MONITORS) + " i(vdd_ip)",
+        ".endc", ".end",
+    ]
+    run_ngspice("\n".join(lines) + "\n", e["dir"], name)
+    return read_table(e["dir"] / f"{name}.txt", MONITORS + ["i_vdd"])

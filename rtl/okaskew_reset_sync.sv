@@ -1,0 +1,15 @@
+// Reset release synchroniser
+`timescale 1ns / 1ps
+
+module okaskew_reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+    logic meta;
+
+    // Assert at once, release two edges later
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {rst_sync_n, meta} <= 2'b00;
+        else        {rst_sync_n, meta} <= {meta, 1'b1};
+endmodule

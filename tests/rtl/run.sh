@@ -1,0 +1,27 @@
+#!/bin/sh
+# Controller testbenches on Icarus
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+status=0
+
+for bench in tb_reset tb_ctrl; do
+    echo "== $bench: compiling"
+    if ! iverilog -g2012 -o "$work/$bench.vvp" -s "$bench" \
+            "$root"/rtl/*.sv "$root/tests/rtl/$bench.sv" 2>"$work/$bench.log"; then
+        cat "$work/$bench.log"
+        echo "== $bench: compile failed"
+        status=1
+        continue
+    fi
+    echo "== $bench: running"
+    vvp -n "$work/$bench.vvp" | tee "$work/$bench.out"
+    summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/$bench.out" | tail -n 1)
+    case "$summary" in
+        *" passed, 0 failed") echo "== $bench: ok" ;;
+        *) echo "== $bench: failed"; status=1 ;;
+    esac
+done
+
+exit $status

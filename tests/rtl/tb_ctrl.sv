@@ -1,0 +1,411 @@
+// Controller testbench
+`timescale 1ps / 1ps
+
+module tb_ctrl;
+    // Analog stand-in: line, tree and detectors as delays in ps
+    real period         = 1250.0;
+    real coarse_step    = 85.0;
+    real fine_step      = 8.0;
+    real tdc_lsb        = 6.0;
+    real minimum_delay  = 300.0;
+    real tree_delay     = 650.0;
+    real inversion_skew = 20.0;     // tree rise and fall differ
+    real fine_window    = 12.0;
+    real coarse_window  = 85.0;
+    bit  snapshot_fault = 0;        // snapshot with no transition
+    bit  detector_dither = 0;       // fine pair never inside its window
+
+    logic        clk = 0, reg_clk = 0, reg_rst_n = 0;
+    logic        fb_seen = 0, fe = 0, fl = 0, ce = 0, cl = 0;
+    logic [53:0] q = '0;
+    logic [15:0] fdc = '0;
+    logic [3:0]  reg_addr = 0;
+    logic [7:0]  reg_wdata = 0;
+    logic        reg_we = 0;
+    logic [27:0] ct;
+    logic [15:0] ft;
+    logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol;
+    logic [4:0]  ccode, fcode;
+    logic [7:0]  reg_rdata;
+
+    okaskew_ctrl dut (.*);
+
+    always #(4.0 * period) clk = ~clk;
+    always #10150 reg_clk = ~reg_clk;
+
+    int passed = 0, failed = 0;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+            $display("  pass  %s", what);
+        end else begin
+            failed++;
+            $display("  FAIL  %s", what);
+        end
+    endtask
+
+    // Loop delay and phase error
+    function automatic int ones(input logic [27:0] word);
+        int total = 0;
+        for (int i = 0; i < 28; i++) total += word[i];
+        return total;
+    endfunction
+
+    function automatic real wrap(input real x, input real modulus);
+        return x - modulus * $floor(x / modulus);
+    endfunction
+
+    function automatic real loop_delay();
+        return minimum_delay + tree_delay + ones(ct) * coarse_step + ones({12'd0, ft}) * fine_step
+             + (inv ? period / 2.0 + inversion_skew : 0.0);
+    endfunction
+
+    // Positive error: CLK_FB rises after CLK_IN
+    function automatic real phase_error();
+        real e;
+        e = wrap(loop_delay(), period);
+        return (e > period / 2.0) ? e - period : e;
+    endfunction
+
+    function automatic logic [1:0] window_pair(input real e, input real width);
+        if (e > period / 2.0 - width / 2.0 || e < -period / 2.0 + width / 2.0) return 2'b10;
+        if (e < -width / 2.0) return 2'b00;
+        if (e > width / 2.0)  return 2'b11;
+        return 2'b01;
+    endfunction
+
+    function automatic logic [15:0] thermometer(input int count);
+        if (count < 0) count = 0;
+        if (count > 16) count = 16;
+        return 16'((32'd1 << count) - 1);
+    endfunction
+
+    // Analog side of each controller cycle
+    real tap_delay;
+    int  fine_tdc_count, measure_count;
+    bit  arm_f_before = 0;
+    int  edge_count = 0, fb_edge = -1;
+
+    always @(posedge clk) begin
+        real d0, since, newest, e;
+        int first;
+        edge_count++;
+        #100;
+        tap_delay = coarse_step / 2.0;
+
+        // Window detector, strobed once a cycle
+        if (!off && !tdc) begin
+            e = phase_error();
+            {fe, fl} = window_pair(e, fine_window);
+            {ce, cl} = window_pair(e, coarse_window);
+            if (detector_dither) begin
+                {fe, fl} = (edge_count % 2) ? 2'b00 : 2'b11;
+                {ce, cl} = 2'b01;
+            end
+        end
+
+        // Feedback flag
+        if (fb_clr) fb_seen = 0;
+        else if (!off && !fb_seen) begin
+            fb_edge = edge_count;
+            fork
+                #3000 fb_seen = 1;
+            join_none
+        end
+
+        // Snapshot of CLK_FB along the line
+        if (arm_c) begin
+            d0 = minimum_delay + tree_delay;
+            for (int k = 0; k < 54; k++) q[k] = wrap(-k * tap_delay - d0, period) < period / 2.0;
+            if (snapshot_fault) q = '1;
+            since  = wrap(-d0, period);
+            newest = (since < period / 2.0) ? since : since - period / 2.0;
+            first  = 54;
+            for (int k = 53; k >= 1; k--) if (q[k] != q[0]) first = k;
+            fine_tdc_count = $floor((newest - (first - 1) * tap_delay) / tdc_lsb);
+        end
+
+        // Fine TDC: FTDC, then CAL, or RESIDUE out of TDC mode
+        if (arm_f) begin
+            if (tdc && !arm_f_before)  measure_count = fine_tdc_count;
+            else if (tdc)              measure_count = $rtoi(coarse_step / tdc_lsb + 0.5);
+            else                       measure_count = 8 + $rtoi($floor(-phase_error() / tdc_lsb + 0.5));
+            fdc = thermometer(measure_count);
+        end
+        arm_f_before = arm_f;
+    end
+
+    // Codes stay thermometer and match the pins
+    int thermometer_errors = 0, carries_up = 0, carries_down = 0;
+    logic [4:0] ccode_before = 0, fcode_before = 0;
+
+    always @(negedge clk) begin
+        if (ct !== 28'((64'd1 << ccode) - 1) || ccode > 27 || ft !== 16'((32'd1 << fcode) - 1) || fcode > 16) begin
+            thermometer_errors++;
+            if (thermometer_errors < 5) $display("  thermometer error: ct %h ccode %0d ft %h fcode %0d", ct, ccode, ft, fcode);
+        end
+        if (dut.state == 4'd10 && dut.sequencer.state == 4'd10) begin
+            if (ccode == ccode_before + 1 && fcode_before == 16 && fcode == 16 - dut.sequencer.k) carries_up++;
+            if (ccode == ccode_before - 1 && fcode_before == 0 && fcode == dut.sequencer.k) carries_down++;
+        end
+        ccode_before = ccode;
+        fcode_before = fcode;
+    end
+
+    // Register access
+    task automatic register_write(input logic [3:0] address, input logic [7:0] data);
+        @(negedge reg_clk);
+        reg_addr = address; reg_wdata = data; reg_we = 1;
+        @(negedge reg_clk);
+        reg_we = 0;
+    endtask
+
+    task automatic register_read(input logic [3:0] address, output logic [7:0] data);
+        @(negedge reg_clk);
+        reg_addr = address;
+        @(negedge reg_clk);
+        data = reg_rdata;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Wait for LOCK; report its cycle from the first CLK_FB edge
+    task automatic wait_lock(input int limit, output int lock_cycle);
+        lock_cycle = -1;
+        for (int i = 0; i < limit && lock_cycle < 0; i++) begin
+            @(posedge clk); #200;
+            if (lock) lock_cycle = edge_count - fb_edge;
+        end
+    endtask
+
+    // Soft reset, wait for IDLE, change the stand-in, start
+    task automatic restart(input real new_period, input real new_tree);
+        logic [7:0] state_value;
+        register_write(0, 8'h06);
+        state_value = 8'hff;
+        for (int i = 0; i < 20 && state_value != 0; i++) register_read(7, state_value);
+        period     = new_period;
+        tree_delay = new_tree;
+        cycles(4);
+        register_write(0, 8'h05);
+    endtask
+
+    function automatic bit small_error();
+        real e = phase_error();
+        return e <= fine_window / 2.0 + 0.01 && e >= -fine_window / 2.0 - 0.01;
+    endfunction
+
+    logic [7:0] value;
+    int lock_cycle;
+    bit saw_off, saw_clear, saw_lol;
+
+    initial begin
+        #50000 reg_rst_n = 1;
+        cycles(6);
+
+        $display("registers");
+        register_read(6, value);
+        check(value == 8'h4b, $sformatf("ID reads %h", value));
+        register_read(5, value);
+        check(value == 8'h5a, $sformatf("CONFIG default reads %h (k 11, LOCK_N 2)", value));
+        register_read(0, value);
+        check(value == 8'h04, $sformatf("CTRL default reads %h (auto relock)", value));
+        check(off && fb_clr && !tdc, "CLK_OUT parked and fb_seen held clear while idle");
+
+        $display("acquisition");
+        begin
+            static real periods[6]  = '{1250.0, 1250.0, 1250.0, 1250.0, 2500.0, 2500.0};
+            static real trees[6]    = '{650.0, 1275.0, 890.0, 225.0, 1100.0, 2250.0};
+            static bit  expected[6] = '{0, 1, 1, 0, 0, 1};
+            static string notes[6]  = '{"rising edge, direct", "falling edge, direct",
+                                 "rising edge next to code 0, other polarity",
+                                 "falling edge next to code 0, other polarity",
+                                 "400 MHz rising edge", "400 MHz falling edge"};
+            for (int n = 0; n < 6; n++) begin
+                $display(" case %0d: %s, period %0.0f ps, tree %0.0f ps", n, notes[n], periods[n], trees[n]);
+                restart(periods[n], trees[n]);
+                wait_lock(60, lock_cycle);
+                check(lock_cycle > 0 && lock_cycle <= 16, $sformatf("lock at cycle %0d", lock_cycle));
+                check(inv == expected[n], $sformatf("INV %0d, CCODE %0d, FCODE %0d", inv, ccode, fcode));
+                cycles(8);
+                check(lock && small_error(), $sformatf("held in the fine window, error %0.1f ps", phase_error()));
+                cycles(8);
+                register_read(4, value);
+                check(value == lock_cycle, $sformatf("LOCK_CYCLES reads %0d", value));
+            end
+        end
+
+        $display("phase sweep");
+        begin
+            static real sweep_periods[3] = '{1250.0, 1666.0, 2500.0};
+            for (int m = 0; m < 3; m++) begin
+                int misses, worst;
+                misses = 0;
+                worst  = 0;
+                for (int n = 0; n < 24; n++) begin
+                    restart(sweep_periods[m], (n + 0.37) * sweep_periods[m] / 24.0);
+                    wait_lock(60, lock_cycle);
+                    cycles(8);
+                    if (lock_cycle < 0 || lock_cycle > 16 || !lock || !small_error()) begin
+                        misses++;
+                        $display("  miss at tree %0.0f ps: lock cycle %0d, error %0.1f ps",
+                                 tree_delay, lock_cycle, phase_error());
+                    end
+                    if (lock_cycle > worst) worst = lock_cycle;
+                end
+                check(misses == 0, $sformatf("period %0.0f ps, 24 phases: %0d misses, latest lock at cycle %0d",
+                                             sweep_periods[m], misses, worst));
+            end
+        end
+
+        $display("tracking and carries");
+        restart(1250.0, 650.0);
+        wait_lock(60, lock_cycle);
+        saw_lol = 0;
+        for (int i = 0; i < 150; i++) begin
+            @(posedge clk);
+            tree_delay -= 2.0;
+            saw_lol |= lol;
+        end
+        cycles(6);
+        check(!saw_lol && lock && small_error(), $sformatf("follows 300 ps of tree drift down, error %0.1f ps", phase_error()));
+        check(carries_up > 0, $sformatf("carries up: %0d", carries_up));
+        for (int i = 0; i < 150; i++) begin
+            @(posedge clk);
+            tree_delay += 2.0;
+            saw_lol |= lol;
+        end
+        cycles(6);
+        check(!saw_lol && lock && small_error(), $sformatf("follows 300 ps of tree drift up, error %0.1f ps", phase_error()));
+        check(carries_down > 0, $sformatf("carries down: %0d", carries_down));
+
+        $display("hold codes");
+        begin
+            logic [4:0] held_ccode, held_fcode;
+            register_write(0, 8'h0c);
+            cycles(12);
+            held_ccode = ccode;
+            held_fcode = fcode;
+            tree_delay -= 20.0;
+            cycles(10);
+            check(ccode == held_ccode && fcode == held_fcode, $sformatf("codes held at %0d/%0d, error %0.1f ps",
+                                                                       ccode, fcode, phase_error()));
+            register_write(0, 8'h04);
+            cycles(12);
+            check(lock && small_error(), $sformatf("tracks again after release, error %0.1f ps", phase_error()));
+        end
+
+        $display("large step");
+        register_write(1, 8'h0e);
+        tree_delay += 450.0;
+        saw_off = 0; saw_clear = 0; saw_lol = 0;
+        for (int i = 0; i < 8; i++) begin
+            @(posedge clk); #200;
+            saw_lol |= lol;
+            saw_off |= off;
+            saw_clear |= off && ccode == 0 && fcode == 0 && !inv;
+        end
+        check(saw_lol && saw_off && saw_clear, "LOL, CLK_OUT parked, codes cleared");
+        wait_lock(60, lock_cycle);
+        check(lock_cycle > 0 && lock_cycle <= 16, $sformatf("relock at cycle %0d", lock_cycle));
+        cycles(16);
+        check(lock && !lol && small_error(), $sformatf("relocked, error %0.1f ps", phase_error()));
+        register_read(1, value);
+        check(value[1] == 1, $sformatf("STATUS %h keeps the LOL flag", value));
+        register_write(1, 8'h02);
+        cycles(4);
+        register_read(1, value);
+        check(value[1] == 0, $sformatf("STATUS %h after clearing LOL", value));
+
+        $display("end of range");
+        restart(1250.0, 650.0);
+        wait_lock(60, lock_cycle);
+        check(lock && inv == 0, $sformatf("locked at CCODE %0d INV %0d", ccode, inv));
+        saw_lol = 0;
+        for (int i = 0; i < 200 && !saw_lol; i++) begin
+            @(posedge clk); #200;
+            tree_delay += 3.0;
+            saw_lol |= lol;
+        end
+        check(saw_lol && dut.sequencer.flip, "LOL at the short end, other polarity next");
+        wait_lock(60, lock_cycle);
+        cycles(6);
+        check(lock && inv == 1 && small_error(), $sformatf("relocked with INV %0d at CCODE %0d, error %0.1f ps", inv, ccode, phase_error()));
+
+        $display("manual preset");
+        register_write(0, 8'h06);
+        cycles(12);
+        tree_delay = 650.0;
+        register_write(0, 8'h14);
+        register_write(2, 8'd3);
+        register_write(3, 8'd2);
+        register_write(0, 8'h15);
+        begin
+            static bit loaded = 0;
+            for (int i = 0; i < 20 && !loaded; i++) begin
+                @(posedge clk); #200;
+                loaded = !off;
+            end
+            check(loaded && ccode == 3 && fcode == 2 && !tdc && !inv && dut.state == 4'd10,
+                  $sformatf("preset loaded into tracking: CCODE %0d FCODE %0d, error %0.1f ps", ccode, fcode, phase_error()));
+        end
+        cycles(12);
+        check(lock && small_error(), $sformatf("locked from the preset, FCODE %0d, error %0.1f ps", fcode, phase_error()));
+        register_write(0, 8'h04);
+
+        $display("calibration error");
+        tdc_lsb = 4.0;
+        restart(1250.0, 650.0);
+        wait_lock(60, lock_cycle);
+        check(lock_cycle > 0 && lock_cycle <= 16, $sformatf("lock at cycle %0d with the default ratio", lock_cycle));
+        cycles(6);
+        register_read(1, value);
+        check(value[3] == 1, $sformatf("STATUS %h flags CAL_ERR", value));
+        tdc_lsb = 6.0;
+        register_write(1, 8'h08);
+        cycles(4);
+        register_read(1, value);
+        check(value[3] == 0, $sformatf("STATUS %h after clearing CAL_ERR", value));
+
+        $display("range error");
+        snapshot_fault = 1;
+        restart(1250.0, 650.0);
+        cycles(40);
+        register_read(1, value);
+        check(value[2] == 1 && !lock, $sformatf("STATUS %h flags RANGE_ERR", value));
+        snapshot_fault = 0;
+        wait_lock(60, lock_cycle);
+        check(lock, "acquires again once the snapshot has a transition");
+
+        $display("lock timeout");
+        detector_dither = 1;
+        restart(1250.0, 650.0);
+        saw_lol = 0;
+        for (int i = 0; i < 40 && !saw_lol; i++) begin
+            @(posedge clk); #200;
+            saw_lol |= lol;
+        end
+        check(saw_lol && edge_count - fb_edge == 17, $sformatf("LOL at cycle %0d without lock", edge_count - fb_edge));
+        detector_dither = 0;
+        wait_lock(60, lock_cycle);
+        check(lock, "locks once the detector settles");
+
+        check(thermometer_errors == 0, $sformatf("codes thermometer at every edge (%0d errors)", thermometer_errors));
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    initial if ($test$plusargs("trace"))
+        forever @(posedge clk) #300 $display("    %0d state %0d off %b tdc %b arm %b%b fb %b q0 %b c %0d f %0d inv %b fe%b%b ce%b%b fdc %0d lock %b lol %b err %0.1f",
+            edge_count, dut.state, off, tdc, arm_c, arm_f, fb_seen, q[0], ccode, fcode, inv, fe, fl, ce, cl, ones({12'd0, fdc}), lock, lol, phase_error());
+
+    initial begin
+        #20ms;
+        $display("timeout");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+endmodule

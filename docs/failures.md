@@ -1,0 +1,120 @@
+# Design failures
+
+Each entry says what failed, its cause and its fix. Figures are from schematic simulations in
+ngspice with kit devices, junction areas and wire estimates, at the corner named.
+
+## rx: a first stage tripping at vdd/2 missed the pair-skew budget
+A receiver whose first stage trips at vdd/2 gave a rising-edge skew between a 60 ps and a 250 ps
+input edge of 14 ps at tt, 25 ps at ss_hot and 3 ps at ff_cold, against a 10 ps budget. A slow edge
+only gains drive once it has passed the trip point, so it lags. The trip point was lowered by about
+0.15 V with a long nfet (L = 0.3) and an lvt pfet, which also holds the trip point within about
+20 mV from ss_hot to ff_cold. The skew is now 4.4 ps at tt, 9.7 ps at ss_hot and -1.0 ps at ff_cold.
+The falling-edge skew is 44 to 63 ps, which the loop does not see because the detector compares
+rising edges.
+
+## sizing: the model's cgg parameter understates gate capacitance
+The device parameter cgg read 0.76 fF/um for an nfet at L = 0.15 and 0.9 V, where the gate current
+of an AC run gave 1.25 fF/um, because the parameter leaves out overlap and fringe capacitance. The
+tables take Cgg from the AC run.
+
+## coarse_cell: the select was read from the wrong latch node
+The cell turned when ct was 1, because S was taken from the slave latch's internal node, which is
+the inverse of ct. S now comes from the true output.
+
+## coarse_cell: AOI and OAI cells were too slow
+Putting the fb entry and the hold into every cell as AOI22 and OAI21 gates gave 165 ps a gate at
+minimum size and 100 ps at 0.84/1.26 um at tt, from the stacked pfets and their own load. The cells
+are plain NANDs now. The fb join and the hold are NANDs at line level, with two matching NANDs in
+cell 0's turn path.
+
+## coarse_cell: resting cells kept a stale ct
+After a parallel load from 20 to 0 the line kept the old path, and out stuck after leaving TDC
+mode, because a cell whose forward input rests never clocks its retiming flop. A chained select
+(pin, pout) now lets a cell pass only behind passing cells and keeps the slave open while the cell
+before it turns.
+
+## coarse_cell: ratioed keepers could not be overwritten
+Keepers made as weak inverters (L = 1 um) held the slave node at 0.66 V, so a 0 was never written.
+The keepers are clocked now and are off while the latch is open.
+
+## coarse_cell: the retiming took most of the rest phase
+S settled about 600 ps after fin fell at tt, against a 625 ps rest at 800 MHz, because of three
+clock inverters in the slave path and minimum gates driving the select inputs. The select logic
+moved ahead of the slave, the slave enable is one gate from fin, and the select-side pfets were cut
+to 0.84 um. S now settles about 310 ps after fin falls at tt.
+
+## coarse_line: the first step was short
+The step from code 0 to 1 was 65 ps at tt against about 114 ps for the others, because cell 0's
+forward output had no tap load while the matching gates in the code-0 path were loaded. Cell 0's
+forward output and the fb entry gate now carry the same load as a forward node.
+
+## fine_line: loads on the output node missed one edge polarity
+With loads on the output of a two-stage line, the falling edge barely saw them (9.5 ps rise step
+against 6.5 ps fall), because the nfet switch conducts only once the node is below vdd - Vt. The
+line has four stages now, with loads only on the internal nodes n1 and n2, one polarity each.
+
+## fine_line: the retiming window closed at 800 MHz
+A latch window of "in low and out low" closed because the line's own delay of 220 to 500 ps used up
+the low phase, so the line stopped following the code above FCODE 11 at tt and above FCODE 1 at
+ss_hot. The window is "in low" alone now.
+
+## fine_line: the latch enable was too slow
+A NOR enable with a stacked pull-up drove 32 pass-gate gates and took several cycles to flip the
+latches. Two inverters of 0.84/1.68 um buffer the enable now.
+
+## fine_line: the first edge after a load switched on was off by 5 ps
+An idle load capacitor sat at 0 V instead of its rest level. An lvt follower now holds the n1 loads
+near vdd - Vt and an nfet holds the n2 loads at vss. About 3 to 4 ps remains.
+
+## div8: the divider stalled at first run
+Keeper feedback devices of 0.42/0.8 um were nearly as strong as the two-pfet series pull-up, so the
+first stage's dynamic node took about 400 ps to rise and the later stages never toggled. The keeper
+feedback devices are 0.42/2 um now.
+
+## div8: no strobe at ss_hot, 800 MHz
+The strobe decode was a NOR3 (three series pfets) fed one inverter after the stage output, and it
+settled after the REF falling edge that samples it. It is an active-low NAND3 now, with 349 ps of
+slack at ss_hot.
+
+## inv_mux: an aligner between the two legs made the delays worse
+A cross-coupled aligner between a and not-a turned the legs' skew into duty error (-8 and +10 ps at
+ss_hot). It was removed, and the pass gate and the complement inverter were trimmed on their own to
+a difference under 1 ps on the rising edge.
+
+## inv_mux: one enable flop a leg could stretch the output
+A request landing on the enable flop's sampling edge at ss_hot left the enable settling 790 ps late
+and delayed y's rise by 49 ps (a phase of 0.461 T); closer still would give a runt. Each leg now has
+a two-flop synchroniser clocked on its own falling edge.
+
+## window_pd: a DC reference on the flop's db made it decide late
+With db at a 0.7 to 0.9 V level the input pair is weak and integrates for about 100 ps, so a data
+edge after the clock still won. The flops get a true and complement pair now.
+
+## window_pd: sampling REF with fb-clocked flops put the window at -100 ps
+The first detector sampled REF with flops clocked by fb through matched paths, and its window was
+centred at -100 ps at tt and -77 ps at ff_cold. A sense-amplifier flop samples its data one aperture
+after its clock (38, 55 and 79 ps at ff_cold, tt and ss_hot), which matched paths do not cancel. A
+replica of the flop's front end in the data path left +18 to +27 ps. The detector is symmetric now:
+one flop clocked by fb samples REF, a mirror flop clocked by REF samples fb, so the window is centred
+at zero by construction and its width is the aperture less a tracking delay.
+
+## window_pd: an inverter chain did not track the aperture
+With an inverter-only data delay, sized right at tt, the fine window came out inverted at ff_cold and
+too wide at ss_hot, because the aperture scales about 2.7 times from ff_cold to ss_hot while inverter
+chains scale 1.4 to 1.7 times. The data path now passes a clocked copy of the flop's front end, and
+the width is set by a loaded stage in the fine clock path.
+
+## window_pd: the data path did not return low at ss_hot (open)
+In one ss_hot mismatch sample (seed 4) the offset was -31 ps and the window 130 ps, because the
+copied front end does not finish precharging within the 490 to 575 ps low phase. A reset of the data
+through a NOR was tried and centres the window, but shrinks it at ss_hot to one fine step. Not
+fixed yet.
+
+## window_pd: no false-lock pattern (open)
+With fb rising near REF's falling edge the fine pair reads (0,1), inside, instead of (1,0), because
+REF out of rx has about 56 % duty at tt and its data falls slowly, so both flops see high data. Data
+pulses shorter than T/2 less the window would fix it. Not fixed yet.
+
+## controller: Icarus rejected constant selects in always_comb
+Icarus printed "sorry: constant selects in always_* processes" for part-selects inside always_comb.
+Those selects moved to continuous assignments.

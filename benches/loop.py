@@ -10,7 +10,6 @@ FREQ = 800e6
 PERIOD = 1.0 / FREQ
 FRAME = 8 * PERIOD
 PHASE_ERROR_STEPS = 4        # preset this many fine steps off the lock code
-SEGMENT = 10 * PERIOD        # open-loop characterisation segment
 T_START = 55e-9             # CLK_IN starts once the register writes are in
 T_JUMP = 250e-9
 T_END = 370e-9
@@ -22,7 +21,7 @@ def code_sources(segments, vddx):
     names = deck.bus("ct", deck.N_CT) + deck.bus("ft", deck.N_FT) + ["inv", "off", "tdc", "fb_clr"]
     for name in names:
         points = []
-        for index, (coarse, fine, inv) in enumerate(segments):
+        for start, (coarse, fine, inv, _) in zip(segment_starts(segments), segments):
             if name.startswith("ct"):
                 level = int(int(name[2:]) < coarse)
             elif name.startswith("ft"):
@@ -31,24 +30,36 @@ def code_sources(segments, vddx):
                 level = inv
             else:
                 level = 0
-            start = index * SEGMENT + 0.5e-9
+            start += 0.5e-9
             points.append(f"{start:.4e} {level * vddx:.3f} {start + 50e-12:.4e} {level * vddx:.3f}")
         lines.append(f"vs_{name} s_{name} 0 pwl(0 0 {' '.join(points)})")
         lines.append(f"xbuf_{name} s_{name} 0 0 vdd_aux vdd_aux {name} sky130_fd_sc_hd__buf_2")
     return lines
 
 
+def segment_starts(segments):
+    starts, time = [], 0.0
+    for *_, cycles in segments:
+        starts.append(time)
+        time += cycles * PERIOD
+    return starts + [time]
+
+
 def open_loop(e, vddx):
-    """Measure the loop delay at a few codes to place the preset."""
-    segments = [(0, 0, 0), (0, 0, 1), (4, 0, 0), (4, 16, 0)]
+    """Measure the loop delay at a few codes to place the preset.
+
+    The inversion comes last: inv_mux takes several cycles through its
+    synchronisers to change legs.
+    """
+    segments = [(0, 0, 0, 10), (4, 0, 0, 10), (4, 16, 0, 10), (4, 16, 1, 16)]
+    starts = segment_starts(segments)
     lines = ["* okaskew open-loop characterisation"] + deck.includes(e)
     lines += deck.source_lines(FREQ, vddx)
     lines += code_sources(segments, vddx)
     lines += ["vjump jump 0 0"] + deck.track_instance()
-    t_end = len(segments) * SEGMENT
     lines += [
         deck.OPTIONS,
-        f".tran 5p {t_end:.4e}",
+        f".tran 5p {starts[-1]:.4e}",
         ".control", "run",
         "wrdata open.txt v(clk_in) v(clk_fb)",
         ".endc", ".end",
@@ -59,21 +70,21 @@ def open_loop(e, vddx):
     up_in = lm.crossings(t, w["in"], level)
     up_fb = lm.crossings(t, w["fb"], level)
     skews = []
-    for index in range(len(segments)):
-        last = (index + 1) * SEGMENT
+    for index, last in enumerate(starts[1:]):
         window = up_in[(up_in > last - 5 * PERIOD) & (up_in < last - PERIOD)]
         if window.size < 3:
             raise deck.BenchError(f"open loop: too few CLK_IN edges in segment {index}")
-        fb = up_fb[(up_fb > last - 7 * PERIOD) & (up_fb < last)]
-        if fb.size < 3:
-            raise deck.BenchError(f"open loop: CLK_FB does not toggle in segment {index}")
-        skew = lm.phase_error(window, fb, PERIOD) % PERIOD
-        skews.append(skew)
-    coarse_step = ((skews[2] - skews[0]) % PERIOD) / 4
-    fine_step = ((skews[3] - skews[2]) % PERIOD) / 16
+        each = [lm.phase_error([edge], up_fb, PERIOD) for edge in window]
+        if max(each) - min(each) > 5e-12:
+            raise deck.BenchError(f"open loop: segment {index} did not settle "
+                                  f"({', '.join(f'{x * 1e12:.1f}' for x in each)} ps)")
+        skews.append(float(np.mean(each)) % PERIOD)
+    coarse_step = ((skews[1] - skews[0]) % PERIOD) / 4
+    fine_step = ((skews[2] - skews[1]) % PERIOD) / 16
+    skew_inverted = (skews[0] + skews[3] - skews[2]) % PERIOD
     if coarse_step <= 0 or fine_step <= 0:
         raise deck.BenchError(f"open loop: steps not positive (coarse {coarse_step}, fine {fine_step})")
-    return skews[0], skews[1], coarse_step, fine_step
+    return skews[0], skew_inverted, coarse_step, fine_step
 
 
 def choose_codes(skew_plain, skew_inverted, coarse_step, fine_step):

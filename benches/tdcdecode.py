@@ -1,12 +1,12 @@
 """Two-step TDC decode for the tdc bench: snapshot to tap, waveforms to units, reading to delay."""
 import numpy as np
 
-# taps that carry fb inverted in TDC mode (coarse_line): even k <= 26, odd k >= 27
+# taps that carry fb inverted in TDC mode (coarse_line): odd k <= 26, even k >= 27
 N_TAPS = 54
 
 
 def tap_inverted(k):
-    return (k % 2 == 0) if k <= 26 else (k % 2 == 1)
+    return (k % 2 == 1) if k <= 26 else (k % 2 == 0)
 
 
 def tap_position(k):

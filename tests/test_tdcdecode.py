@@ -20,10 +20,10 @@ def snapshot(lead_positions, rising=True):
 
 
 def test_last_passed_tap_both_edges_and_classes():
-    # tap 5 is odd (not inverted) and fb rose: raw level after the edge is 1
-    assert d.last_passed_tap(snapshot(5.5)) == (5, 1)
-    # even tap 6 carries fb inverted
-    assert d.last_passed_tap(snapshot(6.5)) == (6, 0)
+    # tap 5 is odd (inverted) and fb rose: raw level after the edge is 0
+    assert d.last_passed_tap(snapshot(5.5)) == (5, 0)
+    # even tap 6 carries fb as it is
+    assert d.last_passed_tap(snapshot(6.5)) == (6, 1)
 
 
 def test_pol_is_raw_level_and_flips_with_edge():
@@ -33,9 +33,9 @@ def test_pol_is_raw_level_and_flips_with_edge():
             p, pol = d.last_passed_tap(q)
             assert d.tap_position(p) == int(lead)
             assert pol == q[p]
-    # even tap 4 carries fb inverted: a rising fb edge is a falling edge there
-    assert d.last_passed_tap(snapshot(4.5, True))[1] == 0
-    assert d.last_passed_tap(snapshot(4.5, False))[1] == 1
+    # even tap 4 carries fb as it is: a rising fb edge is a rising edge there
+    assert d.last_passed_tap(snapshot(4.5, True))[1] == 1
+    assert d.last_passed_tap(snapshot(4.5, False))[1] == 0
 
 
 def test_turn_adds_half_step():

@@ -48,10 +48,11 @@ def segment_starts(segments):
 def open_loop(e, vddx):
     """Measure the loop delay at a few codes to place the preset.
 
-    The inversion comes last: inv_mux takes several cycles through its
-    synchronisers to change legs.
+    The first segment is long because inv_mux leaves its power-up state only
+    after its synchronisers have seen a few edges, and the inversion comes
+    last because changing legs takes as long.
     """
-    segments = [(0, 0, 0, 10), (4, 0, 0, 10), (4, 16, 0, 10), (4, 16, 1, 16)]
+    segments = [(0, 0, 0, 16), (4, 0, 0, 10), (4, 16, 0, 10), (4, 16, 1, 16)]
     starts = segment_starts(segments)
     lines = ["* okaskew open-loop characterisation"] + deck.includes(e)
     lines += deck.source_lines(FREQ, vddx)

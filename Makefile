@@ -1,11 +1,12 @@
 # okaskew
 PYTHON   ?= python3
 CONFIG   := signoff/okaskew.toml
+LONG     := benches/long.toml
 CORNER   ?= tt
 BUILD    := build
 
 .PHONY: setup build rtl sizing unit rtl-test test signoff pending \
-        loop acquire line pd tdc clean
+        loop acquire line pd rxhold logic clean
 
 # Tools and Python packages
 setup:
@@ -43,8 +44,12 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # Benches, one corner (CORNER=tt by default)
-loop acquire line pd tdc:
+line pd rxhold logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Closed-loop runs, too long for CI (about an hour a corner)
+loop acquire:
+	signoff sim $(LONG) $@ --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

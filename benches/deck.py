@@ -57,6 +57,7 @@ def env():
 
 def compile_controller(workdir, defines):
     """Compile the controller and its cosim wrapper with Icarus."""
+    workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "ctrl"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/ctrl_cosim.sv")]
     cmd = ["iverilog", "-g2012", "-s", "ctrl_cosim", "-o", str(out)]

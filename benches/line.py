@@ -160,7 +160,7 @@ def step_run(env, vdd):
         for k in range(len(codes)):
             end = startup + hold * (k + 1) + 0.3 * STEP_PERIOD
             window = (end - MEASURED_CYCLES * STEP_PERIOD, end)
-            settled.append(edges.delay_at(start, delay, window, settled=3e-12))
+            settled.append(edges.delay_at(start, delay, window, settled=5e-12))
         results[edge] = np.array(settled) * 1e12
     return codes, results
 

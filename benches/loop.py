@@ -1,4 +1,5 @@
 """Closed loop on transistors at 800 MHz, from preset codes with a phase error."""
+import argparse
 import sys
 
 import numpy as np
@@ -52,7 +53,7 @@ def open_loop(e, vddx):
     after its synchronisers have seen a few edges, and the inversion comes
     last because changing legs takes as long.
     """
-    segments = [(0, 0, 0, 16), (4, 0, 0, 10), (4, 16, 0, 10), (4, 16, 1, 16)]
+    segments = [(0, 0, 0, 24), (4, 0, 0, 10), (4, 16, 0, 10), (4, 16, 1, 16)]
     starts = segment_starts(segments)
     lines = ["* okaskew open-loop characterisation"] + deck.includes(e)
     lines += deck.source_lines(FREQ, vddx)
@@ -103,15 +104,23 @@ def choose_codes(skew_plain, skew_inverted, coarse_step, fine_step):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--preset", nargs=3, type=int, metavar=("CCODE", "FCODE", "INV"),
+                        help="skip the open-loop run and start from these codes")
+    args = parser.parse_args()
     e = deck.env()
     vddx = e["vdd"]
-    deck.progress(f"corner {e['corner']}: open-loop characterisation")
-    skew0, skew1, coarse_step, fine_step = open_loop(e, vddx)
-    deck.progress(f"skew {skew0 * 1e12:.1f} ps (inv {skew1 * 1e12:.1f} ps), coarse step "
-                  f"{coarse_step * 1e12:.1f} ps, fine step {fine_step * 1e12:.2f} ps")
-    need, coarse, fine, inv = choose_codes(skew0, skew1, coarse_step, fine_step)
-    fine_preset = fine - PHASE_ERROR_STEPS if fine >= PHASE_ERROR_STEPS else fine + PHASE_ERROR_STEPS
-    deck.progress(f"lock near CCODE {coarse} FCODE {fine} INV {inv}; preset FCODE {fine_preset}")
+    if args.preset:
+        coarse, fine_preset, inv = args.preset
+        coarse_step = fine_step = None
+    else:
+        deck.progress(f"corner {e['corner']}: open-loop characterisation")
+        skew0, skew1, coarse_step, fine_step = open_loop(e, vddx)
+        deck.progress(f"skew {skew0 * 1e12:.1f} ps (inv {skew1 * 1e12:.1f} ps), coarse step "
+                      f"{coarse_step * 1e12:.1f} ps, fine step {fine_step * 1e12:.2f} ps")
+        need, coarse, fine, inv = choose_codes(skew0, skew1, coarse_step, fine_step)
+        fine_preset = fine - PHASE_ERROR_STEPS if fine >= PHASE_ERROR_STEPS else fine + PHASE_ERROR_STEPS
+        deck.progress(f"lock near CCODE {coarse} FCODE {fine} INV {inv}; preset FCODE {fine_preset}")
 
     defines = {"MANUAL_PRESET": None, "PRESET_CCODE": coarse, "PRESET_FCODE": fine_preset, "PRESET_INV": inv}
     deck.progress("closed loop: running ngspice with the controller in d_cosim")
@@ -154,8 +163,9 @@ def main():
     print(f"phase_error_ps = {phase_error * 1e12:.2f}")
     print(f"inverted = {inverted}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"coarse_step_ps = {coarse_step * 1e12:.2f}")
-    print(f"fine_step_ps = {fine_step * 1e12:.3f}")
+    if coarse_step is not None:
+        print(f"coarse_step_ps = {coarse_step * 1e12:.2f}")
+        print(f"fine_step_ps = {fine_step * 1e12:.3f}")
 
 
 if __name__ == "__main__":

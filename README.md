@@ -27,7 +27,24 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing here is extracted yet: the fine line is not drawn. The limits are the
 specification's (signoff/okaskew.limits.toml). Rows not met are listed in `signoff/pending`.
 
-RESULTS_TABLE
+Figures from `signoff run` in CI (bench names as in `signoff/okaskew.toml`), all from schematic
+simulations of kit devices with junction areas and wire estimates:
+
+| row | limit | result | status |
+|---|---|---|---|
+| pd_offset, window centre, mean and 3 sigma of 20 mismatch samples | within +-15 ps | 9.8 ps at tt, 7.0 ps at ff_cold; at ss_hot the samples spread from -11.2 to 13.4 ps and 2 of 20 end unresolved | open (pd bench) |
+| pd_window, fine window less 3 sigma | at least 1 fine step | 1.95 at tt, 3.66 at ff_cold; 2 of 20 ss_hot samples unresolved | open (pd bench) |
+| rx_static, receiver edges with the input held under supply disturbance | 0 | 0 at tt, ss_hot and ff_cold | met (rxhold bench) |
+| reset_unknowns, controller outputs unknown after reset | 0 | 0 | met (logic bench, Icarus) |
+| coarse_span, total_span, fine_span, supply_jitter | see the limits file | no value: the line bench stops at ss_hot, where the coarse line had not settled 4 cycles after a step | open (line bench) |
+| lock_tt and the other closed-loop rows | see the limits file | LOOP_RESULT | open (make loop, outside CI) |
+| acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 glitches | not measured: the whole deck runs at about 40 s of CPU per simulated ns | open (make acquire, outside CI) |
+| tdc_error, random_jitter, the model's rows, the logic bench around the model, the flow's rows | see the limits file | not built or not measured | open |
+
+The block figures, and the runs that made them, are in [docs/datasheet.md](docs/datasheet.md).
+Every unmet row is listed, with its reason and its best figure, in `signoff/pending`, which CI
+prints. The design review's findings and where each is shown are in [docs/review.md](docs/review.md),
+and the design failures met on the way are in [docs/failures.md](docs/failures.md).
 
 ## Using it
 

@@ -65,7 +65,23 @@ of the specification come from the signoff benches below.
 
 ## Specification rows
 
-SPEC_ROWS
+The limits are the specification's. "CI" means `signoff run signoff/okaskew.toml` as .ci/run runs
+it; "make loop" means `signoff sim benches/long.toml loop`, a run outside CI.
+
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | 9.8 ps | samples -11.2 to 13.4 ps, 2 of 20 unresolved | 7.0 ps | CI, pd bench |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.95 | 2 of 20 unresolved | 3.66 | CI, pd bench |
+| rx_static (edges with the input held) | 0 | 0 | 0 | 0 | CI, rxhold bench |
+| reset_unknowns | 0 | 0 | | | CI, logic bench |
+| coarse_span, total_span, fine_span, supply_jitter | see limits | LINE_TT | no value: not settled 4 cycles after a step to CCODE 21 (144 ps between edges) | LINE_FF | CI, line bench |
+| lock_tt, updates_in_lock, no_glitch, static_phase_error, power_analog | see limits | LOOP_TT | not run | not run | make loop |
+| acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 | stopped at 78 ns of 215 ns after 41 minutes | | | make acquire |
+
+The pd bench searches the skew of CLK_FB against CLK_IN at the detector's pins, with both fed
+through rx from 50 ohm sources with 50 ps edges at 800 MHz, in 1 ps brackets. The nominal fine
+window is 32 ps at tt, 61 ps at ss_hot and 30 ps at ff_cold, and the coarse window 120, 145 and
+95 ps.
 
 ## Known limits of this cut
 

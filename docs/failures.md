@@ -118,3 +118,37 @@ pulses shorter than T/2 less the window would fix it. Not fixed yet.
 ## controller: Icarus rejected constant selects in always_comb
 Icarus printed "sorry: constant selects in always_* processes" for part-selects inside always_comb.
 Those selects moved to continuous assignments.
+
+## tap_select and the tdc bench: a whole two-step TDC deck does not finish
+One nominal sample of the tdc bench (coarse line in TDC mode, 54 snapshot flops, tap_select and
+fine_tdc, about 4,500 kit devices) ran for over 26 CPU-minutes without finishing. tap_select alone
+is 1,358 devices. The bench stays out of the configuration, and the row tdc_error stays open, until
+the deck fits. Two further mistakes were found on the way: the Vernier's LSB disagreed with the
+thermometer slope because a flop's input capacitance changes once it is clocked (buffers now sit
+between the chains and the flops), and the run chain of tap_select read a floating node through a
+naming slip of its generator (found by a switch-level check).
+
+## Loop decks: the simulator set trtol to 1 and took the kit's slow start
+With any XSPICE device in a deck, ngspice lowers trtol from 7 to 1 for the whole circuit, which
+multiplies the time steps; `set xtrtol=7` keeps the default. Without the kit's own settings
+(`set ngbehavior=hsa` and `set ng_nomodcheck`), expanding 1,000 kit devices took 35 s, against
+6 s with them. The loop benches write both into their .spiceinit and use KLU. The tracking-path
+deck still runs at 11 to 18 s of CPU per simulated ns and the whole deck at about 40 s, so the
+closed-loop runs are make targets outside CI.
+
+## Loop bench: the open-loop characterisation read an unsettled output
+The first segment of the open-loop run read skews that changed by up to 300 ps from cycle to cycle,
+because inv_mux leaves its power-up state only after its synchronisers have seen several edges, and
+changing legs takes as long. The first segment is 24 cycles now, the inversion is measured last,
+and every segment must agree within 5 ps over its last four cycles or the bench stops.
+
+## Line bench: successive edges differ by 4 ps at a held code
+At tt and ff_cold, two successive rising edges at the same fine code differed by 3.8 and 4.0 ps,
+which stopped the bench at its 3 ps settling check. A fine load that has just been switched on
+charges its node over a few cycles. The check allows 5 ps now, half a fine step, which still stops
+a code change that has not taken effect.
+
+## coarse_line: not settled 4 cycles after a step at ss_hot (open)
+At ss_hot the line bench found 144 ps between successive edges 4 cycles after a step to CCODE 21,
+so the coarse line had not taken the new code within that time. The cell's retiming was measured at
+about 310 ps at tt and not at ss_hot, where a rest phase can be as short as 500 ps. Not fixed yet.

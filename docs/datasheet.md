@@ -74,7 +74,7 @@ it; "make loop" means `signoff sim benches/long.toml loop`, a run outside CI.
 | pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.95 | 2 of 20 unresolved | 3.66 | CI, pd bench |
 | rx_static (edges with the input held) | 0 | 0 | 0 | 0 | CI, rxhold bench |
 | reset_unknowns | 0 | 0 | | | CI, logic bench |
-| coarse_span, total_span, fine_span, supply_jitter | see limits | LINE_TT | no value: not settled 4 cycles after a step to CCODE 21 (144 ps between edges) | LINE_FF | CI, line bench |
+| coarse_span, total_span, fine_span, supply_jitter | see limits | no value: falling edges 108 ps apart 4 cycles after a step to CCODE 16 | no value: rising edges 144 ps apart 4 cycles after a step to CCODE 21 | no value: 5.9 ps apart at CCODE 21, over the bench's 5 ps settling check | CI, line bench |
 | lock_tt, updates_in_lock, no_glitch, static_phase_error, power_analog | see limits | LOOP_TT | not run | not run | make loop |
 | acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 | stopped at 78 ns of 215 ns after 41 minutes | | | make acquire |
 

@@ -148,7 +148,8 @@ which stopped the bench at its 3 ps settling check. A fine load that has just be
 charges its node over a few cycles. The check allows 5 ps now, half a fine step, which still stops
 a code change that has not taken effect.
 
-## coarse_line: not settled 4 cycles after a step at ss_hot (open)
-At ss_hot the line bench found 144 ps between successive edges 4 cycles after a step to CCODE 21,
-so the coarse line had not taken the new code within that time. The cell's retiming was measured at
+## coarse_line: not settled 4 cycles after a single step (open)
+The line bench found 144 ps between successive rising edges 4 cycles after a step to CCODE 21 at
+ss_hot, and 108 ps between falling edges after a step to CCODE 16 at tt, so the coarse line had not
+taken the new code within that time. The cell's retiming was measured at
 about 310 ps at tt and not at ss_hot, where a rest phase can be as short as 500 ps. Not fixed yet.

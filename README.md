@@ -37,7 +37,7 @@ simulations of kit devices with junction areas and wire estimates:
 | rx_static, receiver edges with the input held under supply disturbance | 0 | 0 at tt, ss_hot and ff_cold | met (rxhold bench) |
 | reset_unknowns, controller outputs unknown after reset | 0 | 0 | met (logic bench, Icarus) |
 | coarse_span, total_span, fine_span, supply_jitter | see the limits file | no value: the line bench stops at every corner because the coarse line has not taken a single step 4 cycles later | open (line bench) |
-| lock_tt and the other closed-loop rows | see the limits file | LOOP_RESULT | open (make loop, outside CI) |
+| lock_tt and the other closed-loop rows | see the limits file | no lock at tt: every output of the controller in d_cosim stayed at 0, so the codes never left 0 (phase error 514 to 534 ps, 0 glitches) | open (make loop, outside CI) |
 | acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 glitches | not measured: the whole deck runs at about 40 s of CPU per simulated ns | open (make acquire, outside CI) |
 | tdc_error, random_jitter, the model's rows, the logic bench around the model, the flow's rows | see the limits file | not built or not measured | open |
 

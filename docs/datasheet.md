@@ -60,7 +60,8 @@ cycles.
 | window_pd | fine window, nominal | 32 ps | 61 ps | 30 ps | pd bench |
 | window_pd | coarse window, nominal | 120 ps | 145 ps | 95 ps | pd bench |
 
-These block figures come from each block's own development deck, which is not part of CI; the rows
+These block figures come from each block's own development deck, run once while the block was
+designed; those decks are not kept in the repository and are not part of CI. The rows
 of the specification come from the signoff benches below.
 
 ## Specification rows
@@ -75,7 +76,7 @@ it; "make loop" means `signoff sim benches/long.toml loop`, a run outside CI.
 | rx_static (edges with the input held) | 0 | 0 | 0 | 0 | CI, rxhold bench |
 | reset_unknowns | 0 | 0 | | | CI, logic bench |
 | coarse_span, total_span, fine_span, supply_jitter | see limits | no value: falling edges 108 ps apart 4 cycles after a step to CCODE 16 | no value: rising edges 144 ps apart 4 cycles after a step to CCODE 21 | no value: 5.9 ps apart at CCODE 21, over the bench's 5 ps settling check | CI, line bench |
-| lock_tt, updates_in_lock, no_glitch, static_phase_error, power_analog | see limits | LOOP_TT | not run | not run | make loop |
+| lock_tt, updates_in_lock, no_glitch, static_phase_error, power_analog | see limits | no lock: held 0 cycles, 0 glitches, phase error 514 to 534 ps, 2.10 mW with the codes at 0; the controller in d_cosim drove none of its outputs | not run | not run | make loop (preset CCODE 1, FCODE 2, INV 0) |
 | acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 | stopped at 78 ns of 215 ns after 41 minutes | | | make acquire |
 
 The pd bench searches the skew of CLK_FB against CLK_IN at the detector's pins, with both fed

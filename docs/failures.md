@@ -153,3 +153,11 @@ The line bench found 144 ps between successive rising edges 4 cycles after a ste
 ss_hot, and 108 ps between falling edges after a step to CCODE 16 at tt, so the coarse line had not
 taken the new code within that time. The cell's retiming was measured at
 about 310 ps at tt and not at ss_hot, where a rest phase can be as short as 500 ps. Not fixed yet.
+
+## Loop deck: the controller in d_cosim drove none of its outputs (open)
+The closed loop at tt from a preset (make loop, 370 ns) never locked: the codes stayed at 0 and the
+phase error at 514 to 534 ps. Every controller output stayed at 0 through the run, even off, whose
+reset value is 1. A small deck with the same bridges and the controller alone, and one with a module
+that only copies an input to every output, gave the same, while an earlier probe with a 2-bit input
+and a 4-bit output counted correctly. The 78-bit input vector is the first suspect; split ports are
+being tried. Not found yet.

@@ -159,5 +159,6 @@ The closed loop at tt from a preset (make loop, 370 ns) never locked: the codes 
 phase error at 514 to 534 ps. Every controller output stayed at 0 through the run, even off, whose
 reset value is 1. A small deck with the same bridges and the controller alone, and one with a module
 that only copies an input to every output, gave the same, while an earlier probe with a 2-bit input
-and a 4-bit output counted correctly. The 78-bit input vector is the first suspect; split ports are
-being tried. Not found yet.
+and a 4-bit output counted correctly. The 78-bit input vector is the first suspect. Two small decks,
+one with the input split into two ports of 40 and 38 bits, stalled near the first controller clock
+edge and were stopped without a result. Not found yet.

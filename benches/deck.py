@@ -162,6 +162,14 @@ MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv",
             + bus("m_ccode", 5) + bus("m_fcode", 5))
 
 
+def check_controller(t, w, vddx):
+    """Fail unless the co-simulated controller drove its outputs: off is high in reset."""
+    import numpy as np
+    if not np.any(w["off"] > vddx / 2):
+        raise BenchError("the controller in d_cosim never drove off high (its reset value): "
+                         "its outputs are not reaching the deck")
+
+
 def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True):
     """Run the transistor deck with the controller in d_cosim; return time and waveforms.
 
@@ -189,4 +197,6 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True
         ".endc", ".end",
     ]
     run_ngspice("\n".join(lines) + "\n", e["dir"], name)
-    return read_table(e["dir"] / f"{name}.txt", MONITORS + ["i_vdd"])
+    t, w = read_table(e["dir"] / f"{name}.txt", MONITORS + ["i_vdd"])
+    check_controller(t, w, vddx)
+    return t, w

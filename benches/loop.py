@@ -135,6 +135,8 @@ def main():
     lock = lm.sample_at(t, w["m_lock"], sample) > level
     code = (lm.bits_to_code([lm.sample_at(t, w[f"m_ccode{i}"], sample) for i in range(5)]) * 32
             + lm.bits_to_code([lm.sample_at(t, w[f"m_fcode{i}"], sample) for i in range(5)]))
+    if not np.any((code // 32 == coarse) | lock):
+        raise deck.BenchError(f"the preset CCODE {coarse} never reached the controller's outputs")
     held = lm.final_run(lock)
     updates = lm.changes_within(code, lock)
 

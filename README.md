@@ -41,10 +41,10 @@ simulations of kit devices with junction areas and wire estimates:
 | acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 glitches | not measured: the whole deck runs at about 40 s of CPU per simulated ns | open (make acquire, outside CI) |
 | tdc_error, random_jitter, the model's rows, the logic bench around the model, the flow's rows | see the limits file | not built or not measured | open |
 
-The block figures, and the runs that made them, are in [docs/datasheet.md](docs/datasheet.md).
+The block figures, and the runs that made them, are in [doc/datasheet.md](doc/datasheet.md).
 Every unmet row is listed, with its reason and its best figure, in `signoff/pending`, which CI
-prints. The design review's findings and where each is shown are in [docs/review.md](docs/review.md),
-and the design failures met on the way are in [docs/failures.md](docs/failures.md).
+prints. The design review's findings and where each is shown are in [doc/design_review.rst](doc/design_review.rst),
+and the design failures met on the way are in [doc/failures.md](doc/failures.md).
 
 ## Using it
 
@@ -78,4 +78,4 @@ Other benches run one at a time at one corner, for example `make line CORNER=ss_
 | sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator |
 | tests/ | unit tests of the bench measurements, controller testbenches, cases, fixtures and faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| docs/ | datasheet, design review table, design failures |
+| doc/ | datasheet, design review table (design_review.rst), design failures, plots |

@@ -90,3 +90,45 @@ def jitter_pp(times):
     slope, offset = np.polyfit(index, times, 1)
     residual = times - (slope * index + offset)
     return float(np.ptp(residual)), float(slope)
+
+
+def held_delays(start, delay, begin, end, least=2):
+    """Delays of the edges that enter at or after begin and leave by end, with their start times."""
+    start = np.asarray(start, dtype=float)[: len(delay)]
+    delay = np.asarray(delay, dtype=float)[: start.size]
+    chosen = (start >= begin) & (start + delay <= end)
+    if np.count_nonzero(chosen) < least:
+        raise EdgeError(f"{np.count_nonzero(chosen)} edges enter after {begin:.4g} s and leave by "
+                        f"{end:.4g} s; {least} needed")
+    return delay[chosen], start[chosen]
+
+
+def settled(delays, tolerance):
+    """Mean of delays that must agree within tolerance."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0:
+        raise EdgeError("no delays")
+    if np.ptp(delays) > tolerance:
+        raise EdgeError(f"delays spread by {np.ptp(delays):.3g}, over {tolerance:.3g}")
+    return float(np.mean(delays))
+
+
+def displacement(delays, before, after):
+    """Largest distance of any delay outside the range between the steady delays before and after."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0:
+        raise EdgeError("no delays")
+    low, high = min(before, after), max(before, after)
+    return float(np.max(np.maximum(low - delays, delays - high).clip(min=0)))
+
+
+def mean_power(time, voltage, current, begin, end):
+    """Mean power delivered by a source over (begin, end); ngspice's source current is negative."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if end <= begin or time[0] > begin or time[-1] < end or np.count_nonzero(inside) < 3:
+        raise EdgeError(f"no samples to integrate over {begin:.4g} to {end:.4g} s")
+    power = -np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
+    grid = np.concatenate(([begin], time[inside], [end]))
+    value = np.interp(grid, time, power)
+    return float(np.trapezoid(value, grid) / (end - begin))

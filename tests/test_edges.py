@@ -81,3 +81,41 @@ def test_garbled_table_fails(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(edges.EdgeError):
         edges.read_table(tmp_path / "absent.txt")
+
+
+def test_held_delays_take_only_edges_inside():
+    start = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    delay = np.array([1.5, 1.5, 1.7, 1.7, 1.7])
+    held, entered = edges.held_delays(start, delay, 2.0, 5.0)
+    assert np.allclose(held, [1.7, 1.7])
+    assert np.allclose(entered, [2.0, 3.0])
+    with pytest.raises(edges.EdgeError):
+        edges.held_delays(start, delay, 2.0, 4.0)
+
+
+def test_settled_mean_and_spread():
+    assert edges.settled([10.0, 10.5, 10.25], 1.0) == pytest.approx(10.25)
+    with pytest.raises(edges.EdgeError):
+        edges.settled([10.0, 12.5], 1.0)
+    with pytest.raises(edges.EdgeError):
+        edges.settled([], 1.0)
+
+
+def test_displacement_outside_steady_range():
+    assert edges.displacement([100.0, 102.0, 101.0], 100.0, 102.0) == 0.0
+    assert edges.displacement([100.0, 220.0, 102.0], 100.0, 102.0) == pytest.approx(118.0)
+    assert edges.displacement([100.0, 220.0, 102.0], 102.0, 100.0) == pytest.approx(118.0)
+    assert edges.displacement([100.0, -20.0, 102.0], 100.0, 102.0) == pytest.approx(120.0)
+    with pytest.raises(edges.EdgeError):
+        edges.displacement([], 1.0, 2.0)
+
+
+def test_mean_power_of_known_waveform():
+    time = np.linspace(0, 2e-9, 2001)
+    current = -1e-3 * (1 + np.sin(2 * np.pi * time / 1e-9))
+    voltage = np.full_like(time, 1.8)
+    assert edges.mean_power(time, voltage, current, 0.5e-9, 1.5e-9) == pytest.approx(1.8e-3, rel=1e-4)
+    with pytest.raises(edges.EdgeError):
+        edges.mean_power(time, voltage, current, 1.5e-9, 3e-9)
+    with pytest.raises(edges.EdgeError):
+        edges.mean_power(time, voltage, current, 1.5e-9, 0.5e-9)

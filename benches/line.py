@@ -71,8 +71,12 @@ def plan(corner, fine_codes, coarse_codes):
     ratio = CARRY_RATIO[corner]
     segments = [("fine", 0, fine, 0.0, cycles(0, fine)) for fine in fine_codes]
     segments[0] = ("fine", 0, 0, 0.0, STARTUP_CYCLES + cycles(0, 0))
+    previous = 0
     for coarse in coarse_codes:
-        segments.append(("coarse", coarse, FINE_BITS, 0.0, cycles(coarse, FINE_BITS)))
+        # a parallel load opens the line about two cells a period
+        opening = math.ceil((coarse - previous - 1) / 2)
+        segments.append(("coarse", coarse, FINE_BITS, 0.0, cycles(coarse, FINE_BITS, opening)))
+        previous = coarse
         if coarse in CARRY_CODES:
             segments.append(("carry", coarse + 1, FINE_BITS - ratio, 0.0, cycles(coarse + 1, FINE_BITS, 2)))
             segments.append(("return", coarse, FINE_BITS, 0.0, cycles(coarse, FINE_BITS, 2)))
@@ -223,16 +227,14 @@ def measure(table, vdd, segments, times, stop):
     return result
 
 
-def powers(table, segments, times, stop, steady):
-    """Mean power of each line over one period at each held code, after its edges have settled."""
+def powers(table, segments, times, stop):
+    """Mean power of each line over the last whole period of each held code."""
     ends = list(times[1:]) + [stop]
     result = []
     for index in range(len(segments)):
-        begin = times[index] + max(steady["rise"][index], steady["fall"][index]) + 0.5 * PERIOD
-        if begin + PERIOD > ends[index]:
-            raise edges.EdgeError(f"segment {index} is too short to take its power")
+        end = ends[index] - 0.05 * PERIOD
         result.append(tuple(edges.mean_power(table["time"], table[f"v({line})"], table[f"i({line})"],
-                                             begin, begin + PERIOD) for line in ("vcoarse", "vfine")))
+                                             end - PERIOD, end) for line in ("vcoarse", "vfine")))
     return np.array(result)
 
 
@@ -257,7 +259,7 @@ def main():
     table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], "line_steps.txt"))
     measured = measure(table, vdd, segments, times, stop)
     steady = {edge: measured[edge][0] for edge in measured}
-    power = powers(table, segments, times, stop, steady) * 1e3
+    power = powers(table, segments, times, stop) * 1e3
 
     index = {(label, coarse, fine): k for k, (label, coarse, fine, _, _) in enumerate(segments)}
     fine_codes = {f: index[("fine", 0, f)] for f in fine_list}

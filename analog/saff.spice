@@ -8,6 +8,9 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp clock turn-on, holds clock-side spread low
 xinl xl d tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Pelgrom: 0.45 um2 for 0.6 ps sigma at 30 ps edges
 xinr xr db tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xinl
+* always-on bridge between the pair's drains (as in Montanaro's latch): when the data
+* turns during evaluation, the latch still regenerates instead of hanging half-way
+xbridge xl vdd xr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: small loss of gain
 * cross-coupled latch
 xnl ol or xl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration; referred offset divided by pair gain
 xnr or ol xr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xnl

@@ -55,6 +55,7 @@ xfdfa_n fdfc fdn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 xfptail fpt fdfc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as saff xtail
 xfpinl fpxl vdd fpt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as saff xinl, d held high
 xfpinr fpxr vss fpt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as saff xinr, db held low
+xfpbridge fpxl vdd fpxr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as saff xbridge
 xfpnl fpol fpor fpxl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as saff xnl
 xfpnr fpor fpol fpxr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as saff xnr
 xfppl fpol fpor vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as saff xpl
@@ -63,9 +64,22 @@ xfppcol fpol fdfc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xfppcor fpor fdfc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pcol
 xfppcxl fpxl fdfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as saff precharge
 xfppcxr fpxr fdfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as saff precharge
-xfps_p fpu fpol vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ high threshold: u rises as ol starts to fall
+xfps_p fpu fpol fpus vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ high threshold: u rises as ol starts to fall
 xfps_n fpu fpol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold: u rises as ol starts to fall
-xfporl_p fporn fpor vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ or loaded as ol, keeps the pair symmetric
+* data pulse end: fstop is the pin delayed by about 0.4 T at 800 MHz; it cuts u's pull-up and
+* pulls u low, so the data pulse ends before the other pin's half-period edge (A6) and does
+* not wait for the replica's slow precharge (A7)
+xfps_s fpus fstop vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ series with ps_p, twice its width: little delay on u's rise
+xfps_k fpu fstop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ends the pulse within about 0.1 ns at ss_hot
+xfsn_p fsn fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ own pin input: the long-channel gates stay off the data path
+xfsn_n fsn fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own pin input, minimum
+xfst1_p fst1 fsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l=0.45: about 0.13 ns a stage at tt
+xfst1_n fst1 fsn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.45: about 0.13 ns a stage at tt
+xfst2_p fst2 fst1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l=0.45
+xfst2_n fst2 fst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.45
+xfst3_p fstop fst2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives ps_s and ps_k, about 8 fF
+xfst3_n fstop fst2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives ps_s and ps_k, about 8 fF
+xfporl_p fporn fpor vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ or loaded as ol, keeps the pair symmetric
 xfporl_n fporn fpor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ or loaded as ol, keeps the pair symmetric
 xfdftn fpu vdd fdfd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ d: pass gate, crosses with the inverter
 xfdftp fpu vss fdfd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ d: pass gate, crosses with the inverter
@@ -88,6 +102,18 @@ xffc0l5_p ffc0ld5 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xffc0l5_n ffc0ld5 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
 xffc0l6_p ffc0ld6 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
 xffc0l6_n ffc0ld6 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l7_p ffc0ld7 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l7_n ffc0ld7 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l8_p ffc0ld8 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l8_n ffc0ld8 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l9_p ffc0ld9 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l9_n ffc0ld9 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l10_p ffc0ld10 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l10_n ffc0ld10 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l11_p ffc0ld11 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l11_n ffc0ld11 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l12_p ffc0ld12 ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xffc0l12_n ffc0ld12 ffc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
 xffcb_p ffclk ffc0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ edge <= 30 ps on a saff clock
 xffcb_n ffclk ffc0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ edge <= 30 ps on a saff clock
 * side r: ref clocks flops B (fe) and D (ce), sends ref data to the fb side
@@ -134,6 +160,7 @@ xrdfa_n rdfc rdn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 xrptail rpt rdfc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as saff xtail
 xrpinl rpxl vdd rpt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as saff xinl, d held high
 xrpinr rpxr vss rpt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as saff xinr, db held low
+xrpbridge rpxl vdd rpxr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as saff xbridge
 xrpnl rpol rpor rpxl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as saff xnl
 xrpnr rpor rpol rpxr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as saff xnr
 xrppl rpol rpor vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as saff xpl
@@ -142,9 +169,22 @@ xrppcol rpol rdfc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xrppcor rpor rdfc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pcol
 xrppcxl rpxl rdfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as saff precharge
 xrppcxr rpxr rdfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as saff precharge
-xrps_p rpu rpol vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ high threshold: u rises as ol starts to fall
+xrps_p rpu rpol rpus vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ high threshold: u rises as ol starts to fall
 xrps_n rpu rpol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold: u rises as ol starts to fall
-xrporl_p rporn rpor vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ or loaded as ol, keeps the pair symmetric
+* data pulse end: rstop is the pin delayed by about 0.4 T at 800 MHz; it cuts u's pull-up and
+* pulls u low, so the data pulse ends before the other pin's half-period edge (A6) and does
+* not wait for the replica's slow precharge (A7)
+xrps_s rpus rstop vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ series with ps_p, twice its width: little delay on u's rise
+xrps_k rpu rstop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ends the pulse within about 0.1 ns at ss_hot
+xrsn_p rsn ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ own pin input: the long-channel gates stay off the data path
+xrsn_n rsn ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own pin input, minimum
+xrst1_p rst1 rsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l=0.45: about 0.13 ns a stage at tt
+xrst1_n rst1 rsn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.45: about 0.13 ns a stage at tt
+xrst2_p rst2 rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l=0.45
+xrst2_n rst2 rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.45
+xrst3_p rstop rst2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives ps_s and ps_k, about 8 fF
+xrst3_n rstop rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives ps_s and ps_k, about 8 fF
+xrporl_p rporn rpor vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ or loaded as ol, keeps the pair symmetric
 xrporl_n rporn rpor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ or loaded as ol, keeps the pair symmetric
 xrdftn rpu vdd rdfd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ d: pass gate, crosses with the inverter
 xrdftp rpu vss rdfd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ d: pass gate, crosses with the inverter
@@ -167,6 +207,18 @@ xrfc0l5_p rfc0ld5 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xrfc0l5_n rfc0ld5 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
 xrfc0l6_p rfc0ld6 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
 xrfc0l6_n rfc0ld6 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l7_p rfc0ld7 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l7_n rfc0ld7 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l8_p rfc0ld8 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l8_n rfc0ld8 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l9_p rfc0ld9 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l9_n rfc0ld9 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l10_p rfc0ld10 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l10_n rfc0ld10 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l11_p rfc0ld11 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l11_n rfc0ld11 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l12_p rfc0ld12 rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
+xrfc0l12_n rfc0ld12 rfc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay load, gate as in the fine line
 xrfcb_p rfclk rfc0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ edge <= 30 ps on a saff clock
 xrfcb_n rfclk rfc0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ edge <= 30 ps on a saff clock
 * flops: clk d db q qb
@@ -202,6 +254,11 @@ Cw_fpu fpu vss 1f $ wire estimate
 Cw_fporn fporn vss 1f $ wire estimate
 Cw_fdfd fdfd vss 1f $ wire estimate
 Cw_fdfdb fdfdb vss 1f $ wire estimate
+Cw_fpus fpus vss 1f $ wire estimate
+Cw_fsn fsn vss 1f $ wire estimate
+Cw_fst1 fst1 vss 1f $ wire estimate
+Cw_fst2 fst2 vss 1f $ wire estimate
+Cw_fstop fstop vss 1f $ wire estimate
 Cw_ffc0 ffc0 vss 1f $ wire estimate
 Cw_ffclk ffclk vss 1f $ wire estimate
 Cw_rn rn vss 1f $ wire estimate
@@ -231,6 +288,11 @@ Cw_rpu rpu vss 1f $ wire estimate
 Cw_rporn rporn vss 1f $ wire estimate
 Cw_rdfd rdfd vss 1f $ wire estimate
 Cw_rdfdb rdfdb vss 1f $ wire estimate
+Cw_rpus rpus vss 1f $ wire estimate
+Cw_rsn rsn vss 1f $ wire estimate
+Cw_rst1 rst1 vss 1f $ wire estimate
+Cw_rst2 rst2 vss 1f $ wire estimate
+Cw_rstop rstop vss 1f $ wire estimate
 Cw_rfc0 rfc0 vss 1f $ wire estimate
 Cw_rfclk rfclk vss 1f $ wire estimate
 Cw_fla fla vss 1f $ wire estimate

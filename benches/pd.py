@@ -1,15 +1,22 @@
-"""Window detector bench: offset and window widths from a skew search.
+"""Window detector bench: offset and window widths from a skew search, the half-period pattern.
 
-ref and fb come from 50 ohm sources with 50 ps ramps through rx receivers at
-800 MHz. Each run is one transient in which every cycle carries one probe
-skew (fb against ref); strobe stays high through the probes and a last probe at the far end
-(every output 1), then drops for one hold cycle in which fb returns to zero
-skew (fe, ce would read 0: outputs must not change).
+CLK_IN and CLK_FB come from 50 ohm sources with 50 ps ramps at 800 MHz, pass
+rx receivers and the REF/FBR pair (arm_gate each, held open),
+and reach the window detector as REF and FBR, each loaded like REF in the IP.
+Each run is one transient in which every cycle carries one probe skew (CLK_FB
+against CLK_IN at the pins); strobe stays high through the probes and a last
+probe at the far end (every output 1), then drops for one hold cycle in which
+fb returns to zero skew (fe, ce would read 0: outputs must not change).
 Three runs narrow each output's flip: a 25 ps grid over +-150 ps, then 4
 probes inside each bracket (5 ps), then 4 more inside the fine brackets
-(1 ps); the coarse flips stop at 5 ps. Skews are reported at the window
-detector's pins.
+(1 ps); the coarse flips stop at 5 ps. Skews are reported at the pins.
+A fourth run puts CLK_FB near half a period from CLK_IN, on both sides; the
+detector must read the fourth pattern (fe, fl) = (1, 0) there, which the
+controller takes as a false lock (R3, A6).
+The window is converted to fine steps with the largest step of the fine line,
+measured here in a short run of fine_line over its 17 codes.
 """
+import math
 import os
 import re
 import subprocess
@@ -30,12 +37,21 @@ INNER = 4                   # probes inside each bracket in later runs
 RUNS = 3
 # tighter than the default: timing decisions to 0.1 ps
 OPTIONS = "reltol=1e-4"
+# largest time step: halving it moves no figure by a tenth of its margin (A2)
+MAX_STEP_PS = float(os.environ.get("PD_MAX_STEP_PS", "20"))
 OUTPUTS = ("fe", "fl", "ce", "cl")
 FINE = ("fe", "fl")
+REF_CLOCKED = ("fe", "ce")      # flops B and D, clocked by REF
 COARSE_RESOLUTION_PS = 5.0
-# Nominal fine step per corner, the line bench's nominal value: to be replaced
-# by the fine step the line bench measures.
-FINE_STEP_PS = {"tt": 8.0, "ss_hot": 13.0, "ff_cold": 5.0}
+# a flop at its flip may resolve either way with the last cycle's history
+MIXED_FLIP_PS = 2.0
+# half-period probes: CLK_FB this far either side of T/2
+HALF_PERIOD_OFFSETS_PS = (-100.0, -40.0, 40.0, 100.0)
+READ_AFTER_PS = 150.0
+FINE_CODES = 16                 # fine_line: thermometer ft[15:0]
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELLS = ("rx", "saff", "window_pd", "arm_gate", "fine_line")
 
 
 def fail(message):
@@ -51,24 +67,18 @@ def environment():
             fail(f"{name} is not set")
         env[name] = os.environ[name]
     env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
-    if env["SIGNOFF_CORNER"] not in FINE_STEP_PS:
-        fail(f"no nominal fine step for corner {env['SIGNOFF_CORNER']}")
     return env
 
 
 def cell_files(netlist):
-    """Files to include: the netlist, plus window_pd and rx from analog/ when it lacks them."""
+    """Files to include: the netlist, which must hold every cell of the bench, and the kit's cells."""
     text = open(netlist).read().lower()
-    files = [netlist]
-    for cell in ("window_pd", "rx"):
+    for cell in CELLS:
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M):
-            path = os.path.join(ROOT, "analog", f"{cell}.spice")
-            if not os.path.exists(path):
-                fail(f"subcircuit {cell} neither in the netlist nor in analog/")
-            files.append(path)
-    if not re.search(r"^\s*\.subckt\s+saff\s", text, re.M):
-        fail("subcircuit saff is not in the netlist")
-    return files
+            fail(f"subcircuit {cell} is not in the netlist")
+    if not os.path.exists(KIT_CELLS):
+        fail(f"kit cells not found: {KIT_CELLS}")
+    return [netlist, KIT_CELLS]
 
 
 def pwl(edges, vdd):
@@ -80,62 +90,113 @@ def pwl(edges, vdd):
     return " ".join(points)
 
 
-def deck(env, files, skews, hold_skew):
-    """Deck for one run; skews are the probe cycles' source skews in ps."""
+def front_end(vdd):
+    """Sources, pads, receivers and the REF/FBR pair, loaded as in okaskew_track."""
+    return [
+        "Rref_source ref_source ref_pad 50",
+        "Rfb_source fb_source fb_pad 50",
+        "Cref_pad ref_pad 0 0.3p",
+        "Cfb_pad fb_pad 0 0.3p",
+        "xrx_ref ref_pad ref_in vdd 0 rx",
+        "xrx_fb fb_pad fb_in vdd 0 rx",
+        "Cw_ref_in ref_in 0 4f",
+        "Cw_fb_in fb_in 0 4f",
+        "* REF and FBR: arm gates held open",
+        "xref_gate ref_in vdd ref vdd 0 arm_gate",
+        "xfbr_gate fb_in vdd fb vdd 0 arm_gate",
+        "* the snapshot's armed gate on rx(CLK_IN), disarmed, and its twin on rx(CLK_FB)",
+        "xsnap_gate ref_in 0 snap_clk vdd 0 arm_gate",
+        "xsnap_twin fb_in 0 snap_twin vdd 0 arm_gate",
+        "Csnap_clk snap_clk 0 5f",
+        "Csnap_twin snap_twin 0 5f",
+        "* the rest of REF's and FBR's loads (line, divider, fine TDC, wire, pad),",
+        "* together the snapshot clock's load (54 saff clocks), as in okaskew_track",
+        "xref_load ref 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11",
+        "xfb_load fb 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11",
+    ]
+
+
+def deck(env, files, skews, hold_skew, half_period=False):
+    """Deck for one run; skews are the probe cycles' source skews in ps.
+
+    half_period: the probes sit near T/2, so flop B's decision on a probe comes
+    at the next REF edge; its outputs are read one period later, strobe drops
+    one period later, and the data pulse margins are measured.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     cycles = list([0.0] * WARMUP) + list(skews) + [hold_skew] * HOLD
     count = len(cycles)
     ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
     # fb falls on the next cycle's skew: every fb rising edge follows a low phase
     # of T/2, as in the loop, where a sampled edge comes several cycles after a
-    # code change (the strobe latches and the data replica settle slowly at ss_hot)
+    # code change
     following = list(cycles[1:]) + [cycles[-1]]
     fb_edges = [(START_PS + k * PERIOD_PS + s, START_PS + (k + 0.5) * PERIOD_PS + n)
                 for k, (s, n) in enumerate(zip(cycles, following))]
-    # strobe changes in REF's low phase, away from any probed fb edge
-    strobe_fall = START_PS + (WARMUP + len(skews) - 1 + 0.5) * PERIOD_PS + 100.0
-    stop = START_PS + count * PERIOD_PS + 300.0
+    last = WARMUP + len(skews) - 1
+    stop = START_PS + count * PERIOD_PS + READ_AFTER_PS + 400.0
+    if half_period:
+        # strobe stays high: the run reads patterns, not the hold
+        strobe_fall = stop + PERIOD_PS
+    else:
+        # 0.8 T after the last probe's REF edge at the source: the detector's
+        # pins lag the sources by rx and the pair (0.25 to 0.6 ns), so strobe
+        # lands after both of the last probe's edges there and before the
+        # hold cycle's edges
+        strobe_fall = START_PS + last * PERIOD_PS + 1000.0
     lines = ["* window_pd skew search", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
     if env["SIGNOFF_SEED"]:
         lines.append(f".option seed={int(env['SIGNOFF_SEED'])}")
     lines += [
         f".options method=trap {OPTIONS}",
-        "Vsupply vdd 0 {vdd}",
+        f"Vsupply vdd 0 {vdd}",
         f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
-        "Rref_source ref_source ref_pad 50",
         f"Vfb_source fb_source 0 pwl({pwl(fb_edges, vdd)})",
-        "Rfb_source fb_source fb_pad 50",
-        "Cref_pad ref_pad 0 0.3p",
-        "Cfb_pad fb_pad 0 0.3p",
-        "xrx_ref ref_pad ref vdd 0 rx",
-        "xrx_fb fb_pad fb vdd 0 rx",
-        "Cw_ref ref 0 5f",
-        "Cw_fb fb 0 5f",
+    ]
+    lines += front_end(vdd)
+    lines += [
         f"Vstrobe strobe 0 pwl(0 {vdd} {strobe_fall:.1f}p {vdd} {strobe_fall + RAMP_PS:.1f}p 0)",
         "xdut ref fb strobe fe fl ce cl vdd 0 window_pd",
-        f".tran 20p {stop:.1f}p",
+        f".tran 1p {stop:.1f}p 0 {MAX_STEP_PS}p",
     ]
     half = vdd / 2
     names = []
     for k in range(count):
-        lines.append(f".meas tran tr{k} when v(ref)={half} rise={k + 1}")
-        lines.append(f".meas tran tf{k} when v(fb)={half} rise={k + 1}")
+        # skew at the pins: pad crossings after each source edge
+        lines.append(f".meas tran tr{k} when v(ref_pad)={half} rise=1 td={ref_edges[k][0]:.1f}p")
+        lines.append(f".meas tran tf{k} when v(fb_pad)={half} rise=1 td={fb_edges[k][0]:.1f}p")
         names += [f"tr{k}", f"tf{k}"]
-        # read just before the next fb edge at the pin
-        if k + 1 < count:
-            read = fb_edges[k + 1][0] - 20.0
-        else:
-            read = stop - 10.0
+        # An output changes 0.4 to 1.1 ns after the source edge that clocks its
+        # flop (rx, pair, detector): read it READ_AFTER_PS after the next such
+        # edge, before that edge's decision lands. fb clocks fl and cl; REF
+        # clocks fe and ce, which for the half-period probes decide on the
+        # next REF edge, so they are read one period later.
+        read_fb = fb_edges[k + 1][0] + READ_AFTER_PS if k + 1 < count else stop - 10.0
+        lag = 2 if half_period else 1
+        read_ref = min(START_PS + (k + lag) * PERIOD_PS + READ_AFTER_PS, stop - 10.0)
         for output in OUTPUTS:
+            read = read_ref if output in REF_CLOCKED else read_fb
             lines.append(f".meas tran {output}{k} find v({output}) at={read:.1f}p")
             names.append(f"{output}{k}")
+    if half_period:
+        # data pulse end against the clock that must read it low, both flops
+        for k in range(WARMUP, last + 1):
+            ref_rise, fb_rise = ref_edges[k][0], fb_edges[k][0]
+            next_ref = START_PS + (k + 1) * PERIOD_PS
+            lines += [
+                f".meas tran clock_a{k} when v(xdut.ffclk)={half} rise=1 td={fb_rise:.1f}p",
+                f".meas tran data_a{k} when v(xdut.rdfd)={half} fall=1 td={ref_rise:.1f}p",
+                f".meas tran clock_b{k} when v(xdut.rfclk)={half} rise=1 td={next_ref:.1f}p",
+                f".meas tran data_b{k} when v(xdut.fdfd)={half} fall=1 td={fb_rise:.1f}p",
+            ]
+            names += [f"clock_a{k}", f"data_a{k}", f"clock_b{k}", f"data_b{k}"]
     lines.append(".end")
     return "\n".join(lines) + "\n", cycles, names
 
 
-def simulate(env, files, run, skews, hold_skew):
-    text, cycles, names = deck(env, files, skews, hold_skew)
+def simulate(env, files, run, skews, hold_skew, half_period=False):
+    text, cycles, names = deck(env, files, skews, hold_skew, half_period)
     path = os.path.join(env["SIGNOFF_DIR"], f"pd_run{run}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -169,7 +230,7 @@ def simulate(env, files, run, skews, hold_skew):
                 fail(f"run {run} cycle {k} {output}: {error}")
         bits[output] = [1 if level > 0.5 * vdd else 0 for level in levels[output]]
     # hold: the strobe-low cycles must leave every output as the last probe set it
-    for output in OUTPUTS:
+    for output in OUTPUTS if not half_period else ():
         for k in range(last + 1, len(cycles)):
             if bits[output][k] != bits[output][last]:
                 fail(f"run {run}: {output} changed with strobe low")
@@ -179,7 +240,7 @@ def simulate(env, files, run, skews, hold_skew):
     shift = [p - s for p, s in zip(pin, source)]
     if max(shift) - min(shift) > 1.0:
         fail(f"run {run}: pin skew does not follow the source skew ({min(shift):.2f} to {max(shift):.2f} ps)")
-    return pin, {output: levels[output][probes] for output in OUTPUTS}, sum(shift) / len(shift)
+    return pin, {output: levels[output][probes] for output in OUTPUTS}, sum(shift) / len(shift), values
 
 
 def resolution(bracket, unresolved):
@@ -188,6 +249,102 @@ def resolution(bracket, unresolved):
     if any(low < skew < high for skew in unresolved):
         return 0.5 * (high - low)
     return high - low
+
+
+def fine_step(env):
+    """Largest and mean step of fine_line over its 17 codes, rising and falling edges.
+
+    A 50 ohm clock source with 50 ps edges drives the line through a kit
+    inverter, and the line drives an inv_mux input; each code holds two
+    periods and the second period's edges are timed. Codes change while the
+    line input rests low, as the controller changes them.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    hold = 2
+    codes = list(range(FINE_CODES + 1))
+    stop = (len(codes) * hold + 1) * PERIOD_PS
+    ft = " ".join(f"ft{i}" for i in range(FINE_CODES))
+    lines = ["* fine_line steps", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    if env["SIGNOFF_SEED"]:
+        lines.append(f".option seed={int(env['SIGNOFF_SEED'])}")
+    lines += [
+        f".options method=trap {OPTIONS}",
+        f"Vsupply vdd 0 {vdd}",
+        f"Vclock clock_source 0 pulse(0 {vdd} 0 {RAMP_PS}p {RAMP_PS}p {PERIOD_PS / 2 - RAMP_PS}p {PERIOD_PS}p)",
+        "Rclock clock_source clock 50",
+        "xdrive_n line_in clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xdrive_p line_in clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Cw_line_in line_in 0 1f",
+        f"xfine line_in line_out {ft} vdd 0 fine_line",
+        "xnext_n next line_out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        "xnext_p next line_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+        "Cw_line_out line_out 0 1f",
+        "Cnext next 0 3f",
+    ]
+    # line_in rests low while the clock is high: codes change a quarter period in
+    for bit in range(FINE_CODES):
+        points = ["0 0"]
+        for index, code in enumerate(codes):
+            level = vdd if code > bit else 0.0
+            start = index * hold * PERIOD_PS + PERIOD_PS / 4
+            points.append(f"{start:.1f}p {points[-1].split()[1]}")
+            points.append(f"{start + 20.0:.1f}p {level}")
+        lines.append(f"Vft{bit} ft{bit} 0 pwl({' '.join(points)})")
+    # a quarter of the search runs' cap: steps of 6 to 16 ps
+    lines.append(f".tran 1p {stop:.1f}p 0 {MAX_STEP_PS / 4}p")
+    half = vdd / 2
+    names = []
+    for index in range(len(codes)):
+        timed = (index * hold + 1) * PERIOD_PS
+        # the driver inverts: line_in falls on the clock's rise, rises on its fall
+        for edge, td, sense in (("fall", timed - 20.0, "fall"), ("rise", timed + PERIOD_PS / 2 - 20.0, "rise")):
+            name = f"d{edge}{index}"
+            lines.append(f".meas tran {name} trig v(line_in) val={half} {sense}=1 td={td:.1f}p"
+                         f" targ v(line_out) val={half} {sense}=1 td={td:.1f}p")
+            names.append(name)
+    lines.append(".end")
+    path = os.path.join(env["SIGNOFF_DIR"], "pd_fine_line.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
+    with open(path.replace(".sp", ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"ngspice failed in the fine line run (see {path.replace('.sp', '.log')})")
+    try:
+        values = pdsearch.parse_measures(result.stdout.lower(), names)
+        largest, means = 0.0, []
+        for edge in ("rise", "fall"):
+            delays = [values[f"d{edge}{index}"] * 1e12 for index in range(len(codes))]
+            print(f"pd: fine line {edge} delays " + " ".join(f"{d:.1f}" for d in delays), file=sys.stderr)
+            largest = max(largest, pdsearch.largest_step(delays))
+            means.append(pdsearch.mean_step(delays))
+    except ValueError as error:
+        fail(f"fine line run: {error}")
+    return largest, sum(means) / len(means)
+
+
+def half_period_case(env, files):
+    """Fourth run: CLK_FB near T/2 on both sides; pattern flag and the worst data pulse margin."""
+    skews = [PERIOD_PS / 2 + offset for offset in HALF_PERIOD_OFFSETS_PS]
+    pin, levels, shift, values = simulate(env, files, 4, skews, skews[-1], half_period=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    try:
+        bits = {output: [pdsearch.level_to_bit(level, vdd) for level in levels[output]] for output in OUTPUTS}
+        clocks, falls = [], []
+        for k in range(WARMUP, WARMUP + len(skews)):
+            for flop in ("a", "b"):
+                clocks.append(values[f"clock_{flop}{k}"] * 1e12)
+                falls.append(values[f"data_{flop}{k}"] * 1e12)
+        margin = pdsearch.smallest_margin(clocks, falls)
+        ok = pdsearch.half_period_ok(bits["fe"], bits["fl"])
+    except ValueError as error:
+        fail(f"half-period run: {error}")
+    for skew, fe, fl, ce, cl in zip(pin, bits["fe"], bits["fl"], bits["ce"], bits["cl"]):
+        print(f"pd: half period: skew {skew:.1f} ps at the pins reads (fe, fl) = ({fe}, {fl}),"
+              f" (ce, cl) = ({ce}, {cl})", file=sys.stderr)
+    return ok, margin
 
 
 def main():
@@ -204,7 +361,7 @@ def main():
     brackets, shifts = {}, []
     for run in range(1, RUNS + 1):
         skews = sorted(skews)
-        pin, levels, shift = simulate(env, files, run, skews + [SPAN_PS], 0.0)
+        pin, levels, shift, _ = simulate(env, files, run, skews + [SPAN_PS], 0.0)
         shifts.append(shift)
         for output in OUTPUTS:
             try:
@@ -215,7 +372,7 @@ def main():
                 unsettled[output].extend(slow)
                 probed[output][0].extend(settled)
                 probed[output][1].extend(bits)
-                brackets[output] = pdsearch.bracket(*probed[output])
+                brackets[output] = pdsearch.bracket(*probed[output], tolerance=MIXED_FLIP_PS)
             except ValueError as error:
                 fail(f"run {run} {output}: {error}")
         spans = {output: resolution(brackets[output], unsettled[output]) for output in OUTPUTS}
@@ -227,7 +384,13 @@ def main():
         for output, (low, high) in brackets.items():
             # coarse flips stop at COARSE_RESOLUTION_PS: enough for a window one coarse step wide
             if output in FINE or spans[output] > COARSE_RESOLUTION_PS:
-                skews += pdsearch.probes_between(low, high, INNER)
+                count = INNER
+                if run == RUNS - 1:
+                    # last run: probes close enough for the resolution even when
+                    # the bracket still holds an unresolved probe
+                    target = 1.0 if output in FINE else COARSE_RESOLUTION_PS
+                    count = max(INNER, math.ceil((high - low) / target) - 1)
+                skews += pdsearch.probes_between(low, high, count)
     if widest > 1.0:
         fail(f"fine search resolution {widest:.2f} ps, above 1 ps")
     if coarse > COARSE_RESOLUTION_PS:
@@ -245,11 +408,17 @@ def main():
     flips = {output: pdsearch.flip_point(*brackets[output]) + shift for output in OUTPUTS}
     offset, width = pdsearch.window(flips["fl"], flips["fe"])
     coarse_offset, coarse_width = pdsearch.window(flips["cl"], flips["ce"])
+    pattern_ok, margin = half_period_case(env, files)
+    step, step_mean = fine_step(env)
     print(f"offset_ps = {offset:.3f}")
     print(f"window_ps = {width:.3f}")
-    print(f"window_fine_steps = {width / FINE_STEP_PS[corner]:.4f}")
+    print(f"fine_step_ps = {step:.3f}")
+    print(f"fine_step_mean_ps = {step_mean:.3f}")
+    print(f"window_fine_steps = {width / step:.4f}")
     print(f"coarse_window_ps = {coarse_width:.3f}")
     print(f"coarse_offset_ps = {coarse_offset:.3f}")
+    print(f"half_period_pattern_ok = {pattern_ok}")
+    print(f"half_period_margin_ps = {margin:.3f}")
 
 
 if __name__ == "__main__":

@@ -68,11 +68,14 @@ def split_unsettled(skews, volts, vdd):
     return settled, bits, unsettled
 
 
-def bracket(skews, bits):
+def bracket(skews, bits, tolerance=0.0):
     """(last skew reading 0, first skew reading 1) for an output rising with skew.
 
-    Probes may come in any order. Raises when the input is empty, of unequal
-    length, not 0/1, not monotonic, or when the flip lies outside the probes.
+    Probes may come in any order. A flop right at its flip may resolve either
+    way with the previous cycle's history: a 1 below a 0 by at most tolerance
+    widens the bracket to hold both. Raises when the input is empty, of unequal
+    length, not 0/1, not monotonic beyond tolerance, or when the flip lies
+    outside the probes.
     """
     if len(skews) == 0 or len(skews) != len(bits):
         raise ValueError("bracket needs equal, non-empty lists of skews and bits")
@@ -86,7 +89,15 @@ def bracket(skews, bits):
         raise ValueError("flip not bracketed: every probe reads the same")
     low, high = max(zeros), min(ones)
     if low >= high:
-        raise ValueError(f"not monotonic: 0 at {low} with 1 at {high}")
+        if low - high > tolerance or not tolerance >= 0:
+            raise ValueError(f"not monotonic: 0 at {low} with 1 at {high}")
+        # the flip lies among the mixed probes: from the probe below the first 1
+        # to the probe above the last 0
+        below = [skew for skew, _ in pairs if skew < high]
+        above = [skew for skew, _ in pairs if skew > low]
+        if not below or not above:
+            raise ValueError("flip not bracketed: mixed probes at the end of the range")
+        return max(below), min(above)
     return low, high
 
 
@@ -116,3 +127,54 @@ def window(early_flip, late_flip):
         if not math.isfinite(value):
             raise ValueError(f"bad flip {value}")
     return 0.5 * (early_flip + late_flip), late_flip - early_flip
+
+
+def largest_step(delays):
+    """Largest absolute difference between successive delays (a code sweep)."""
+    if len(delays) < 2:
+        raise ValueError("a step needs at least two delays")
+    for value in delays:
+        if not math.isfinite(value):
+            raise ValueError(f"bad delay {value}")
+    return max(abs(b - a) for a, b in zip(delays[:-1], delays[1:]))
+
+
+def mean_step(delays):
+    """Span of a code sweep over its number of steps; raises unless the delay grows."""
+    if len(delays) < 2:
+        raise ValueError("a step needs at least two delays")
+    for value in delays:
+        if not math.isfinite(value):
+            raise ValueError(f"bad delay {value}")
+    step = (delays[-1] - delays[0]) / (len(delays) - 1)
+    if not step > 0:
+        raise ValueError(f"delay does not grow with the code ({delays[0]} to {delays[-1]})")
+    return step
+
+
+def smallest_margin(clock_times, data_falls):
+    """Worst time by which a data pulse has ended before the clock that must read it low.
+
+    clock_times and data_falls pair up; a negative result means some clock met its data still high.
+    """
+    if len(clock_times) == 0 or len(clock_times) != len(data_falls):
+        raise ValueError("margin needs equal, non-empty lists of clock and data times")
+    margins = []
+    for clock, fall in zip(clock_times, data_falls):
+        if not (math.isfinite(clock) and math.isfinite(fall)):
+            raise ValueError(f"bad time ({clock}, {fall})")
+        margins.append(clock - fall)
+    return min(margins)
+
+
+def half_period_ok(early, late):
+    """1 when every half-period probe reads the fourth pattern (fe, fl) = (1, 0), else 0.
+
+    early: fe bits, late: fl bits, one a probe.
+    """
+    if len(early) == 0 or len(early) != len(late):
+        raise ValueError("pattern needs equal, non-empty lists of fe and fl bits")
+    for bit in list(early) + list(late):
+        if bit not in (0, 1):
+            raise ValueError(f"bad bit {bit}")
+    return int(all(fe == 1 and fl == 0 for fe, fl in zip(early, late)))

@@ -79,3 +79,49 @@ def test_split_unsettled():
         pdsearch.split_unsettled([0.0, 1.0], [0.0], 1.8)
     with pytest.raises(ValueError):
         pdsearch.split_unsettled([0.0], [float("nan")], 1.8)
+
+
+def test_bracket_tolerates_a_mixed_flip():
+    skews = [-20.0, -19.0, -18.0, -17.0]
+    bits = [0, 1, 0, 1]
+    assert pdsearch.bracket(skews, bits, tolerance=2.0) == (-20.0, -17.0)
+    assert pdsearch.bracket(skews[::-1], bits[::-1], tolerance=2.0) == (-20.0, -17.0)
+    with pytest.raises(ValueError):
+        pdsearch.bracket(skews, bits)
+    with pytest.raises(ValueError):
+        pdsearch.bracket([0.0, 5.0, 10.0, 15.0], [0, 1, 0, 1], tolerance=2.0)
+
+
+def test_fine_steps_from_a_sweep():
+    delays = [100.0, 108.0, 116.0, 130.0, 138.0]
+    assert pdsearch.largest_step(delays) == pytest.approx(14.0)
+    assert pdsearch.largest_step(delays[::-1]) == pytest.approx(14.0)
+    assert pdsearch.mean_step(delays) == pytest.approx(9.5)
+    with pytest.raises(ValueError):
+        pdsearch.mean_step(delays[::-1])
+    with pytest.raises(ValueError):
+        pdsearch.largest_step([100.0])
+    with pytest.raises(ValueError):
+        pdsearch.largest_step([100.0, float("nan")])
+
+
+def test_smallest_margin_picks_the_worst_and_keeps_its_sign():
+    clocks = [1000.0, 2000.0]
+    falls = [900.0, 1950.0]
+    assert pdsearch.smallest_margin(clocks, falls) == pytest.approx(50.0)
+    assert pdsearch.smallest_margin(clocks[::-1], falls[::-1]) == pytest.approx(50.0)
+    assert pdsearch.smallest_margin([1000.0], [1030.0]) == pytest.approx(-30.0)
+    with pytest.raises(ValueError):
+        pdsearch.smallest_margin([1000.0], [])
+    with pytest.raises(ValueError):
+        pdsearch.smallest_margin([1000.0], [float("nan")])
+
+
+def test_half_period_pattern():
+    assert pdsearch.half_period_ok([1, 1], [0, 0]) == 1
+    assert pdsearch.half_period_ok([1, 0], [0, 1]) == 0
+    assert pdsearch.half_period_ok([0, 1], [1, 0]) == 0
+    with pytest.raises(ValueError):
+        pdsearch.half_period_ok([1], [0, 0])
+    with pytest.raises(ValueError):
+        pdsearch.half_period_ok([1, 2], [0, 0])

@@ -1,13 +1,19 @@
 * okaskew tracking path
-.subckt okaskew_track clk_in clk_fb clk_out clk_ctl ref fb_seen fe fl ce cl
+.subckt okaskew_track clk_in clk_fb clk_out clk_ctl ref ref_in fbr fb_seen fe fl ce cl
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53
 + ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15
 + inv off tdc fb_clr vdd vss
 
 * receivers
-xrx_in clk_in ref vdd vss rx
-xrx_fb clk_fb fbr vdd vss rx
+xrx_in clk_in ref_in vdd vss rx
+xrx_fb clk_fb fb_in vdd vss rx
+
+* REF and FBR: arm gates held open. The snapshot's armed gate on ref_in (in okaskew_tdc) is
+* the third copy; its twin here loads fb_in alike (R8, R16)
+xref_gate ref_in vdd ref vdd vss arm_gate
+xfbr_gate fb_in vdd fbr vdd vss arm_gate
+xsnap_twin fb_in vss snap_twin vdd vss arm_gate
 
 * delay path
 xline ref cout fbr ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 tdc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 vdd vss coarse_line
@@ -23,9 +29,18 @@ xpd ref fbr strobe fe fl ce cl vdd vss window_pd
 xfbclr fb_clr vss vss vdd vdd fb_clr_n sky130_fd_sc_hd__inv_1
 xfbseen fbr vdd fb_clr_n vss vss vdd vdd fb_seen sky130_fd_sc_hd__dfrtp_1
 
-* wire estimates on the long nets
-Cw_ref ref vss 10f $ wire estimate, REF spans line, divider, detector and snapshot
-Cw_fbr fbr vss 6f $ wire estimate
+* REF and FBR loads. REF: line input, divider, detector, fine TDC stop. FBR: the line's TDC-mode
+* entry, detector, fine TDC start, fb_seen flop, and a trim for REF's divider and retiming gates
+* (estimate). Each is padded to the snapshot clock's load, 54 saff clocks and 20 fF of spine
+* (about a 11 x 11 um mim capacitor in a bench), so all three arm gates switch alike.
+Cw_ref ref vss 10f $ wire estimate, REF spans line, divider, detector and fine TDC
+Cw_fbr fbr vss 10f $ wire estimate, routed as REF
+Ctrim_fbr fbr vss 4f $ estimate: REF's divider input and the cell 0 retiming gates over the fb_seen clock
+xref_pad ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ to the snapshot clock's load
+xfbr_pad fbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ to the snapshot clock's load
+Cw_ref_in ref_in vss 4f $ wire estimate, to the snapshot's gate
+Cw_fb_in fb_in vss 4f $ wire estimate, routed as ref_in
+Cw_snap_twin snap_twin vss 5f $ wire estimate, as the snapshot's gate output before its spine
 Cw_cout cout vss 1f $ wire estimate
 Cw_fout fout vss 1f $ wire estimate
 Cw_mux_y mux_y vss 1f $ wire estimate

@@ -1,14 +1,9 @@
 * snapshot flops
-.subckt snapshot ref arm stop_ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 qb20 qb21 qb22 qb23 qb24 qb25 qb26 qb27 qb28 qb29 qb30 qb31 qb32 qb33 qb34 qb35 qb36 qb37 qb38 qb39 qb40 qb41 qb42 qb43 qb44 qb45 qb46 qb47 qb48 qb49 qb50 qb51 qb52 qb53 vdd vss
+.subckt snapshot ref_in arm tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 qb20 qb21 qb22 qb23 qb24 qb25 qb26 qb27 qb28 qb29 qb30 qb31 qb32 qb33 qb34 qb35 qb36 qb37 qb38 qb39 qb40 qb41 qb42 qb43 qb44 qb45 qb46 qb47 qb48 qb49 qb50 qb51 qb52 qb53 vdd vss
 
-* armed REF edge: the clock gate's latch opens only while ref is low, so arm may move at any phase
-xgate ref arm vss vss vdd vdd snap_g sky130_fd_sc_hd__dlclkp_1
-xclkbuf snap_g vss vss vdd vdd snap_clk sky130_fd_sc_hd__clkbuf_8 $ 54 saff clocks, edge under 30 ps
-
-* stop reference: the same gate and buffer, always enabled, same load
-xstop_gate ref vdd vss vss vdd vdd stop_g sky130_fd_sc_hd__dlclkp_1
-xstop_buf stop_g vss vss vdd vdd stop_ref sky130_fd_sc_hd__clkbuf_8
-xstop_c stop_ref vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matches the 54 saff clock inputs
+* armed REF edge: rx(CLK_IN) through the third copy of REF's arm gate and buffer, so the flops
+* sample at REF's edge (R8); the gate's latch opens only while ref_in is low, so arm may move at any phase
+xgate ref_in arm snap_clk vdd vss arm_gate
 
 * threshold for db: a self-biased NAND-shaped stage, as the taps are NAND outputs
 xvr_p1 vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up width
@@ -17,8 +12,6 @@ xvr_n1 vref vref vr_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xvr_n2 vr_m vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NAND stack, on
 xvr_c vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds vref against 54 kicks
 Cw_vr_m vr_m vss 0.5f $ wire estimate
-Cw_snap_g snap_g vss 2f $ wire estimate
-Cw_stop_g stop_g vss 2f $ wire estimate
 
 * flops
 xs0 snap_clk tap0 vref q0 qb0 vdd vss saff

@@ -10,6 +10,11 @@
 * Flops C and D sample the short data path (dc near 0): coarse window about
 * 2a. Each pin clocks its own flops through a strobe latch (transparent while
 * that pin is low) and an AND gate; the two sides are mirror images.
+* The fine data is a pulse: it rises with the replica's decision and ends when
+* the pin, delayed by about 0.4 T at 800 MHz, cuts the replica's output stage.
+* It no longer waits for the replica's precharge (A7), and with CLK_FB near
+* half a period from REF both flops find the other's data low, the pattern
+* (fe, fl) = (1, 0) that the controller takes as a false lock (R3, A6).
 .subckt window_pd ref fb strobe fe fl ce cl vdd vss
 * side f: fb clocks flops A (fl) and C (cl), sends fb data to the ref side
 * pin receivers: clock and data

@@ -1,6 +1,6 @@
 * arm gate and clock buffer
 * One copy makes REF (en held high), one FBR (en held high), one the snapshot's clock (en = arm),
-* so the three edges differ only by mismatch when their loads are equal (R8, R16). Timed path:
+* so REF and FBR, equally loaded, differ only by mismatch (R8, R16). Timed path:
 * NAND2 and three inverters, wide devices for matching (the kit's dlclkp_1 and clkbuf_16 gave
 * 12 to 29 ps between two copies at ss_hot). en is latched while in is low, so arm may move at
 * any phase and only whole pulses pass.

@@ -31,13 +31,11 @@ xfbseen fbr vdd fb_clr_n vss vss vdd vdd fb_seen sky130_fd_sc_hd__dfrtp_1
 
 * REF and FBR loads. REF: line input, divider, detector, fine TDC stop. FBR: the line's TDC-mode
 * entry, detector, fine TDC start, fb_seen flop, and a trim for REF's divider and retiming gates
-* (estimate). Each is padded to the snapshot clock's load, 54 saff clocks and 20 fF of spine
-* (about a 11 x 11 um mim capacitor in a bench), so all three arm gates switch alike.
+* (estimate). Neither is padded to the snapshot clock's load: two 200 fF pads cost about 1.1 mW at
+* 800 MHz, and the snapshot's later edge only shifts the coarse reading, which the residue corrects.
 Cw_ref ref vss 10f $ wire estimate, REF spans line, divider, detector and fine TDC
 Cw_fbr fbr vss 10f $ wire estimate, routed as REF
 Ctrim_fbr fbr vss 4f $ estimate: REF's divider input and the cell 0 retiming gates over the fb_seen clock
-xref_pad ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ to the snapshot clock's load
-xfbr_pad fbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ to the snapshot clock's load
 Cw_ref_in ref_in vss 4f $ wire estimate, to the snapshot's gate
 Cw_fb_in fb_in vss 4f $ wire estimate, routed as ref_in
 Cw_snap_twin snap_twin vss 5f $ wire estimate, as the snapshot's gate output before its spine

@@ -109,10 +109,10 @@ def front_end(vdd):
         "xsnap_twin fb_in 0 snap_twin vdd 0 arm_gate",
         "Csnap_clk snap_clk 0 5f",
         "Csnap_twin snap_twin 0 5f",
-        "* the rest of REF's and FBR's loads (line, divider, fine TDC, wire, pad),",
-        "* together the snapshot clock's load (54 saff clocks), as in okaskew_track",
-        "xref_load ref 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11",
-        "xfb_load fb 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11",
+        "* the rest of REF's and FBR's loads in okaskew_track (line or its TDC entry,",
+        "* divider or fb_seen flop, fine TDC, wire): about 35 fF each",
+        "xref_load ref 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+        "xfb_load fb 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
     ]
 
 

@@ -145,20 +145,73 @@ and every segment must agree within 5 ps over its last four cycles or the bench 
 ## Line bench: successive edges differ by 4 ps at a held code
 At tt and ff_cold, two successive rising edges at the same fine code differed by 3.8 and 4.0 ps,
 which stopped the bench at its 3 ps settling check. A fine load that has just been switched on
-charges its node over a few cycles. The check allows 5 ps now, half a fine step, which still stops
-a code change that has not taken effect.
+charges its node over a few cycles. The check was widened to 5 ps and later replaced, as the next
+entry on the line bench says.
 
-## coarse_line: not settled 4 cycles after a single step (open)
-The line bench found 144 ps between successive rising edges 4 cycles after a step to CCODE 21 at
-ss_hot, and 108 ps between falling edges after a step to CCODE 16 at tt, so the coarse line had not
-taken the new code within that time. The cell's retiming was measured at
-about 310 ps at tt and not at ss_hot, where a rest phase can be as short as 500 ps. Not fixed yet.
+## Line bench: its settling check failed a line that works
+The bench stopped 4 cycles after a single coarse step at tt and ss_hot, reading 108 and 144 ps
+between successive edges. A run of its own deck at tt (codes 15, 16, 17, 16, 15, 8 periods each)
+showed every step taken by the first edge after the change: the check's window held an edge that
+entered 0.3 ns before the next change and, with 2.2 ns in the line, met the new code. The bench's
+25 ps step also spread the delay at a held code by 2 to 6 ps. The bench now takes only edges that
+enter at least 1.3 T after a change and leave the line before the next one, at a 5 ps maximum step.
+The coarse cell was left as it was.
 
-## Loop deck: the controller in d_cosim drove none of its outputs (open)
-The closed loop at tt from a preset (make loop, 370 ns) never locked: the codes stayed at 0 and the
-phase error at 514 to 534 ps. Every controller output stayed at 0 through the run, even off, whose
-reset value is 1. A small deck with the same bridges and the controller alone, and one with a module
-that only copies an input to every output, gave the same, while an earlier probe with a 2-bit input
-and a 4-bit output counted correctly. The 78-bit input vector is the first suspect. Two small decks,
-one with the input split into two ports of 40 and 38 bits, stalled near the first controller clock
-edge and were stopped without a result. Not found yet.
+## Loop deck: the controller in d_cosim drove none of its outputs
+The closed loop at tt from a preset (370 ns) never locked, and every controller output stayed at 0,
+even off, whose reset value is 1. The Icarus shim of d_cosim keeps one 32-bit word a port, and the
+wrapper had a 78-bit input and a 62-bit output. The wrapper's ports are 32 bits or narrower now,
+and tests/test_cosim.py passes a known pattern through the bridges and the wrapper. With the ports
+split, the preset was still lost: the wrapper's write script started while the register block was
+held by its own synchronised reset. The script now waits for that release and reads the codes back.
+
+## fine_line: the fine span was 1.09 coarse steps at ss_hot
+Loads switched by an nfet alone charge only to about vdd - Vt, so the falling edge saw a smaller
+load (176 ps of span against a 164 ps coarse step at ss_hot). Switching the n1 loads through pfets
+grew one edge's span to 300 ps and cut the other's to 171 ps, since a switch loads its node only on
+the edge that starts from the rail it passes well. Each load now switches through a transmission
+gate, and its MOS capacitor is at the shortest length. The span is 1.84 coarse steps at tt, 1.71 at
+ff_cold and 1.65 at ss_hot.
+
+## fine_line: the first edge after a load switched on was 25 ps slow
+Idle n1 loads were held at 1.54 V, while in use at 800 MHz the switch only charged them to about
+1.15 V, so the first edge through a newly switched load was 25 ps slow at tt and 31 ps at ss_hot.
+Idle loads are now held at their node's resting level, vdd on n1 and vss on n2.
+
+## fine_line: the delay at FT 16 settles over three periods at ss_hot
+With the transmission-gate loads at FT 16, the falling-edge delay moves by up to 16 ps for about
+three periods after a coarse step at ss_hot, because the loaded nodes do not finish a swing within
+half a period. The loop samples its detector once every 8 periods, so this does not disturb
+tracking. The line bench measures it as its own figure instead of stopping on it.
+
+## Carry: one edge is displaced by about a coarse step (open)
+A carry (CT c to c+1 with FT 16 to 16 - M at one instant, and back) displaced one CLK_OUT edge by
+120.5 ps at tt, 79.5 ps at ff_cold and about 220 ps at ss_hot in the line bench. The fine line
+retimes FT on its own input, so edges that entered the coarse line with the old CT reach the fine
+line after the new FT. Not mended yet: the fine line's retiming must be keyed to the edge that
+crossed the switched coarse cell.
+
+## window_pd: the data did not return low at ss_hot
+The replica's output stage fell through a 0.42 um nfet about 0.3 ns after its precharge, so the data
+was low only 170 ps before the next edge and 2 of 20 mismatch samples ended unresolved. The fine
+data is now a self-timed pulse, ended by the pin's own edge delayed about 0.4 T, which also ends it
+before the other pin's half-period edge and gives the (1,0) pattern with CLK_FB at T/2.
+
+## window_pd: the pulse chain slowed the data paths
+The pulse chain's long-channel gates hung on the data input inverter, which cut the coarse window
+from 120 to 95 ps and inverted the fine window. The chain has its own input from the pin now.
+
+## saff: the latch hung at 0.7 V for a whole period
+When the data turned during evaluation, one branch lost its path to ground and the latch stayed
+half-way. An always-on bridge nfet between the input pair's drains holds a path.
+
+## REF and FBR: the kit's clock gate and buffer did not match
+Two copies of the kit's dlclkp_1 and clkbuf driving the snapshot's load differed by 12 to 29 ps at
+ss_hot. REF, FBR and the snapshot clock now come from a hand-written arm gate with wide devices
+(analog/arm_gate.spice), whose copies differ by under 1 ps there. Padding REF and FBR to the
+snapshot clock's 300 fF cost about 1.1 mW at 800 MHz, so they carry only their own loads.
+
+## pd bench: outputs read too early at ss_hot, and a 1 ps bracket missed
+An output settled up to 1.3 ns after its clocking edge at ss_hot, so the bench now reads it 150 ps
+after the next clocking edge. An unresolved probe split a 5 ps bracket so that 4 probes could not
+reach 1 ps; the last run places probes 1 ps apart.

@@ -132,3 +132,11 @@ def mean_power(time, voltage, current, begin, end):
     grid = np.concatenate(([begin], time[inside], [end]))
     value = np.interp(grid, time, power)
     return float(np.trapezoid(value, grid) / (end - begin))
+
+
+def largest_distance(values):
+    """Largest magnitude among values, of either sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise EdgeError("no values, or values not finite")
+    return float(np.max(np.abs(values)))

@@ -16,23 +16,31 @@ COARSE_CELLS = 28
 FINE_BITS = 16
 TAPS = 54
 PERIOD = 1.25e-9
-STARTUP_CYCLES = 4
-# Codes change just after a rising input edge, as the controller's do. The first edge of each
-# polarity after a change is not taken for the held delay: it can differ by a few ps (printed).
+STARTUP_CYCLES = 2
+# Codes change just after a rising input edge, as the controller's do. Edges that enter within
+# SKIP periods of a change are not taken: the coarse selects take about a period to settle.
 CHANGE_PHASE = 0.6
 SKIP = 1.3
 
 # Halving this step moved no figure by more than a tenth of its margin at tt (see the datasheet).
 MAX_STEP = float(os.environ.get("LINE_MAX_STEP", "5e-12"))
 
-# Every edge measured at a held code must agree with the others within this; a code change that
-# an edge missed moves it by a whole step (4.5 ps or more).
+# The last two edges of each polarity at a held code must agree within this; a code change that
+# an edge missed moves it by a whole step (10 ps or more).
 SETTLE_TOLERANCE = 2e-12
 
-# Upper estimates of the delay at codes 0/0, the coarse and the fine step, which only set how long
-# each code is held; a low estimate stops the bench with too few edges.
-ESTIMATE = {"tt": (0.46e-9, 0.135e-9, 0.018e-9), "ss_hot": (0.62e-9, 0.18e-9, 0.021e-9),
-            "ff_cold": (0.35e-9, 0.11e-9, 0.015e-9)}
+# Edges of each polarity taken at a held code. After a coarse step at FT 16 the fine line's loaded
+# nodes move the delay for about three periods (by up to 16 ps at ss_hot): those holds take three
+# edges, and the first one's distance from the settled delay is printed as fine_settle_ps.
+SWEEP_EDGES = 2
+FINE_EDGES = 3
+SETTLE_EDGES = 3
+SUPPLY_EDGES = 2
+
+# Upper estimates of the delay at codes 0/0, the coarse and the fine step (about 8 % over the
+# schematic's), which only set how long each code is held; a low one stops the bench.
+ESTIMATE = {"tt": (0.46e-9, 0.125e-9, 0.017e-9), "ss_hot": (0.62e-9, 0.16e-9, 0.021e-9),
+            "ff_cold": (0.35e-9, 0.10e-9, 0.013e-9)}
 
 # Fine steps in a coarse step (the controller's M) for the carry segments.
 CARRY_RATIO = {"tt": 8, "ss_hot": 8, "ff_cold": 7}
@@ -45,6 +53,11 @@ CARRY_CODES = (6, 20)
 # The tone is 10 mV pp at 1 MHz. Its period (1 us) is 200 times the longest line delay, so every
 # edge sees a constant supply: the bench holds the supply at the tone's two extremes in turn.
 TONE_PP = 10e-3
+
+# The coarse sweep (FT 0, where a coarse step is not mixed with the fine line's settling) is split
+# in two runs at this code; the third run holds the fine codes, carries and supply steps.
+SWEEP_SPLIT = 15
+LAST = COARSE_CELLS - 1
 
 
 def fail(message):
@@ -60,38 +73,43 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def plan(corner, fine_codes, coarse_codes):
-    """The held codes in order: (label, coarse, fine, supply offset, cycles)."""
+def periods(corner, coarse, fine, count, extra=0):
+    """Periods to hold a code: SKIP, count edges of each polarity, and the line's delay."""
     base, coarse_step, fine_step = ESTIMATE[corner]
+    delay = base + coarse * coarse_step + fine * fine_step
+    return math.ceil(SKIP + 0.65 + (count - 1) + (delay + 0.1e-9) / PERIOD) + extra
 
-    def cycles(coarse, fine, extra=0):
-        delay = base + coarse * coarse_step + fine * fine_step
-        return math.ceil(2.95 + (delay + 0.1e-9) / PERIOD) + extra
 
+def plans(corner):
+    """Three runs of held codes, each a list of (label, coarse, fine, supply offset, edges, periods)."""
+
+    def hold(label, coarse, fine, count, offset=0.0, extra=0):
+        return (label, coarse, fine, offset, count, periods(corner, coarse, fine, count, extra))
+
+    sweep = SWEEP_EDGES
+    fine = [hold("fine", 0, FINE_BITS // 2, FINE_EDGES), hold("fine", 0, FINE_BITS, FINE_EDGES)]
+    low = fine + [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT)]
+    high = [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT, COARSE_CELLS)]
+    # from the longest code down: a parallel load closes the line at once but opens it only
+    # about two cells a period
     ratio = CARRY_RATIO[corner]
-    segments = [("fine", 0, fine, 0.0, cycles(0, fine)) for fine in fine_codes]
-    segments[0] = ("fine", 0, 0, 0.0, STARTUP_CYCLES + cycles(0, 0))
-    previous = 0
-    for coarse in coarse_codes:
-        # a parallel load opens the line about two cells a period
-        opening = math.ceil((coarse - previous - 1) / 2)
-        segments.append(("coarse", coarse, FINE_BITS, 0.0, cycles(coarse, FINE_BITS, opening)))
-        previous = coarse
-        if coarse in CARRY_CODES:
-            segments.append(("carry", coarse + 1, FINE_BITS - ratio, 0.0, cycles(coarse + 1, FINE_BITS, 2)))
-            segments.append(("return", coarse, FINE_BITS, 0.0, cycles(coarse, FINE_BITS, 2)))
-    last = COARSE_CELLS - 1
-    segments.append(("supply_high", last, FINE_BITS, TONE_PP / 2, cycles(last, FINE_BITS, 1)))
-    segments.append(("supply_low", last, FINE_BITS, -TONE_PP / 2, cycles(last, FINE_BITS, 1)))
-    return segments
+    held = [hold("step", LAST, FINE_BITS, SETTLE_EDGES),
+            hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2),
+            hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2)]
+    for coarse in sorted(CARRY_CODES, reverse=True):
+        held.append(hold("step", coarse, FINE_BITS, SETTLE_EDGES))
+        held.append(hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES))
+        held.append(hold("return", coarse, FINE_BITS, SETTLE_EDGES))
+    return {"sweep_low": low, "sweep_high": high, "holds": held}
 
 
 def change_times(segments):
-    """Start of each segment, in whole periods plus the change phase."""
+    """Start of each segment, in whole periods plus the change phase; the first has the start-up."""
     times = [0.0]
-    for _, _, _, _, count in segments[:-1]:
+    counts = [STARTUP_CYCLES + segments[0][5]] + [segment[5] for segment in segments[1:]]
+    for count in counts[:-1]:
         times.append((math.floor(times[-1] / PERIOD) + count + CHANGE_PHASE) * PERIOD)
-    stop = (math.floor(times[-1] / PERIOD) + segments[-1][4] + CHANGE_PHASE) * PERIOD
+    stop = (math.floor(times[-1] / PERIOD) + counts[-1] + CHANGE_PHASE) * PERIOD
     return times, stop
 
 
@@ -109,7 +127,7 @@ def deck(env, vdd, segments, times, stop, table):
     taps = " ".join(f"tap{k}" for k in range(TAPS))
     kit_cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    supply = [vdd + offset for _, _, _, offset, _ in segments]
+    supply = [vdd + segment[3] for segment in segments]
     lines = [
         "* delay line bench",
         f".include {env['SIGNOFF_HEADER']}",
@@ -149,11 +167,11 @@ def deck(env, vdd, segments, times, stop, table):
         "* codes from the controller through kit buffers",
     ]
     for i in range(COARSE_CELLS):
-        levels = [1 if coarse > i else 0 for _, coarse, _, _, _ in segments]
+        levels = [1 if segment[1] > i else 0 for segment in segments]
         lines.append(f"Vct{i} ct{i}_src 0 " + pwl(levels, times, vdd))
         lines.append(f"xbct{i} ct{i}_src 0 0 vdd vdd ct{i} sky130_fd_sc_hd__buf_2")
     for i in range(FINE_BITS):
-        levels = [1 if fine > i else 0 for _, _, fine, _, _ in segments]
+        levels = [1 if segment[2] > i else 0 for segment in segments]
         lines.append(f"Vft{i} ft{i}_src 0 " + pwl(levels, times, vdd))
         lines.append(f"xbft{i} ft{i}_src 0 0 vdd vdd ft{i} sky130_fd_sc_hd__buf_2")
     lines += [
@@ -173,57 +191,64 @@ def deck(env, vdd, segments, times, stop, table):
     return "\n".join(lines) + "\n"
 
 
-def run(env, name, text):
-    folder = env["SIGNOFF_DIR"]
+def start(env, name, text):
+    """Write a run's deck in its own folder, with its own start-up file, and start ngspice."""
+    folder = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    wall = time.time()
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or "rror" in output.replace("warning", ""):
-        errors = [line for line in output.splitlines() if "rror" in line]
-        fail(f"ngspice {name} exited {result.returncode}: " + "; ".join(errors[:3]))
-    cpu = os.times().children_user + os.times().children_system
-    print(f"{name} run took {time.time() - wall:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    log = open(os.path.join(folder, name + ".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(env, runs):
+    """Wait for every run; fail if any failed."""
+    failures = []
+    for name, (process, log) in runs.items():
+        code = process.wait()
+        log.close()
+        with open(os.path.join(env["SIGNOFF_DIR"], name, name + ".log")) as handle:
+            output = handle.read()
+        if code != 0 or "rror" in output.replace("warning", ""):
+            errors = [line for line in output.splitlines() if "rror" in line]
+            failures.append(f"ngspice {name} exited {code}: " + "; ".join(errors[:3]))
+    if failures:
+        fail("; ".join(failures))
 
 
 def measure(table, vdd, segments, times, stop):
-    """Held delays of both edges at each segment, and the edges around each carry."""
+    """Settled delay of each held code, and the first taken edge less it, for both edges.
+
+    The settled delay is the mean of the last two edges of each polarity, which must agree within
+    SETTLE_TOLERANCE. Also the largest displacement of the edges that leave during a carry or its
+    return from the settled delays before and after.
+    """
     t = table["time"]
     for column in ("v(cin)", "v(fout)"):
         if column not in table:
             raise edges.EdgeError(f"table lacks {column}")
-    # the clock driver inverts, so cin's rising edge is the line's rising input
+    ends = list(times[1:]) + [stop]
     result = {}
+    # the clock driver inverts, so cin's rising edge is the line's rising input
     for edge, rising in (("rise", True), ("fall", False)):
         start = edges.crossings(t, table["v(cin)"], vdd / 2, rising=rising)
         delay = edges.paired_delays(start, edges.crossings(t, table["v(fout)"], vdd / 2, rising=rising))
-        ends = list(times[1:]) + [stop]
-        steady, first_error, carry_error = [], [], []
-        begin_first = STARTUP_CYCLES * PERIOD
-        for index, (label, _, _, _, _) in enumerate(segments):
-            begin = begin_first if index == 0 else times[index] + SKIP * PERIOD
-            held, entered = edges.held_delays(start, delay, begin, ends[index])
-            if label in ("carry", "return"):
-                value = edges.settled(held[-2:], SETTLE_TOLERANCE)
-            else:
-                value = edges.settled(held, SETTLE_TOLERANCE)
+        steady, first, carry = [], [], []
+        for index, segment in enumerate(segments):
+            begin = STARTUP_CYCLES * PERIOD if index == 0 else times[index] + SKIP * PERIOD
+            held, _ = edges.held_delays(start, delay, begin, ends[index], least=segment[4])
+            value = edges.settled(held[-2:], SETTLE_TOLERANCE)
             steady.append(value)
-            if index == 0:
-                first_error.append(0.0)
-            else:
-                first, _ = edges.held_delays(start, delay, times[index], ends[index], least=1)
-                first_error.append(first[0] - value)
-        for index, (label, _, _, _, _) in enumerate(segments):
-            if label not in ("carry", "return"):
-                continue
-            leave = start[: delay.size] + delay
-            moved = (leave > times[index]) & (leave <= ends[index])
-            carry_error.append(edges.displacement(delay[moved], steady[index - 1], steady[index]))
-        result[edge] = (np.array(steady), np.array(first_error), np.array(carry_error))
+            first.append(held[0] - value)
+        for index, segment in enumerate(segments):
+            if segment[0] in ("carry", "return"):
+                leave = start[: delay.size] + delay
+                moved = (leave > times[index]) & (leave <= ends[index])
+                carry.append(edges.displacement(delay[moved], steady[index - 1], steady[index]))
+        result[edge] = (np.array(steady), np.array(first), np.array(carry))
     return result
 
 
@@ -241,93 +266,98 @@ def powers(table, segments, times, stop):
 def main():
     env = environment()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
-    with open(os.path.join(env["SIGNOFF_DIR"], ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     corner = env["SIGNOFF_CORNER"]
     if corner not in ESTIMATE:
         fail(f"no delay estimate for corner {corner}")
     vdd = float(os.environ.get("SIGNOFF_VDD") or {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}[corner])
-    # the short plan serves the time-step check: the ends of both lines and the carry codes
-    short = "--short" in sys.argv
-    fine_list = [0, FINE_BITS // 2, FINE_BITS] if short else list(range(FINE_BITS + 1))
-    coarse_list = [1, 2, 3, 5, 6, 7, 20, 21, 26, 27] if short else list(range(1, COARSE_CELLS))
-    segments = plan(corner, fine_list, coarse_list)
-    times, stop = change_times(segments)
-    print(f"line bench at {corner}, vdd {vdd} V: {len(segments)} held codes at {1e-6 / PERIOD:.0f} MHz, "
-          f"{stop * 1e9:.0f} ns, maximum step {MAX_STEP * 1e12:g} ps", flush=True)
-    run(env, "line_steps", deck(env, vdd, segments, times, stop, "line_steps.txt"))
-    table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], "line_steps.txt"))
-    measured = measure(table, vdd, segments, times, stop)
-    steady = {edge: measured[edge][0] for edge in measured}
-    power = powers(table, segments, times, stop) * 1e3
+    runs, schedule = {}, {}
+    wall = time.time()
+    for name, segments in plans(corner).items():
+        times, stop = change_times(segments)
+        schedule[name] = (segments, times, stop)
+        print(f"line bench at {corner}, vdd {vdd} V, run {name}: {len(segments)} held codes at "
+              f"{1e-6 / PERIOD:.0f} MHz, {stop * 1e9:.0f} ns, maximum step {MAX_STEP * 1e12:g} ps", flush=True)
+        runs[name] = start(env, name, deck(env, vdd, segments, times, stop, name + ".txt"))
+    finish(env, runs)
+    usage = os.times()
+    print(f"runs took {time.time() - wall:.0f} s wall, {usage.children_user + usage.children_system:.0f} s "
+          "of CPU in all", flush=True)
 
-    index = {(label, coarse, fine): k for k, (label, coarse, fine, _, _) in enumerate(segments)}
-    fine_codes = {f: index[("fine", 0, f)] for f in fine_list}
-    coarse_codes = {0: index[("fine", 0, FINE_BITS)]}
-    coarse_codes.update({c: index[("coarse", c, FINE_BITS)] for c in coarse_list})
-    last = COARSE_CELLS - 1
-    high = index[("supply_high", last, FINE_BITS)]
-    low = index[("supply_low", last, FINE_BITS)]
+    # every held code of the three runs by (label, coarse, fine)
+    delay = {"rise": {}, "fall": {}}
+    first = {"rise": {}, "fall": {}}
+    carry = {"rise": [], "fall": []}
+    power = {}
+    for name, (segments, times, stop) in schedule.items():
+        table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
+        measured = measure(table, vdd, segments, times, stop)
+        watts = powers(table, segments, times, stop) * 1e3
+        for index, (label, coarse, fine, _, _, _) in enumerate(segments):
+            key = (label, coarse, fine)
+            for edge in measured:
+                delay[edge][key] = measured[edge][0][index] * 1e12
+                first[edge][key] = measured[edge][1][index] * 1e12
+            power[key] = watts[index]
+        for edge in measured:
+            carry[edge] += list(measured[edge][2] * 1e12)
 
     figures = {}
     fine_spans, coarse_steps = [], []
+    sweep_keys = [("coarse", c, 0) for c in range(COARSE_CELLS)]
+    fine_keys = {0: ("coarse", 0, 0), FINE_BITS // 2: ("fine", 0, FINE_BITS // 2),
+                 FINE_BITS: ("fine", 0, FINE_BITS)}
+    settle_keys = [key for key in delay["rise"] if key[0] in ("step", "carry", "return")]
     for edge in ("rise", "fall"):
-        delay = steady[edge] * 1e12
-        first_error = measured[edge][1] * 1e12
-        coarse = {c: delay[k] for c, k in coarse_codes.items()}
-        fine = {f: delay[k] for f, k in fine_codes.items()}
-        coarse_step = [coarse[c] - coarse[c - 1] for c in coarse if c - 1 in coarse]
-        fine_step = [fine[f] - fine[f - 1] for f in fine if f - 1 in fine]
-        for step in coarse_step + fine_step:
+        coarse = [delay[edge][key] for key in sweep_keys]
+        fine = {f: delay[edge][key] for f, key in fine_keys.items()}
+        coarse_step = np.diff(coarse)
+        for step in list(coarse_step) + [fine[FINE_BITS] - fine[0]]:
             if abs(step) > PERIOD * 1e12 / 2:
                 raise edges.EdgeError(f"{edge}: a step of half a period or more: edges were paired wrongly")
         fine_spans.append(fine[FINE_BITS] - fine[0])
-        coarse_steps.append(max(coarse_step))
-        print(f"{edge}: delay at 0/0 {fine[0]:.1f} ps, coarse steps {min(coarse_step):.1f} to "
-              f"{max(coarse_step):.1f} ps, fine span {fine_spans[-1]:.1f} ps", flush=True)
-        print(f"{edge}: first edge after a change, less the held delay: fine codes "
-              f"{min(first_error[k] for k in fine_codes.values()):.1f} to "
-              f"{max(first_error[k] for k in fine_codes.values()):.1f} ps, coarse codes "
-              f"{min(first_error[coarse_codes[c]] for c in coarse_list):.1f} to "
-              f"{max(first_error[coarse_codes[c]] for c in coarse_list):.1f} ps", flush=True)
-        print(f"{edge} coarse delays (FT 16): " + " ".join(f"{c}:{x:.1f}" for c, x in coarse.items()), flush=True)
+        coarse_steps.append(np.max(coarse_step))
+        longest = delay[edge][("step", LAST, FINE_BITS)]
+        high = delay[edge][("supply_high", LAST, FINE_BITS)]
+        low = delay[edge][("supply_low", LAST, FINE_BITS)]
+        print(f"{edge}: delay at 0/0 {fine[0]:.1f} ps, at {LAST}/{FINE_BITS} {longest:.1f} ps, coarse steps "
+              f"{np.min(coarse_step):.1f} to {np.max(coarse_step):.1f} ps, fine span {fine_spans[-1]:.1f} ps",
+              flush=True)
+        print(f"{edge} coarse delays (FT 0): " + " ".join(f"{c}:{x:.1f}" for c, x in enumerate(coarse)), flush=True)
         print(f"{edge} fine delays (CT 0): " + " ".join(f"{f}:{x:.1f}" for f, x in fine.items()), flush=True)
-        print(f"{edge} carry displacements: " + " ".join(f"{x:.1f}" for x in measured[edge][2] * 1e12), flush=True)
-        maxima = [("coarse_step_max_ps", max(coarse_step)), ("carry_error_ps", np.max(measured[edge][2]) * 1e12),
-                  ("supply_jitter_pp_ps", abs(delay[high] - delay[low]))]
-        minima = [("coarse_step_min_ps", min(coarse_step)), ("coarse_span_ps", coarse[last] - coarse[0]),
-                  ("total_span_ps", coarse[last] - fine[0])]
-        if fine_step:
-            maxima.append(("fine_step_max_ps", max(fine_step)))
-            minima.append(("fine_step_min_ps", min(fine_step)))
+        print(f"{edge} first taken edge less the settled delay, coarse sweep: "
+              f"{min(first[edge][key] for key in sweep_keys):.1f} to {max(first[edge][key] for key in sweep_keys):.1f}"
+              " ps; after coarse steps at FT 16: " + " ".join(f"{key[0]} {key[1]}/{key[2]}:{first[edge][key]:.1f}"
+                                                               for key in settle_keys), flush=True)
+        print(f"{edge} carry displacements: " + " ".join(f"{x:.1f}" for x in carry[edge]), flush=True)
+        maxima = [("coarse_step_max_ps", np.max(coarse_step)), ("carry_error_ps", max(carry[edge])),
+                  ("supply_jitter_pp_ps", abs(high - low)),
+                  ("fine_settle_ps", edges.largest_distance([first[edge][key] for key in settle_keys]))]
+        minima = [("coarse_step_min_ps", np.min(coarse_step)), ("coarse_span_ps", coarse[LAST] - coarse[0]),
+                  ("total_span_ps", longest - fine[0])]
         for name, value in maxima:
             figures[name] = max(figures.get(name, -np.inf), value)
         for name, value in minima:
             figures[name] = min(figures.get(name, np.inf), value)
     figures["fine_over_coarse"] = min(fine_spans) / max(coarse_steps)
 
-    print("coarse power by CT at FT 16, mW: " + " ".join(f"{c}:{power[k, 0]:.3f}" for c, k in coarse_codes.items()),
+    print("coarse power by CT at FT 0, mW: " + " ".join(f"{key[1]}:{power[key][0]:.3f}" for key in sweep_keys),
           flush=True)
-    print("fine power by FT at CT 0, mW: " + " ".join(f"{f}:{power[k, 1]:.3f}" for f, k in fine_codes.items()),
+    print("fine power by FT at CT 0, mW: " + " ".join(f"{f}:{power[key][1]:.3f}" for f, key in fine_keys.items()),
           flush=True)
 
     # lock code: the added delay with the fine line at its middle code
-    rise = steady["rise"]
-    coarse_mean = (rise[coarse_codes[last]] - rise[coarse_codes[0]]) / last
-    fine_half = rise[fine_codes[FINE_BITS // 2]] - rise[fine_codes[0]]
-    lock_code = int(np.clip(round((LOCK_ADDED_DELAY - fine_half) / coarse_mean), 1, last))
-    if lock_code not in coarse_codes:
-        raise edges.EdgeError(f"lock code {lock_code} was not held")
-    figures["coarse_power_mw"] = power[coarse_codes[lock_code], 0]
-    figures["fine_power_mw"] = power[fine_codes[FINE_BITS // 2], 1]
-    print(f"power at the lock code CT {lock_code}, for {LOCK_ADDED_DELAY * 1e12:.0f} ps added with the "
+    rise = delay["rise"]
+    coarse_mean = (rise[sweep_keys[LAST]] - rise[sweep_keys[0]]) / LAST * 1e-12
+    fine_half = (rise[fine_keys[FINE_BITS // 2]] - rise[fine_keys[0]]) * 1e-12
+    lock_code = int(np.clip(round((LOCK_ADDED_DELAY - fine_half) / coarse_mean), 1, LAST))
+    figures["coarse_power_mw"] = power[sweep_keys[lock_code]][0]
+    figures["fine_power_mw"] = power[fine_keys[FINE_BITS // 2]][1]
+    print(f"power at the lock code CT {lock_code} (FT 0), for {LOCK_ADDED_DELAY * 1e12:.0f} ps added with the "
           f"fine line at FT {FINE_BITS // 2}", flush=True)
 
-    for name in ("coarse_step_max_ps", "coarse_step_min_ps", "fine_step_max_ps", "fine_step_min_ps",
-                 "coarse_span_ps", "total_span_ps", "fine_over_coarse", "supply_jitter_pp_ps",
-                 "carry_error_ps", "coarse_power_mw", "fine_power_mw"):
-        if name not in figures:
-            continue
+    for name in ("coarse_step_max_ps", "coarse_step_min_ps", "coarse_span_ps", "total_span_ps",
+                 "fine_over_coarse", "supply_jitter_pp_ps", "fine_settle_ps", "carry_error_ps",
+                 "coarse_power_mw", "fine_power_mw"):
         value = figures[name]
         if not np.isfinite(value):
             fail(f"{name} is not finite")

@@ -119,3 +119,13 @@ def test_mean_power_of_known_waveform():
         edges.mean_power(time, voltage, current, 1.5e-9, 3e-9)
     with pytest.raises(edges.EdgeError):
         edges.mean_power(time, voltage, current, 1.5e-9, 0.5e-9)
+
+
+def test_largest_distance_either_sign():
+    assert edges.largest_distance([1.0, -16.0, 3.0]) == pytest.approx(16.0)
+    assert edges.largest_distance([-1.0, 16.0, 3.0]) == pytest.approx(16.0)
+    assert edges.largest_distance([0.5]) == pytest.approx(0.5)
+    with pytest.raises(edges.EdgeError):
+        edges.largest_distance([])
+    with pytest.raises(edges.EdgeError):
+        edges.largest_distance([1.0, np.nan])

@@ -56,7 +56,7 @@ TONE_PP = 10e-3
 
 # The coarse sweep (FT 0, where a coarse step is not mixed with the fine line's settling) is split
 # in two runs at this code; the third run holds the fine codes, carries and supply steps.
-SWEEP_SPLIT = 15
+SWEEP_SPLIT = 16
 LAST = COARSE_CELLS - 1
 
 
@@ -87,19 +87,22 @@ def plans(corner):
         return (label, coarse, fine, offset, count, periods(corner, coarse, fine, count, extra))
 
     sweep = SWEEP_EDGES
+    # from the DC start and at each parallel load the line opens only about two cells a period,
+    # and closing it loses the edges in flight (and the pairing of edges): codes only go up
     fine = [hold("fine", 0, FINE_BITS // 2, FINE_EDGES), hold("fine", 0, FINE_BITS, FINE_EDGES)]
     low = fine + [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT)]
-    high = [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT, COARSE_CELLS)]
-    # from the longest code down: a parallel load closes the line at once but opens it only
-    # about two cells a period
+    high = [hold("coarse", SWEEP_SPLIT, 0, sweep, extra=math.ceil(SWEEP_SPLIT / 2))]
+    high += [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT + 1, COARSE_CELLS)]
     ratio = CARRY_RATIO[corner]
-    held = [hold("step", LAST, FINE_BITS, SETTLE_EDGES),
-            hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2),
-            hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2)]
-    for coarse in sorted(CARRY_CODES, reverse=True):
-        held.append(hold("step", coarse, FINE_BITS, SETTLE_EDGES))
-        held.append(hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES))
-        held.append(hold("return", coarse, FINE_BITS, SETTLE_EDGES))
+    held, previous = [], 0
+    for coarse in CARRY_CODES + (LAST,):
+        held.append(hold("step", coarse, FINE_BITS, SETTLE_EDGES, extra=math.ceil((coarse - previous) / 2)))
+        previous = coarse
+        if coarse in CARRY_CODES:
+            held.append(hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES))
+            held.append(hold("return", coarse, FINE_BITS, SETTLE_EDGES))
+    held.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2))
+    held.append(hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2))
     return {"sweep_low": low, "sweep_high": high, "holds": held}
 
 

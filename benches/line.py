@@ -31,7 +31,7 @@ SETTLE_TOLERANCE = 2e-12
 
 # Edges of each polarity taken at a held code. After a coarse step at FT 16 the fine line's loaded
 # nodes move the delay for about three periods (by up to 16 ps at ss_hot): those holds take three
-# edges, and the first one's distance from the settled delay is printed as fine_settle_ps.
+# edges; the first one's distance from the settled delay at a carry or return is fine_settle_ps.
 SWEEP_EDGES = 2
 FINE_EDGES = 3
 SETTLE_EDGES = 3
@@ -309,7 +309,8 @@ def main():
     sweep_keys = [("coarse", c, 0) for c in range(COARSE_CELLS)]
     fine_keys = {0: ("coarse", 0, 0), FINE_BITS // 2: ("fine", 0, FINE_BITS // 2),
                  FINE_BITS: ("fine", 0, FINE_BITS)}
-    settle_keys = [key for key in delay["rise"] if key[0] in ("step", "carry", "return")]
+    # one-cell coarse steps at FT 16; a parallel load is still opening the line at its first edge
+    settle_keys = [key for key in delay["rise"] if key[0] in ("carry", "return")]
     for edge in ("rise", "fall"):
         coarse = [delay[edge][key] for key in sweep_keys]
         fine = {f: delay[edge][key] for f, key in fine_keys.items()}

@@ -41,7 +41,7 @@ module okaskew_ctrl #(
 
     // Register domain
     logic        command_send, command_ready, command_valid;
-    logic [23:0] command_source, command;
+    logic [28:0] command_source, command;
     logic        status_ready, status_valid;
     logic [26:0] status_source, status;
 
@@ -51,7 +51,7 @@ module okaskew_ctrl #(
         .command(command_source), .command_ready(command_ready),
         .status_valid(status_valid), .status(status));
 
-    okaskew_handshake #(.WIDTH(24)) command_crossing (
+    okaskew_handshake #(.WIDTH(29)) command_crossing (
         .source_clk(reg_clk), .source_rst_n(reg_rst_sync_n), .send(command_send),
         .source_data(command_source), .ready(command_ready),
         .target_clk(clk), .target_rst_n(rst_n), .target_data(command),
@@ -59,7 +59,7 @@ module okaskew_ctrl #(
 
     // Settings held in the controller domain, reset to the register defaults
     logic       auto_relock, hold, manual, preset_inv;
-    logic [4:0] preset_ccode, preset_fcode, k_default;
+    logic [4:0] preset_ccode, preset_fcode, k_default, carry_ratio;
     logic [2:0] lock_count;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -69,9 +69,11 @@ module okaskew_ctrl #(
             preset_fcode <= 5'd0;
             lock_count   <= 3'd2;
             k_default    <= 5'd11;
+            carry_ratio  <= 5'd11;
         end else if (command_valid) begin
             {auto_relock, hold, manual, preset_inv, preset_ccode, preset_fcode,
              lock_count, k_default} <= command[21:0];
+            carry_ratio <= command[28:24];
         end
 
     // Sequencer
@@ -87,6 +89,7 @@ module okaskew_ctrl #(
         .command_soft_reset(command[22]), .auto_relock(auto_relock), .hold(hold),
         .manual(command[19]), .preset_inv(command[18]), .preset_ccode(command[17:13]),
         .preset_fcode(command[12:8]), .lock_count(lock_count), .k_default(k_default),
+        .carry_ratio(carry_ratio),
         .tdc(tdc), .arm_c(arm_c), .arm_f(arm_f), .fb_clr(fb_clr), .off(off), .inv(inv),
         .lock(lock), .lol(lol), .ccode(ccode), .fcode(fcode), .ccode_next(ccode_next),
         .fcode_next(fcode_next), .state(state), .lock_cycles(lock_cycles),

@@ -13,7 +13,7 @@ module okaskew_registers #(
 
     // Settings and commands towards the controller
     output logic        send,
-    output logic [23:0] command,
+    output logic [28:0] command,
     input  logic        command_ready,
 
     // Status from the controller
@@ -28,9 +28,11 @@ module okaskew_registers #(
     localparam logic [3:0] CONFIG      = 4'd5;
     localparam logic [3:0] IDENT       = 4'd6;
     localparam logic [3:0] STATE       = 4'd7;
+    localparam logic [3:0] CARRY       = 4'd8;     // fine steps in one coarse step (M)
+    localparam logic [4:0] CARRY_MAX   = 5'd16;    // a carry moves FT within 0..16
 
     logic       auto_relock, hold, manual, preset_inv;
-    logic [4:0] preset_ccode, preset_fcode, k_default;
+    logic [4:0] preset_ccode, preset_fcode, k_default, carry_ratio;
     logic [2:0] lock_count;
     logic       start_flag, soft_reset_flag, pending;
     logic       lol_sticky, range_sticky, cal_sticky, reference_lost;
@@ -41,19 +43,20 @@ module okaskew_registers #(
     logic [4:0] status_ccode, status_fcode;
     logic [7:0] status_lock_cycles;
 
-    logic write_ctrl, write_status, write_ccode, write_fcode, write_config;
+    logic write_ctrl, write_status, write_ccode, write_fcode, write_config, write_carry;
 
     assign write_ctrl   = write_enable && address == CTRL;
     assign write_status = write_enable && address == STATUS;
     assign write_ccode  = write_enable && address == CCODE && manual;
     assign write_fcode  = write_enable && address == FCODE && manual;
     assign write_config = write_enable && address == CONFIG;
+    assign write_carry  = write_enable && address == CARRY;
 
     // The reference-loss watchdog is not built yet, so this bit reads 0
     assign reference_lost = 1'b0;
 
     assign send    = pending && command_ready;
-    assign command = {start_flag, soft_reset_flag, auto_relock, hold, manual, preset_inv,
+    assign command = {carry_ratio, start_flag, soft_reset_flag, auto_relock, hold, manual, preset_inv,
                       preset_ccode, preset_fcode, lock_count, k_default};
 
     always_ff @(posedge clk or negedge rst_n)
@@ -66,6 +69,7 @@ module okaskew_registers #(
             preset_fcode    <= 5'd0;
             lock_count      <= 3'd2;
             k_default       <= 5'd11;
+            carry_ratio     <= 5'd11;
             start_flag      <= 1'b0;
             soft_reset_flag <= 1'b0;
             pending         <= 1'b0;
@@ -87,7 +91,10 @@ module okaskew_registers #(
             if (write_ccode)  preset_ccode <= (write_data[4:0] > 5'd27) ? 5'd27 : write_data[4:0];
             if (write_fcode)  preset_fcode <= (write_data[4:0] > 5'd16) ? 5'd16 : write_data[4:0];
             if (write_config) {k_default, lock_count} <= write_data;
-            if (write_ctrl || write_ccode || write_fcode || write_config) pending <= 1'b1;
+            if (write_carry)
+                carry_ratio <= (write_data == 8'd0) ? 5'd1
+                             : (write_data > 8'(CARRY_MAX)) ? CARRY_MAX : write_data[4:0];
+            if (write_ctrl || write_ccode || write_fcode || write_config || write_carry) pending <= 1'b1;
         end
 
     // Status copy and sticky flags, set wins over clear
@@ -126,6 +133,7 @@ module okaskew_registers #(
                 CONFIG:      read_data <= {k_default, lock_count};
                 IDENT:       read_data <= ID;
                 STATE:       read_data <= {4'd0, status_state};
+                CARRY:       read_data <= {3'd0, carry_ratio};
                 default:     read_data <= 8'd0;
             endcase
 endmodule

@@ -26,6 +26,7 @@ module okaskew_sequencer #(
     input  logic [4:0]  preset_fcode,
     input  logic [2:0]  lock_count,
     input  logic [4:0]  k_default,
+    input  logic [4:0]  carry_ratio,      // M: fine steps in one coarse step
 
     output logic        tdc,
     output logic        arm_c,
@@ -107,7 +108,7 @@ module okaskew_sequencer #(
     logic       blocked;
 
     okaskew_shift_control shift_control (
-        .fe(fe), .fl(fl), .ce(ce), .cl(cl), .ccode(ccode), .fcode(fcode), .k(k),
+        .fe(fe), .fl(fl), .ce(ce), .cl(cl), .ccode(ccode), .fcode(fcode), .carry_ratio(carry_ratio),
         .ccode_next(tracked_ccode), .fcode_next(tracked_fcode), .blocked(blocked));
 
     // Calibration and residue arithmetic
@@ -129,10 +130,10 @@ module okaskew_sequencer #(
         corrected_coarse = {1'b0, ccode};
         if (corrected_fine > 8'sd16 && ccode < COARSE_MAX) begin
             corrected_coarse = corrected_coarse + 6'd1;
-            corrected_fine   = corrected_fine - 8'(signed'({3'b000, k}));
+            corrected_fine   = corrected_fine - 8'(signed'({3'b000, carry_ratio}));
         end else if (corrected_fine < 8'sd0 && ccode > 5'd0) begin
             corrected_coarse = corrected_coarse - 6'd1;
-            corrected_fine   = corrected_fine + 8'(signed'({3'b000, k}));
+            corrected_fine   = corrected_fine + 8'(signed'({3'b000, carry_ratio}));
         end
         if (corrected_fine > 8'sd16) corrected_fine = 8'sd16;
         if (corrected_fine < 8'sd0)  corrected_fine = 8'sd0;

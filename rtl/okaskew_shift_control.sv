@@ -3,7 +3,8 @@
 
 // Window pairs: (0,0) early, more delay; (1,1) late, less delay; (0,1) inside.
 // The coarse code moves while the coarse pair is outside its window; inside it the
-// fine code moves. A fine code at its end carries: coarse +-1 and fine -+k on one edge.
+// fine code moves. A fine code at its end carries: coarse +-1 and fine -+M on one edge,
+// M (carry_ratio) being the fine steps in one coarse step, from the CARRY register.
 module okaskew_shift_control (
     input  logic       fe,
     input  logic       fl,
@@ -11,7 +12,7 @@ module okaskew_shift_control (
     input  logic       cl,
     input  logic [4:0] ccode,
     input  logic [4:0] fcode,
-    input  logic [4:0] k,
+    input  logic [4:0] carry_ratio,
     output logic [4:0] ccode_next,
     output logic [4:0] fcode_next,
     output logic       blocked         // the loop pushes against an end of the range
@@ -47,13 +48,13 @@ module okaskew_shift_control (
             if (fcode < FINE_MAX)       fcode_next = fcode + 5'd1;
             else if (ccode < COARSE_MAX) begin
                 ccode_next = ccode + 5'd1;
-                fcode_next = fcode - k;
+                fcode_next = fcode - carry_ratio;
             end else                    blocked = 1'b1;
         end else if (coarse_inside && fine_less) begin
             if (fcode > 5'd0)           fcode_next = fcode - 5'd1;
             else if (ccode > 5'd0) begin
                 ccode_next = ccode - 5'd1;
-                fcode_next = fcode + k;
+                fcode_next = fcode + carry_ratio;
             end else                    blocked = 1'b1;
         end
     end

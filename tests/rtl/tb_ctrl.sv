@@ -138,6 +138,7 @@ module tb_ctrl;
 
     // Codes stay thermometer and match the pins
     int thermometer_errors = 0, carries_up = 0, carries_down = 0;
+    int carry_moves[$];             // fine code change at each carry, signed
     logic [4:0] ccode_before = 0, fcode_before = 0;
 
     always @(negedge clk) begin
@@ -146,8 +147,10 @@ module tb_ctrl;
             if (thermometer_errors < 5) $display("  thermometer error: ct %h ccode %0d ft %h fcode %0d", ct, ccode, ft, fcode);
         end
         if (dut.state == 4'd10 && dut.sequencer.state == 4'd10) begin
-            if (ccode == ccode_before + 1 && fcode_before == 16 && fcode == 16 - dut.sequencer.k) carries_up++;
-            if (ccode == ccode_before - 1 && fcode_before == 0 && fcode == dut.sequencer.k) carries_down++;
+            if (ccode == ccode_before + 1 && fcode_before == 16 && fcode == 16 - dut.carry_ratio) carries_up++;
+            if (ccode == ccode_before - 1 && fcode_before == 0 && fcode == dut.carry_ratio) carries_down++;
+            if (ccode == ccode_before + 1 && fcode_before == 16) carry_moves.push_back(int'(fcode) - 16);
+            if (ccode == ccode_before - 1 && fcode_before == 0)  carry_moves.push_back(int'(fcode));
         end
         ccode_before = ccode;
         fcode_before = fcode;
@@ -392,6 +395,48 @@ module tb_ctrl;
         detector_dither = 0;
         wait_lock(60, lock_cycle);
         check(lock, "locks once the detector settles");
+
+        $display("carries at a written ratio");
+        begin
+            int ups, downs, wrong;
+            coarse_step = 72.0;                  // nine fine steps of 8 ps
+            register_write(8, 8'd9);
+            register_read(8, value);
+            check(value == 8'd9, $sformatf("CARRY reads %0d", value));
+            restart(1250.0, 650.0);
+            wait_lock(60, lock_cycle);
+            check(lock, $sformatf("locked at CCODE %0d FCODE %0d", ccode, fcode));
+            carry_moves.delete();
+            saw_lol = 0;
+            for (int i = 0; i < 60; i++) begin
+                @(posedge clk);
+                tree_delay += 2.0;
+                saw_lol |= lol;
+            end
+            for (int i = 0; i < 60; i++) begin
+                @(posedge clk);
+                tree_delay -= 2.0;
+                saw_lol |= lol;
+            end
+            cycles(6);
+            ups = 0; downs = 0; wrong = 0;
+            foreach (carry_moves[i]) begin
+                if (carry_moves[i] == -9) ups++;
+                else if (carry_moves[i] == 9) downs++;
+                else wrong++;
+            end
+            check(ups > 0 && downs > 0 && wrong == 0,
+                  $sformatf("carries by 9 fine steps: %0d up, %0d down, %0d by another count", ups, downs, wrong));
+            check(!saw_lol && lock && small_error(), $sformatf("lock held across them, error %0.1f ps", phase_error()));
+            register_write(8, 8'd0);
+            register_read(8, value);
+            check(value == 8'd1, $sformatf("CARRY 0 reads back as %0d", value));
+            register_write(8, 8'd40);
+            register_read(8, value);
+            check(value == 8'd16, $sformatf("CARRY 40 reads back as %0d", value));
+            register_write(8, 8'd11);
+            coarse_step = 85.0;
+        end
 
         check(thermometer_errors == 0, $sformatf("codes thermometer at every edge (%0d errors)", thermometer_errors));
         $display("%0d passed, %0d failed", passed, failed);

@@ -22,13 +22,49 @@ def core_ports():
             + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "vdd_ip", "0"])
 
 
-# Controller vectors, LSB first; d_cosim takes its node lists MSB first
-CTRL_IN = ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"] + bus("q", N_Q) + bus("fdc", N_FDC)
-CTRL_OUT = (bus("ct", N_CT) + bus("ft", N_FT)
-            + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"]
-            + bus("ccode", 5) + bus("fcode", 5))
+# The cosim wrapper's ports in declaration order, each no wider than 32 bits
+# (the Icarus shim keeps one word a port), each a list of nodes LSB first.
+# benches/ctrl_cosim.sv declares the same layout; check_layout compares them.
+COSIM_INPUTS = [
+    ("in_control", ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"]),
+    ("in_q_low", bus("q", N_Q)[:27]),
+    ("in_q_high", bus("q", N_Q)[27:]),
+    ("in_fdc", bus("fdc", N_FDC)),
+]
+COSIM_OUTPUTS = [
+    ("out_ct", bus("ct", N_CT)),
+    ("out_ft", bus("ft", N_FT)),
+    ("out_control", ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"]),
+    ("out_codes", bus("ccode", 5) + bus("fcode", 5)),
+    ("out_status", ["preset_failed", "preset_applied"]),
+]
+CTRL_IN = [n for _, nodes in COSIM_INPUTS for n in nodes]
+CTRL_OUT = [n for _, nodes in COSIM_OUTPUTS for n in nodes]
 # Outputs that drive analog blocks pass a kit buffer; the rest are monitors
 BUFFERED = set(bus("ct", N_CT) + bus("ft", N_FT) + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr"])
+COSIM_SOURCE = ROOT / "benches/ctrl_cosim.sv"
+
+
+def check_layout(source=COSIM_SOURCE):
+    """Fail unless the wrapper declares the ports of COSIM_INPUTS and COSIM_OUTPUTS, in order."""
+    import re
+    text = Path(source).read_text()
+    header = text[text.index("module ctrl_cosim"):text.index(");")]
+    declared = [(d, int(h) - int(l) + 1 if h else 1, n) for d, h, l, n in
+                re.findall(r"\b(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header)]
+    expected = ([("input", len(nodes), name) for name, nodes in COSIM_INPUTS]
+                + [("output", len(nodes), name) for name, nodes in COSIM_OUTPUTS])
+    if declared != expected:
+        raise BenchError(f"ctrl_cosim.sv ports {declared} differ from deck.py's layout {expected}")
+    if any(width > 32 for _, width, _ in declared):
+        raise BenchError("a cosim port is wider than 32 bits")
+
+
+def cosim_node_lists(inputs, outputs):
+    """d_cosim node lists: ports in order, each port MSB first."""
+    in_nodes = [inputs[n] for _, nodes in COSIM_INPUTS for n in reversed(nodes)]
+    out_nodes = [outputs[n] for _, nodes in COSIM_OUTPUTS for n in reversed(nodes)]
+    return in_nodes, out_nodes
 
 
 # One thread, the kit's own settings, and the default trtol kept with d_cosim
@@ -57,6 +93,7 @@ def env():
 
 def compile_controller(workdir, defines):
     """Compile the controller and its cosim wrapper with Icarus."""
+    check_layout()
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "ctrl"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/ctrl_cosim.sv")]
@@ -75,20 +112,30 @@ def includes(e):
     return lines
 
 
+def bridge_models(vddx):
+    """Bridges and d_cosim with every delay set (XSPICE defaults to 1 ns)."""
+    return [
+        f".model ctl_in adc_bridge in_low={0.45 * vddx:.3f} in_high={0.55 * vddx:.3f} "
+        "rise_delay=1p fall_delay=1p",
+        f".model ctl_out dac_bridge out_low=0 out_high={vddx:.3f} out_undef={vddx / 2:.3f} "
+        "t_rise=40p t_fall=40p input_load=1f",
+        f'.model ctl_model d_cosim simulation="ivlng" sim_args=["ctrl"] delay=1p',
+    ]
+
+
 def controller_lines(vddx, idle=()):
     """d_cosim instance with bridges; each analog-driving output through a kit buffer.
 
     Inputs named in idle are tied low (blocks left out of the deck).
     """
-    lines = [
-        f".model ctl_in adc_bridge in_low={0.45 * vddx:.3f} in_high={0.55 * vddx:.3f} rise_delay=1p fall_delay=1p",
-        f".model ctl_out dac_bridge out_low=0 out_high={vddx:.3f} t_rise=40p t_fall=40p input_load=1f",
-        '.model ctl_model d_cosim simulation="ivlng" sim_args=["ctrl"] delay=1p',
-    ]
-    dig_in = [f"d_{n}" for n in CTRL_IN]
-    lines.append(f"actl_in [{' '.join('0' if n in idle else n for n in CTRL_IN)}] [{' '.join(dig_in)}] ctl_in")
-    lines.append(f"actl [{' '.join(reversed(dig_in))}] [{' '.join(f'd_{n}' for n in reversed(CTRL_OUT))}] ctl_model")
-    lines.append(f"actl_out [{' '.join(f'd_{n}' for n in CTRL_OUT)}] "
+    lines = bridge_models(vddx)
+    dig_in = {n: f"d_{n}" for n in CTRL_IN}
+    dig_out = {n: f"d_{n}" for n in CTRL_OUT}
+    lines.append(f"actl_in [{' '.join('0' if n in idle else n for n in CTRL_IN)}] "
+                 f"[{' '.join(dig_in[n] for n in CTRL_IN)}] ctl_in")
+    in_nodes, out_nodes = cosim_node_lists(dig_in, dig_out)
+    lines.append(f"actl [{' '.join(in_nodes)}] [{' '.join(out_nodes)}] ctl_model")
+    lines.append(f"actl_out [{' '.join(dig_out[n] for n in CTRL_OUT)}] "
                  f"[{' '.join(('l_' + n) if n in BUFFERED else ('m_' + n) for n in CTRL_OUT)}] ctl_out")
     for n in CTRL_OUT:
         if n in BUFFERED:

@@ -6,9 +6,15 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 status=0
 
-for bench in tb_reset tb_ctrl; do
+for bench in tb_reset tb_ctrl tb_cosim; do
     echo "== $bench: compiling"
-    if ! iverilog -g2012 -o "$work/$bench.vvp" -s "$bench" \
+    extra=""
+    if [ "$bench" = tb_cosim ]; then
+        # the bench wrapper with a preset, as benches/loop.py builds it
+        extra="-DMANUAL_PRESET -DPRESET_CCODE=5 -DPRESET_FCODE=9 -DPRESET_INV=0 -DPRESET_CARRY=12 $root/benches/ctrl_cosim.sv"
+    fi
+    # shellcheck disable=SC2086
+    if ! iverilog -g2012 -o "$work/$bench.vvp" -s "$bench" $extra \
             "$root"/rtl/*.sv "$root/tests/rtl/$bench.sv" 2>"$work/$bench.log"; then
         cat "$work/$bench.log"
         echo "== $bench: compile failed"

@@ -1,0 +1,57 @@
+// Cosim wrapper: the preset survives the register block's reset release
+`timescale 1ps / 1ps
+
+module tb_cosim;
+    localparam int PRESET_C = `PRESET_CCODE, PRESET_F = `PRESET_FCODE, PRESET_M = `PRESET_CARRY;
+
+    logic clk = 0, reg_clk = 0, rst_n;   // rst_n starts unknown, as the shim gives it
+    logic [26:0] q_low = '0, q_high = '0;
+    logic [15:0] fdc = '0;
+    logic [27:0] ct;
+    logic [15:0] ft;
+    logic [7:0]  control;
+    logic [9:0]  codes;
+    logic [1:0]  status;
+
+    // bench order: reg_clk cl ce fl fe fb_seen rst_n clk; detector inside its window
+    ctrl_cosim dut (
+        .in_control({reg_clk, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, rst_n, clk}),
+        .in_q_low(q_low), .in_q_high(q_high), .in_fdc(fdc),
+        .out_ct(ct), .out_ft(ft), .out_control(control), .out_codes(codes), .out_status(status));
+
+    always #5000 clk = ~clk;          // CLK_CTL, 100 MHz
+    always #5000 reg_clk = ~reg_clk;  // the deck's reg_clk, in phase with it here
+
+    int passed = 0, failed = 0;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin passed++; $display("  pass  %s", what); end
+        else begin failed++; $display("  FAIL  %s", what); end
+    endtask
+
+    initial begin
+        #100 rst_n = 0;
+        #3000 rst_n = 1;
+        wait (status != 2'b00);
+        check(status == 2'b10, $sformatf("preset reported applied (status %b)", status));
+        check(codes[4:0] == PRESET_C, $sformatf("CCODE %0d", codes[4:0]));
+        check(ct == 28'((64'd1 << PRESET_C) - 1), $sformatf("ct %h is its thermometer", ct));
+        check(control[1] == 0, "off released");
+        check(dut.ctrl.carry_ratio == PRESET_M, $sformatf("carry ratio %0d reached the controller",
+                                                           dut.ctrl.carry_ratio));
+        check(dut.ctrl.sequencer.state == 4'd10, "tracking");
+        // the first write must not have been lost: hold was cleared by the start write
+        check(!dut.ctrl.hold && dut.ctrl.manual, "CTRL writes taken");
+        repeat (4) @(posedge clk);
+        check(codes[9:5] == PRESET_F, $sformatf("FCODE %0d held at the preset inside the window", codes[9:5]));
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    initial begin
+        #2000000;
+        $display("timeout");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+endmodule

@@ -55,7 +55,9 @@ module okaskew_registers #(
     // The reference-loss watchdog is not built yet, so this bit reads 0
     assign reference_lost = 1'b0;
 
-    assign send    = pending && command_ready;
+    // A burst of writes on successive cycles travels as one transfer, so a
+    // preset (CTRL, CCODE, FCODE, CTRL with start) costs one handshake
+    assign send    = pending && command_ready && !write_enable;
     assign command = {carry_ratio, start_flag, soft_reset_flag, auto_relock, hold, manual, preset_inv,
                       preset_ccode, preset_fcode, lock_count, k_default};
 

@@ -19,7 +19,14 @@ module tb_cosim;
         .in_q_low(q_low), .in_q_high(q_high), .in_fdc(fdc),
         .out_ct(ct), .out_ft(ft), .out_control(control), .out_codes(codes), .out_status(status));
 
-    always #5000 clk = ~clk;          // CLK_CTL, 100 MHz
+    // CLK_CTL, 100 MHz, starts once the writes are in, as in the loop deck
+    // (CLK_IN starts late there: the deck costs as much idle as running)
+    localparam int CLK_START = 90000;
+    int clk_edges = 0;
+    initial begin
+        #CLK_START;
+        forever begin #5000 clk = ~clk; if (clk) clk_edges++; end
+    end
     always #5000 reg_clk = ~reg_clk;  // the deck's reg_clk, in phase with it here
 
     int passed = 0, failed = 0;
@@ -32,6 +39,8 @@ module tb_cosim;
     initial begin
         #100 rst_n = 0;
         #3000 rst_n = 1;
+        wait (dut.ctrl.sequencer.state == 4'd10);
+        check(clk_edges <= 6, $sformatf("tracking %0d CLK_CTL edges after it starts: one transfer", clk_edges));
         wait (status != 2'b00);
         check(status == 2'b10, $sformatf("preset reported applied (status %b)", status));
         check(codes[4:0] == PRESET_C, $sformatf("CCODE %0d", codes[4:0]));

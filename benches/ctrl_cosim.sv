@@ -77,7 +77,7 @@ module ctrl_cosim (
   `define PRESET_CARRY 11
 `endif
 `ifdef MANUAL_PRESET
-  localparam int N_WRITES = 5;
+  localparam int N_WRITES = 4;
 `else
   localparam int N_WRITES = 1;
 `endif
@@ -87,11 +87,10 @@ module ctrl_cosim (
   logic [11:0] script [N_WRITES];
   initial begin
 `ifdef MANUAL_PRESET
-    script[0] = {4'd0, 8'h1c};                            // CTRL: manual, hold, auto relock
-    script[1] = {4'd8, 8'(`PRESET_CARRY)};                // CARRY: fine steps in a coarse step
-    script[2] = {4'd2, 8'(`PRESET_CCODE)};
-    script[3] = {4'd3, 8'(`PRESET_FCODE)};
-    script[4] = {4'd0, 8'h15 | (8'(`PRESET_INV) << 5)};  // CTRL: manual, auto relock, start
+    script[0] = {4'd8, 8'(`PRESET_CARRY)};                // CARRY: fine steps in a coarse step
+    script[1] = {4'd2, 8'(`PRESET_CCODE)};
+    script[2] = {4'd3, 8'(`PRESET_FCODE)};
+    script[3] = {4'd0, 8'h15 | (8'(`PRESET_INV) << 5)};  // CTRL: manual, auto relock, start
 `else
     script[0] = {4'd0, 8'h05};                            // CTRL: auto relock, start
 `endif
@@ -104,14 +103,14 @@ module ctrl_cosim (
   // bench checks FCODE on the deck, since tracking may move it before a read.
   localparam logic [3:0] READ_STATE = 4'd7;
   localparam logic [7:0] TRACK = 8'd10;
-  typedef enum logic [2:0] {WAKE, PROBE, WRITE, POLL_STATE, READ_COARSE, CHECK_COARSE, DONE} phase_t;
+  typedef enum logic [2:0] {PROBE, WRITE, POLL_STATE, READ_COARSE, CHECK_COARSE, DONE} phase_t;
   phase_t     phase;
   logic [5:0] step;
   logic [9:0] polls;
 
   always_ff @(posedge reg_clk or negedge bench_rst_n)
     if (!bench_rst_n) begin
-      phase <= WAKE;
+      phase <= PROBE;                                     // reg_addr rests on ID
       step <= '0;
       polls <= '0;
       reg_we <= 1'b0;
@@ -122,10 +121,6 @@ module ctrl_cosim (
     end else begin
       reg_we <= 1'b0;
       case (phase)
-        WAKE: begin                                       // read data is registered: ask, then look
-          reg_addr <= READ_IDENT;
-          phase <= PROBE;
-        end
         PROBE:
           if (reg_rdata == IDENT) phase <= WRITE;
         WRITE:

@@ -71,7 +71,7 @@ def cosim_node_lists(inputs, outputs):
 # present: ngspice otherwise drops trtol to 1 for every XSPICE device, which
 # multiplies the time steps of the whole deck.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset xtrtol=7\n"
-OPTIONS = ".options method=trap klu"
+OPTIONS = ".options method=trap klu bypass=1"
 
 
 class BenchError(RuntimeError):
@@ -144,7 +144,7 @@ def controller_lines(vddx, idle=()):
 
 
 def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
-    """CLK_IN from a 50 ohm source, reg_clk, supplies."""
+    """CLK_IN from a 50 ohm source, reg_clk, supplies; the tree comes from tree_lines."""
     period = 1.0 / freq_hz
     high = period / 2 - edge_ps * 1e-12
     return [
@@ -154,9 +154,21 @@ def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
         f"vclk clk_src 0 pulse(0 {{vdd}} {start:.4e} {edge_ps}p {edge_ps}p {high:.6e} {period:.6e})",
         "rclk clk_src clk_in 50",
         "cpad clk_in 0 150f",
-        "vreg reg_clk 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)",
-        "xtree clk_out clk_fb jump vdd_tree 0 bench_tree",
+        "vreg reg_clk 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)",
     ]
+
+
+N_BANK = 44          # small switched loads of the bench tree (benches/tree.spice)
+
+
+def tree_lines(jump, bank):
+    """Bench tree from CLK_OUT to CLK_FB; jump and each bank load's gate as a source value or pwl."""
+    if len(bank) != N_BANK:
+        raise BenchError(f"the bench tree has {N_BANK} bank loads, not {len(bank)}")
+    lines = ["xtree clk_out clk_fb jump jumpb " + " ".join(bus("bank", N_BANK)) + " vdd_tree 0 bench_tree",
+             f"vjump jump 0 {jump}", "ejumpb jumpb 0 vdd_tree jump 1"]
+    lines += [f"vbank{k} bank{k} 0 {value}" for k, value in enumerate(bank)]
+    return lines
 
 
 def run_ngspice(deck_text, workdir, name):
@@ -205,7 +217,8 @@ def track_instance():
     return lines
 
 
-MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off"]
+MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off",
+             "m_preset_applied", "m_preset_failed"]
             + bus("m_ccode", 5) + bus("m_fcode", 5))
 
 
@@ -217,18 +230,23 @@ def check_controller(t, w, vddx):
                          "its outputs are not reaching the deck")
 
 
-def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True):
+def tran_line(t_end, tmax):
+    """Transient with its maximum step set (design review A2)."""
+    return f".tran {tmax:.3e} {t_end:.4e} 0 {tmax:.3e}"
+
+
+def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, full=True, probes=()):
     """Run the transistor deck with the controller in d_cosim; return time and waveforms.
 
     CLK_IN starts at start, after the register writes: the deck is static before
-    it, so ngspice passes that time quickly.
+    it, so ngspice passes that time quickly. stimulus holds the lines that drive
+    the bench tree's jump and drift inputs; probes are further nodes to record.
     """
     compile_controller(e["dir"], defines)
-    jump = (f"vjump jump 0 pwl(0 0 {t_jump:.4e} 0 {t_jump + 50e-12:.4e} {vddx:.3f})"
-            if t_jump is not None else "vjump jump 0 0")
     lines = [f"* okaskew closed loop ({name})"] + includes(e)
     lines += source_lines(freq_hz, vddx, start=start)
-    lines += [jump, "vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})"]
+    lines += list(stimulus)
+    lines += ["vrst rst_n 0 pwl(0 0 0.4n 0 0.5n {vdd})"]
     if full:
         lines += [core_instance()]
         lines += controller_lines(vddx)
@@ -236,14 +254,15 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True
         lines += track_instance()
         lines += controller_lines(vddx, idle=set(bus("q", N_Q) + bus("fdc", N_FDC)))
         lines += [f"cidle_{n} {n} 0 1f" for n in ("arm_c", "arm_f")]
+    names = list(MONITORS) + list(probes)
     lines += [
         OPTIONS,
-        f".tran 5p {t_end:.4e}",
+        tran_line(t_end, tmax),
         ".control", "run",
-        f"wrdata {name}.txt " + " ".join(f"v({m})" for m in MONITORS) + " i(vdd_ip)",
+        f"wrdata {name}.txt " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".endc", ".end",
     ]
     run_ngspice("\n".join(lines) + "\n", e["dir"], name)
-    t, w = read_table(e["dir"] / f"{name}.txt", MONITORS + ["i_vdd"])
+    t, w = read_table(e["dir"] / f"{name}.txt", names + ["i_vdd"])
     check_controller(t, w, vddx)
     return t, w

@@ -1,6 +1,13 @@
-"""Closed loop on transistors at 800 MHz, from preset codes with a phase error."""
-import argparse
+"""Closed loop on transistors at 800 MHz, from preset codes with a phase error.
+
+Four runs at the corner: the bench tree alone (its jump and drift loads), the
+tracking path open loop at code 0 for both polarities (where the lock codes
+lie), the open loop at the chosen polarity near the lock code (fine step,
+carry ratio M, lock code), then the closed loop with the controller in d_cosim.
+"""
+import math
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,165 +16,394 @@ import loopmeasure as lm
 
 FREQ = 800e6
 PERIOD = 1.0 / FREQ
-FRAME = 8 * PERIOD
-PHASE_ERROR_STEPS = 4        # preset this many fine steps off the lock code
-T_START = 55e-9             # CLK_IN starts once the register writes are in
-T_JUMP = 250e-9
-T_END = 370e-9
+FRAME = 8 * PERIOD                 # one controller cycle
+FINE_MAX = 16
+COARSE_MAX = 27
+PRESET_ERROR_STEPS = 3             # the preset lies this many fine steps above the lock code
+LOCK_FINE = 0.7                    # aimed lock fine code: the jump's three steps carry down
+DRIFT_RATE = 0.75                  # fine steps a controller cycle, under one
+CARRY_MARGIN = 1.5                 # fine steps of drift beyond the carry up
+SETTLE_CYCLES = 2                  # after the drift, before the last phase-error reading
+T_START = 45e-9                    # CLK_IN starts so CLK_CTL runs when the register transfer leaves (81 ns)
+
+# Maximum time step (design review A2): the largest whose figures move by under a
+# tenth of their margin when halved, shown at tt (see the report of this bench)
+TMAX = 10e-12
+TMAX_SURVEY = 20e-12               # the survey only places the codes to about 20 ps
+
+
+@dataclass
+class Segment:
+    """Open-loop codes held for a number of REF periods."""
+    coarse: int
+    fine: int
+    inv: int
+    periods: int
 
 
 def code_sources(segments, vddx):
-    """PWL sources for ct, ft, inv in the open-loop run; each goes through a kit buffer."""
+    """PWL sources for the controller's outputs in the open-loop runs, each through a kit buffer."""
     lines = []
     names = deck.bus("ct", deck.N_CT) + deck.bus("ft", deck.N_FT) + ["inv", "off", "tdc", "fb_clr"]
+    starts = segment_starts(segments)
     for name in names:
-        points = []
-        for start, (coarse, fine, inv, _) in zip(segment_starts(segments), segments):
+        levels = []
+        for segment in segments:
             if name.startswith("ct"):
-                level = int(int(name[2:]) < coarse)
+                levels.append(int(int(name[2:]) < segment.coarse) * vddx)
             elif name.startswith("ft"):
-                level = int(int(name[2:]) < fine)
+                levels.append(int(int(name[2:]) < segment.fine) * vddx)
             elif name == "inv":
-                level = inv
+                levels.append(segment.inv * vddx)
             else:
-                level = 0
-            start += 0.5e-9
-            points.append(f"{start:.4e} {level * vddx:.3f} {start + 50e-12:.4e} {level * vddx:.3f}")
-        lines.append(f"vs_{name} s_{name} 0 pwl(0 0 {' '.join(points)})")
+                levels.append(0.0)
+        # changes in REF's first high phase: cells retime on their own input
+        lines.append(f"vs_{name} s_{name} 0 {steps_pwl(levels, starts[:-1], 0.3 * PERIOD)}")
         lines.append(f"xbuf_{name} s_{name} 0 0 vdd_aux vdd_aux {name} sky130_fd_sc_hd__buf_2")
     return lines
 
 
 def segment_starts(segments):
     starts, time = [], 0.0
-    for *_, cycles in segments:
+    for segment in segments:
         starts.append(time)
-        time += cycles * PERIOD
+        time += segment.periods * PERIOD
     return starts + [time]
 
 
-def open_loop(e, vddx):
-    """Measure the loop delay at a few codes to place the preset.
+def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, probes=()):
+    """Skew of CLK_FB's rising edges after CLK_IN's, in [0, T), at the end of each segment.
 
-    The first segment is long because inv_mux leaves its power-up state only
-    after its synchronisers have seen a few edges, and the inversion comes
-    last because changing legs takes as long.
+    Only the last `judged` CLK_FB edges of a segment count: each segment is long
+    enough that they left the line after its code settled (a parallel load opens
+    about two cells a period, design review A9), and they must agree within
+    tolerance (successive edges differ by about 0.5 ps at a 10 ps step, 3 ps at 20 ps).
     """
-    segments = [(0, 0, 0, 24), (4, 0, 0, 10), (4, 16, 0, 10), (4, 16, 1, 16)]
     starts = segment_starts(segments)
-    lines = ["* okaskew open-loop characterisation"] + deck.includes(e)
-    lines += deck.source_lines(FREQ, vddx)
+    lines = [f"* okaskew open loop ({name})"] + deck.includes(e)
+    lines += deck.source_lines(FREQ, vddx, start=0.0)
+    lines += list(tree)
     lines += code_sources(segments, vddx)
-    lines += ["vjump jump 0 0"] + deck.track_instance()
-    lines += [
-        deck.OPTIONS,
-        f".tran 5p {starts[-1]:.4e}",
-        ".control", "run",
-        "wrdata open.txt v(clk_in) v(clk_fb)",
-        ".endc", ".end",
-    ]
-    deck.run_ngspice("\n".join(lines) + "\n", e["dir"], "open")
-    t, w = deck.read_table(e["dir"] / "open.txt", ["in", "fb"])
+    lines += deck.track_instance()
+    lines += [deck.OPTIONS, deck.tran_line(starts[-1], tmax), ".control", "run",
+              f"wrdata {name}.txt v(clk_in) v(clk_fb)" + "".join(f" v({p})" for p in probes),
+              ".endc", ".end"]
+    deck.run_ngspice("\n".join(lines) + "\n", e["dir"], name)
+    t, w = deck.read_table(e["dir"] / f"{name}.txt", ["in", "fb"] + list(probes))
     level = vddx / 2
     up_in = lm.crossings(t, w["in"], level)
     up_fb = lm.crossings(t, w["fb"], level)
     skews = []
-    for index, last in enumerate(starts[1:]):
-        window = up_in[(up_in > last - 5 * PERIOD) & (up_in < last - PERIOD)]
-        if window.size < 3:
-            raise deck.BenchError(f"open loop: too few CLK_IN edges in segment {index}")
-        each = [lm.phase_error([edge], up_fb, PERIOD) for edge in window]
-        if max(each) - min(each) > 5e-12:
-            raise deck.BenchError(f"open loop: segment {index} did not settle "
+    for index, (first, last) in enumerate(zip(starts[:-1], starts[1:])):
+        window = up_fb[(up_fb > first) & (up_fb < last)][-judged:]
+        if window.size < judged or last - window[-1] > 1.1 * PERIOD or np.ptp(window) > (judged - 0.9) * PERIOD:
+            raise deck.BenchError(f"open loop {name}: segment {index} ends without a regular CLK_FB "
+                                  f"(edges at {', '.join(f'{x * 1e9:.2f}' for x in window)} ns, "
+                                  f"segment ends at {last * 1e9:.2f} ns)")
+        each = lm.skews_after(window, up_in, PERIOD)
+        if np.ptp(each) > tolerance:
+            raise deck.BenchError(f"open loop {name}: segment {index} did not settle "
                                   f"({', '.join(f'{x * 1e12:.1f}' for x in each)} ps)")
-        skews.append(float(np.mean(each)) % PERIOD)
-    coarse_step = ((skews[1] - skews[0]) % PERIOD) / 4
-    fine_step = ((skews[2] - skews[1]) % PERIOD) / 16
-    skew_inverted = (skews[0] + skews[3] - skews[2]) % PERIOD
-    if coarse_step <= 0 or fine_step <= 0:
-        raise deck.BenchError(f"open loop: steps not positive (coarse {coarse_step}, fine {fine_step})")
-    return skews[0], skew_inverted, coarse_step, fine_step
+        skews.append(lm.circular_mean(each, PERIOD))
+    return skews
 
 
-def choose_codes(skew_plain, skew_inverted, coarse_step, fine_step):
-    """Both solutions, as the decoder takes them: 2 coarse steps from either end, the shorter."""
-    options = []
-    for inv, skew in ((0, skew_plain), (1, skew_inverted)):
+def tree_run(e, vddx, levels, name="tree", periods=6):
+    """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
+
+    A level is (jump, bank loads on); loads switch on in order from bank0. Gives
+    the jump and the delay against the bank count, from which the bench places
+    the lock fine code and paces the drift.
+    """
+    starts = [index * periods * PERIOD for index in range(len(levels))]
+    jump = steps_pwl([j * vddx for j, _ in levels], starts, 0.25 * PERIOD)
+    bank = [steps_pwl([(k < count) * vddx for _, count in levels], starts, 0.25 * PERIOD)
+            for k in range(deck.N_BANK)]
+    t_end = len(levels) * periods * PERIOD
+    lines = [f"* bench tree alone ({name})"] + deck.includes(e)
+    lines += [
+        "vdd_ip vdd_ip 0 {vdd}", "vdd_aux vdd_aux 0 {vdd}", "vdd_tree vdd_tree 0 {vdd}",
+        # a 60 % high phase, as REF has at ss_hot: the tree must pass its 40 % low phase
+        f"vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {0.6 * PERIOD - 50e-12:.6e} {PERIOD:.6e})",
+        "rclk clk_src clk_in 50",
+        "xdrive clk_in 0 0 vdd_aux vdd_aux mux_y sky130_fd_sc_hd__buf_2",
+        "xout mux_y clk_out vdd_ip 0 out_buf",
+    ]
+    lines += deck.tree_lines(jump, bank)
+    lines += [deck.OPTIONS, deck.tran_line(t_end, TMAX / 2), ".control", "run",
+              f"wrdata {name}.txt v(clk_out) v(clk_fb)", ".endc", ".end"]
+    deck.run_ngspice("\n".join(lines) + "\n", e["dir"], name)
+    t, w = deck.read_table(e["dir"] / f"{name}.txt", ["root", "leaf"])
+    root = lm.crossings(t, w["root"], vddx / 2)
+    leaf = lm.crossings(t, w["leaf"], vddx / 2)
+    count = min(root.size, leaf.size)
+    if count < periods * len(levels) - 2:
+        raise deck.BenchError(f"tree run: {root.size} root and {leaf.size} leaf edges")
+    delays = leaf[:count] - root[:count]       # the tree rests before the first edge
+    result = []
+    for index in range(len(levels)):
+        end = (index + 1) * periods * PERIOD
+        last = delays[root[:count] < end - 1.2 * PERIOD]
+        if last.size < 2:
+            raise deck.BenchError(f"tree run: too few edges at level {index}")
+        if abs(last[-1] - last[-2]) > 1e-12:
+            raise deck.BenchError(f"tree run: level {index} did not settle "
+                                  f"({last[-2] * 1e12:.1f}, {last[-1] * 1e12:.1f} ps)")
+        result.append(float(last[-1]))
+    return result
+
+
+def steps_pwl(levels, starts, offset, edge=50e-12):
+    """PWL holding levels[k] from starts[k] + offset, with edge-long transitions."""
+    points = [f"0 {levels[0]:.4f}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = starts[index] + offset
+            points.append(f"{start:.4e} {levels[index - 1]:.4f} {start + edge:.4e} {levels[index]:.4f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+@dataclass
+class Plan:
+    """Where the closed loop starts and what the bench tree does in it."""
+    inv: int
+    coarse: int               # lock coarse code
+    lock_fine: float          # expected lock fine code
+    preset_fine: int
+    carry: int                # M written to the CARRY register
+    carry_measured: float     # fine steps in the coarse step coarse-1 to coarse
+    fine_step: float
+    bank_start: int           # bank loads on at the start
+    bank_end: int             # bank loads on once the drift is over
+    load_step: float          # tree delay of one bank load, s
+    jump: float               # tree delay of the jump, s
+
+
+def survey(e, vddx, tree):
+    """Skews at code 0 for both polarities and a coarse step estimate over six steps."""
+    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 10), Segment(6, 0, 1, 12)]
+    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=6e-12)
+    coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
+    return {0: skew[0], 1: (skew[2] - 6 * coarse_step) % PERIOD}, coarse_step
+
+
+def solutions(skew_at_zero, coarse_step, target_fine_delay):
+    """Lock codes for each polarity by the decoder's rule: at least 2 coarse steps from both ends.
+
+    The need is the line delay to add at code 0 (modulo T); of its solutions the
+    shortest that qualifies. Returns {inv: (need, coarse)}.
+    """
+    found = {}
+    for inv, skew in skew_at_zero.items():
         need = (-skew) % PERIOD
-        coarse = int(need // coarse_step)
-        fine = int(round((need - coarse * coarse_step) / fine_step))
-        if 2 <= coarse <= 25 and fine <= 16:
-            options.append((need, coarse, fine, inv))
-    if not options:
-        raise deck.BenchError("no preset solution lies inside the code range")
-    return min(options)
+        while need < COARSE_MAX * coarse_step:
+            coarse = int(math.floor((need - target_fine_delay) / coarse_step + 0.5))
+            if 2 <= coarse <= COARSE_MAX - 2:
+                found[inv] = (need, coarse)
+                break
+            need += PERIOD
+    return found
+
+
+def exact(e, vddx, tree, inv, coarse):
+    """Open loop at coarse-1 (fine 0 and 16) and coarse (fine 0): fine step, M, need at coarse."""
+    segments = [Segment(coarse - 1, 0, inv, 12), Segment(coarse - 1, FINE_MAX, inv, 8),
+                Segment(coarse, 0, inv, 8)]
+    skew = open_loop(e, vddx, segments, tree, "exact", TMAX)
+    fine_step = ((skew[1] - skew[0]) % PERIOD) / FINE_MAX
+    coarse_step = (skew[2] - skew[0]) % PERIOD
+    need = (-skew[2]) % PERIOD                    # line delay to add at (coarse, 0)
+    if need > PERIOD / 2:
+        need -= PERIOD
+    return fine_step, coarse_step, need
+
+
+def bank_delay(counts, delays):
+    """Tree delay against bank loads on, interpolated from the tree run."""
+    return lambda n: float(np.interp(n, counts, delays))
+
+
+def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
+    """Bank loads on at the start so that the lock fine code is near LOCK_FINE, and at the end of the drift.
+
+    Removing r of tree delay moves the lock fine code up by r / fine_step. The
+    jump (about three steps, more tree delay) then takes FT below 0: a carry down
+    to coarse-1 with FT + M; the drift removes enough delay for FT to pass 16
+    again: a carry up.
+    """
+    carry_measured = coarse_step / fine_step
+    carry = int(round(carry_measured))
+    removed = LOCK_FINE * fine_step - need          # tree delay to remove from the full bank
+    if removed < 0:
+        raise deck.BenchError(f"lock fine code {need / fine_step:.2f} at CCODE {coarse} with the "
+                              f"full bank is above {LOCK_FINE}: the survey placed the code one step low")
+    full = tree_delay(deck.N_BANK)
+    counts = np.arange(deck.N_BANK + 1)
+    start = int(np.argmin([abs(full - tree_delay(n) - removed) for n in counts]))
+    lock_fine = (need + full - tree_delay(start)) / fine_step
+    jump_steps = jump / fine_step
+    drift_steps = FINE_MAX + 0.5 + CARRY_MARGIN - (carry + lock_fine - jump_steps)
+    target = tree_delay(start) - drift_steps * fine_step
+    end = int(np.argmin([abs(tree_delay(n) - target) for n in counts]))
+    if tree_delay(end) > target + 0.5 * fine_step:
+        raise deck.BenchError(f"the bench tree's bank is too small: the drift needs "
+                              f"{drift_steps:.1f} fine steps below {start} loads on")
+    preset = int(math.ceil(lock_fine + PRESET_ERROR_STEPS))
+    return Plan(inv=inv, coarse=coarse, lock_fine=lock_fine, preset_fine=preset, carry=carry,
+                carry_measured=carry_measured, fine_step=fine_step, bank_start=start, bank_end=end,
+                load_step=(tree_delay(start) - tree_delay(end)) / max(start - end, 1), jump=jump)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--preset", nargs=3, type=int, metavar=("CCODE", "FCODE", "INV"),
-                        help="skip the open-loop run and start from these codes")
-    args = parser.parse_args()
     e = deck.env()
     vddx = e["vdd"]
-    if args.preset:
-        coarse, fine_preset, inv = args.preset
-        coarse_step = fine_step = None
-    else:
-        deck.progress(f"corner {e['corner']}: open-loop characterisation")
-        skew0, skew1, coarse_step, fine_step = open_loop(e, vddx)
-        deck.progress(f"skew {skew0 * 1e12:.1f} ps (inv {skew1 * 1e12:.1f} ps), coarse step "
-                      f"{coarse_step * 1e12:.1f} ps, fine step {fine_step * 1e12:.2f} ps")
-        need, coarse, fine, inv = choose_codes(skew0, skew1, coarse_step, fine_step)
-        fine_preset = fine - PHASE_ERROR_STEPS if fine >= PHASE_ERROR_STEPS else fine + PHASE_ERROR_STEPS
-        deck.progress(f"lock near CCODE {coarse} FCODE {fine} INV {inv}; preset FCODE {fine_preset}")
+    corner = e["corner"]
+    all_on = [vddx] * deck.N_BANK
+    deck.progress(f"corner {corner}: bench tree alone")
+    counts = [0, 4, 8, 16, 24, 32, 40, deck.N_BANK]
+    delays = tree_run(e, vddx, [(0, n) for n in counts] + [(1, deck.N_BANK)])
+    jump = delays[-1] - delays[-2]
+    delays = delays[:-1]
+    per_load = np.diff(delays) / np.diff(counts)
+    if np.any(per_load <= 0):
+        raise deck.BenchError("bench tree: delay does not grow with the bank count")
+    deck.progress(f"tree {delays[0] * 1e12:.1f} ps bare, jump {jump * 1e12:.1f} ps, bank "
+                  f"{(delays[-1] - delays[0]) * 1e12:.1f} ps in all ({per_load.min() * 1e12:.2f} "
+                  f"to {per_load.max() * 1e12:.2f} ps a load)")
 
-    defines = {"MANUAL_PRESET": None, "PRESET_CCODE": coarse, "PRESET_FCODE": fine_preset, "PRESET_INV": inv}
-    deck.progress("closed loop: running ngspice with the controller in d_cosim")
-    t, w = deck.closed_loop(e, vddx, FREQ, defines, T_END, T_JUMP, "loop", T_START, full=False)
+    deck.progress("open loop at code 0, both polarities (tree with every bank load on)")
+    tree_ref = deck.tree_lines("0", all_on)
+    skew0, coarse_estimate = survey(e, vddx, tree_ref)
+    deck.progress(f"skew {skew0[0] * 1e12:.1f} ps, inverted {skew0[1] * 1e12:.1f} ps, "
+                  f"coarse step about {coarse_estimate * 1e12:.1f} ps")
+    # aim the lock half a coarse step into the bank's range: the survey is good to about 20 ps
+    found = solutions(skew0, coarse_estimate, -0.5 * coarse_estimate)
+    if not found:
+        raise deck.BenchError("neither polarity has a lock code 2 coarse steps from both ends")
+    inv = min(found, key=lambda k: found[k][0])
+    coarse = found[inv][1]
+    deck.progress("solutions: " + ", ".join(f"INV {k} CCODE {c} (need {n * 1e12:.0f} ps)"
+                                            for k, (n, c) in sorted(found.items()))
+                  + f"; the decoder's rule takes INV {inv}")
 
+    deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
+    fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
+    plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump)
+    deck.progress(f"fine step {fine_step * 1e12:.2f} ps, coarse step {coarse_step * 1e12:.1f} ps, "
+                  f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps; "
+                  f"lock near FCODE {plan.lock_fine:.2f} with {plan.bank_start} bank loads on, "
+                  f"drift to {plan.bank_end}; preset CCODE {coarse} FCODE {plan.preset_fine} INV {inv} M {plan.carry}")
+    result = closed(e, vddx, plan, bank_delay(counts, delays))
+    report(plan, result)
+
+
+def schedule(plan, tree_delay):
+    """Times of the closed run: CLK_IN start, jump, each bank load's switch-off, end.
+
+    The controller takes the preset about six CLK_CTL cycles after CLK_IN starts
+    (reset release and one register transfer), walks the preset error in three
+    cycles and locks after two more in its window; the jump comes after that,
+    the drift once the carry down has settled, and the run ends a few cycles after it.
+    """
+    start = T_START
+    jump = start + (7 + 1 + PRESET_ERROR_STEPS + 2 + 2) * FRAME
+    drift = jump + 4 * FRAME
+    switch_off = []
+    time = drift
+    for n in range(plan.bank_start, plan.bank_end, -1):
+        step = (tree_delay(n) - tree_delay(n - 1)) / plan.fine_step
+        time += step / DRIFT_RATE * FRAME
+        switch_off.append((n - 1, time))
+    end = time + (SETTLE_CYCLES + 1) * FRAME
+    return start, jump, switch_off, end
+
+
+def closed(e, vddx, plan, tree_delay):
+    """The closed loop with the controller in d_cosim; returns the waveforms and the schedule."""
+    start, jump, switch_off, end = schedule(plan, tree_delay)
+    gate_fall = FRAME                              # each load's gate ramps down over a cycle
+    bank = []
+    off_at = dict(switch_off)
+    for k in range(deck.N_BANK):
+        if k >= plan.bank_start:
+            bank.append("0")
+        elif k in off_at:
+            t0 = off_at[k] - gate_fall / 2
+            bank.append(f"pwl(0 {vddx:.3f} {t0:.4e} {vddx:.3f} {t0 + gate_fall:.4e} 0)")
+        else:
+            bank.append(f"{vddx:.3f}")
+    jump_pwl = f"pwl(0 0 {jump:.4e} 0 {jump + 50e-12:.4e} {vddx:.3f})"
+    defines = {"MANUAL_PRESET": None, "PRESET_CCODE": plan.coarse, "PRESET_FCODE": plan.preset_fine,
+               "PRESET_INV": plan.inv, "PRESET_CARRY": plan.carry}
+    deck.progress(f"closed loop to {end * 1e9:.0f} ns: jump at {jump * 1e9:.1f} ns, drift of "
+                  f"{len(switch_off)} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
+    t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank),
+                            TMAX, full=False)
+    return {"t": t, "w": w, "start": start, "jump": jump, "drift_end": switch_off[-1][1], "end": end}
+
+
+def report(plan, result):
+    """Judge the closed run and print the figures."""
+    t, w = result["t"], result["w"]
+    vddx = float(np.max(w["clk_in"]))
     level = vddx / 2
+    if not np.any(w["m_preset_applied"] > level):
+        failed = np.any(w["m_preset_failed"] > level)
+        raise deck.BenchError("the register script " + ("read back another CCODE than the preset"
+                              if failed else "never confirmed the preset"))
     clk_edges = lm.crossings(t, w["clk_ctl"], level)
     if clk_edges.size < 20:
         raise deck.BenchError(f"CLK_CTL gave only {clk_edges.size} edges")
-    sample = clk_edges + 0.5 * FRAME      # mid-cycle, away from the registered outputs' edges
+    sample = clk_edges + 0.5 * FRAME               # mid-cycle, away from the registered outputs' edges
     sample = sample[sample < t[-1]]
     lock = lm.sample_at(t, w["m_lock"], sample) > level
-    code = (lm.bits_to_code([lm.sample_at(t, w[f"m_ccode{i}"], sample) for i in range(5)]) * 32
-            + lm.bits_to_code([lm.sample_at(t, w[f"m_fcode{i}"], sample) for i in range(5)]))
-    if not np.any((code // 32 == coarse) | lock):
-        raise deck.BenchError(f"the preset CCODE {coarse} never reached the controller's outputs")
+    coarse = lm.bits_to_code([lm.sample_at(t, w[f"m_ccode{i}"], sample) for i in range(5)])
+    fine = lm.bits_to_code([lm.sample_at(t, w[f"m_fcode{i}"], sample) for i in range(5)])
+    inv = lm.sample_at(t, w["inv"], sample) > level
+    tracking = np.nonzero(lm.sample_at(t, w["off"], sample) < level)[0]
+    if tracking.size == 0:
+        raise deck.BenchError("CLK_OUT was never released (off stayed high)")
+    first = tracking[0]
+    if coarse[first] != plan.coarse or abs(int(fine[first]) - plan.preset_fine) > 1 or inv[first] != plan.inv:
+        raise deck.BenchError(f"the preset did not reach the codes: CCODE {coarse[first]} FCODE "
+                              f"{fine[first]} INV {int(inv[first])} in the first tracking cycle")
+    deck.progress("codes by cycle: " + " ".join(
+        f"{c}/{f}{'L' if k else ''}" for c, f, k in zip(coarse[first:], fine[first:], lock[first:])))
     held = lm.final_run(lock)
-    updates = lm.changes_within(code, lock)
+    window = slice(len(lock) - held, len(lock))
+    updates = lm.changes_within(coarse * 32 + fine, lock)
+    up, down = lm.carries(coarse[window], fine[window])
 
-    out_start = clk_edges[0]
-    glitches = lm.short_phases(t, w["clk_out"], level, PERIOD, start=out_start)
+    glitches = lm.short_phases(t, w["clk_out"], level, PERIOD, start=sample[first] - 0.5 * FRAME)
 
     in_edges = lm.crossings(t, w["clk_in"], level)
     fb_edges = lm.crossings(t, w["clk_fb"], level)
-    before = in_edges[(in_edges > T_JUMP - 10 * PERIOD) & (in_edges < T_JUMP)]
-    after = in_edges[(in_edges > T_END - 10 * PERIOD) & (in_edges < T_END - PERIOD)]
+    before = in_edges[(in_edges > result["jump"] - FRAME) & (in_edges < result["jump"])]
+    after = in_edges[(in_edges > result["end"] - FRAME - 4 * PERIOD) & (in_edges < result["end"] - 4 * PERIOD)]
     error_before = lm.phase_error(before, fb_edges, PERIOD)
     error_after = lm.phase_error(after, fb_edges, PERIOD)
-    phase_error = max(abs(error_before), abs(error_after))
 
-    inverted = int(lm.sample_at(t, w["inv"], [t[-1]])[0] > level)
+    locked = (t > sample[window][0] - 0.5 * FRAME) & (t < sample[window][-1] + 0.5 * FRAME)
+    power = float(np.trapezoid(-w["i_vdd"][locked], t[locked]) / (t[locked][-1] - t[locked][0]) * vddx)
 
-    window = (t > T_JUMP - 5 * FRAME) & (t < T_JUMP)
-    if not lock[(sample > T_JUMP - 5 * FRAME) & (sample < T_JUMP)].all():
-        deck.progress("note: lock was not held through the power window")
-    power = float(np.trapezoid(-w["i_vdd"][window], t[window]) / (t[window][-1] - t[window][0]) * vddx)
+    out_edges = lm.crossings(t, w["clk_out"], level)
+    held_edges = out_edges[(out_edges > sample[window][0]) & (out_edges < t[-1] - PERIOD)]
+    displacement = lm.largest_displacement(held_edges, PERIOD)
 
-    deck.progress(f"phase error before jump {error_before * 1e12:.1f} ps, after {error_after * 1e12:.1f} ps")
+    deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after {error_after * 1e12:.1f} ps; "
+                  f"largest CLK_OUT edge displacement in the held window {displacement * 1e12:.1f} ps")
     print(f"held_cycles = {held}")
     print(f"updates_in_lock = {updates}")
     print(f"glitches = {glitches}")
-    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-    print(f"inverted = {inverted}")
+    print(f"phase_error_ps = {max(abs(error_before), abs(error_after)) * 1e12:.2f}")
+    print(f"inverted = {int(inv[-1] and lock[-1])}")
     print(f"power_mw = {power * 1e3:.3f}")
-    if coarse_step is not None:
-        print(f"coarse_step_ps = {coarse_step * 1e12:.2f}")
-        print(f"fine_step_ps = {fine_step * 1e12:.3f}")
+    print(f"carries_up = {up}")
+    print(f"carries_down = {down}")
+    print(f"carry_ratio = {plan.carry_measured:.2f}")
+    print(f"fine_step_ps = {plan.fine_step * 1e12:.3f}")
+    print(f"jump_steps = {plan.jump / plan.fine_step:.2f}")
+    print(f"edge_displacement_ps = {displacement * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -103,3 +103,66 @@ def bits_to_code(bits):
     for weight, bit in enumerate(bits):
         code += (np.asarray(bit) > 0.5).astype(int) << weight
     return code
+
+
+def skews_after(fb_edges, in_edges, period):
+    """Delay of each fb edge after the latest in edge before it, in [0, period)."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    in_edges = np.asarray(in_edges, dtype=float)
+    if fb_edges.size == 0 or in_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    index = np.searchsorted(in_edges, fb_edges, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("an fb edge comes before the first in edge")
+    gaps = np.diff(in_edges)
+    if gaps.size and (np.max(gaps) > 1.1 * period or np.min(gaps) < 0.9 * period):
+        raise MeasureError("in edges are not one period apart")
+    return np.mod(fb_edges - in_edges[index], period)
+
+
+def circular_mean(values, period):
+    """Mean of values taken modulo period (so 1 ps and period - 1 ps average to 0), in [0, period)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    angle = 2 * np.pi * values / period
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return float(np.mod(mean * period / (2 * np.pi), period))
+
+
+def delays_to_next(start, stop, period):
+    """Delay from each start edge to the first stop edge after it; each must be under period."""
+    start = np.asarray(start, dtype=float)
+    stop = np.asarray(stop, dtype=float)
+    if start.size == 0 or stop.size == 0:
+        raise MeasureError("no edges to pair")
+    index = np.searchsorted(stop, start, side="right")
+    keep = index < stop.size
+    delays = stop[index[keep]] - start[keep]
+    if np.any(delays >= period):
+        raise MeasureError("a stop edge lies a period or more after its start edge")
+    return delays
+
+
+def carries(coarse, fine):
+    """Carries up and down between successive samples: coarse +-1 with fine moving the other way."""
+    coarse = np.asarray(coarse, dtype=int)
+    fine = np.asarray(fine, dtype=int)
+    if coarse.shape != fine.shape:
+        raise MeasureError("coarse and fine codes differ in length")
+    dc, df = np.diff(coarse), np.diff(fine)
+    up = int(np.count_nonzero((dc == 1) & (df < 0)))
+    down = int(np.count_nonzero((dc == -1) & (df > 0)))
+    return up, down
+
+
+def largest_displacement(edges, period):
+    """Largest distance of an edge from the middle of its two neighbours, over a run of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("need at least three edges")
+    gaps = np.diff(edges)
+    if np.any(gaps < 0.5 * period) or np.any(gaps > 1.5 * period):
+        raise MeasureError("edges are not about one period apart")
+    middle = (edges[:-2] + edges[2:]) / 2
+    return float(np.max(np.abs(edges[1:-1] - middle)))

@@ -47,8 +47,9 @@ module okaskew_registers #(
 
     assign write_ctrl   = write_enable && address == CTRL;
     assign write_status = write_enable && address == STATUS;
-    assign write_ccode  = write_enable && address == CCODE && manual;
-    assign write_fcode  = write_enable && address == FCODE && manual;
+    // The preset codes land at any time; only a start with manual set uses them
+    assign write_ccode  = write_enable && address == CCODE;
+    assign write_fcode  = write_enable && address == FCODE;
     assign write_config = write_enable && address == CONFIG;
     assign write_carry  = write_enable && address == CARRY;
 

@@ -21,8 +21,9 @@ module tb_cosim;
 
     // CLK_CTL, 100 MHz, starts once the writes are in, as in the loop deck
     // (CLK_IN starts late there: the deck costs as much idle as running)
-    localparam int CLK_START = 90000;
-    int clk_edges = 0;
+    localparam int CLK_START = 50000;
+    int clk_edges = 0, sends = 0;
+    always @(posedge reg_clk) if (dut.ctrl.command_send) sends++;
     initial begin
         #CLK_START;
         forever begin #5000 clk = ~clk; if (clk) clk_edges++; end
@@ -38,9 +39,11 @@ module tb_cosim;
 
     initial begin
         #100 rst_n = 0;
-        #3000 rst_n = 1;
+        #400 rst_n = 1;
         wait (dut.ctrl.sequencer.state == 4'd10);
-        check(clk_edges <= 6, $sformatf("tracking %0d CLK_CTL edges after it starts: one transfer", clk_edges));
+        check(sends == 1 && clk_edges <= 9,
+              $sformatf("tracking after %0d register transfer(s), %0d CLK_CTL edges after it starts",
+                        sends, clk_edges));
         wait (status != 2'b00);
         check(status == 2'b10, $sformatf("preset reported applied (status %b)", status));
         check(codes[4:0] == PRESET_C, $sformatf("CCODE %0d", codes[4:0]));
@@ -50,7 +53,7 @@ module tb_cosim;
                                                            dut.ctrl.carry_ratio));
         check(dut.ctrl.sequencer.state == 4'd10, "tracking");
         // the first write must not have been lost: hold was cleared by the start write
-        check(!dut.ctrl.hold && dut.ctrl.manual, "CTRL writes taken");
+        check(!dut.ctrl.hold && dut.ctrl.manual && dut.ctrl.registers.manual, "CTRL write taken");
         repeat (4) @(posedge clk);
         check(codes[9:5] == PRESET_F, $sformatf("FCODE %0d held at the preset inside the window", codes[9:5]));
         $display("%0d passed, %0d failed", passed, failed);

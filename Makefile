@@ -1,7 +1,6 @@
 # okaskew
 PYTHON   ?= python3
 CONFIG   := signoff/okaskew.toml
-LONG     := benches/long.toml
 CORNER   ?= tt
 BUILD    := build
 
@@ -47,9 +46,18 @@ pending:
 line pd rxhold logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Closed-loop runs, too long for CI (about an hour a corner)
-loop acquire:
-	signoff sim $(LONG) $@ --corner $(CORNER)
+# The closed loop, in CI at tt, ss_hot and ff_cold
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The acquisition from reset on the whole deck: outside CI until the two-step TDC
+# deck fits (design review A3). signoff lays out the corner's models and cells
+# (the loop bench stops at once), then acquire.py runs on them.
+acquire:
+	-OKASKEW_FILES_ONLY=1 signoff sim $(CONFIG) loop --corner $(CORNER) >/dev/null; \
+	  dir=build/signoff/okaskew.sim.loop/spec/loop/$(CORNER); \
+	  SIGNOFF_DIR=$$dir/acquire SIGNOFF_CORNER=$(CORNER) SIGNOFF_HEADER=$$dir/header.spice \
+	  SIGNOFF_NETLIST=$$dir/cells.spice $(PYTHON) benches/acquire.py
 
 clean:
 	rm -rf $(BUILD)

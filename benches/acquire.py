@@ -10,6 +10,7 @@ FREQ = 800e6
 PERIOD = 1.0 / FREQ
 FRAME = 8 * PERIOD
 T_START = 25e-9             # CLK_IN starts once the start write is in
+TMAX = 20e-12               # as the loop bench
 T_END = 240e-9
 
 
@@ -17,7 +18,8 @@ def main():
     e = deck.env()
     vddx = e["vdd"]
     deck.progress(f"corner {e['corner']}: acquisition from reset, controller in d_cosim")
-    t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, None, "acquire", T_START)
+    tree = deck.tree_lines("0", [f"{vddx:.3f}"] * deck.N_BANK)   # every bank load on, no jump
+    t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, "acquire", T_START, tree, TMAX)
 
     level = vddx / 2
     clk_edges = lm.crossings(t, w["clk_ctl"], level)

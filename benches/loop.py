@@ -6,6 +6,7 @@ lie), the open loop at the chosen polarity near the lock code (fine step,
 carry ratio M, lock code), then the closed loop with the controller in d_cosim.
 """
 import math
+import os
 import sys
 from dataclasses import dataclass
 
@@ -28,7 +29,7 @@ T_START = 45e-9                    # CLK_IN starts so CLK_CTL runs when the regi
 
 # Maximum time step (design review A2): the largest whose figures move by under a
 # tenth of their margin when halved, shown at tt (see the report of this bench)
-TMAX = 10e-12
+TMAX = 20e-12
 TMAX_SURVEY = 20e-12               # the survey only places the codes to about 20 ps
 
 
@@ -108,7 +109,7 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
     return skews
 
 
-def tree_run(e, vddx, levels, name="tree", periods=6):
+def tree_run(e, vddx, levels, name="tree", periods=6, high=0.6):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
     A level is (jump, bank loads on); loads switch on in order from bank0. Gives
@@ -123,8 +124,8 @@ def tree_run(e, vddx, levels, name="tree", periods=6):
     lines = [f"* bench tree alone ({name})"] + deck.includes(e)
     lines += [
         "vdd_ip vdd_ip 0 {vdd}", "vdd_aux vdd_aux 0 {vdd}", "vdd_tree vdd_tree 0 {vdd}",
-        # a 60 % high phase, as REF has at ss_hot: the tree must pass its 40 % low phase
-        f"vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {0.6 * PERIOD - 50e-12:.6e} {PERIOD:.6e})",
+        # REF has a 60 % high phase at ss_hot: the tree must pass 40 % phases either way
+        f"vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {high * PERIOD - 50e-12:.6e} {PERIOD:.6e})",
         "rclk clk_src clk_in 50",
         "xdrive clk_in 0 0 vdd_aux vdd_aux mux_y sky130_fd_sc_hd__buf_2",
         "xout mux_y clk_out vdd_ip 0 out_buf",
@@ -181,7 +182,7 @@ class Plan:
 
 def survey(e, vddx, tree):
     """Skews at code 0 for both polarities and a coarse step estimate over six steps."""
-    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 10), Segment(6, 0, 1, 12)]
+    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14), Segment(6, 0, 1, 14)]
     skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=6e-12)
     coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
     return {0: skew[0], 1: (skew[2] - 6 * coarse_step) % PERIOD}, coarse_step
@@ -207,8 +208,8 @@ def solutions(skew_at_zero, coarse_step, target_fine_delay):
 
 def exact(e, vddx, tree, inv, coarse):
     """Open loop at coarse-1 (fine 0 and 16) and coarse (fine 0): fine step, M, need at coarse."""
-    segments = [Segment(coarse - 1, 0, inv, 12), Segment(coarse - 1, FINE_MAX, inv, 8),
-                Segment(coarse, 0, inv, 8)]
+    segments = [Segment(coarse - 1, 0, inv, 14), Segment(coarse - 1, FINE_MAX, inv, 8),
+                Segment(coarse, 0, inv, 9)]
     skew = open_loop(e, vddx, segments, tree, "exact", TMAX)
     fine_step = ((skew[1] - skew[0]) % PERIOD) / FINE_MAX
     coarse_step = (skew[2] - skew[0]) % PERIOD
@@ -255,13 +256,21 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
 
 
 def main():
+    global TMAX
+    if "--tmax" in sys.argv:                       # the step-halving check, outside CI
+        TMAX = float(sys.argv[sys.argv.index("--tmax") + 1]) * 1e-12
     e = deck.env()
+    if os.environ.get("OKASKEW_FILES_ONLY"):       # make acquire: signoff's corner files alone
+        deck.progress("corner files laid out; no run")
+        return
     vddx = e["vdd"]
     corner = e["corner"]
     all_on = [vddx] * deck.N_BANK
     deck.progress(f"corner {corner}: bench tree alone")
     counts = [0, 4, 8, 16, 24, 32, 40, deck.N_BANK]
-    delays = tree_run(e, vddx, [(0, n) for n in counts] + [(1, deck.N_BANK)])
+    levels = [(0, n) for n in counts] + [(1, deck.N_BANK)]
+    tree_run(e, vddx, levels, name="tree_low", high=0.4)     # the inverted clock's short high phase
+    delays = tree_run(e, vddx, levels)
     jump = delays[-1] - delays[-2]
     delays = delays[:-1]
     per_load = np.diff(delays) / np.diff(counts)

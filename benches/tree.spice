@@ -3,11 +3,11 @@
 
 * root and branches
 xb1 root vss vss vdd vdd n1 sky130_fd_sc_hd__clkbuf_16 $ root buffer of an ADC clock tree
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ about 60 fF: a branch of wire and buffer inputs; 200 fF with the bank swallowed a 40 % phase at ss_hot
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF of wire: with the bank, 200 fF swallowed the 35 % high phase of CLK_OUT at ss_hot
 xb2 n1 vss vss vdd vdd n2 sky130_fd_sc_hd__clkbuf_16 $ second level
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ about 60 fF
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 xb3 n2 vss vss vdd vdd n3 sky130_fd_sc_hd__clkbuf_16 $ third level
-xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ about 60 fF
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
 * switched load for the tree-delay jump
 xsw n3 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 50 fF it switches

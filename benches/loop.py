@@ -21,9 +21,11 @@ FRAME = 8 * PERIOD                 # one controller cycle
 FINE_MAX = 16
 COARSE_MAX = 27
 PRESET_ERROR_STEPS = 3             # the preset lies this many fine steps above the lock code
-LOCK_FINE = 0.7                    # aimed lock fine code: the jump's three steps carry down
-DRIFT_RATE = 0.75                  # fine steps a controller cycle, under one
-CARRY_MARGIN = 1.5                 # fine steps of drift beyond the carry up
+LOCK_BELOW_JUMP = 2.0              # aimed lock fine code, in fine steps below the jump: it carries down
+LOCK_FINE_MIN = 0.7
+DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
+CARRY_MARGIN = 1.0                 # fine steps of drift beyond the carry up
+HELD_CYCLES = 22                   # the run ends this many cycles after the expected LOCK at least
 SETTLE_CYCLES = 2                  # after the drift, before the last phase-error reading
 T_START = 45e-9                    # CLK_IN starts so CLK_CTL runs when the register transfer leaves (81 ns)
 
@@ -225,7 +227,7 @@ def bank_delay(counts, delays):
 
 
 def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
-    """Bank loads on at the start so that the lock fine code is near LOCK_FINE, and at the end of the drift.
+    """Bank loads on at the start so that the lock fine code lies LOCK_BELOW_JUMP under the jump, and at the end of the drift.
 
     Removing r of tree delay moves the lock fine code up by r / fine_step. The
     jump (about three steps, more tree delay) then takes FT below 0: a carry down
@@ -234,15 +236,16 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
     """
     carry_measured = coarse_step / fine_step
     carry = int(round(carry_measured))
-    removed = LOCK_FINE * fine_step - need          # tree delay to remove from the full bank
+    jump_steps = jump / fine_step
+    aim = max(LOCK_FINE_MIN, jump_steps - LOCK_BELOW_JUMP)
+    removed = aim * fine_step - need               # tree delay to remove from the full bank
     if removed < 0:
         raise deck.BenchError(f"lock fine code {need / fine_step:.2f} at CCODE {coarse} with the "
-                              f"full bank is above {LOCK_FINE}: the survey placed the code one step low")
+                              f"full bank is above {aim:.2f}: the survey placed the code one step low")
     full = tree_delay(deck.N_BANK)
     counts = np.arange(deck.N_BANK + 1)
     start = int(np.argmin([abs(full - tree_delay(n) - removed) for n in counts]))
     lock_fine = (need + full - tree_delay(start)) / fine_step
-    jump_steps = jump / fine_step
     drift_steps = FINE_MAX + 0.5 + CARRY_MARGIN - (carry + lock_fine - jump_steps)
     target = tree_delay(start) - drift_steps * fine_step
     end = int(np.argmin([abs(tree_delay(n) - target) for n in counts]))
@@ -315,15 +318,16 @@ def schedule(plan, tree_delay):
     the drift once the carry down has settled, and the run ends a few cycles after it.
     """
     start = T_START
-    jump = start + (7 + 1 + PRESET_ERROR_STEPS + 2 + 2) * FRAME
-    drift = jump + 4 * FRAME
+    lock = start + (7 + 1 + PRESET_ERROR_STEPS + 2) * FRAME
+    jump = lock + 1.5 * FRAME
+    drift = jump + 5 * FRAME
     switch_off = []
     time = drift
     for n in range(plan.bank_start, plan.bank_end, -1):
         step = (tree_delay(n) - tree_delay(n - 1)) / plan.fine_step
         time += step / DRIFT_RATE * FRAME
         switch_off.append((n - 1, time))
-    end = time + (SETTLE_CYCLES + 1) * FRAME
+    end = max(time + (SETTLE_CYCLES + 1) * FRAME, lock + HELD_CYCLES * FRAME)
     return start, jump, switch_off, end
 
 
@@ -348,7 +352,8 @@ def closed(e, vddx, plan, tree_delay):
                   f"{len(switch_off)} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
     t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank),
                             TMAX, full=False)
-    return {"t": t, "w": w, "start": start, "jump": jump, "drift_end": switch_off[-1][1], "end": end}
+    return {"t": t, "w": w, "start": start, "jump": jump, "drift_start": switch_off[0][1] - FRAME,
+            "end": end}
 
 
 def report(plan, result):
@@ -387,10 +392,12 @@ def report(plan, result):
 
     in_edges = lm.crossings(t, w["clk_in"], level)
     fb_edges = lm.crossings(t, w["clk_fb"], level)
-    before = in_edges[(in_edges > result["jump"] - FRAME) & (in_edges < result["jump"])]
-    after = in_edges[(in_edges > result["end"] - FRAME - 4 * PERIOD) & (in_edges < result["end"] - 4 * PERIOD)]
-    error_before = lm.phase_error(before, fb_edges, PERIOD)
-    error_after = lm.phase_error(after, fb_edges, PERIOD)
+    # one cycle of CLK_IN edges before the jump, before the drift (the jump settled), and at the end
+    readings = []
+    for finish in (result["jump"], result["drift_start"], result["end"] - 4 * PERIOD):
+        edges = in_edges[(in_edges > finish - FRAME) & (in_edges < finish)]
+        readings.append(lm.phase_error(edges, fb_edges, PERIOD))
+    error_before, error_after, error_end = readings
 
     locked = (t > sample[window][0] - 0.5 * FRAME) & (t < sample[window][-1] + 0.5 * FRAME)
     power = float(np.trapezoid(-w["i_vdd"][locked], t[locked]) / (t[locked][-1] - t[locked][0]) * vddx)
@@ -399,12 +406,13 @@ def report(plan, result):
     held_edges = out_edges[(out_edges > sample[window][0]) & (out_edges < t[-1] - PERIOD)]
     displacement = lm.largest_displacement(held_edges, PERIOD)
 
-    deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after {error_after * 1e12:.1f} ps; "
+    deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after it {error_after * 1e12:.1f} ps, "
+                  f"after the drift {error_end * 1e12:.1f} ps; "
                   f"largest CLK_OUT edge displacement in the held window {displacement * 1e12:.1f} ps")
     print(f"held_cycles = {held}")
     print(f"updates_in_lock = {updates}")
     print(f"glitches = {glitches}")
-    print(f"phase_error_ps = {max(abs(error_before), abs(error_after)) * 1e12:.2f}")
+    print(f"phase_error_ps = {max(abs(x) for x in readings) * 1e12:.2f}")
     print(f"inverted = {int(inv[-1] and lock[-1])}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"carries_up = {up}")

@@ -4,15 +4,15 @@
 * root and branches
 xb1 root vss vss vdd vdd n1 sky130_fd_sc_hd__clkbuf_16 $ root buffer of an ADC clock tree
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF of wire: with the bank, 200 fF swallowed the 35 % high phase of CLK_OUT at ss_hot
-xb2 n1 vss vss vdd vdd n2 sky130_fd_sc_hd__clkbuf_16 $ second level
+xb2 n1 vss vss vdd vdd n2 sky130_fd_sc_hd__clkinv_16 $ second level, inverting: buffers alone shrank a 35 % high phase by 50 to 80 ps a stage at ss_hot
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
-xb3 n2 vss vss vdd vdd n3 sky130_fd_sc_hd__clkbuf_16 $ third level
+xb3 n2 vss vss vdd vdd n3 sky130_fd_sc_hd__clkinv_16 $ third level, inverting: the two inversions cancel the shrink
 xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
 * switched load for the tree-delay jump
 xsw n3 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 50 fF it switches
 xswp n3 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
-xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: about three fine steps
+xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ about 35 fF: about three fine steps; 50 fF gave 4 at tt and 5 at ss_hot
 
 * bank of small switched loads, spread over the three branch nodes so that no
 * node slows enough to swallow a 40 % low phase (REF's duty at ss_hot): the bench

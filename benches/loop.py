@@ -237,7 +237,16 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
     carry_measured = coarse_step / fine_step
     carry = int(round(carry_measured))
     jump_steps = jump / fine_step
-    aim = max(LOCK_FINE_MIN, jump_steps - LOCK_BELOW_JUMP)
+    carries = carry <= FINE_MAX
+    if carries:
+        aim = max(LOCK_FINE_MIN, jump_steps - LOCK_BELOW_JUMP)
+    else:
+        # the fine line spans less than a coarse step: no carry can keep the phase,
+        # so the run locks mid-range and takes the jump without carrying
+        deck.progress(f"M {carry_measured:.1f} is above {FINE_MAX}: the fine line spans less than "
+                      "a coarse step, so the run has no carries")
+        carry = FINE_MAX
+        aim = FINE_MAX / 2
     removed = aim * fine_step - need               # tree delay to remove from the full bank
     if removed < 0:
         raise deck.BenchError(f"lock fine code {need / fine_step:.2f} at CCODE {coarse} with the "
@@ -246,7 +255,10 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
     counts = np.arange(deck.N_BANK + 1)
     start = int(np.argmin([abs(full - tree_delay(n) - removed) for n in counts]))
     lock_fine = (need + full - tree_delay(start)) / fine_step
-    drift_steps = FINE_MAX + 0.5 + CARRY_MARGIN - (carry + lock_fine - jump_steps)
+    if lock_fine > FINE_MAX - PRESET_ERROR_STEPS:
+        raise deck.BenchError(f"the bench tree's bank cannot place the lock: fine code {lock_fine:.1f} "
+                              f"at CCODE {coarse} with every load off")
+    drift_steps = FINE_MAX + 0.5 + CARRY_MARGIN - (carry + lock_fine - jump_steps) if carries else 0.0
     target = tree_delay(start) - drift_steps * fine_step
     end = int(np.argmin([abs(tree_delay(n) - target) for n in counts]))
     if tree_delay(end) > target + 0.5 * fine_step:
@@ -321,7 +333,7 @@ def schedule(plan, tree_delay):
     lock = start + (7 + 1 + PRESET_ERROR_STEPS + 2) * FRAME
     jump = lock + 1.5 * FRAME
     drift = jump + 5 * FRAME
-    switch_off = []
+    switch_off = [(plan.bank_start, drift)]        # (load, time): the first entry only marks the start
     time = drift
     for n in range(plan.bank_start, plan.bank_end, -1):
         step = (tree_delay(n) - tree_delay(n - 1)) / plan.fine_step
@@ -336,7 +348,7 @@ def closed(e, vddx, plan, tree_delay):
     start, jump, switch_off, end = schedule(plan, tree_delay)
     gate_fall = FRAME                              # each load's gate ramps down over a cycle
     bank = []
-    off_at = dict(switch_off)
+    off_at = dict(switch_off[1:])
     for k in range(deck.N_BANK):
         if k >= plan.bank_start:
             bank.append("0")
@@ -349,10 +361,10 @@ def closed(e, vddx, plan, tree_delay):
     defines = {"MANUAL_PRESET": None, "PRESET_CCODE": plan.coarse, "PRESET_FCODE": plan.preset_fine,
                "PRESET_INV": plan.inv, "PRESET_CARRY": plan.carry}
     deck.progress(f"closed loop to {end * 1e9:.0f} ns: jump at {jump * 1e9:.1f} ns, drift of "
-                  f"{len(switch_off)} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
+                  f"{len(switch_off) - 1} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
     t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank),
                             TMAX, full=False)
-    return {"t": t, "w": w, "start": start, "jump": jump, "drift_start": switch_off[0][1] - FRAME,
+    return {"t": t, "w": w, "start": start, "jump": jump, "drift_start": switch_off[0][1],
             "end": end}
 
 

@@ -2,7 +2,17 @@
 .subckt bench_tree root leaf jump jumpb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 vdd vss
 
 * root and branches
-xb1 root vss vss vdd vdd n1 sky130_fd_sc_hd__clkbuf_16 $ root buffer of an ADC clock tree
+xb1 root vss vss vdd vdd m0 sky130_fd_sc_hd__clkbuf_16 $ root buffer of an ADC clock tree
+* trunk: four inverters put the loop's solution with inversion first at ss_hot (the decoder's rule)
+xd1 m0 vss vss vdd vdd m1 sky130_fd_sc_hd__clkinv_2 $ trunk, light: about 100 ps a stage at ss_hot
+xd2 m1 vss vss vdd vdd m2 sky130_fd_sc_hd__clkinv_2 $ trunk
+xd3 m2 vss vss vdd vdd m3 sky130_fd_sc_hd__clkinv_2 $ trunk
+xd4 m3 vss vss vdd vdd m4 sky130_fd_sc_hd__clkinv_2 $ trunk
+xd5 m4 vss vss vdd vdd n1 sky130_fd_sc_hd__clkbuf_16 $ trunk end, drives the first branch node
+xcd1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF of trunk wire
+xcd2 m2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF
+xcd3 m3 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF
+xcd4 m4 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF of wire: with the bank, 200 fF swallowed the 35 % high phase of CLK_OUT at ss_hot
 xb2 n1 vss vss vdd vdd n2 sky130_fd_sc_hd__clkinv_16 $ second level, inverting: buffers alone shrank a 35 % high phase by 50 to 80 ps a stage at ss_hot
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF

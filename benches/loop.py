@@ -227,7 +227,9 @@ def bank_delay(counts, delays):
 
 
 def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
-    """Bank loads on at the start so that the lock fine code lies LOCK_BELOW_JUMP under the jump, and at the end of the drift.
+    """Bank loads on at the start and at the end of the drift.
+
+    The start places the lock fine code LOCK_BELOW_JUMP under the jump.
 
     Removing r of tree delay moves the lock fine code up by r / fine_step. The
     jump (about three steps, more tree delay) then takes FT below 0: a carry down

@@ -115,7 +115,9 @@ def includes(e):
 def bridge_models(vddx):
     """Bridges and d_cosim with every delay set (XSPICE defaults to 1 ns)."""
     return [
-        f".model ctl_in adc_bridge in_low={0.45 * vddx:.3f} in_high={0.55 * vddx:.3f} "
+        # one threshold: between in_low and in_high the bridge gives an unknown, and
+        # 0 to x to 1 is two rising edges in Verilog: the controller stepped twice a cycle
+        f".model ctl_in adc_bridge in_low={0.5 * vddx:.4f} in_high={0.5 * vddx:.4f} "
         "rise_delay=1p fall_delay=1p",
         f".model ctl_out dac_bridge out_low=0 out_high={vddx:.3f} out_undef={vddx / 2:.3f} "
         "t_rise=40p t_fall=40p input_load=1f",

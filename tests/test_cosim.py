@@ -58,21 +58,21 @@ def routing_errors(samples):
     return errors
 
 
-def pwl(bits):
+def pwl(bits, edge=EDGE):
     points = ["0 0"]
     level = 0
     for slot, bit in enumerate(bits):
         start = slot * SLOT + 0.1e-9
         points.append(f"{start:.4e} {level * VDD}")
-        points.append(f"{start + EDGE:.4e} {bit * VDD}")
+        points.append(f"{start + edge:.4e} {bit * VDD}")
         level = bit
     return " ".join(points)
 
 
-def loopback_deck():
+def loopback_deck(edge=EDGE):
     lines = ["* cosim loop-back: known pattern through bridges and wrapper"]
     for index, name in enumerate(deck.CTRL_IN):
-        lines.append(f"v_{name} {name} 0 pwl({pwl(pattern(index))})")
+        lines.append(f"v_{name} {name} 0 pwl({pwl(pattern(index), edge)})")
     lines += deck.bridge_models(VDD)
     dig_in = {n: f"d_{n}" for n in deck.CTRL_IN}
     dig_out = {n: f"d_{n}" for n in deck.CTRL_OUT}
@@ -100,6 +100,21 @@ def test_pattern_passes_bridges_and_wrapper(tmp_path):
     times = (np.arange(SLOTS) + 1) * SLOT - 0.1e-9
     samples = {n: np.interp(times, t, w[n]) for n in deck.CTRL_OUT}
     assert routing_errors(samples) == []
+
+
+@needs_tools
+def test_slow_edges_give_no_unknown(tmp_path):
+    """A slow input edge must reach Verilog as one edge: 0 to x to 1 would be two rising edges."""
+    deck.compile_controller(tmp_path, {"COSIM_LOOPBACK": None})
+    deck.run_ngspice(loopback_deck(edge=300e-12), tmp_path, "slow")
+    t, w = deck.read_table(tmp_path / "out.txt", deck.CTRL_OUT)
+    fine = np.arange(0, SLOTS * SLOT, 1e-12)
+    for name in ("inv", "ct0", "lol"):
+        value = np.interp(fine, t, w[name])
+        middle = np.count_nonzero(np.abs(value - VDD / 2) < 0.1 * VDD) * 1e-12
+        # a 40 ps output ramp crosses the band in about 8 ps; an unknown sits in it for tens of ps
+        toggles = np.count_nonzero(np.diff(np.concatenate([[0], expected_bits(name)])))
+        assert middle < toggles * 14e-12, f"{name} spent {middle * 1e12:.0f} ps near vdd/2 in {toggles} edges"
 
 
 def test_swapped_or_missing_bit_is_caught():

@@ -210,7 +210,7 @@ def core_instance():
 
 def track_instance():
     """Tracking path alone; the idle TDC blocks are left as their load on the taps."""
-    ports = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "ref", "fb_seen", "fe", "fl", "ce", "cl"]
+    ports = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "ref", "ref_in", "fbr", "fb_seen", "fe", "fl", "ce", "cl"]
              + bus("tap", N_Q) + bus("ct", N_CT) + bus("ft", N_FT)
              + ["inv", "off", "tdc", "fb_clr", "vdd_ip", "0"])
     lines = ["xtrack " + " ".join(ports) + " okaskew_track"]

@@ -286,16 +286,15 @@ def main():
     deck.progress(f"corner {corner}: bench tree alone")
     counts = [0, 4, 8, 16, 24, 32, 40, deck.N_BANK]
     levels = [(0, n) for n in counts] + [(1, deck.N_BANK)]
-    tree_run(e, vddx, levels, name="tree_low", high=0.4)     # the inverted clock's short high phase
-    delays = tree_run(e, vddx, levels)
-    jump = delays[-1] - delays[-2]
-    delays = delays[:-1]
-    per_load = np.diff(delays) / np.diff(counts)
-    if np.any(per_load <= 0):
-        raise deck.BenchError("bench tree: delay does not grow with the bank count")
-    deck.progress(f"tree {delays[0] * 1e12:.1f} ps bare, jump {jump * 1e12:.1f} ps, bank "
-                  f"{(delays[-1] - delays[0]) * 1e12:.1f} ps in all ({per_load.min() * 1e12:.2f} "
-                  f"to {per_load.max() * 1e12:.2f} ps a load)")
+    # CLK_OUT's high phase is REF's (about 60 %) with INV 0 and its low phase with INV 1
+    by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.4)}
+    for inv_case, delays in by_inv.items():
+        per_load = np.diff(delays[:-1]) / np.diff(counts)
+        if np.any(per_load <= 0):
+            raise deck.BenchError("bench tree: delay does not grow with the bank count")
+        deck.progress(f"tree with a {60 - 20 * inv_case} % high phase: {delays[0] * 1e12:.1f} ps bare, "
+                      f"jump {(delays[-1] - delays[-2]) * 1e12:.1f} ps, bank {(delays[-2] - delays[0]) * 1e12:.1f} ps "
+                      f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")
 
     deck.progress("open loop at code 0, both polarities (tree with every bank load on)")
     tree_ref = deck.tree_lines("0", all_on)
@@ -314,6 +313,8 @@ def main():
 
     deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
     fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
+    delays = by_inv[inv][:-1]
+    jump = by_inv[inv][-1] - by_inv[inv][-2]
     plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump)
     deck.progress(f"fine step {fine_step * 1e12:.2f} ps, coarse step {coarse_step * 1e12:.1f} ps, "
                   f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps; "

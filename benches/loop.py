@@ -183,11 +183,23 @@ class Plan:
 
 
 def survey(e, vddx, tree):
-    """Skews at code 0 for both polarities and a coarse step estimate over six steps."""
-    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14), Segment(6, 0, 1, 14)]
-    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=6e-12)
+    """Skews at code 0 for both polarities and a coarse step estimate over six steps.
+
+    The survey places codes only, so it is judged at a 20 ps step with a 12 ps
+    tolerance. Where CLK_OUT with INV 1 does not pass the bench tree (its high
+    phase is REF's low phase, about 35 % of T at ss_hot), only INV 0 is offered.
+    """
+    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14)]
+    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12)
     coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
-    return {0: skew[0], 1: (skew[2] - 6 * coarse_step) % PERIOD}, coarse_step
+    found = {0: skew[0]}
+    try:
+        inverted = open_loop(e, vddx, segments[1:] + [Segment(6, 0, 1, 14)], tree, "survey_inv",
+                             TMAX_SURVEY, tolerance=12e-12)
+        found[1] = (inverted[1] - 6 * coarse_step) % PERIOD
+    except deck.BenchError as error:
+        deck.progress(f"INV 1 not available: {error}")
+    return found, coarse_step
 
 
 def solutions(skew_at_zero, coarse_step, target_fine_delay):
@@ -299,8 +311,8 @@ def main():
     deck.progress("open loop at code 0, both polarities (tree with every bank load on)")
     tree_ref = deck.tree_lines("0", all_on)
     skew0, coarse_estimate = survey(e, vddx, tree_ref)
-    deck.progress(f"skew {skew0[0] * 1e12:.1f} ps, inverted {skew0[1] * 1e12:.1f} ps, "
-                  f"coarse step about {coarse_estimate * 1e12:.1f} ps")
+    deck.progress("skew " + ", ".join(f"INV {k} {v * 1e12:.1f} ps" for k, v in skew0.items())
+                  + f"; coarse step about {coarse_estimate * 1e12:.1f} ps")
     # aim the lock half a coarse step into the bank's range: the survey is good to about 20 ps
     found = solutions(skew0, coarse_estimate, -0.5 * coarse_estimate)
     if not found:

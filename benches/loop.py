@@ -276,8 +276,9 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
     target = tree_delay(start) - drift_steps * fine_step
     end = int(np.argmin([abs(tree_delay(n) - target) for n in counts]))
     if tree_delay(end) > target + 0.5 * fine_step:
-        raise deck.BenchError(f"the bench tree's bank is too small: the drift needs "
-                              f"{drift_steps:.1f} fine steps below {start} loads on")
+        deck.progress(f"the bench tree's bank is short: the drift needs {drift_steps:.1f} fine steps below "
+                      f"{start} loads on and gets {(tree_delay(start) - tree_delay(end)) / fine_step:.1f}, "
+                      "so the carry up may not come")
     preset = int(math.ceil(lock_fine + PRESET_ERROR_STEPS))
     return Plan(inv=inv, coarse=coarse, lock_fine=lock_fine, preset_fine=preset, carry=carry,
                 carry_measured=carry_measured, fine_step=fine_step, bank_start=start, bank_end=end,

@@ -221,11 +221,15 @@ def solutions(skew_at_zero, coarse_step, target_fine_delay):
 
 
 def exact(e, vddx, tree, inv, coarse):
-    """Open loop at coarse-1 (fine 0 and 16) and coarse (fine 0): fine step, M, need at coarse."""
-    segments = [Segment(coarse - 1, 0, inv, 18), Segment(coarse - 1, FINE_MAX, inv, 8),
-                Segment(coarse, 0, inv, 9)]
-    skew = open_loop(e, vddx, segments, tree, "exact", TMAX, judged=4, tolerance=6e-12)
-    fine_step = ((skew[1] - skew[0]) % PERIOD) / FINE_MAX
+    """Open loop at coarse-1 (fine 0 and 8) and coarse (fine 0): fine step, M, need at coarse.
+
+    The fine step is taken over eight codes: at ss_hot CLK_FB stopped with FCODE 16.
+    """
+    half = FINE_MAX // 2
+    segments = [Segment(coarse - 1, 0, inv, 18), Segment(coarse - 1, half, inv, 8),
+                Segment(coarse, 0, inv, 12)]
+    skew = open_loop(e, vddx, segments, tree, "exact", TMAX, judged=4, tolerance=10e-12)
+    fine_step = ((skew[1] - skew[0]) % PERIOD) / half
     coarse_step = (skew[2] - skew[0]) % PERIOD
     need = (-skew[2]) % PERIOD                    # line delay to add at (coarse, 0)
     if need > PERIOD / 2:

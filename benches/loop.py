@@ -267,8 +267,9 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
         aim = FINE_MAX / 2
     removed = aim * fine_step - need               # tree delay to remove from the full bank
     if removed < 0:
-        raise deck.BenchError(f"lock fine code {need / fine_step:.2f} at CCODE {coarse} with the "
-                              f"full bank is above {aim:.2f}: the survey placed the code one step low")
+        deck.progress(f"lock fine code {need / fine_step:.2f} at CCODE {coarse} with the full bank is "
+                      f"above {aim:.2f}: the bank stays full and the jump may not carry")
+        removed = 0.0
     full = tree_delay(deck.N_BANK)
     counts = np.arange(deck.N_BANK + 1)
     start = int(np.argmin([abs(full - tree_delay(n) - removed) for n in counts]))

@@ -22,20 +22,56 @@ def core_ports():
             + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "vdd_ip", "0"])
 
 
-# Controller vectors, LSB first; d_cosim takes its node lists MSB first
-CTRL_IN = ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"] + bus("q", N_Q) + bus("fdc", N_FDC)
-CTRL_OUT = (bus("ct", N_CT) + bus("ft", N_FT)
-            + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"]
-            + bus("ccode", 5) + bus("fcode", 5))
+# The cosim wrapper's ports in declaration order, each no wider than 32 bits
+# (the Icarus shim keeps one word a port), each a list of nodes LSB first.
+# benches/ctrl_cosim.sv declares the same layout; check_layout compares them.
+COSIM_INPUTS = [
+    ("in_control", ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"]),
+    ("in_q_low", bus("q", N_Q)[:27]),
+    ("in_q_high", bus("q", N_Q)[27:]),
+    ("in_fdc", bus("fdc", N_FDC)),
+]
+COSIM_OUTPUTS = [
+    ("out_ct", bus("ct", N_CT)),
+    ("out_ft", bus("ft", N_FT)),
+    ("out_control", ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"]),
+    ("out_codes", bus("ccode", 5) + bus("fcode", 5)),
+    ("out_status", ["preset_failed", "preset_applied"]),
+]
+CTRL_IN = [n for _, nodes in COSIM_INPUTS for n in nodes]
+CTRL_OUT = [n for _, nodes in COSIM_OUTPUTS for n in nodes]
 # Outputs that drive analog blocks pass a kit buffer; the rest are monitors
 BUFFERED = set(bus("ct", N_CT) + bus("ft", N_FT) + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr"])
+COSIM_SOURCE = ROOT / "benches/ctrl_cosim.sv"
+
+
+def check_layout(source=COSIM_SOURCE):
+    """Fail unless the wrapper declares the ports of COSIM_INPUTS and COSIM_OUTPUTS, in order."""
+    import re
+    text = Path(source).read_text()
+    header = text[text.index("module ctrl_cosim"):text.index(");")]
+    declared = [(d, int(h) - int(l) + 1 if h else 1, n) for d, h, l, n in
+                re.findall(r"\b(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header)]
+    expected = ([("input", len(nodes), name) for name, nodes in COSIM_INPUTS]
+                + [("output", len(nodes), name) for name, nodes in COSIM_OUTPUTS])
+    if declared != expected:
+        raise BenchError(f"ctrl_cosim.sv ports {declared} differ from deck.py's layout {expected}")
+    if any(width > 32 for _, width, _ in declared):
+        raise BenchError("a cosim port is wider than 32 bits")
+
+
+def cosim_node_lists(inputs, outputs):
+    """d_cosim node lists: ports in order, each port MSB first."""
+    in_nodes = [inputs[n] for _, nodes in COSIM_INPUTS for n in reversed(nodes)]
+    out_nodes = [outputs[n] for _, nodes in COSIM_OUTPUTS for n in reversed(nodes)]
+    return in_nodes, out_nodes
 
 
 # One thread, the kit's own settings, and the default trtol kept with d_cosim
 # present: ngspice otherwise drops trtol to 1 for every XSPICE device, which
 # multiplies the time steps of the whole deck.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset xtrtol=7\n"
-OPTIONS = ".options method=trap klu"
+OPTIONS = ".options method=trap klu bypass=1"
 
 
 class BenchError(RuntimeError):
@@ -57,6 +93,7 @@ def env():
 
 def compile_controller(workdir, defines):
     """Compile the controller and its cosim wrapper with Icarus."""
+    check_layout()
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "ctrl"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/ctrl_cosim.sv")]
@@ -75,20 +112,32 @@ def includes(e):
     return lines
 
 
+def bridge_models(vddx):
+    """Bridges and d_cosim with every delay set (XSPICE defaults to 1 ns)."""
+    return [
+        # one threshold: between in_low and in_high the bridge gives an unknown, and
+        # 0 to x to 1 is two rising edges in Verilog: the controller stepped twice a cycle
+        f".model ctl_in adc_bridge in_low={0.5 * vddx:.4f} in_high={0.5 * vddx:.4f} "
+        "rise_delay=1p fall_delay=1p",
+        f".model ctl_out dac_bridge out_low=0 out_high={vddx:.3f} out_undef={vddx / 2:.3f} "
+        "t_rise=40p t_fall=40p input_load=1f",
+        f'.model ctl_model d_cosim simulation="ivlng" sim_args=["ctrl"] delay=1p',
+    ]
+
+
 def controller_lines(vddx, idle=()):
     """d_cosim instance with bridges; each analog-driving output through a kit buffer.
 
     Inputs named in idle are tied low (blocks left out of the deck).
     """
-    lines = [
-        f".model ctl_in adc_bridge in_low={0.45 * vddx:.3f} in_high={0.55 * vddx:.3f} rise_delay=1p fall_delay=1p",
-        f".model ctl_out dac_bridge out_low=0 out_high={vddx:.3f} t_rise=40p t_fall=40p input_load=1f",
-        '.model ctl_model d_cosim simulation="ivlng" sim_args=["ctrl"] delay=1p',
-    ]
-    dig_in = [f"d_{n}" for n in CTRL_IN]
-    lines.append(f"actl_in [{' '.join('0' if n in idle else n for n in CTRL_IN)}] [{' '.join(dig_in)}] ctl_in")
-    lines.append(f"actl [{' '.join(reversed(dig_in))}] [{' '.join(f'd_{n}' for n in reversed(CTRL_OUT))}] ctl_model")
-    lines.append(f"actl_out [{' '.join(f'd_{n}' for n in CTRL_OUT)}] "
+    lines = bridge_models(vddx)
+    dig_in = {n: f"d_{n}" for n in CTRL_IN}
+    dig_out = {n: f"d_{n}" for n in CTRL_OUT}
+    lines.append(f"actl_in [{' '.join('0' if n in idle else n for n in CTRL_IN)}] "
+                 f"[{' '.join(dig_in[n] for n in CTRL_IN)}] ctl_in")
+    in_nodes, out_nodes = cosim_node_lists(dig_in, dig_out)
+    lines.append(f"actl [{' '.join(in_nodes)}] [{' '.join(out_nodes)}] ctl_model")
+    lines.append(f"actl_out [{' '.join(dig_out[n] for n in CTRL_OUT)}] "
                  f"[{' '.join(('l_' + n) if n in BUFFERED else ('m_' + n) for n in CTRL_OUT)}] ctl_out")
     for n in CTRL_OUT:
         if n in BUFFERED:
@@ -97,7 +146,7 @@ def controller_lines(vddx, idle=()):
 
 
 def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
-    """CLK_IN from a 50 ohm source, reg_clk, supplies."""
+    """CLK_IN from a 50 ohm source, reg_clk, supplies; the tree comes from tree_lines."""
     period = 1.0 / freq_hz
     high = period / 2 - edge_ps * 1e-12
     return [
@@ -107,9 +156,21 @@ def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
         f"vclk clk_src 0 pulse(0 {{vdd}} {start:.4e} {edge_ps}p {edge_ps}p {high:.6e} {period:.6e})",
         "rclk clk_src clk_in 50",
         "cpad clk_in 0 150f",
-        "vreg reg_clk 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)",
-        "xtree clk_out clk_fb jump vdd_tree 0 bench_tree",
+        "vreg reg_clk 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)",
     ]
+
+
+N_BANK = 44          # small switched loads of the bench tree (benches/tree.spice)
+
+
+def tree_lines(jump, bank):
+    """Bench tree from CLK_OUT to CLK_FB; jump and each bank load's gate as a source value or pwl."""
+    if len(bank) != N_BANK:
+        raise BenchError(f"the bench tree has {N_BANK} bank loads, not {len(bank)}")
+    lines = ["xtree clk_out clk_fb jump jumpb " + " ".join(bus("bank", N_BANK)) + " vdd_tree 0 bench_tree",
+             f"vjump jump 0 {jump}", "ejumpb jumpb 0 vdd_tree jump 1"]
+    lines += [f"vbank{k} bank{k} 0 {value}" for k, value in enumerate(bank)]
+    return lines
 
 
 def run_ngspice(deck_text, workdir, name):
@@ -149,7 +210,7 @@ def core_instance():
 
 def track_instance():
     """Tracking path alone; the idle TDC blocks are left as their load on the taps."""
-    ports = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "ref", "fb_seen", "fe", "fl", "ce", "cl"]
+    ports = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "ref", "ref_in", "fbr", "fb_seen", "fe", "fl", "ce", "cl"]
              + bus("tap", N_Q) + bus("ct", N_CT) + bus("ft", N_FT)
              + ["inv", "off", "tdc", "fb_clr", "vdd_ip", "0"])
     lines = ["xtrack " + " ".join(ports) + " okaskew_track"]
@@ -158,7 +219,8 @@ def track_instance():
     return lines
 
 
-MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off"]
+MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off",
+             "m_preset_applied", "m_preset_failed"]
             + bus("m_ccode", 5) + bus("m_fcode", 5))
 
 
@@ -170,18 +232,23 @@ def check_controller(t, w, vddx):
                          "its outputs are not reaching the deck")
 
 
-def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True):
+def tran_line(t_end, tmax):
+    """Transient with its maximum step set (design review A2)."""
+    return f".tran {tmax:.3e} {t_end:.4e} 0 {tmax:.3e}"
+
+
+def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, full=True, probes=()):
     """Run the transistor deck with the controller in d_cosim; return time and waveforms.
 
     CLK_IN starts at start, after the register writes: the deck is static before
-    it, so ngspice passes that time quickly.
+    it, so ngspice passes that time quickly. stimulus holds the lines that drive
+    the bench tree's jump and drift inputs; probes are further nodes to record.
     """
     compile_controller(e["dir"], defines)
-    jump = (f"vjump jump 0 pwl(0 0 {t_jump:.4e} 0 {t_jump + 50e-12:.4e} {vddx:.3f})"
-            if t_jump is not None else "vjump jump 0 0")
     lines = [f"* okaskew closed loop ({name})"] + includes(e)
     lines += source_lines(freq_hz, vddx, start=start)
-    lines += [jump, "vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})"]
+    lines += list(stimulus)
+    lines += ["vrst rst_n 0 pwl(0 0 0.4n 0 0.5n {vdd})"]
     if full:
         lines += [core_instance()]
         lines += controller_lines(vddx)
@@ -189,14 +256,15 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, t_jump, name, start, full=True
         lines += track_instance()
         lines += controller_lines(vddx, idle=set(bus("q", N_Q) + bus("fdc", N_FDC)))
         lines += [f"cidle_{n} {n} 0 1f" for n in ("arm_c", "arm_f")]
+    names = list(MONITORS) + list(probes)
     lines += [
         OPTIONS,
-        f".tran 5p {t_end:.4e}",
+        tran_line(t_end, tmax),
         ".control", "run",
-        f"wrdata {name}.txt " + " ".join(f"v({m})" for m in MONITORS) + " i(vdd_ip)",
+        f"wrdata {name}.txt " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".endc", ".end",
     ]
     run_ngspice("\n".join(lines) + "\n", e["dir"], name)
-    t, w = read_table(e["dir"] / f"{name}.txt", MONITORS + ["i_vdd"])
+    t, w = read_table(e["dir"] / f"{name}.txt", names + ["i_vdd"])
     check_controller(t, w, vddx)
     return t, w

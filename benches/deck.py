@@ -260,6 +260,8 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, f
     lines += [
         OPTIONS,
         tran_line(t_end, tmax),
+        # keep only what is read back: all nodes of this deck fill gigabytes
+        ".save " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".control", "run",
         f"wrdata {name}.txt " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".endc", ".end",

@@ -194,6 +194,11 @@ def deck(env, vdd, segments, times, stop, table):
     return "\n".join(lines) + "\n"
 
 
+# Runs at once. Each ngspice holds about 1.7 GB with the kit's models, and CI runs the three
+# corners beside the closed loop, so the runs go one after another there.
+PARALLEL_RUNS = 1
+
+
 def start(env, name, text):
     """Write a run's deck in its own folder, with its own start-up file, and start ngspice."""
     folder = os.path.join(env["SIGNOFF_DIR"], name)
@@ -281,6 +286,8 @@ def main():
         print(f"line bench at {corner}, vdd {vdd} V, run {name}: {len(segments)} held codes at "
               f"{1e-6 / PERIOD:.0f} MHz, {stop * 1e9:.0f} ns, maximum step {MAX_STEP * 1e12:g} ps", flush=True)
         runs[name] = start(env, name, deck(env, vdd, segments, times, stop, name + ".txt"))
+        if len(runs) % PARALLEL_RUNS == 0:
+            finish(env, runs)
     finish(env, runs)
     usage = os.times()
     print(f"runs took {time.time() - wall:.0f} s wall, {usage.children_user + usage.children_system:.0f} s "

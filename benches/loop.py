@@ -88,7 +88,9 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
     lines += list(tree)
     lines += code_sources(segments, vddx)
     lines += deck.track_instance()
-    lines += [deck.OPTIONS, deck.tran_line(starts[-1], tmax), ".control", "run",
+    lines += [deck.OPTIONS, deck.tran_line(starts[-1], tmax),
+              ".save v(clk_in) v(clk_fb)" + "".join(f" v({p})" for p in probes),
+              ".control", "run",
               f"wrdata {name}.txt v(clk_in) v(clk_fb)" + "".join(f" v({p})" for p in probes),
               ".endc", ".end"]
     deck.run_ngspice("\n".join(lines) + "\n", e["dir"], name)
@@ -133,7 +135,7 @@ def tree_run(e, vddx, levels, name="tree", periods=6, high=0.6):
         "xout mux_y clk_out vdd_ip 0 out_buf",
     ]
     lines += deck.tree_lines(jump, bank)
-    lines += [deck.OPTIONS, deck.tran_line(t_end, TMAX / 2), ".control", "run",
+    lines += [deck.OPTIONS, deck.tran_line(t_end, TMAX / 2), ".save v(clk_out) v(clk_fb)", ".control", "run",
               f"wrdata {name}.txt v(clk_out) v(clk_fb)", ".endc", ".end"]
     deck.run_ngspice("\n".join(lines) + "\n", e["dir"], name)
     t, w = deck.read_table(e["dir"] / f"{name}.txt", ["root", "leaf"])

@@ -45,7 +45,7 @@ First round
      - inv_mux OFF state; CLK_OUT parked around LOAD and on LOL; codes cleared before measuring; a
        (1,0) window raises LOL
      - tb_ctrl large-step case; loop bench glitch count; pd bench half-period case (A6)
-     - see A6 and the loop rows
+     - partly shown: the detector gives (1, 0) at T/2 (A6); the loop's glitch count is open
    * - R4
      - Supply-induced jitter at ss_hot is about twice the budget
      - medium
@@ -63,7 +63,7 @@ First round
      - high
      - Window at least one fine step plus 3 sigma of its width at every corner
      - pd bench window_fine_steps, 20 samples a corner
-     - see A7
+     - met at tt and ff_cold; open at ss_hot (A7)
    * - R7
      - The fine TDC and CAL see edges of the wrong polarity
      - high
@@ -77,14 +77,14 @@ First round
      - One REF net clocks the snapshot; FBR, a replica of REF's path, feeds the detector, the
        fine TDC and the TDC-mode entry (R16)
      - tdc bench error across the range; loop static phase error at the pins
-     - see R16
+     - see R16; the tdc bench is not in the configuration
    * - R9
      - A coarse and fine carry act on different edges
      - high
      - ct and ft retimed inside the lines; the carry's fine change acts on the edge that crossed
        the switched coarse cell
      - loop bench with a carry each way, glitches counted (A5)
-     - see A5
+     - open: the line bench's carry segment displaces one edge by 120.5 ps at tt and 220 ps at ss_hot (carry_error_ps); the fine line retimes on its own input
    * - R10
      - The TDC needs tighter flops and a matched Vernier
      - medium
@@ -147,7 +147,7 @@ Second round
      - high
      - The fine change of a carry acts on the edge that crossed the switched coarse cell
      - line bench carry segment; loop bench with a carry each way (A5)
-     - see A5
+     - open: as R9
    * - S4
      - Reference stops near the heartbeat timeout break the restart
      - medium
@@ -173,13 +173,13 @@ After the first loop
      - high
      - Wrapper ports of at most 32 bits; the write script waits for the register block's reset release
      - tests/test_cosim.py (a known pattern through the bridges and the wrapper); loop bench check that off is driven high and the preset appears
-     - STATUS
+     - fixed: tests/test_cosim.py passes; in the loop bench at tt and ff_cold the controller drove off, the preset codes appeared and LOCK was held (CI). At ss_hot the preset was not read back, because LOL followed it two cycles later (see A5)
    * - A2
      - Every closed-loop deck ran at a 5 ps step without a stated maximum, and the pd bench capped its step at 20 ps while measuring an offset in ps
      - medium
      - Each deck sets its maximum step: the largest whose figures move by under a tenth of their margin when it is halved
      - halving runs at tt, recorded in doc/datasheet.md
-     - STATUS
+     - partly shown: line bench 5 ps against 2.5 ps and pd bench 20 ps against 10 ps at tt, every figure within a tenth of its margin; loop bench at 20 ps shown only on its open-loop figures (fine step 10.68 against 10.62 ps); the closed-loop pair is not run
    * - A3
      - The two-step TDC deck never finished (about 4,500 devices, 26 CPU-minutes for one sample)
      - high
@@ -191,25 +191,25 @@ After the first loop
      - high
      - Judge only edges that leave the line before the next change; cap the step at 5 ps or less; the coarse cell unchanged
      - line bench at every corner
-     - STATUS
+     - fixed: the line bench gives every line row a figure at tt, ss_hot and ff_cold (CI)
    * - A5
      - No transistor run needed a carry, so the one-edge carry was never exercised
      - high
      - The loop run includes a carry each way inside its held window
      - loop bench at every corner: carries, glitches, phase error, held count
-     - STATUS
+     - open: in CI the loop held lock 22 cycles at tt and 23 at ff_cold (5 and 7 updates) but made no carry, because the drift moved the tree by about 5.6 of the 10.6 fine steps a carry needed at tt; at ss_hot the bench stopped after the loop lost lock two cycles after its preset
    * - A6
      - The window detector read (0,1) with CLK_FB rising on REF's falling edge, where the controller needs (1,0)
      - high
-     - STATUS_FIX
+     - The fine data is a self-timed pulse that ends about 0.4 T after its own pin's edge, before the other pin's half-period edge
      - pd bench half-period case at every corner (own row pd_half_period)
-     - STATUS
+     - fixed: (fe, fl) reads (1, 0) with CLK_FB at T/2 -100, -40, +40 and +100 ps at every corner and every mismatch sample (pd bench, rows pd_half_period_pattern and pd_half_period_margin)
    * - A7
      - 2 of 20 mismatch samples at ss_hot ended unresolved: the detector's data path did not precharge within the low phase at 800 MHz
      - high
-     - STATUS_FIX
+     - The self-timed pulse no longer waits for the precharge; saff has an always-on bridge so it cannot hang half-way
      - pd bench, 20 samples at every corner
-     - STATUS
+     - partly fixed: every ss_hot sample resolves now, but the spread misses at ss_hot (pd_offset -16.5 ps, pd_window 0.27 fine steps, 20 samples); met at tt and ff_cold
    * - A8
      - The review table was not where the specification puts it
      - low
@@ -225,21 +225,21 @@ After the first loop
    * - A10
      - The fine span was 1.09 coarse steps at ss_hot; the coarse steps alternated between about 107 and 130 ps at tt
      - high
-     - STATUS_FIX
+     - Each fine load switches through a transmission gate, so both edges see it
      - line bench fine_over_coarse at every corner
-     - STATUS
+     - fixed: fine_over_coarse 1.88 at tt, 1.79 at ss_hot, 1.72 at ff_cold (line bench, CI)
    * - A11
      - The coarse line took 2.96 mW at code 20, 800 MHz, tt, of 5 mW for the whole IP
      - medium
-     - STATUS_FIX
+     - Each line's power printed at the code the bench tree needs at 800 MHz; REF and FBR carry only their own loads
      - line bench power at the loop's code; power_analog in the loop run at tt
-     - STATUS
+     - fixed for the lines: coarse 0.90 mW at CT 5 and fine 0.18 mW at tt (line bench); power_analog 4.25 mW at tt in the loop run (CI), met, but over the plan's 3.55 mW because REF and FBR pass two wide arm gates
    * - A12
      - The datasheet's block figures came from development decks that the repository does not keep
      - medium
      - Figures in the docs come from benches of the configuration or make targets; the rest were dropped
      - reading doc/datasheet.md against signoff/okaskew.toml
-     - STATUS
+     - fixed: every figure in doc/datasheet.md names a bench of signoff/okaskew.toml; the development-deck figures were dropped
    * - R15
      - FT was set to the middle code after the snapshot, so r1 saturated the Vernier in a quarter to a half of starts
      - high
@@ -249,15 +249,15 @@ After the first loop
    * - R16
      - The detector and the fine TDC nulled another pair than the coarse TDC, leaving CLK_FB about 120 ps late at the pins
      - high
-     - STATUS_FIX
+     - REF and FBR come from two copies of one hand-written arm gate (analog/arm_gate.spice), equally loaded; the snapshot is clocked by a third copy
      - pd bench with the pair and its mismatch; loop static phase error at the pins
-     - STATUS
+     - fixed in the circuit: the pd bench includes the pair with mismatch (offset met at tt and ff_cold); static phase error at the pins 26.2 ps at tt and 26.5 ps at ff_cold in the loop run (CI); ss_hot open
    * - R17
      - Carries had no coarse-to-fine ratio: a carry by K moved 156 ps instead of 14 ps
      - high
      - A carry ratio M in its own register, used by every carry; written here by the loop bench from its open-loop measurement until state CARRY measures it
      - tb_ctrl carry cases; loop bench carries at every corner
-     - STATUS
+     - partly shown: register CARRY and tb_ctrl's carry cases pass; no carry happened in a transistor loop run yet (A5)
    * - R18
      - The fine TDC's range missed the inverted residue at ff_cold
      - high

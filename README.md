@@ -9,42 +9,57 @@ window phase detector tracks from then on. When the feedback lags by more than h
 loop aligns to the falling edge and inverts the output.
 
 ```
- CLK_IN ─50Ω─► rx ─► REF ─► coarse_line (28 NAND cells) ─► fine_line (16 loads) ─► inv_mux ─► out_buf ─► CLK_OUT ─► clock tree
-                      │ │        │ 54 taps ─► snapshot (54 saff) ─► tap_select ─► fine_tdc          ▲ INV, OFF        │
-                      │ │        ▲ CT[27:0]                                          ▲ FT[15:0]     │                 │
-                      │ └─► div8 ─► CLK_CTL (CLK_IN/8) ─► controller (SystemVerilog) ◄─► register port               │
-                      └───► window_pd ◄── rx ◄──────────────────────────────────────────── CLK_FB ◄──────────────────┘
+ CLK_IN ─50Ω─► rx ─► arm_gate ─► REF ─► coarse_line (28 NAND cells) ─► fine_line (16 loads) ─► inv_mux ─► out_buf ─► CLK_OUT ─► clock tree
+                 │                │ │ │       │ 54 taps ─► snapshot (54 saff, own arm_gate) ─► q        ▲ INV, OFF                   │
+                 │                │ │ │       ▲ CT[27:0]                               ▲ FT[15:0]         │                            │
+                 │                │ │ └─► div8 ─► CLK_CTL (CLK_IN/8) ─► controller (SystemVerilog) ◄─► register port                 │
+                 │                │ └───► fine_tdc (REF against FBR)                                                                │
+                 │                └─────► window_pd ◄── FBR ◄── arm_gate ◄── rx ◄──────────────────────────── CLK_FB ◄─────────────┘
 ```
 
-Every block that runs at the reference rate is a hand-written transistor netlist of kit devices in
-`analog/`. The controller is synthesisable SystemVerilog in `rtl/`; in the loop benches it runs in
-Icarus through ngspice's d_cosim, and each of its outputs enters the transistor deck through a kit
+REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
+detector and the fine TDC compare the pins through equal paths. Every block that runs at the
+reference rate is a hand-written transistor netlist of kit devices in `analog/`. The controller is
+synthesisable SystemVerilog in `rtl/`; in the loop bench it runs in Icarus through ngspice's
+d_cosim, and each of its outputs that drives a block enters the transistor deck through a kit
 buffer.
 
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or the
-extracted layout. Nothing here is extracted yet: the fine line is not drawn. The limits are the
-specification's (signoff/okaskew.limits.toml). Rows not met are listed in `signoff/pending`.
+extracted layout. Nothing here is extracted yet (the fine line is not drawn), and the model is not
+built. The limits are the specification's (signoff/okaskew.limits.toml). Figures are from
+`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit 91a7a55 (clean clone, empty HOME, 8 cores, 3531 s wall), all from schematic simulations of kit
+devices with junction areas and wire estimates.
 
-Figures from `signoff run` in CI (bench names as in `signoff/okaskew.toml`), all from schematic
-simulations of kit devices with junction areas and wire estimates:
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| fine_span (fine span over the largest coarse step) | at least 1.2 | 1.88 | 1.79 | 1.72 | met (line bench) |
+| total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | met (line bench) |
+| coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | met (line bench) |
+| supply_jitter (10 mV pp, longest codes) | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | open: line_bias is not built |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -11.2 to 8.8 ps | -16.5 to 13.3 ps | -8.0 to 6.1 ps | open at ss_hot (pd bench) |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.86 | 0.27 | 2.71 | open at ss_hot (pd bench) |
+| lock_tt, lock_every_corner (held cycles) | at least 20 | 22 | no figure | 23 | lock_tt met; open at ss_hot (loop bench) |
+| updates_in_lock | at least 3 | 5 | no figure | 7 | open at ss_hot |
+| no_glitch (CLK_OUT phases under 40 % of T) | 0 | 14 | no figure | 0 | open |
+| static_phase_error (at the pins) | at most 50 ps | 26.2 ps | no figure | 26.5 ps | open at ss_hot; not extracted |
+| inversion_exercised (ss_hot) | 1 | 0 (not judged) | no figure | 1 (not judged) | open |
+| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.25 mW | | | met (loop bench) |
+| rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
+| reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
+| tdc_error, random_jitter, acquisition rows, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
-| row | limit | result | status |
-|---|---|---|---|
-| pd_offset, window centre, mean and 3 sigma of 20 mismatch samples | within +-15 ps | 9.8 ps at tt, 7.0 ps at ff_cold; at ss_hot the samples spread from -11.2 to 13.4 ps and 2 of 20 end unresolved | open (pd bench) |
-| pd_window, fine window less 3 sigma | at least 1 fine step | 1.95 at tt, 3.66 at ff_cold; 2 of 20 ss_hot samples unresolved | open (pd bench) |
-| rx_static, receiver edges with the input held under supply disturbance | 0 | 0 at tt, ss_hot and ff_cold | met (rxhold bench) |
-| reset_unknowns, controller outputs unknown after reset | 0 | 0 | met (logic bench, Icarus) |
-| coarse_span, total_span, fine_span, supply_jitter | see the limits file | no value: the line bench stops at every corner because the coarse line has not taken a single step 4 cycles later | open (line bench) |
-| lock_tt and the other closed-loop rows | see the limits file | no lock at tt: every output of the controller in d_cosim stayed at 0, so the codes never left 0 (phase error 514 to 534 ps, 0 glitches) | open (make loop, outside CI) |
-| acquisition_tt, acquisition_glitches_tt | 16 cycles, 0 glitches | not measured: the whole deck runs at about 40 s of CPU per simulated ns | open (make acquire, outside CI) |
-| tdc_error, random_jitter, the model's rows, the logic bench around the model, the flow's rows | see the limits file | not built or not measured | open |
+The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner:
+the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
+lock raises LOL. No run has made a carry in the closed loop yet, and the line bench shows that a
+carry displaces one CLK_OUT edge by about a coarse step (120.5 ps at tt, 220.4 ps at ss_hot).
 
 The block figures, and the runs that made them, are in [doc/datasheet.md](doc/datasheet.md).
 Every unmet row is listed, with its reason and its best figure, in `signoff/pending`, which CI
-prints. The design review's findings and where each is shown are in [doc/design_review.rst](doc/design_review.rst),
-and the design failures met on the way are in [doc/failures.md](doc/failures.md).
+prints. The design review's findings and where each is shown are in
+[doc/design_review.rst](doc/design_review.rst), and the design failures met on the way are in
+[doc/failures.md](doc/failures.md).
 
 ## Using it
 
@@ -53,7 +68,8 @@ machines), ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys and
 `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means
 that every failure is listed in `signoff/pending`.
 
-Set up and run the main job, the closed loop on transistors at the typical corner:
+Set up and run the main job, the closed loop on transistors at 800 MHz at the typical corner
+(about 35 CPU-minutes):
 
 ```
 make setup
@@ -68,13 +84,21 @@ make test
 
 Other benches run one at a time at one corner, for example `make line CORNER=ss_hot`.
 
+CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
+ff_cold after the unit tests and the controller's testbenches. On 8 cores the CI run of commit 91a7a55
+took 3531 s of wall time and 18218 s of CPU time. The closed loop takes about 35 to 45 CPU-minutes
+a corner and the line bench about 38, both one ngspice thread each, and signoff starts its runs in
+the order of the limits file's rows, so the loop starts only after the line bench's and the pd
+bench's 63 mismatch runs have been handed out. On a 2-core machine the same work would need about
+2.5 hours, over CI's 120-minute stop.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| analog/ | one subcircuit a file: rx, coarse_cell, coarse_line, fine_line, saff, snapshot, tap_select, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew |
+| analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, tap_select, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
 | rtl/ | the controller: sequencer, decoder, shift control, thermometer registers, register block, crossings |
-| benches/ | signoff command benches (line, pd, tdc, loop, acquire), the bench clock tree, the d_cosim wrapper |
+| benches/ | signoff command benches (loop, line, pd, rxhold, logic; tdc and acquire are not in the configuration yet), the bench clock tree, the d_cosim wrapper |
 | sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator |
 | tests/ | unit tests of the bench measurements, controller testbenches, cases, fixtures and faults |
 | signoff/ | the configuration, the locked limits and the pending list |

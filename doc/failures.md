@@ -215,3 +215,34 @@ snapshot clock's 300 fF cost about 1.1 mW at 800 MHz, so they carry only their o
 An output settled up to 1.3 ns after its clocking edge at ss_hot, so the bench now reads it 150 ps
 after the next clocking edge. An unresolved probe split a 5 ps bracket so that 4 probes could not
 reach 1 ps; the last run places probes 1 ps apart.
+
+## Loop bench: the controller stepped twice a cycle
+The adc bridges into d_cosim had separate low and high thresholds, so every slow clock edge went
+from 0 through x to 1 in Icarus, and the controller saw two rising edges of CLK_CTL a cycle. The
+bridges use one threshold now, and tests/test_cosim.py has a slow-edge case that fails on the old
+setting. Every closed-loop figure taken before this fix was discarded.
+
+## Loop bench: a preset took two register transfers
+A preset (CTRL, CCODE, FCODE, then CTRL with start) crossed into the controller as several
+handshakes, about 12 controller cycles. Writes on successive reg_clk cycles now travel as one
+transfer, and CCODE and FCODE writes land without the manual bit.
+
+## Bench tree: a drift load with its gate partly on
+A single load whose gate voltage ramped gave a tree delay that did not rise steadily with the
+voltage. The drift is a bank of 44 small switched loads now, each under a fine step, switched one
+at a time.
+
+## Bench tree: the jump was 1.5 fine steps at ss_hot
+An nfet alone switching the jump load passed only part of the swing at ss_hot. The jump load
+switches through a pass gate now.
+
+## Bench tree: the inverted CLK_OUT does not pass at ss_hot (open)
+With branch buffers alone, each stage shrank CLK_OUT's short phase by 50 to 80 ps at ss_hot, and a
+35 % high phase was lost. Lighter branch wires and two inverting levels helped, but with INV 1 the
+tree still loses CLK_OUT at ss_hot, so the bench offers only INV 0 there and inversion_exercised has
+no figure.
+
+## Loop bench at ss_hot: lock lost two cycles after the preset (open)
+At ss_hot the loop took the preset CCODE 6, FCODE 4, then raised LOL two cycles later and
+re-acquired, which the tracking-path deck cannot do without the TDC, so the bench stopped without a
+figure. The likeliest cause is a (1,0) window read before CLK_FB was running; not confirmed.

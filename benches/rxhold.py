@@ -38,7 +38,7 @@ xrx_high pad_high out_high vdd_rx vss rx
 cl_low out_low vss 20f
 cl_high out_high vss 20f
 .options method=trap
-.tran 50p {T_END:.4e}
+.tran 50p {T_END:.4e} 0 50p
 .control
 run
 wrdata rxhold.txt v(out_low) v(out_high) v(vdd_rx) v(vss)

@@ -145,6 +145,7 @@ margin when it is halved. The check was run once at tt for each bench.
 |---|---|---|---|
 | line | 5 ps | 2.5 ps | fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps |
 | pd | 20 ps (reltol 1e-4 sets the step) | 10 ps | offset 0.503 ps both; window 56 ps both; fine step 13.400 against 13.368 ps |
+| rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
 | loop | 20 ps | 10 ps | open-loop figures only: fine step 10.68 against 10.62 ps, coarse step 166.7 against 166.5 ps (tree and fine line of an earlier cut); the closed-loop pair is not run |
 
 The line pair ran on the present lines with an earlier plan of the line bench (every code in one

@@ -116,6 +116,16 @@ def front_end(vdd):
     ]
 
 
+def deck_head(env, title, files, vdd):
+    """Title, models, cells, the sample's seed, options and the supply."""
+    lines = [f"* {title}", f".include {env['SIGNOFF_HEADER']}"]
+    lines += [f".include {path}" for path in files]
+    if env["SIGNOFF_SEED"]:
+        lines.append(f".option seed={int(env['SIGNOFF_SEED'])}")
+    lines += [f".options method=trap {OPTIONS}", f"Vsupply vdd 0 {vdd}"]
+    return lines
+
+
 def deck(env, files, skews, hold_skew, half_period=False):
     """Deck for one run; skews are the probe cycles' source skews in ps.
 
@@ -144,13 +154,8 @@ def deck(env, files, skews, hold_skew, half_period=False):
         # lands after both of the last probe's edges there and before the
         # hold cycle's edges
         strobe_fall = START_PS + last * PERIOD_PS + 1000.0
-    lines = ["* window_pd skew search", f".include {env['SIGNOFF_HEADER']}"]
-    lines += [f".include {path}" for path in files]
-    if env["SIGNOFF_SEED"]:
-        lines.append(f".option seed={int(env['SIGNOFF_SEED'])}")
+    lines = deck_head(env, "window_pd skew search", files, vdd)
     lines += [
-        f".options method=trap {OPTIONS}",
-        f"Vsupply vdd 0 {vdd}",
         f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
         f"Vfb_source fb_source 0 pwl({pwl(fb_edges, vdd)})",
     ]
@@ -264,13 +269,8 @@ def fine_step(env):
     codes = list(range(FINE_CODES + 1))
     stop = (len(codes) * hold + 1) * PERIOD_PS
     ft = " ".join(f"ft{i}" for i in range(FINE_CODES))
-    lines = ["* fine_line steps", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    if env["SIGNOFF_SEED"]:
-        lines.append(f".option seed={int(env['SIGNOFF_SEED'])}")
+    lines = deck_head(env, "fine_line steps", [env["SIGNOFF_NETLIST"]], vdd)
     lines += [
-        f".options method=trap {OPTIONS}",
-        f"Vsupply vdd 0 {vdd}",
         f"Vclock clock_source 0 pulse(0 {vdd} 0 {RAMP_PS}p {RAMP_PS}p {PERIOD_PS / 2 - RAMP_PS}p {PERIOD_PS}p)",
         "Rclock clock_source clock 50",
         "xdrive_n line_in clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",

@@ -129,23 +129,24 @@ def window(early_flip, late_flip):
     return 0.5 * (early_flip + late_flip), late_flip - early_flip
 
 
-def largest_step(delays):
-    """Largest absolute difference between successive delays (a code sweep)."""
+def _check_sweep(delays):
+    """Raise unless delays is a sweep of at least two finite delays."""
     if len(delays) < 2:
         raise ValueError("a step needs at least two delays")
     for value in delays:
         if not math.isfinite(value):
             raise ValueError(f"bad delay {value}")
+
+
+def largest_step(delays):
+    """Largest absolute difference between successive delays (a code sweep)."""
+    _check_sweep(delays)
     return max(abs(b - a) for a, b in zip(delays[:-1], delays[1:]))
 
 
 def mean_step(delays):
     """Span of a code sweep over its number of steps; raises unless the delay grows."""
-    if len(delays) < 2:
-        raise ValueError("a step needs at least two delays")
-    for value in delays:
-        if not math.isfinite(value):
-            raise ValueError(f"bad delay {value}")
+    _check_sweep(delays)
     step = (delays[-1] - delays[0]) / (len(delays) - 1)
     if not step > 0:
         raise ValueError(f"delay does not grow with the code ({delays[0]} to {delays[-1]})")

@@ -43,7 +43,7 @@ def short_phases(t, v, level, period, start=0.0, fraction=0.4):
     edges = np.sort(np.concatenate([up, down]))
     edges = edges[edges >= start]
     if edges.size < 2:
-        return 0
+        raise MeasureError("fewer than two CLK_OUT edges after the start: no phase to judge")
     widths = np.diff(edges)
     return int(np.count_nonzero(widths < fraction * period))
 

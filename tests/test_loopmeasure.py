@@ -94,3 +94,9 @@ def test_phase_error_sign():
     assert lm.phase_error(ins, ins - 20e-12, T) == pytest.approx(-20e-12)
     with pytest.raises(lm.MeasureError):
         lm.phase_error([], ins, T)
+
+
+def test_short_phases_fails_without_edges():
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(lm.MeasureError):
+        lm.short_phases(t, np.zeros_like(t), 0.9, 1.25e-9)

@@ -70,7 +70,8 @@ displacement of CLK_OUT.
 
 ## Blocks
 
-The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the codes
+Every figure in this table is from the CI run of commit 91a7a55, schematic (the pd bench's per-corner
+nominal figures are the same in that run and in `signoff sim` at each corner). The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the codes
 through kit buffers, and takes a code's delay only from edges that enter at least 1.3 T after the
 change and leave the line before the next one. The coarse steps are taken at FT 0 and the fine span
 at CT 0. The pd bench feeds both receivers from 50 ohm sources with 50 ps edges, through the REF and

@@ -113,7 +113,7 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
     return skews
 
 
-def tree_run(e, vddx, levels, name="tree", periods=6, high=0.6):
+def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
     A level is (jump, bank loads on); loads switch on in order from bank0. Gives
@@ -128,7 +128,7 @@ def tree_run(e, vddx, levels, name="tree", periods=6, high=0.6):
     lines = [f"* bench tree alone ({name})"] + deck.includes(e)
     lines += [
         "vdd_ip vdd_ip 0 {vdd}", "vdd_aux vdd_aux 0 {vdd}", "vdd_tree vdd_tree 0 {vdd}",
-        # REF has a 60 % high phase at ss_hot: the tree must pass 40 % phases either way
+        # CLK_OUT's high phase is about 53 % of T at every corner (open loop, rx to out_buf)
         f"vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {high * PERIOD - 50e-12:.6e} {PERIOD:.6e})",
         "rclk clk_src clk_in 50",
         "xdrive clk_in 0 0 vdd_aux vdd_aux mux_y sky130_fd_sc_hd__buf_2",
@@ -189,7 +189,7 @@ def survey(e, vddx, tree):
 
     The survey places codes only, so it is judged at a 20 ps step with a 12 ps
     tolerance. Where CLK_OUT with INV 1 does not pass the bench tree (its high
-    phase is REF's low phase, about 35 % of T at ss_hot), only INV 0 is offered.
+    phase is REF's low phase), only INV 0 is offered.
     """
     segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14)]
     skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12)
@@ -306,13 +306,13 @@ def main():
     deck.progress(f"corner {corner}: bench tree alone")
     counts = [0, 4, 8, 16, 24, 32, 40, deck.N_BANK]
     levels = [(0, n) for n in counts] + [(1, deck.N_BANK)]
-    # CLK_OUT's high phase is REF's (about 60 %) with INV 0 and its low phase with INV 1
-    by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.4)}
+    # CLK_OUT's high phase is about 53 % of T with INV 0, and its low phase with INV 1
+    by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.47)}
     for inv_case, delays in by_inv.items():
         per_load = np.diff(delays[:-1]) / np.diff(counts)
         if np.any(per_load <= 0):
             raise deck.BenchError("bench tree: delay does not grow with the bank count")
-        deck.progress(f"tree with a {60 - 20 * inv_case} % high phase: {delays[0] * 1e12:.1f} ps bare, "
+        deck.progress(f"tree with a {53 - 6 * inv_case} % high phase: {delays[0] * 1e12:.1f} ps bare, "
                       f"jump {(delays[-1] - delays[-2]) * 1e12:.1f} ps, bank {(delays[-2] - delays[0]) * 1e12:.1f} ps "
                       f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")
 

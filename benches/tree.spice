@@ -28,94 +28,94 @@ xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: about three fi
 * node slows enough to swallow a 40 % low phase (REF's duty at ss_hot): the bench
 * sets the tree delay with the first few and drifts it by switching the others one
 * at a time, each under a fine step (a slow drift, as of temperature, in steps)
-xsb0 n1 bank0 nb0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um switch: about 170 ohm against 25 fF
-xcb0 nb0 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF: 13 fF left the drift at 5.6 of the 10.6 fine steps a carry up needs at tt
-xsb1 n2 bank1 nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb2 n3 bank2 nb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb3 n1 bank3 nb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb3 nb3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb4 n2 bank4 nb4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb4 nb4 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb5 n3 bank5 nb5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb5 nb5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb6 n1 bank6 nb6 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb6 nb6 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb7 n2 bank7 nb7 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb7 nb7 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb8 n3 bank8 nb8 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb8 nb8 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb9 n1 bank9 nb9 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb9 nb9 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb10 n2 bank10 nb10 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb10 nb10 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb11 n3 bank11 nb11 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb11 nb11 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb12 n1 bank12 nb12 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb12 nb12 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb13 n2 bank13 nb13 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb13 nb13 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb14 n3 bank14 nb14 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb14 nb14 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb15 n1 bank15 nb15 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb15 nb15 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb16 n2 bank16 nb16 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb16 nb16 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb17 n3 bank17 nb17 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb17 nb17 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb18 n1 bank18 nb18 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb18 nb18 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb19 n2 bank19 nb19 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb19 nb19 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb20 n3 bank20 nb20 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb20 nb20 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb21 n1 bank21 nb21 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb21 nb21 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb22 n2 bank22 nb22 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb22 nb22 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb23 n3 bank23 nb23 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb23 nb23 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb24 n1 bank24 nb24 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb24 nb24 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb25 n2 bank25 nb25 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb25 nb25 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb26 n3 bank26 nb26 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb26 nb26 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb27 n1 bank27 nb27 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb27 nb27 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb28 n2 bank28 nb28 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb28 nb28 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb29 n3 bank29 nb29 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb29 nb29 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb30 n1 bank30 nb30 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb30 nb30 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb31 n2 bank31 nb31 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb31 nb31 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb32 n3 bank32 nb32 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb32 nb32 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb33 n1 bank33 nb33 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb33 nb33 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb34 n2 bank34 nb34 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb34 nb34 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb35 n3 bank35 nb35 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb35 nb35 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb36 n1 bank36 nb36 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb36 nb36 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb37 n2 bank37 nb37 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb37 nb37 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb38 n3 bank38 nb38 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb38 nb38 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb39 n1 bank39 nb39 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb39 nb39 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb40 n2 bank40 nb40 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb40 nb40 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb41 n3 bank41 nb41 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb41 nb41 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb42 n1 bank42 nb42 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb42 nb42 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsb43 n2 bank43 nb43 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcb43 nb43 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xsb0 n1 bank0 nb0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2 um switch: about 200 ohm against 18 fF
+xcb0 nb0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF: 13 fF left the drift at 5.6 of the 10.6 fine steps a carry up needs at tt; 25 fF cut the swing of the branch nodes at ss_hot
+xsb1 n2 bank1 nb1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb2 n3 bank2 nb2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb3 n1 bank3 nb3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb3 nb3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb4 n2 bank4 nb4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb4 nb4 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb5 n3 bank5 nb5 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb5 nb5 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb6 n1 bank6 nb6 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb6 nb6 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb7 n2 bank7 nb7 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb7 nb7 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb8 n3 bank8 nb8 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb8 nb8 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb9 n1 bank9 nb9 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb9 nb9 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb10 n2 bank10 nb10 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb10 nb10 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb11 n3 bank11 nb11 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb11 nb11 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb12 n1 bank12 nb12 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb12 nb12 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb13 n2 bank13 nb13 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb13 nb13 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb14 n3 bank14 nb14 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb14 nb14 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb15 n1 bank15 nb15 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb15 nb15 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb16 n2 bank16 nb16 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb16 nb16 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb17 n3 bank17 nb17 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb17 nb17 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb18 n1 bank18 nb18 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb18 nb18 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb19 n2 bank19 nb19 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb19 nb19 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb20 n3 bank20 nb20 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb20 nb20 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb21 n1 bank21 nb21 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb21 nb21 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb22 n2 bank22 nb22 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb22 nb22 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb23 n3 bank23 nb23 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb23 nb23 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb24 n1 bank24 nb24 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb24 nb24 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb25 n2 bank25 nb25 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb25 nb25 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb26 n3 bank26 nb26 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb26 nb26 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb27 n1 bank27 nb27 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb27 nb27 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb28 n2 bank28 nb28 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb28 nb28 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb29 n3 bank29 nb29 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb29 nb29 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb30 n1 bank30 nb30 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb30 nb30 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb31 n2 bank31 nb31 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb31 nb31 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb32 n3 bank32 nb32 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb32 nb32 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb33 n1 bank33 nb33 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb33 nb33 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb34 n2 bank34 nb34 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb34 nb34 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb35 n3 bank35 nb35 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb35 nb35 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb36 n1 bank36 nb36 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb36 nb36 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb37 n2 bank37 nb37 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb37 nb37 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb38 n3 bank38 nb38 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb38 nb38 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb39 n1 bank39 nb39 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb39 nb39 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb40 n2 bank40 nb40 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb40 nb40 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb41 n3 bank41 nb41 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb41 nb41 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb42 n1 bank42 nb42 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb42 nb42 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb43 n2 bank43 nb43 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb43 nb43 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * leaf
 xb4 n3 vss vss vdd vdd leaf sky130_fd_sc_hd__clkbuf_4 $ leaf buffer returning CLK_FB

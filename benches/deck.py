@@ -160,7 +160,7 @@ def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
     ]
 
 
-N_BANK = 44          # small switched loads of the bench tree (benches/tree.spice)
+N_BANK = 64          # small switched loads of the bench tree (benches/tree.spice)
 
 
 def tree_lines(jump, bank):

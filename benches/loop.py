@@ -21,10 +21,14 @@ FRAME = 8 * PERIOD                 # one controller cycle
 FINE_MAX = 16
 COARSE_MAX = 27
 PRESET_ERROR_STEPS = 3             # the preset lies this many fine steps above the lock code
-LOCK_BELOW_JUMP = 2.0              # aimed lock fine code, in fine steps below the jump: it carries down
-LOCK_FINE_MIN = 0.7
+# The loop rests where the detector first reads inside: approached from above, about half a window
+# above the code that nulls the error. The lock is aimed at LOCK_INSIDE fine steps inside the window's
+# upper edge with FCODE 0, so the tree jump (more delay) takes FT under 0: a carry down.
+LOCK_INSIDE = 0.7
 DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
 CARRY_MARGIN = 1.0                 # fine steps of drift beyond the carry up
+# Nominal window of the detector (pd bench, schematic), for placing the lock only
+WINDOW_PS = {"tt": 60e-12, "ss_hot": 44e-12, "ff_cold": 59e-12}
 HELD_CYCLES = 22                   # the run ends this many cycles after the expected LOCK at least
 SETTLE_CYCLES = 2                  # after the drift, before the last phase-error reading
 T_START = 45e-9                    # CLK_IN starts so CLK_CTL runs when the register transfer leaves (81 ns)
@@ -172,71 +176,17 @@ def steps_pwl(levels, starts, offset, edge=50e-12):
 class Plan:
     """Where the closed loop starts and what the bench tree does in it."""
     inv: int
-    coarse: int               # lock coarse code
-    lock_fine: float          # expected lock fine code
+    coarse: int               # preset coarse code
+    lock_fine: float          # fine code that nulls the error at the start (may be under 0)
     preset_fine: int
     carry: int                # M written to the CARRY register
-    carry_measured: float     # fine steps in the coarse step coarse-1 to coarse
+    carry_measured: float     # fine steps in a coarse step, measured open loop
     fine_step: float
+    window_half: float        # detector's half window, fine steps (nominal)
     bank_start: int           # bank loads on at the start
     bank_end: int             # bank loads on once the drift is over
-    load_step: float          # tree delay of one bank load, s
+    drift_steps: float        # fine steps the drift must move the lock code for the carry up
     jump: float               # tree delay of the jump, s
-
-
-def survey(e, vddx, tree):
-    """Skews at code 0 for both polarities and a coarse step estimate over six steps.
-
-    The survey places codes only, so it is judged at a 20 ps step with a 12 ps
-    tolerance. Where CLK_OUT with INV 1 does not pass the bench tree (its high
-    phase is REF's low phase), only INV 0 is offered.
-    """
-    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14)]
-    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12)
-    coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
-    found = {0: skew[0]}
-    try:
-        inverted = open_loop(e, vddx, segments[1:] + [Segment(6, 0, 1, 14)], tree, "survey_inv",
-                             TMAX_SURVEY, tolerance=12e-12)
-        found[1] = (inverted[1] - 6 * coarse_step) % PERIOD
-    except deck.BenchError as error:
-        deck.progress(f"INV 1 not available: {error}")
-    return found, coarse_step
-
-
-def solutions(skew_at_zero, coarse_step, target_fine_delay):
-    """Lock codes for each polarity by the decoder's rule: at least 2 coarse steps from both ends.
-
-    The need is the line delay to add at code 0 (modulo T); of its solutions the
-    shortest that qualifies. Returns {inv: (need, coarse)}.
-    """
-    found = {}
-    for inv, skew in skew_at_zero.items():
-        need = (-skew) % PERIOD
-        while need < COARSE_MAX * coarse_step:
-            coarse = int(math.floor((need - target_fine_delay) / coarse_step + 0.5))
-            if 2 <= coarse <= COARSE_MAX - 2:
-                found[inv] = (need, coarse)
-                break
-            need += PERIOD
-    return found
-
-
-def exact(e, vddx, tree, inv, coarse):
-    """Open loop at coarse-1 (fine 0 and 8) and coarse (fine 0): fine step, M, need at coarse.
-
-    The fine step is taken over eight codes: at ss_hot CLK_FB stopped with FCODE 16.
-    """
-    half = FINE_MAX // 2
-    segments = [Segment(coarse - 1, 0, inv, 18), Segment(coarse - 1, half, inv, 8),
-                Segment(coarse, 0, inv, 12)]
-    skew = open_loop(e, vddx, segments, tree, "exact", TMAX, judged=4, tolerance=10e-12)
-    fine_step = ((skew[1] - skew[0]) % PERIOD) / half
-    coarse_step = (skew[2] - skew[0]) % PERIOD
-    need = (-skew[2]) % PERIOD                    # line delay to add at (coarse, 0)
-    if need > PERIOD / 2:
-        need -= PERIOD
-    return fine_step, coarse_step, need
 
 
 def bank_delay(counts, delays):
@@ -244,52 +194,47 @@ def bank_delay(counts, delays):
     return lambda n: float(np.interp(n, counts, delays))
 
 
-def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump):
-    """Bank loads on at the start and at the end of the drift.
+def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, window):
+    """Preset codes and the bank loads on at the start and at the end of the drift.
 
-    The start places the lock fine code LOCK_BELOW_JUMP under the jump.
-
-    Removing r of tree delay moves the lock fine code up by r / fine_step. The
-    jump (about three steps, more tree delay) then takes FT below 0: a carry down
-    to coarse-1 with FT + M; the drift removes enough delay for FT to pass 16
-    again: a carry up.
+    ideal(c, n) is the fine code that nulls the error at coarse code c with n bank
+    loads on; need is the line delay to add at (coarse, 0) with every load on, and a
+    coarse step more moves ideal down by M. The start puts ideal at LOCK_INSIDE under
+    the window's upper edge from FCODE 0 (-window_half + LOCK_INSIDE), so the loop
+    rests at FCODE 0 or 1 and the jump carries down to CCODE c-1 with FT + M. The
+    drift then switches loads off until ideal passes 16 by the half window and a
+    margin: the carry up. Coarse codes c, c+1, c-1, c+2 are tried for a start and an
+    end that the bank can reach.
     """
     carry_measured = coarse_step / fine_step
     carry = int(round(carry_measured))
+    if carry > FINE_MAX:
+        raise deck.BenchError(f"M {carry_measured:.1f} is above {FINE_MAX}: the fine line spans less than a coarse step")
+    half = window / 2 / fine_step
     jump_steps = jump / fine_step
-    carries = carry <= FINE_MAX
-    if carries:
-        aim = max(LOCK_FINE_MIN, jump_steps - LOCK_BELOW_JUMP)
-    else:
-        # the fine line spans less than a coarse step: no carry can keep the phase,
-        # so the run locks mid-range and takes the jump without carrying
-        deck.progress(f"M {carry_measured:.1f} is above {FINE_MAX}: the fine line spans less than "
-                      "a coarse step, so the run has no carries")
-        carry = FINE_MAX
-        aim = FINE_MAX / 2
-    removed = aim * fine_step - need               # tree delay to remove from the full bank
-    if removed < 0:
-        deck.progress(f"lock fine code {need / fine_step:.2f} at CCODE {coarse} with the full bank is "
-                      f"above {aim:.2f}: the bank stays full and the jump may not carry")
-        removed = 0.0
+    start_ideal = -half + LOCK_INSIDE
+    # after the jump and the carry down, ideal is start_ideal - jump + M; the carry up needs
+    drift_steps = FINE_MAX + half + CARRY_MARGIN - (start_ideal - jump_steps + carry_measured)
     full = tree_delay(deck.N_BANK)
     counts = np.arange(deck.N_BANK + 1)
-    start = int(np.argmin([abs(full - tree_delay(n) - removed) for n in counts]))
-    lock_fine = (need + full - tree_delay(start)) / fine_step
-    if lock_fine > FINE_MAX - PRESET_ERROR_STEPS:
-        raise deck.BenchError(f"the bench tree's bank cannot place the lock: fine code {lock_fine:.1f} "
-                              f"at CCODE {coarse} with every load off")
-    drift_steps = FINE_MAX + 0.5 + CARRY_MARGIN - (carry + lock_fine - jump_steps) if carries else 0.0
-    target = tree_delay(start) - drift_steps * fine_step
-    end = int(np.argmin([abs(tree_delay(n) - target) for n in counts]))
-    if tree_delay(end) > target + 0.5 * fine_step:
-        deck.progress(f"the bench tree's bank is short: the drift needs {drift_steps:.1f} fine steps below "
-                      f"{start} loads on and gets {(tree_delay(start) - tree_delay(end)) / fine_step:.1f}, "
-                      "so the carry up may not come")
-    preset = int(math.ceil(lock_fine + PRESET_ERROR_STEPS))
-    return Plan(inv=inv, coarse=coarse, lock_fine=lock_fine, preset_fine=preset, carry=carry,
-                carry_measured=carry_measured, fine_step=fine_step, bank_start=start, bank_end=end,
-                load_step=(tree_delay(start) - tree_delay(end)) / max(start - end, 1), jump=jump)
+    tried = []
+    for c in (coarse, coarse + 1, coarse - 1, coarse + 2):
+        if not 2 <= c <= COARSE_MAX - 2:
+            continue
+        ideal = np.array([(need - (c - coarse) * coarse_step + full - tree_delay(n)) / fine_step for n in counts])
+        start = int(np.argmin(np.abs(ideal - start_ideal)))
+        reach = ideal[:start + 1] >= start_ideal + drift_steps
+        tried.append(f"CCODE {c}: ideal {ideal[-1]:.1f} to {ideal[0]:.1f}")
+        if abs(ideal[start] - start_ideal) > 0.5 or not reach.any():
+            continue
+        end = int(np.nonzero(reach)[0][-1])
+        preset = int(math.ceil(ideal[start] + PRESET_ERROR_STEPS))
+        return Plan(inv=inv, coarse=c, lock_fine=float(ideal[start]), preset_fine=preset, carry=carry,
+                    carry_measured=carry_measured, fine_step=fine_step, window_half=half,
+                    bank_start=start, bank_end=end, drift_steps=drift_steps, jump=jump)
+    raise deck.BenchError(f"the bench tree's bank cannot place the lock at FCODE {start_ideal:.1f} and drift "
+                          f"{drift_steps:.1f} fine steps for the carry up ({'; '.join(tried)} fine steps "
+                          f"from every load on to none)")
 
 
 def main():
@@ -304,7 +249,7 @@ def main():
     corner = e["corner"]
     all_on = [vddx] * deck.N_BANK
     deck.progress(f"corner {corner}: bench tree alone")
-    counts = [0, 4, 8, 16, 24, 32, 40, deck.N_BANK]
+    counts = [0, 8, 16, 24, 32, 40, 48, 56, deck.N_BANK]
     levels = [(0, n) for n in counts] + [(1, deck.N_BANK)]
     # CLK_OUT's high phase is about 53 % of T with INV 0, and its low phase with INV 1
     by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.47)}
@@ -331,15 +276,23 @@ def main():
                                             for k, (n, c) in sorted(found.items()))
                   + f"; the decoder's rule takes INV {inv}")
 
-    deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
-    fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
     delays = by_inv[inv][:-1]
     jump = by_inv[inv][-1] - by_inv[inv][-2]
-    plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump)
+    for _ in range(2):
+        deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
+        fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
+        plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump,
+                         WINDOW_PS[corner])
+        if plan.coarse == coarse:
+            break
+        coarse = plan.coarse                       # measure again where the plan starts
+    else:
+        raise deck.BenchError(f"the plan moved the coarse code twice (to CCODE {plan.coarse})")
     deck.progress(f"fine step {fine_step * 1e12:.2f} ps, coarse step {coarse_step * 1e12:.1f} ps, "
-                  f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps; "
-                  f"lock near FCODE {plan.lock_fine:.2f} with {plan.bank_start} bank loads on, "
-                  f"drift to {plan.bank_end}; preset CCODE {coarse} FCODE {plan.preset_fine} INV {inv} M {plan.carry}")
+                  f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps, half window "
+                  f"{plan.window_half:.2f}; error nulled at FCODE {plan.lock_fine:.2f} with {plan.bank_start} "
+                  f"bank loads on; drift of {plan.drift_steps:.1f} fine steps to {plan.bank_end} loads; "
+                  f"preset CCODE {plan.coarse} FCODE {plan.preset_fine} INV {inv} M {plan.carry}")
     result = closed(e, vddx, plan, bank_delay(counts, delays))
     report(plan, result)
 

@@ -1,18 +1,12 @@
 * bench clock tree
-.subckt bench_tree root leaf jump jumpb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 vdd vss
+.subckt bench_tree root leaf jump jumpb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 bank44 bank45 bank46 bank47 bank48 bank49 bank50 bank51 bank52 bank53 bank54 bank55 bank56 bank57 bank58 bank59 bank60 bank61 bank62 bank63 vdd vss
 
 * root and branches
+* No trunk of inverters: four clkinv_2 stages (about 400 ps at ss_hot) made the shorter solution at
+* ss_hot the one without inversion once the bank grew; without them it is the inverted one.
 xb1 root vss vss vdd vdd m0 sky130_fd_sc_hd__clkbuf_16 $ root buffer of an ADC clock tree
-* trunk: four inverters put the loop's solution with inversion first at ss_hot (the decoder's rule)
-xd1 m0 vss vss vdd vdd m1 sky130_fd_sc_hd__clkinv_2 $ trunk, light: about 100 ps a stage at ss_hot
-xd2 m1 vss vss vdd vdd m2 sky130_fd_sc_hd__clkinv_2 $ trunk
-xd3 m2 vss vss vdd vdd m3 sky130_fd_sc_hd__clkinv_2 $ trunk
-xd4 m3 vss vss vdd vdd m4 sky130_fd_sc_hd__clkinv_2 $ trunk
-xd5 m4 vss vss vdd vdd n1 sky130_fd_sc_hd__clkbuf_16 $ trunk end, drives the first branch node
-xcd1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF of trunk wire
-xcd2 m2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF
-xcd3 m3 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF
-xcd4 m4 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF
+xc0 m0 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF of root wire
+xd5 m0 vss vss vdd vdd n1 sky130_fd_sc_hd__clkbuf_16 $ trunk buffer, drives the first branch node
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF of wire: with the bank, 200 fF swallowed the 35 % high phase of CLK_OUT at ss_hot
 xb2 n1 vss vss vdd vdd n2 sky130_fd_sc_hd__clkinv_16 $ second level, inverting: buffers alone shrank a 35 % high phase by 50 to 80 ps a stage at ss_hot
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
@@ -20,31 +14,32 @@ xb3 n2 vss vss vdd vdd n3 sky130_fd_sc_hd__clkinv_16 $ third level, inverting: t
 xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
 * switched load for the tree-delay jump
-xsw n3 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 50 fF it switches
+xsw n3 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 75 fF it switches
 xswp n3 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
 xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: about three fine steps; 45 fF gave only 1.7 to 1.9
 
-* bank of small switched loads, spread over the three branch nodes so that no
-* node slows enough to swallow a 40 % low phase (REF's duty at ss_hot): the bench
-* sets the tree delay with the first few and drifts it by switching the others one
-* at a time, each under a fine step (a slow drift, as of temperature, in steps)
-xsb0 n1 bank0 nb0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2 um switch: about 200 ohm against 18 fF
-xcb0 nb0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF: 13 fF left the drift at 5.6 of the 10.6 fine steps a carry up needs at tt; 25 fF cut the swing of the branch nodes at ss_hot
-xsb1 n2 bank1 nb1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* bank of small switched loads, spread over the root and the three branch nodes so that no node
+* slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did): the bench sets the tree
+* delay with some of them and drifts it by switching others off one at a time, each under a fine
+* step (a slow drift, as of temperature, in steps). The drift must span a coarse step of placement
+* and about 14 fine steps between a carry down and a carry up, at every corner.
+xsb0 m0 bank0 nb0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2 um switch: about 200 ohm against 18 fF
+xcb0 nb0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF: 13 fF (44 loads) left the drift at 5.6 of the 10.6 fine steps a carry up needed at tt; 25 fF cut the swing of the branch nodes at ss_hot
+xsb1 n1 bank1 nb1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb2 n3 bank2 nb2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb2 n2 bank2 nb2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb3 n1 bank3 nb3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb3 n3 bank3 nb3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb3 nb3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb4 n2 bank4 nb4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb4 m0 bank4 nb4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb4 nb4 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb5 n3 bank5 nb5 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb5 n1 bank5 nb5 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb5 nb5 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb6 n1 bank6 nb6 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb6 n2 bank6 nb6 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb6 nb6 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb7 n2 bank7 nb7 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb7 n3 bank7 nb7 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb7 nb7 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb8 n3 bank8 nb8 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb8 m0 bank8 nb8 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb8 nb8 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb9 n1 bank9 nb9 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb9 nb9 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -52,23 +47,23 @@ xsb10 n2 bank10 nb10 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb10 nb10 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb11 n3 bank11 nb11 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb11 nb11 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb12 n1 bank12 nb12 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb12 m0 bank12 nb12 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb12 nb12 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb13 n2 bank13 nb13 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb13 n1 bank13 nb13 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb13 nb13 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb14 n3 bank14 nb14 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb14 n2 bank14 nb14 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb14 nb14 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb15 n1 bank15 nb15 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb15 n3 bank15 nb15 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb15 nb15 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb16 n2 bank16 nb16 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb16 m0 bank16 nb16 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb16 nb16 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb17 n3 bank17 nb17 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb17 n1 bank17 nb17 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb17 nb17 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb18 n1 bank18 nb18 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb18 n2 bank18 nb18 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb18 nb18 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb19 n2 bank19 nb19 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb19 n3 bank19 nb19 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb19 nb19 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb20 n3 bank20 nb20 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb20 m0 bank20 nb20 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb20 nb20 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb21 n1 bank21 nb21 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb21 nb21 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -76,23 +71,23 @@ xsb22 n2 bank22 nb22 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb22 nb22 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb23 n3 bank23 nb23 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb23 nb23 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb24 n1 bank24 nb24 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb24 m0 bank24 nb24 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb24 nb24 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb25 n2 bank25 nb25 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb25 n1 bank25 nb25 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb25 nb25 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb26 n3 bank26 nb26 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb26 n2 bank26 nb26 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb26 nb26 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb27 n1 bank27 nb27 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb27 n3 bank27 nb27 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb27 nb27 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb28 n2 bank28 nb28 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb28 m0 bank28 nb28 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb28 nb28 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb29 n3 bank29 nb29 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb29 n1 bank29 nb29 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb29 nb29 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb30 n1 bank30 nb30 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb30 n2 bank30 nb30 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb30 nb30 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb31 n2 bank31 nb31 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb31 n3 bank31 nb31 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb31 nb31 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb32 n3 bank32 nb32 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb32 m0 bank32 nb32 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb32 nb32 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb33 n1 bank33 nb33 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb33 nb33 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -100,22 +95,62 @@ xsb34 n2 bank34 nb34 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb34 nb34 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb35 n3 bank35 nb35 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb35 nb35 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb36 n1 bank36 nb36 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb36 m0 bank36 nb36 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb36 nb36 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb37 n2 bank37 nb37 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb37 n1 bank37 nb37 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb37 nb37 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb38 n3 bank38 nb38 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb38 n2 bank38 nb38 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb38 nb38 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb39 n1 bank39 nb39 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb39 n3 bank39 nb39 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb39 nb39 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb40 n2 bank40 nb40 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb40 m0 bank40 nb40 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb40 nb40 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb41 n3 bank41 nb41 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb41 n1 bank41 nb41 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb41 nb41 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb42 n1 bank42 nb42 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb42 n2 bank42 nb42 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb42 nb42 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb43 n2 bank43 nb43 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb43 n3 bank43 nb43 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb43 nb43 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb44 m0 bank44 nb44 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb44 nb44 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb45 n1 bank45 nb45 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb45 nb45 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb46 n2 bank46 nb46 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb46 nb46 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb47 n3 bank47 nb47 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb47 nb47 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb48 m0 bank48 nb48 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb48 nb48 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb49 n1 bank49 nb49 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb49 nb49 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb50 n2 bank50 nb50 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb50 nb50 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb51 n3 bank51 nb51 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb51 nb51 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb52 m0 bank52 nb52 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb52 nb52 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb53 n1 bank53 nb53 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb53 nb53 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb54 n2 bank54 nb54 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb54 nb54 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb55 n3 bank55 nb55 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb55 nb55 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb56 m0 bank56 nb56 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb56 nb56 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb57 n1 bank57 nb57 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb57 nb57 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb58 n2 bank58 nb58 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb58 nb58 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb59 n3 bank59 nb59 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb59 nb59 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb60 m0 bank60 nb60 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb60 nb60 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb61 n1 bank61 nb61 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb61 nb61 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb62 n2 bank62 nb62 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb62 nb62 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsb63 n3 bank63 nb63 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcb63 nb63 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * leaf
 xb4 n3 vss vss vdd vdd leaf sky130_fd_sc_hd__clkbuf_4 $ leaf buffer returning CLK_FB

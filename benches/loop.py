@@ -172,6 +172,61 @@ def steps_pwl(levels, starts, offset, edge=50e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
+def survey(e, vddx, tree):
+    """Skews at code 0 for both polarities and a coarse step estimate over six steps.
+
+    The survey places codes only, so it is judged at a 20 ps step with a 12 ps
+    tolerance. Where CLK_OUT with INV 1 does not pass the bench tree (its high
+    phase is REF's low phase), only INV 0 is offered.
+    """
+    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14)]
+    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12)
+    coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
+    found = {0: skew[0]}
+    try:
+        inverted = open_loop(e, vddx, segments[1:] + [Segment(6, 0, 1, 14)], tree, "survey_inv",
+                             TMAX_SURVEY, tolerance=12e-12)
+        found[1] = (inverted[1] - 6 * coarse_step) % PERIOD
+    except deck.BenchError as error:
+        deck.progress(f"INV 1 not available: {error}")
+    return found, coarse_step
+
+
+def solutions(skew_at_zero, coarse_step, target_fine_delay):
+    """Lock codes for each polarity by the decoder's rule: at least 2 coarse steps from both ends.
+
+    The need is the line delay to add at code 0 (modulo T); of its solutions the
+    shortest that qualifies. Returns {inv: (need, coarse)}.
+    """
+    found = {}
+    for inv, skew in skew_at_zero.items():
+        need = (-skew) % PERIOD
+        while need < COARSE_MAX * coarse_step:
+            coarse = int(math.floor((need - target_fine_delay) / coarse_step + 0.5))
+            if 2 <= coarse <= COARSE_MAX - 2:
+                found[inv] = (need, coarse)
+                break
+            need += PERIOD
+    return found
+
+
+def exact(e, vddx, tree, inv, coarse):
+    """Open loop at coarse-1 (fine 0 and 8) and coarse (fine 0): fine step, M, need at coarse.
+
+    The fine step is taken over eight codes: at ss_hot CLK_FB stopped with FCODE 16.
+    """
+    half = FINE_MAX // 2
+    segments = [Segment(coarse - 1, 0, inv, 18), Segment(coarse - 1, half, inv, 8),
+                Segment(coarse, 0, inv, 12)]
+    skew = open_loop(e, vddx, segments, tree, "exact", TMAX, judged=4, tolerance=10e-12)
+    fine_step = ((skew[1] - skew[0]) % PERIOD) / half
+    coarse_step = (skew[2] - skew[0]) % PERIOD
+    need = (-skew[2]) % PERIOD                    # line delay to add at (coarse, 0)
+    if need > PERIOD / 2:
+        need -= PERIOD
+    return fine_step, coarse_step, need
+
+
 @dataclass
 class Plan:
     """Where the closed loop starts and what the bench tree does in it."""

@@ -12,14 +12,18 @@ xb2 n1 vss vss vdd vdd n2 sky130_fd_sc_hd__clkinv_16 $ second level, inverting: 
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 xb3 n2 vss vss vdd vdd n3 sky130_fd_sc_hd__clkinv_16 $ third level, inverting: the two inversions cancel the shrink
 xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
+xb5 n3 vss vss vdd vdd n4 sky130_fd_sc_hd__clkinv_16 $ fourth level: more nodes to carry the bank (16 loads a node on four nodes lost the swing at ss_hot)
+xc5 n4 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
+xb6 n4 vss vss vdd vdd n5 sky130_fd_sc_hd__clkinv_16 $ fifth level, inverting: the pair keeps the tree's polarity
+xc6 n5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
 * switched load for the tree-delay jump
-xsw n3 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 75 fF it switches
-xswp n3 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
+xsw n5 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 75 fF it switches
+xswp n5 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
 xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: about three fine steps; 45 fF gave only 1.7 to 1.9
 
-* bank of small switched loads, spread over the root and the three branch nodes so that no node
-* slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did): the bench sets the tree
+* bank of small switched loads, spread over the root and the five branch nodes so that no node
+* slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did; so did 18 fF, 16 a node): the bench sets the tree
 * delay with some of them and drifts it by switching others off one at a time, each under a fine
 * step (a slow drift, as of temperature, in steps). The drift must span a coarse step of placement
 * and about 14 fine steps between a carry down and a carry up, at every corner.
@@ -31,21 +35,21 @@ xsb2 n2 bank2 nb2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=
 xcb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb3 n3 bank3 nb3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb3 nb3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb4 m0 bank4 nb4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb4 n4 bank4 nb4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb4 nb4 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb5 n1 bank5 nb5 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb5 n5 bank5 nb5 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb5 nb5 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb6 n2 bank6 nb6 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb6 m0 bank6 nb6 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb6 nb6 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb7 n3 bank7 nb7 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb7 n1 bank7 nb7 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb7 nb7 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb8 m0 bank8 nb8 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb8 n2 bank8 nb8 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb8 nb8 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb9 n1 bank9 nb9 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb9 n3 bank9 nb9 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb9 nb9 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb10 n2 bank10 nb10 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb10 n4 bank10 nb10 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb10 nb10 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb11 n3 bank11 nb11 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb11 n5 bank11 nb11 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb11 nb11 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb12 m0 bank12 nb12 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb12 nb12 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -55,21 +59,21 @@ xsb14 n2 bank14 nb14 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb14 nb14 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb15 n3 bank15 nb15 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb15 nb15 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb16 m0 bank16 nb16 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb16 n4 bank16 nb16 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb16 nb16 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb17 n1 bank17 nb17 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb17 n5 bank17 nb17 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb17 nb17 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb18 n2 bank18 nb18 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb18 m0 bank18 nb18 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb18 nb18 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb19 n3 bank19 nb19 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb19 n1 bank19 nb19 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb19 nb19 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb20 m0 bank20 nb20 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb20 n2 bank20 nb20 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb20 nb20 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb21 n1 bank21 nb21 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb21 n3 bank21 nb21 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb21 nb21 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb22 n2 bank22 nb22 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb22 n4 bank22 nb22 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb22 nb22 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb23 n3 bank23 nb23 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb23 n5 bank23 nb23 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb23 nb23 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb24 m0 bank24 nb24 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb24 nb24 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -79,21 +83,21 @@ xsb26 n2 bank26 nb26 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb26 nb26 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb27 n3 bank27 nb27 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb27 nb27 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb28 m0 bank28 nb28 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb28 n4 bank28 nb28 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb28 nb28 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb29 n1 bank29 nb29 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb29 n5 bank29 nb29 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb29 nb29 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb30 n2 bank30 nb30 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb30 m0 bank30 nb30 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb30 nb30 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb31 n3 bank31 nb31 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb31 n1 bank31 nb31 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb31 nb31 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb32 m0 bank32 nb32 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb32 n2 bank32 nb32 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb32 nb32 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb33 n1 bank33 nb33 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb33 n3 bank33 nb33 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb33 nb33 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb34 n2 bank34 nb34 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb34 n4 bank34 nb34 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb34 nb34 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb35 n3 bank35 nb35 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb35 n5 bank35 nb35 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb35 nb35 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb36 m0 bank36 nb36 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb36 nb36 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -103,21 +107,21 @@ xsb38 n2 bank38 nb38 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb38 nb38 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb39 n3 bank39 nb39 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb39 nb39 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb40 m0 bank40 nb40 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb40 n4 bank40 nb40 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb40 nb40 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb41 n1 bank41 nb41 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb41 n5 bank41 nb41 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb41 nb41 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb42 n2 bank42 nb42 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb42 m0 bank42 nb42 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb42 nb42 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb43 n3 bank43 nb43 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb43 n1 bank43 nb43 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb43 nb43 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb44 m0 bank44 nb44 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb44 n2 bank44 nb44 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb44 nb44 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb45 n1 bank45 nb45 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb45 n3 bank45 nb45 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb45 nb45 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb46 n2 bank46 nb46 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb46 n4 bank46 nb46 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb46 nb46 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb47 n3 bank47 nb47 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb47 n5 bank47 nb47 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb47 nb47 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb48 m0 bank48 nb48 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb48 nb48 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -127,21 +131,21 @@ xsb50 n2 bank50 nb50 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb50 nb50 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb51 n3 bank51 nb51 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb51 nb51 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb52 m0 bank52 nb52 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb52 n4 bank52 nb52 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb52 nb52 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb53 n1 bank53 nb53 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb53 n5 bank53 nb53 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb53 nb53 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb54 n2 bank54 nb54 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb54 m0 bank54 nb54 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb54 nb54 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb55 n3 bank55 nb55 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb55 n1 bank55 nb55 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb55 nb55 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb56 m0 bank56 nb56 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb56 n2 bank56 nb56 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb56 nb56 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb57 n1 bank57 nb57 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb57 n3 bank57 nb57 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb57 nb57 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb58 n2 bank58 nb58 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb58 n4 bank58 nb58 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb58 nb58 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsb59 n3 bank59 nb59 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsb59 n5 bank59 nb59 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb59 nb59 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsb60 m0 bank60 nb60 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcb60 nb60 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -153,6 +157,6 @@ xsb63 n3 bank63 nb63 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xcb63 nb63 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * leaf
-xb4 n3 vss vss vdd vdd leaf sky130_fd_sc_hd__clkbuf_4 $ leaf buffer returning CLK_FB
+xb4 n5 vss vss vdd vdd leaf sky130_fd_sc_hd__clkbuf_4 $ leaf buffer returning CLK_FB
 xc4 leaf vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF of wire to the receiver
 .ends

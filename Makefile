@@ -4,7 +4,7 @@ CONFIG   := signoff/okaskew.toml
 CORNER   ?= tt
 BUILD    := build
 
-.PHONY: setup build rtl sizing unit rtl-test test signoff pending \
+.PHONY: setup build rtl sizing unit rtl-test test signoff pending plots \
         loop acquire line pd rxhold logic clean
 
 # Tools and Python packages
@@ -41,6 +41,10 @@ signoff:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# The datasheet's plots, from the run folders of the last signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/okaskew "$(RUN)"
 
 # Benches, one corner (CORNER=tt by default)
 line pd rxhold logic:

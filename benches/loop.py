@@ -396,7 +396,18 @@ def closed(e, vddx, plan, tree_delay):
     t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank),
                             TMAX, full=False)
     return {"t": t, "w": w, "start": start, "jump": jump, "drift_start": switch_off[0][1],
-            "end": end}
+            "end": end, "dir": e["dir"]}
+
+
+def write_trace(path, sample, coarse, fine, lock, inv, in_edges, fb_edges):
+    """One row a controller cycle: codes and the mean phase error at the pins over that cycle."""
+    rows = ["# loop bench trace, written by benches/loop.py: one row a controller cycle",
+            "time_ns,ccode,fcode,inv,lock,phase_error_ps"]
+    for k, time in enumerate(sample):
+        edges = in_edges[(in_edges > time - FRAME) & (in_edges <= time)]
+        error = lm.phase_error(edges, fb_edges, PERIOD) * 1e12 if edges.size else float("nan")
+        rows.append(f"{time * 1e9:.3f},{coarse[k]},{fine[k]},{int(inv[k])},{int(lock[k])},{error:.2f}")
+    path.write_text("\n".join(rows) + "\n")
 
 
 def report(plan, result):
@@ -449,6 +460,7 @@ def report(plan, result):
     held_edges = out_edges[(out_edges > sample[window][0]) & (out_edges < t[-1] - PERIOD)]
     displacement = lm.largest_displacement(held_edges, PERIOD)
 
+    write_trace(result["dir"] / "loop_trace.csv", sample, coarse, fine, lock, inv, in_edges, fb_edges)
     deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after it {error_after * 1e12:.1f} ps, "
                   f"after the drift {error_end * 1e12:.1f} ps; "
                   f"largest CLK_OUT edge displacement in the held window {displacement * 1e12:.1f} ps")

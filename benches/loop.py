@@ -456,6 +456,7 @@ def report(plan, result):
     locked = (t > sample[window][0] - 0.5 * FRAME) & (t < sample[window][-1] + 0.5 * FRAME)
     power = float(np.trapezoid(-w["i_vdd"][locked], t[locked]) / (t[locked][-1] - t[locked][0]) * vddx)
 
+    duty = lm.high_fraction(t, w["clk_out"], level, PERIOD, sample[window][0], t[-1] - PERIOD)
     out_edges = lm.crossings(t, w["clk_out"], level)
     held_edges = out_edges[(out_edges > sample[window][0]) & (out_edges < t[-1] - PERIOD)]
     displacement = lm.largest_displacement(held_edges, PERIOD)
@@ -476,6 +477,7 @@ def report(plan, result):
     print(f"fine_step_ps = {plan.fine_step * 1e12:.3f}")
     print(f"jump_steps = {plan.jump / plan.fine_step:.2f}")
     print(f"edge_displacement_ps = {displacement * 1e12:.2f}")
+    print(f"clk_out_high_pct = {duty * 100:.2f}")
 
 
 if __name__ == "__main__":

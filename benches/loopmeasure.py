@@ -48,6 +48,27 @@ def short_phases(t, v, level, period, start=0.0, fraction=0.4):
     return int(np.count_nonzero(widths < fraction * period))
 
 
+def high_fraction(t, v, level, period, start, stop):
+    """Median high phase between start and stop, as a fraction of period.
+
+    Each high phase runs from a rising crossing to the next falling one; the
+    median keeps one displaced pulse (a carry's) from moving the figure.
+    """
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    up = crossings(t, v, level, True)
+    down = crossings(t, v, level, False)
+    up = up[(up >= start) & (up < stop)]
+    widths = []
+    for edge in up:
+        after = down[down > edge]
+        if after.size and after[0] < stop:
+            widths.append(after[0] - edge)
+    if len(widths) < 2:
+        raise MeasureError("fewer than two whole high phases between start and stop")
+    return float(np.median(widths) / period)
+
+
 def sample_at(t, v, times):
     """Values of v at the given times (linear interpolation)."""
     t, v = _check(t, v)

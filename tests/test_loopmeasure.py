@@ -100,3 +100,18 @@ def test_short_phases_fails_without_edges():
     t = np.linspace(0.0, 10e-9, 101)
     with pytest.raises(lm.MeasureError):
         lm.short_phases(t, np.zeros_like(t), 0.9, 1.25e-9)
+
+
+def test_high_fraction_reads_the_duty():
+    t, v = clock(T, 12, high=0.53)
+    assert lm.high_fraction(t, v, 0.9, T, 2 * T, 11 * T) == pytest.approx(0.53, abs=0.005)
+    t2, v2 = clock(T, 12, high=0.3)
+    assert lm.high_fraction(t2, v2, 0.9, T, 2 * T, 11 * T) == pytest.approx(0.3, abs=0.005)
+    # an inverted clock reads the other phase
+    assert lm.high_fraction(t2, 1.8 - v2, 0.9, T, 2 * T, 11 * T) == pytest.approx(0.7, abs=0.005)
+
+
+def test_high_fraction_fails_without_whole_phases():
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(lm.MeasureError):
+        lm.high_fraction(t, np.zeros_like(t), 0.9, T, 0.0, 10e-9)

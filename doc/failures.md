@@ -236,13 +236,34 @@ at a time.
 An nfet alone switching the jump load passed only part of the swing at ss_hot. The jump load
 switches through a pass gate now.
 
-## Bench tree: the inverted CLK_OUT does not pass at ss_hot (open)
+## Bench tree: the inverted CLK_OUT did not pass at ss_hot
 With branch buffers alone, each stage shrank CLK_OUT's short phase by 50 to 80 ps at ss_hot, and a
 35 % high phase was lost. Lighter branch wires and two inverting levels helped, but with INV 1 the
-tree still loses CLK_OUT at ss_hot, so the bench offers only INV 0 there and inversion_exercised has
-no figure.
+tree still lost CLK_OUT at ss_hot. The cause was upstream, in rx (below): with CLK_OUT's duty at
+about 53 % the inverted CLK_OUT passes the tree at every corner.
 
 ## Loop bench at ss_hot: lock lost two cycles after the preset (open)
 At ss_hot the loop took the preset CCODE 6, FCODE 4, then raised LOL two cycles later and
 re-acquired, which the tracking-path deck cannot do without the TDC, so the bench stopped without a
 figure. The likeliest cause is a (1,0) window read before CLK_FB was running; not confirmed.
+
+## rx: a low trip point stretched REF's high phase
+rx's first stage had its trip point 0.15 V under vdd/2 (a wide nfet against a narrow lvt pfet), to
+cancel a slow input edge's lag. Its falling output was fast and its rising output slow, so REF's high
+phase grew to 57 % of T at tt and 62 % at ss_hot, CLK_OUT came out at 60/40 (tt) and 65/35 (ss_hot),
+and rx on CLK_FB stretched it further until FBR's low phase vanished at ss_hot: the loop there lost
+FBR and raised LOL two cycles after its preset. Every rx stage now has even rise and fall delays;
+REF is within 1 % of 50 % at every corner and CLK_OUT is 52 to 53 % (open-loop deck of the tracking
+path at 800 MHz, schematic). The pins' rise-delay difference between a CLK_IN edge and a CLK_FB edge
+fell from 4 to 12 ps to 2 to 9 ps.
+
+## Loop bench: the tree jump did not carry
+The plan placed the lock code about two fine steps under the jump, but the loop rests where the
+detector first reads inside, about half a window (two fine steps) above the code that nulls the
+error, so the jump of about two fine steps never took FT under 0. The lock is now aimed at FCODE 0
+or 1 from above, and a drift of loads switched off carries up.
+
+## Bench tree: a larger bank lost the swing at ss_hot
+Doubling the bank loads to 25 fF on three branch nodes, and then 64 loads of 18 fF on four, slowed
+the nodes until the last branch node stopped swinging at ss_hot. The 64 loads sit on six nodes now
+(the root and five branch levels), about 11 a node.

@@ -220,7 +220,7 @@ def track_instance():
     return lines
 
 
-MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off",
+MONITORS = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "m_lock", "m_lol", "inv", "off", "fe", "fl", "ce", "cl",
              "m_preset_applied", "m_preset_failed"]
             + bus("m_ccode", 5) + bus("m_fcode", 5))
 

@@ -416,9 +416,12 @@ def report(plan, result):
     vddx = float(np.max(w["clk_in"]))
     level = vddx / 2
     if not np.any(w["m_preset_applied"] > level):
-        failed = np.any(w["m_preset_failed"] > level)
-        raise deck.BenchError("the register script " + ("read back another CCODE than the preset"
-                              if failed else "never confirmed the preset"))
+        if not np.any(w["m_preset_failed"] > level):
+            raise deck.BenchError("the register script never confirmed the preset")
+        # the script reads CCODE once STATE reads TRACK, a few cycles late: tracking may have
+        # moved it by then; the codes of the first tracking cycle are checked below instead
+        deck.progress("the register read-back of CCODE differed from the preset (read after "
+                      "tracking began); the first tracking cycle's codes are checked instead")
     clk_edges = lm.crossings(t, w["clk_ctl"], level)
     if clk_edges.size < 20:
         raise deck.BenchError(f"CLK_CTL gave only {clk_edges.size} edges")

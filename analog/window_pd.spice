@@ -7,8 +7,11 @@
 * df: the data edge passes a clocked replica of the saff front (about one
 * aperture, tracking a over corners) and the fine clock passes a loaded stage,
 * so a - df is that stage's delay less the replica's excess over a.
-* Flops C and D sample the short data path (dc near 0): coarse window about
-* 2a. Each pin clocks its own flops through a strobe latch (transparent while
+* Flops C and D sample the short data path (dc near 0) with a coarse clock
+* slowed by 10 fF on its first stage: coarse window 205 / 280 / 145 ps at
+* tt / ss_hot / ff_cold (pd bench, nominal), 1.3 to 1.7 coarse steps. 2a alone
+* (115 / 130 / 85 ps) was under a coarse step, and the loop stepped CCODE back
+* and forth when the error fell between half the window and a step less it. Each pin clocks its own flops through a strobe latch (transparent while
 * that pin is low) and an AND gate; the two sides are mirror images.
 * The fine data is a pulse: it rises with the replica's decision and ends when
 * the pin, delayed by about 0.4 T at 800 MHz, cuts the replica's output stage.
@@ -244,6 +247,7 @@ Cw_fk3 fk3 vss 1f $ wire estimate
 Cw_fg1 fg1 vss 1f $ wire estimate
 Cw_fg fg vss 1f $ wire estimate
 Cw_fcm fcm vss 1f $ wire estimate
+xfcm_c fcm vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF: delays the coarse clock; widens the coarse window past a coarse step
 Cw_fclk fclk vss 1f $ wire estimate
 Cw_fdc1 fdc1 vss 1f $ wire estimate
 Cw_fdcm fdcm vss 1f $ wire estimate
@@ -278,6 +282,7 @@ Cw_rk3 rk3 vss 1f $ wire estimate
 Cw_rg1 rg1 vss 1f $ wire estimate
 Cw_rg rg vss 1f $ wire estimate
 Cw_rcm rcm vss 1f $ wire estimate
+xrcm_c rcm vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF: delays the coarse clock; widens the coarse window past a coarse step
 Cw_rclk rclk vss 1f $ wire estimate
 Cw_rdc1 rdc1 vss 1f $ wire estimate
 Cw_rdcm rdcm vss 1f $ wire estimate

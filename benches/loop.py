@@ -441,9 +441,15 @@ def report(plan, result):
     deck.progress("codes by cycle: " + " ".join(
         f"{c}/{f}{'L' if k else ''}" for c, f, k in zip(coarse[first:], fine[first:], lock[first:])))
     held = lm.final_run(lock)
-    window = slice(len(lock) - held, len(lock))
     updates = lm.changes_within(coarse * 32 + fine, lock)
-    up, down = lm.carries(coarse[window], fine[window])
+    if held >= 2:
+        window = slice(len(lock) - held, len(lock))
+        up, down = lm.carries(coarse[window], fine[window])
+    else:
+        # lock not held at the end: power and duty are judged over the tracking cycles
+        deck.progress("lock is not held at the end of the run")
+        window = slice(first, len(lock))
+        up, down = 0, 0
 
     glitches = lm.short_phases(t, w["clk_out"], level, PERIOD, start=sample[first] - 0.5 * FRAME)
 

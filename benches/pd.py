@@ -4,17 +4,18 @@ CLK_IN and CLK_FB come from 50 ohm sources with 50 ps ramps at 800 MHz, pass
 rx receivers and the REF/FBR pair (arm_gate each, held open),
 and reach the window detector as REF and FBR, each loaded like REF in the IP.
 Each run is one transient in which every cycle carries one probe skew (CLK_FB
-against CLK_IN at the pins); strobe stays high through the probes and a last
-probe at the far end (every output 1), then drops for one hold cycle in which
-fb returns to zero skew (fe, ce would read 0: outputs must not change).
-Three runs narrow each output's flip: a 25 ps grid over +-150 ps, then 4
-probes inside each bracket (5 ps), then 4 more inside the fine brackets
-(1 ps); the coarse flips stop at 5 ps. Skews are reported at the pins.
-A fourth run puts CLK_FB near half a period from CLK_IN, on both sides; the
-detector must read the fourth pattern (fe, fl) = (1, 0) there, which the
+against CLK_IN at the pins). Three runs narrow each output's flip: a 25 ps
+grid over +-100 ps with probes at -150 and +150 ps, then 4 probes inside each
+bracket (5 ps), then 4 more inside the fine brackets (1 ps); the coarse flips
+stop at 5 ps. Skews are reported at the pins.
+The first run ends with the far probe (every output 1) and one cycle with
+strobe low in which fb returns to zero skew (fe, ce would read 0: outputs must
+not change).
+The last run ends with CLK_FB near half a period from CLK_IN, on both sides;
+the detector must read the fourth pattern (fe, fl) = (1, 0) there, which the
 controller takes as a false lock (R3, A6).
 The window is converted to fine steps with the largest step of the fine line,
-measured here in a short run of fine_line over its 17 codes.
+measured in a short run of fine_line over its 17 codes.
 """
 import math
 import os
@@ -30,9 +31,12 @@ PERIOD_PS = 1250.0          # 800 MHz
 RAMP_PS = 50.0              # source ramp, 0 to 100 % (40 ps 10-90 %)
 START_PS = 2000.0           # first reference edge
 WARMUP = 1                  # cycle at zero skew before the probes
-HOLD = 1                    # strobe-low cycle at the end
+HOLD = 1                    # strobe-low cycle at the end of the first run
 SPAN_PS = 150.0             # search range, either side of zero
-GRID = 13                   # probes in the first run, 25 ps apart
+# first run: 25 ps apart over +-100 ps, where every flip lay at the three
+# corners; -150 and SPAN_PS bound a flip outside, which the last run narrows
+# with more probes
+GRID_PS = [-SPAN_PS] + [-100.0 + 25.0 * k for k in range(9)]
 INNER = 4                   # probes inside each bracket in later runs
 RUNS = 3
 # tighter than the default: timing decisions to 0.1 ps
@@ -48,6 +52,10 @@ MIXED_FLIP_PS = 2.0
 # half-period probes: CLK_FB this far either side of T/2
 HALF_PERIOD_OFFSETS_PS = (-100.0, -40.0, 40.0, 100.0)
 READ_AFTER_PS = 150.0
+# fine line deck: its last edge needs up to 0.75 ns (ss_hot) to leave the line
+FINE_CLEAR_PS = 900.0
+# a quarter of the search runs' cap: steps of 6 to 16 ps
+FINE_MAX_STEP_PS = MAX_STEP_PS / 4
 FINE_CODES = 16                 # fine_line: thermometer ft[15:0]
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -126,16 +134,28 @@ def deck_head(env, title, files, vdd):
     return lines
 
 
-def deck(env, files, skews, hold_skew, half_period=False):
-    """Deck for one run; skews are the probe cycles' source skews in ps.
+def deck(env, files, skews, hold=False, half_period=()):
+    """Deck for one run; skews and half_period are the probe cycles' source skews in ps.
 
-    half_period: the probes sit near T/2, so flop B's decision on a probe comes
-    at the next REF edge; its outputs are read one period later, strobe drops
-    one period later, and the data pulse margins are measured.
+    hold: strobe drops after the last probe for HOLD cycles at zero skew.
+    half_period: probes near T/2 after the search probes, so flop B's decision
+    on each comes at the next REF edge; its outputs are read one period later,
+    a last cycle repeats the last skew, and the data pulse margins are measured.
     """
+    if hold and half_period:
+        raise ValueError("a run ends either with the hold or with the half-period probes")
     vdd = float(env["SIGNOFF_VDD"])
-    cycles = list([0.0] * WARMUP) + list(skews) + [hold_skew] * HOLD
+    half_period = list(half_period)
+    if hold:
+        tail = [0.0] * HOLD
+    elif half_period:
+        tail = half_period[-1:]
+    else:
+        tail = []
+    cycles = [0.0] * WARMUP + list(skews) + half_period + tail
     count = len(cycles)
+    first_half = WARMUP + len(skews)
+    halves = range(first_half, first_half + len(half_period))
     ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
     # fb falls on the next cycle's skew: every fb rising edge follows a low phase
     # of T/2, as in the loop, where a sampled edge comes several cycles after a
@@ -143,17 +163,17 @@ def deck(env, files, skews, hold_skew, half_period=False):
     following = list(cycles[1:]) + [cycles[-1]]
     fb_edges = [(START_PS + k * PERIOD_PS + s, START_PS + (k + 0.5) * PERIOD_PS + n)
                 for k, (s, n) in enumerate(zip(cycles, following))]
-    last = WARMUP + len(skews) - 1
+    last = first_half - 1
     stop = START_PS + count * PERIOD_PS + READ_AFTER_PS + 400.0
-    if half_period:
-        # strobe stays high: the run reads patterns, not the hold
-        strobe_fall = stop + PERIOD_PS
-    else:
+    if hold:
         # 0.8 T after the last probe's REF edge at the source: the detector's
         # pins lag the sources by rx and the pair (0.25 to 0.6 ns), so strobe
         # lands after both of the last probe's edges there and before the
         # hold cycle's edges
         strobe_fall = START_PS + last * PERIOD_PS + 1000.0
+        strobe = f"pwl(0 {vdd} {strobe_fall:.1f}p {vdd} {strobe_fall + RAMP_PS:.1f}p 0)"
+    else:
+        strobe = f"{vdd}"
     lines = deck_head(env, "window_pd skew search", files, vdd)
     lines += [
         f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
@@ -161,7 +181,7 @@ def deck(env, files, skews, hold_skew, half_period=False):
     ]
     lines += front_end(vdd)
     lines += [
-        f"Vstrobe strobe 0 pwl(0 {vdd} {strobe_fall:.1f}p {vdd} {strobe_fall + RAMP_PS:.1f}p 0)",
+        f"Vstrobe strobe 0 {strobe}",
         "xdut ref fb strobe fe fl ce cl vdd 0 window_pd",
         f".tran 1p {stop:.1f}p 0 {MAX_STEP_PS}p",
     ]
@@ -178,44 +198,56 @@ def deck(env, files, skews, hold_skew, half_period=False):
         # clocks fe and ce, which for the half-period probes decide on the
         # next REF edge, so they are read one period later.
         read_fb = fb_edges[k + 1][0] + READ_AFTER_PS if k + 1 < count else stop - 10.0
-        lag = 2 if half_period else 1
+        lag = 2 if k in halves else 1
         read_ref = min(START_PS + (k + lag) * PERIOD_PS + READ_AFTER_PS, stop - 10.0)
         for output in OUTPUTS:
             read = read_ref if output in REF_CLOCKED else read_fb
             lines.append(f".meas tran {output}{k} find v({output}) at={read:.1f}p")
             names.append(f"{output}{k}")
-    if half_period:
-        # data pulse end against the clock that must read it low, both flops
-        for k in range(WARMUP, last + 1):
-            ref_rise, fb_rise = ref_edges[k][0], fb_edges[k][0]
-            next_ref = START_PS + (k + 1) * PERIOD_PS
-            lines += [
-                f".meas tran clock_a{k} when v(xdut.ffclk)={half} rise=1 td={fb_rise:.1f}p",
-                f".meas tran data_a{k} when v(xdut.rdfd)={half} fall=1 td={ref_rise:.1f}p",
-                f".meas tran clock_b{k} when v(xdut.rfclk)={half} rise=1 td={next_ref:.1f}p",
-                f".meas tran data_b{k} when v(xdut.fdfd)={half} fall=1 td={fb_rise:.1f}p",
-            ]
-            names += [f"clock_a{k}", f"data_a{k}", f"clock_b{k}", f"data_b{k}"]
+    # data pulse end against the clock that must read it low, both flops
+    for k in halves:
+        ref_rise, fb_rise = ref_edges[k][0], fb_edges[k][0]
+        next_ref = START_PS + (k + 1) * PERIOD_PS
+        lines += [
+            f".meas tran clock_a{k} when v(xdut.ffclk)={half} rise=1 td={fb_rise:.1f}p",
+            f".meas tran data_a{k} when v(xdut.rdfd)={half} fall=1 td={ref_rise:.1f}p",
+            f".meas tran clock_b{k} when v(xdut.rfclk)={half} rise=1 td={next_ref:.1f}p",
+            f".meas tran data_b{k} when v(xdut.fdfd)={half} fall=1 td={fb_rise:.1f}p",
+        ]
+        names += [f"clock_a{k}", f"data_a{k}", f"clock_b{k}", f"data_b{k}"]
     lines.append(".end")
     return "\n".join(lines) + "\n", cycles, names
 
 
-def simulate(env, files, run, skews, hold_skew, half_period=False):
-    text, cycles, names = deck(env, files, skews, hold_skew, half_period)
-    path = os.path.join(env["SIGNOFF_DIR"], f"pd_run{run}.sp")
+def run_ngspice(env, name, text):
+    """Write and run one deck; its log goes beside it. Returns ngspice's output in lower case."""
+    path = os.path.join(env["SIGNOFF_DIR"], f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"],
                             capture_output=True, text=True)
-    with open(path.replace(".sp", ".log"), "w") as handle:
+    log = path.replace(".sp", ".log")
+    with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        fail(f"ngspice failed in run {run} (see {path.replace('.sp', '.log')})")
+        fail(f"ngspice failed in {name} (see {log})")
     for line in result.stdout.splitlines():
         if re.match(r"^\s*\w+\s+failed", line) or "measurement failed" in line.lower():
-            fail(f"run {run}: {line.strip()}")
+            fail(f"{name}: {line.strip()}")
+    return result.stdout.lower()
+
+
+def simulate(env, files, run, skews, hold=False, half_period=()):
+    """One run: pin skews and output levels of the search probes and of the half-period probes.
+
+    Returns (search, halves, values): each of search and halves holds "pins"
+    and "levels" (a list a output); search also holds "shift", the mean of pin
+    skew less source skew over its probes.
+    """
+    text, cycles, names = deck(env, files, skews, hold, half_period)
+    output_text = run_ngspice(env, f"pd_run{run}", text)
     try:
-        values = pdsearch.parse_measures(result.stdout.lower(), names)
+        values = pdsearch.parse_measures(output_text, names)
     except ValueError as error:
         fail(f"run {run}: {error}")
     vdd = float(env["SIGNOFF_VDD"])
@@ -224,28 +256,39 @@ def simulate(env, files, run, skews, hold_skew, half_period=False):
         pins.append((values[f"tf{k}"] - values[f"tr{k}"]) * 1e12)
         for output in OUTPUTS:
             levels[output].append(values[f"{output}{k}"])
-    # warm-up, last probe and hold cycles must read settled levels
-    last = WARMUP + len(skews) - 1
+    # settled levels: warm-up, and from the last probe on when the run ends
+    # with the hold or the half-period probes
+    last = WARMUP + len(skews) + len(half_period) - 1
+    checked = list(range(WARMUP))
+    if hold or half_period:
+        checked += list(range(last, len(cycles)))
     bits = {}
     for output in OUTPUTS:
-        for k in list(range(WARMUP)) + list(range(last, len(cycles))):
+        for k in checked:
             try:
                 pdsearch.level_to_bit(levels[output][k], vdd)
             except ValueError as error:
                 fail(f"run {run} cycle {k} {output}: {error}")
         bits[output] = [1 if level > 0.5 * vdd else 0 for level in levels[output]]
     # hold: the strobe-low cycles must leave every output as the last probe set it
-    for output in OUTPUTS if not half_period else ():
-        for k in range(last + 1, len(cycles)):
-            if bits[output][k] != bits[output][last]:
-                fail(f"run {run}: {output} changed with strobe low")
-    probes = slice(WARMUP, WARMUP + len(skews))
-    source = cycles[probes]
-    pin = pins[probes]
-    shift = [p - s for p, s in zip(pin, source)]
+    if hold:
+        for output in OUTPUTS:
+            for k in range(last + 1, len(cycles)):
+                if bits[output][k] != bits[output][last]:
+                    fail(f"run {run}: {output} changed with strobe low")
+    probes = list(skews) + list(half_period)
+    span = slice(WARMUP, WARMUP + len(probes))
+    shift = [p - s for p, s in zip(pins[span], probes)]
     if max(shift) - min(shift) > 1.0:
         fail(f"run {run}: pin skew does not follow the source skew ({min(shift):.2f} to {max(shift):.2f} ps)")
-    return pin, {output: levels[output][probes] for output in OUTPUTS}, sum(shift) / len(shift), values
+    split = WARMUP + len(skews)
+    search = {"pins": pins[WARMUP:split],
+              "levels": {output: levels[output][WARMUP:split] for output in OUTPUTS},
+              "shift": sum(shift[:len(skews)]) / len(skews) if skews else 0.0}
+    halves = {"pins": pins[split:split + len(half_period)],
+              "levels": {output: levels[output][split:split + len(half_period)] for output in OUTPUTS},
+              "cycles": list(range(split, split + len(half_period)))}
+    return search, halves, values
 
 
 def resolution(bracket, unresolved):
@@ -267,7 +310,9 @@ def fine_step(env):
     vdd = float(env["SIGNOFF_VDD"])
     hold = 2
     codes = list(range(FINE_CODES + 1))
-    stop = (len(codes) * hold + 1) * PERIOD_PS
+    timed = [(index * hold + 1) * PERIOD_PS for index in codes]
+    # the last code's rising edge enters at timed + T/2; it leaves within 0.75 ns
+    stop = timed[-1] + PERIOD_PS / 2 + FINE_CLEAR_PS
     ft = " ".join(f"ft{i}" for i in range(FINE_CODES))
     lines = deck_head(env, "fine_line steps", [env["SIGNOFF_NETLIST"]], vdd)
     lines += [
@@ -291,32 +336,25 @@ def fine_step(env):
             points.append(f"{start:.1f}p {points[-1].split()[1]}")
             points.append(f"{start + 20.0:.1f}p {level}")
         lines.append(f"Vft{bit} ft{bit} 0 pwl({' '.join(points)})")
-    # a quarter of the search runs' cap: steps of 6 to 16 ps
-    lines.append(f".tran 1p {stop:.1f}p 0 {MAX_STEP_PS / 4}p")
+    lines.append(f".tran 1p {stop:.1f}p 0 {FINE_MAX_STEP_PS}p")
     half = vdd / 2
     names = []
-    for index in range(len(codes)):
-        timed = (index * hold + 1) * PERIOD_PS
+    for index in codes:
         # the driver inverts: line_in falls on the clock's rise, rises on its fall
-        for edge, td, sense in (("fall", timed - 20.0, "fall"), ("rise", timed + PERIOD_PS / 2 - 20.0, "rise")):
+        for edge, td in (("fall", timed[index] - 20.0), ("rise", timed[index] + PERIOD_PS / 2 - 20.0)):
             name = f"d{edge}{index}"
-            lines.append(f".meas tran {name} trig v(line_in) val={half} {sense}=1 td={td:.1f}p"
-                         f" targ v(line_out) val={half} {sense}=1 td={td:.1f}p")
+            lines.append(f".meas tran {name} trig v(line_in) val={half} {edge}=1 td={td:.1f}p"
+                         f" targ v(line_out) val={half} {edge}=1 td={td:.1f}p")
             names.append(name)
     lines.append(".end")
-    path = os.path.join(env["SIGNOFF_DIR"], "pd_fine_line.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
-    with open(path.replace(".sp", ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice failed in the fine line run (see {path.replace('.sp', '.log')})")
+    output_text = run_ngspice(env, "pd_fine_line", "\n".join(lines) + "\n")
     try:
-        values = pdsearch.parse_measures(result.stdout.lower(), names)
+        values = pdsearch.parse_measures(output_text, names)
         largest, means = 0.0, []
         for edge in ("rise", "fall"):
-            delays = [values[f"d{edge}{index}"] * 1e12 for index in range(len(codes))]
+            delays = [values[f"d{edge}{index}"] * 1e12 for index in codes]
+            if max(delays) > FINE_CLEAR_PS:
+                raise ValueError(f"{edge} delay {max(delays):.1f} ps, longer than the deck leaves it")
             print(f"pd: fine line {edge} delays " + " ".join(f"{d:.1f}" for d in delays), file=sys.stderr)
             largest = max(largest, pdsearch.largest_step(delays))
             means.append(pdsearch.mean_step(delays))
@@ -325,23 +363,22 @@ def fine_step(env):
     return largest, sum(means) / len(means)
 
 
-def half_period_case(env, files):
-    """Fourth run: CLK_FB near T/2 on both sides; pattern flag and the worst data pulse margin."""
-    skews = [PERIOD_PS / 2 + offset for offset in HALF_PERIOD_OFFSETS_PS]
-    pin, levels, shift, values = simulate(env, files, 4, skews, skews[-1], half_period=True)
+def half_period_result(env, halves, values):
+    """Pattern flag and the worst data pulse margin of the half-period probes."""
     vdd = float(env["SIGNOFF_VDD"])
     try:
-        bits = {output: [pdsearch.level_to_bit(level, vdd) for level in levels[output]] for output in OUTPUTS}
+        bits = {output: [pdsearch.level_to_bit(level, vdd) for level in halves["levels"][output]]
+                for output in OUTPUTS}
         clocks, falls = [], []
-        for k in range(WARMUP, WARMUP + len(skews)):
+        for k in halves["cycles"]:
             for flop in ("a", "b"):
                 clocks.append(values[f"clock_{flop}{k}"] * 1e12)
                 falls.append(values[f"data_{flop}{k}"] * 1e12)
         margin = pdsearch.smallest_margin(clocks, falls)
         ok = pdsearch.half_period_ok(bits["fe"], bits["fl"])
-    except ValueError as error:
-        fail(f"half-period run: {error}")
-    for skew, fe, fl, ce, cl in zip(pin, bits["fe"], bits["fl"], bits["ce"], bits["cl"]):
+    except (ValueError, KeyError) as error:
+        fail(f"half-period probes: {error}")
+    for skew, fe, fl, ce, cl in zip(halves["pins"], bits["fe"], bits["fl"], bits["ce"], bits["cl"]):
         print(f"pd: half period: skew {skew:.1f} ps at the pins reads (fe, fl) = ({fe}, {fl}),"
               f" (ce, cl) = ({ce}, {cl})", file=sys.stderr)
     return ok, margin
@@ -355,18 +392,22 @@ def main():
     files = cell_files(env["SIGNOFF_NETLIST"])
     corner = env["SIGNOFF_CORNER"]
     print(f"pd: corner {corner}, seed {env['SIGNOFF_SEED'] or 'none'}", file=sys.stderr)
-    skews = [-SPAN_PS + 2 * SPAN_PS * k / (GRID - 1) for k in range(GRID)]
+    skews = GRID_PS + [SPAN_PS]
+    half_period = [PERIOD_PS / 2 + offset for offset in HALF_PERIOD_OFFSETS_PS]
     probed = {output: ([], []) for output in OUTPUTS}
     unsettled = {output: [] for output in OUTPUTS}
     brackets, shifts = {}, []
     for run in range(1, RUNS + 1):
-        skews = sorted(skews)
-        pin, levels, shift, _ = simulate(env, files, run, skews + [SPAN_PS], 0.0)
-        shifts.append(shift)
+        # the far probe stays last in the first run: every output 1 before the hold
+        if run > 1:
+            skews = sorted(skews)
+        search, halves, values = simulate(env, files, run, skews, hold=run == 1,
+                                          half_period=half_period if run == RUNS else ())
+        shifts.append(search["shift"])
         for output in OUTPUTS:
             try:
                 settled, bits, slow = pdsearch.split_unsettled(
-                    skews + [SPAN_PS], levels[output], float(env["SIGNOFF_VDD"]))
+                    skews, search["levels"][output], float(env["SIGNOFF_VDD"]))
                 for skew in slow:
                     print(f"pd: run {run} {output}: probe {skew:.2f} ps unresolved, dropped", file=sys.stderr)
                 unsettled[output].extend(slow)
@@ -408,7 +449,7 @@ def main():
     flips = {output: pdsearch.flip_point(*brackets[output]) + shift for output in OUTPUTS}
     offset, width = pdsearch.window(flips["fl"], flips["fe"])
     coarse_offset, coarse_width = pdsearch.window(flips["cl"], flips["ce"])
-    pattern_ok, margin = half_period_case(env, files)
+    pattern_ok, margin = half_period_result(env, halves, values)
     step, step_mean = fine_step(env)
     print(f"offset_ps = {offset:.3f}")
     print(f"window_ps = {width:.3f}")

@@ -29,7 +29,7 @@ import pdsearch  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD_PS = 1250.0          # 800 MHz
 RAMP_PS = 50.0              # source ramp, 0 to 100 % (40 ps 10-90 %)
-START_PS = 2000.0           # first reference edge
+START_PS = 500.0            # first reference edge
 WARMUP = 1                  # cycle at zero skew before the probes
 HOLD = 1                    # strobe-low cycle at the end of the first run
 SPAN_PS = 150.0             # search range, either side of zero
@@ -39,8 +39,9 @@ SPAN_PS = 150.0             # search range, either side of zero
 GRID_PS = [-SPAN_PS] + [-100.0 + 25.0 * k for k in range(9)]
 INNER = 4                   # probes inside each bracket in later runs
 RUNS = 3
-# tighter than the default: timing decisions to 0.1 ps
-OPTIONS = "reltol=1e-4"
+# reltol tighter than the default: timing decisions to 0.1 ps (2e-4 moved some
+# flips by 1 ps); KLU solves the same steps in less time than the default solver
+OPTIONS = "reltol=1e-4 klu"
 # largest time step: halving it moves no figure by a tenth of its margin (A2)
 MAX_STEP_PS = float(os.environ.get("PD_MAX_STEP_PS", "20"))
 OUTPUTS = ("fe", "fl", "ce", "cl")
@@ -54,8 +55,9 @@ HALF_PERIOD_OFFSETS_PS = (-100.0, -40.0, 40.0, 100.0)
 READ_AFTER_PS = 150.0
 # fine line deck: its last edge needs up to 0.75 ns (ss_hot) to leave the line
 FINE_CLEAR_PS = 900.0
-# a quarter of the search runs' cap: steps of 6 to 16 ps
-FINE_MAX_STEP_PS = MAX_STEP_PS / 4
+# the fine line's delays are read from its output's crossings: a 10 ps cap
+# moved its steps by 0.5 %, 7.5 ps by under 0.1 %
+FINE_MAX_STEP_PS = 0.375 * MAX_STEP_PS
 FINE_CODES = 16                 # fine_line: thermometer ft[15:0]
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

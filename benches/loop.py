@@ -23,10 +23,8 @@ COARSE_MAX = 27
 PRESET_ERROR_STEPS = 3             # the preset lies this many fine steps above the lock code
 # The loop rests where the detector first reads inside: approached from above, about half a window
 # above the code that nulls the error. The lock is aimed at LOCK_INSIDE fine steps inside the window's
-# upper edge with FCODE 0, so the tree jump (more delay) takes FT under 0: a carry down. The closed
-# loop rests 1 to 3 fine steps under the open loop's null (the receivers' pair differs with the input
-# edge), and with 0.7 the preset's walk carried down before lock at every corner.
-LOCK_INSIDE = 2.0
+# upper edge with FCODE 0, so the tree jump (more delay) takes FT under 0: a carry down.
+LOCK_INSIDE = 0.7
 DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
 CARRY_MARGIN = 1.0                 # fine steps of drift beyond the carry up
 # Nominal window of the detector (pd bench, schematic), for placing the lock only

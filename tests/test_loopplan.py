@@ -30,9 +30,8 @@ def test_plan_places_the_lock_and_reaches_the_carry_up():
     start = ideal(plan, need, 10, tree, plan.bank_start)
     assert abs(start - (-2.0 + loop.LOCK_INSIDE)) <= 0.5
     assert plan.preset_fine - start >= loop.PRESET_ERROR_STEPS
-    # drift: from the start less the jump, plus M after the carry down, past 16 by the half window
-    start_ideal = -2.0 + loop.LOCK_INSIDE
-    assert plan.drift_steps == pytest.approx(16 + 2 + loop.CARRY_MARGIN - (start_ideal - 2.5 + 8.4))
+    # drift: from -1.3 less the jump, plus M after the carry down, past 16 by the half window
+    assert plan.drift_steps == pytest.approx(16 + 2 + loop.CARRY_MARGIN - (-1.3 - 2.5 + 8.4))
     assert ideal(plan, need, 10, tree, plan.bank_end) - start >= plan.drift_steps
     assert plan.bank_end < plan.bank_start
     assert plan.carry == 8

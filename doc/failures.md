@@ -267,3 +267,19 @@ or 1 from above, and a drift of loads switched off carries up.
 Doubling the bank loads to 25 fF on three branch nodes, and then 64 loads of 18 fF on four, slowed
 the nodes until the last branch node stopped swinging at ss_hot. The 64 loads sit on six nodes now
 (the root and five branch levels), about 11 a node.
+
+## Taps: the two benches loaded them differently
+The line bench put 2 fF on each of the 54 taps and the loop deck about 7 fF (a mim cap that stood
+for a snapshot flop and a tap selector, which revision 2 removed). A 2 kohm RC deck at tt puts a
+snapshot saff's input at about 3 fF. The loop deck's coarse steps came out about 15 % (tt) to 35 %
+(ss_hot) longer than the line bench's. Both benches now load each tap with the same 4 fF mim cap
+(the flop's input and its wire).
+
+## window_pd: the coarse window was under a coarse step
+The coarse flops' window, 2a with matched clock and data paths, came to 115 / 130 / 85 ps at tt /
+ss_hot / ff_cold (pd bench), under a coarse step at every corner. When the error fell between half
+the window and a step less half the window, the loop stepped CCODE down and up on alternate cycles
+(loop bench after the preset, at tt, ss_hot and ff_cold), and at ff_cold it lost lock. 10 fF on the
+coarse clock's first stage widens the window to 205 / 280 / 145 ps (pd bench, nominal). Two extra
+inverters or a nand loaded like a line node widened it past the pd bench's +-150 ps search at
+ss_hot.

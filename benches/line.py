@@ -38,9 +38,10 @@ SETTLE_EDGES = 3
 SUPPLY_EDGES = 2
 
 # Upper estimates of the delay at codes 0/0, the coarse and the fine step (about 8 % over the
-# schematic's with 2 fF taps, raised by 10 % for the 4 fF taps), which only set how long each
-# code is held; a low one stops the bench.
-ESTIMATE = {"tt": (0.50e-9, 0.138e-9, 0.017e-9), "ss_hot": (0.68e-9, 0.176e-9, 0.021e-9),
+# schematic's with 2 fF taps, raised by 10 % for the 4 fF taps, and ss_hot by 25 % more: 10 %
+# left too few edges of a held code 6/16 there), which only set how long each code is held; a low
+# one stops the bench.
+ESTIMATE = {"tt": (0.50e-9, 0.138e-9, 0.017e-9), "ss_hot": (0.78e-9, 0.20e-9, 0.024e-9),
             "ff_cold": (0.385e-9, 0.11e-9, 0.013e-9)}
 
 # Fine steps in a coarse step (the controller's M) for the carry segments.

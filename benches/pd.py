@@ -5,7 +5,7 @@ rx receivers and the REF/FBR pair (arm_gate each, held open),
 and reach the window detector as REF and FBR, each loaded like REF in the IP.
 Each run is one transient in which every cycle carries one probe skew (CLK_FB
 against CLK_IN at the pins). Three runs narrow each output's flip: a 25 ps
-grid over +-100 ps with probes at -150 and +150 ps, then 4 probes inside each
+grid over +-100 ps with probes at +-150 and +-200 ps, then 4 probes inside each
 bracket (5 ps), then 4 more inside the fine brackets (1 ps); the coarse flips
 stop at 5 ps. Skews are reported at the pins.
 The first run ends with the far probe (every output 1) and one cycle with
@@ -32,11 +32,11 @@ RAMP_PS = 50.0              # source ramp, 0 to 100 % (40 ps 10-90 %)
 START_PS = 500.0            # first reference edge
 WARMUP = 1                  # cycle at zero skew before the probes
 HOLD = 1                    # strobe-low cycle at the end of the first run
-SPAN_PS = 150.0             # search range, either side of zero
-# first run: 25 ps apart over +-100 ps, where every flip lay at the three
-# corners; -150 and SPAN_PS bound a flip outside, which the last run narrows
-# with more probes
-GRID_PS = [-SPAN_PS] + [-100.0 + 25.0 * k for k in range(9)]
+SPAN_PS = 200.0             # search range, either side of zero
+# first run: 25 ps apart over +-100 ps, where every fine flip lay at the three
+# corners; +-150 and +-SPAN_PS bound a flip outside (the coarse window reaches
+# about +-140 ps at ss_hot, past 150 in some samples), which later runs narrow
+GRID_PS = [-SPAN_PS, -150.0] + [-100.0 + 25.0 * k for k in range(9)] + [150.0]
 INNER = 4                   # probes inside each bracket in later runs
 RUNS = 3
 # reltol tighter than the default: timing decisions to 0.1 ps (2e-4 moved some

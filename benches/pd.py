@@ -33,6 +33,7 @@ START_PS = 500.0            # first reference edge
 WARMUP = 1                  # cycle at zero skew before the probes
 HOLD = 1                    # strobe-low cycle at the end of the first run
 SPAN_PS = 200.0             # search range, either side of zero
+FINE_SPAN_PS = 150.0        # the fine flops' search range
 # first run: 25 ps apart over +-100 ps, where every fine flip lay at the three
 # corners; +-150 and +-SPAN_PS bound a flip outside (the coarse window reaches
 # about +-140 ps at ss_hot, past 150 in some samples), which later runs narrow
@@ -386,6 +387,20 @@ def half_period_result(env, halves, values):
     return ok, margin
 
 
+def within_reach(output, settled, bits, slow):
+    """Probes an output is judged on: the fine flops only within +-FINE_SPAN_PS.
+
+    Beyond it they read the neighbouring cycle's data pulse (fe read 1 at -200 ps
+    at ff_cold); only the coarse flops, whose window reaches about +-140 ps at
+    ss_hot, use the far probes.
+    """
+    if output not in FINE:
+        return settled, bits, slow
+    kept = [abs(skew) <= FINE_SPAN_PS for skew in settled]
+    return ([x for x, k in zip(settled, kept) if k], [b for b, k in zip(bits, kept) if k],
+            [x for x in slow if abs(x) <= FINE_SPAN_PS])
+
+
 def main():
     env = environment()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
@@ -412,6 +427,7 @@ def main():
                     skews, search["levels"][output], float(env["SIGNOFF_VDD"]))
                 for skew in slow:
                     print(f"pd: run {run} {output}: probe {skew:.2f} ps unresolved, dropped", file=sys.stderr)
+                settled, bits, slow = within_reach(output, settled, bits, slow)
                 unsettled[output].extend(slow)
                 probed[output][0].extend(settled)
                 probed[output][1].extend(bits)

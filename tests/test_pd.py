@@ -117,3 +117,12 @@ def test_output_change_with_strobe_low_stops_the_run(monkeypatch):
     levels.update({f"{output}5": VDD for output in pd.OUTPUTS})
     search, halves, values = run_fake(monkeypatch, skews, hold=True, levels=levels)
     assert halves["pins"] == []
+
+
+def test_fine_outputs_ignore_the_far_probes():
+    settled = [-200.0, -150.0, 0.0, 150.0, 200.0]
+    bits = [1, 0, 0, 1, 1]
+    kept = pd.within_reach("fe", settled, bits, [-200.0, 10.0])
+    assert kept == ([-150.0, 0.0, 150.0], [0, 0, 1], [10.0])
+    # the coarse flops keep every probe, in order
+    assert pd.within_reach("ce", settled, bits, [-200.0]) == (settled, bits, [-200.0])

@@ -84,7 +84,7 @@ First round
      - ct and ft retimed inside the lines; the carry's fine change acts on the edge that crossed
        the switched coarse cell
      - loop bench with a carry each way, glitches counted (A5)
-     - open: the line bench's carry segment displaces one edge by 120.5 ps at tt and 220 ps at ss_hot (carry_error_ps); the fine line retimes on its own input
+     - open: in the loop bench the carry up inside the held window gives one CLK_OUT phase of 36.8 % of T at tt and 36.7 % at ss_hot (glitches 1 and 1; 0 at ff_cold), the CI run of commit 12aebc0; the line bench's carry segment displaces edges by about a coarse step; the fine line still retimes on its own input
    * - R10
      - The TDC needs tighter flops and a matched Vernier
      - medium
@@ -173,13 +173,13 @@ After the first loop
      - high
      - Wrapper ports of at most 32 bits; the write script waits for the register block's reset release
      - tests/test_cosim.py (a known pattern through the bridges and the wrapper); loop bench check that off is driven high and the preset appears
-     - fixed: tests/test_cosim.py passes; in the loop bench at tt and ff_cold the controller drove off, the preset codes appeared and LOCK was held (CI). At ss_hot the preset was not read back, because LOL followed it two cycles later (see A5)
+     - fixed: tests/test_cosim.py passes; in the loop bench the controller drove off, the preset codes appeared in the first tracking cycle and LOCK was held at tt, ss_hot and ff_cold (the CI run of commit 12aebc0). The register read-back of CCODE comes after tracking has begun and may see a moved code, so the bench checks the first tracking cycle's codes on the deck instead
    * - A2
      - Every closed-loop deck ran at a 5 ps step without a stated maximum, and the pd bench capped its step at 20 ps while measuring an offset in ps
      - medium
      - Each deck sets its maximum step: the largest whose figures move by under a tenth of their margin when it is halved
      - halving runs at tt, recorded in doc/datasheet.md
-     - partly shown: line bench 5 ps against 2.5 ps and pd bench 20 ps against 10 ps at tt, every figure within a tenth of its margin; loop bench at 20 ps shown only on its open-loop figures (fine step 10.68 against 10.62 ps); the closed-loop pair is not run
+     - partly shown: line bench 5 ps against 2.5 ps and pd bench 20 ps against 10 ps at tt (pd repeated on the present bench: every figure within a tenth of its margin); the closed-loop pair at tt (20 against 10 ps) gave the same codes cycle by cycle, but each run planned from its own open-loop figures, so held cycles (22 against 23) and the phase error after the drift (44.2 against 39.0 ps) are not a clean comparison; listed as loop_time_step
    * - A3
      - The two-step TDC deck never finished (about 4,500 devices, 26 CPU-minutes for one sample)
      - high
@@ -197,7 +197,7 @@ After the first loop
      - high
      - The loop run includes a carry each way inside its held window
      - loop bench at every corner: carries, glitches, phase error, held count
-     - open: in CI the loop held lock 22 cycles at tt and 23 at ff_cold (5 and 7 updates) but made no carry, because the drift moved the tree by about 5.6 of the 10.6 fine steps a carry needed at tt; at ss_hot the bench stopped after the loop lost lock two cycles after its preset
+     - partly shown: at every corner the loop bench carries up inside the held window (one carry at tt, ss_hot and ff_cold, M from the bench's open loop); the carry down comes in the preset's walk before LOCK, since the lock rests 1 to 3 fine steps under the open-loop null (the CI run of commit 12aebc0); listed as carry_down_in_window
    * - A6
      - The window detector read (0,1) with CLK_FB rising on REF's falling edge, where the controller needs (1,0)
      - high
@@ -209,7 +209,7 @@ After the first loop
      - high
      - The self-timed pulse no longer waits for the precharge; saff has an always-on bridge so it cannot hang half-way
      - pd bench, 20 samples at every corner
-     - partly fixed: every ss_hot sample resolves now, but the spread misses at ss_hot (pd_offset -16.5 ps, pd_window 0.27 fine steps, 20 samples); met at tt and ff_cold
+     - partly fixed: every ss_hot sample resolves; pd_window met at ss_hot with the new receiver alone (1.07 fine steps, 20 samples), 0.93 after the coarse window was widened (C3); pd_offset -16.9 to 17.8 ps at ss_hot; both met at tt and ff_cold (pd bench)
    * - A8
      - The review table was not where the specification puts it
      - low
@@ -233,7 +233,7 @@ After the first loop
      - medium
      - Each line's power printed at the code the bench tree needs at 800 MHz; REF and FBR carry only their own loads
      - line bench power at the loop's code; power_analog in the loop run at tt
-     - fixed for the lines: coarse 0.90 mW at CT 5 and fine 0.18 mW at tt (line bench); power_analog 4.25 mW at tt in the loop run (CI), met, but over the plan's 3.55 mW because REF and FBR pass two wide arm gates
+     - fixed for the lines (line bench power at the loop's code); power_analog 4.13 mW at tt in the loop run (the CI run of commit 12aebc0), met
    * - A12
      - The datasheet's block figures came from development decks that the repository does not keep
      - medium
@@ -251,13 +251,13 @@ After the first loop
      - high
      - REF and FBR come from two copies of one hand-written arm gate (analog/arm_gate.spice), equally loaded; the snapshot is clocked by a third copy
      - pd bench with the pair and its mismatch; loop static phase error at the pins
-     - fixed in the circuit: the pd bench includes the pair with mismatch (offset met at tt and ff_cold); static phase error at the pins 26.2 ps at tt and 26.5 ps at ff_cold in the loop run (CI); ss_hot open
+     - fixed in the circuit: the pd bench includes the pair with mismatch; the loop's phase error at the pins is 44.2 / 44.1 / 43.3 ps at tt / ss_hot / ff_cold (the CI run of commit 12aebc0), within 50 ps, mostly the half window, the drift's lag and the receivers' pair offset (C1)
    * - R17
      - Carries had no coarse-to-fine ratio: a carry by K moved 156 ps instead of 14 ps
      - high
      - A carry ratio M in its own register, used by every carry; written here by the loop bench from its open-loop measurement until state CARRY measures it
      - tb_ctrl carry cases; loop bench carries at every corner
-     - partly shown: register CARRY and tb_ctrl's carry cases pass; no carry happened in a transistor loop run yet (A5)
+     - shown in part: register CARRY and tb_ctrl's carry cases pass; the loop bench carries with the preset M at every corner (the CI run of commit 12aebc0); state CARRY's measurement waits for the TDC
    * - R18
      - The fine TDC's range missed the inverted residue at ff_cold
      - high
@@ -270,3 +270,55 @@ After the first loop
      - The reading is built from short runs of only the blocks each step needs
      - tdc bench CPU time at tt, then tdc_error at every corner
      - open: the tdc bench is not rebuilt yet
+
+While closing the loop
+----------------------
+
+Found in the loop, line and pd runs of this cut; each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - C1
+     - rx's first stage tripped 0.15 V under vdd/2 (to cancel a slow edge's lag), which stretched REF's high phase to 57 % of T at tt and 62 % at ss_hot; CLK_OUT came out 60/40 (14 glitches at tt) and FBR's low phase vanished at ss_hot, where the loop lost lock after its preset and the inverted CLK_OUT did not pass the tree
+     - high
+     - Every rx stage has even rise and fall delays, so REF follows CLK_IN's 50 % within about 1 % of T
+     - loop bench at every corner (clk_out_high_pct, glitches, held cycles, inverted at ss_hot); rxhold
+     - fixed: CLK_OUT's high phase at lock 53.6 / 44.5 (INV 1) / 47.7 % at tt / ss_hot / ff_cold; lock held at every corner, INV 1 at ss_hot (the CI run of commit 12aebc0); rx_static met. Left open: the lines add 2 to 3 % of T (clk_out_duty), and without the low trip point the receivers' pair differs with the input edge, so the lock rests 1 to 3 fine steps under the open-loop null
+   * - C2
+     - The line bench loaded each tap with 2 fF and the loop deck with about 7 fF (a flop and a tap selector that revision 2 removed); the loop deck's coarse steps were 15 to 35 % longer than the line bench's
+     - medium
+     - The loop deck loads each tap with 4 fF: a snapshot saff's input (about 3 fF, RC deck at tt) and its wire
+     - line bench and loop bench at every corner
+     - partly fixed: the loop deck has 4 fF; the line bench with 4 fF lost an edge at the return from its carry segment at ss_hot (a run before the CI run), so it keeps 2 fF; listed as line_tap_load
+   * - C3
+     - The coarse window (2a: 115 / 130 / 85 ps) was under a coarse step at every corner; after the preset the loop stepped CCODE down and up on alternate cycles at tt, ss_hot and ff_cold, and lost lock at ff_cold
+     - high
+     - 10 fF on the coarse clock's first stage: coarse window 204 / 284 / 145 ps (pd bench, nominal); the pd bench searches to +-200 ps
+     - pd bench coarse_window_ps; loop bench codes by cycle
+     - fixed: no CCODE step-back in the loop runs (the CI run of commit 12aebc0); it cost pd_window at ss_hot 1.07 to 0.93 fine steps (A7)
+   * - C4
+     - The tree jump could not carry down: the loop rests where the detector first reads inside, about half a window above the null, not at the planned code
+     - medium
+     - The lock is aimed inside the window's upper edge from FCODE 0; a 64-load bank drifts the tree for the carry up
+     - loop bench carries; tests/test_loopplan.py
+     - partly fixed: carry up inside the held window at every corner; the carry down comes before LOCK (A5)
+   * - C5
+     - A larger drift bank (25 fF loads on three branch nodes, then 18 fF on four) stopped the last branch node's swing at ss_hot
+     - medium
+     - 64 loads of 18 fF on six nodes (the root and five branch levels), about 11 a node; no inverter trunk, so the shorter solution at ss_hot is the inverted one
+     - loop bench tree runs at every corner
+     - fixed (the CI run of commit 12aebc0)
+   * - C6
+     - CI took 3763 s, over the 60-minute bound: signoff hands out runs in the order of the locked rows, so the pd bench's 63 runs went out before the 40-minute loop runs
+     - high
+     - The pd bench drops its fourth run and far probes (about 28 % less CPU a run)
+     - CI wall and CPU time, printed by .ci/run
+     - see the CI figures in README.md

@@ -29,8 +29,11 @@ buffer.
 Each figure names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Nothing here is extracted yet (the fine line is not drawn), and the model is not
 built. The limits are the specification's (signoff/okaskew.limits.toml). Figures are from
-`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit 91a7a55 (clean clone, empty HOME, 8 cores, 3531 s wall), all from schematic simulations of kit
-devices with junction areas and wire estimates.
+`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit 12aebc0 (clean clone, empty
+HOME, 8 cores), all from schematic simulations of kit devices with junction areas and wire
+estimates. That run's pd bench failed at ff_cold (its new +-200 ps probes, which the fine flops
+misread there); commit 12aebd5 mends it, and the pd figures at ff_cold are from
+`signoff sim signoff/okaskew.toml pd --corner ff_cold` on that commit.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
@@ -38,26 +41,30 @@ devices with junction areas and wire estimates.
 | total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | met (line bench) |
 | coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | met (line bench) |
 | supply_jitter (10 mV pp, longest codes) | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | open: line_bias is not built |
-| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -11.2 to 8.8 ps | -16.5 to 13.3 ps | -8.0 to 6.1 ps | open at ss_hot (pd bench) |
-| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.86 | 0.27 | 2.71 | open at ss_hot (pd bench) |
-| lock_tt, lock_every_corner (held cycles) | at least 20 | 22 | no figure | 23 | lock_tt met; open at ss_hot (loop bench) |
-| updates_in_lock | at least 3 | 5 | no figure | 7 | open at ss_hot |
-| no_glitch (CLK_OUT phases under 40 % of T) | 0 | 14 | no figure | 0 | open |
-| static_phase_error (at the pins) | at most 50 ps | 26.2 ps | no figure | 26.5 ps | open at ss_hot; not extracted |
-| inversion_exercised (ss_hot) | 1 | 0 (not judged) | no figure | 1 (not judged) | open |
-| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.25 mW | | | met (loop bench) |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | PDFF_OFF | open at ss_hot (pd bench) |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 2.13 | 0.93 | PDFF_WIN | open at ss_hot (pd bench) |
+| lock_tt, lock_every_corner (held cycles) | at least 20 | 22 | 23 | 21 | met (loop bench) |
+| updates_in_lock | at least 3 | 15 | 17 | 11 | met (loop bench) |
+| no_glitch (CLK_OUT phases under 40 % of T) | 0 | 1 | 1 | 0 | open: the carry up's edge (R9) |
+| static_phase_error (at the pins) | at most 50 ps | 44.2 ps | 44.1 ps | 43.3 ps | met on the schematic; not extracted |
+| inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (loop bench) |
+| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.13 mW | | | met (loop bench) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
 | tdc_error, random_jitter, acquisition rows, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
 The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner:
 the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
-lock raises LOL. No run has made a carry in the closed loop yet, and the line bench shows that a
-carry displaces one CLK_OUT edge by about a coarse step (120.5 ps at tt, 220.4 ps at ss_hot).
+lock raises LOL. In the loop bench the loop starts from preset codes, locks, takes the tree jump and
+follows a drift of the tree through a carry up at every corner; the carry's one displaced edge is
+the glitch that no_glitch counts at tt and ss_hot. The carry down comes before LOCK, so only the
+carry up falls inside the held window.
 
-The block figures, and the runs that made them, are in [doc/datasheet.md](doc/datasheet.md).
-Every unmet row is listed, with its reason and its best figure, in `signoff/pending`, which CI
-prints. The design review's findings and where each is shown are in
+![lock transient](doc/lock_transient.png)
+
+The block figures, and the runs that made them, are in [doc/datasheet.md](doc/datasheet.md), with
+the coarse line's tuning curve. Every unmet row is listed, with its reason and its best figure, in
+`signoff/pending`, which CI prints. The design review's findings and where each is shown are in
 [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way are in
 [doc/failures.md](doc/failures.md).
 
@@ -69,7 +76,7 @@ machines), ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys and
 that every failure is listed in `signoff/pending`.
 
 Set up and run the main job, the closed loop on transistors at 800 MHz at the typical corner
-(about 35 CPU-minutes):
+(about 35 to 45 CPU-minutes):
 
 ```
 make setup

@@ -52,31 +52,38 @@ more delay (or less): CT moves by one and FT by M the other way, on the same con
 The loop bench (`signoff sim signoff/okaskew.toml loop --corner CORNER`) runs the tracking path on
 transistors at 800 MHz with the controller in Icarus through d_cosim. CLK_IN comes from a 50 ohm
 source with 50 ps edges, CLK_OUT drives the bench tree (benches/tree.spice: a clkbuf_16 root, a
-trunk of four light inverters, two inverting clkinv_16 levels, wire capacitors, a 45 fF jump load on
-a pass gate and a bank of 44 small switched loads, and a clkbuf_4 leaf), and the leaf returns as
-CLK_FB. The bench first runs the tree alone, then the open loop at code 0 for both polarities to
-find the codes that the decoder's rule would take, then the open loop near that code to measure the
-fine step, the carry ratio M and the lock position. The closed loop then starts from preset codes
-three fine steps off the lock code, written through the register port with M. Inside the held
-window the bank drifts the tree delay at under one fine step a controller cycle and back, the jump
-load switches in, and the loop settles again.
+clkbuf_16 trunk buffer, four inverting clkinv_16 levels with wire capacitors, a 75 fF jump load on
+a pass gate, a bank of 64 switched 18 fF loads spread over six nodes, and a clkbuf_4 leaf), and the
+leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
+first runs the tree alone, then the open loop at code 0 for both polarities to find the codes that
+the decoder's rule would take, then the open loop near that code to measure the fine step, the
+carry ratio M and where the error is nulled. The closed loop then starts from preset codes at
+least three fine steps above the null, written through the register port with M: the walk down and
+LOCK, the jump (about 2.3 to 2.6 fine steps more tree delay) and, from 50 ns after it, a drift of
+loads switched off one at a time at under one fine step a controller cycle, which takes FT past 16:
+a carry up. The run ends a few cycles after the drift.
 
 It prints held_cycles (controller cycles that LOCK is held to the end of the run), updates_in_lock,
 glitches (CLK_OUT phases under 40 % of T after the release), phase_error_ps (CLK_FB against CLK_IN
-at the pins, the largest of the settled readings before the jump, after it and after the drift),
-inverted, power_mw (the IP's own supply while locked, tree and logic buffers excluded), and the
-carries in each direction, M, the fine step, the jump in fine steps and the largest single-edge
-displacement of CLK_OUT.
+at the pins, the largest of the readings before the jump, after it and after the drift),
+inverted, power_mw (the IP's own supply while locked, tree and logic buffers excluded), the
+carries in each direction inside the held window, M, the fine step, the jump in fine steps, the
+largest single-edge displacement of CLK_OUT, and clk_out_high_pct (CLK_OUT's median high phase at
+lock). It writes loop_trace.csv (codes and phase error a controller cycle), which doc/plots.py draws.
 
 ## Blocks
 
-Every figure in this table is from the CI run of commit 91a7a55, schematic (the pd bench's per-corner
-nominal figures are the same in that run and in `signoff sim` at each corner). The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the codes
-through kit buffers, and takes a code's delay only from edges that enter at least 1.3 T after the
-change and leave the line before the next one. The coarse steps are taken at FT 0 and the fine span
-at CT 0. The pd bench feeds both receivers from 50 ohm sources with 50 ps edges, through the REF and
-FBR arm gates, and searches each output's flip in 1 ps brackets. Its fine step is the fine line's
-largest single step, from a short run of the fine line in the same bench.
+Every figure in this table is from the CI run of commit 12aebc0, schematic (the pd bench's
+per-corner nominal figures from that run's corner folders), but the pd bench's ff_cold figures,
+which are from `signoff sim signoff/okaskew.toml pd --corner ff_cold` on commit 12aebd5: that CI
+run's pd bench failed at ff_cold on its new +-200 ps probes, which 12aebd5 keeps away from the fine
+flops. The line bench drives the coarse and
+fine lines from a 50 ohm source at 800 MHz with the codes through kit buffers, each tap loaded with
+2 fF, and takes a code's delay only from edges that enter at least 1.3 T after the change and leave
+the line before the next one. The coarse steps are taken at FT 0 and the fine span at CT 0. The pd
+bench feeds both receivers from 50 ohm sources with 50 ps edges, through the REF and FBR arm gates,
+and searches each output's flip in 1 ps brackets (5 ps for the coarse flops). Its fine step is the
+fine line's largest single step, from a short run of the fine line in the same bench.
 
 | block | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -89,21 +96,30 @@ largest single step, from a short run of the fine line in the same bench.
 | both lines | delay change for 10 mV of supply, longest codes | 35.1 ps | 46.8 ps | 24.2 ps | line |
 | coarse line | power at the loop's lock code (CT 5 at tt), 800 MHz | 0.90 mW | 0.71 mW | 1.27 mW | line |
 | fine line | power at FT 8, 800 MHz | 0.18 mW | 0.16 mW | 0.19 mW | line |
-| window_pd | offset, nominal | 0.5 ps | 1.5 ps | 0.0 ps | pd |
-| window_pd | fine window, nominal | 60 ps | 44 ps | 59 ps | pd |
-| window_pd | coarse window, nominal | 115 ps | 130 ps | 85 ps | pd |
-| fine line | largest single step (pd bench's own run) | 17.9 ps | 24.1 ps | 14.5 ps | pd |
+| window_pd | offset, nominal | 0.5 ps | 1.0 ps | PDFF_NOFF | pd |
+| window_pd | fine window, nominal | 58 ps | 51 ps | PDFF_NWIN | pd |
+| window_pd | coarse window, nominal | 204 ps | 284 ps | PDFF_CWIN | pd |
+| fine line | largest single step (pd bench's own run) | 17.9 ps | 24.1 ps | PDFF_STEP | pd |
 | window_pd | (fe, fl) with CLK_FB at T/2 -100 to +100 ps | (1, 0) | (1, 0) | (1, 0) | pd |
 | rx | output edges with the input held, supply disturbed | 0 | 0 | 0 | rxhold |
+| tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 53.6 % | 44.5 % | 47.7 % | loop |
+| tracking path | fine step near the lock code, open loop | 15.44 ps | 23.07 ps | 12.84 ps | loop |
+| tracking path | coarse step near the lock code, open loop (4 fF taps) | 149.3 ps | 158.3 ps | 111.8 ps | loop |
+| bench tree | jump, in fine steps | 2.57 | 2.63 | 2.30 | loop |
 
 The supply figure holds the supply at the two extremes of a 10 mV peak-to-peak tone (vdd +-5 mV)
 at CT 27 and FT 16. This equals the 1 MHz tone's effect because the tone's period is about 200
-times the longest delay through the lines, so each edge sees a constant supply.
+times the longest delay through the lines, so each edge sees a constant supply. The line bench's
+figures are the same as in the CI run of commit 91a7a55: the lines and the line bench did not
+change since.
+
+![coarse line tuning](tuning_curve.png)
 
 ## Specification rows
 
-The limits are the specification's. Every figure is from the CI run of commit 91a7a55 (`signoff
-run signoff/okaskew.toml` on a clean clone), schematic.
+The limits are the specification's. Every figure is from the CI run of commit 12aebc0 (`signoff
+run signoff/okaskew.toml` on a clean clone), schematic, but the pd rows at ff_cold (from the pd
+bench on commit 12aebd5, as above).
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -111,31 +127,28 @@ run signoff/okaskew.toml` on a clean clone), schematic.
 | total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | line |
 | coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | line |
 | supply_jitter | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | line |
-| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -11.2 to 8.8 ps | -16.5 to 13.3 ps | -8.0 to 6.1 ps | pd |
-| pd_window, mean less 3 sigma | at least 1 fine step | 1.86 | 0.27 | 2.71 | pd |
+| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | PDFF_OFF | pd |
+| pd_window, mean less 3 sigma | at least 1 fine step | 2.13 | 0.93 | PDFF_WIN | pd |
 | pd_half_period_pattern (own row) | 1 | 1 | 1 | 1 | pd |
-| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 198.3 ps | 83.8 ps | 284.3 ps | pd |
+| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 197.7 ps | 71.6 ps | PDFF_MARG | pd |
 | rx_static | 0 edges | 0 | 0 | 0 | rxhold |
-| held_cycles (lock_tt, lock_every_corner) | at least 20 | 22 | bench stopped | 23 | loop |
-| updates_in_lock | at least 3 | 5 | bench stopped | 7 | loop |
-| glitches (no_glitch) | 0 | 14 | bench stopped | 0 | loop |
-| phase_error_ps (static_phase_error) | at most 50 ps | 26.2 ps | bench stopped | 26.5 ps | loop |
-| inverted (inversion_exercised, ss_hot) | 1 | 0 | bench stopped | 1 | loop |
-| power_mw (power_analog, tt) | at most 5 mW | 4.25 mW | | 4.23 mW | loop |
+| held_cycles (lock_tt, lock_every_corner) | at least 20 | 22 | 23 | 21 | loop |
+| updates_in_lock | at least 3 | 15 | 17 | 11 | loop |
+| glitches (no_glitch) | 0 | 1 | 1 | 0 | loop |
+| phase_error_ps (static_phase_error) | at most 50 ps | 44.2 ps | 44.1 ps | 43.3 ps | loop |
+| inverted (inversion_exercised, ss_hot) | 1 | 0 | 1 | 1 | loop |
+| power_mw (power_analog, tt) | at most 5 mW | 4.13 mW | 3.59 mW | 4.27 mW | loop |
 | reset_unknowns | 0 | 0 | | | logic |
 
-The pd rows' tt and ff_cold figures are per corner from `signoff sim` runs of the same pd bench and
-circuits, since the CI report gives only the worst corner; its ss_hot figures equal the CI run's.
+The pd and loop rows' per-corner figures are from the corner folders of that run, since the CI
+report gives only the worst corner.
 
-The loop bench also printed, at tt and ff_cold: M 8.42 and 9.31, fine step 15.3 and 13.2 ps, the
-tree jump 1.91 and 1.66 fine steps, the largest single-edge displacement of CLK_OUT 8.9 and 11.0
-ps, and no carry in either direction. At ss_hot it stopped with "the register script never
-confirmed the preset": the loop lost lock two cycles after the preset, and the inverted solution
-did not pass the bench tree, so only INV 0 was offered.
-
-The tree jump came out under the three fine steps planned (45 fF against a fine step that grew
-when the fine span was widened), and the drift moved the tree by about 5.6 of the 10.6 fine steps
-that a carry up needed at tt, so the held window holds no carry.
+The loop bench also printed: M 9.67 / 6.86 / 8.71 (tt / ss_hot / ff_cold), one carry up and no
+carry down inside the held window at every corner (the carry down came in the preset's walk,
+before LOCK), the largest single-edge displacement of CLK_OUT in the held window 147.0 / 65.8 /
+33.7 ps, and the phase error before the jump 9.4 / -2.7 / 14.9 ps and after it 2.7 / -8.1 / 16.2
+ps. The largest reading, after the drift (-44.2 / -44.1 / -43.3 ps), holds the half window, the
+drift's lag of about a fine step and the receivers' pair offset.
 
 ## Maximum time step
 
@@ -145,25 +158,30 @@ margin when it is halved. The check was run once at tt for each bench.
 | bench | maximum step | halved | what moved (tt) |
 |---|---|---|---|
 | line | 5 ps | 2.5 ps | fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps |
-| pd | 20 ps (reltol 1e-4 sets the step) | 10 ps | offset 0.503 ps both; window 56 ps both; fine step 13.400 against 13.368 ps |
+| pd | 20 ps search, 7.5 ps fine-line deck (reltol 1e-4 sets the step) | 10 and 3.75 ps | offset -11.354 to 12.205 against -11.496 to 12.197 ps (20 samples, largest move 0.14 of 0.37 allowed); window 2.254 against 2.224 fine steps; smallest margin 198.6 against 198.4 ps; pattern 1 both |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
-| loop | 20 ps | 10 ps | open-loop figures only: fine step 10.68 against 10.62 ps, coarse step 166.7 against 166.5 ps (tree and fine line of an earlier cut); the closed-loop pair is not run |
+| loop | 20 ps | 10 ps | same codes cycle by cycle; held 22 against 23 cycles, phase error 44.2 against 39.0 ps, power 4.126 against 4.121 mW, CLK_OUT high phase 53.61 against 53.54 %; but each run planned from its own open-loop figures (fine step 15.44 against 15.28 ps, 50 against 52 bank loads, run end 416 against 420 ns), so held cycles and phase error are not a clean pair |
 
 The line pair ran on the present lines with an earlier plan of the line bench (every code in one
-run); the pd pair ran while REF and FBR still carried pads to the snapshot clock's load. Neither
-has been repeated since.
+run) and 2 fF taps; it has not been repeated with the 4 fF taps. The pd pair ran on the present pd
+bench with the receiver of this cut and the coarse window before its widening. The loop pair ran
+outside CI at commit c4caf1b: `signoff sim signoff/okaskew.toml loop --corner tt` and
+`benches/loop.py --tmax 10` on the same tt files; the loop bench of the CI run is the same but for
+how it reports a run that ends out of lock.
 
 ## Known limits of this cut
 
-- A carry displaces one CLK_OUT edge by about a coarse step (carry_error_ps of the line bench),
-  because the fine line retimes FT on its own input and so can take the new FT one edge before
-  the coarse line takes the new CT. This is a glitch at ss_hot and is not mended yet.
-- CLK_OUT's duty at 800 MHz is about 60/40 at tt in the loop run, so low phases come within a few
-  ps of the 40 % glitch limit. Where along REF's path the duty error builds up is not traced yet.
-- At ss_hot the inverted solution does not pass the bench tree, and the loop lost lock two cycles
-  after its preset. At ff_cold the bench's placement of the lock code failed. Neither corner has a
-  closed-loop figure yet.
-- The window detector's spread at ss_hot misses pd_offset and pd_window.
+- A carry displaces CLK_OUT edges by about a coarse step, because the fine line retimes FT on its
+  own input and so can take the new FT an edge before the coarse line takes the new CT. In the loop
+  bench the carry up gives one phase of 36.8 % of T at tt and 36.7 % at ss_hot: the glitches that
+  no_glitch counts. Not mended yet (R9).
+- The loop bench's carry down comes in the preset's walk, before LOCK: the lock rests 1 to 3 fine
+  steps under the open loop's null (the two receivers see different input edges), so FCODE 0 still
+  reads outside the window. Only the carry up falls inside the held window.
+- CLK_OUT's high phase at lock is 53.6 % at tt and 44.5 % at ss_hot with INV 1: the arm gate and
+  the lines add 2 to 3 % of T to the high phase.
+- The window detector's spread at ss_hot misses pd_offset and pd_window; widening the coarse window
+  moved pd_window at ss_hot from 1.07 to 0.93 fine steps.
 - Supply-induced jitter misses at tt and ss_hot, since line_bias is not built.
 - The coarse TDC, the fine TDC's reading, CAL and CARRY are not measured on transistors, so the
   acquisition from reset is not run, and the reference-loss detector is not built.

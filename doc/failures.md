@@ -272,8 +272,11 @@ the nodes until the last branch node stopped swinging at ss_hot. The 64 loads si
 The line bench put 2 fF on each of the 54 taps and the loop deck about 7 fF (a mim cap that stood
 for a snapshot flop and a tap selector, which revision 2 removed). A 2 kohm RC deck at tt puts a
 snapshot saff's input at about 3 fF. The loop deck's coarse steps came out about 15 % (tt) to 35 %
-(ss_hot) longer than the line bench's. Both benches now load each tap with the same 4 fF mim cap
-(the flop's input and its wire).
+(ss_hot) longer than the line bench's. The loop deck now loads each tap with a 4 fF mim cap (the
+flop's input and its wire). The line bench with the same 4 fF failed at ss_hot: at the return from
+its carry segment (CT 7 to 6, FT 8 to 16) one edge never left the line, so the bench's pairing of
+input and output edges slipped by a period. The line bench keeps 2 fF until that is traced (open:
+whether a carry down can drop a CLK_OUT pulse in the product).
 
 ## window_pd: the coarse window was under a coarse step
 The coarse flops' window, 2a with matched clock and data paths, came to 115 / 130 / 85 ps at tt /
@@ -283,3 +286,10 @@ the window and a step less half the window, the loop stepped CCODE down and up o
 coarse clock's first stage widens the window to 205 / 280 / 145 ps (pd bench, nominal). Two extra
 inverters or a nand loaded like a line node widened it past the pd bench's +-150 ps search at
 ss_hot.
+
+## pd bench: the fine flops misread the far probes
+To bracket the wider coarse window at ss_hot (past +-150 ps in 4 of 20 samples), the pd bench's
+first run gained probes at +-200 ps. At ff_cold the fine flop fe read 1 at -200 ps, the
+neighbouring cycle's data pulse, and every ff_cold run stopped on a non-monotonic reading (CI run
+of commit 12aebc0). The fine flops are now judged only within +-150 ps; the far probes serve the
+coarse flops.

@@ -41,8 +41,8 @@ misread there); commit 12aebd5 mends it, and the pd figures at ff_cold are from
 | total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | met (line bench) |
 | coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | met (line bench) |
 | supply_jitter (10 mV pp, longest codes) | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | open: line_bias is not built |
-| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | PDFF_OFF | open at ss_hot (pd bench) |
-| pd_window (mean less 3 sigma, fine steps) | at least 1 | 2.13 | 0.93 | PDFF_WIN | open at ss_hot (pd bench) |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | -7.6 to 8.4 ps | open at ss_hot (pd bench) |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 2.13 | 0.93 | 2.94 | open at ss_hot (pd bench) |
 | lock_tt, lock_every_corner (held cycles) | at least 20 | 22 | 23 | 21 | met (loop bench) |
 | updates_in_lock | at least 3 | 15 | 17 | 11 | met (loop bench) |
 | no_glitch (CLK_OUT phases under 40 % of T) | 0 | 1 | 1 | 0 | open: the carry up's edge (R9) |

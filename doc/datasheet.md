@@ -96,10 +96,10 @@ fine line's largest single step, from a short run of the fine line in the same b
 | both lines | delay change for 10 mV of supply, longest codes | 35.1 ps | 46.8 ps | 24.2 ps | line |
 | coarse line | power at the loop's lock code (CT 5 at tt), 800 MHz | 0.90 mW | 0.71 mW | 1.27 mW | line |
 | fine line | power at FT 8, 800 MHz | 0.18 mW | 0.16 mW | 0.19 mW | line |
-| window_pd | offset, nominal | 0.5 ps | 1.0 ps | PDFF_NOFF | pd |
-| window_pd | fine window, nominal | 58 ps | 51 ps | PDFF_NWIN | pd |
-| window_pd | coarse window, nominal | 204 ps | 284 ps | PDFF_CWIN | pd |
-| fine line | largest single step (pd bench's own run) | 17.9 ps | 24.1 ps | PDFF_STEP | pd |
+| window_pd | offset, nominal | 0.5 ps | 1.0 ps | 0.0 ps | pd |
+| window_pd | fine window, nominal | 58 ps | 51 ps | 59 ps | pd |
+| window_pd | coarse window, nominal | 204 ps | 284 ps | 145 ps | pd |
+| fine line | largest single step (pd bench's own run) | 17.9 ps | 24.1 ps | 14.5 ps | pd |
 | window_pd | (fe, fl) with CLK_FB at T/2 -100 to +100 ps | (1, 0) | (1, 0) | (1, 0) | pd |
 | rx | output edges with the input held, supply disturbed | 0 | 0 | 0 | rxhold |
 | tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 53.6 % | 44.5 % | 47.7 % | loop |
@@ -127,10 +127,10 @@ bench on commit 12aebd5, as above).
 | total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | line |
 | coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | line |
 | supply_jitter | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | line |
-| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | PDFF_OFF | pd |
-| pd_window, mean less 3 sigma | at least 1 fine step | 2.13 | 0.93 | PDFF_WIN | pd |
+| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | -7.6 to 8.4 ps | pd |
+| pd_window, mean less 3 sigma | at least 1 fine step | 2.13 | 0.93 | 2.94 | pd |
 | pd_half_period_pattern (own row) | 1 | 1 | 1 | 1 | pd |
-| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 197.7 ps | 71.6 ps | PDFF_MARG | pd |
+| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 197.7 ps | 71.6 ps | 285.0 ps | pd |
 | rx_static | 0 edges | 0 | 0 | 0 | rxhold |
 | held_cycles (lock_tt, lock_every_corner) | at least 20 | 22 | 23 | 21 | loop |
 | updates_in_lock | at least 3 | 15 | 17 | 11 | loop |

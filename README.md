@@ -92,11 +92,13 @@ make test
 Other benches run one at a time at one corner, for example `make line CORNER=ss_hot`.
 
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
-ff_cold after the unit tests and the controller's testbenches. On 8 cores the CI run of commit 91a7a55
-took 3531 s of wall time and 18218 s of CPU time. The closed loop takes about 35 to 45 CPU-minutes
-a corner and the line bench about 38, both one ngspice thread each, and signoff starts its runs in
-the order of the limits file's rows, so the loop starts only after the line bench's and the pd
-bench's 63 mismatch runs have been handed out. On a 2-core machine the same work would need about
+ff_cold after the unit tests and the controller's testbenches. On 8 cores the CI run of commit
+12aebc0 took 3605 s of wall time and 17790 s of CPU time, while three pd runs of another job shared
+the machine for its last half hour; it ended SIGNOFF FAIL only on the pd bench at ff_cold, which
+commit 12aebd5 mends. The closed loop takes about 35 to 45 CPU-minutes a corner and the line bench
+about 38, both one ngspice thread each, and signoff starts its runs in the order of the limits
+file's rows, so the loop starts only after the line bench's and the pd bench's 63 mismatch runs
+have been handed out (about 13 minutes in). On a 2-core machine the same work would need about
 2.5 hours, over CI's 120-minute stop.
 
 ## Layout of the repository

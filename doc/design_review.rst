@@ -321,4 +321,4 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - high
      - The pd bench drops its fourth run and far probes (about 28 % less CPU a run)
      - CI wall and CPU time, printed by .ci/run
-     - see the CI figures in README.md
+     - not fixed: the CI run of commit 12aebc0 took 3605 s of wall time and 17790 s of CPU (with three other pd runs on the machine for its last half hour); the loop still starts about 13 minutes in; listed as ci_cpu

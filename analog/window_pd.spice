@@ -8,10 +8,12 @@
 * aperture, tracking a over corners) and the fine clock passes a loaded stage,
 * so a - df is that stage's delay less the replica's excess over a.
 * Flops C and D sample the short data path (dc near 0) with a coarse clock
-* slowed by 10 fF on its first stage: coarse window 205 / 280 / 145 ps at
-* tt / ss_hot / ff_cold (pd bench, nominal), 1.3 to 1.7 coarse steps. 2a alone
-* (115 / 130 / 85 ps) was under a coarse step, and the loop stepped CCODE back
-* and forth when the error fell between half the window and a step less it. Each pin clocks its own flops through a strobe latch (transparent while
+* slowed by 10 fF on its first stage: coarse window 204 / 284 / 145 ps at
+* tt / ss_hot / ff_cold (pd bench, nominal), 1.3 to 1.8 coarse steps of the
+* loop deck. 2a alone (115 / 130 / 85 ps) was under a coarse step, and the loop
+* stepped CCODE back and forth when the error fell between half the window and
+* a step less it.
+* Each pin clocks its own flops through a strobe latch (transparent while
 * that pin is low) and an AND gate; the two sides are mirror images.
 * The fine data is a pulse: it rises with the replica's decision and ends when
 * the pin, delayed by about 0.4 T at 800 MHz, cuts the replica's output stage.

@@ -283,7 +283,7 @@ The coarse flops' window, 2a with matched clock and data paths, came to 115 / 13
 ss_hot / ff_cold (pd bench), under a coarse step at every corner. When the error fell between half
 the window and a step less half the window, the loop stepped CCODE down and up on alternate cycles
 (loop bench after the preset, at tt, ss_hot and ff_cold), and at ff_cold it lost lock. 10 fF on the
-coarse clock's first stage widens the window to 205 / 280 / 145 ps (pd bench, nominal). Two extra
+coarse clock's first stage widens the window to 204 / 284 / 145 ps (pd bench, nominal, CI run of commit 12aebc0). Two extra
 inverters or a nand loaded like a line node widened it past the pd bench's +-150 ps search at
 ss_hot.
 

@@ -5,10 +5,12 @@ tracking path open loop at code 0 for both polarities (where the lock codes
 lie), the open loop at the chosen polarity near the lock code (fine step,
 carry ratio M, lock code), then the closed loop with the controller in d_cosim.
 """
+import json
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -21,16 +23,24 @@ FRAME = 8 * PERIOD                 # one controller cycle
 FINE_MAX = 16
 COARSE_MAX = 27
 PRESET_ERROR_STEPS = 3             # the preset lies this many fine steps above the lock code
-# The loop rests where the detector first reads inside: approached from above, about half a window
-# above the code that nulls the error. The lock is aimed at LOCK_INSIDE fine steps inside the window's
-# upper edge with FCODE 0, so the tree jump (more delay) takes FT under 0: a carry down.
-LOCK_INSIDE = 0.7
+# Approached from above, the loop rests at the first code where the detector reads inside: FCODE
+# floor(null + e_up), where null is the fine code that nulls the error at the pins and e_up the
+# window's upper edge at the pins (its offset and half its width, in fine steps). The null is aimed
+# at half the jump less e_up, so the loop rests at FCODE 0 or above, and the tree jump (2.3 to 2.7
+# fine steps more delay) takes the first inside code under 0: a carry down in the held window.
+# Plans that took the window as centred on the pins missed: before REF's trim the window sat 12 ps
+# (tt) to 30 ps (ss_hot) early, and the rest lay -0.9 to +1.3 steps from the aim (doc/failures.md).
 DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
 CARRY_MARGIN = 1.0                 # fine steps of drift beyond the carry up
-# Nominal window of the detector (pd bench, schematic), for placing the lock only
-WINDOW_PS = {"tt": 60e-12, "ss_hot": 44e-12, "ff_cold": 59e-12}
+# Nominal fine window of the detector and its centre at the pins (CLK_FB later is positive), from
+# the pd bench's nominal runs with the leaf replica and REF's trim (schematic), for placing the lock
+WINDOW_PS = {"tt": 57e-12, "ss_hot": 51e-12, "ff_cold": 57e-12}
+OFFSET_PS = {"tt": 1.0e-12, "ss_hot": -4.9e-12, "ff_cold": 2.9e-12}
 HELD_CYCLES = 22                   # the run ends this many cycles after the expected LOCK at least
-SETTLE_CYCLES = 2                  # after the drift, before the last phase-error reading
+# after the drift, before the last phase-error reading: the loop trails the drift by a step or
+# two and carries up about a cycle after the drift ends, then takes three cycles to settle
+# (with 2, the tt run ended while FCODE still climbed after the carry, and read -42 ps)
+SETTLE_CYCLES = 5
 T_START = 45e-9                    # CLK_IN starts so CLK_CTL runs when the register transfer leaves (81 ns)
 
 # Maximum time step (design review A2): the largest whose figures move by under a
@@ -110,7 +120,7 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
                                   f"(edges at {', '.join(f'{x * 1e9:.2f}' for x in window)} ns, "
                                   f"segment ends at {last * 1e9:.2f} ns)")
         each = lm.skews_after(window, up_in, PERIOD)
-        if np.ptp(each) > tolerance:
+        if lm.circular_spread(each, PERIOD) > tolerance:      # a skew near 0 reads near T too
             raise deck.BenchError(f"open loop {name}: segment {index} did not settle "
                                   f"({', '.join(f'{x * 1e12:.1f}' for x in each)} ps)")
         skews.append(lm.circular_mean(each, PERIOD))
@@ -249,27 +259,30 @@ def bank_delay(counts, delays):
     return lambda n: float(np.interp(n, counts, delays))
 
 
-def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, window):
+def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, window, offset=0.0):
     """Preset codes and the bank loads on at the start and at the end of the drift.
 
     ideal(c, n) is the fine code that nulls the error at coarse code c with n bank
     loads on; need is the line delay to add at (coarse, 0) with every load on, and a
-    coarse step more moves ideal down by M. The start puts ideal at LOCK_INSIDE under
-    the window's upper edge from FCODE 0 (-window_half + LOCK_INSIDE), so the loop
-    rests at FCODE 0 or 1 and the jump carries down to CCODE c-1 with FT + M. The
-    drift then switches loads off until ideal passes 16 by the half window and a
-    margin: the carry up. Coarse codes c, c+1, c-1, c+2 are tried for a start and an
-    end that the bank can reach.
+    coarse step more moves ideal down by M. window and offset are the detector's fine
+    window and its centre at the pins. The start puts ideal + e_up at half the jump, so
+    the loop rests at FCODE 0 or above and the jump carries down to CCODE c-1 with FT + M.
+    The drift then switches loads off until ideal passes 16 by the window's lower edge
+    and a margin: the carry up. Coarse codes c, c+1, c-1, c+2 are tried for a start and
+    an end that the bank can reach.
     """
     carry_measured = coarse_step / fine_step
     carry = int(round(carry_measured))
     if carry > FINE_MAX:
         raise deck.BenchError(f"M {carry_measured:.1f} is above {FINE_MAX}: the fine line spans less than a coarse step")
     half = window / 2 / fine_step
+    upper = (window / 2 + offset) / fine_step          # window edges from the null, fine steps
+    lower = (window / 2 - offset) / fine_step
     jump_steps = jump / fine_step
-    start_ideal = -half + LOCK_INSIDE
-    # after the jump and the carry down, ideal is start_ideal - jump + M; the carry up needs
-    drift_steps = FINE_MAX + half + CARRY_MARGIN - (start_ideal - jump_steps + carry_measured)
+    start_ideal = jump_steps / 2 - upper
+    # after the jump and the carry down, ideal is start_ideal - jump + M; trailing the drift
+    # from below, the loop carries up once ideal passes 16 by the lower edge
+    drift_steps = FINE_MAX + lower + CARRY_MARGIN - (start_ideal - jump_steps + carry_measured)
     full = tree_delay(deck.N_BANK)
     counts = np.arange(deck.N_BANK + 1)
     tried = []
@@ -280,27 +293,54 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
         start = int(np.argmin(np.abs(ideal - start_ideal)))
         reach = ideal[:start + 1] >= start_ideal + drift_steps
         tried.append(f"CCODE {c}: ideal {ideal[-1]:.1f} to {ideal[0]:.1f}")
-        if abs(ideal[start] - start_ideal) > 0.5 or not reach.any():
+        if abs(ideal[start] - start_ideal) > 0.35 or not reach.any():
             continue
         end = int(np.nonzero(reach)[0][-1])
         preset = int(math.ceil(ideal[start] + PRESET_ERROR_STEPS))
         return Plan(inv=inv, coarse=c, lock_fine=float(ideal[start]), preset_fine=preset, carry=carry,
                     carry_measured=carry_measured, fine_step=fine_step, window_half=half,
-                    bank_start=start, bank_end=end, drift_steps=drift_steps, jump=jump)
+                    bank_start=int(start), bank_end=int(end), drift_steps=drift_steps, jump=jump)
     raise deck.BenchError(f"the bench tree's bank cannot place the lock at FCODE {start_ideal:.1f} and drift "
                           f"{drift_steps:.1f} fine steps for the carry up ({'; '.join(tried)} fine steps "
                           f"from every load on to none)")
 
 
+def option(name):
+    """Value of a command-line option, or None."""
+    return sys.argv[sys.argv.index(name) + 1] if name in sys.argv else None
+
+
 def main():
+    """Plan the closed run from the open-loop runs, or take a plan that an earlier run wrote.
+
+    --tmax PS and --plan FILE are for the step-halving check, outside CI: the halved
+    run takes the plan of the run it is compared with (its plan.json), so that the
+    two differ in the step alone.
+    """
     global TMAX
-    if "--tmax" in sys.argv:                       # the step-halving check, outside CI
-        TMAX = float(sys.argv[sys.argv.index("--tmax") + 1]) * 1e-12
+    if option("--tmax"):
+        TMAX = float(option("--tmax")) * 1e-12
     e = deck.env()
     if os.environ.get("OKASKEW_FILES_ONLY"):       # make acquire: signoff's corner files alone
         deck.progress("corner files laid out; no run")
         return
     vddx = e["vdd"]
+    if option("--plan"):
+        kept = json.loads(Path(option("--plan")).read_text())
+        plan, counts, delays = Plan(**kept["plan"]), kept["counts"], kept["delays"]
+        deck.progress(f"plan taken from {option('--plan')}: preset CCODE {plan.coarse} FCODE "
+                      f"{plan.preset_fine} INV {plan.inv} M {plan.carry}; maximum step {TMAX * 1e12:g} ps")
+    else:
+        plan, counts, delays = make_run_plan(e, vddx)
+        (e["dir"] / "plan.json").write_text(json.dumps(
+            {"written_by": "benches/loop.py", "plan": asdict(plan), "counts": list(counts),
+             "delays": [float(d) for d in delays]}, indent=1) + "\n")
+    result = closed(e, vddx, plan, bank_delay(counts, delays))
+    report(plan, result)
+
+
+def make_run_plan(e, vddx):
+    """Tree runs, survey and open loop near the lock: the plan, bank counts and tree delays."""
     corner = e["corner"]
     all_on = [vddx] * deck.N_BANK
     deck.progress(f"corner {corner}: bench tree alone")
@@ -337,7 +377,7 @@ def main():
         deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
         fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
         plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump,
-                         WINDOW_PS[corner])
+                         WINDOW_PS[corner], OFFSET_PS[corner])
         if plan.coarse == coarse:
             break
         coarse = plan.coarse                       # measure again where the plan starts
@@ -348,20 +388,21 @@ def main():
                   f"{plan.window_half:.2f}; error nulled at FCODE {plan.lock_fine:.2f} with {plan.bank_start} "
                   f"bank loads on; drift of {plan.drift_steps:.1f} fine steps to {plan.bank_end} loads; "
                   f"preset CCODE {plan.coarse} FCODE {plan.preset_fine} INV {inv} M {plan.carry}")
-    result = closed(e, vddx, plan, bank_delay(counts, delays))
-    report(plan, result)
+    return plan, counts, delays
 
 
 def schedule(plan, tree_delay):
     """Times of the closed run: CLK_IN start, jump, each bank load's switch-off, end.
 
-    The controller takes the preset about six CLK_CTL cycles after CLK_IN starts
-    (reset release and one register transfer), walks the preset error in three
-    cycles and locks after two more in its window; the jump comes after that,
-    the drift once the carry down has settled, and the run ends a few cycles after it.
+    The controller takes the preset about eight CLK_CTL cycles after CLK_IN starts
+    (reset release and one register transfer: 127 ns in the CI run of 12aebc0), walks
+    the preset error in up to PRESET_ERROR_STEPS + 2 cycles (the preset is rounded up,
+    and the rest lies up to a step under the null) and locks after two more in its
+    window; the jump comes after that, so that it falls inside the held window, the
+    drift once the carry down has settled, and the run ends a few cycles after it.
     """
     start = T_START
-    lock = start + (7 + 1 + PRESET_ERROR_STEPS + 2) * FRAME
+    lock = start + (8 + 1 + PRESET_ERROR_STEPS + 2 + 2) * FRAME
     jump = lock + 1.5 * FRAME
     drift = jump + 5 * FRAME
     switch_off = [(plan.bank_start, drift)]        # (load, time): the first entry only marks the start
@@ -452,6 +493,10 @@ def report(plan, result):
         up, down = 0, 0
 
     glitches = lm.short_phases(t, w["clk_out"], level, PERIOD, start=sample[first] - 0.5 * FRAME)
+    # a glitch is a phase under 40 % of T; a lost pulse makes a phase of a period or more instead
+    dropped = lm.long_phases(t, w["clk_out"], level, PERIOD, start=sample[first] - 0.5 * FRAME)
+    held_from = sample[window][0] - 0.5 * FRAME    # the CLK_CTL edge that first registered LOCK
+    jump_inside = held >= 2 and held_from < result["jump"]
 
     in_edges = lm.crossings(t, w["clk_in"], level)
     fb_edges = lm.crossings(t, w["clk_fb"], level)
@@ -470,6 +515,9 @@ def report(plan, result):
     held_edges = out_edges[(out_edges > sample[window][0]) & (out_edges < t[-1] - PERIOD)]
     displacement = lm.largest_displacement(held_edges, PERIOD)
 
+    steady = len(coarse) >= 3 and len(set(zip(coarse[-3:], fine[-3:]))) == 1
+    deck.progress("codes " + ("steady" if steady else "still moving") + " over the last three cycles: "
+                  "the reading after the drift is " + ("static" if steady else "not yet static"))
     write_trace(result["dir"] / "loop_trace.csv", sample, coarse, fine, lock, inv, in_edges, fb_edges)
     deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after it {error_after * 1e12:.1f} ps, "
                   f"after the drift {error_end * 1e12:.1f} ps; "
@@ -480,6 +528,8 @@ def report(plan, result):
     print(f"phase_error_ps = {max(abs(x) for x in readings) * 1e12:.2f}")
     print(f"inverted = {int(inv[-1] and lock[-1])}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"dropped_pulses = {dropped}")
+    print(f"jump_in_window = {int(jump_inside)}")
     print(f"carries_up = {up}")
     print(f"carries_down = {down}")
     print(f"carry_ratio = {plan.carry_measured:.2f}")

@@ -48,6 +48,24 @@ def short_phases(t, v, level, period, start=0.0, fraction=0.4):
     return int(np.count_nonzero(widths < fraction * period))
 
 
+def long_phases(t, v, level, period, start=0.0, fraction=0.9):
+    """Count high or low phases longer than fraction of period after start: dropped pulses.
+
+    A clock whose phases lie near half a period has none; a pulse lost in a line
+    joins two phases into one of about a period or more. The partial phases at the
+    start and end of the record are not judged.
+    """
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    up = crossings(t, v, level, True)
+    down = crossings(t, v, level, False)
+    edges = np.sort(np.concatenate([up, down]))
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasureError("fewer than two CLK_OUT edges after the start: no phase to judge")
+    return int(np.count_nonzero(np.diff(edges) > fraction * period))
+
+
 def high_fraction(t, v, level, period, start, stop):
     """Median high phase between start and stop, as a fraction of period.
 
@@ -149,6 +167,17 @@ def circular_mean(values, period):
     angle = 2 * np.pi * values / period
     mean = np.angle(np.mean(np.exp(1j * angle)))
     return float(np.mod(mean * period / (2 * np.pi), period))
+
+
+def circular_spread(values, period):
+    """Largest less smallest of values taken modulo period, about their circular mean.
+
+    1 ps and period - 1 ps spread by 2 ps, not by a period less 2 ps.
+    """
+    values = np.asarray(values, dtype=float)
+    centre = circular_mean(values, period)
+    deviation = np.mod(values - centre + period / 2, period) - period / 2
+    return float(np.ptp(deviation))
 
 
 def delays_to_next(start, stop, period):

@@ -1,8 +1,12 @@
 """Window detector bench: offset and window widths from a skew search, the half-period pattern.
 
-CLK_IN and CLK_FB come from 50 ohm sources with 50 ps ramps at 800 MHz, pass
-rx receivers and the REF/FBR pair (arm_gate each, held open),
-and reach the window detector as REF and FBR, each loaded like REF in the IP.
+CLK_IN comes from a 50 ohm source with 50 ps ramps at 800 MHz into the loop deck's
+150 fF pad; CLK_FB from a replica of the bench tree's leaf (a kit clkbuf_4 into 18 fF
+of wire), so that rx sees the tree's slow edge as in the loop. Both pass rx
+receivers and the REF/FBR pair (arm_gate each, held open, and REF's trim on ref_in),
+and reach the window detector as REF and FBR, each loaded like REF in the IP. A
+short run at zero skew measures the leaf's lead over the pad, and every CLK_FB
+source edge comes that much earlier, so that source skews are pin skews.
 Each run is one transient in which every cycle carries one probe skew (CLK_FB
 against CLK_IN at the pins). Three runs narrow each output's flip: a 25 ps
 grid over +-100 ps with probes at +-150 and +-200 ps, then 4 probes inside each
@@ -29,6 +33,7 @@ import pdsearch  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD_PS = 1250.0          # 800 MHz
 RAMP_PS = 50.0              # source ramp, 0 to 100 % (40 ps 10-90 %)
+LEAF_RAMP_PS = 150.0        # ramp into the leaf replica, about the bench tree's last branch node
 START_PS = 500.0            # first reference edge
 WARMUP = 1                  # cycle at zero skew before the probes
 HOLD = 1                    # strobe-low cycle at the end of the first run
@@ -92,12 +97,12 @@ def cell_files(netlist):
     return [netlist, KIT_CELLS]
 
 
-def pwl(edges, vdd):
+def pwl(edges, vdd, ramp=RAMP_PS):
     """PWL text for a clock from (rise time, fall time) pairs in ps, starting low."""
     points = ["0 0"]
     for rise, fall in edges:
-        points += [f"{rise:.4f}p 0", f"{rise + RAMP_PS:.4f}p {vdd}",
-                   f"{fall:.4f}p {vdd}", f"{fall + RAMP_PS:.4f}p 0"]
+        points += [f"{rise:.4f}p 0", f"{rise + ramp:.4f}p {vdd}",
+                   f"{fall:.4f}p {vdd}", f"{fall + ramp:.4f}p 0"]
     return " ".join(points)
 
 
@@ -105,13 +110,15 @@ def front_end(vdd):
     """Sources, pads, receivers and the REF/FBR pair, loaded as in okaskew_track."""
     return [
         "Rref_source ref_source ref_pad 50",
-        "Rfb_source fb_source fb_pad 50",
-        "Cref_pad ref_pad 0 0.3p",
-        "Cfb_pad fb_pad 0 0.3p",
+        "Cref_pad ref_pad 0 150f",
+        "* CLK_FB from a replica of the bench tree's leaf (benches/tree.spice)",
+        "xleaf fb_source 0 0 vdd vdd fb_pad sky130_fd_sc_hd__clkbuf_4",
+        "xleaf_wire fb_pad 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
         "xrx_ref ref_pad ref_in vdd 0 rx",
         "xrx_fb fb_pad fb_in vdd 0 rx",
         "Cw_ref_in ref_in 0 4f",
         "Cw_fb_in fb_in 0 4f",
+        "xtrim_ref_in ref_in 0 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75",
         "* REF and FBR: arm gates held open",
         "xref_gate ref_in vdd ref vdd 0 arm_gate",
         "xfbr_gate fb_in vdd fb vdd 0 arm_gate",
@@ -137,10 +144,34 @@ def deck_head(env, title, files, vdd):
     return lines
 
 
-def deck(env, files, skews, hold=False, half_period=()):
+def leaf_lead(env, files):
+    """Time by which CLK_FB's pad follows CLK_IN's for sources at zero skew, in ps.
+
+    Three cycles through the front end; the third cycle's rising crossings.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(3)]
+    lines = deck_head(env, "leaf replica lead", files, vdd)
+    lines += [f"Vref_source ref_source 0 pwl({pwl(edges, vdd)})",
+              f"Vfb_source fb_source 0 pwl({pwl(edges, vdd, LEAF_RAMP_PS)})"]
+    lines += front_end(vdd)
+    td = edges[2][0]
+    lines += [f".tran 1p {START_PS + 3 * PERIOD_PS:.1f}p 0 {MAX_STEP_PS}p",
+              f".meas tran lead_ref when v(ref_pad)={vdd / 2} rise=1 td={td:.1f}p",
+              f".meas tran lead_fb when v(fb_pad)={vdd / 2} rise=1 td={td:.1f}p", ".end"]
+    output_text = run_ngspice(env, "pd_lead", "\n".join(lines) + "\n")
+    try:
+        values = pdsearch.parse_measures(output_text, ["lead_ref", "lead_fb"])
+    except ValueError as error:
+        fail(f"leaf lead: {error}")
+    return (values["lead_fb"] - values["lead_ref"]) * 1e12
+
+
+def deck(env, files, skews, hold=False, half_period=(), lead=0.0):
     """Deck for one run; skews and half_period are the probe cycles' source skews in ps.
 
     hold: strobe drops after the last probe for HOLD cycles at zero skew.
+    lead: CLK_FB's source edges come this much earlier (the leaf replica's lead).
     half_period: probes near T/2 after the search probes, so flop B's decision
     on each comes at the next REF edge; its outputs are read one period later,
     a last cycle repeats the last skew, and the data pulse margins are measured.
@@ -164,7 +195,7 @@ def deck(env, files, skews, hold=False, half_period=()):
     # of T/2, as in the loop, where a sampled edge comes several cycles after a
     # code change
     following = list(cycles[1:]) + [cycles[-1]]
-    fb_edges = [(START_PS + k * PERIOD_PS + s, START_PS + (k + 0.5) * PERIOD_PS + n)
+    fb_edges = [(START_PS + k * PERIOD_PS + s - lead, START_PS + (k + 0.5) * PERIOD_PS + n - lead)
                 for k, (s, n) in enumerate(zip(cycles, following))]
     last = first_half - 1
     stop = START_PS + count * PERIOD_PS + READ_AFTER_PS + 400.0
@@ -180,7 +211,7 @@ def deck(env, files, skews, hold=False, half_period=()):
     lines = deck_head(env, "window_pd skew search", files, vdd)
     lines += [
         f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
-        f"Vfb_source fb_source 0 pwl({pwl(fb_edges, vdd)})",
+        f"Vfb_source fb_source 0 pwl({pwl(fb_edges, vdd, LEAF_RAMP_PS)})",
     ]
     lines += front_end(vdd)
     lines += [
@@ -197,10 +228,11 @@ def deck(env, files, skews, hold=False, half_period=()):
         names += [f"tr{k}", f"tf{k}"]
         # An output changes 0.4 to 1.1 ns after the source edge that clocks its
         # flop (rx, pair, detector): read it READ_AFTER_PS after the next such
-        # edge, before that edge's decision lands. fb clocks fl and cl; REF
+        # edge (at its pin: the source edge plus the leaf's lead), before that
+        # edge's decision lands. fb clocks fl and cl; REF
         # clocks fe and ce, which for the half-period probes decide on the
         # next REF edge, so they are read one period later.
-        read_fb = fb_edges[k + 1][0] + READ_AFTER_PS if k + 1 < count else stop - 10.0
+        read_fb = fb_edges[k + 1][0] + lead + READ_AFTER_PS if k + 1 < count else stop - 10.0
         lag = 2 if k in halves else 1
         read_ref = min(START_PS + (k + lag) * PERIOD_PS + READ_AFTER_PS, stop - 10.0)
         for output in OUTPUTS:
@@ -240,14 +272,14 @@ def run_ngspice(env, name, text):
     return result.stdout.lower()
 
 
-def simulate(env, files, run, skews, hold=False, half_period=()):
+def simulate(env, files, run, skews, hold=False, half_period=(), lead=0.0):
     """One run: pin skews and output levels of the search probes and of the half-period probes.
 
     Returns (search, halves, values): each of search and halves holds "pins"
     and "levels" (a list a output); search also holds "shift", the mean of pin
     skew less source skew over its probes.
     """
-    text, cycles, names = deck(env, files, skews, hold, half_period)
+    text, cycles, names = deck(env, files, skews, hold, half_period, lead)
     output_text = run_ngspice(env, f"pd_run{run}", text)
     try:
         values = pdsearch.parse_measures(output_text, names)
@@ -414,12 +446,14 @@ def main():
     probed = {output: ([], []) for output in OUTPUTS}
     unsettled = {output: [] for output in OUTPUTS}
     brackets, shifts = {}, []
+    lead = leaf_lead(env, files)
+    print(f"pd: the leaf replica's pad follows CLK_IN's by {lead:.1f} ps at zero source skew", file=sys.stderr)
     for run in range(1, RUNS + 1):
         # the far probe stays last in the first run: every output 1 before the hold
         if run > 1:
             skews = sorted(skews)
         search, halves, values = simulate(env, files, run, skews, hold=run == 1,
-                                          half_period=half_period if run == RUNS else ())
+                                          half_period=half_period if run == RUNS else (), lead=lead)
         shifts.append(search["shift"])
         for output in OUTPUTS:
             try:

@@ -322,3 +322,15 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - The pd bench drops its fourth run and far probes (about 28 % less CPU a run)
      - CI wall and CPU time, printed by .ci/run
      - not fixed: the CI run of commit 12aebc0 took 3605 s of wall time and 17790 s of CPU (with three other pd runs on the machine for its last half hour); the loop still starts about 13 minutes in; listed as ci_cpu
+   * - C7
+     - The detector's fine window sat 12 ps (tt) to 30 ps (ss_hot) early at the pins: rx passes CLK_FB's slow leaf edge (20-80 % 72 ps at tt, 122 ps at ss_hot) later than CLK_IN's 31 ps source edge, about 0.1 ps a ps of ramp, and the pd bench, with equal 50 ohm sources on both pins, did not see it. A plan that rested the loop at the window's late edge after the drift gave 59 ps at ss_hot, over static_phase_error's 50
+     - high
+     - A 15 fF trim (mim) on ref_in delays REF as the leaf's edge delays FBR at tt; the pd bench drives CLK_FB from a replica of the tree's leaf, so its offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's window and offset
+     - rxpair bench at every corner (pair_skew_ps, own row rx_pair_skew within +-10 ps, the architecture's budget); pd bench; loop bench phase_error_ps
+     - fixed in the circuit: pair skew 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold (rxpair bench, signoff sim); pd_offset at tt and ff_cold still met with the leaf replica; the loop rests within 42 ps of the pins at every corner (loop bench, signoff sim, before the longer settling)
+   * - C8
+     - The loop bench's open loop read a skew near zero as 0.6 and 1249 ps and stopped on its settling check (ss_hot, CCODE 1)
+     - low
+     - The settling check takes the spread about the circular mean
+     - tests/test_loopmeasure.py (test_circular_spread_across_the_wrap); loop bench at ss_hot
+     - fixed

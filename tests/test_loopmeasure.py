@@ -78,6 +78,23 @@ def test_short_phases_counts_a_runt():
     assert lm.short_phases(t2, v2, 0.9, T) == 7 or lm.short_phases(t2, v2, 0.9, T) == 8
 
 
+def test_long_phases_counts_a_dropped_pulse():
+    t, v = clock(T, 10)
+    assert lm.long_phases(t, v, 0.9, T) == 0
+    t2 = t.copy()
+    v2 = np.where((t2 > 4 * T) & (t2 < 5 * T), 0.0, v)   # the fifth pulse is lost
+    assert lm.long_phases(t2, v2, 0.9, T) == 1
+    with pytest.raises(lm.MeasureError):
+        lm.long_phases(t, np.zeros_like(t), 0.9, T)
+
+
+def test_circular_spread_across_the_wrap():
+    # the ss_hot open loop read 0.6, 1248.9, 1248.6 and 1249.2 ps: a skew near 0
+    values = np.array([0.6, 1248.9, 1248.6, 1249.2]) * 1e-12
+    assert lm.circular_spread(values, T) == pytest.approx(2.0e-12, abs=1e-15)
+    assert lm.circular_spread(np.array([10.0, 12.0]) * 1e-12, T) == pytest.approx(2.0e-12, abs=1e-15)
+
+
 def test_final_run_and_updates():
     lock = [0, 1, 0, 1, 1, 1, 1]
     codes = [1, 2, 3, 3, 4, 4, 5]

@@ -1,6 +1,9 @@
 """Loop bench plan: where the closed run starts and how far the bench tree drifts."""
+import json
+import math
 import os
 import sys
+from dataclasses import asdict
 
 import pytest
 
@@ -28,10 +31,11 @@ def test_plan_places_the_lock_and_reaches_the_carry_up():
     need = -6 * FINE                             # every load on: error nulled at FCODE -6
     plan = loop.make_plan(FINE, COARSE, need, 0, 10, tree, 2.5 * FINE, WINDOW)
     start = ideal(plan, need, 10, tree, plan.bank_start)
-    assert abs(start - (-2.0 + loop.LOCK_INSIDE)) <= 0.5
+    aim = 2.5 / 2 - 2.0                          # half the jump less the window's upper edge
+    assert abs(start - aim) <= 0.35
     assert plan.preset_fine - start >= loop.PRESET_ERROR_STEPS
-    # drift: from -1.3 less the jump, plus M after the carry down, past 16 by the half window
-    assert plan.drift_steps == pytest.approx(16 + 2 + loop.CARRY_MARGIN - (-1.3 - 2.5 + 8.4))
+    # drift: from the null less the jump, plus M after the carry down, past 16 by the lower edge
+    assert plan.drift_steps == pytest.approx(16 + 2 + loop.CARRY_MARGIN - (aim - 2.5 + 8.4))
     assert ideal(plan, need, 10, tree, plan.bank_end) - start >= plan.drift_steps
     assert plan.bank_end < plan.bank_start
     assert plan.carry == 8
@@ -44,6 +48,36 @@ def test_plan_moves_the_coarse_code_when_the_bank_cannot_reach():
     assert plan.coarse == 11                     # one coarse step more: FCODE 3 - 8.4
 
 
+def test_rest_before_and_after_the_jump():
+    """Walking down from the preset, the loop rests at floor(null + upper edge): FCODE 0 or
+    above before the jump, and the jump takes that code under 0 (the carry down), for a
+    placement within 0.35 step of the aim and an upper edge off by up to 0.4 step."""
+    for jump in (2.3, 2.5, 2.7):
+        for error in (-0.75, 0.0, 0.75):
+            x = jump / 2 + error                 # null plus upper edge at the start
+            assert math.floor(x) >= 0
+            assert math.floor(x - jump) < 0
+
+
+def test_offset_moves_the_aim():
+    tree = linear_tree(6.5e-12)
+    centred = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
+    early = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW, offset=-15e-12)
+    # a window 15 ps early (one fine step) has its upper edge a step lower: aim a step higher
+    assert early.lock_fine - centred.lock_fine == pytest.approx(1.0, abs=0.5)
+    assert early.drift_steps - centred.drift_steps == pytest.approx(0.0, abs=1e-9)
+
+
+def test_jump_after_the_expected_lock():
+    tree = linear_tree(6.5e-12)
+    plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
+    start, jump, switch_off, end = loop.schedule(plan, tree)
+    # preset about 8 cycles after CLK_IN, a walk of up to 5 steps and two readings inside
+    assert jump >= start + (8 + 1 + loop.PRESET_ERROR_STEPS + 2 + 2) * loop.FRAME
+    assert end >= switch_off[-1][1] + (loop.SETTLE_CYCLES + 1) * loop.FRAME - 1e-15
+    assert switch_off[0][1] > jump
+
+
 def test_short_bank_fails():
     tree = linear_tree(2e-12)                    # 8.5 fine steps in all
     with pytest.raises(deck.BenchError):
@@ -53,3 +87,9 @@ def test_short_bank_fails():
 def test_fine_line_shorter_than_a_coarse_step_fails():
     with pytest.raises(deck.BenchError):
         loop.make_plan(FINE, 20 * FINE, -6 * FINE, 0, 10, linear_tree(6.5e-12), 2.5 * FINE, WINDOW)
+
+
+def test_plan_survives_json():
+    """The step-halving check reads the plan back from plan.json."""
+    plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, linear_tree(6.5e-12), 2.5 * FINE, WINDOW)
+    assert loop.Plan(**json.loads(json.dumps(asdict(plan)))) == plan

@@ -293,3 +293,24 @@ first run gained probes at +-200 ps. At ff_cold the fine flop fe read 1 at -200 
 neighbouring cycle's data pulse, and every ff_cold run stopped on a non-monotonic reading (CI run
 of commit 12aebc0). The fine flops are now judged only within +-150 ps; the far probes serve the
 coarse flops.
+
+## Loop: the detector's window sat early at the pins (CLK_FB's slow edge)
+A loop plan that aimed the lock 1.5 fine steps above FCODE 0 (so that the tree jump would carry
+down inside the held window) carried down at tt and ss_hot, but at ss_hot the loop then rested
+59 ps from the pins after the drift, over static_phase_error's 50 ps, and at ff_cold it rested at
+FCODE 3 and the jump never carried. Reading fe and fl cycle by cycle against the phase error at
+the pins put the fine window at about -40 to +16 ps at tt and -60 to -3 ps at ss_hot: 12 and 30 ps
+early (loop bench, before the trim). Cause: CLK_FB comes from the bench tree's clkbuf_4 leaf with
+20-80 % edges of 72 ps (tt) and 122 ps (ss_hot), CLK_IN from the 50 ohm source with 31 ps edges,
+and rx passes a slow edge later by about 0.1 ps for each ps of 0-100 % ramp, on both edges (rx
+against a 200 ps ramp: +15 to +22 ps at tt, +21 ps at ss_hot); resizing rx's first two stages
+changed that by under 25 %. The pd bench drove both pins from equal 50 ohm sources and could not
+see it. Fix: a 15 fF trim on ref_in delays REF as the leaf's edge delays FBR at tt (12 ps; 14 ps at
+ss_hot, 9 ps at ff_cold); the pd bench drives CLK_FB from a replica of the tree's leaf, so its
+offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's nominal
+window and offset instead of taking the window as centred.
+
+## Loop bench: an open-loop skew near zero read as unsettled
+At ss_hot the open loop at CCODE 1 read 0.6, 1248.9, 1248.6 and 1249.2 ps: one skew taken modulo
+T on both sides of zero. The settling check took the plain spread (1248 ps) and stopped the bench.
+It now takes the spread about the circular mean (2 ps).

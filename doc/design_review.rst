@@ -84,7 +84,7 @@ First round
      - ct and ft retimed inside the lines; the carry's fine change acts on the edge that crossed
        the switched coarse cell
      - loop bench with a carry each way, glitches counted (A5)
-     - open: in the loop bench the carry up inside the held window gives one CLK_OUT phase of 36.8 % of T at tt and 36.7 % at ss_hot (glitches 1 and 1; 0 at ff_cold), the CI run of commit 12aebc0; the line bench's carry segment displaces edges by about a coarse step; the fine line still retimes on its own input
+     - open: in the loop bench the carry up gives a CLK_OUT phase of 37.0 % of T at tt, and at ss_hot the carry down one of 25.0 % and the carry up one of 36.3 % (glitches 1 / 2 / 0 at tt / ss_hot / ff_cold, the CI run of commit a465bdb); the line bench's carry segment displaces edges by about a coarse step; the fine line still retimes on its own input
    * - R10
      - The TDC needs tighter flops and a matched Vernier
      - medium
@@ -179,7 +179,7 @@ After the first loop
      - medium
      - Each deck sets its maximum step: the largest whose figures move by under a tenth of their margin when it is halved
      - halving runs at tt, recorded in doc/datasheet.md
-     - partly shown: line bench 5 ps against 2.5 ps and pd bench 20 ps against 10 ps at tt (pd repeated on the present bench: every figure within a tenth of its margin); the closed-loop pair at tt (20 against 10 ps) gave the same codes cycle by cycle, but each run planned from its own open-loop figures, so held cycles (22 against 23) and the phase error after the drift (44.2 against 39.0 ps) are not a clean comparison; listed as loop_time_step
+     - partly shown: line bench 5 ps against 2.5 ps and pd bench 20 ps against 10 ps at tt (pd repeated on the bench with the leaf replica, commit 98fe9fd: every figure within a tenth of its margin); rxpair 2 against 1 ps (within 0.02 ps); the loop pair at tt on one plan (20 against 10 ps, loop.py --plan) moved phase error 42.13 to 38.98 ps, held 27 to 28 and updates 15 to 17, since the 10 ps run rested a fine code higher: not met, listed as loop_time_step
    * - A3
      - The two-step TDC deck never finished (about 4,500 devices, 26 CPU-minutes for one sample)
      - high
@@ -197,7 +197,7 @@ After the first loop
      - high
      - The loop run includes a carry each way inside its held window
      - loop bench at every corner: carries, glitches, phase error, held count
-     - partly shown: at every corner the loop bench carries up inside the held window (one carry at tt, ss_hot and ff_cold, M from the bench's open loop); the carry down comes in the preset's walk before LOCK, since the lock rests 1 to 3 fine steps under the open-loop null (the CI run of commit 12aebc0); listed as carry_down_in_window
+     - shown: at every corner the loop bench carries down at the jump and up at the end of the drift, both inside the held window, with the jump inside it too (carries_down 1, carries_up 1, jump_in_window 1, dropped_pulses 0 at tt, ss_hot and ff_cold; the CI run of commit a465bdb); the carries' displaced edges are R9's glitches
    * - A6
      - The window detector read (0,1) with CLK_FB rising on REF's falling edge, where the controller needs (1,0)
      - high
@@ -209,7 +209,7 @@ After the first loop
      - high
      - The self-timed pulse no longer waits for the precharge; saff has an always-on bridge so it cannot hang half-way
      - pd bench, 20 samples at every corner
-     - partly fixed: every ss_hot sample resolves; pd_window met at ss_hot with the new receiver alone (1.07 fine steps, 20 samples), 0.93 after the coarse window was widened (C3); pd_offset -16.9 to 17.8 ps at ss_hot; both met at tt and ff_cold (pd bench)
+     - partly fixed: every ss_hot sample resolves; pd_window met at ss_hot with the new receiver alone (1.07 fine steps, 20 samples), 0.93 after the coarse window was widened (C3), 0.24 once CLK_FB came from the leaf replica (C7: window sigma 12.9 ps); pd_offset -18.2 to 7.7 ps at ss_hot; both met at tt and ff_cold (pd bench, the CI run of commit a465bdb); listed after three attempts
    * - A8
      - The review table was not where the specification puts it
      - low
@@ -251,7 +251,7 @@ After the first loop
      - high
      - REF and FBR come from two copies of one hand-written arm gate (analog/arm_gate.spice), equally loaded; the snapshot is clocked by a third copy
      - pd bench with the pair and its mismatch; loop static phase error at the pins
-     - fixed in the circuit: the pd bench includes the pair with mismatch; the loop's phase error at the pins is 44.2 / 44.1 / 43.3 ps at tt / ss_hot / ff_cold (the CI run of commit 12aebc0), within 50 ps, mostly the half window, the drift's lag and the receivers' pair offset (C1)
+     - fixed in the circuit: the pd bench includes the pair with mismatch and, since C7, CLK_FB from a replica of the tree's leaf and REF's trim; the loop's phase error at the pins is 33.1 / 31.4 / 27.7 ps at tt / ss_hot / ff_cold with the codes steady (the CI run of commit a465bdb), within 50 ps
    * - R17
      - Carries had no coarse-to-fine ratio: a carry by K moved 156 ps instead of 14 ps
      - high
@@ -291,7 +291,7 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - high
      - Every rx stage has even rise and fall delays, so REF follows CLK_IN's 50 % within about 1 % of T
      - loop bench at every corner (clk_out_high_pct, glitches, held cycles, inverted at ss_hot); rxhold
-     - fixed: CLK_OUT's high phase at lock 53.6 / 44.5 (INV 1) / 47.7 % at tt / ss_hot / ff_cold; lock held at every corner, INV 1 at ss_hot (the CI run of commit 12aebc0); rx_static met. Left open: the lines add 2 to 3 % of T (clk_out_duty), and without the low trip point the receivers' pair differs with the input edge, so the lock rests 1 to 3 fine steps under the open-loop null
+     - fixed: CLK_OUT's high phase at lock 53.6 / 44.5 (INV 1) / 47.7 % at tt / ss_hot / ff_cold; lock held at every corner, INV 1 at ss_hot (the CI run of commit 12aebc0); rx_static met. Left open: the lines add 2 to 3 % of T (clk_out_duty); without the low trip point rx passes CLK_FB's slower edge later, which C7 trims
    * - C2
      - The line bench loaded each tap with 2 fF and the loop deck with about 7 fF (a flop and a tap selector that revision 2 removed); the loop deck's coarse steps were 15 to 35 % longer than the line bench's
      - medium
@@ -309,7 +309,7 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - medium
      - The lock is aimed inside the window's upper edge from FCODE 0; a 64-load bank drifts the tree for the carry up
      - loop bench carries; tests/test_loopplan.py
-     - partly fixed: carry up inside the held window at every corner; the carry down comes before LOCK (A5)
+     - fixed: the plan rests the loop from the detector's window edge (C7), and the jump carries down inside the held window at every corner (the CI run of commit a465bdb)
    * - C5
      - A larger drift bank (25 fF loads on three branch nodes, then 18 fF on four) stopped the last branch node's swing at ss_hot
      - medium
@@ -321,13 +321,13 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - high
      - The pd bench drops its fourth run and far probes (about 28 % less CPU a run)
      - CI wall and CPU time, printed by .ci/run
-     - not fixed: the CI run of commit 12aebc0 took 3605 s of wall time and 17790 s of CPU (with three other pd runs on the machine for its last half hour); the loop still starts about 13 minutes in; listed as ci_cpu
+     - not fixed: the CI run of commit a465bdb took 4017 s of wall time and 18444 s of CPU on 8 cores with nothing else on the machine; the loop starts 13 minutes in (signoff's run order, listed as ci_order with 'tool:') and runs 40 to 55 minutes a corner; listed as ci_cpu
    * - C7
      - The detector's fine window sat 12 ps (tt) to 30 ps (ss_hot) early at the pins: rx passes CLK_FB's slow leaf edge (20-80 % 72 ps at tt, 122 ps at ss_hot) later than CLK_IN's 31 ps source edge, about 0.1 ps a ps of ramp, and the pd bench, with equal 50 ohm sources on both pins, did not see it. A plan that rested the loop at the window's late edge after the drift gave 59 ps at ss_hot, over static_phase_error's 50
      - high
      - A 15 fF trim (mim) on ref_in delays REF as the leaf's edge delays FBR at tt; the pd bench drives CLK_FB from a replica of the tree's leaf, so its offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's window and offset
      - rxpair bench at every corner (pair_skew_ps, own row rx_pair_skew within +-10 ps, the architecture's budget); pd bench; loop bench phase_error_ps
-     - fixed in the circuit: pair skew 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold (rxpair bench, signoff sim); pd_offset at tt and ff_cold still met with the leaf replica; the loop rests within 42 ps of the pins at every corner (loop bench, signoff sim, before the longer settling)
+     - fixed in the circuit: pair skew 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold (rxpair, own row rx_pair_skew met); pd_offset and pd_window still met at tt and ff_cold with the leaf replica; the loop's phase error at the pins 33.1 / 31.4 / 27.7 ps with the codes steady (the CI run of commit a465bdb)
    * - C8
      - The loop bench's open loop read a skew near zero as 0.6 and 1249 ps and stopped on its settling check (ss_hot, CCODE 1)
      - low

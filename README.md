@@ -18,7 +18,10 @@ loop aligns to the falling edge and inverts the output.
 ```
 
 REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
-detector and the fine TDC compare the pins through equal paths. Every block that runs at the
+detector and the fine TDC compare the pins through equal paths, but for a 15 fF trim on REF's
+side: CLK_FB arrives from the tree's leaf with slower edges than CLK_IN's, and rx passes a slower
+edge later (about 0.1 ps for each ps of ramp), so the trim delays REF as much for the bench tree's
+leaf at tt. Every block that runs at the
 reference rate is a hand-written transistor netlist of kit devices in `analog/`. The controller is
 synthesisable SystemVerilog in `rtl/`; in the loop bench it runs in Icarus through ngspice's
 d_cosim, and each of its outputs that drives a block enters the transistor deck through a kit
@@ -29,11 +32,9 @@ buffer.
 Each figure names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Nothing here is extracted yet (the fine line is not drawn), and the model is not
 built. The limits are the specification's (signoff/okaskew.limits.toml). Figures are from
-`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit 12aebc0 (clean clone, empty
+`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit a465bdb (clean clone, empty
 HOME, 8 cores), all from schematic simulations of kit devices with junction areas and wire
-estimates. That run's pd bench failed at ff_cold (its new +-200 ps probes, which the fine flops
-misread there); commit 12aebd5 mends it, and the pd figures at ff_cold are from
-`signoff sim signoff/okaskew.toml pd --corner ff_cold` on that commit.
+estimates.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
@@ -41,24 +42,25 @@ misread there); commit 12aebd5 mends it, and the pd figures at ff_cold are from
 | total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | met (line bench) |
 | coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | met (line bench) |
 | supply_jitter (10 mV pp, longest codes) | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | open: line_bias is not built |
-| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | -7.6 to 8.4 ps | open at ss_hot (pd bench) |
-| pd_window (mean less 3 sigma, fine steps) | at least 1 | 2.13 | 0.93 | 2.94 | open at ss_hot (pd bench) |
-| lock_tt, lock_every_corner (held cycles) | at least 20 | 22 | 23 | 21 | met (loop bench) |
-| updates_in_lock | at least 3 | 15 | 17 | 11 | met (loop bench) |
-| no_glitch (CLK_OUT phases under 40 % of T) | 0 | 1 | 1 | 0 | open: the carry up's edge (R9) |
-| static_phase_error (at the pins) | at most 50 ps | 44.2 ps | 44.1 ps | 43.3 ps | met on the schematic; not extracted |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.2 to 9.2 ps | -18.2 to 7.7 ps | -4.6 to 9.0 ps | open at ss_hot (pd bench) |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.50 | 0.24 | 2.44 | open at ss_hot (pd bench) |
+| lock_tt, lock_every_corner (held cycles) | at least 20 | 30 | 28 | 32 | met (loop bench) |
+| updates_in_lock | at least 3 | 15 | 16 | 15 | met (loop bench) |
+| no_glitch (CLK_OUT phases under 40 % of T) | 0 | 1 | 2 | 0 | open: a carry's displaced edge (R9) |
+| static_phase_error (at the pins) | at most 50 ps | 33.1 ps | 31.4 ps | 27.7 ps | met on the schematic; not extracted |
 | inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (loop bench) |
-| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.13 mW | | | met (loop bench) |
+| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.22 mW | | | met (loop bench) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
 | tdc_error, random_jitter, acquisition rows, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
-The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner:
-the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
-lock raises LOL. In the loop bench the loop starts from preset codes, locks, takes the tree jump and
-follows a drift of the tree through a carry up at every corner; the carry's one displaced edge is
-the glitch that no_glitch counts at tt and ss_hot. The carry down comes before LOCK, so only the
-carry up falls inside the held window.
+The project's own rows are met at every corner: pd_half_period_pattern and pd_half_period_margin
+(the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
+lock raises LOL; margin 200.3 / 89.6 / 283.0 ps over 20 samples), and rx_pair_skew (FBR less REF
+against the pins with the tree leaf's edge on CLK_FB, within +-10 ps: 0.09 / 5.29 / -2.31 ps). In
+the loop bench the loop starts from preset codes, locks, takes the tree jump, which carries down,
+and follows a drift of the tree through a carry up, all inside the held window at every corner;
+the carries' displaced edges are the glitches that no_glitch counts at tt and ss_hot.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -93,13 +95,13 @@ Other benches run one at a time at one corner, for example `make line CORNER=ss_
 
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
 ff_cold after the unit tests and the controller's testbenches. On 8 cores the CI run of commit
-12aebc0 took 3605 s of wall time and 17790 s of CPU time, while three pd runs of another job shared
-the machine for its last half hour; it ended SIGNOFF FAIL only on the pd bench at ff_cold, which
-commit 12aebd5 mends. The closed loop takes about 35 to 45 CPU-minutes a corner and the line bench
-about 38, both one ngspice thread each, and signoff starts its runs in the order of the limits
-file's rows, so the loop starts only after the line bench's and the pd bench's 63 mismatch runs
-have been handed out (about 13 minutes in). On a 2-core machine the same work would need about
-2.5 hours, over CI's 120-minute stop.
+a465bdb (nothing else on the machine) took 4017 s of wall time and 18444 s of CPU time and ended
+SIGNOFF OPEN: over the 60-minute bound (listed as ci_cpu). The closed loop takes 40 to 55
+CPU-minutes a corner and the line bench about 38, each one ngspice thread, and signoff starts its
+runs in the order of the limits file's rows, not the configuration's, so the loop starts only after
+the line bench's runs and the pd bench's 63 mismatch runs have been handed out (13 minutes in;
+listed as ci_order, a limit of the tool). On a 2-core machine the same work would need about 2.6
+hours, over CI's 120-minute stop.
 
 ## Layout of the repository
 
@@ -107,7 +109,7 @@ have been handed out (about 13 minutes in). On a 2-core machine the same work wo
 |---|---|
 | analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, tap_select, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
 | rtl/ | the controller: sequencer, decoder, shift control, thermometer registers, register block, crossings |
-| benches/ | signoff command benches (loop, line, pd, rxhold, logic; tdc and acquire are not in the configuration yet), the bench clock tree, the d_cosim wrapper |
+| benches/ | signoff command benches (loop, line, pd, rxpair, rxhold, logic; tdc and acquire are not in the configuration yet), the bench clock tree, the d_cosim wrapper |
 | sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator |
 | tests/ | unit tests of the bench measurements, controller testbenches, cases, fixtures and faults |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -17,7 +17,7 @@ CORNER` repeats it, and `signoff run` in CI runs every bench at tt, ss_hot and f
 | pin | direction | function |
 |---|---|---|
 | CLK_IN | in | reference, 400 to 800 MHz, 50 % duty, from a 50 ohm source |
-| CLK_FB | in | the tree's leaf, returned to the IP. rx passes a slower edge later (about 0.17 ps a ps of 20-80 % transition, rx deck of this cut); a 15 fF trim on REF centres the detector for the bench tree's clkbuf_4 leaf (20-80 % edges of 72 ps at tt, 122 ps at ss_hot), and a leaf 10 ps slower than that rests the lock about 1.7 ps earlier at the pins |
+| CLK_FB | in | the tree's leaf, returned to the IP. rx passes a slower edge later (about 0.17 ps a ps of 20-80 % transition, rxpair bench); a 15 fF trim on REF centres the detector for the bench tree's clkbuf_4 leaf (20-80 % edges of 72 ps at tt, 122 ps at ss_hot), and a leaf 10 ps slower than that rests the lock about 1.7 ps earlier at the pins |
 | CLK_OUT | out | delayed (and, with INV, inverted) reference into the tree root |
 | CCODE[4:0], FCODE[4:0] | out | coarse and fine codes as binary counts |
 | INV | out | the output is inverted |
@@ -57,33 +57,39 @@ a pass gate, a bank of 64 switched 18 fF loads spread over six nodes, and a clkb
 leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
 first runs the tree alone, then the open loop at code 0 for both polarities to find the codes that
 the decoder's rule would take, then the open loop near that code to measure the fine step, the
-carry ratio M and where the error is nulled. The closed loop then starts from preset codes at
-least three fine steps above the null, written through the register port with M: the walk down and
-LOCK, the jump (about 2.3 to 2.6 fine steps more tree delay) and, from 50 ns after it, a drift of
-loads switched off one at a time at under one fine step a controller cycle, which takes FT past 16:
-a carry up. The run ends a few cycles after the drift.
+carry ratio M and where the error is nulled. Walking down from a preset, the loop rests at the
+first code where the detector reads inside, floor(null + upper window edge) in fine steps; the
+bench takes the detector's nominal window and offset at the corner from the pd bench (constants in
+benches/loop.py) and places the null so that the loop rests at FCODE 0 or above and the jump takes
+that code under 0. The closed loop then starts from preset codes at least three fine steps above
+the null, written through the register port with M: the walk down and LOCK, the jump (2.3 to 2.7
+fine steps more tree delay), which carries down, and from 50 ns after it a drift of loads switched
+off one at a time at under one fine step a controller cycle, which takes FT past 16: a carry up.
+The run ends five controller cycles after the drift, once the codes have settled.
 
 It prints held_cycles (controller cycles that LOCK is held to the end of the run), updates_in_lock,
-glitches (CLK_OUT phases under 40 % of T after the release), phase_error_ps (CLK_FB against CLK_IN
-at the pins, the largest of the readings before the jump, after it and after the drift),
-inverted, power_mw (the IP's own supply while locked, tree and logic buffers excluded), the
-carries in each direction inside the held window, M, the fine step, the jump in fine steps, the
-largest single-edge displacement of CLK_OUT, and clk_out_high_pct (CLK_OUT's median high phase at
-lock). It writes loop_trace.csv (codes and phase error a controller cycle), which doc/plots.py draws.
+glitches (CLK_OUT phases under 40 % of T after the release), dropped_pulses (phases over 90 % of
+T), phase_error_ps (CLK_FB against CLK_IN at the pins, the largest of the readings before the jump,
+after it and after the drift), inverted, power_mw (the IP's own supply while locked, tree and logic
+buffers excluded), jump_in_window, the carries in each direction inside the held window, M, the
+fine step, the jump in fine steps, the largest single-edge displacement of CLK_OUT, and
+clk_out_high_pct (CLK_OUT's median high phase at lock). It writes loop_trace.csv (codes and phase
+error a controller cycle), which doc/plots.py draws, and plan.json (the plan, which `loop.py --plan`
+takes for the step-halving check).
 
 ## Blocks
 
-Every figure in this table is from the CI run of commit 12aebc0, schematic (the pd bench's
-per-corner nominal figures from that run's corner folders), but the pd bench's ff_cold figures,
-which are from `signoff sim signoff/okaskew.toml pd --corner ff_cold` on commit 12aebd5: that CI
-run's pd bench failed at ff_cold on its new +-200 ps probes, which 12aebd5 keeps away from the fine
-flops. The line bench drives the coarse and
-fine lines from a 50 ohm source at 800 MHz with the codes through kit buffers, each tap loaded with
-2 fF, and takes a code's delay only from edges that enter at least 1.3 T after the change and leave
-the line before the next one. The coarse steps are taken at FT 0 and the fine span at CT 0. The pd
-bench feeds both receivers from 50 ohm sources with 50 ps edges, through the REF and FBR arm gates,
-and searches each output's flip in 1 ps brackets (5 ps for the coarse flops). Its fine step is the
-fine line's largest single step, from a short run of the fine line in the same bench.
+Every figure in this table is from the CI run of commit a465bdb (`signoff run
+signoff/okaskew.toml` on a clean clone), schematic, the per-corner figures from that run's corner
+folders. The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the
+codes through kit buffers, each tap loaded with 2 fF, and takes a code's delay only from edges that
+enter at least 1.3 T after the change and leave the line before the next one. The coarse steps are
+taken at FT 0 and the fine span at CT 0. The pd bench feeds CLK_IN from a 50 ohm source with 50 ps
+edges into a 150 fF pad and CLK_FB from a replica of the bench tree's leaf (a kit clkbuf_4 into
+18 fF), through the receivers, REF's trim and the REF and FBR arm gates, and searches each output's
+flip in 1 ps brackets (5 ps for the coarse flops). Its fine step is the fine line's largest single
+step, from a short run of the fine line in the same bench. The rxpair bench runs rx alone from the
+50 ohm source and from slower ideal ramps, and the pd bench's front end at zero skew.
 
 | block | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -96,30 +102,33 @@ fine line's largest single step, from a short run of the fine line in the same b
 | both lines | delay change for 10 mV of supply, longest codes | 35.1 ps | 46.8 ps | 24.2 ps | line |
 | coarse line | power at the loop's lock code (CT 5 at tt), 800 MHz | 0.90 mW | 0.71 mW | 1.27 mW | line |
 | fine line | power at FT 8, 800 MHz | 0.18 mW | 0.16 mW | 0.19 mW | line |
-| window_pd | offset, nominal | 0.5 ps | 1.0 ps | 0.0 ps | pd |
-| window_pd | fine window, nominal | 58 ps | 51 ps | 59 ps | pd |
-| window_pd | coarse window, nominal | 204 ps | 284 ps | 145 ps | pd |
+| rx | delay, from the 50 ohm source's edge | 142.6 ps | 180.1 ps | 115.7 ps | rxpair |
+| rx | extra delay on a 200 ps (0-100 %) ramp | 15.0 ps | 21.5 ps | 7.9 ps | rxpair |
+| bench tree leaf (replica) | 20-80 % rise / fall | 100 / 69 ps | 133 / 117 ps | 84 / 49 ps | rxpair |
+| rx pair with REF's trim | FBR less REF against the pins, leaf's edge on CLK_FB | 0.09 ps | 5.29 ps | -2.31 ps | rxpair |
+| window_pd | offset at the pins, nominal | 1.0 ps | -4.9 ps | 2.9 ps | pd |
+| window_pd | fine window, nominal | 57 ps | 51 ps | 57 ps | pd |
+| window_pd | coarse window, nominal | 204 ps | 282 ps | 140 ps | pd |
 | fine line | largest single step (pd bench's own run) | 17.9 ps | 24.1 ps | 14.5 ps | pd |
 | window_pd | (fe, fl) with CLK_FB at T/2 -100 to +100 ps | (1, 0) | (1, 0) | (1, 0) | pd |
 | rx | output edges with the input held, supply disturbed | 0 | 0 | 0 | rxhold |
-| tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 53.6 % | 44.5 % | 47.7 % | loop |
-| tracking path | fine step near the lock code, open loop | 15.44 ps | 23.07 ps | 12.84 ps | loop |
-| tracking path | coarse step near the lock code, open loop (4 fF taps) | 149.3 ps | 158.3 ps | 111.8 ps | loop |
-| bench tree | jump, in fine steps | 2.57 | 2.63 | 2.30 | loop |
+| tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 53.4 % | 45.8 % | 47.1 % | loop |
+| tracking path | fine step near the lock code, open loop | 15.34 ps | 22.33 ps | 12.83 ps | loop |
+| tracking path | coarse step near the lock code, open loop (4 fF taps) | 147.6 ps | 197.4 ps (CCODE 1 to 2) | 113.9 ps | loop |
+| bench tree | jump, in fine steps | 2.59 | 2.72 | 2.30 | loop |
 
 The supply figure holds the supply at the two extremes of a 10 mV peak-to-peak tone (vdd +-5 mV)
 at CT 27 and FT 16. This equals the 1 MHz tone's effect because the tone's period is about 200
 times the longest delay through the lines, so each edge sees a constant supply. The line bench's
-figures are the same as in the CI run of commit 91a7a55: the lines and the line bench did not
-change since.
+figures are the same as in the CI runs of commits 91a7a55 and 12aebc0: the lines and the line bench
+did not change since.
 
 ![coarse line tuning](tuning_curve.png)
 
 ## Specification rows
 
-The limits are the specification's. Every figure is from the CI run of commit 12aebc0 (`signoff
-run signoff/okaskew.toml` on a clean clone), schematic, but the pd rows at ff_cold (from the pd
-bench on commit 12aebd5, as above).
+The limits are the specification's. Every figure is from the CI run of commit a465bdb (`signoff
+run signoff/okaskew.toml` on a clean clone), schematic.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -127,61 +136,79 @@ bench on commit 12aebd5, as above).
 | total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | line |
 | coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | line |
 | supply_jitter | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | line |
-| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -11.4 to 12.2 ps | -16.9 to 17.8 ps | -7.6 to 8.4 ps | pd |
-| pd_window, mean less 3 sigma | at least 1 fine step | 2.13 | 0.93 | 2.94 | pd |
+| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.2 to 9.2 ps | -18.2 to 7.7 ps | -4.6 to 9.0 ps | pd |
+| pd_window, mean less 3 sigma | at least 1 fine step | 1.50 | 0.24 | 2.44 | pd |
 | pd_half_period_pattern (own row) | 1 | 1 | 1 | 1 | pd |
-| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 197.7 ps | 71.6 ps | 285.0 ps | pd |
+| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 200.3 ps | 89.6 ps | 283.0 ps | pd |
+| rx_pair_skew (own row) | within +-10 ps | 0.09 ps | 5.29 ps | -2.31 ps | rxpair |
 | rx_static | 0 edges | 0 | 0 | 0 | rxhold |
-| held_cycles (lock_tt, lock_every_corner) | at least 20 | 22 | 23 | 21 | loop |
-| updates_in_lock | at least 3 | 15 | 17 | 11 | loop |
-| glitches (no_glitch) | 0 | 1 | 1 | 0 | loop |
-| phase_error_ps (static_phase_error) | at most 50 ps | 44.2 ps | 44.1 ps | 43.3 ps | loop |
+| held_cycles (lock_tt, lock_every_corner) | at least 20 | 30 | 28 | 32 | loop |
+| updates_in_lock | at least 3 | 15 | 16 | 15 | loop |
+| glitches (no_glitch) | 0 | 1 | 2 | 0 | loop |
+| phase_error_ps (static_phase_error) | at most 50 ps | 33.1 ps | 31.4 ps | 27.7 ps | loop |
 | inverted (inversion_exercised, ss_hot) | 1 | 0 | 1 | 1 | loop |
-| power_mw (power_analog, tt) | at most 5 mW | 4.13 mW | 3.59 mW | 4.27 mW | loop |
+| power_mw (power_analog, tt) | at most 5 mW | 4.22 mW | 3.51 mW | 4.36 mW | loop |
 | reset_unknowns | 0 | 0 | | | logic |
 
 The pd and loop rows' per-corner figures are from the corner folders of that run, since the CI
-report gives only the worst corner.
+report gives only the worst corner. With CLK_FB from the leaf replica, the pd bench's spread grew
+at ss_hot: the window's sigma is 12.9 ps there (9.3 ps when both pins had equal source edges, in
+the CI run of commit 12aebc0, whose mismatch draws differ), and the trim, set for tt, leaves the
+ss_hot mean at -5.2 ps.
 
-The loop bench also printed: M 9.67 / 6.86 / 8.71 (tt / ss_hot / ff_cold), one carry up and no
-carry down inside the held window at every corner (the carry down came in the preset's walk,
-before LOCK), the largest single-edge displacement of CLK_OUT in the held window 147.0 / 65.8 /
-33.7 ps, and the phase error before the jump 9.4 / -2.7 / 14.9 ps and after it 2.7 / -8.1 / 16.2
-ps. The largest reading, after the drift (-44.2 / -44.1 / -43.3 ps), holds the half window, the
-drift's lag of about a fine step and the receivers' pair offset.
+The loop bench also printed, at tt / ss_hot / ff_cold: M 9.62 / 8.84 / 8.88; one carry down (at
+the jump) and one carry up (at the end of the drift) inside the held window, with the jump inside
+it, at every corner; no dropped pulse; the largest single-edge displacement of CLK_OUT in the held
+window 149.4 / 196.4 / 34.3 ps; and the phase error at the pins before the jump 23.5 / 2.8 / 23.2
+ps, after it 33.1 / 16.3 / 27.7 ps and after the drift -28.6 / -31.4 / -25.9 ps, each with the
+codes steady (the rest, within a fine step inside the window's edge). The glitches are the carries'
+displaced edges: at tt the carry up gave a low phase of 37.0 % of T; at ss_hot (INV 1, a 197 ps
+coarse step at CCODE 1 to 2) the carry down gave a high phase of 25.0 % and the carry up one of
+36.3 % (read from that run's loop waveforms at each corner).
 
 ## Maximum time step
 
-Each bench's maximum time step is the largest whose figures move by less than a tenth of their
-margin when it is halved. The check was run once at tt for each bench.
+Each bench's maximum time step is meant to be the largest whose figures move by less than a tenth
+of their margin when it is halved. The check was run once at tt for each bench; the loop bench
+does not meet it (below).
 
 | bench | maximum step | halved | what moved (tt) |
 |---|---|---|---|
 | line | 5 ps | 2.5 ps | fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps |
-| pd | 20 ps search, 7.5 ps fine-line deck (reltol 1e-4 sets the step) | 10 and 3.75 ps | offset -11.354 to 12.205 against -11.496 to 12.197 ps (20 samples, largest move 0.14 of 0.37 allowed); window 2.254 against 2.224 fine steps; smallest margin 198.6 against 198.4 ps; pattern 1 both |
+| pd | 20 ps search, 7.5 ps fine-line deck (reltol 1e-4 sets the step) | 10 and 3.75 ps | offset -9.16 to 9.22 against -9.33 to 9.27 ps (20 samples; largest move 0.17 of 0.58 allowed); window 1.499 against 1.527 fine steps (0.05 allowed); smallest margin 200.3 ps both; pattern 1 both |
+| rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
-| loop | 20 ps | 10 ps | same codes cycle by cycle; held 22 against 23 cycles, phase error 44.2 against 39.0 ps, power 4.126 against 4.121 mW, CLK_OUT high phase 53.61 against 53.54 %; but each run planned from its own open-loop figures (fine step 15.44 against 15.28 ps, 50 against 52 bank loads, run end 416 against 420 ns), so held cycles and phase error are not a clean pair |
+| loop | 20 ps | 10 ps | not met: on one plan, phase error 42.13 against 38.98 ps, held 27 against 28 cycles, updates 15 against 17; power 4.209 against 4.212 mW, CLK_OUT high phase 53.51 against 53.73 %, one glitch, a carry each way and the jump inside the window in both |
 
-The line pair ran on the present lines with an earlier plan of the line bench (every code in one
-run) and 2 fF taps; it has not been repeated with the 4 fF taps. The pd pair ran on the present pd
-bench with the receiver of this cut and the coarse window before its widening. The loop pair ran
-outside CI at commit c4caf1b: `signoff sim signoff/okaskew.toml loop --corner tt` and
-`benches/loop.py --tmax 10` on the same tt files; the loop bench of the CI run is the same but for
-how it reports a run that ends out of lock.
+The pd pair ran on the pd bench of commit 98fe9fd (`signoff sim signoff/okaskew.toml pd --corner
+tt`, with PD_MAX_STEP_PS=10 for the halved run), the rxpair pair on the same commit with the step
+set in a copy. The loop pair ran on the loop bench of commit 98fe9fd, but with two settling cycles
+after the drift (run end 440 ns): `signoff sim signoff/okaskew.toml loop --corner tt`, then
+`benches/loop.py --tmax 10 --plan plan.json` on the same corner files with the first run's plan.
+The 10 ps run rested one fine code higher before the jump (5/2 against 5/1, 26.3 against 23.5 ps
+at the pins), and the later codes followed from that: a quantised loop rests on either side of a
+window edge when the line's delay moves by part of a step, and known-here puts CLK_FB's edges
+2.4 ps off at a 10 ps cap and 17 ps off at 25 ps, against a 2 ps run. The line pair ran on an
+earlier plan of the line bench (every code in one run) with 2 fF taps and has not been repeated.
+A 10 ps cap on the loop would take about 1.7 times the CPU of CI's longest runs; listed as
+loop_time_step.
 
 ## Known limits of this cut
 
-- A carry displaces CLK_OUT edges by about a coarse step, because the fine line retimes FT on its
-  own input and so can take the new FT an edge before the coarse line takes the new CT. In the loop
-  bench the carry up gives one phase of 36.8 % of T at tt and 36.7 % at ss_hot: the glitches that
-  no_glitch counts. Not mended yet (R9).
-- The loop bench's carry down comes in the preset's walk, before LOCK: the lock rests 1 to 3 fine
-  steps under the open loop's null (the two receivers see different input edges), so FCODE 0 still
-  reads outside the window. Only the carry up falls inside the held window.
-- CLK_OUT's high phase at lock is 53.6 % at tt and 44.5 % at ss_hot with INV 1: the arm gate and
+- A carry displaces one CLK_OUT edge by about a coarse step, because the fine line retimes FT on
+  its own input and so can take the new FT an edge before the coarse line takes the new CT. In the
+  loop bench the carry up gives a phase of 37.0 % of T at tt, and at ss_hot (INV 1) the carry down
+  gives one of 25.0 % and the carry up one of 36.3 %: the glitches that no_glitch counts. Not
+  mended yet (R9).
+- The static phase error depends on CLK_FB's edge: rx passes a slower edge later, about 0.17 ps a
+  ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
+  tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).
+- CLK_OUT's high phase at lock is 53.4 % at tt and 45.8 % at ss_hot with INV 1: the arm gate and
   the lines add 2 to 3 % of T to the high phase.
-- The window detector's spread at ss_hot misses pd_offset and pd_window; widening the coarse window
-  moved pd_window at ss_hot from 1.07 to 0.93 fine steps.
+- The window detector's spread at ss_hot misses pd_offset and pd_window; with CLK_FB from the leaf
+  replica pd_window at ss_hot is 0.24 fine steps (window sigma 12.9 ps).
+- The loop bench's 20 ps step does not meet the halving rule: the 10 ps run rests a fine code
+  higher (above, loop_time_step).
 - Supply-induced jitter misses at tt and ss_hot, since line_bias is not built.
 - The coarse TDC, the fine TDC's reading, CAL and CARRY are not measured on transistors, so the
   acquisition from reset is not run, and the reference-loss detector is not built.

@@ -39,10 +39,11 @@ Ctrim_fbr fbr vss 4f $ estimate: REF's divider input and the cell 0 retiming gat
 Cw_ref_in ref_in vss 4f $ wire estimate, to the snapshot's gate
 Cw_fb_in fb_in vss 4f $ wire estimate, routed as ref_in
 * CLK_FB arrives from a tree leaf with 70 to 120 ps 20-80 % edges, CLK_IN from a 50 ohm source
-* with 31 ps edges, and rx passes a slow edge later: 12 ps at tt, 22 ps at ss_hot, 6 ps at ff_cold
-* for the bench tree's clkbuf_4 leaf (about 0.1 ps a ps of 0-100 % ramp, at any rx size tried).
-* This trim on ref_in delays REF alike at tt, so the detector nulls the pins there (doc/failures.md).
-xtrim_ref_in ref_in vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ about 15 fF: 12 ps at tt, 14 ps at ss_hot, 9 ps at ff_cold
+* with 31 ps edges, and rx passes a slow edge later (about 0.1 ps a ps of 0-100 % ramp).
+* This trim on ref_in delays REF alike for the bench tree's clkbuf_4 leaf at tt, so the detector
+* nulls the pins there: the pair differs by 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold
+* (rxpair bench; doc/failures.md).
+xtrim_ref_in ref_in vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ about 15 fF: sets REF's delay through rx to FBR's for the leaf's edge at tt
 Cw_snap_twin snap_twin vss 5f $ wire estimate, as the snapshot's gate output before its spine
 Cw_cout cout vss 1f $ wire estimate
 Cw_fout fout vss 1f $ wire estimate

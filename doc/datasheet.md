@@ -17,7 +17,7 @@ CORNER` repeats it, and `signoff run` in CI runs every bench at tt, ss_hot and f
 | pin | direction | function |
 |---|---|---|
 | CLK_IN | in | reference, 400 to 800 MHz, 50 % duty, from a 50 ohm source |
-| CLK_FB | in | the tree's leaf, returned to the IP. rx passes a slower edge later (about 0.17 ps a ps of 20-80 % transition, rxpair bench); a 15 fF trim on REF centres the detector for the bench tree's clkbuf_4 leaf (20-80 % edges of 72 ps at tt, 122 ps at ss_hot), and a leaf 10 ps slower than that rests the lock about 1.7 ps earlier at the pins |
+| CLK_FB | in | the tree's leaf, returned to the IP. rx passes a slower edge later (0.12 to 0.18 ps a ps of 20-80 % transition: 15.0 ps at tt and 21.5 ps at ss_hot for a 200 ps ramp, rxpair bench); a 15 fF trim on REF centres the detector for the bench tree's clkbuf_4 leaf (20-80 % edges of 72 ps at tt, 122 ps at ss_hot), and a leaf 10 ps slower than that rests the lock about 1.2 to 1.8 ps earlier at the pins |
 | CLK_OUT | out | delayed (and, with INV, inverted) reference into the tree root |
 | CCODE[4:0], FCODE[4:0] | out | coarse and fine codes as binary counts |
 | INV | out | the output is inverted |
@@ -200,8 +200,8 @@ loop_time_step.
   loop bench the carry up gives a phase of 37.0 % of T at tt, and at ss_hot (INV 1) the carry down
   gives one of 25.0 % and the carry up one of 36.3 %: the glitches that no_glitch counts. Not
   mended yet (R9).
-- The static phase error depends on CLK_FB's edge: rx passes a slower edge later, about 0.17 ps a
-  ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
+- The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
+  a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).
 - CLK_OUT's high phase at lock is 53.4 % at tt and 45.8 % at ss_hot with INV 1: the arm gate and
   the lines add 2 to 3 % of T to the high phase.

@@ -305,8 +305,8 @@ early (loop bench, before the trim). Cause: CLK_FB comes from the bench tree's c
 and rx passes a slow edge later by about 0.1 ps for each ps of 0-100 % ramp, on both edges (rx
 on a 200 ps ramp against the source's edge, rising: +15.0 ps at tt, +21.5 ps at ss_hot, rxpair
 bench); resizing rx's first two stages changed that by under 25 % (a development deck, not kept). The pd bench drove both pins from equal 50 ohm sources and could not
-see it. Fix: a 15 fF trim on ref_in delays REF as the leaf's edge delays FBR at tt (12 ps; 14 ps at
-ss_hot, 9 ps at ff_cold); the pd bench drives CLK_FB from a replica of the tree's leaf, so its
+see it. Fix: a 15 fF trim on ref_in delays REF as the leaf's edge delays FBR at tt (the pair then differs
+by 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold, rxpair bench); the pd bench drives CLK_FB from a replica of the tree's leaf, so its
 offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's nominal
 window and offset instead of taking the window as centred.
 

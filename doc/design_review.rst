@@ -185,7 +185,7 @@ After the first loop
      - high
      - Revision 2: sequential two-step TDC without a tap selector
      - tdc bench in CI; acquire in CI at tt
-     - open: the sequential two-step TDC and the acquisition on transistors are not built yet
+     - open: the sequential two-step TDC and the acquisition on transistors are not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
    * - A4
      - The line bench's settling check failed a line that works: its window admitted edges that met the next code, and its 25 ps step spread the delay by 2 to 6 ps
      - high
@@ -221,7 +221,7 @@ After the first loop
      - medium
      - SETTLE lasts until N/2 + 5 periods have passed
      - acquisition at tt with a large N; model sweep
-     - open: the sequencer's SETTLE and the acquisition bench are not built yet
+     - open: the sequencer's SETTLE and the acquisition bench are not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
    * - A10
      - The fine span was 1.09 coarse steps at ss_hot; the coarse steps alternated between about 107 and 130 ps at tt
      - high
@@ -233,7 +233,7 @@ After the first loop
      - medium
      - Each line's power printed at the code the bench tree needs at 800 MHz; REF and FBR carry only their own loads
      - line bench power at the loop's code; power_analog in the loop run at tt
-     - fixed for the lines (line bench power at the loop's code); power_analog 4.13 mW at tt in the loop run (the CI run of commit 12aebc0), met
+     - fixed for the lines (line bench power at the loop's code); power_analog 4.22 mW at tt in the loop run (the CI run of commit a465bdb), met
    * - A12
      - The datasheet's block figures came from development decks that the repository does not keep
      - medium
@@ -245,7 +245,7 @@ After the first loop
      - high
      - FT rests at 8 from reset and after every LOL
      - model sweep over 64 phases; tb_ctrl checks FT in WAIT_FB and CTDC
-     - open: the revised sequencer is not built yet
+     - open: the revised sequencer is not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
    * - R16
      - The detector and the fine TDC nulled another pair than the coarse TDC, leaving CLK_FB about 120 ps late at the pins
      - high
@@ -263,13 +263,13 @@ After the first loop
      - high
      - About 32 stages; a saturated reading moves FT by half its range and reads again
      - model sweep at ff_cold; logic bench range case
-     - open: the 32-stage Vernier and the saturation rule are not built yet
+     - open: the 32-stage Vernier and the saturation rule are not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
    * - R19
      - The tdc bench could not form the sequential reading within CI's time
      - medium
      - The reading is built from short runs of only the blocks each step needs
      - tdc bench CPU time at tt, then tdc_error at every corner
-     - open: the tdc bench is not rebuilt yet
+     - open: the tdc bench is not rebuilt yet; marked for the next issue (the sequential two-step TDC and the acquisition)
 
 While closing the loop
 ----------------------

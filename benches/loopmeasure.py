@@ -30,11 +30,11 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def short_phases(t, v, level, period, start=0.0, fraction=0.4):
-    """Count high or low phases shorter than fraction of period after start.
+def phase_widths(t, v, level, period, start=0.0):
+    """Widths of the high and low phases after start, in order.
 
     A phase is the time between two successive opposite crossings; the
-    partial phases at the start and end of the record are not judged.
+    partial phases at the start and end of the record are not included.
     """
     if period <= 0:
         raise MeasureError("period must be positive")
@@ -44,26 +44,21 @@ def short_phases(t, v, level, period, start=0.0, fraction=0.4):
     edges = edges[edges >= start]
     if edges.size < 2:
         raise MeasureError("fewer than two CLK_OUT edges after the start: no phase to judge")
-    widths = np.diff(edges)
-    return int(np.count_nonzero(widths < fraction * period))
+    return np.diff(edges)
+
+
+def short_phases(t, v, level, period, start=0.0, fraction=0.4):
+    """Count high or low phases shorter than fraction of period after start: glitches."""
+    return int(np.count_nonzero(phase_widths(t, v, level, period, start) < fraction * period))
 
 
 def long_phases(t, v, level, period, start=0.0, fraction=0.9):
     """Count high or low phases longer than fraction of period after start: dropped pulses.
 
     A clock whose phases lie near half a period has none; a pulse lost in a line
-    joins two phases into one of about a period or more. The partial phases at the
-    start and end of the record are not judged.
+    joins two phases into one of about a period or more.
     """
-    if period <= 0:
-        raise MeasureError("period must be positive")
-    up = crossings(t, v, level, True)
-    down = crossings(t, v, level, False)
-    edges = np.sort(np.concatenate([up, down]))
-    edges = edges[edges >= start]
-    if edges.size < 2:
-        raise MeasureError("fewer than two CLK_OUT edges after the start: no phase to judge")
-    return int(np.count_nonzero(np.diff(edges) > fraction * period))
+    return int(np.count_nonzero(phase_widths(t, v, level, period, start) > fraction * period))
 
 
 def high_fraction(t, v, level, period, start, stop):

@@ -39,7 +39,7 @@ Ctrim_fbr fbr vss 4f $ estimate: REF's divider input and the cell 0 retiming gat
 Cw_ref_in ref_in vss 4f $ wire estimate, to the snapshot's gate
 Cw_fb_in fb_in vss 4f $ wire estimate, routed as ref_in
 * CLK_FB arrives from a tree leaf with 70 to 120 ps 20-80 % edges, CLK_IN from a 50 ohm source
-* with 31 ps edges, and rx passes a slow edge later (about 0.1 ps a ps of 0-100 % ramp).
+* with 31 ps edges, and rx passes a slow edge later (15.0 ps at tt for a 200 ps ramp, rxpair bench).
 * This trim on ref_in delays REF alike for the bench tree's clkbuf_4 leaf at tt, so the detector
 * nulls the pins there: the pair differs by 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold
 * (rxpair bench; doc/failures.md).

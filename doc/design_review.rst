@@ -323,7 +323,7 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - CI wall and CPU time, printed by .ci/run
      - not fixed: the CI run of commit a465bdb took 4017 s of wall time and 18444 s of CPU on 8 cores with nothing else on the machine; the loop starts 13 minutes in (signoff's run order, listed as ci_order with 'tool:') and runs 40 to 55 minutes a corner; listed as ci_cpu
    * - C7
-     - The detector's fine window sat 12 ps (tt) to 30 ps (ss_hot) early at the pins: rx passes CLK_FB's slow leaf edge (20-80 % 72 ps at tt, 122 ps at ss_hot) later than CLK_IN's 31 ps source edge, about 0.1 ps a ps of ramp, and the pd bench, with equal 50 ohm sources on both pins, did not see it. A plan that rested the loop at the window's late edge after the drift gave 59 ps at ss_hot, over static_phase_error's 50
+     - The detector's fine window sat 12 ps (tt) to 30 ps (ss_hot) early at the pins: rx passes CLK_FB's slow leaf edge (20-80 % 72 ps at tt, 122 ps at ss_hot) later than CLK_IN's 31 ps source edge, 15.0 ps at tt and 21.5 ps at ss_hot for a 200 ps ramp (rxpair, the CI run of commit a465bdb), and the pd bench, with equal 50 ohm sources on both pins, did not see it. A plan that rested the loop at the window's late edge after the drift gave 59 ps at ss_hot, over static_phase_error's 50 (signoff sim of the loop bench at each corner on the working tree before commit 98fe9fd, schematic)
      - high
      - A 15 fF trim (mim) on ref_in delays REF as the leaf's edge delays FBR at tt; the pd bench drives CLK_FB from a replica of the tree's leaf, so its offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's window and offset
      - rxpair bench at every corner (pair_skew_ps, own row rx_pair_skew within +-10 ps, the architecture's budget); pd bench; loop bench phase_error_ps

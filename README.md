@@ -20,8 +20,8 @@ loop aligns to the falling edge and inverts the output.
 REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
 detector and the fine TDC compare the pins through equal paths, but for a 15 fF trim on REF's
 side: CLK_FB arrives from the tree's leaf with slower edges than CLK_IN's, and rx passes a slower
-edge later (about 0.1 ps for each ps of ramp), so the trim delays REF as much for the bench tree's
-leaf at tt. Every block that runs at the
+edge later (15.0 ps at tt for a 200 ps ramp: the rxpair bench in the CI run of commit a465bdb,
+schematic), so the trim delays REF as much for the bench tree's leaf at tt. Every block that runs at the
 reference rate is a hand-written transistor netlist of kit devices in `analog/`. The controller is
 synthesisable SystemVerilog in `rtl/`; in the loop bench it runs in Icarus through ngspice's
 d_cosim, and each of its outputs that drives a block enters the transistor deck through a kit

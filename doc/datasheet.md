@@ -17,7 +17,7 @@ CORNER` repeats it, and `signoff run` in CI runs every bench at tt, ss_hot and f
 | pin | direction | function |
 |---|---|---|
 | CLK_IN | in | reference, 400 to 800 MHz, 50 % duty, from a 50 ohm source |
-| CLK_FB | in | the tree's leaf, returned to the IP. rx passes a slower edge later (0.12 to 0.18 ps a ps of 20-80 % transition: 15.0 ps at tt and 21.5 ps at ss_hot for a 200 ps ramp, rxpair bench); a 15 fF trim on REF centres the detector for the bench tree's clkbuf_4 leaf (20-80 % edges of 72 ps at tt, 122 ps at ss_hot), and a leaf 10 ps slower than that rests the lock about 1.2 to 1.8 ps earlier at the pins |
+| CLK_FB | in | the tree's leaf, returned to the IP. rx passes a slower edge later (0.12 to 0.18 ps a ps of 20-80 % transition: 15.0 ps at tt and 21.5 ps at ss_hot for a 200 ps ramp, rxpair bench in the CI run of commit a465bdb, schematic); a 15 fF trim on REF centres the detector for the bench tree's clkbuf_4 leaf (20-80 % rise / fall of 100 / 69 ps at tt, 133 / 117 ps at ss_hot, the same run), and a leaf 10 ps slower than that rests the lock about 1.2 to 1.8 ps earlier at the pins |
 | CLK_OUT | out | delayed (and, with INV, inverted) reference into the tree root |
 | CCODE[4:0], FCODE[4:0] | out | coarse and fine codes as binary counts |
 | INV | out | the output is inverted |

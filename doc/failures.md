@@ -300,15 +300,16 @@ down inside the held window) carried down at tt and ss_hot, but at ss_hot the lo
 59 ps from the pins after the drift, over static_phase_error's 50 ps, and at ff_cold it rested at
 FCODE 3 and the jump never carried. Reading fe and fl cycle by cycle against the phase error at
 the pins put the fine window at about -40 to +16 ps at tt and -60 to -3 ps at ss_hot: 12 and 30 ps
-early (loop bench, before the trim). Cause: CLK_FB comes from the bench tree's clkbuf_4 leaf with
-20-80 % edges of 72 ps (tt) and 122 ps (ss_hot), CLK_IN from the 50 ohm source with 31 ps edges,
-and rx passes a slow edge later by about 0.1 ps for each ps of 0-100 % ramp, on both edges (rx
-on a 200 ps ramp against the source's edge, rising: +15.0 ps at tt, +21.5 ps at ss_hot, rxpair
-bench); resizing rx's first two stages changed that by under 25 % (a development deck, not kept). The pd bench drove both pins from equal 50 ohm sources and could not
-see it. Fix: a 15 fF trim on ref_in delays REF as the leaf's edge delays FBR at tt (the pair then differs
-by 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold, rxpair bench); the pd bench drives CLK_FB from a replica of the tree's leaf, so its
-offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's nominal
-window and offset instead of taking the window as centred.
+early (`signoff sim` of the loop bench at tt, ss_hot and ff_cold on the working tree before commit
+98fe9fd, without the trim; schematic). Cause: CLK_FB comes from the bench tree's clkbuf_4 leaf
+with 20-80 % falling edges of 72 ps (tt) and 122 ps (ss_hot) in those runs, CLK_IN from the 50 ohm
+source with 31 ps edges, and rx passes a slower edge later: 15.0 ps at tt and 21.5 ps at ss_hot for
+a 200 ps ramp against the source's edge (rxpair bench in the CI run of commit a465bdb, schematic).
+The pd bench drove both pins from equal 50 ohm sources and could not see it. Fix: a 15 fF trim on
+ref_in delays REF as the leaf's edge delays FBR at tt (the pair then differs by 0.09 / 5.29 / -2.31
+ps at tt / ss_hot / ff_cold, the same run); the pd bench drives CLK_FB from a replica of the tree's
+leaf, so its offset is the pins' for the tree's edge; the loop plan places the lock from the pd
+bench's nominal window and offset instead of taking the window as centred.
 
 ## Loop bench: an open-loop skew near zero read as unsettled
 At ss_hot the open loop at CCODE 1 read 0.6, 1248.9, 1248.6 and 1249.2 ps: one skew taken modulo

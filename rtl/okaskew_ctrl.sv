@@ -27,6 +27,7 @@ module okaskew_ctrl #(
     output logic        fb_clr,
     output logic        lock,
     output logic        lol,
+    output logic        fhold,
     output logic [4:0]  ccode,
     output logic [4:0]  fcode,
     output logic [7:0]  reg_rdata
@@ -91,7 +92,7 @@ module okaskew_ctrl #(
         .preset_fcode(command[12:8]), .lock_count(lock_count), .k_default(k_default),
         .carry_ratio(carry_ratio),
         .tdc(tdc), .arm_c(arm_c), .arm_f(arm_f), .fb_clr(fb_clr), .off(off), .inv(inv),
-        .lock(lock), .lol(lol), .ccode(ccode), .fcode(fcode), .ccode_next(ccode_next),
+        .lock(lock), .lol(lol), .fhold(fhold), .ccode(ccode), .fcode(fcode), .ccode_next(ccode_next),
         .fcode_next(fcode_next), .state(state), .lock_cycles(lock_cycles),
         .lol_event(lol_event), .range_event(range_event), .cal_event(cal_event));
 

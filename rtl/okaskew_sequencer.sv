@@ -36,6 +36,7 @@ module okaskew_sequencer #(
     output logic        inv,
     output logic        lock,
     output logic        lol,
+    output logic        fhold,            // fine latches held shut for a carry
     output logic [4:0]  ccode,
     output logic [4:0]  fcode,
     output logic [4:0]  ccode_next,
@@ -82,7 +83,7 @@ module okaskew_sequencer #(
     logic        manual_run, manual_run_next;
     logic        skip, skip_next;
     logic [3:0]  state_next;
-    logic        inv_next, lock_next, lol_next;
+    logic        inv_next, lock_next, lol_next, fhold_next;
     logic [7:0]  lock_cycles_next;
     logic        tdc_next, arm_c_next, arm_f_next, fb_clr_next, off_next;
 
@@ -105,11 +106,12 @@ module okaskew_sequencer #(
 
     // Tracking step
     logic [4:0] tracked_ccode, tracked_fcode;
-    logic       blocked;
+    logic       carry, blocked;
 
     okaskew_shift_control shift_control (
-        .fe(fe), .fl(fl), .ce(ce), .cl(cl), .ccode(ccode), .fcode(fcode), .carry_ratio(carry_ratio),
-        .ccode_next(tracked_ccode), .fcode_next(tracked_fcode), .blocked(blocked));
+        .fe(fe), .fl(fl), .ce(ce), .cl(cl), .lock(lock), .ccode(ccode), .fcode(fcode),
+        .carry_ratio(carry_ratio), .ccode_next(tracked_ccode), .fcode_next(tracked_fcode),
+        .carry(carry), .blocked(blocked));
 
     // Calibration and residue arithmetic
     logic [4:0]        cal_count;
@@ -150,6 +152,7 @@ module okaskew_sequencer #(
         inv_next            = inv;
         lock_next           = lock;
         lol_next            = lol;
+        fhold_next          = 1'b0;
         lock_cycles_next    = lock_cycles;
         snapshot_next       = snapshot;
         fine_count_next     = fine_count;
@@ -274,9 +277,17 @@ module okaskew_sequencer #(
                     if (skip) begin
                         skip_next = 1'b0;
                     end else begin
-                        if (!hold) begin
-                            ccode_next = tracked_ccode;
-                            fcode_next = tracked_fcode;
+                        // A carry only in a cycle that starts with fhold high (design review B1):
+                        // otherwise raise fhold and hold the codes; the next reading decides again.
+                        // Codes also hold on an edge that leaves TRACK.
+                        if (!hold && state_next == TRACK) begin
+                            if (carry && !fhold) begin
+                                fhold_next = 1'b1;
+                            end else begin
+                                ccode_next = tracked_ccode;
+                                fcode_next = tracked_fcode;
+                                fhold_next = carry;
+                            end
                         end
                         end_run_next    = (blocked && !hold) ? ((end_run == 3'd7) ? end_run : end_run + 3'd1) : 3'd0;
                         coarse_run_next = coarse_inside ? 2'd0 : ((coarse_run == 2'd3) ? coarse_run : coarse_run + 2'd1);
@@ -317,7 +328,10 @@ module okaskew_sequencer #(
             endcase
         end
 
-        if (state_next != TRACK) lock_next = 1'b0;
+        if (state_next != TRACK) begin
+            lock_next  = 1'b0;
+            fhold_next = 1'b0;
+        end
     end
 
     // Outputs for the coming cycle
@@ -346,6 +360,7 @@ module okaskew_sequencer #(
             inv           <= 1'b0;
             lock          <= 1'b0;
             lol           <= 1'b0;
+            fhold         <= 1'b0;
             lock_cycles   <= 8'd0;
             snapshot      <= '0;
             fine_count    <= 5'd0;
@@ -373,6 +388,7 @@ module okaskew_sequencer #(
             inv           <= inv_next;
             lock          <= lock_next;
             lol           <= lol_next;
+            fhold         <= fhold_next;
             lock_cycles   <= lock_cycles_next;
             snapshot      <= snapshot_next;
             fine_count    <= fine_count_next;

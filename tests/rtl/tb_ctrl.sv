@@ -14,6 +14,7 @@ module tb_ctrl;
     real coarse_window  = 85.0;
     bit  snapshot_fault = 0;        // snapshot with no transition
     bit  detector_dither = 0;       // fine pair never inside its window
+    bit  detector_forced = 0;       // readings set by the test
 
     logic        clk = 0, reg_clk = 0, reg_rst_n = 0;
     logic        fb_seen = 0, fe = 0, fl = 0, ce = 0, cl = 0;
@@ -24,7 +25,7 @@ module tb_ctrl;
     logic        reg_we = 0;
     logic [27:0] ct;
     logic [15:0] ft;
-    logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol;
+    logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol, fhold;
     logic [4:0]  ccode, fcode;
     logic [7:0]  reg_rdata;
 
@@ -95,7 +96,7 @@ module tb_ctrl;
         tap_delay = coarse_step / 2.0;
 
         // Window detector, strobed once a cycle
-        if (!off && !tdc) begin
+        if (!off && !tdc && !detector_forced) begin
             e = phase_error();
             {fe, fl} = window_pair(e, fine_window);
             {ce, cl} = window_pair(e, coarse_window);
@@ -156,6 +157,44 @@ module tb_ctrl;
         fcode_before = fcode;
     end
 
+    // fhold protocol (design review B1); no coarse-only move while locked (B3)
+    localparam logic [3:0] TRACK = 4'd10;
+    int fhold_errors = 0, protocol_carries = 0, back_to_back = 0, locked_coarse_moves = 0;
+    logic [4:0] ccode_last = 0, fcode_last = 0;
+    logic [3:0] state_last = 0;
+    logic       fhold_last = 0, lock_last = 0, carry_last = 0;
+
+    task automatic protocol_error(input string what);
+        fhold_errors++;
+        if (fhold_errors < 5)
+            $display("  fhold protocol: %s (CCODE %0d to %0d, FCODE %0d to %0d, fhold %b to %b)",
+                     what, ccode_last, ccode, fcode_last, fcode, fhold_last, fhold);
+    endtask
+
+    always @(negedge clk) begin
+        bit tracking, coarse_moved, fine_moved, carried;
+        tracking     = state_last == TRACK && dut.sequencer.state == TRACK;
+        coarse_moved = ccode != ccode_last;
+        fine_moved   = fcode != fcode_last;
+        carried      = tracking && coarse_moved && fine_moved;
+        if (fhold && dut.sequencer.state != TRACK) protocol_error("high outside TRACK");
+        if (carried) begin
+            protocol_carries++;
+            if (!fhold_last) protocol_error("carry in a cycle that started with fhold low");
+            if (!fhold)      protocol_error("fhold low on a carry edge");
+            if (carry_last)  back_to_back++;
+        end
+        if (tracking && lock_last && coarse_moved && !fine_moved) locked_coarse_moves++;
+        if (!fhold_last && fhold && (coarse_moved || fine_moved)) protocol_error("raised on an update edge");
+        if (fhold_last && fhold && !carried) protocol_error("held high across an edge without a carry");
+        carry_last = carried;
+        ccode_last = ccode;
+        fcode_last = fcode;
+        state_last = dut.sequencer.state;
+        fhold_last = fhold;
+        lock_last  = lock;
+    end
+
     // Register access
     task automatic register_write(input logic [3:0] address, input logic [7:0] data);
         @(negedge reg_clk);
@@ -195,6 +234,50 @@ module tb_ctrl;
         cycles(4);
         register_write(0, 8'h05);
     endtask
+
+    // Directed readings {fe, fl, ce, cl}
+    localparam logic [3:0] INSIDE       = 4'b0101;
+    localparam logic [3:0] FINE_EARLY   = 4'b0001;   // more delay
+    localparam logic [3:0] FINE_LATE    = 4'b1101;   // less delay
+    localparam logic [3:0] COARSE_EARLY = 4'b0000;
+    localparam logic [3:0] COARSE_LATE  = 4'b1111;
+
+    // One forced reading, taken at the next CLK_CTL edge; returns just after it
+    task automatic reading(input logic [3:0] pair);
+        {fe, fl, ce, cl} = pair;
+        @(posedge clk); #200;
+    endtask
+
+    // Preset codes straight into tracking, no auto relock, readings inside;
+    // returns once the skipped first cycle is over, LOCK low
+    task automatic preset(input int c, input int f);
+        logic [7:0] state_value;
+        detector_forced = 1;
+        {fe, fl, ce, cl} = INSIDE;
+        register_write(0, 8'h02);
+        state_value = 8'hff;
+        for (int i = 0; i < 20 && state_value != 0; i++) register_read(7, state_value);
+        register_write(0, 8'h10);
+        register_write(2, 8'(c));
+        register_write(3, 8'(f));
+        register_write(0, 8'h11);
+        for (int i = 0; i < 20 && !(dut.sequencer.state == TRACK && !dut.sequencer.skip); i++) begin
+            @(posedge clk); #200;
+        end
+    endtask
+
+    task automatic preset_lock(input int c, input int f);
+        preset(c, f);
+        for (int i = 0; i < 4 && !lock; i++) reading(INSIDE);
+    endtask
+
+    function automatic bit codes(input int c, input int f, input bit h);
+        return ccode == c && fcode == f && fhold == h && dut.sequencer.state == TRACK;
+    endfunction
+
+    function automatic string shown();
+        return $sformatf("CCODE %0d FCODE %0d fhold %b lock %b lol %b off %b", ccode, fcode, fhold, lock, lol, off);
+    endfunction
 
     function automatic bit small_error();
         real e = phase_error();
@@ -438,6 +521,91 @@ module tb_ctrl;
             coarse_step = 85.0;
         end
 
+        $display("locked readings outside the coarse window (B3)");
+        preset_lock(5, 8);
+        check(lock && codes(5, 8, 0), $sformatf("locked at the preset: %s", shown()));
+        reading(COARSE_EARLY);
+        check(lock && !lol && codes(5, 9, 0), $sformatf("coarse early: one fine step up, %s", shown()));
+        reading(INSIDE);
+        reading(COARSE_LATE);
+        check(lock && !lol && codes(5, 8, 0), $sformatf("coarse late: one fine step down, %s", shown()));
+        reading(INSIDE);
+        preset_lock(5, 16);
+        reading(COARSE_EARLY);
+        check(lock && codes(5, 16, 1), $sformatf("coarse early at fine 16: fhold raised, codes held, %s", shown()));
+        reading(FINE_EARLY);
+        check(lock && codes(6, 5, 1), $sformatf("carry up with fhold already high, %s", shown()));
+        reading(INSIDE);
+        check(lock && codes(6, 5, 0), $sformatf("fhold low one cycle later, %s", shown()));
+        preset_lock(5, 0);
+        reading(COARSE_LATE);
+        check(lock && codes(5, 0, 1), $sformatf("coarse late at fine 0: fhold raised, codes held, %s", shown()));
+        reading(FINE_LATE);
+        check(lock && codes(4, 11, 1), $sformatf("carry down with fhold already high, %s", shown()));
+        reading(INSIDE);
+        check(lock && codes(4, 11, 0), $sformatf("fhold low one cycle later, %s", shown()));
+
+        $display("two coarse-outside readings while locked (B3)");
+        begin
+            static logic [3:0] first[4]  = '{COARSE_EARLY, COARSE_LATE, COARSE_EARLY, COARSE_EARLY};
+            static logic [3:0] second[4] = '{COARSE_EARLY, COARSE_LATE, COARSE_LATE, COARSE_EARLY};
+            static int         fine[4]   = '{8, 8, 8, 16};
+            for (int n = 0; n < 4; n++) begin
+                bit kept;
+                preset_lock(5, fine[n]);
+                kept = lock && ccode == 5;
+                reading(first[n]);
+                kept &= ccode == 5 && lock && !lol;
+                reading(second[n]);
+                check(kept && lol && !lock && off && !fhold && ccode == 5,
+                      $sformatf("readings %b %b from fine %0d: LOL, parked, CT never moved: %s",
+                                first[n], second[n], fine[n], shown()));
+                reading(INSIDE);
+                check(off && ccode == 0 && fcode == 0 && !fhold, $sformatf("codes cleared while parked: %s", shown()));
+            end
+        end
+
+        $display("coarse priority before lock");
+        preset(5, 8);
+        reading(COARSE_EARLY);
+        check(!lock && codes(6, 8, 0), $sformatf("coarse early: CT up at once, %s", shown()));
+        reading(COARSE_LATE);
+        check(!lock && codes(5, 8, 0), $sformatf("coarse late: CT down at once, %s", shown()));
+        reading(COARSE_LATE);
+        check(!lock && !lol && codes(4, 8, 0), $sformatf("no LOL from coarse readings before lock, %s", shown()));
+
+        $display("fhold protocol");
+        preset(5, 16);
+        reading(FINE_EARLY);
+        check(!lock && codes(5, 16, 1), $sformatf("before lock too: a carry asked for raises fhold first, %s", shown()));
+        reading(FINE_EARLY);
+        check(codes(6, 5, 1), $sformatf("then carries, %s", shown()));
+        preset_lock(5, 16);
+        reading(FINE_EARLY);
+        reading(INSIDE);
+        check(lock && codes(5, 16, 0), $sformatf("raised, then a reading inside: no carry, fhold low, %s", shown()));
+        reading(FINE_EARLY);
+        reading(FINE_LATE);
+        check(lock && codes(5, 15, 0), $sformatf("raised, then a fine step down with fhold dropping, %s", shown()));
+        reading(FINE_LATE);
+        check(lock && codes(5, 14, 0), $sformatf("a fine-only step leaves fhold low, %s", shown()));
+        register_write(8, 8'd16);
+        preset_lock(5, 16);
+        reading(FINE_EARLY);
+        reading(FINE_EARLY);
+        check(lock && codes(6, 0, 1), $sformatf("M 16: carry up, %s", shown()));
+        reading(FINE_LATE);
+        check(lock && codes(5, 16, 1), $sformatf("back-to-back carry down, fhold still high, %s", shown()));
+        reading(FINE_LATE);
+        check(lock && codes(5, 15, 0), $sformatf("fine step, fhold dropped, %s", shown()));
+        register_write(8, 8'd11);
+        detector_forced = 0;
+        register_write(0, 8'h06);
+
+        check(fhold_errors == 0 && protocol_carries > 0 && back_to_back > 0,
+              $sformatf("fhold protocol at every TRACK edge: %0d carries, %0d back to back, %0d errors",
+                        protocol_carries, back_to_back, fhold_errors));
+        check(locked_coarse_moves == 0, $sformatf("no coarse-only move while locked (%0d)", locked_coarse_moves));
         check(thermometer_errors == 0, $sformatf("codes thermometer at every edge (%0d errors)", thermometer_errors));
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -11,7 +11,7 @@ module tb_reset;
     logic        reg_we = 0;
     logic [27:0] ct;
     logic [15:0] ft;
-    logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol;
+    logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol, fhold;
     logic [4:0]  ccode, fcode;
     logic [7:0]  reg_rdata;
 
@@ -22,10 +22,10 @@ module tb_reset;
 
     // Count unknown output bits
     function automatic int unknown_bits();
-        logic [78:0] outputs;
+        logic [79:0] outputs;
         int total = 0;
-        outputs = {ct, ft, inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol, ccode, fcode, reg_rdata};
-        for (int i = 0; i < 79; i++) if ($isunknown(outputs[i])) total++;
+        outputs = {ct, ft, inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol, fhold, ccode, fcode, reg_rdata};
+        for (int i = 0; i < 80; i++) if ($isunknown(outputs[i])) total++;
         return total;
     endfunction
 
@@ -53,8 +53,8 @@ module tb_reset;
         #400000;
         unknown = unknown_bits();
         check(unknown == 0, $sformatf("after release: %0d unknown output bits", unknown));
-        check(off && fb_clr && !tdc && !arm_c && !arm_f && !lock && !lol && ct == 0 && ft == 0,
-              "CLK_OUT parked, fb_seen held clear, codes 0");
+        check(off && fb_clr && !tdc && !arm_c && !arm_f && !lock && !lol && !fhold && ct == 0 && ft == 0,
+              "CLK_OUT parked, fb_seen held clear, fhold low, codes 0");
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

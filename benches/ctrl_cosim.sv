@@ -15,7 +15,7 @@ module ctrl_cosim (
   input  logic [15:0] in_fdc,       // fdc[15:0]
   output logic [27:0] out_ct,       // ct[27:0]
   output logic [15:0] out_ft,       // ft[15:0]
-  output logic [7:0]  out_control,  // lol lock fb_clr arm_f arm_c tdc off inv
+  output logic [8:0]  out_control,  // fhold lol lock fb_clr arm_f arm_c tdc off inv
   output logic [9:0]  out_codes,    // fcode[4:0] ccode[4:0]
   output logic [1:0]  out_status    // preset_applied preset_failed
 );
@@ -29,22 +29,23 @@ module ctrl_cosim (
 
   logic [27:0] ct;
   logic [15:0] ft;
-  logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol;
+  logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol, fhold;
   logic [4:0]  ccode, fcode;
   logic        preset_applied, preset_failed;
 
   assign out_ct      = ct;
   assign out_ft      = ft;
-  assign out_control = {lol, lock, fb_clr, arm_f, arm_c, tdc, off, inv};
+  assign out_control = {fhold, lol, lock, fb_clr, arm_f, arm_c, tdc, off, inv};
   assign out_codes   = {fcode, ccode};
   assign out_status  = {preset_applied, preset_failed};
 
 `ifdef COSIM_LOOPBACK
   // Each output bit copies one named input bit, or two through an XOR where the
-  // inputs outnumber the outputs (the test holds the same map)
+  // inputs outnumber the outputs or the control bits run out (the test holds the same map)
   assign ct = {q[27:14], q[13:0] ^ q[41:28]};
   assign ft = {q[53:42], fdc[3:0]};
   assign {inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol} = {clk, bench_rst_n, fb_seen, fe, fl, ce, cl, reg_clk};
+  assign fhold = clk ^ reg_clk;
   assign ccode = fdc[8:4];
   assign fcode = fdc[13:9];
   assign preset_applied = fdc[14];
@@ -59,7 +60,7 @@ module ctrl_cosim (
     .fe(fe), .fl(fl), .ce(ce), .cl(cl), .q(q), .fdc(fdc),
     .reg_clk(reg_clk), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
     .ct(ct), .ft(ft), .inv(inv), .off(off), .tdc(tdc), .arm_c(arm_c), .arm_f(arm_f),
-    .fb_clr(fb_clr), .lock(lock), .lol(lol), .ccode(ccode), .fcode(fcode),
+    .fb_clr(fb_clr), .lock(lock), .lol(lol), .fhold(fhold), .ccode(ccode), .fcode(fcode),
     .reg_rdata(reg_rdata)
   );
 

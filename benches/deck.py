@@ -34,14 +34,14 @@ COSIM_INPUTS = [
 COSIM_OUTPUTS = [
     ("out_ct", bus("ct", N_CT)),
     ("out_ft", bus("ft", N_FT)),
-    ("out_control", ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"]),
+    ("out_control", ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol", "fhold"]),
     ("out_codes", bus("ccode", 5) + bus("fcode", 5)),
     ("out_status", ["preset_failed", "preset_applied"]),
 ]
 CTRL_IN = [n for _, nodes in COSIM_INPUTS for n in nodes]
 CTRL_OUT = [n for _, nodes in COSIM_OUTPUTS for n in nodes]
 # Outputs that drive analog blocks pass a kit buffer; the rest are monitors
-BUFFERED = set(bus("ct", N_CT) + bus("ft", N_FT) + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr"])
+BUFFERED = set(bus("ct", N_CT) + bus("ft", N_FT) + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "fhold"])
 COSIM_SOURCE = ROOT / "benches/ctrl_cosim.sv"
 
 

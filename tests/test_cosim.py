@@ -25,6 +25,7 @@ for k in range(16):
 for out, source in zip(["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"],
                        ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"]):
     LOOPBACK[out] = [source]
+LOOPBACK["fhold"] = ["clk_ctl", "reg_clk"]
 for k in range(5):
     LOOPBACK[f"ccode{k}"] = [f"fdc{4 + k}"]
     LOOPBACK[f"fcode{k}"] = [f"fdc{9 + k}"]
@@ -149,6 +150,7 @@ def test_node_lists_msb_first():
     assert in_nodes[:8] == ["reg_clk", "cl", "ce", "fl", "fe", "fb_seen", "rst_n", "clk_ctl"]
     assert in_nodes[8] == "q26" and in_nodes[34] == "q0" and in_nodes[35] == "q53"
     assert out_nodes[0] == "ct27" and out_nodes[28] == "ft15"
+    assert out_nodes[44:53] == ["fhold", "lol", "lock", "fb_clr", "arm_f", "arm_c", "tdc", "off", "inv"]
 
 
 def test_wide_or_reordered_port_fails(tmp_path):

@@ -9,7 +9,7 @@ module tb_cosim;
     logic [15:0] fdc = '0;
     logic [27:0] ct;
     logic [15:0] ft;
-    logic [7:0]  control;
+    logic [8:0]  control;
     logic [9:0]  codes;
     logic [1:0]  status;
 
@@ -49,6 +49,7 @@ module tb_cosim;
         check(codes[4:0] == PRESET_C, $sformatf("CCODE %0d", codes[4:0]));
         check(ct == 28'((64'd1 << PRESET_C) - 1), $sformatf("ct %h is its thermometer", ct));
         check(control[1] == 0, "off released");
+        check(control[8] == 0, "fhold low inside the window");
         check(dut.ctrl.carry_ratio == PRESET_M, $sformatf("carry ratio %0d reached the controller",
                                                            dut.ctrl.carry_ratio));
         check(dut.ctrl.sequencer.state == 4'd10, "tracking");

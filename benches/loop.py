@@ -492,9 +492,14 @@ def report(plan, result):
         window = slice(first, len(lock))
         up, down = 0, 0
 
-    glitches = lm.short_phases(t, w["clk_out"], level, PERIOD, start=sample[first] - 0.5 * FRAME)
-    # a glitch is a phase under 40 % of T; a lost pulse makes a phase of a period or more instead
-    dropped = lm.long_phases(t, w["clk_out"], level, PERIOD, start=sample[first] - 0.5 * FRAME)
+    released = sample[first] - 0.5 * FRAME
+    # a glitch is a phase under 40 % of T at vdd/2, or a runt that leaves a rail region (10 / 90 %
+    # of vdd) and returns without reaching the other, which vdd/2 alone does not see;
+    # a lost pulse makes a phase of a period or more instead
+    short = lm.short_phases(t, w["clk_out"], level, PERIOD, start=released)
+    runts = lm.runts(t, w["clk_out"], 0.1 * vddx, 0.9 * vddx, start=released)
+    glitches = short + runts
+    dropped = lm.long_phases(t, w["clk_out"], level, PERIOD, start=released)
     held_from = sample[window][0] - 0.5 * FRAME    # the CLK_CTL edge that first registered LOCK
     jump_inside = held >= 2 and held_from < result["jump"]
 
@@ -511,9 +516,13 @@ def report(plan, result):
     power = float(np.trapezoid(-w["i_vdd"][locked], t[locked]) / (t[locked][-1] - t[locked][0]) * vddx)
 
     duty = lm.high_fraction(t, w["clk_out"], level, PERIOD, sample[window][0], t[-1] - PERIOD)
-    out_edges = lm.crossings(t, w["clk_out"], level)
-    held_edges = out_edges[(out_edges > sample[window][0]) & (out_edges < t[-1] - PERIOD)]
-    displacement = lm.largest_displacement(held_edges, PERIOD)
+    # largest CLK_OUT interval deviation over the held window, each polarity: a code update
+    # reads one fine step, a seamless carry |coarse step - M fine steps| (design review B4)
+    deck.progress(f"CLK_OUT after the release: {short} short phases, {runts} runts")
+    if not plan.fine_step > 0:
+        raise deck.BenchError(f"the plan's fine step is {plan.fine_step}: no unit for the displacement")
+    displacement = max(lm.largest_interval_deviation(lm.crossings(t, w["clk_out"], level, rising), PERIOD,
+                                                     held_from, t[-1] - PERIOD) for rising in (True, False))
 
     steady = len(coarse) >= 3 and len(set(zip(coarse[-3:], fine[-3:]))) == 1
     deck.progress("codes " + ("steady" if steady else "still moving") + " over the last three cycles: "
@@ -521,7 +530,7 @@ def report(plan, result):
     write_trace(result["dir"] / "loop_trace.csv", sample, coarse, fine, lock, inv, in_edges, fb_edges)
     deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after it {error_after * 1e12:.1f} ps, "
                   f"after the drift {error_end * 1e12:.1f} ps; "
-                  f"largest CLK_OUT edge displacement in the held window {displacement * 1e12:.1f} ps")
+                  f"largest CLK_OUT interval deviation in the held window {displacement * 1e12:.1f} ps")
     print(f"held_cycles = {held}")
     print(f"updates_in_lock = {updates}")
     print(f"glitches = {glitches}")
@@ -535,7 +544,8 @@ def report(plan, result):
     print(f"carry_ratio = {plan.carry_measured:.2f}")
     print(f"fine_step_ps = {plan.fine_step * 1e12:.3f}")
     print(f"jump_steps = {plan.jump / plan.fine_step:.2f}")
-    print(f"edge_displacement_ps = {displacement * 1e12:.2f}")
+    print(f"displacement_ps = {displacement * 1e12:.2f}")
+    print(f"displacement_fine_steps = {displacement / plan.fine_step:.3f}")
     print(f"clk_out_high_pct = {duty * 100:.2f}")
 
 

@@ -201,13 +201,56 @@ def carries(coarse, fine):
     return up, down
 
 
-def largest_displacement(edges, period):
-    """Largest distance of an edge from the middle of its two neighbours, over a run of edges."""
+def largest_interval_deviation(edges, period, start, stop):
+    """Largest |interval - period| between successive edges both in [start, stop], in seconds.
+
+    edges are same-polarity crossings of a clock whose reference has this period.
+    A code update that moves the delay by d makes one interval read period + d;
+    an edge displaced alone by d makes two intervals read period +- d.
+    """
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 3:
-        raise MeasureError("need at least three edges")
-    gaps = np.diff(edges)
-    if np.any(gaps < 0.5 * period) or np.any(gaps > 1.5 * period):
-        raise MeasureError("edges are not about one period apart")
-    middle = (edges[:-2] + edges[2:]) / 2
-    return float(np.max(np.abs(edges[1:-1] - middle)))
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise MeasureError("the window must run forward between finite times")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be a 1-D array of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in increasing order")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} edge(s) between {start * 1e9:.3f} and {stop * 1e9:.3f} ns: "
+                           "no interval to judge")
+    intervals = np.diff(inside)
+    # a lost or extra edge is a glitch, not a displacement
+    bad = np.nonzero((intervals <= 0.5 * period) | (intervals >= 1.5 * period))[0]
+    if bad.size:
+        k = bad[0]
+        raise MeasureError(f"an interval of {intervals[k] / period:.3f} periods after the edge at "
+                           f"{inside[k] * 1e9:.3f} ns: a lost or extra edge")
+    return float(np.max(np.abs(intervals - period)))
+
+
+def runts(t, v, low, high, start=0.0):
+    """Count excursions after start that leave one rail region and return to it.
+
+    The rail regions are v <= low and v >= high. A rise through low that falls
+    back through low without reaching high is one runt, as is a fall through
+    high that rises back without reaching low; a pulse of one sample counts.
+    The partial excursion before the first rail sample after start and the one
+    still open at the record's end are not judged.
+    """
+    t, v = _check(t, v)
+    if not low < high:
+        raise MeasureError("low must lie under high")
+    v = v[t >= start]
+    if v.size < 2:
+        raise MeasureError("fewer than two samples after the start")
+    region = np.where(v <= low, -1, np.where(v >= high, 1, 0))
+    at_rail = np.nonzero(region)[0]
+    if at_rail.size == 0:
+        raise MeasureError("the waveform never reaches a rail region after the start")
+    # two successive rail samples with mid-rail samples between, on the same rail
+    same = region[at_rail[1:]] == region[at_rail[:-1]]
+    apart = np.diff(at_rail) > 1
+    return int(np.count_nonzero(same & apart))

@@ -521,8 +521,14 @@ def report(plan, result):
     deck.progress(f"CLK_OUT after the release: {short} short phases, {runts} runts")
     if not plan.fine_step > 0:
         raise deck.BenchError(f"the plan's fine step is {plan.fine_step}: no unit for the displacement")
-    displacement = max(lm.largest_interval_deviation(lm.crossings(t, w["clk_out"], level, rising), PERIOD,
-                                                     held_from, t[-1] - PERIOD) for rising in (True, False))
+    # a lost or extra edge leaves no displacement to measure: that figure alone is left unprinted
+    # (its row fails), while glitches and dropped_pulses count the edge
+    try:
+        displacement = max(lm.largest_interval_deviation(lm.crossings(t, w["clk_out"], level, rising), PERIOD,
+                                                         held_from, t[-1] - PERIOD) for rising in (True, False))
+    except lm.MeasureError as error:
+        deck.progress(f"no displacement figure: {error}")
+        displacement = None
 
     steady = len(coarse) >= 3 and len(set(zip(coarse[-3:], fine[-3:]))) == 1
     deck.progress("codes " + ("steady" if steady else "still moving") + " over the last three cycles: "
@@ -530,7 +536,8 @@ def report(plan, result):
     write_trace(result["dir"] / "loop_trace.csv", sample, coarse, fine, lock, inv, in_edges, fb_edges)
     deck.progress(f"phase error before the jump {error_before * 1e12:.1f} ps, after it {error_after * 1e12:.1f} ps, "
                   f"after the drift {error_end * 1e12:.1f} ps; "
-                  f"largest CLK_OUT interval deviation in the held window {displacement * 1e12:.1f} ps")
+                  + ("" if displacement is None else
+                     f"largest CLK_OUT interval deviation in the held window {displacement * 1e12:.1f} ps"))
     print(f"held_cycles = {held}")
     print(f"updates_in_lock = {updates}")
     print(f"glitches = {glitches}")
@@ -544,8 +551,9 @@ def report(plan, result):
     print(f"carry_ratio = {plan.carry_measured:.2f}")
     print(f"fine_step_ps = {plan.fine_step * 1e12:.3f}")
     print(f"jump_steps = {plan.jump / plan.fine_step:.2f}")
-    print(f"displacement_ps = {displacement * 1e12:.2f}")
-    print(f"displacement_fine_steps = {displacement / plan.fine_step:.3f}")
+    if displacement is not None:
+        print(f"displacement_ps = {displacement * 1e12:.2f}")
+        print(f"displacement_fine_steps = {displacement / plan.fine_step:.3f}")
     print(f"clk_out_high_pct = {duty * 100:.2f}")
 
 

@@ -349,9 +349,12 @@ def test_report_counts_a_runt_under_half_vdd(tmp_path, capsys):
     assert got["displacement_fine_steps"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_report_fails_on_an_extra_edge(tmp_path, capsys):
-    with pytest.raises(lm.MeasureError):
-        loop.report(*synthetic_run(tmp_path, bump=(20, VDD, 100e-12)))
+def test_report_counts_an_extra_edge_and_leaves_out_the_displacement(tmp_path, capsys):
+    loop.report(*synthetic_run(tmp_path, bump=(20, VDD, 100e-12)))
+    figures = printed(capsys)
+    assert figures["glitches"] >= 1
+    assert "displacement_fine_steps" not in figures
+    assert "held_cycles" in figures
 
 
 def test_report_leaves_out_a_runt_before_the_release(tmp_path, capsys):

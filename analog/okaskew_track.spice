@@ -3,7 +3,7 @@
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53
 + ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15
-+ inv off tdc fb_clr vdd vss
++ inv off tdc fb_clr fhold vdd vss
 
 * receivers
 xrx_in clk_in ref_in vdd vss rx
@@ -16,8 +16,8 @@ xfbr_gate fb_in vdd fbr vdd vss arm_gate
 xsnap_twin fb_in vss snap_twin vdd vss arm_gate
 
 * delay path
-xline ref cout fbr ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 tdc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 vdd vss coarse_line
-xfine cout fout ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 vdd vss fine_line
+xline ref cout fbr ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 tdc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 mark vdd vss coarse_line
+xfine cout fout ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 fhold mark vdd vss fine_line
 xmux fout inv off mux_y vdd vss inv_mux
 xout mux_y clk_out vdd vss out_buf
 
@@ -46,6 +46,7 @@ Cw_fb_in fb_in vss 4f $ wire estimate, routed as ref_in
 xtrim_ref_in ref_in vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ about 15 fF: sets REF's delay through rx to FBR's for the leaf's edge at tt
 Cw_snap_twin snap_twin vss 5f $ wire estimate, as the snapshot's gate output before its spine
 Cw_cout cout vss 1f $ wire estimate
+Cw_mark mark vss 1f $ wire estimate, routed beside cout
 Cw_fout fout vss 1f $ wire estimate
 Cw_mux_y mux_y vss 1f $ wire estimate
 Cw_strobe strobe vss 3f $ wire estimate

@@ -19,7 +19,7 @@ def bus(name, width):
 def core_ports():
     return (["clk_in", "clk_fb", "clk_out", "clk_ctl", "fb_seen", "fe", "fl", "ce", "cl"]
             + bus("q", N_Q) + bus("fdc", N_FDC) + bus("ct", N_CT) + bus("ft", N_FT)
-            + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "vdd_ip", "0"])
+            + ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "fhold", "vdd_ip", "0"])
 
 
 # The cosim wrapper's ports in declaration order, each no wider than 32 bits
@@ -212,7 +212,7 @@ def track_instance():
     """Tracking path alone; the idle TDC blocks are left as their load on the taps."""
     ports = (["clk_in", "clk_fb", "clk_out", "clk_ctl", "ref", "ref_in", "fbr", "fb_seen", "fe", "fl", "ce", "cl"]
              + bus("tap", N_Q) + bus("ct", N_CT) + bus("ft", N_FT)
-             + ["inv", "off", "tdc", "fb_clr", "vdd_ip", "0"])
+             + ["inv", "off", "tdc", "fb_clr", "fhold", "vdd_ip", "0"])
     lines = ["xtrack " + " ".join(ports) + " okaskew_track"]
     # a snapshot saff input (about 3 fF: 2 kohm RC deck at tt) and its wire: about 4 fF a tap.
     # 7 fF (w=1.75) stood for a tap selector that is gone, and stretched the coarse steps.

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import edges  # noqa: E402
+import loopmeasure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COARSE_CELLS = 28
@@ -23,7 +24,7 @@ CHANGE_PHASE = 0.6
 SKIP = 1.3
 
 # Halving this step moved no figure by more than a tenth of its margin at tt (see the datasheet).
-MAX_STEP = float(os.environ.get("LINE_MAX_STEP", "5e-12"))
+MAX_STEP = float(os.environ.get("LINE_MAX_STEP", "20e-12"))
 
 # The last two edges of each polarity at a held code must agree within this; a code change that
 # an edge missed moves it by a whole step (10 ps or more).
@@ -37,18 +38,22 @@ FINE_EDGES = 3
 SETTLE_EDGES = 3
 SUPPLY_EDGES = 2
 
-# Upper estimates of the delay at codes 0/0, the coarse and the fine step (about 8 % over the
-# schematic's), which only set how long each code is held; a low one stops the bench.
-ESTIMATE = {"tt": (0.46e-9, 0.125e-9, 0.017e-9), "ss_hot": (0.62e-9, 0.16e-9, 0.021e-9),
-            "ff_cold": (0.35e-9, 0.10e-9, 0.013e-9)}
+# Upper estimates of the delay at codes 0/0, the coarse and the fine step with 4 fF taps (about 8 % over
+# the schematic's), which only set how long each code is held; a low one stops the bench.
+ESTIMATE = {"tt": (0.48e-9, 0.14e-9, 0.018e-9), "ss_hot": (0.66e-9, 0.19e-9, 0.023e-9),
+            "ff_cold": (0.37e-9, 0.115e-9, 0.014e-9)}
+
+# The controller raises hold a controller cycle before a carry and drops it a cycle after.
+HOLD_LEAD = 8 * PERIOD
+HOLD_LAG = 8 * PERIOD
+CARRY_LABELS = ("carry", "return")
 
 # Fine steps in a coarse step (the controller's M) for the carry segments.
-CARRY_RATIO = {"tt": 8, "ss_hot": 8, "ff_cold": 7}
+CARRY_RATIO = {"tt": 8, "ss_hot": 10, "ff_cold": 7}
 
 # The tt loop deck read CLK_FB 525 ps after CLK_IN with every code at 0, so the loop locks with
 # 725 ps added by the lines (the shorter of the two solutions the decoder may take).
 LOCK_ADDED_DELAY = 725e-12
-CARRY_CODES = (6, 20)
 
 # The tone is 10 mV pp at 1 MHz. Its period (1 us) is 200 times the longest line delay, so every
 # edge sees a constant supply: the bench holds the supply at the tone's two extremes in turn.
@@ -58,6 +63,8 @@ TONE_PP = 10e-3
 # in two runs at this code; the third run holds the fine codes, carries and supply steps.
 SWEEP_SPLIT = 16
 LAST = COARSE_CELLS - 1
+# a middle code and the last that can carry
+CARRY_CODES = (13, LAST - 1)
 
 
 def fail(message):
@@ -80,11 +87,11 @@ def periods(corner, coarse, fine, count, extra=0):
     return math.ceil(SKIP + 0.65 + (count - 1) + (delay + 0.1e-9) / PERIOD) + extra
 
 
-def plans(corner):
+def plans(corner, ratio=None):
     """Three runs of held codes, each a list of (label, coarse, fine, supply offset, edges, periods)."""
 
-    def hold(label, coarse, fine, count, offset=0.0, extra=0):
-        return (label, coarse, fine, offset, count, periods(corner, coarse, fine, count, extra))
+    def hold(label, coarse, fine, count, offset=0.0, extra=0, least=0):
+        return (label, coarse, fine, offset, count, max(least, periods(corner, coarse, fine, count, extra)))
 
     sweep = SWEEP_EDGES
     # from the DC start and at each parallel load the line opens only about two cells a period,
@@ -93,15 +100,19 @@ def plans(corner):
     low = fine + [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT)]
     high = [hold("coarse", SWEEP_SPLIT, 0, sweep, extra=math.ceil(SWEEP_SPLIT / 2))]
     high += [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT + 1, COARSE_CELLS)]
-    ratio = CARRY_RATIO[corner]
+
+    # each carry and its return share one hold window: hold rises a controller cycle before the
+    # carry and falls a cycle after the return
+    ratio = CARRY_RATIO[corner] if ratio is None else ratio
+    lead, lag = round(HOLD_LEAD / PERIOD) + 1, round(HOLD_LAG / PERIOD) + 1
     held, previous = [], 0
-    for coarse in CARRY_CODES + (LAST,):
-        held.append(hold("step", coarse, FINE_BITS, SETTLE_EDGES, extra=math.ceil((coarse - previous) / 2)))
+    for coarse in CARRY_CODES:
+        held.append(hold("step", coarse, FINE_BITS, SETTLE_EDGES, extra=math.ceil((coarse - previous) / 2),
+                         least=lead))
+        held.append(hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES))
+        held.append(hold("return", coarse, FINE_BITS, SETTLE_EDGES, least=lag))
         previous = coarse
-        if coarse in CARRY_CODES:
-            held.append(hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES))
-            held.append(hold("return", coarse, FINE_BITS, SETTLE_EDGES))
-    held.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2))
+    held.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2, extra=1))
     held.append(hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2))
     return {"sweep_low": low, "sweep_high": high, "holds": held}
 
@@ -124,7 +135,31 @@ def pwl(levels, times, scale, edge=20e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(env, vdd, segments, times, stop, table):
+def hold_windows(segments, times):
+    """hold as the controller drives it: from HOLD_LEAD before the first of a run of carry and return
+    segments to HOLD_LAG after the last one's start."""
+    windows = []
+    for index, segment in enumerate(segments):
+        if segment[0] not in CARRY_LABELS:
+            continue
+        if windows and windows[-1][2] == index - 1:
+            windows[-1][1:] = [times[index] + HOLD_LAG, index]
+        else:
+            windows.append([times[index] - HOLD_LEAD, times[index] + HOLD_LAG, index])
+    for rise, fall, last in windows:
+        if rise <= 0 or (last + 1 < len(times) and fall >= times[last + 1]):
+            raise ValueError(f"hold from {rise:.4g} to {fall:.4g} s does not fit the held codes")
+    return [(rise, fall) for rise, fall, _ in windows]
+
+
+def hold_pwl(segments, times, vdd, edge=20e-12):
+    points = ["0 0"]
+    for rise, fall in hold_windows(segments, times):
+        points.append(f"{rise:.5e} 0 {rise + edge:.5e} {vdd} {fall:.5e} {vdd} {fall + edge:.5e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(env, vdd, segments, times, stop, table, probes=()):
     ct = " ".join(f"ct{i}" for i in range(COARSE_CELLS))
     ft = " ".join(f"ft{i}" for i in range(FINE_BITS))
     taps = " ".join(f"tap{k}" for k in range(TAPS))
@@ -137,7 +172,7 @@ def deck(env, vdd, segments, times, stop, table):
         f".include {kit_cells}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {os.path.join(ROOT, 'analog', 'coarse_line.spice')}",
-        ".options method=trap klu",
+        ".options method=trap klu bypass=1",
         "",
         "* bench supply, and one supply a line for its power",
         "Vdd vdd 0 {vdd}",
@@ -152,14 +187,13 @@ def deck(env, vdd, segments, times, stop, table):
         "Cw_cin cin 0 1f",
         "",
         "* lines: TDC mode off, fb parked",
-        f"xcoarse cin cout 0 {ct} 0 {taps} vcoarse 0 coarse_line",
-        f"xfine cout fout {ft} vfine 0 fine_line",
+        f"xcoarse cin cout 0 {ct} 0 {taps} mark vcoarse 0 coarse_line",
+        f"xfine cout fout {ft} hold mark vfine 0 fine_line",
         "Cw_cout cout 0 1f",
         "",
-        "* snapshot flops on the taps: 2 fF, under the 4 fF of the loop deck; with 4 fF the",
-        "* carry's return at ss_hot lost an edge (see doc/failures.md), not traced yet",
+        "* snapshot flops on the taps, as the loop deck's",
     ]
-    lines += [f"Ctap{k} tap{k} 0 2f" for k in range(TAPS)]
+    lines += [f"xtap{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3" for k in range(TAPS)]
     lines += [
         "",
         "* next stage: inv_mux input",
@@ -178,16 +212,19 @@ def deck(env, vdd, segments, times, stop, table):
         levels = [1 if segment[2] > i else 0 for segment in segments]
         lines.append(f"Vft{i} ft{i}_src 0 " + pwl(levels, times, vdd))
         lines.append(f"xbft{i} ft{i}_src 0 0 vdd vdd ft{i} sky130_fd_sc_hd__buf_2")
+    lines.append(f"Vhold hold_src 0 {hold_pwl(segments, times, vdd)}")
+    lines.append("xbhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2")
+    saved = " ".join(f"v({node})" for node in probes)
     lines += [
         "",
-        ".save v(cin) v(fout) v(vcoarse) v(vfine) i(vcoarse) i(vfine)",
+        f".save v(cin) v(fout) v(vcoarse) v(vfine) i(vcoarse) i(vfine) {saved}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         f"tran {MAX_STEP:.4e} {stop:.5e} 0 {MAX_STEP:.4e}",
         "rusage time",
-        f"wrdata {table} v(cin) v(fout) v(vcoarse) v(vfine) i(vcoarse) i(vfine)",
+        f"wrdata {table} v(cin) v(fout) v(vcoarse) v(vfine) i(vcoarse) i(vfine) {saved}",
         "quit",
         ".endc",
         ".end",
@@ -261,6 +298,57 @@ def measure(table, vdd, segments, times, stop):
     return result
 
 
+def carry_windows(segments, times, stop):
+    """(start, stop) of each carry and its return: from the carry's change to the end of the return."""
+    ends = list(times[1:]) + [stop]
+    windows = []
+    for index, segment in enumerate(segments):
+        if segment[0] == "carry":
+            if index + 1 >= len(segments) or segments[index + 1][0] != "return":
+                raise edges.EdgeError(f"carry segment {index} has no return after it")
+            windows.append((times[index], ends[index + 1]))
+    return windows
+
+
+def _interval_deviation(edge_times, period, start, stop):
+    """Stand-in for loopmeasure.largest_interval_deviation, with its contract."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if not (np.isfinite(period) and period > 0):
+        raise loopmeasure.MeasureError("period must be positive")
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise loopmeasure.MeasureError("the window must run forward between finite times")
+    if edge_times.ndim != 1 or not np.all(np.isfinite(edge_times)):
+        raise loopmeasure.MeasureError("edges must be a 1-D array of finite times")
+    if np.any(np.diff(edge_times) <= 0):
+        raise loopmeasure.MeasureError("edges are not in increasing order")
+    inside = edge_times[(edge_times >= start) & (edge_times <= stop)]
+    if inside.size < 2:
+        raise loopmeasure.MeasureError(f"{inside.size} edge(s) in the window: no interval to judge")
+    intervals = np.diff(inside)
+    if np.any((intervals <= 0.5 * period) | (intervals >= 1.5 * period)):
+        raise loopmeasure.MeasureError("an interval of under half or over one and a half periods: "
+                                       "a lost or extra edge")
+    return float(np.max(np.abs(intervals - period)))
+
+
+interval_deviation = getattr(loopmeasure, "largest_interval_deviation", _interval_deviation)
+
+
+def carry_displacement(output_edges, windows, fine_step):
+    """Largest CLK_OUT interval deviation from T over the carry windows, both polarities, in fine steps.
+
+    output_edges holds the line output's rising and the falling crossings; a seamless carry moves
+    an edge by |coarse step - M fine steps|, an unaligned one by about a coarse step.
+    """
+    if not (np.isfinite(fine_step) and fine_step > 0):
+        raise edges.EdgeError("the fine step must be positive")
+    if not windows or len(output_edges) != 2:
+        raise edges.EdgeError("no carry window, or not both edge polarities")
+    largest = max(interval_deviation(crossings, PERIOD, start, stop)
+                  for crossings in output_edges for start, stop in windows)
+    return largest / fine_step
+
+
 def powers(table, segments, times, stop):
     """Mean power of each line over the last whole period of each held code."""
     ends = list(times[1:]) + [stop]
@@ -299,9 +387,14 @@ def main():
     first = {"rise": {}, "fall": {}}
     carry = {"rise": [], "fall": []}
     power = {}
+    carry_edges = []
     for name, (segments, times, stop) in schedule.items():
         table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
         measured = measure(table, vdd, segments, times, stop)
+        windows = carry_windows(segments, times, stop)
+        if windows:
+            output = [edges.crossings(table["time"], table["v(fout)"], vdd / 2, rising) for rising in (True, False)]
+            carry_edges.append((output, windows))
         watts = powers(table, segments, times, stop) * 1e3
         for index, (label, coarse, fine, _, _, _) in enumerate(segments):
             key = (label, coarse, fine)
@@ -328,9 +421,10 @@ def main():
                 raise edges.EdgeError(f"{edge}: a step of half a period or more: edges were paired wrongly")
         fine_spans.append(fine[FINE_BITS] - fine[0])
         coarse_steps.append(np.max(coarse_step))
-        longest = delay[edge][("step", LAST, FINE_BITS)]
         high = delay[edge][("supply_high", LAST, FINE_BITS)]
         low = delay[edge][("supply_low", LAST, FINE_BITS)]
+        # the tone's two extremes sit either side of vdd, equally
+        longest = (high + low) / 2
         print(f"{edge}: delay at 0/0 {fine[0]:.1f} ps, at {LAST}/{FINE_BITS} {longest:.1f} ps, coarse steps "
               f"{np.min(coarse_step):.1f} to {np.max(coarse_step):.1f} ps, fine span {fine_spans[-1]:.1f} ps",
               flush=True)
@@ -352,6 +446,17 @@ def main():
             figures[name] = min(figures.get(name, np.inf), value)
     figures["fine_over_coarse"] = min(fine_spans) / max(coarse_steps)
 
+    # carries: every CLK_OUT interval against T, in the mean fine step
+    fine_step = float(np.mean(fine_spans)) / FINE_BITS
+    if not carry_edges:
+        fail("no run holds a carry")
+    try:
+        figures["carry_displacement_fine_steps"] = max(carry_displacement(output, windows, fine_step * 1e-12)
+                                                       for output, windows in carry_edges)
+    except loopmeasure.MeasureError as error:
+        fail(f"carry segments: {error}")
+    print(f"carry ratio M {CARRY_RATIO[corner]}, mean fine step {fine_step:.2f} ps", flush=True)
+
     print("coarse power by CT at FT 0, mW: " + " ".join(f"{key[1]}:{power[key][0]:.3f}" for key in sweep_keys),
           flush=True)
     print("fine power by FT at CT 0, mW: " + " ".join(f"{f}:{power[key][1]:.3f}" for f, key in fine_keys.items()),
@@ -369,6 +474,7 @@ def main():
 
     for name in ("coarse_step_max_ps", "coarse_step_min_ps", "coarse_span_ps", "total_span_ps",
                  "fine_over_coarse", "supply_jitter_pp_ps", "fine_settle_ps", "carry_error_ps",
+                 "carry_displacement_fine_steps",
                  "coarse_power_mw", "fine_power_mw"):
         value = figures[name]
         if not np.isfinite(value):

@@ -61,7 +61,7 @@ class Segment:
 def code_sources(segments, vddx):
     """PWL sources for the controller's outputs in the open-loop runs, each through a kit buffer."""
     lines = []
-    names = deck.bus("ct", deck.N_CT) + deck.bus("ft", deck.N_FT) + ["inv", "off", "tdc", "fb_clr"]
+    names = deck.bus("ct", deck.N_CT) + deck.bus("ft", deck.N_FT) + ["inv", "off", "tdc", "fb_clr", "fhold"]
     starts = segment_starts(segments)
     for name in names:
         levels = []

@@ -356,7 +356,7 @@ def fine_step(env):
         "xdrive_n line_in clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xdrive_p line_in clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Cw_line_in line_in 0 1f",
-        f"xfine line_in line_out {ft} vdd 0 fine_line",
+        f"xfine line_in line_out {ft} 0 0 vdd 0 fine_line",
         "xnext_n next line_out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "xnext_p next line_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
         "Cw_line_out line_out 0 1f",

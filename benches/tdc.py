@@ -111,7 +111,7 @@ def build(vdd, header, netlist):
         "xrx_ref pad_ref ref vdd vss rx",
         "xrx_fb pad_fb fb vdd vss rx",
         "* coarse line in TDC mode",
-        f"xline ref out fb {' '.join(['vss'] * 28)} vdd {taps} vdd vss coarse_line",
+        f"xline ref out fb {' '.join(['vss'] * 28)} vdd {taps} mark vdd vss coarse_line",
         "cout out vss 5f",
         "* snapshot: one armed REF edge; db at a NAND-shaped self-biased threshold",
         f"varm_c arm_c 0 {windows_pwl(arm_c, vdd)}",

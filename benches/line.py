@@ -23,8 +23,9 @@ STARTUP_CYCLES = 2
 CHANGE_PHASE = 0.6
 SKIP = 1.3
 
-# Halving this step moved no figure by more than a tenth of its margin at tt (see the datasheet).
-MAX_STEP = float(os.environ.get("LINE_MAX_STEP", "20e-12"))
+# At 20 ps the ff_cold sweep spread a held delay by 2.5 ps, over SETTLE_TOLERANCE; the halving
+# check of this step is still to be run (see the datasheet).
+MAX_STEP = float(os.environ.get("LINE_MAX_STEP", "10e-12"))
 
 # The last two edges of each polarity at a held code must agree within this; a code change that
 # an edge missed moves it by a whole step (10 ps or more).
@@ -49,7 +50,7 @@ HOLD_LAG = 8 * PERIOD
 CARRY_LABELS = ("carry", "return")
 
 # Fine steps in a coarse step (the controller's M) for the carry segments.
-CARRY_RATIO = {"tt": 8, "ss_hot": 10, "ff_cold": 7}
+CARRY_RATIO = {"tt": 8, "ss_hot": 9, "ff_cold": 7}
 
 # The tt loop deck read CLK_FB 525 ps after CLK_IN with every code at 0, so the loop locks with
 # 725 ps added by the lines (the shorter of the two solutions the decoder may take).

@@ -47,6 +47,23 @@ by the crossing handshake, about 3 reg_clk plus 3 controller cycles.
 A carry happens in tracking when the fine code sits at an end and the detector still asks for
 more delay (or less): CT moves by one and FT by M the other way, on the same controller edge.
 
+## Seamless carry
+
+A carry moves CT by one cell and FT by M the other way on one controller edge. The switched cell
+takes its new select at the first fall of its own input after the update, so the edges already
+between that cell and the fine line must keep the old FT, and the first edge of the new path must
+find the new one. The coarse line carries a copy of its return nands, driven by the cell selects
+and loaded like the return nodes; every select change launches one edge in it, which reaches the
+fine line on `mark` about d_sw - N (carry up) or d_sw - 3N (carry down) behind the last old edge,
+where d_sw is the cell's retiming (326 to 355 ps at tt) and N a return nand's delay (50 to 60 ps at
+tt). The controller raises `hold` a controller cycle before a carry and drops it a cycle after;
+while it is high the fine line's latches open only on a short pulse made from each edge of `mark`,
+and while it is low they follow FT at once. Idle loads hang on shadow nodes that swing with the
+loaded nodes, so a latch may switch at either input level. The carry down leaves the narrower
+window, about T/2 - 2N between the last old edge leaving n2 and the first new edge reaching n1, and
+so sets the pulse's delay. The copy tracks the return path within 0.5 % at CT 26 and 3.6 % at CT 13
+(doc/failures.md gives the measured timing).
+
 ## Closed-loop bench
 
 The loop bench (`signoff sim signoff/okaskew.toml loop --corner CORNER`) runs the tracking path on
@@ -123,6 +140,31 @@ times the longest delay through the lines, so each edge sees a constant supply. 
 figures are the same as in the CI runs of commits 91a7a55 and 12aebc0: the lines and the line bench
 did not change since.
 
+The line bench with the marker (commit of this text; 4 fF taps, 20 ps maximum step with bypass,
+schematic; `signoff sim signoff/okaskew.toml line --corner tt` and ff_cold, and the holds run of
+the same deck at ss_hot with M 9) gave:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| coarse step, smallest to largest | 109.4 to 147.8 ps | 154.7 to 191.6 ps | 79.9 to 116.5 ps |
+| coarse step at CT 13 to 14, rising / falling edge | 114.1 / 146.8 ps | 166.2 / 190.8 ps | 84.7 / 108.9 ps |
+| coarse step at CT 26 to 27, rising / falling edge | 147.5 / 113.0 ps | 191.3 / 165.5 ps | 114.6 / 83.6 ps |
+| fine span, rising / falling edge | 266.3 / 287.1 ps | 345.5 / 313.3 ps | 198.9 / 230.3 ps |
+| fine span over the largest coarse step | 1.80 | 1.64 | 1.71 |
+| coarse span | 3492 ps | 4794 ps | 2624 ps |
+| carry ratio M used | 8 | 9 | 7 |
+| carry at CT 13, largest CLK_OUT interval deviation | 0.80 fine steps | 2.13 fine steps | 0.71 fine steps |
+| carry at CT 26, largest CLK_OUT interval deviation | 1.98 fine steps | 3.45 fine steps | 2.02 fine steps |
+| CPU | 1295 s, three runs | 413 s, holds run alone | |
+
+Every step is monotonic. The carry's floor is the coarse step's own difference between rising and
+falling edges (about 33 ps at tt, 25 ps at ss_hot and 24 to 31 ps at ff_cold), half of which one
+integer M cannot remove; the rest (6 to 9 ps at CT 26) is the write landing on the edge of its
+window; at ss_hot the carry down at CT 26 moved one edge alone by 71 ps, so the write still lands
+inside an edge there and the pulse must come earlier. At 20 ps the ff_cold coarse sweep failed the bench's 2 ps settling check (2.51 ps), so its
+figures above come from the same run's tables read with the bench's own functions, and the
+carry_displacement_line row stays open (a limit of 1.5 fine steps).
+
 ![coarse line tuning](tuning_curve.png)
 
 ## Specification rows
@@ -195,11 +237,10 @@ loop_time_step.
 
 ## Known limits of this cut
 
-- A carry displaces one CLK_OUT edge by about a coarse step, because the fine line retimes FT on
-  its own input and so can take the new FT an edge before the coarse line takes the new CT. In the
-  loop bench the carry up gives a phase of 37.0 % of T at tt, and at ss_hot (INV 1) the carry down
-  gives one of 25.0 % and the carry up one of 36.3 %: the glitches that no_glitch counts. Not
-  mended yet (R9).
+- A carry now moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
+  above), but the coarse step differs by 24 to 33 ps between rising and falling edges, so the line
+  bench's carry at CT 26 reads about 2 fine steps against the 1.5 allowed. The loop bench has not
+  run with the marker yet.
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).

@@ -184,12 +184,52 @@ three periods after a coarse step at ss_hot, because the loaded nodes do not fin
 half a period. The loop samples its detector once every 8 periods, so this does not disturb
 tracking. The line bench measures it as its own figure instead of stopping on it.
 
-## Carry: one edge is displaced by about a coarse step (open)
+## Carry: edges between the switched cell and the fine line took the new FT with the old CT
 A carry (CT c to c+1 with FT 16 to 16 - M at one instant, and back) displaced one CLK_OUT edge by
-120.5 ps at tt, 79.5 ps at ff_cold and about 220 ps at ss_hot in the line bench. The fine line
-retimes FT on its own input, so edges that entered the coarse line with the old CT reach the fine
-line after the new FT. Not mended yet: the fine line's retiming must be keyed to the edge that
-crossed the switched coarse cell.
+120.5 ps at tt, 79.5 ps at ff_cold and about 220 ps at ss_hot in the line bench. Cell c takes its
+new select at the first fall F0 of its input after the update, and the first edge of the new path
+is the next rise E1 there, but the fine line took FT whenever its own input rested low, so every
+edge already between cell c and the fine line left with the old CT and the new FT, and for half of
+all carries E1 reached the fine line while its input was high and its latches were shut.
+Fix: a marker runs back through a copy of the return nands, driven by the cell selects, and its
+edge at the fine line opens the latches for a short pulse. While hold is high (a controller cycle
+before a carry to a cycle after) the latches open on that pulse alone, and every idle load hangs
+on a shadow node that swings with its own node, so a latch may switch at either input level.
+
+The timing argument, with N a return nand's delay and d_sw the retiming from F0 to the new select:
+F0 reaches the return node r(c) 2N after cell c's input (carry up) or 4N (carry down), and E1
+reaches it T/2 + 4N or T/2 + 2N after. The marker leaves its own stage d_sw + N after F0, so it
+trails F0 by d_sw - N (up) or d_sw - 3N (down) all the way to the fine line. The write must fall
+after F0 has left n1 and n2 and before E1 reaches n1: a window of about T/2 + 2N (up) or T/2 - 2N
+(down) after F0, so the carry down sets the detector's delay. Measured in short carry decks built by
+the line bench's own deck function (coarse line of commit a9b405e, 10 ps maximum step, schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| d_sw, F0 to the new select | 326 to 355 ps | 429 to 459 ps | 251 to 277 ps |
+| F0 from cell c's input to r(c), up / down | 99 / 242 ps | 137 / 326 ps | 74 / 186 ps |
+| E1 after F0 at r(c), up / down | 752 / 493 ps | 804 / 448 ps | 719 / 525 ps |
+| marker after F0 at r(c), up / down | 325 / 166 ps | 420 / 205 ps | 254 / 132 ps |
+| marker against the return path, c = 26 | 3.8 to 7.7 ps early over 1666 to 2298 ps | | |
+| marker against the return path, c = 13 | 0.8 to 21.8 ps early over 604 to 1137 ps | | |
+
+The copy tracks the return path within 0.5 % at c = 26 and 3.6 % at c = 13 (ff_cold), against a
+window of about 200 ps at ss_hot for the carry down, so the detector's delay and the latch write
+decide the carry, not the copy.
+
+## fine_line: the first carry enable opened 450 ps after mark
+Four loaded inverters between mark and the write pulse put the enable 454 to 494 ps after mark at
+tt, 16 ps after E1 had reached the fine line: the edge took the old loads and the latches were only
+half written (carry deck at tt, 5 ps step). The pulse now starts two gates after mark.
+
+## fine_line: a pass-gate latch could not be written by a short pulse
+With the latches written through minimum pass gates against a ratioed keeper, writing a 1 took 214
+ps at tt and 291 ps at ss_hot from the enable to the latch output, so the pulse ended before some
+latches flipped, and the loads moved again when hold fell (a second displaced edge, 130 ps at tt).
+A long-L keeper's channel loaded the latch node, and the pass gate's pfet waited for the enable's
+complement. The latches are now set and reset by nfet stacks from ft and its complement: 68 to 115
+ps at tt, 101 to 151 ps at ss_hot and 45 to 86 ps at ff_cold (the fine line alone, mark from a kit
+buffer, schematic).
 
 ## window_pd: the data did not return low at ss_hot
 The replica's output stage fell through a 0.42 um nfet about 0.3 ns after its precharge, so the data

@@ -72,7 +72,7 @@ xtu_pb tout sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xre_na rout rin re_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the forward nand
 xre_nb re_m tin vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as re_na
 xre_pa rout rin vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as fw_pa
-xre_pb rout tin vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as fw_pa
+xre_pb rout tin vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ wider than re_pa: the turn nand's light load rises fast, so the step is equal for both edges
 
 * dummy nand: rin sees the load of fin; its output never toggles
 xdu_na du rin du_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 $ turn nand's nfet plus the clock inverter on fin

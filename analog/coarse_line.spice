@@ -86,7 +86,7 @@ xc27 tap26 f28 vdd tap27 t27 t27 vss vss vdd p26 p27 vdd vss coarse_cell
 xmk26_na mk26 vdd mk26_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the return nand
 xmk26_nb mk26_m p26 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the return nand
 xmk26_pa mk26 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the return nand
-xmk26_pb mk26 p26 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the return nand
+xmk26_pb mk26 p26 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ as the return nand
 xmd26_na md26 mk26 md26_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 $ next cell's dummy nand
 xmd26_nb md26_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off
 xmd26_pa md26 mk26 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ next cell's dummy nand
@@ -95,7 +95,7 @@ xmc26 mk26 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ as a tap's snapshot inpu
 xmk25_na mk25 mk26 mk25_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk25_nb mk25_m p25 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk25_pa mk25 mk26 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk25_pb mk25 p25 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk25_pb mk25 p25 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd25_na md25 mk25 md25_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd25_nb md25_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd25_pa md25 mk25 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -104,7 +104,7 @@ xmc25 mk25 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk24_na mk24 mk25 mk24_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk24_nb mk24_m p24 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk24_pa mk24 mk25 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk24_pb mk24 p24 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk24_pb mk24 p24 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd24_na md24 mk24 md24_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd24_nb md24_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd24_pa md24 mk24 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -113,7 +113,7 @@ xmc24 mk24 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk23_na mk23 mk24 mk23_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk23_nb mk23_m p23 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk23_pa mk23 mk24 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk23_pb mk23 p23 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk23_pb mk23 p23 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd23_na md23 mk23 md23_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd23_nb md23_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd23_pa md23 mk23 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -122,7 +122,7 @@ xmc23 mk23 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk22_na mk22 mk23 mk22_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk22_nb mk22_m p22 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk22_pa mk22 mk23 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk22_pb mk22 p22 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk22_pb mk22 p22 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd22_na md22 mk22 md22_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd22_nb md22_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd22_pa md22 mk22 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -131,7 +131,7 @@ xmc22 mk22 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk21_na mk21 mk22 mk21_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk21_nb mk21_m p21 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk21_pa mk21 mk22 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk21_pb mk21 p21 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk21_pb mk21 p21 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd21_na md21 mk21 md21_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd21_nb md21_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd21_pa md21 mk21 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -140,7 +140,7 @@ xmc21 mk21 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk20_na mk20 mk21 mk20_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk20_nb mk20_m p20 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk20_pa mk20 mk21 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk20_pb mk20 p20 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk20_pb mk20 p20 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd20_na md20 mk20 md20_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd20_nb md20_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd20_pa md20 mk20 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -149,7 +149,7 @@ xmc20 mk20 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk19_na mk19 mk20 mk19_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk19_nb mk19_m p19 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk19_pa mk19 mk20 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk19_pb mk19 p19 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk19_pb mk19 p19 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd19_na md19 mk19 md19_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd19_nb md19_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd19_pa md19 mk19 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -158,7 +158,7 @@ xmc19 mk19 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk18_na mk18 mk19 mk18_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk18_nb mk18_m p18 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk18_pa mk18 mk19 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk18_pb mk18 p18 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk18_pb mk18 p18 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd18_na md18 mk18 md18_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd18_nb md18_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd18_pa md18 mk18 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -167,7 +167,7 @@ xmc18 mk18 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk17_na mk17 mk18 mk17_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk17_nb mk17_m p17 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk17_pa mk17 mk18 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk17_pb mk17 p17 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk17_pb mk17 p17 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd17_na md17 mk17 md17_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd17_nb md17_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd17_pa md17 mk17 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -176,7 +176,7 @@ xmc17 mk17 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk16_na mk16 mk17 mk16_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk16_nb mk16_m p16 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk16_pa mk16 mk17 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk16_pb mk16 p16 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk16_pb mk16 p16 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd16_na md16 mk16 md16_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd16_nb md16_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd16_pa md16 mk16 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -185,7 +185,7 @@ xmc16 mk16 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk15_na mk15 mk16 mk15_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk15_nb mk15_m p15 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk15_pa mk15 mk16 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk15_pb mk15 p15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk15_pb mk15 p15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd15_na md15 mk15 md15_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd15_nb md15_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd15_pa md15 mk15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -194,7 +194,7 @@ xmc15 mk15 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk14_na mk14 mk15 mk14_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk14_nb mk14_m p14 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk14_pa mk14 mk15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk14_pb mk14 p14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk14_pb mk14 p14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd14_na md14 mk14 md14_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd14_nb md14_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd14_pa md14 mk14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -203,7 +203,7 @@ xmc14 mk14 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk13_na mk13 mk14 mk13_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk13_nb mk13_m p13 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk13_pa mk13 mk14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk13_pb mk13 p13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk13_pb mk13 p13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd13_na md13 mk13 md13_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd13_nb md13_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd13_pa md13 mk13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -212,7 +212,7 @@ xmc13 mk13 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk12_na mk12 mk13 mk12_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk12_nb mk12_m p12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk12_pa mk12 mk13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk12_pb mk12 p12 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk12_pb mk12 p12 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd12_na md12 mk12 md12_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd12_nb md12_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd12_pa md12 mk12 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -221,7 +221,7 @@ xmc12 mk12 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk11_na mk11 mk12 mk11_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk11_nb mk11_m p11 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk11_pa mk11 mk12 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk11_pb mk11 p11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk11_pb mk11 p11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd11_na md11 mk11 md11_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd11_nb md11_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd11_pa md11 mk11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -230,7 +230,7 @@ xmc11 mk11 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk10_na mk10 mk11 mk10_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk10_nb mk10_m p10 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk10_pa mk10 mk11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk10_pb mk10 p10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk10_pb mk10 p10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd10_na md10 mk10 md10_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd10_nb md10_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd10_pa md10 mk10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -239,7 +239,7 @@ xmc10 mk10 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk9_na mk9 mk10 mk9_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk9_nb mk9_m p9 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk9_pa mk9 mk10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk9_pb mk9 p9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk9_pb mk9 p9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd9_na md9 mk9 md9_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd9_nb md9_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd9_pa md9 mk9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -248,7 +248,7 @@ xmc9 mk9 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk8_na mk8 mk9 mk8_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk8_nb mk8_m p8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk8_pa mk8 mk9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk8_pb mk8 p8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk8_pb mk8 p8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd8_na md8 mk8 md8_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd8_nb md8_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd8_pa md8 mk8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -257,7 +257,7 @@ xmc8 mk8 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk7_na mk7 mk8 mk7_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk7_nb mk7_m p7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk7_pa mk7 mk8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk7_pb mk7 p7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk7_pb mk7 p7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd7_na md7 mk7 md7_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd7_nb md7_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd7_pa md7 mk7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -266,7 +266,7 @@ xmc7 mk7 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk6_na mk6 mk7 mk6_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk6_nb mk6_m p6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk6_pa mk6 mk7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk6_pb mk6 p6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk6_pb mk6 p6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd6_na md6 mk6 md6_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd6_nb md6_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd6_pa md6 mk6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -275,7 +275,7 @@ xmc6 mk6 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk5_na mk5 mk6 mk5_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk5_nb mk5_m p5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk5_pa mk5 mk6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk5_pb mk5 p5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk5_pb mk5 p5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd5_na md5 mk5 md5_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd5_nb md5_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd5_pa md5 mk5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -284,7 +284,7 @@ xmc5 mk5 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk4_na mk4 mk5 mk4_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk4_nb mk4_m p4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk4_pa mk4 mk5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk4_pb mk4 p4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk4_pb mk4 p4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd4_na md4 mk4 md4_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd4_nb md4_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd4_pa md4 mk4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -293,7 +293,7 @@ xmc4 mk4 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk3_na mk3 mk4 mk3_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk3_nb mk3_m p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk3_pa mk3 mk4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk3_pb mk3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk3_pb mk3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd3_na md3 mk3 md3_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd3_nb md3_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd3_pa md3 mk3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -302,7 +302,7 @@ xmc3 mk3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk2_na mk2 mk3 mk2_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk2_nb mk2_m p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk2_pa mk2 mk3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk2_pb mk2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk2_pb mk2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmd2_na md2 mk2 md2_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 xmd2_nb md2_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd2_pa md2 mk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
@@ -311,14 +311,14 @@ xmc2 mk2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 xmk1_na mk1 mk2 mk1_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk1_nb mk1_m p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk1_pa mk1 mk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmk1_pb mk1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmk1_pb mk1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 xmc1 mk1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 * marker join copies: mk0 as rin0 (its static input is p0, so a carry at cell 0 flips it too),
 * mark as out (cell 0's return nand with its turn input static)
 xmk0_na mk0 mk1 mk0_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the return join
 xmk0_nb mk0_m p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the return join
 xmk0_pa mk0 mk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the return join
-xmk0_pb mk0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ full width: p0 drives this gate at a carry from code 0
+xmk0_pb mk0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ full width: p0 drives this gate at a carry from code 0
 xmd0_na md0 mk0 md0_m vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 $ cell 0's dummy nand
 xmd0_nb md0_m vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off
 xmd0_pa md0 mk0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ cell 0's dummy nand

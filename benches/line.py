@@ -52,7 +52,8 @@ HOLD_LEAD = 8 * PERIOD
 HOLD_LAG = 8 * PERIOD
 CARRY_LABELS = ("carry", "return")
 
-# Fine steps in a coarse step (the controller's M) for the carry segments.
+# Fine steps in a coarse step (the controller's M) for the carry segments: plans() takes these
+# unless given one; the bench gives it the ratio its own sweep measured (carry_ratio).
 CARRY_RATIO = {"tt": 8, "ss_hot": 9, "ff_cold": 7}
 
 # The tt loop deck read CLK_FB 525 ps after CLK_IN with every code at 0, so the loop locks with
@@ -236,9 +237,8 @@ def deck(env, vdd, segments, times, stop, table, probes=()):
     return "\n".join(lines) + "\n"
 
 
-# Runs at once. Each ngspice holds about 1.7 GB with the kit's models, and CI runs the three
-# corners beside the closed loop, so the runs go one after another there.
-PARALLEL_RUNS = 1
+# Each ngspice holds about 1.7 GB with the kit's models, and CI runs the three corners beside the
+# closed loop, so the runs go one after another.
 
 
 def start(env, name, text):
@@ -353,6 +353,85 @@ def carry_displacement(output_edges, windows, fine_step):
     return largest / fine_step
 
 
+def carry_ratio(coarse_delays, fine_span):
+    """M as the controller's trial carry finds it: the sweep's mean coarse step in fine steps, rounded.
+
+    coarse_delays holds the delay at each coarse code at FT 0, fine_span the delay from FT 0 to
+    FT 16 at CT 0, both in s.
+    """
+    coarse = np.asarray(coarse_delays, dtype=float)
+    if coarse.ndim != 1 or coarse.size < 2 or not np.all(np.isfinite(coarse)):
+        raise edges.EdgeError("need two or more finite coarse delays")
+    if not (np.isfinite(fine_span) and fine_span > 0):
+        raise edges.EdgeError("the fine span must be positive")
+    step = (coarse[-1] - coarse[0]) / (coarse.size - 1)
+    if step <= 0:
+        raise edges.EdgeError("the coarse delays do not grow")
+    return int(round(step / (fine_span / FINE_BITS)))
+
+
+def sweep_ratio(env, vdd, schedule):
+    """carry_ratio from the two sweep runs, both edge polarities averaged."""
+    steady = {}
+    for name in ("sweep_low", "sweep_high"):
+        segments, times, stop = schedule[name]
+        table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
+        measured = measure(table, vdd, segments, times, stop)
+        for index, segment in enumerate(segments):
+            steady[segment[:3]] = np.mean([measured[edge][0][index] for edge in measured])
+    coarse = [steady[("coarse", c, 0)] for c in range(COARSE_CELLS)]
+    return carry_ratio(coarse, steady[("fine", 0, FINE_BITS)] - steady[("coarse", 0, 0)])
+
+
+def write_timing(table, vdd, segments, times, stop):
+    """Where each carry's write pulse lands on the fine line's loaded nodes.
+
+    For every carry and return segment: the first rise of the latch enable inside the hold window,
+    the fall after it, the last crossing of n2 before the rise (the last old edge leaving the
+    loaded nodes) and the first crossing of n1 after the fall (the first new edge arriving). Gives
+    (label, coarse code, rise less the old edge, new edge less the fall, new edge less the old), in s.
+    """
+    for column in ("time",) + tuple(f"v({node})" for node in WRITE_PROBES):
+        if column not in table:
+            raise edges.EdgeError(f"table lacks {column}")
+    t = table["time"]
+    en, n1, n2 = (table[f"v({node})"] for node in WRITE_PROBES)
+    rises = edges.crossings(t, en, vdd / 2, rising=True)
+    falls = edges.crossings(t, en, vdd / 2, rising=False)
+    n1_edges = np.sort(np.concatenate([edges.crossings(t, n1, vdd / 2, rising) for rising in (True, False)]))
+    n2_edges = np.sort(np.concatenate([edges.crossings(t, n2, vdd / 2, rising) for rising in (True, False)]))
+    windows = hold_windows(segments, times)
+    ends = list(times[1:]) + [stop]
+    result = []
+    for index, segment in enumerate(segments):
+        if segment[0] not in CARRY_LABELS:
+            continue
+        held = [(rise, fall) for rise, fall in windows if rise <= times[index] < fall]
+        if not held:
+            raise edges.EdgeError(f"segment {index} ({segment[0]}) lies outside every hold window")
+        low, high = max(times[index], held[0][0] + 0.1e-9), min(ends[index], held[0][1])
+        pulse = rises[(rises > low) & (rises < high)]
+        if pulse.size == 0:
+            raise edges.EdgeError(f"no write pulse in segment {index} ({segment[0]} to {segment[1]}/{segment[2]})")
+        rise = pulse[0]
+        after = falls[falls > rise]
+        old = n2_edges[n2_edges < rise]
+        new = n1_edges[n1_edges > (after[0] if after.size else np.inf)]
+        if after.size == 0 or old.size == 0 or new.size == 0:
+            raise edges.EdgeError(f"segment {index}: the write pulse has no end, or no edge before or after it")
+        result.append((segment[0], segment[1], rise - old[-1], new[0] - after[0], new[0] - old[-1]))
+    if not result:
+        raise edges.EdgeError("no carry segment to time")
+    return result
+
+
+def smallest_write_margin(timings):
+    """Smallest of the two margins over every write, in s."""
+    if not timings:
+        raise edges.EdgeError("no write timings")
+    return float(min(min(timing[2], timing[3]) for timing in timings))
+
+
 def powers(table, segments, times, stop):
     """Mean power of each line over the last whole period of each held code."""
     ends = list(times[1:]) + [stop]
@@ -371,18 +450,23 @@ def main():
     if corner not in ESTIMATE:
         fail(f"no delay estimate for corner {corner}")
     vdd = float(os.environ.get("SIGNOFF_VDD") or {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}[corner])
-    runs, schedule = {}, {}
+    schedule = {}
     wall = time.time()
-    for name, segments in plans(corner).items():
+
+    def run(name, segments):
         times, stop = change_times(segments)
         schedule[name] = (segments, times, stop)
         print(f"line bench at {corner}, vdd {vdd} V, run {name}: {len(segments)} held codes at "
               f"{1e-6 / PERIOD:.0f} MHz, {stop * 1e9:.0f} ns, maximum step {MAX_STEP * 1e12:g} ps", flush=True)
         probes = WRITE_PROBES if any(segment[0] in CARRY_LABELS for segment in segments) else ()
-        runs[name] = start(env, name, deck(env, vdd, segments, times, stop, name + ".txt", probes))
-        if len(runs) % PARALLEL_RUNS == 0:
-            finish(env, runs)
-    finish(env, runs)
+        finish(env, {name: start(env, name, deck(env, vdd, segments, times, stop, name + ".txt", probes))})
+
+    # the sweeps first: the carries use the ratio they measure, as the controller's trial carry does
+    sweeps = plans(corner)
+    for name in ("sweep_low", "sweep_high"):
+        run(name, sweeps[name])
+    ratio = sweep_ratio(env, vdd, schedule)
+    run("holds", plans(corner, ratio)["holds"])
     usage = os.times()
     print(f"runs took {time.time() - wall:.0f} s wall, {usage.children_user + usage.children_system:.0f} s "
           "of CPU in all", flush=True)
@@ -393,11 +477,19 @@ def main():
     carry = {"rise": [], "fall": []}
     power = {}
     carry_edges = []
+    write_timings = []
     for name, (segments, times, stop) in schedule.items():
         table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
         measured = measure(table, vdd, segments, times, stop)
         windows = carry_windows(segments, times, stop)
         if windows:
+            timings = write_timing(table, vdd, segments, times, stop)
+            write_timings += timings
+            for label, code, early, late, window in timings:
+                direction = "up" if label == "carry" else "down"
+                print(f"write, carry {direction} at CT {code}: enable rises {early * 1e12:.1f} ps after the last "
+                      f"old edge at n2, falls {late * 1e12:.1f} ps before the first new edge at n1 (window "
+                      f"{window * 1e12:.1f} ps)", flush=True)
             output = [edges.crossings(table["time"], table["v(fout)"], vdd / 2, rising) for rising in (True, False)]
             carry_edges.append((output, windows))
         watts = powers(table, segments, times, stop) * 1e3
@@ -460,7 +552,8 @@ def main():
                                                        for output, windows in carry_edges)
     except loopmeasure.MeasureError as error:
         fail(f"carry segments: {error}")
-    print(f"carry ratio M {CARRY_RATIO[corner]}, mean fine step {fine_step:.2f} ps", flush=True)
+    print(f"carry ratio M {ratio} (from the sweep), mean fine step {fine_step:.2f} ps", flush=True)
+    figures["write_margin_ps"] = smallest_write_margin(write_timings) * 1e12
 
     print("coarse power by CT at FT 0, mW: " + " ".join(f"{key[1]}:{power[key][0]:.3f}" for key in sweep_keys),
           flush=True)
@@ -479,7 +572,7 @@ def main():
 
     for name in ("coarse_step_max_ps", "coarse_step_min_ps", "coarse_span_ps", "total_span_ps",
                  "fine_over_coarse", "supply_jitter_pp_ps", "fine_settle_ps", "carry_error_ps",
-                 "carry_displacement_fine_steps",
+                 "carry_displacement_fine_steps", "write_margin_ps",
                  "coarse_power_mw", "fine_power_mw"):
         value = figures[name]
         if not np.isfinite(value):

@@ -92,3 +92,75 @@ def test_hold_window_that_does_not_fit_fails():
     times, _ = line.change_times(segments)
     with pytest.raises(ValueError):
         line.hold_windows(segments, times)
+
+
+def test_carry_ratio_known_answer():
+    coarse = np.arange(28) * 130e-12 + 450e-12
+    assert line.carry_ratio(coarse, 16 * 17e-12) == 8
+    assert line.carry_ratio(coarse, 16 * 8.5e-12) == 15
+
+
+@pytest.mark.parametrize("coarse, span", [([1e-9], 2.7e-10), (np.arange(28) * -1e-10, 2.7e-10),
+                                          (np.arange(28) * 1e-10, 0.0), ([1e-9, np.nan, 1.2e-9], 2.7e-10)])
+def test_carry_ratio_garbled_fails(coarse, span):
+    with pytest.raises(edges.EdgeError):
+        line.carry_ratio(coarse, span)
+
+
+WRITE_SEGMENTS = [("step", 13, 16, 0, 3, 10), ("carry", 14, 8, 0, 3, 7), ("return", 13, 16, 0, 3, 10),
+                  ("supply_high", 27, 16, 0, 2, 8)]
+
+
+def ramps(t, toggles, start, vdd, edge=10e-12):
+    """A level that starts at start and toggles at each time, each crossing vdd/2 at that time."""
+    points, levels, level = [0.0], [start], start
+    for when in toggles:
+        points += [when - edge / 2, when + edge / 2]
+        levels += [level, vdd - level]
+        level = vdd - level
+    points.append(t[-1])
+    levels.append(level)
+    return np.interp(t, points, levels)
+
+
+def write_table(pulses, vdd=1.8):
+    """(old edge before, pulse width, new edge after) for the carry and the return, from each change + 2 ns."""
+    times, stop = line.change_times(WRITE_SEGMENTS)
+    (rise, fall), = line.hold_windows(WRITE_SEGMENTS, times)
+    t = np.arange(0.0, stop, 1e-12)
+    en_toggles, n1_toggles, n2_toggles = [rise], [], []
+    for index, (before, width, after) in zip((1, 2), pulses):
+        up = times[index] + 2e-9
+        en_toggles += [up, up + width]
+        n2_toggles.append(up - before)
+        n1_toggles.append(up + width + after)
+    en_toggles.append(fall)
+    table = {"time": t, "v(xfine.en)": ramps(t, en_toggles, vdd, vdd),
+             "v(xfine.n1)": ramps(t, n1_toggles, 0.0, vdd), "v(xfine.n2)": ramps(t, n2_toggles, 0.0, vdd)}
+    return table, times, stop
+
+
+def test_write_timing_known_answer_and_smallest_either_order():
+    table, times, stop = write_table([(200e-12, 150e-12, 250e-12), (120e-12, 150e-12, 90e-12)])
+    timings = line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)
+    assert [timing[:2] for timing in timings] == [("carry", 14), ("return", 13)]
+    assert timings[0][2:] == pytest.approx((200e-12, 250e-12, 600e-12), abs=1e-13)
+    assert timings[1][2:] == pytest.approx((120e-12, 90e-12, 360e-12), abs=1e-13)
+    assert line.smallest_write_margin(timings) == pytest.approx(90e-12, abs=1e-13)
+    table, times, stop = write_table([(95e-12, 150e-12, 300e-12), (220e-12, 150e-12, 180e-12)])
+    assert line.smallest_write_margin(line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)) == \
+        pytest.approx(95e-12, abs=1e-13)
+
+
+def test_write_timing_missing_probe_or_pulse_fails():
+    table, times, stop = write_table([(200e-12, 150e-12, 250e-12), (120e-12, 150e-12, 90e-12)])
+    lacking = dict(table)
+    del lacking["v(xfine.n2)"]
+    with pytest.raises(edges.EdgeError):
+        line.write_timing(lacking, 1.8, WRITE_SEGMENTS, times, stop)
+    (rise, fall), = line.hold_windows(WRITE_SEGMENTS, times)
+    flat = dict(table, **{"v(xfine.en)": ramps(table["time"], [rise, fall], 1.8, 1.8)})
+    with pytest.raises(edges.EdgeError):
+        line.write_timing(flat, 1.8, WRITE_SEGMENTS, times, stop)
+    with pytest.raises(edges.EdgeError):
+        line.smallest_write_margin([])

@@ -269,6 +269,16 @@ def finish(env, runs):
         fail("; ".join(failures))
 
 
+def after_first_input(start, stop):
+    """Output crossings after the first input crossing: from the DC start the output may settle
+    through vdd/2 once before any edge has entered (seen at ff_cold, CT 16), which no input made."""
+    start = np.asarray(start, dtype=float)
+    stop = np.asarray(stop, dtype=float)
+    if start.size == 0:
+        raise edges.EdgeError("no input edge")
+    return stop[stop > start[0]]
+
+
 def measure(table, vdd, segments, times, stop):
     """Settled delay of each held code, and the first taken edge less it, for both edges.
 
@@ -285,7 +295,8 @@ def measure(table, vdd, segments, times, stop):
     # the clock driver inverts, so cin's rising edge is the line's rising input
     for edge, rising in (("rise", True), ("fall", False)):
         start = edges.crossings(t, table["v(cin)"], vdd / 2, rising=rising)
-        delay = edges.paired_delays(start, edges.crossings(t, table["v(fout)"], vdd / 2, rising=rising))
+        delay = edges.paired_delays(start, after_first_input(start, edges.crossings(t, table["v(fout)"], vdd / 2,
+                                                                                     rising=rising)))
         steady, first, carry = [], [], []
         for index, segment in enumerate(segments):
             begin = STARTUP_CYCLES * PERIOD if index == 0 else times[index] + SKIP * PERIOD

@@ -164,3 +164,12 @@ def test_write_timing_missing_probe_or_pulse_fails():
         line.write_timing(flat, 1.8, WRITE_SEGMENTS, times, stop)
     with pytest.raises(edges.EdgeError):
         line.smallest_write_margin([])
+
+
+def test_output_before_the_first_input_is_dropped():
+    start = np.array([0.7e-9, 1.95e-9, 3.2e-9])
+    stop = np.array([0.05e-9, 2.6e-9, 3.9e-9])
+    assert list(line.after_first_input(start, stop)) == [2.6e-9, 3.9e-9]
+    assert list(line.after_first_input(start, stop[1:])) == [2.6e-9, 3.9e-9]
+    with pytest.raises(edges.EdgeError):
+        line.after_first_input(np.array([]), stop)

@@ -398,9 +398,10 @@ def write_timing(table, vdd, segments, times, stop):
     """Where each carry's write pulse lands on the fine line's loaded nodes.
 
     For every carry and return segment: the first rise of the latch enable inside the hold window,
-    the fall after it, the last crossing of n2 before the rise (the last old edge leaving the
-    loaded nodes) and the first crossing of n1 after the fall (the first new edge arriving). Gives
-    (label, coarse code, rise less the old edge, new edge less the fall, new edge less the old), in s.
+    the last crossing of n2 before it (the last old edge leaving the loaded nodes) and the first
+    crossing of n1 after it (the first new edge arriving); the latches must be written between
+    them. Gives (label, coarse code, rise less the old edge, new edge less the rise, new edge less
+    the old), in s.
     """
     for column in ("time",) + tuple(f"v({node})" for node in WRITE_PROBES):
         if column not in table:
@@ -425,12 +426,11 @@ def write_timing(table, vdd, segments, times, stop):
         if pulse.size == 0:
             raise edges.EdgeError(f"no write pulse in segment {index} ({segment[0]} to {segment[1]}/{segment[2]})")
         rise = pulse[0]
-        after = falls[falls > rise]
         old = n2_edges[n2_edges < rise]
-        new = n1_edges[n1_edges > (after[0] if after.size else np.inf)]
-        if after.size == 0 or old.size == 0 or new.size == 0:
+        new = n1_edges[n1_edges > rise]
+        if falls[falls > rise].size == 0 or old.size == 0 or new.size == 0:
             raise edges.EdgeError(f"segment {index}: the write pulse has no end, or no edge before or after it")
-        result.append((segment[0], segment[1], rise - old[-1], new[0] - after[0], new[0] - old[-1]))
+        result.append((segment[0], segment[1], rise - old[-1], new[0] - rise, new[0] - old[-1]))
     if not result:
         raise edges.EdgeError("no carry segment to time")
     return result
@@ -499,7 +499,7 @@ def main():
             for label, code, early, late, window in timings:
                 direction = "up" if label == "carry" else "down"
                 print(f"write, carry {direction} at CT {code}: enable rises {early * 1e12:.1f} ps after the last "
-                      f"old edge at n2, falls {late * 1e12:.1f} ps before the first new edge at n1 (window "
+                      f"old edge at n2 and {late * 1e12:.1f} ps before the first new edge at n1 (window "
                       f"{window * 1e12:.1f} ps)", flush=True)
             output = [edges.crossings(table["time"], table["v(fout)"], vdd / 2, rising) for rising in (True, False)]
             carry_edges.append((output, windows))

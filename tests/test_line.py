@@ -144,10 +144,10 @@ def test_write_timing_known_answer_and_smallest_either_order():
     table, times, stop = write_table([(200e-12, 150e-12, 250e-12), (120e-12, 150e-12, 90e-12)])
     timings = line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)
     assert [timing[:2] for timing in timings] == [("carry", 14), ("return", 13)]
-    assert timings[0][2:] == pytest.approx((200e-12, 250e-12, 600e-12), abs=1e-13)
-    assert timings[1][2:] == pytest.approx((120e-12, 90e-12, 360e-12), abs=1e-13)
-    assert line.smallest_write_margin(timings) == pytest.approx(90e-12, abs=1e-13)
-    table, times, stop = write_table([(95e-12, 150e-12, 300e-12), (220e-12, 150e-12, 180e-12)])
+    assert timings[0][2:] == pytest.approx((200e-12, 400e-12, 600e-12), abs=1e-13)
+    assert timings[1][2:] == pytest.approx((120e-12, 240e-12, 360e-12), abs=1e-13)
+    assert line.smallest_write_margin(timings) == pytest.approx(120e-12, abs=1e-13)
+    table, times, stop = write_table([(220e-12, 150e-12, 300e-12), (95e-12, 150e-12, 180e-12)])
     assert line.smallest_write_margin(line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)) == \
         pytest.approx(95e-12, abs=1e-13)
 

@@ -140,30 +140,41 @@ times the longest delay through the lines, so each edge sees a constant supply. 
 figures are the same as in the CI runs of commits 91a7a55 and 12aebc0: the lines and the line bench
 did not change since.
 
-The line bench with the marker (commit of this text; 4 fF taps, 20 ps maximum step with bypass,
-schematic; `signoff sim signoff/okaskew.toml line --corner tt` and ff_cold, and the holds run of
-the same deck at ss_hot with M 9) gave:
+The line bench with the marker and the balanced return nand (circuits of commit 761ddd8; each tap
+loaded with 4 fF as in the loop deck, a cap_mim_m3_1 of 1.3 x 1.3 um, which settles the tap load;
+20 ps maximum step with bypass; schematic; `signoff sim signoff/okaskew.toml line --corner C` at
+tt and ss_hot; at ff_cold the same command stopped on an output crossing before the first input
+edge, and its figures are that run's tables read with the bench's code of commit 816cc6e) gave:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| coarse step, smallest to largest | 109.4 to 147.8 ps | 154.7 to 191.6 ps | 79.9 to 116.5 ps |
-| coarse step at CT 13 to 14, rising / falling edge | 114.1 / 146.8 ps | 166.2 / 190.8 ps | 84.7 / 108.9 ps |
-| coarse step at CT 26 to 27, rising / falling edge | 147.5 / 113.0 ps | 191.3 / 165.5 ps | 114.6 / 83.6 ps |
-| fine span, rising / falling edge | 266.3 / 287.1 ps | 345.5 / 313.3 ps | 198.9 / 230.3 ps |
-| fine span over the largest coarse step | 1.80 | 1.64 | 1.71 |
-| coarse span | 3492 ps | 4794 ps | 2624 ps |
-| carry ratio M used | 8 | 9 | 7 |
-| carry at CT 13, largest CLK_OUT interval deviation | 0.80 fine steps | 2.13 fine steps | 0.71 fine steps |
-| carry at CT 26, largest CLK_OUT interval deviation | 1.98 fine steps | 3.45 fine steps | 2.02 fine steps |
-| CPU | 1295 s, three runs | 413 s, holds run alone | |
+| coarse step, smallest to largest | 108.5 to 134.5 ps | 152.9 to 186.4 ps | 79.0 to 106.6 ps |
+| coarse step at CT 13 to 14, rising / falling edge | 129.0 / 133.2 ps | 184.3 / 174.8 ps | 96.1 / 101.1 ps |
+| coarse step at CT 26 to 27, rising / falling edge | 133.6 / 128.7 ps | 174.7 / 184.2 ps | 101.6 / 93.6 ps |
+| fine span, rising / falling edge | 266.0 / 288.2 ps | 338.1 / 323.9 ps | 198.8 / 230.5 ps |
+| fine span over the largest coarse step (fine_over_coarse) | 1.98 | 1.74 | 1.87 |
+| coarse span | 3504 ps | 4813 ps | 2631 ps |
+| total span | 3770 ps | 5137 ps | 2833 ps |
+| carry ratio M (the sweep's mean step in fine steps, rounded) | 8 | 9 | 7 |
+| largest CLK_OUT interval deviation over the carries (limit 1.5) | 1.06 fine steps | 4.74 fine steps | 1.29 fine steps |
+| smallest write margin (below) | 84 ps | 96 ps | 58 ps |
+| CPU, three runs of about 100 ns each | 1233 s | 1270 s | 1261 s |
 
-Every step is monotonic. The carry's floor is the coarse step's own difference between rising and
-falling edges (about 33 ps at tt, 25 ps at ss_hot and 24 to 31 ps at ff_cold), half of which one
-integer M cannot remove; the rest (6 to 9 ps at CT 26) is the write landing on the edge of its
-window; at ss_hot the carry down at CT 26 moved one edge alone by 71 ps, so the write still lands
-inside an edge there and the pulse must come earlier. At 20 ps the ff_cold coarse sweep failed the bench's 2 ps settling check (2.51 ps), so its
-figures above come from the same run's tables read with the bench's own functions, and the
-carry_displacement_line row stays open (a limit of 1.5 fine steps).
+Write timing: in each carry the latch enable's rise against the last old edge's crossing of n2
+and the first new edge's crossing of n1 (same runs):
+
+| carry | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| up at CT 13: after the old edge / before the new edge (window) | 140 / 336 ps (476) | 187 / 290 ps (477) | 106 / 397 ps (503) |
+| down at CT 13 | 84 / 280 ps (364) | 96 / 142 ps (238) | 58 / 358 ps (416) |
+| up at CT 26 | 143 / 346 ps (490) | 189 / 284 ps (473) | 117 / 422 ps (538) |
+| down at CT 26 | 89 / 303 ps (392) | 99 / 127 ps (226) | 69 / 382 ps (451) |
+
+At tt and ff_cold every write lands between the edges and the carry deviation is within 1.5 fine
+steps. At ss_hot the carry down's window is about 230 ps and the write is still running when the
+first new edge reaches n1 (63 and 65 ps displacements); see doc/failures.md. The architecture's
+step budget (at most 170 ps at ss_hot) is missed: 186.4 ps. The step-halving pair (20 against 10
+ps at tt) has not run; the settling check is 0.2 of the maximum step (4 ps at 20 ps).
 
 ![coarse line tuning](tuning_curve.png)
 
@@ -237,10 +248,10 @@ loop_time_step.
 
 ## Known limits of this cut
 
-- A carry now moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
-  above), but the coarse step differs by 24 to 33 ps between rising and falling edges, so the line
-  bench's carry at CT 26 reads about 2 fine steps against the 1.5 allowed. The loop bench has not
-  run with the marker yet.
+- A carry moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
+  above): 1.06 and 1.29 fine steps at tt and ff_cold, but at ss_hot the carry down's write does
+  not finish inside its 230 ps window (4.74 fine steps). The coarse step is 186 ps at ss_hot, over
+  the architecture's 170 ps. The loop bench has not run with the marker yet.
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).

@@ -231,6 +231,49 @@ complement. The latches are now set and reset by nfet stacks from ft and its com
 ps at tt, 101 to 151 ps at ss_hot and 45 to 86 ps at ff_cold (the fine line alone, mark from a kit
 buffer, schematic).
 
+## Coarse line: rising and falling steps differed by 24 to 33 ps
+With every nand pfet at 2.5 um the line bench's coarse step alternated 109 to 117 and 142 to 148 ps
+at tt, by edge polarity and cell parity, so no integer M fitted both edges. A step adds the
+forward and the return nand and moves the turn: with D = F - R (fall less rise delay of a gate),
+the step for a rising cell input less that for a falling one is D(fw) - 2 D(turn) + 2 D(re, tin)
+- D(re, rin). The forward and return nands drive a tap, a cell's inputs and a dummy; the turn
+nand drives only its return nand's tin, so its D differs and nothing cancels it. Fix: the return
+nand's tin pfet is 2.96 um (and the marker copy's select pfet with it). A six-cell sizing deck
+(codes 2, 3, 4, schematic, 5 ps step) read D = -28.8 / -23.0 / -28.8 ps at tt / ss_hot / ff_cold
+with 2.5 um; 3.0 um gave +10.3 at ss_hot and 3.2 um +7.5 / +21.7 / +2.9, so 2.96 um splits the
+corners (about -5 / +8 / -8). A wider forward pfet (4 um with the dummy) gave -7 / +7 / -12 and
+a narrower turn pfet +19 / +36 / +13. Line bench (circuits of commit 761ddd8, 20 ps step): the
+rising and falling steps at one cell now differ by 2 to 6 ps at tt, 9 to 13 ps at ss_hot and 1 to
+17 ps at ff_cold (the 20 ps step spreads ff_cold's sweep by a few ps). The ss_hot corner is the
+open part: every pfet knob moves ss_hot about 1.25 times as far as tt.
+
+## Carry down at ss_hot: the write does not finish inside its window (open)
+Line bench at ss_hot (commit 761ddd8, 20 ps step, M 9): the carry down moved one edge alone by 63
+ps at CT 13 and 65 ps at CT 26, so the largest CLK_OUT interval deviation is 4.74 fine steps. The
+bench's write timing (latch enable against the crossings of n2 and n1) shows the cause:
+
+| carry, CT | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| up, 13 to 14: enable after the last old edge at n2 / before the first new edge at n1 | 140 / 336 ps | 187 / 290 ps | 106 / 397 ps |
+| down, 14 to 13 | 84 / 280 ps | 96 / 142 ps | 58 / 358 ps |
+| up, 26 to 27 | 143 / 346 ps | 189 / 284 ps | 117 / 422 ps |
+| down, 27 to 26 | 89 / 303 ps | 99 / 127 ps | 69 / 382 ps |
+
+At ss_hot the carry-down window is 226 to 238 ps, the enable rises 96 to 99 ps into it, and the
+write (101 to 151 ps at ss_hot with the earlier 1.26 um stacks, now 1.68 um, not yet measured
+alone) still runs when the first new edge reaches n1. The enable cannot come much earlier: it
+rises two gates after mark, and mark trails the last old edge by d_sw - 3N on a carry down. Next
+step: launch the marker from the slave latch's node inside the cell (before the select's two
+buffers), which moves mark earlier by about two gate delays on both carries, and measure the
+write time of the wider stacks alone.
+
+## Line bench: an output crossing before the first input edge
+At ff_cold (commit 761ddd8) the sweep_high run, which starts from DC at CT 16, crossed vdd/2 at the
+output 49 ps into the run, before any input edge, and the bench stopped on a stop edge before its
+start edge. The bench now pairs only output crossings after the first input crossing, and its
+figures at ff_cold were read again from the same run's tables with the bench's own code (commit
+816cc6e).
+
 ## window_pd: the data did not return low at ss_hot
 The replica's output stage fell through a 0.42 um nfet about 0.3 ns after its precharge, so the data
 was low only 170 ps before the next edge and 2 of 20 mismatch samples ended unresolved. The fine

@@ -33,6 +33,8 @@ SETTLE_TOLERANCE = max(2e-12, 0.2 * MAX_STEP)
 
 # nodes the holds run saves, for where each carry's write lands
 WRITE_PROBES = ("xfine.en", "xfine.n1", "xfine.n2")
+# every load switch's gates, for when a write is done
+GATE_PROBES = tuple(f"xfine.{node}{bit}" for bit in range(FINE_BITS) for node in ("b", "g"))
 
 # Edges of each polarity taken at a held code. After a coarse step at FT 16 the fine line's loaded
 # nodes move the delay for about three periods (by up to 16 ps at ss_hot): those holds take three
@@ -85,41 +87,63 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def periods(corner, coarse, fine, count, extra=0):
-    """Periods to hold a code: SKIP, count edges of each polarity, and the line's delay."""
+def periods(corner, coarse, fine, count, extra=0, reach=False):
+    """Periods to hold a code: SKIP, count edges of each polarity, and the line's delay (or, with
+    reach, the time an edge takes to reach the switched cell)."""
     base, coarse_step, fine_step = ESTIMATE[corner]
-    delay = base + coarse * coarse_step + fine * fine_step
-    return math.ceil(SKIP + 0.65 + (count - 1) + (delay + 0.1e-9) / PERIOD) + extra
+    delay = reach_time(corner, coarse) if reach else base + coarse * coarse_step + fine * fine_step + 0.1e-9
+    return math.ceil(SKIP + 0.65 + (count - 1) + delay / PERIOD) + extra
+
+
+def reach_time(corner, coarse):
+    """Upper estimate of the time from the line's input to cell coarse + 1's input.
+
+    A step up from CT c to c + 1 switches cells c and c + 1 at the first fall of their inputs after
+    the change, so an edge that has reached cell c + 1 by the change kept the old path; the bench
+    changes a swept code once the taken edges are that far, not once they have left the line. The
+    settling check catches an edge that took the new path (a whole coarse step off)."""
+    base, coarse_step, _ = ESTIMATE[corner]
+    return 0.5 * (base + (coarse + 1) * coarse_step) + 0.1e-9
 
 
 def plans(corner, ratio=None):
-    """Three runs of held codes, each a list of (label, coarse, fine, supply offset, edges, periods)."""
+    """Two runs of held codes, each a list of (label, coarse, fine, supply offset, edges, periods,
+    reach): reach is the time a taken edge needs before the next change (0: it must leave the line)."""
 
     def hold(label, coarse, fine, count, offset=0.0, extra=0, least=0):
-        return (label, coarse, fine, offset, count, max(least, periods(corner, coarse, fine, count, extra)))
+        return (label, coarse, fine, offset, count, max(least, periods(corner, coarse, fine, count, extra)), 0.0)
 
-    sweep = SWEEP_EDGES
+    def swept(coarse):
+        """A coarse code at FT 0 followed by the next one up: edges need only reach the switched cell."""
+        return ("coarse", coarse, 0, 0.0, SWEEP_EDGES, periods(corner, coarse, 0, SWEEP_EDGES, reach=True),
+                reach_time(corner, coarse))
+
     # from the DC start and at each parallel load the line opens only about two cells a period,
-    # and closing it loses the edges in flight (and the pairing of edges): codes only go up
+    # and closing it loses the edges in flight (and the pairing of edges): codes only go up, but
+    # for a carry's return
     fine = [hold("fine", 0, FINE_BITS // 2, FINE_EDGES), hold("fine", 0, FINE_BITS, FINE_EDGES)]
-    low = fine + [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT)]
-    high = [hold("coarse", SWEEP_SPLIT, 0, sweep, extra=math.ceil(SWEEP_SPLIT / 2))]
-    high += [hold("coarse", c, 0, sweep) for c in range(SWEEP_SPLIT + 1, COARSE_CELLS)]
+    low = fine + [swept(c) for c in range(SWEEP_SPLIT - 1)] + [hold("coarse", SWEEP_SPLIT - 1, 0, SWEEP_EDGES)]
 
-    # each carry and its return share one hold window: hold rises a controller cycle before the
-    # carry and falls a cycle after the return
+    # The second run holds the carries (each carry and its return share one hold window: hold rises
+    # a controller cycle before the carry and falls a cycle after the return), the rest of the sweep
+    # and the supply steps. Its carries use the ratio the first run measures.
     ratio = CARRY_RATIO[corner] if ratio is None else ratio
     lead, lag = round(HOLD_LEAD / PERIOD) + 1, round(HOLD_LAG / PERIOD) + 1
-    held, previous = [], 0
-    for coarse in CARRY_CODES:
-        held.append(hold("step", coarse, FINE_BITS, SETTLE_EDGES, extra=math.ceil((coarse - previous) / 2),
-                         least=lead))
-        held.append(hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES))
-        held.append(hold("return", coarse, FINE_BITS, SETTLE_EDGES, least=lag))
-        previous = coarse
-    held.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2, extra=1))
-    held.append(hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2))
-    return {"sweep_low": low, "sweep_high": high, "holds": held}
+
+    def carry(coarse, extra):
+        return [hold("step", coarse, FINE_BITS, SETTLE_EDGES, extra=extra, least=lead),
+                hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES),
+                hold("return", coarse, FINE_BITS, SETTLE_EDGES, least=lag)]
+
+    first, second = CARRY_CODES
+    high = carry(first, math.ceil(first / 2))
+    high.append(hold("coarse", SWEEP_SPLIT, 0, SWEEP_EDGES, extra=math.ceil((SWEEP_SPLIT - first) / 2)))
+    high += [swept(c) for c in range(SWEEP_SPLIT + 1, second)] + [hold("coarse", second, 0, SWEEP_EDGES)]
+    high += carry(second, 0)
+    high.append(hold("coarse", LAST, 0, SWEEP_EDGES))
+    high.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2, extra=1))
+    high.append(hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2))
+    return {"sweep": low, "climb": high}
 
 
 def change_times(segments):
@@ -279,6 +303,17 @@ def after_first_input(start, stop):
     return stop[stop > start[0]]
 
 
+def held_delays(start, delay, begin, end, least, reach=0.0):
+    """Delays of the edges that enter at or after begin and leave by end or, with a reach, that
+    enter by end less the reach."""
+    if reach <= 0:
+        return edges.held_delays(start, delay, begin, end, least=least)[0]
+    start = np.asarray(start, dtype=float)[: len(delay)]
+    delay = np.asarray(delay, dtype=float)[: start.size]
+    _, chosen = edges.held_delays(start, np.full(start.size, reach), begin, end, least=least)
+    return delay[np.isin(start, chosen)]
+
+
 def measure(table, vdd, segments, times, stop):
     """Settled delay of each held code, and the first taken edge less it, for both edges.
 
@@ -300,7 +335,7 @@ def measure(table, vdd, segments, times, stop):
         steady, first, carry = [], [], []
         for index, segment in enumerate(segments):
             begin = STARTUP_CYCLES * PERIOD if index == 0 else times[index] + SKIP * PERIOD
-            held, _ = edges.held_delays(start, delay, begin, ends[index], least=segment[4])
+            held = held_delays(start, delay, begin, ends[index], segment[4], segment[6] if len(segment) > 6 else 0.0)
             value = edges.settled(held[-2:], SETTLE_TOLERANCE)
             steady.append(value)
             first.append(held[0] - value)
@@ -382,15 +417,14 @@ def carry_ratio(coarse_delays, fine_span):
 
 
 def sweep_ratio(env, vdd, schedule):
-    """carry_ratio from the two sweep runs, both edge polarities averaged."""
-    steady = {}
-    for name in ("sweep_low", "sweep_high"):
-        segments, times, stop = schedule[name]
-        table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
-        measured = measure(table, vdd, segments, times, stop)
-        for index, segment in enumerate(segments):
-            steady[segment[:3]] = np.mean([measured[edge][0][index] for edge in measured])
-    coarse = [steady[("coarse", c, 0)] for c in range(COARSE_CELLS)]
+    """carry_ratio from the first run (CT 0 to SWEEP_SPLIT - 1 and the fine span), both edge
+    polarities averaged."""
+    segments, times, stop = schedule["sweep"]
+    table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], "sweep", "sweep.txt"))
+    measured = measure(table, vdd, segments, times, stop)
+    steady = {segment[:3]: np.mean([measured[edge][0][index] for edge in measured])
+              for index, segment in enumerate(segments)}
+    coarse = [steady[("coarse", c, 0)] for c in range(SWEEP_SPLIT)]
     return carry_ratio(coarse, steady[("fine", 0, FINE_BITS)] - steady[("coarse", 0, 0)])
 
 
@@ -398,12 +432,13 @@ def write_timing(table, vdd, segments, times, stop):
     """Where each carry's write pulse lands on the fine line's loaded nodes.
 
     For every carry and return segment: the first rise of the latch enable inside the hold window,
-    the last crossing of n2 before it (the last old edge leaving the loaded nodes) and the first
-    crossing of n1 after it (the first new edge arriving); the latches must be written between
-    them. Gives (label, coarse code, rise less the old edge, new edge less the rise, new edge less
-    the old), in s.
+    the last crossing of n2 before it (the last old edge leaving the loaded nodes), the first
+    crossing of n1 after it (the first new edge arriving) and the last crossing of a load switch's
+    gate within a period of the rise (the write done); the latches must be written between the
+    edges. Gives (label, coarse code, rise less the old edge, new edge less the rise, new edge less
+    the old, new edge less the write's end), in s.
     """
-    for column in ("time",) + tuple(f"v({node})" for node in WRITE_PROBES):
+    for column in ("time",) + tuple(f"v({node})" for node in WRITE_PROBES + GATE_PROBES):
         if column not in table:
             raise edges.EdgeError(f"table lacks {column}")
     t = table["time"]
@@ -430,17 +465,23 @@ def write_timing(table, vdd, segments, times, stop):
         new = n1_edges[n1_edges > rise]
         if falls[falls > rise].size == 0 or old.size == 0 or new.size == 0:
             raise edges.EdgeError(f"segment {index}: the write pulse has no end, or no edge before or after it")
-        result.append((segment[0], segment[1], rise - old[-1], new[0] - rise, new[0] - old[-1]))
+        done = [crossing for node in GATE_PROBES for rising in (True, False)
+                for crossing in edges.crossings(t, table[f"v({node})"], vdd / 2, rising)
+                if rise < crossing < rise + PERIOD]
+        if not done:
+            raise edges.EdgeError(f"segment {index}: no load switch changed after the write pulse")
+        result.append((segment[0], segment[1], rise - old[-1], new[0] - rise, new[0] - old[-1], new[0] - max(done)))
     if not result:
         raise edges.EdgeError("no carry segment to time")
     return result
 
 
 def smallest_write_margin(timings):
-    """Smallest of the two margins over every write, in s."""
+    """Smallest margin over every write, in s: the enable after the last old edge, and the write's end
+    before the first new edge."""
     if not timings:
         raise edges.EdgeError("no write timings")
-    return float(min(min(timing[2], timing[3]) for timing in timings))
+    return float(min(min(timing[2], timing[5]) for timing in timings))
 
 
 def powers(table, segments, times, stop):
@@ -469,15 +510,13 @@ def main():
         schedule[name] = (segments, times, stop)
         print(f"line bench at {corner}, vdd {vdd} V, run {name}: {len(segments)} held codes at "
               f"{1e-6 / PERIOD:.0f} MHz, {stop * 1e9:.0f} ns, maximum step {MAX_STEP * 1e12:g} ps", flush=True)
-        probes = WRITE_PROBES if any(segment[0] in CARRY_LABELS for segment in segments) else ()
+        probes = WRITE_PROBES + GATE_PROBES if any(segment[0] in CARRY_LABELS for segment in segments) else ()
         finish(env, {name: start(env, name, deck(env, vdd, segments, times, stop, name + ".txt", probes))})
 
-    # the sweeps first: the carries use the ratio they measure, as the controller's trial carry does
-    sweeps = plans(corner)
-    for name in ("sweep_low", "sweep_high"):
-        run(name, sweeps[name])
+    # the sweep first: the carries use the ratio it measures, as the controller's trial carry does
+    run("sweep", plans(corner)["sweep"])
     ratio = sweep_ratio(env, vdd, schedule)
-    run("holds", plans(corner, ratio)["holds"])
+    run("climb", plans(corner, ratio)["climb"])
     usage = os.times()
     print(f"runs took {time.time() - wall:.0f} s wall, {usage.children_user + usage.children_system:.0f} s "
           "of CPU in all", flush=True)
@@ -496,15 +535,15 @@ def main():
         if windows:
             timings = write_timing(table, vdd, segments, times, stop)
             write_timings += timings
-            for label, code, early, late, window in timings:
+            for label, code, early, late, window, done in timings:
                 direction = "up" if label == "carry" else "down"
                 print(f"write, carry {direction} at CT {code}: enable rises {early * 1e12:.1f} ps after the last "
                       f"old edge at n2 and {late * 1e12:.1f} ps before the first new edge at n1 (window "
-                      f"{window * 1e12:.1f} ps)", flush=True)
+                      f"{window * 1e12:.1f} ps); written {done * 1e12:.1f} ps before that edge", flush=True)
             output = [edges.crossings(table["time"], table["v(fout)"], vdd / 2, rising) for rising in (True, False)]
             carry_edges.append((output, windows))
         watts = powers(table, segments, times, stop) * 1e3
-        for index, (label, coarse, fine, _, _, _) in enumerate(segments):
+        for index, (label, coarse, fine) in enumerate(segment[:3] for segment in segments):
             key = (label, coarse, fine)
             for edge in measured:
                 delay[edge][key] = measured[edge][0][index] * 1e12

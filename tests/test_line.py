@@ -76,7 +76,7 @@ def test_carry_windows_span_carry_and_return():
 
 
 def test_hold_window_leads_and_lags_by_a_controller_cycle():
-    segments = line.plans("tt")["holds"]
+    segments = line.plans("tt")["climb"]
     times, _ = line.change_times(segments)
     windows = line.hold_windows(segments, times)
     carries = [times[i] for i, s in enumerate(segments) if s[0] == "carry"]
@@ -137,6 +137,12 @@ def write_table(pulses, vdd=1.8):
     en_toggles.append(fall)
     table = {"time": t, "v(xfine.en)": ramps(t, en_toggles, vdd, vdd),
              "v(xfine.n1)": ramps(t, n1_toggles, 0.0, vdd), "v(xfine.n2)": ramps(t, n2_toggles, 0.0, vdd)}
+    # every gate flat but b5 and g5, which switch 100 and 130 ps after each pulse starts
+    for node in line.GATE_PROBES:
+        table[f"v({node})"] = np.zeros_like(t)
+    starts = [times[index] + 2e-9 for index in (1, 2)]
+    table["v(xfine.b5)"] = ramps(t, [up + 100e-12 for up in starts], 0.0, vdd)
+    table["v(xfine.g5)"] = ramps(t, [up + 130e-12 for up in starts], vdd, vdd)
     return table, times, stop
 
 
@@ -144,12 +150,16 @@ def test_write_timing_known_answer_and_smallest_either_order():
     table, times, stop = write_table([(200e-12, 150e-12, 250e-12), (120e-12, 150e-12, 90e-12)])
     timings = line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)
     assert [timing[:2] for timing in timings] == [("carry", 14), ("return", 13)]
-    assert timings[0][2:] == pytest.approx((200e-12, 400e-12, 600e-12), abs=1e-13)
-    assert timings[1][2:] == pytest.approx((120e-12, 240e-12, 360e-12), abs=1e-13)
-    assert line.smallest_write_margin(timings) == pytest.approx(120e-12, abs=1e-13)
+    assert timings[0][2:] == pytest.approx((200e-12, 400e-12, 600e-12, 270e-12), abs=1e-13)
+    assert timings[1][2:] == pytest.approx((120e-12, 240e-12, 360e-12, 110e-12), abs=1e-13)
+    assert line.smallest_write_margin(timings) == pytest.approx(110e-12, abs=1e-13)
     table, times, stop = write_table([(220e-12, 150e-12, 300e-12), (95e-12, 150e-12, 180e-12)])
     assert line.smallest_write_margin(line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)) == \
         pytest.approx(95e-12, abs=1e-13)
+    # the write's end decides when it is the smaller: here 150 + 60 - 130 = 80 ps
+    table, times, stop = write_table([(220e-12, 150e-12, 300e-12), (95e-12, 150e-12, 60e-12)])
+    assert line.smallest_write_margin(line.write_timing(table, 1.8, WRITE_SEGMENTS, times, stop)) == \
+        pytest.approx(80e-12, abs=1e-13)
 
 
 def test_write_timing_missing_probe_or_pulse_fails():
@@ -164,6 +174,13 @@ def test_write_timing_missing_probe_or_pulse_fails():
         line.write_timing(flat, 1.8, WRITE_SEGMENTS, times, stop)
     with pytest.raises(edges.EdgeError):
         line.smallest_write_margin([])
+    gateless = dict(table)
+    del gateless["v(xfine.g9)"]
+    with pytest.raises(edges.EdgeError):
+        line.write_timing(gateless, 1.8, WRITE_SEGMENTS, times, stop)
+    still = dict(table, **{"v(xfine.b5)": np.zeros_like(table["time"]), "v(xfine.g5)": np.zeros_like(table["time"])})
+    with pytest.raises(edges.EdgeError):
+        line.write_timing(still, 1.8, WRITE_SEGMENTS, times, stop)
 
 
 def test_output_before_the_first_input_is_dropped():
@@ -173,3 +190,36 @@ def test_output_before_the_first_input_is_dropped():
     assert list(line.after_first_input(start, stop[1:])) == [2.6e-9, 3.9e-9]
     with pytest.raises(edges.EdgeError):
         line.after_first_input(np.array([]), stop)
+
+
+def test_reach_takes_edges_that_entered_in_time():
+    start = np.arange(8) * T
+    delay = np.full(8, 3e-9) + np.arange(8) * 1e-12
+    # leave-by: entering at or after 1 ns and leaving by 8 ns takes starts 1.25 .. 3.75 ns
+    assert list(line.held_delays(start, delay, 1e-9, 8e-9, 2)) == pytest.approx(list(delay[1:4]))
+    # reach 1.5 ns: entering by 6.5 ns takes starts 1.25 .. 6.25 ns
+    assert list(line.held_delays(start, delay, 1e-9, 8e-9, 2, 1.5e-9)) == pytest.approx(list(delay[1:6]))
+    with pytest.raises(edges.EdgeError):
+        line.held_delays(start, delay, 1e-9, 8e-9, 6, 1.5e-9)
+
+
+def test_reach_plans_shorter_holds_and_grows_with_the_code():
+    for corner in line.ESTIMATE:
+        assert line.reach_time(corner, 20) > line.reach_time(corner, 3) > 0
+        assert line.periods(corner, 20, 0, 2, reach=True) < line.periods(corner, 20, 0, 2)
+    sweep = line.plans("tt")["sweep"]
+    reached = [segment for segment in sweep if segment[6] > 0]
+    # only coarse codes followed by the next code up at FT 0 may change early
+    for segment, following in zip(sweep, sweep[1:]):
+        if segment[6] > 0:
+            assert segment[0] == following[0] == "coarse" and following[1] == segment[1] + 1
+            assert segment[2] == following[2] == 0
+    assert sweep[-1][6] == 0 and len(reached) == line.SWEEP_SPLIT - 1
+
+
+def test_climb_holds_every_code_the_sweep_does_not():
+    plan = line.plans("ss_hot", 9)
+    coarse = sorted(s[1] for s in plan["sweep"] + plan["climb"] if s[0] == "coarse")
+    assert coarse == list(range(line.COARSE_CELLS))
+    carries = [s for s in plan["climb"] if s[0] == "carry"]
+    assert [(s[1], s[2]) for s in carries] == [(14, 7), (27, 7)]

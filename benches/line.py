@@ -91,7 +91,11 @@ def periods(corner, coarse, fine, count, extra=0, reach=False):
     """Periods to hold a code: SKIP, count edges of each polarity, and the line's delay (or, with
     reach, the time an edge takes to reach the switched cell)."""
     base, coarse_step, fine_step = ESTIMATE[corner]
-    delay = reach_time(corner, coarse) if reach else base + coarse * coarse_step + fine * fine_step + 0.1e-9
+    if reach:
+        # the entry deadline is the estimate itself, so the window must hold count edges of each
+        # polarity at any phase: count periods after SKIP
+        return math.ceil(SKIP + count + reach_time(corner, coarse) / PERIOD) + extra
+    delay = base + coarse * coarse_step + fine * fine_step + 0.1e-9
     return math.ceil(SKIP + 0.65 + (count - 1) + delay / PERIOD) + extra
 
 

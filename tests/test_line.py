@@ -223,3 +223,15 @@ def test_climb_holds_every_code_the_sweep_does_not():
     assert coarse == list(range(line.COARSE_CELLS))
     carries = [s for s in plan["climb"] if s[0] == "carry"]
     assert [(s[1], s[2]) for s in carries] == [(14, 7), (27, 7)]
+
+
+@pytest.mark.parametrize("corner", list(line.ESTIMATE))
+def test_reach_window_holds_its_edges_at_any_phase(corner):
+    for coarse in range(line.COARSE_CELLS):
+        held = line.periods(corner, coarse, 0, line.SWEEP_EDGES, reach=True) * T
+        reach = line.reach_time(corner, coarse)
+        for phase in np.linspace(0.0, 1.0, 41)[:-1]:
+            for polarity in (0.0, 0.5):
+                start = (np.arange(-2, 20) + phase + polarity) * T
+                inside = (start >= line.SKIP * T) & (start + reach <= held)
+                assert np.count_nonzero(inside) >= line.SWEEP_EDGES

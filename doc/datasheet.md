@@ -176,6 +176,47 @@ first new edge reaches n1 (63 and 65 ps displacements); see doc/failures.md. The
 step budget (at most 170 ps at ss_hot) is missed: 186.4 ps. The step-halving pair (20 against 10
 ps at tt) has not run; the settling check is 0.2 of the maximum step (4 ps at 20 ps).
 
+Attempt 3 of the carry (circuits of commit 107f7f4: the fine line's enable pfets 8.4 um, their
+pull-downs 2.52 um, latch output pfets 1.26 um, switch-gate nfets 0.84 um; each tap 4 fF; 20 ps
+maximum step with bypass; schematic; `signoff sim signoff/okaskew.toml line --corner C`). The bench
+of that commit runs two runs: the fine span and CT 0 to 15 first, then the carries at CT 13 and 26
+inside the rest of the sweep and the supply steps; M is the first run's mean coarse step in fine
+steps; a swept code changes once its taken edges have reached the switched cell. The ss_hot row
+is from the bench of commit 7476fb3 (its sweep holds a swept code whole periods longer: at ss_hot
+the bench of 107f7f4 found one edge at a phase and stopped).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| coarse step, smallest to largest | 108.5 to 135.3 ps | 152.9 to 186.9 ps | 78.9 to 105.1 ps |
+| fine span, rising / falling edge | 266.3 / 288.5 ps | 338.6 / 324.5 ps | 199.0 / 230.8 ps |
+| fine span over the largest coarse step (fine_over_coarse) | 1.97 | 1.74 | 1.89 |
+| coarse span / total span | 3504 / 3771 ps | 4813 / 5138 ps | 2631 / 2833 ps |
+| carry ratio M (first run) | 7 | 9 | 7 |
+| largest CLK_OUT interval deviation over the carries (limit 1.5) | 1.28 fine steps | 3.76 fine steps | 1.30 fine steps |
+| enable after the last old edge at n2, smallest (at least about 20 ps) | 22.9 ps | 42.2 ps | 25.1 ps |
+| switches' gates settled before the first new edge at n1, smallest (at least about 30 ps) | 217.5 ps | 66.2 ps | 308.0 ps |
+| CPU, two runs of 101 + 176 ns (tt), 112 + 193 ns (ss_hot), 97 + 166 ns (ff_cold) | 1025 s | 1074 s | 1026 s |
+
+Write timing, attempt 3: enable after the last old edge at n2 / before the first new edge at n1 /
+switches' gates settled before that edge (same runs):
+
+| carry | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| up, CT 13 to 14 | 99.0 / 386.3 / 296.9 ps | 135.3 / 340.6 / 212.2 ps | 74.4 / 429.7 / 365.3 ps |
+| down, CT 14 to 13 | 22.9 / 323.2 / 217.5 ps | 42.2 / 239.9 / 98.0 ps | 25.1 / 390.7 / 308.0 ps |
+| up, CT 26 to 27 | 102.8 / 398.3 / 308.9 ps | 137.5 / 333.1 / 206.3 ps | 84.0 / 454.4 / 391.4 ps |
+| down, CT 27 to 26 | 29.7 / 341.7 / 236.3 ps | 47.2 / 205.3 / 66.2 ps | 36.7 / 414.4 / 333.2 ps |
+
+Every write now lands between the edges at every corner, the switches' gates settled at least
+66 ps before the first new edge (ss_hot, CT 27 to 26); the carry down's enable rises 23 to 37 ps
+after the last old edge at tt and ff_cold, so the lower bound of about 20 ps is the narrow side
+there. The carry figure still fails at ss_hot: at the carry down from CT 27 to 26 one falling
+edge moved by 47.7 ps (the rising edges and the CT 13 carries within 5.9 ps), not traced; and at
+CT 13 the fine line's upper 9 steps add about 35 ps less than a coarse step (doc/failures.md). The
+supply figure at ss_hot is 58.3 ps (46.8 ps with the 2 fF taps of the CI run). At ff_cold the falling edge's
+first taken edge in the coarse sweep was 101.2 ps under its code's settled delay at one code
+(the settled delays passed their check); not traced.
+
 ![coarse line tuning](tuning_curve.png)
 
 ## Specification rows
@@ -227,7 +268,7 @@ does not meet it (below).
 
 | bench | maximum step | halved | what moved (tt) |
 |---|---|---|---|
-| line | 5 ps | 2.5 ps | fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps |
+| line | 20 ps | 10 ps, not run | the pair at 5 against 2.5 ps (earlier plan, 2 fF taps): fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps. The 20 against 10 ps pair of the two-run bench has not run: the 10 ps run would take about twice the 20 ps run's 1025 s of CPU at tt |
 | pd | 20 ps search, 7.5 ps fine-line deck (reltol 1e-4 sets the step) | 10 and 3.75 ps | offset -9.16 to 9.22 against -9.33 to 9.27 ps (20 samples; largest move 0.17 of 0.58 allowed); window 1.499 against 1.527 fine steps (0.05 allowed); smallest margin 200.3 ps both; pattern 1 both |
 | rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
@@ -249,9 +290,10 @@ loop_time_step.
 ## Known limits of this cut
 
 - A carry moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
-  above): 1.06 and 1.29 fine steps at tt and ff_cold, but at ss_hot the carry down's write does
-  not finish inside its 230 ps window (4.74 fine steps). The coarse step is 186 ps at ss_hot, over
-  the architecture's 170 ps. The loop bench has not run with the marker yet.
+  above): 1.28 and 1.30 fine steps at tt and ff_cold, 3.76 at ss_hot, where every write lands in
+  its window but one falling edge of the carry down at CT 26 moves by 47.7 ps (attempt 3). The
+  coarse step is 187 ps at ss_hot, over the architecture's 170 ps. The loop bench has not run with
+  the marker yet.
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).

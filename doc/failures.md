@@ -247,10 +247,10 @@ rising and falling steps at one cell now differ by 2 to 6 ps at tt, 9 to 13 ps a
 17 ps at ff_cold (the 20 ps step spreads ff_cold's sweep by a few ps). The ss_hot corner is the
 open part: every pfet knob moves ss_hot about 1.25 times as far as tt.
 
-## Carry down at ss_hot: the write does not finish inside its window (open)
+## Carry down at ss_hot: the write did not finish inside its window
 Line bench at ss_hot (commit 761ddd8, 20 ps step, M 9): the carry down moved one edge alone by 63
-ps at CT 13 and 65 ps at CT 26, so the largest CLK_OUT interval deviation is 4.74 fine steps. The
-bench's write timing (latch enable against the crossings of n2 and n1) shows the cause:
+ps at CT 13 and 65 ps at CT 26, so the largest CLK_OUT interval deviation was 4.74 fine steps. The
+bench's write timing (latch enable against the crossings of n2 and n1) showed the cause:
 
 | carry, CT | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -259,13 +259,50 @@ bench's write timing (latch enable against the crossings of n2 and n1) shows the
 | up, 26 to 27 | 143 / 346 ps | 189 / 284 ps | 117 / 422 ps |
 | down, 27 to 26 | 89 / 303 ps | 99 / 127 ps | 69 / 382 ps |
 
-At ss_hot the carry-down window is 226 to 238 ps, the enable rises 96 to 99 ps into it, and the
-write (101 to 151 ps at ss_hot with the earlier 1.26 um stacks, now 1.68 um, not yet measured
-alone) still runs when the first new edge reaches n1. The enable cannot come much earlier: it
-rises two gates after mark, and mark trails the last old edge by d_sw - 3N on a carry down. Next
-step: launch the marker from the slave latch's node inside the cell (before the select's two
-buffers), which moves mark earlier by about two gate delays on both carries, and measure the
-write time of the wider stacks alone.
+Cause, from a short carry deck built by the line bench's own deck function (CT 13 to 14 and back,
+M 8 / 9 / 7, 20 ps step, schematic, circuits of commit 761ddd8, 172 s of CPU at ss_hot): the enable's four 4.2 um pfets drove about 100 fF of write gates and took 156 ps
+from 20 to 80 %, and a set (a load turned on, the carry down) went enable, a, b through a 0.84 um
+pfet, then g: the switches' gates settled 196 ps after the enable's mid-point, 54 ps after the first
+new edge had reached n1.
+
+Fix (commit 107f7f4): the enable's pulse pfets 8.4 um and the pulse nands' pull-downs 2.52 um, the
+latch output pfet 1.26 um and the switch-gate inverter's nfet 0.84 um. The same deck then read, at
+ss_hot, the enable 42 ps after the last old edge and the latch outputs (b and a; the deck did not
+save g) settled 110 ps after it and 130 ps before the first new edge (carry down), 72 ps before it
+on the carry up (the wider output pfet slows a reset); at ff_cold the enable 25 ps after the last
+old edge. The line bench's figures below take g too. The carry down's
+edge displacement fell from 63 to under 5 ps at ss_hot.
+
+## Fine line: the latch node on the switch pfets displaced the first new edge
+Attempt 3 first dropped each bit's g inverter and drove the switch pfet and the shadow nfet from the
+latch node a (the same polarity), with the keeper pfet at 0.84 um, so a set turns a load on one gate
+after the enable. In the short carry deck at ss_hot the write ended 121 ps before the first new edge,
+yet that edge's n1-to-n2 delay was 34 ps short of the settled one (233 against 267 ps) and the carry
+figure read 3.48 fine steps; with the g inverters kept (and the other sizes) it was within 5 ps. Not
+traced further: the g inverters stay.
+
+## Carry at ss_hot: a displaced edge with the write in time, and M fine steps against a coarse step (open)
+Line bench at ss_hot (circuits of commit 107f7f4, bench of commit 7476fb3, 20 ps step, M 9,
+1074 s of CPU): every write lands in its window (enable at least 42 ps after the last old edge,
+switches' gates settled at least 66 ps before the first new edge), yet at the carry down from CT 27
+to 26 one falling edge moved by 47.7 ps and the carry figure reads 3.76 fine steps (limit 1.5); the
+rising edges and both CT 13 carries stay within 5.9 ps. Not traced: candidates are the first edge
+over loads just switched on (as in the note above) and the coarse line's own first edge through
+cell 26. Second, the steady delays either side of the carry differ:
+With the write inside its window, the carry figure at ss_hot is set by the steady delays on either
+side of the carry: at CT 13 the rising edge's delay is 3256 ps at CT 14 / FT 7 and 3221 ps at
+CT 13 / FT 16 (short carry deck, M 9), so the fine line's upper 9 steps add 149 ps (16.6 ps a step)
+against a 184 ps coarse step there, while the sweep's mean fine step is 20.7 ps. That 35 ps is
+1.7 fine steps before any displaced edge. The next step is a fine line whose top steps equal its
+mean (or an M taken at the carry's own codes, as the controller's trial carry does).
+
+## Line bench: a swept code's early change left one edge at ss_hot
+The bench of commit 107f7f4 changes a swept code once its taken edges have reached the switched
+cell, judged by an upper estimate of that time. It held such a code for SKIP + 0.65 + one period
+plus the estimate, as for a code whose edges must leave the line; but there the actual delay is
+under the estimate and gives slack, and here the estimate itself is the deadline, so at ss_hot one
+code's window held one edge of a polarity and the bench stopped. A swept code is now held SKIP plus
+two whole periods plus the estimate (commit 7476fb3), and a test checks every code at every phase.
 
 ## Line bench: an output crossing before the first input edge
 At ff_cold (commit 761ddd8) the sweep_high run, which starts from DC at CT 16, crossed vdd/2 at the

@@ -1,78 +1,86 @@
-"""Window detector bench: offset and window widths from a skew search, the half-period pattern.
-
-CLK_IN comes from a 50 ohm source with 50 ps ramps at 800 MHz into the loop deck's
-150 fF pad; CLK_FB from a replica of the bench tree's leaf (a kit clkbuf_4 into 18 fF
-of wire), so that rx sees the tree's slow edge as in the loop. Both pass rx
-receivers and the REF/FBR pair (arm_gate each, held open, and REF's trim on ref_in),
-and reach the window detector as REF and FBR, each loaded like REF in the IP. A
-short run at zero skew measures the leaf's lead over the pad, and every CLK_FB
-source edge comes that much earlier, so that source skews are pin skews.
-Each run is one transient in which every cycle carries one probe skew (CLK_FB
-against CLK_IN at the pins). Three runs narrow each output's flip: a 25 ps
-grid over +-100 ps with probes at +-150 and +-200 ps, then 4 probes inside each
-bracket (5 ps), then 4 more inside the fine brackets (1 ps); the coarse flips
-stop at 5 ps. Skews are reported at the pins.
-The first run ends with the far probe (every output 1) and one cycle with
-strobe low in which fb returns to zero skew (fe, ce would read 0: outputs must
-not change).
-The last run ends with CLK_FB near half a period from CLK_IN, on both sides;
-the detector must read the fourth pattern (fe, fl) = (1, 0) there, which the
-controller takes as a false lock (R3, A6).
-The window is converted to fine steps with the largest step of the fine line,
-measured in a short run of fine_line over its 17 codes.
-"""
-import math
+"""Window detector bench: offset and fine window from a skew search, the half-period pattern."""
+import ctypes
+import ctypes.util
 import os
 import re
-import subprocess
 import sys
+
+import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pdsearch  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD_PS = 1250.0          # 800 MHz
 RAMP_PS = 50.0              # source ramp, 0 to 100 % (40 ps 10-90 %)
 LEAF_RAMP_PS = 150.0        # ramp into the leaf replica, about the bench tree's last branch node
 START_PS = 500.0            # first reference edge
-WARMUP = 1                  # cycle at zero skew before the probes
-HOLD = 1                    # strobe-low cycle at the end of the first run
-SPAN_PS = 200.0             # search range, either side of zero
-FINE_SPAN_PS = 150.0        # the fine flops' search range
-# first run: 25 ps apart over +-100 ps, where every fine flip lay at the three
-# corners; +-150 and +-SPAN_PS bound a flip outside (the coarse window reaches
-# about +-140 ps at ss_hot, past 150 in some samples), which later runs narrow
-GRID_PS = [-SPAN_PS, -150.0] + [-100.0 + 25.0 * k for k in range(9)] + [150.0]
-INNER = 4                   # probes inside each bracket in later runs
-RUNS = 3
-# reltol tighter than the default: timing decisions to 0.1 ps (2e-4 moved some
-# flips by 1 ps); KLU solves the same steps in less time than the default solver
-OPTIONS = "reltol=1e-4 klu"
-# largest time step: halving it moves no figure by a tenth of its margin (A2)
+READ_AFTER_PS = 150.0       # an output is read this long after the next edge that clocks its flop
+GUARD_PS = 30.0             # a stop lands this long before the next source edge it decides
+
+# The search runs at reltol 1e-4: at 1e-3, 3e-4 and 2e-4 the flops decided 0.5 to 5 ps off
+# and erratically, and the pads' crossings moved by 0.7 ps. The fine line's steps need only
+# ngspice's default 1e-3. KLU solves the same steps in less time.
+OPTIONS = "klu"
+SEARCH_RELTOL = 1e-4
+FINE_RELTOL = 1e-3
+# largest time step: halving it moves no figure by a tenth of its margin (design review A2)
 MAX_STEP_PS = float(os.environ.get("PD_MAX_STEP_PS", "20"))
+# the fine line's largest step moved by 0.4 % from reltol 1e-4 and a 7.5 ps cap at tt
+FINE_MAX_STEP_PS = float(os.environ.get("PD_FINE_MAX_STEP_PS", "20"))
+
 OUTPUTS = ("fe", "fl", "ce", "cl")
-FINE = ("fe", "fl")
+FINE = ("fl", "fe")
+COARSE = ("cl", "ce")
 REF_CLOCKED = ("fe", "ce")      # flops B and D, clocked by REF
-COARSE_RESOLUTION_PS = 5.0
-# a flop at its flip may resolve either way with the last cycle's history
-MIXED_FLIP_PS = 2.0
-# half-period probes: CLK_FB this far either side of T/2
+FINE_SPAN_PS = 150.0            # fine flops are judged within this skew; beyond they read the next cycle
+COARSE_SPAN_PS = 250.0
+FINE_RESOLUTION_PS = 1.0
+COARSE_RESOLUTION_PS = 5.0      # enough for a window one coarse step wide
+FINE_FIRST_STEP_PS = 4.0        # two halvings of a first 4 ps bracket give 1 ps
+COARSE_FIRST_STEP_PS = 16.0
+MIXED_FLIP_PS = 2.0             # a flop at its flip may resolve either way
+CONDITION_PS = 8.0
+MAX_PROBES = 12
+# The flops keep about 1 ps of memory of their last decision: at tt the fl flip read 1.1 ps
+# lower in a sweep from above than from below. The flips are taken from below, as the
+# earlier bench's ascending sweeps took them: each fl probe follows a cycle CONDITION_PS
+# below it (a 0 at fl), and each fe probe follows the fl probe (a 0 at fe). Against sweeps
+# in 0.1 ps steps these moved the fl flip by 0.1 to 0.2 ps and the fe flip by 0.15 ps (tt).
+#
+# half-period probes: CLK_FB this far either side of T/2. Each flop's margin grows
+# towards one end (flop A's with skew, flop B's against it), so a mismatch sample needs
+# only the two outer probes for the smallest margin; the nominal run takes all four
+# for the pattern.
 HALF_PERIOD_OFFSETS_PS = (-100.0, -40.0, 40.0, 100.0)
-READ_AFTER_PS = 150.0
-# fine line deck: its last edge needs up to 0.75 ns (ss_hot) to leave the line
-FINE_CLEAR_PS = 900.0
-# the fine line's delays are read from its output's crossings: a 10 ps cap
-# moved its steps by 0.5 %, 7.5 ps by under 0.1 %
-FINE_MAX_STEP_PS = 0.375 * MAX_STEP_PS
+SAMPLE_HALF_PERIOD_OFFSETS_PS = (-100.0, 100.0)
+MAX_CYCLES = 90
+# Nominal flips at the pins (CLK_FB later is positive) and the leaf replica's lead over the
+# pad, from the nominal runs of this bench; only where the search starts, never a result.
+PRIORS = {
+    "tt": {"fl": -27.5, "fe": 29.5, "cl": -101.0, "ce": 103.0, "lead": 208.1},
+    "ss_hot": {"fl": -30.4, "fe": 20.6, "cl": -146.0, "ce": 136.0, "lead": 208.1},
+    "ff_cold": {"fl": -25.6, "fe": 31.4, "cl": -67.0, "ce": 73.0, "lead": 208.1},
+}
 FINE_CODES = 16                 # fine_line: thermometer ft[15:0]
+FINE_CLEAR_PS = 900.0           # the last edge needs up to 0.75 ns (ss_hot) to leave the fine line
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CELLS = ("rx", "saff", "window_pd", "arm_gate", "fine_line")
+# Runs stop on this node's level: a stop on time itself sets a breakpoint, whose first-order
+# step moved the detector's decisions by up to 1 ps wherever it fell among the edges.
+TIMER = "Btimer timer 0 v=time*1e9"
+SAVED = ("timer", "ref_pad", "fb_pad", "fe", "fl", "ce", "cl", "xdut.ffclk", "xdut.rdfd", "xdut.rfclk", "xdut.fdfd")
+# stderr lines of ngspice that mean a run cannot be trusted
+SPICE_ERROR = re.compile(r"error|no such|fail|cannot|can't|unknown|too small|abort|not found|singular", re.I)
 
 
 def fail(message):
     sys.stderr.write(f"pd: {message}\n")
     sys.exit(1)
+
+
+def progress(message):
+    print(f"pd: {message}", file=sys.stderr, flush=True)
 
 
 def environment():
@@ -134,229 +142,487 @@ def front_end(vdd):
     ]
 
 
-def deck_head(env, title, files, vdd):
+def deck_head(env, title, files, vdd, options=OPTIONS):
     """Title, models, cells, the sample's seed, options and the supply."""
     lines = [f"* {title}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
     if env["SIGNOFF_SEED"]:
         lines.append(f".option seed={int(env['SIGNOFF_SEED'])}")
-    lines += [f".options method=trap {OPTIONS}", f"Vsupply vdd 0 {vdd}"]
+    lines += [f".options method=trap {options}", f"Vsupply vdd 0 {vdd}"]
     return lines
 
 
-def leaf_lead(env, files):
-    """Time by which CLK_FB's pad follows CLK_IN's for sources at zero skew, in ps.
+class SpiceError(RuntimeError):
+    pass
 
-    Three cycles through the front end; the third cycle's rising crossings.
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_TEXT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Spice:
+    """ngspice as a shared library, so that a run can stop, read its outputs and place its next edges.
+
+    Sources are altered with their coming points only: ngspice drops an alter
+    line of more than about a thousand characters without a word.
     """
-    vdd = float(env["SIGNOFF_VDD"])
-    edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(3)]
-    lines = deck_head(env, "leaf replica lead", files, vdd)
-    lines += [f"Vref_source ref_source 0 pwl({pwl(edges, vdd)})",
-              f"Vfb_source fb_source 0 pwl({pwl(edges, vdd, LEAF_RAMP_PS)})"]
-    lines += front_end(vdd)
-    td = edges[2][0]
-    lines += [f".tran 1p {START_PS + 3 * PERIOD_PS:.1f}p 0 {MAX_STEP_PS}p",
-              f".meas tran lead_ref when v(ref_pad)={vdd / 2} rise=1 td={td:.1f}p",
-              f".meas tran lead_fb when v(fb_pad)={vdd / 2} rise=1 td={td:.1f}p", ".end"]
-    output_text = run_ngspice(env, "pd_lead", "\n".join(lines) + "\n")
-    try:
-        values = pdsearch.parse_measures(output_text, ["lead_ref", "lead_fb"])
-    except ValueError as error:
-        fail(f"leaf lead: {error}")
-    return (values["lead_fb"] - values["lead_ref"]) * 1e12
+
+    ALTER_LIMIT = 900
+
+    def __init__(self, log_path):
+        name = ctypes.util.find_library("ngspice")
+        if not name:
+            raise SpiceError("the ngspice shared library (libngspice) is not installed")
+        self.lib = ctypes.CDLL(name)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.log_path = log_path
+        self.output, self.checked = [], 0
+        self._text = _TEXT(self._on_text)
+        self._status = _TEXT(lambda text, ident, user: 0)
+        self._exit = _EXIT(self._on_exit)
+        self.lib.ngSpice_Init(self._text, self._status, self._exit, None, None, None, None)
+        self.started = False
+        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            self.command(line)
+
+    def _on_text(self, text, ident, user):
+        self.output.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.output.append(f"stderr ngspice exit request, status {status}")
+        return 0
+
+    def _check(self, what):
+        new, self.checked = self.output[self.checked:], len(self.output)
+        bad = [line for line in new if line.startswith("stderr") and SPICE_ERROR.search(line)
+               and "redefinition" not in line]
+        if bad:
+            self.write_log()
+            raise SpiceError(f"{what}: {bad[0][7:].strip()} (see {self.log_path})")
+
+    def write_log(self):
+        with open(self.log_path, "w") as handle:
+            handle.write("\n".join(self.output) + "\n")
+
+    def command(self, text):
+        if self.lib.ngSpice_Command(text.encode()) != 0:
+            self._check(text[:60])
+            raise SpiceError(f"ngspice refused: {text[:60]}")
+        self._check(text[:60])
+
+    def load(self, lines):
+        self.output.append("stdout * circuit: " + lines[0])
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        if self.lib.ngSpice_Circ(array) != 0:
+            self._check("circuit")
+            raise SpiceError("ngspice could not load the circuit")
+        self._check("circuit")
+        self.started = False
+
+    def alter(self, source, points):
+        """Replace a PWL source's points (time in ps, value) from the last one before now on."""
+        now = self.now() if self.started else 0.0
+        kept = [p for p in points if p[0] * 1e-12 >= now]
+        kept = [p for p in points if p[0] * 1e-12 < now][-1:] + kept
+        text = " ".join(f"{t * 1e-12:.7e} {v:.4g}" for t, v in kept)
+        if len(text) > self.ALTER_LIMIT:
+            raise SpiceError(f"alter of {source} holds too many points ({len(kept)})")
+        self.command(f"alter @{source}[pwl] = [ {text} ]")
+
+    def stop_when(self, condition):
+        """Run or resume until condition holds (an ngspice stop condition)."""
+        self.command("delete all")
+        self.command(f"stop when {condition}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+
+    def run_to(self, time_ps):
+        """Run or resume past time_ps; the circuit must hold TIMER."""
+        self.stop_when(f"v(timer) > {time_ps * 1e-3:.6f}")
+        if self.now() < time_ps * 1e-12:
+            self.write_log()
+            raise SpiceError(f"the run ended at {self.now() * 1e9:.3f} ns, before {time_ps / 1e3:.3f} ns")
+
+    def vector(self, name, scale=1.0):
+        """A vector of the current run as a list (time in s, node voltages in V), times scale."""
+        pointer = self.lib.ngGet_Vec_Info(name.encode())
+        if not pointer or not pointer.contents.v_realdata:
+            raise SpiceError(f"no vector {name}")
+        info = pointer.contents
+        return (numpy.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)) * scale).tolist()
+
+    def now(self):
+        pointer = self.lib.ngGet_Vec_Info(b"time")
+        if not pointer or pointer.contents.v_length == 0:
+            return 0.0
+        info = pointer.contents
+        return info.v_realdata[info.v_length - 1]
+
+    def remove(self):
+        self.command("remcirc")
 
 
-def deck(env, files, skews, hold=False, half_period=(), lead=0.0):
-    """Deck for one run; skews and half_period are the probe cycles' source skews in ps.
+class Cycle:
+    """One REF period of the search run: CLK_FB's intended skew at the pins and what it is for."""
 
-    hold: strobe drops after the last probe for HOLD cycles at zero skew.
-    lead: CLK_FB's source edges come this much earlier (the leaf replica's lead).
-    half_period: probes near T/2 after the search probes, so flop B's decision
-    on each comes at the next REF edge; its outputs are read one period later,
-    a last cycle repeats the last skew, and the data pulse margins are measured.
+    def __init__(self, kind, skew, lead, search=None):
+        self.kind, self.skew, self.lead, self.search = kind, skew, lead, search
+        self.pins = self.realized = None
+        self.levels = {}
+
+    def __repr__(self):
+        return f"{self.kind}{'/' + self.search if self.search else ''} {self.skew:.2f}"
+
+
+class SearchRun:
+    """The detector with its front end, each cycle's CLK_FB edge placed from the readings so far.
+
+    Cycle k's REF source edge comes at START + kT; CLK_FB's at its skew less the leaf's
+    lead, and it falls on the next cycle's skew, so that every CLK_FB rising edge
+    follows a low phase of T/2. A stop after the next edges have clocked the flops
+    reads cycle k-1 and places cycle k+1, so each search waits two cycles for a reading.
     """
-    if hold and half_period:
-        raise ValueError("a run ends either with the hold or with the half-period probes")
-    vdd = float(env["SIGNOFF_VDD"])
-    half_period = list(half_period)
-    if hold:
-        tail = [0.0] * HOLD
-    elif half_period:
-        tail = half_period[-1:]
-    else:
-        tail = []
-    cycles = [0.0] * WARMUP + list(skews) + half_period + tail
-    count = len(cycles)
-    first_half = WARMUP + len(skews)
-    halves = range(first_half, first_half + len(half_period))
-    ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
-    # fb falls on the next cycle's skew: every fb rising edge follows a low phase
-    # of T/2, as in the loop, where a sampled edge comes several cycles after a
-    # code change
-    following = list(cycles[1:]) + [cycles[-1]]
-    fb_edges = [(START_PS + k * PERIOD_PS + s - lead, START_PS + (k + 0.5) * PERIOD_PS + n - lead)
-                for k, (s, n) in enumerate(zip(cycles, following))]
-    last = first_half - 1
-    stop = START_PS + count * PERIOD_PS + READ_AFTER_PS + 400.0
-    if hold:
-        # 0.8 T after the last probe's REF edge at the source: the detector's
-        # pins lag the sources by rx and the pair (0.25 to 0.6 ns), so strobe
-        # lands after both of the last probe's edges there and before the
-        # hold cycle's edges
-        strobe_fall = START_PS + last * PERIOD_PS + 1000.0
-        strobe = f"pwl(0 {vdd} {strobe_fall:.1f}p {vdd} {strobe_fall + RAMP_PS:.1f}p 0)"
-    else:
-        strobe = f"{vdd}"
-    lines = deck_head(env, "window_pd skew search", files, vdd)
-    lines += [
-        f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
-        f"Vfb_source fb_source 0 pwl({pwl(fb_edges, vdd, LEAF_RAMP_PS)})",
-    ]
-    lines += front_end(vdd)
-    lines += [
-        f"Vstrobe strobe 0 {strobe}",
-        "xdut ref fb strobe fe fl ce cl vdd 0 window_pd",
-        f".tran 1p {stop:.1f}p 0 {MAX_STEP_PS}p",
-    ]
-    half = vdd / 2
-    names = []
-    for k in range(count):
-        # skew at the pins: pad crossings after each source edge
-        lines.append(f".meas tran tr{k} when v(ref_pad)={half} rise=1 td={ref_edges[k][0]:.1f}p")
-        lines.append(f".meas tran tf{k} when v(fb_pad)={half} rise=1 td={fb_edges[k][0]:.1f}p")
-        names += [f"tr{k}", f"tf{k}"]
-        # An output changes 0.4 to 1.1 ns after the source edge that clocks its
-        # flop (rx, pair, detector): read it READ_AFTER_PS after the next such
-        # edge (at its pin: the source edge plus the leaf's lead), before that
-        # edge's decision lands. fb clocks fl and cl; REF
-        # clocks fe and ce, which for the half-period probes decide on the
-        # next REF edge, so they are read one period later.
-        read_fb = fb_edges[k + 1][0] + lead + READ_AFTER_PS if k + 1 < count else stop - 10.0
-        lag = 2 if k in halves else 1
-        read_ref = min(START_PS + (k + lag) * PERIOD_PS + READ_AFTER_PS, stop - 10.0)
+
+    def __init__(self, spice, env, files, nominal):
+        self.spice, self.env, self.files, self.nominal = spice, env, files, nominal
+        self.vdd = float(env["SIGNOFF_VDD"])
+        priors = PRIORS.get(env["SIGNOFF_CORNER"], PRIORS["tt"])
+        self.lead = priors["lead"]
+        self.lead_measured = None
+        tolerance = MIXED_FLIP_PS
+        self.searches = {name: pdsearch.FlipSearch(name, priors[name], FINE_FIRST_STEP_PS, FINE_RESOLUTION_PS,
+                                                   FINE_SPAN_PS, tolerance, MAX_PROBES) for name in FINE}
+        if nominal:
+            self.searches.update({name: pdsearch.FlipSearch(name, priors[name], COARSE_FIRST_STEP_PS,
+                                                            COARSE_RESOLUTION_PS, COARSE_SPAN_PS, tolerance,
+                                                            MAX_PROBES) for name in COARSE})
+        self.offsets = HALF_PERIOD_OFFSETS_PS if nominal else SAMPLE_HALF_PERIOD_OFFSETS_PS
+        self.phases = ["fine"] + (["coarse"] if nominal else []) + ["half"] + (["hold"] if nominal else [])
+        self.queue = []
+        self.cycles = []
+        self.fb_points = [(0.0, 0.0)]
+        self.strobe_points = [(0.0, self.vdd)]
+        self.waves = None
+
+    # --- deck
+
+    def lines(self):
+        vdd = self.vdd
+        count = MAX_CYCLES
+        ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
+        stop = START_PS + count * PERIOD_PS
+        lines = deck_head(self.env, "window_pd skew search", self.files, vdd, f"{OPTIONS} reltol={SEARCH_RELTOL}")
+        lines += [f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
+                  "Vfb_source fb_source 0 pwl(0 0 1e-6 0)"]
+        lines += front_end(vdd)
+        lines += [f"Vstrobe strobe 0 pwl(0 {vdd} 1e-6 {vdd})",
+                  "xdut ref fb strobe fe fl ce cl vdd 0 window_pd",
+                  TIMER,
+                  f".tran 1p {stop:.1f}p 0 {MAX_STEP_PS}p",
+                  ".save " + " ".join(f"v({node})" for node in SAVED),
+                  ".end"]
+        return lines
+
+    # --- times (ps)
+
+    @staticmethod
+    def ref_rise(k):
+        return START_PS + k * PERIOD_PS
+
+    def fb_rise(self, k):
+        cycle = self.cycles[k]
+        return self.ref_rise(k) + cycle.skew - cycle.lead
+
+    def pin_skew(self, k):
+        """Cycle k's skew at the pins as placed: its intended skew, corrected by the measured lead."""
+        cycle = self.cycles[k]
+        lead = self.lead_measured if self.lead_measured is not None else cycle.lead
+        return cycle.skew - cycle.lead + lead
+
+    def read_times(self, k):
+        """Read times of cycle k's decisions: (REF-clocked, CLK_FB-clocked).
+
+        A half-period probe's REF-clocked flops decide on the next REF edge, so they
+        are read a period later. The last cycle's CLK_FB-clocked flops are read as if
+        its skew repeated.
+        """
+        lag = 2 if self.cycles[k].kind in ("half", "tail") else 1
+        following = k + 1 if k + 1 < len(self.cycles) else k
+        return (self.ref_rise(k + lag) + READ_AFTER_PS,
+                self.ref_rise(k + 1) + self.pin_skew(following) + READ_AFTER_PS)
+
+    # --- schedule
+
+    def _turn(self, phase):
+        """The next block of cycles for the searches of the phase that are still open.
+
+        A fine block is a conditioning cycle CONDITION_PS below every skew the fl probe
+        may take, the fl probe, and the fe probe: each probed flop's last decision is
+        then 0, as when the flip is approached from below. A coarse block probes one
+        coarse flop the same way.
+        """
+        if phase == "fine":
+            fl, fe = self.searches["fl"], self.searches["fe"]
+            block = []
+            outcomes = fl.outcomes()
+            if outcomes:
+                block += [Cycle("condition", min(outcomes) - CONDITION_PS, 0.0), Cycle("probe", None, 0.0, "fl")]
+            if fe.outcomes():
+                if not outcomes:
+                    # the fe probe still follows a cycle at the fl flip
+                    block.append(Cycle("filler", fl.bracket()[0], 0.0))
+                block.append(Cycle("probe", None, 0.0, "fe"))
+            return block
+        for name in COARSE:
+            outcomes = self.searches[name].outcomes()
+            if outcomes:
+                return [Cycle("condition", min(outcomes) - CONDITION_PS, 0.0), Cycle("probe", None, 0.0, name)]
+        return []
+
+    def _half_block(self):
+        middle = PERIOD_PS / 2
+        block = [Cycle("half", middle + offset, 0.0) for offset in self.offsets]
+        return block + [Cycle("tail", middle + self.offsets[-1], 0.0)]
+
+    def plan_next(self):
+        """The cycle after the last planned one, or None when the run is complete."""
+        while True:
+            while not self.queue:
+                if not self.phases:
+                    return None
+                phase = self.phases[0]
+                if phase in ("fine", "coarse"):
+                    self.queue = self._turn(phase)
+                    if not self.queue:
+                        self.phases.pop(0)
+                else:
+                    self.queue = self._half_block() if phase == "half" else [Cycle("hold", 0.0, 0.0)]
+                    self.phases.pop(0)
+            cycle = self.queue[0]
+            if cycle.skew is None:
+                search = self.searches[cycle.search]
+                try:
+                    if search.done():
+                        # the reading that landed since the turn began resolved it
+                        self.queue.pop(0)
+                        continue
+                    cycle.skew = search.propose()
+                except pdsearch.Pending:
+                    raise SpiceError(f"internal: {cycle.search} probe planned before its last reading landed")
+            break
+        # CLK_FB falls on this skew one cycle earlier: that fall must come after the stop
+        lead = self.lead_measured
+        floor = max(0.0, self.pin_skew(len(self.cycles) - 1)) + READ_AFTER_PS + lead - PERIOD_PS / 2 + GUARD_PS
+        if cycle.skew < floor:
+            return Cycle("bridge", floor + 1.0, lead)
+        self.queue.pop(0)
+        if cycle.kind == "probe":
+            self.searches[cycle.search].next()
+        cycle.lead = lead
+        return cycle
+
+    # --- run
+
+    def _place(self, k):
+        """CLK_FB points of cycle k's fall (on cycle k+1's skew) and of cycle k+1's rise."""
+        rise = self.fb_rise(k + 1)
+        fall = self.ref_rise(k) + PERIOD_PS / 2 + self.cycles[k + 1].skew - self.cycles[k + 1].lead
+        self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0), (rise, 0.0), (rise + LEAF_RAMP_PS, self.vdd)]
+
+    def run(self):
+        spice = self.spice
+        spice.load(self.lines())
+        # cycles 0 and 1 settle the circuit from its operating point (a first probe on the
+        # third cycle read 1 ps off); both take the lead from the table, later cycles the
+        # lead measured on cycle 0
+        self.cycles = [Cycle("warm", 0.0, self.lead), Cycle("warm", 0.0, self.lead)]
+        rise0 = self.fb_rise(0)
+        self.fb_points += [(rise0, 0.0), (rise0 + LEAF_RAMP_PS, self.vdd)]
+        self._place(0)
+        spice.alter("vfb_source", self.fb_points)
+        spice.run_to(self.ref_rise(0) + PERIOD_PS / 2)
+        self._read_waves()
+        self._measure_lead()
+        k, taken = 1, 0
+        while True:
+            # cycle k-1's flops have decided and been read once cycle k's edges are in
+            spice.run_to(self.ref_rise(k) + max(0.0, self.pin_skew(k)) + READ_AFTER_PS + 1.0)
+            self._read_waves()
+            taken = self._take_landed(taken)
+            cycle = self.plan_next()
+            if cycle is None:
+                break
+            if len(self.cycles) >= MAX_CYCLES - 3:
+                raise SpiceError(f"the search needs more than {MAX_CYCLES} cycles")
+            self.cycles.append(cycle)
+            if cycle.kind == "hold":
+                # strobe falls 0.8 T after the last probe's REF source edge: after that
+                # probe's edges reach the detector, before the hold cycle's
+                fall = self.ref_rise(k) + 0.8 * PERIOD_PS
+                self.strobe_points += [(fall, self.vdd), (fall + RAMP_PS, 0.0)]
+                spice.alter("vstrobe", self.strobe_points)
+            self._place(k)
+            spice.alter("vfb_source", self.fb_points)
+            k += 1
+        # the last cycle's CLK_FB falls on its own skew; run until every reading has landed
+        last = len(self.cycles) - 1
+        fall = self.ref_rise(last) + PERIOD_PS / 2 + self.cycles[last].skew - self.cycles[last].lead
+        self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0)]
+        spice.alter("vfb_source", self.fb_points)
+        end = max(max(self.read_times(index)) for index in range(taken, last + 1))
+        if self.cycles[last].kind == "hold":
+            end = max(end, self.ref_rise(last + 1) + 2 * READ_AFTER_PS)
+        spice.run_to(end + 1.0)
+        self._read_waves()
+        taken = self._take_landed(taken)
+        if taken != len(self.cycles):
+            raise SpiceError(f"internal: {len(self.cycles) - taken} cycles unread at the end of the run")
+        spice.write_log()
+
+    def _take_landed(self, taken):
+        """Read every cycle from `taken` on whose outputs have landed, in order; returns the next unread."""
+        while taken < len(self.cycles) and max(self.read_times(taken)) <= self.waves["time"][-1]:
+            self._take(taken)
+            taken += 1
+        return taken
+
+    def _read_waves(self):
+        self.waves = {name: self.spice.vector(name) for name in SAVED}
+        self.waves["time"] = self.spice.vector("time", scale=1e12)
+
+    def _measure_lead(self):
+        """The leaf replica's lead: its pad follows CLK_IN's by this much at zero source skew."""
+        t, half = self.waves["time"], self.vdd / 2
+        ref = pdsearch.crossing_after(t, self.waves["ref_pad"], half, self.ref_rise(0))
+        fb = pdsearch.crossing_after(t, self.waves["fb_pad"], half, self.fb_rise(0))
+        self.lead_measured = self.cycles[0].lead + (fb - ref) - self.cycles[0].skew
+        progress(f"the leaf replica's pad follows CLK_IN's by {self.lead_measured:.1f} ps at zero source skew")
+
+    def _take(self, k):
+        """Pin skew and output levels of cycle k; a probe's reading goes to its search."""
+        cycle, t, half = self.cycles[k], self.waves["time"], self.vdd / 2
+        ref = pdsearch.crossing_after(t, self.waves["ref_pad"], half, self.ref_rise(k))
+        fb = pdsearch.crossing_after(t, self.waves["fb_pad"], half, self.fb_rise(k))
+        cycle.pins = fb - ref
+        cycle.realized = self.pin_skew(k)
+        read_ref, read_fb = self.read_times(k)
         for output in OUTPUTS:
-            read = read_ref if output in REF_CLOCKED else read_fb
-            lines.append(f".meas tran {output}{k} find v({output}) at={read:.1f}p")
-            names.append(f"{output}{k}")
-    # data pulse end against the clock that must read it low, both flops
-    for k in halves:
-        ref_rise, fb_rise = ref_edges[k][0], fb_edges[k][0]
-        next_ref = START_PS + (k + 1) * PERIOD_PS
-        lines += [
-            f".meas tran clock_a{k} when v(xdut.ffclk)={half} rise=1 td={fb_rise:.1f}p",
-            f".meas tran data_a{k} when v(xdut.rdfd)={half} fall=1 td={ref_rise:.1f}p",
-            f".meas tran clock_b{k} when v(xdut.rfclk)={half} rise=1 td={next_ref:.1f}p",
-            f".meas tran data_b{k} when v(xdut.fdfd)={half} fall=1 td={fb_rise:.1f}p",
-        ]
-        names += [f"clock_a{k}", f"data_a{k}", f"clock_b{k}", f"data_b{k}"]
-    lines.append(".end")
-    return "\n".join(lines) + "\n", cycles, names
+            at = read_ref if output in REF_CLOCKED else read_fb
+            cycle.levels[output] = pdsearch.value_at(t, self.waves[output], at)
+        if cycle.kind == "probe":
+            bit = pdsearch.classify(cycle.levels[cycle.search], self.vdd)
+            if bit is None:
+                progress(f"{cycle.search}: probe {cycle.realized:.2f} ps unresolved")
+            self.searches[cycle.search].add(cycle.realized, bit)
+
+    # --- results
+
+    def shift(self):
+        """Mean of pin skew less realized source skew over the probes; they must agree within 1 ps."""
+        shifts = [c.pins - c.realized for c in self.cycles if c.kind in ("probe", "half")]
+        if max(shifts) - min(shifts) > 1.0:
+            raise SpiceError(f"pin skew does not follow the source skew ({min(shifts):.2f} to {max(shifts):.2f} ps)")
+        return sum(shifts) / len(shifts)
+
+    def check_unresolved(self):
+        for name, search in self.searches.items():
+            low, high = search.bracket()
+            if len(search.unsettled) > 2:
+                raise SpiceError(f"{name}: {len(search.unsettled)} unresolved probes")
+            for skew in search.unsettled:
+                if not low - 1.0 <= skew <= high + 1.0:
+                    raise SpiceError(f"{name}: probe {skew:.2f} ps unresolved away from the flip ({low:.2f}, {high:.2f})")
+
+    def half_period(self):
+        """Pattern flag and the smallest data pulse margin of the half-period probes."""
+        t, half = self.waves["time"], self.vdd / 2
+        indices = [k for k, c in enumerate(self.cycles) if c.kind == "half"]
+        clocks, falls, fe_bits, fl_bits = [], [], [], []
+        for k in indices:
+            cycle = self.cycles[k]
+            fb_rise, next_ref = self.fb_rise(k), self.ref_rise(k + 1)
+            clocks += [pdsearch.crossing_after(t, self.waves["xdut.ffclk"], half, fb_rise),
+                       pdsearch.crossing_after(t, self.waves["xdut.rfclk"], half, next_ref)]
+            falls += [pdsearch.crossing_after(t, self.waves["xdut.rdfd"], half, self.ref_rise(k), rising=False),
+                      pdsearch.crossing_after(t, self.waves["xdut.fdfd"], half, fb_rise, rising=False)]
+            bits = {output: pdsearch.level_to_bit(cycle.levels[output], self.vdd) for output in OUTPUTS}
+            fe_bits.append(bits["fe"])
+            fl_bits.append(bits["fl"])
+            progress(f"half period: skew {cycle.pins:.1f} ps at the pins reads (fe, fl) = ({bits['fe']}, {bits['fl']}),"
+                     f" (ce, cl) = ({bits['ce']}, {bits['cl']})")
+        return pdsearch.half_period_ok(fe_bits, fl_bits), pdsearch.smallest_margin(clocks, falls)
+
+    def check_settled_end(self):
+        """The tail (and the hold) must read settled levels; with strobe low no output may change."""
+        t = self.waves["time"]
+        for k, cycle in enumerate(self.cycles):
+            if cycle.kind in ("tail", "hold"):
+                for output in OUTPUTS:
+                    try:
+                        pdsearch.level_to_bit(cycle.levels[output], self.vdd)
+                    except ValueError as error:
+                        raise SpiceError(f"{cycle.kind} cycle {k} {output}: {error}")
+            if cycle.kind == "hold":
+                for output in OUTPUTS:
+                    before = pdsearch.value_at(t, self.waves[output], self.ref_rise(k) + READ_AFTER_PS)
+                    after = pdsearch.value_at(t, self.waves[output], self.ref_rise(k + 1) + 2 * READ_AFTER_PS)
+                    if pdsearch.level_to_bit(before, self.vdd) != pdsearch.level_to_bit(after, self.vdd):
+                        raise SpiceError(f"{output} changed with strobe low")
 
 
-def run_ngspice(env, name, text):
-    """Write and run one deck; its log goes beside it. Returns ngspice's output in lower case."""
-    path = os.path.join(env["SIGNOFF_DIR"], f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"],
-                            capture_output=True, text=True)
-    log = path.replace(".sp", ".log")
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice failed in {name} (see {log})")
-    for line in result.stdout.splitlines():
-        if re.match(r"^\s*\w+\s+failed", line) or "measurement failed" in line.lower():
-            fail(f"{name}: {line.strip()}")
-    return result.stdout.lower()
+def fine_line_ports(netlist):
+    """Port list of fine_line in the netlist; ports beyond in, out, ft0..ft15, vdd, vss are tied low."""
+    text = open(netlist).read()
+    match = re.search(r"^\s*\.subckt\s+fine_line\s+(.*?)$((?:\n\+.*$)*)", text, re.M | re.I)
+    if not match:
+        fail("subcircuit fine_line is not in the netlist")
+    ports = (match.group(1) + " " + match.group(2).replace("+", " ")).split()
+    known = {"in": "line_in", "out": "line_out", "vdd": "vdd", "vss": "0"}
+    known.update({f"ft{bit}": f"ft{bit}" for bit in range(FINE_CODES)})
+    nodes = []
+    for port in ports:
+        if port.lower() in known:
+            nodes.append(known[port.lower()])
+        else:
+            progress(f"fine_line port {port} is held low in this bench")
+            nodes.append("0")
+    missing = set(known) - {port.lower() for port in ports}
+    if missing:
+        fail(f"fine_line lacks the ports {', '.join(sorted(missing))}")
+    return nodes
 
 
-def simulate(env, files, run, skews, hold=False, half_period=(), lead=0.0):
-    """One run: pin skews and output levels of the search probes and of the half-period probes.
-
-    Returns (search, halves, values): each of search and halves holds "pins"
-    and "levels" (a list a output); search also holds "shift", the mean of pin
-    skew less source skew over its probes.
-    """
-    text, cycles, names = deck(env, files, skews, hold, half_period, lead)
-    output_text = run_ngspice(env, f"pd_run{run}", text)
-    try:
-        values = pdsearch.parse_measures(output_text, names)
-    except ValueError as error:
-        fail(f"run {run}: {error}")
-    vdd = float(env["SIGNOFF_VDD"])
-    pins, levels = [], {output: [] for output in OUTPUTS}
-    for k in range(len(cycles)):
-        pins.append((values[f"tf{k}"] - values[f"tr{k}"]) * 1e12)
-        for output in OUTPUTS:
-            levels[output].append(values[f"{output}{k}"])
-    # settled levels: warm-up, and from the last probe on when the run ends
-    # with the hold or the half-period probes
-    last = WARMUP + len(skews) + len(half_period) - 1
-    checked = list(range(WARMUP))
-    if hold or half_period:
-        checked += list(range(last, len(cycles)))
-    bits = {}
-    for output in OUTPUTS:
-        for k in checked:
-            try:
-                pdsearch.level_to_bit(levels[output][k], vdd)
-            except ValueError as error:
-                fail(f"run {run} cycle {k} {output}: {error}")
-        bits[output] = [1 if level > 0.5 * vdd else 0 for level in levels[output]]
-    # hold: the strobe-low cycles must leave every output as the last probe set it
-    if hold:
-        for output in OUTPUTS:
-            for k in range(last + 1, len(cycles)):
-                if bits[output][k] != bits[output][last]:
-                    fail(f"run {run}: {output} changed with strobe low")
-    probes = list(skews) + list(half_period)
-    span = slice(WARMUP, WARMUP + len(probes))
-    shift = [p - s for p, s in zip(pins[span], probes)]
-    if max(shift) - min(shift) > 1.0:
-        fail(f"run {run}: pin skew does not follow the source skew ({min(shift):.2f} to {max(shift):.2f} ps)")
-    split = WARMUP + len(skews)
-    search = {"pins": pins[WARMUP:split],
-              "levels": {output: levels[output][WARMUP:split] for output in OUTPUTS},
-              "shift": sum(shift[:len(skews)]) / len(skews) if skews else 0.0}
-    halves = {"pins": pins[split:split + len(half_period)],
-              "levels": {output: levels[output][split:split + len(half_period)] for output in OUTPUTS},
-              "cycles": list(range(split, split + len(half_period)))}
-    return search, halves, values
-
-
-def resolution(bracket, unresolved):
-    """Uncertainty of a flip: the bracket, or half of it when an unresolved probe splits it."""
-    low, high = bracket
-    if any(low < skew < high for skew in unresolved):
-        return 0.5 * (high - low)
-    return high - low
-
-
-def fine_step(env):
+def fine_step(spice, env):
     """Largest and mean step of fine_line over its 17 codes, rising and falling edges.
 
-    A 50 ohm clock source with 50 ps edges drives the line through a kit
-    inverter, and the line drives an inv_mux input; each code holds two
-    periods and the second period's edges are timed. Codes change while the
-    line input rests low, as the controller changes them.
+    A 50 ohm clock source with 50 ps edges at 800 MHz drives the line through a kit
+    inverter, and the line drives an inv_mux input. Each code holds two periods and
+    the second period's edges are timed. Codes change while the line input rests low,
+    as the controller changes them. The steps depend on the clock's phases (a low phase
+    57 ps short slowed the next falling edge by 3 ps), so the line runs as in the loop.
     """
     vdd = float(env["SIGNOFF_VDD"])
+    ports = fine_line_ports(env["SIGNOFF_NETLIST"])
     hold = 2
     codes = list(range(FINE_CODES + 1))
     timed = [(index * hold + 1) * PERIOD_PS for index in codes]
-    # the last code's rising edge enters at timed + T/2; it leaves within 0.75 ns
+    # the last code's rising edge enters at timed + T/2; it leaves within 0.75 ns (ss_hot)
     stop = timed[-1] + PERIOD_PS / 2 + FINE_CLEAR_PS
-    ft = " ".join(f"ft{i}" for i in range(FINE_CODES))
-    lines = deck_head(env, "fine_line steps", [env["SIGNOFF_NETLIST"]], vdd)
+    lines = deck_head(env, "fine_line steps", [env["SIGNOFF_NETLIST"]], vdd, f"{OPTIONS} reltol={FINE_RELTOL}")
     lines += [
         f"Vclock clock_source 0 pulse(0 {vdd} 0 {RAMP_PS}p {RAMP_PS}p {PERIOD_PS / 2 - RAMP_PS}p {PERIOD_PS}p)",
         "Rclock clock_source clock 50",
         "xdrive_n line_in clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xdrive_p line_in clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Cw_line_in line_in 0 1f",
-        f"xfine line_in line_out {ft} vdd 0 fine_line",
+        f"xfine {' '.join(ports)} fine_line",
         "xnext_n next line_out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "xnext_p next line_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
         "Cw_line_out line_out 0 1f",
@@ -371,147 +637,74 @@ def fine_step(env):
             points.append(f"{start:.1f}p {points[-1].split()[1]}")
             points.append(f"{start + 20.0:.1f}p {level}")
         lines.append(f"Vft{bit} ft{bit} 0 pwl({' '.join(points)})")
-    lines.append(f".tran 1p {stop:.1f}p 0 {FINE_MAX_STEP_PS}p")
+    lines += [TIMER, f".tran 1p {stop:.1f}p 0 {FINE_MAX_STEP_PS}p", ".save v(line_in) v(line_out) v(timer)", ".end"]
+    spice.load(lines)
+    spice.run_to(stop - 1.0)
+    spice.write_log()
+    t = spice.vector("time", scale=1e12)
+    line_in, line_out = spice.vector("line_in"), spice.vector("line_out")
     half = vdd / 2
-    names = []
+    delays = {"rise": [], "fall": []}
     for index in codes:
         # the driver inverts: line_in falls on the clock's rise, rises on its fall
-        for edge, td in (("fall", timed[index] - 20.0), ("rise", timed[index] + PERIOD_PS / 2 - 20.0)):
-            name = f"d{edge}{index}"
-            lines.append(f".meas tran {name} trig v(line_in) val={half} {edge}=1 td={td:.1f}p"
-                         f" targ v(line_out) val={half} {edge}=1 td={td:.1f}p")
-            names.append(name)
-    lines.append(".end")
-    output_text = run_ngspice(env, "pd_fine_line", "\n".join(lines) + "\n")
-    try:
-        values = pdsearch.parse_measures(output_text, names)
-        largest, means = 0.0, []
-        for edge in ("rise", "fall"):
-            delays = [values[f"d{edge}{index}"] * 1e12 for index in codes]
-            if max(delays) > FINE_CLEAR_PS:
-                raise ValueError(f"{edge} delay {max(delays):.1f} ps, longer than the deck leaves it")
-            print(f"pd: fine line {edge} delays " + " ".join(f"{d:.1f}" for d in delays), file=sys.stderr)
-            largest = max(largest, pdsearch.largest_step(delays))
-            means.append(pdsearch.mean_step(delays))
-    except ValueError as error:
-        fail(f"fine line run: {error}")
+        for edge, start in (("fall", timed[index] - 20.0), ("rise", timed[index] + PERIOD_PS / 2 - 20.0)):
+            rising = edge == "rise"
+            entered = pdsearch.crossing_after(t, line_in, half, start, rising)
+            left = pdsearch.crossing_after(t, line_out, half, start, rising)
+            delays[edge].append(left - entered)
+    spice.remove()
+    largest, means = 0.0, []
+    for edge in ("rise", "fall"):
+        if max(delays[edge]) > FINE_CLEAR_PS:
+            raise SpiceError(f"fine line {edge} delay {max(delays[edge]):.1f} ps, longer than the deck leaves it")
+        progress(f"fine line {edge} delays " + " ".join(f"{d:.1f}" for d in delays[edge]))
+        largest = max(largest, pdsearch.largest_step(delays[edge]))
+        means.append(pdsearch.mean_step(delays[edge]))
     return largest, sum(means) / len(means)
 
 
-def half_period_result(env, halves, values):
-    """Pattern flag and the worst data pulse margin of the half-period probes."""
-    vdd = float(env["SIGNOFF_VDD"])
-    try:
-        bits = {output: [pdsearch.level_to_bit(level, vdd) for level in halves["levels"][output]]
-                for output in OUTPUTS}
-        clocks, falls = [], []
-        for k in halves["cycles"]:
-            for flop in ("a", "b"):
-                clocks.append(values[f"clock_{flop}{k}"] * 1e12)
-                falls.append(values[f"data_{flop}{k}"] * 1e12)
-        margin = pdsearch.smallest_margin(clocks, falls)
-        ok = pdsearch.half_period_ok(bits["fe"], bits["fl"])
-    except (ValueError, KeyError) as error:
-        fail(f"half-period probes: {error}")
-    for skew, fe, fl, ce, cl in zip(halves["pins"], bits["fe"], bits["fl"], bits["ce"], bits["cl"]):
-        print(f"pd: half period: skew {skew:.1f} ps at the pins reads (fe, fl) = ({fe}, {fl}),"
-              f" (ce, cl) = ({ce}, {cl})", file=sys.stderr)
-    return ok, margin
-
-
-def within_reach(output, settled, bits, slow):
-    """Probes an output is judged on: the fine flops only within +-FINE_SPAN_PS.
-
-    Beyond it they read the neighbouring cycle's data pulse (fe read 1 at -200 ps
-    at ff_cold); only the coarse flops, whose window reaches about +-140 ps at
-    ss_hot, use the far probes.
-    """
-    if output not in FINE:
-        return settled, bits, slow
-    kept = [abs(skew) <= FINE_SPAN_PS for skew in settled]
-    return ([x for x, k in zip(settled, kept) if k], [b for b, k in zip(bits, kept) if k],
-            [x for x in slow if abs(x) <= FINE_SPAN_PS])
-
-
 def main():
+    started = os.times()
     env = environment()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
-    with open(os.path.join(env["SIGNOFF_DIR"], ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    os.chdir(env["SIGNOFF_DIR"])
     files = cell_files(env["SIGNOFF_NETLIST"])
-    corner = env["SIGNOFF_CORNER"]
-    print(f"pd: corner {corner}, seed {env['SIGNOFF_SEED'] or 'none'}", file=sys.stderr)
-    skews = GRID_PS + [SPAN_PS]
-    half_period = [PERIOD_PS / 2 + offset for offset in HALF_PERIOD_OFFSETS_PS]
-    probed = {output: ([], []) for output in OUTPUTS}
-    unsettled = {output: [] for output in OUTPUTS}
-    brackets, shifts = {}, []
-    lead = leaf_lead(env, files)
-    print(f"pd: the leaf replica's pad follows CLK_IN's by {lead:.1f} ps at zero source skew", file=sys.stderr)
-    for run in range(1, RUNS + 1):
-        # the far probe stays last in the first run: every output 1 before the hold
-        if run > 1:
-            skews = sorted(skews)
-        search, halves, values = simulate(env, files, run, skews, hold=run == 1,
-                                          half_period=half_period if run == RUNS else (), lead=lead)
-        shifts.append(search["shift"])
-        for output in OUTPUTS:
-            try:
-                settled, bits, slow = pdsearch.split_unsettled(
-                    skews, search["levels"][output], float(env["SIGNOFF_VDD"]))
-                for skew in slow:
-                    print(f"pd: run {run} {output}: probe {skew:.2f} ps unresolved, dropped", file=sys.stderr)
-                settled, bits, slow = within_reach(output, settled, bits, slow)
-                unsettled[output].extend(slow)
-                probed[output][0].extend(settled)
-                probed[output][1].extend(bits)
-                brackets[output] = pdsearch.bracket(*probed[output], tolerance=MIXED_FLIP_PS)
-            except ValueError as error:
-                fail(f"run {run} {output}: {error}")
-        spans = {output: resolution(brackets[output], unsettled[output]) for output in OUTPUTS}
-        widest = max(spans[output] for output in FINE)
-        coarse = max(spans[output] for output in OUTPUTS if output not in FINE)
-        print(f"pd: run {run} done, {len(skews)} probes, fine brackets <= {widest:.2f} ps,"
-              f" coarse <= {coarse:.2f} ps", file=sys.stderr)
-        skews = []
-        for output, (low, high) in brackets.items():
-            # coarse flips stop at COARSE_RESOLUTION_PS: enough for a window one coarse step wide
-            if output in FINE or spans[output] > COARSE_RESOLUTION_PS:
-                count = INNER
-                if run == RUNS - 1:
-                    # last run: probes close enough for the resolution even when
-                    # the bracket still holds an unresolved probe
-                    target = 1.0 if output in FINE else COARSE_RESOLUTION_PS
-                    count = max(INNER, math.ceil((high - low) / target) - 1)
-                skews += pdsearch.probes_between(low, high, count)
-    if widest > 1.0:
-        fail(f"fine search resolution {widest:.2f} ps, above 1 ps")
-    if coarse > COARSE_RESOLUTION_PS:
-        fail(f"coarse search resolution {coarse:.2f} ps, above {COARSE_RESOLUTION_PS} ps")
-    # an unresolved probe must lie at its output's flip, and be rare
-    for output in OUTPUTS:
-        low, high = brackets[output]
-        if len(unsettled[output]) > 2:
-            fail(f"{output}: {len(unsettled[output])} unresolved probes")
-        for skew in unsettled[output]:
-            if not low - 1.0 <= skew <= high + 1.0:
-                fail(f"{output}: probe {skew:.2f} ps unresolved away from the flip ({low:.2f}, {high:.2f})")
-    # flips in source skew, moved to the pins by the receivers' mean skew
-    shift = sum(shifts) / len(shifts)
-    flips = {output: pdsearch.flip_point(*brackets[output]) + shift for output in OUTPUTS}
-    offset, width = pdsearch.window(flips["fl"], flips["fe"])
-    coarse_offset, coarse_width = pdsearch.window(flips["cl"], flips["ce"])
-    pattern_ok, margin = half_period_result(env, halves, values)
-    step, step_mean = fine_step(env)
+    nominal = not env["SIGNOFF_SEED"]
+    progress(f"corner {env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED'] or 'none'}")
+    try:
+        spice = Spice(os.path.join(env["SIGNOFF_DIR"], "pd_spice.log"))
+        search = SearchRun(spice, env, files, nominal)
+        search.run()
+        for name in search.searches:
+            if not search.searches[name].done():
+                raise SpiceError(f"{name}: flip not resolved")
+        search.check_unresolved()
+        search.check_settled_end()
+        shift = search.shift()
+        flips = {name: s.flip() + shift for name, s in search.searches.items()}
+        probes = sum(1 for c in search.cycles if c.kind == "probe")
+        progress(f"search: {len(search.cycles)} cycles, {probes} probes: "
+                 + ", ".join(f"{name} {s.bracket()[0] + shift:.2f} to {s.bracket()[1] + shift:.2f} ps"
+                             for name, s in search.searches.items()))
+        offset, width = pdsearch.window(flips["fl"], flips["fe"])
+        pattern_ok, margin = search.half_period()
+        spice.remove()
+        step, step_mean = fine_step(spice, env)
+    except (SpiceError, ValueError) as error:
+        fail(str(error))
     print(f"offset_ps = {offset:.3f}")
     print(f"window_ps = {width:.3f}")
     print(f"fine_step_ps = {step:.3f}")
     print(f"fine_step_mean_ps = {step_mean:.3f}")
     print(f"window_fine_steps = {width / step:.4f}")
-    print(f"coarse_window_ps = {coarse_width:.3f}")
-    print(f"coarse_offset_ps = {coarse_offset:.3f}")
+    if nominal:
+        coarse_offset, coarse_width = pdsearch.window(flips["cl"], flips["ce"])
+        print(f"coarse_window_ps = {coarse_width:.3f}")
+        print(f"coarse_offset_ps = {coarse_offset:.3f}")
     print(f"half_period_pattern_ok = {pattern_ok}")
     print(f"half_period_margin_ps = {margin:.3f}")
+    used = os.times()
+    progress(f"CPU {used.user - started.user + used.system - started.system:.1f} s")
 
 
 if __name__ == "__main__":

@@ -1,87 +1,78 @@
-"""Flip-point search for the window detector bench.
-
-Each output of the window detector reads 0 while fb is early and 1 once fb
-is later than its flip point. The bench probes a set of skews per run, reads
-one bit per probe, brackets the flip between the last 0 and the first 1, and
-probes inside the bracket in the next run.
-"""
+"""Flip-point search for the window detector bench."""
+import bisect
+import copy
 import math
-import re
-
-MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
-def parse_measures(text, names):
-    """Values of the named .meas results in ngspice output; a failed or missing one raises."""
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name not in names:
-            continue
-        if "failed" in line.lower():
-            raise ValueError(f"measure {name} failed: {line.strip()}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"measure {name} unreadable: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"measure {name} not finite: {line.strip()}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"measures missing: {', '.join(missing[:5])}")
-    return found
+class Pending(Exception):
+    """The next probe needs a reading that has not landed yet."""
+
+
+def _finite(*values):
+    return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
 
 
 def level_to_bit(volts, vdd):
     """Logic value of a settled output; a level between 30 % and 70 % of vdd raises."""
-    if not (vdd > 0 and math.isfinite(volts)):
+    bit = classify(volts, vdd)
+    if bit is None:
+        raise ValueError(f"output not settled: {volts:.3f} V at vdd {vdd} V")
+    return bit
+
+
+def classify(volts, vdd):
+    """1 above 70 % of vdd, 0 below 30 %, None between: a decision still resolving."""
+    if not (_finite(volts, vdd) and vdd > 0):
         raise ValueError(f"bad level {volts} V or vdd {vdd} V")
     if volts > 0.7 * vdd:
         return 1
     if volts < 0.3 * vdd:
         return 0
-    raise ValueError(f"output not settled: {volts:.3f} V at vdd {vdd} V")
+    return None
 
 
-def split_unsettled(skews, volts, vdd):
-    """(skews, bits) of the settled probes and the skews of unsettled ones.
+def value_at(times, values, at):
+    """Waveform value at time at, by linear interpolation; at must lie inside the record."""
+    if len(times) < 2 or len(times) != len(values):
+        raise ValueError("a waveform needs equal lists of at least two times and values")
+    if not (_finite(at) and times[0] <= at <= times[-1]):
+        raise ValueError(f"time {at} lies outside the record ({times[0]}, {times[-1]})")
+    high = min(max(bisect.bisect_right(times, at), 1), len(times) - 1)
+    t0, t1, v0, v1 = times[high - 1], times[high], values[high - 1], values[high]
+    if t1 == t0:
+        return float(v1)
+    return float(v0 + (v1 - v0) * (at - t0) / (t1 - t0))
 
-    A sampler decides slowly when its data crosses right at its aperture: such a
-    probe lies at the flip and reads neither level when the bench reads it.
-    A bad level or vdd raises, as in level_to_bit.
-    """
-    if len(skews) != len(volts):
-        raise ValueError("unequal lists of skews and levels")
-    settled, bits, unsettled = [], [], []
-    for skew, level in zip(skews, volts):
-        if not (vdd > 0 and math.isfinite(level) and math.isfinite(skew)):
-            raise ValueError(f"bad probe ({skew}, {level}) or vdd {vdd}")
-        if 0.3 * vdd <= level <= 0.7 * vdd:
-            unsettled.append(skew)
-        else:
-            settled.append(skew)
-            bits.append(level_to_bit(level, vdd))
-    return settled, bits, unsettled
+
+def crossing_after(times, values, level, after, rising=True):
+    """First time after `after` at which the waveform crosses level in the given sense."""
+    if len(times) < 2 or len(times) != len(values):
+        raise ValueError("a waveform needs equal lists of at least two times and values")
+    if not _finite(level, after):
+        raise ValueError(f"bad level {level} or time {after}")
+    for index in range(max(bisect.bisect_right(times, after), 1), len(times)):
+        v0, v1 = values[index - 1], values[index]
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            t0, t1 = times[index - 1], times[index]
+            crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if crossing > after:
+                return float(crossing)
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
 def bracket(skews, bits, tolerance=0.0):
     """(last skew reading 0, first skew reading 1) for an output rising with skew.
 
     Probes may come in any order. A flop right at its flip may resolve either
-    way with the previous cycle's history: a 1 below a 0 by at most tolerance
-    widens the bracket to hold both. Raises when the input is empty, of unequal
-    length, not 0/1, not monotonic beyond tolerance, or when the flip lies
-    outside the probes.
+    way: a 1 below a 0 by at most tolerance widens the bracket to hold both.
+    Raises when the input is empty, of unequal length, not 0/1, not monotonic
+    beyond tolerance, or when the flip lies outside the probes.
     """
     if len(skews) == 0 or len(skews) != len(bits):
         raise ValueError("bracket needs equal, non-empty lists of skews and bits")
     pairs = sorted(zip(skews, bits))
     for skew, bit in pairs:
-        if bit not in (0, 1) or not math.isfinite(skew):
+        if bit not in (0, 1) or not _finite(skew):
             raise ValueError(f"bad probe ({skew}, {bit})")
     ones = [skew for skew, bit in pairs if bit == 1]
     zeros = [skew for skew, bit in pairs if bit == 0]
@@ -101,12 +92,116 @@ def bracket(skews, bits, tolerance=0.0):
     return low, high
 
 
-def probes_between(low, high, count):
-    """count evenly spaced skews strictly inside (low, high)."""
-    if not high > low or count < 1:
-        raise ValueError(f"bad interval ({low}, {high}) or count {count}")
-    step = (high - low) / (count + 1)
-    return [low + step * (k + 1) for k in range(count)]
+def resolution(low, high, unsettled):
+    """Uncertainty of a flip: the bracket, or half of it when an unresolved probe splits it."""
+    if not high > low:
+        raise ValueError(f"bad bracket ({low}, {high})")
+    if any(low < skew < high for skew in unsettled):
+        return 0.5 * (high - low)
+    return high - low
+
+
+class FlipSearch:
+    """Probes for one output's flip, placed one at a time from the readings so far.
+
+    The first probe goes to the prior; while every reading agrees, each next
+    probe steps on in the same direction by a step that doubles, and once both
+    levels are seen each probe halves the bracket. A reading between the levels
+    (a decision still resolving) counts as lying at the flip.
+    """
+
+    def __init__(self, name, prior, step, target, reach, tolerance=0.0, max_probes=12):
+        if not (_finite(prior, step, target, reach, tolerance) and step > 0 and target > 0 and reach > abs(prior)):
+            raise ValueError(f"{name}: bad search settings")
+        self.name, self.prior, self.step, self.target = name, prior, step, target
+        self.reach, self.tolerance, self.max_probes = reach, tolerance, max_probes
+        self.skews, self.bits, self.unsettled = [], [], []
+        self.pending = None
+
+    def add(self, skew, bit):
+        """Record the reading of a probe: 0, 1 or None (unresolved)."""
+        if not _finite(skew) or bit not in (0, 1, None):
+            raise ValueError(f"{self.name}: bad reading ({skew}, {bit})")
+        if bit is None:
+            self.unsettled.append(skew)
+        else:
+            self.skews.append(skew)
+            self.bits.append(bit)
+        self.pending = None
+
+    def bracket(self):
+        """(low, high) around the flip, or None while every settled reading agrees."""
+        if 0 in self.bits and 1 in self.bits:
+            return bracket(self.skews, self.bits, self.tolerance)
+        return None
+
+    def width(self):
+        found = self.bracket()
+        return math.inf if found is None else resolution(*found, self.unsettled)
+
+    def done(self):
+        return self.width() <= self.target + 1e-9
+
+    def flip(self):
+        """Middle of the final bracket."""
+        if not self.done():
+            raise ValueError(f"{self.name}: flip not resolved to {self.target} ps "
+                             f"(bracket {self.bracket()}, {len(self.skews) + len(self.unsettled)} probes)")
+        low, high = self.bracket()
+        return 0.5 * (low + high)
+
+    def propose(self):
+        """Skew of the next probe from the readings so far; raises Pending while a probe is unread."""
+        if self.pending is not None:
+            raise Pending(self.name)
+        count = len(self.skews) + len(self.unsettled)
+        if count >= self.max_probes:
+            raise ValueError(f"{self.name}: no {self.target} ps bracket after {count} probes "
+                             f"(bracket {self.bracket()})")
+        found = self.bracket()
+        if found is None:
+            return self._step_out(count)
+        low, high = found
+        cuts = sorted([low, high] + [skew for skew in self.unsettled if low < skew < high])
+        _, a, b = max((b - a, a, b) for a, b in zip(cuts[:-1], cuts[1:]))
+        return 0.5 * (a + b)
+
+    def next(self):
+        """propose(), and mark that probe as unread."""
+        self.pending = self.propose()
+        return self.pending
+
+    def outcomes(self):
+        """Skews the next probe may take, whatever the unread probe reads; empty once it is sure to end."""
+        if self.pending is None:
+            return [] if self.done() else [self.propose()]
+        found = []
+        for bit in (0, 1, None):
+            trial = copy.deepcopy(self)
+            trial.add(self.pending, bit)
+            try:
+                if not trial.done():
+                    found.append(trial.propose())
+            except ValueError:
+                pass          # that reading would end the search with an error of its own
+        return found
+
+    def _step_out(self, count):
+        if count == 0:
+            return self.prior
+        probed = self.skews + self.unsettled
+        if not self.skews:
+            # only unresolved readings: the flip lies among them; look either side
+            return min(probed) - self.target if len(self.unsettled) % 2 else max(probed) + self.target
+        rising = self.bits[0] == 0          # every reading 0: the flip lies above
+        edge = max(self.skews) if rising else min(self.skews)
+        if abs(edge) >= self.reach:
+            side = "above" if rising else "below"
+            raise ValueError(f"{self.name}: flip {side} the search range (every probe to {edge:.1f} ps reads "
+                             f"{self.bits[0]})")
+        beyond = sum(1 for skew in self.skews if (skew > self.prior if rising else skew < self.prior))
+        skew = edge + (1 if rising else -1) * self.step * 2 ** beyond
+        return max(-self.reach, min(self.reach, skew))
 
 
 def flip_point(low, high):
@@ -124,7 +219,7 @@ def window(early_flip, late_flip):
     The width keeps its sign: a closed window comes out negative.
     """
     for value in (early_flip, late_flip):
-        if not math.isfinite(value):
+        if not _finite(value):
             raise ValueError(f"bad flip {value}")
     return 0.5 * (early_flip + late_flip), late_flip - early_flip
 
@@ -134,7 +229,7 @@ def _check_sweep(delays):
     if len(delays) < 2:
         raise ValueError("a step needs at least two delays")
     for value in delays:
-        if not math.isfinite(value):
+        if not _finite(value):
             raise ValueError(f"bad delay {value}")
 
 
@@ -162,7 +257,7 @@ def smallest_margin(clock_times, data_falls):
         raise ValueError("margin needs equal, non-empty lists of clock and data times")
     margins = []
     for clock, fall in zip(clock_times, data_falls):
-        if not (math.isfinite(clock) and math.isfinite(fall)):
+        if not _finite(clock, fall):
             raise ValueError(f"bad time ({clock}, {fall})")
         margins.append(clock - fall)
     return min(margins)

@@ -1,6 +1,5 @@
-# Window detector bench: run layout and result split
+# Window detector bench: the probe schedule, the readings and the ports of the fine line
 import os
-import re
 import sys
 
 import pytest
@@ -10,119 +9,145 @@ import pd  # noqa: E402
 
 VDD = 1.8
 ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": ".",
-       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD), "SIGNOFF_SEED": ""}
-SEARCH = [-10.0, 0.0, 10.0]
-HALVES = [525.0, 725.0]
+       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD), "SIGNOFF_SEED": "3"}
+FLIPS = {"fl": -30.2, "fe": 24.3, "cl": -96.0, "ce": 108.0}
 
 
-def reads(text):
-    """Read time in ps of each output measure in a deck."""
-    return {name: float(at) for name, at in re.findall(r"\.meas tran (\w+) find v\(\w+\) at=([\d.]+)p", text)}
+def schedule(nominal=False, flips=FLIPS):
+    """Plan a whole run as the bench does, a flop reading 1 above its flip; readings land two cycles late."""
+    run = pd.SearchRun(None, ENV, [], nominal)
+    run.lead_measured = run.lead
+    run.cycles = [pd.Cycle("warm", 0.0, run.lead), pd.Cycle("warm", 0.0, run.lead)]
+    read = 0
+    while True:
+        while read < len(run.cycles) - 1:
+            cycle = run.cycles[read]
+            if cycle.kind == "probe":
+                run.searches[cycle.search].add(cycle.skew, int(cycle.skew > flips[cycle.search]))
+            read += 1
+        cycle = run.plan_next()
+        if cycle is None:
+            return run
+        run.cycles.append(cycle)
+        assert len(run.cycles) < pd.MAX_CYCLES
 
 
-def fake_output(cycles, names, pin_shift=2.0, levels=None, drop=()):
-    """ngspice output for a deck: pin skews follow the sources, outputs as given (default 0 V)."""
-    lines = []
-    for k, skew in enumerate(cycles):
-        lines.append(f"tr{k} = {k * 1.25e-9:.6e}")
-        lines.append(f"tf{k} = {k * 1.25e-9 + (skew + pin_shift) * 1e-12:.6e}")
-    for name in names:
-        if name.startswith(("tr", "tf")):
-            continue
-        match = re.match(r"(clock|data)_([ab])(\d+)", name)
-        if match:
-            # data ends 100 ps (flop a) and 60 ps (flop b) before its clock
-            base = int(match.group(3)) * 1250.0
-            early = {"a": 100.0, "b": 60.0}[match.group(2)]
-            time = base if match.group(1) == "clock" else base - early
-            lines.append(f"{name} = {time * 1e-12:.6e}")
-            continue
-        lines.append(f"{name} = {(levels or {}).get(name, 0.0):.6e}")
-    return "\n".join(line for line in lines if line.split()[0] not in drop) + "\n"
+def test_searches_end_on_brackets_round_the_flips():
+    run = schedule()
+    for name in pd.FINE:
+        low, high = run.searches[name].bracket()
+        assert low < FLIPS[name] < high and high - low <= pd.FINE_RESOLUTION_PS
+    assert "cl" not in run.searches                 # a mismatch sample searches the fine flops only
 
 
-def run_fake(monkeypatch, skews, hold=False, half_period=(), **fake):
-    text, cycles, names = pd.deck(ENV, [], skews, hold, half_period)
-    monkeypatch.setattr(pd, "run_ngspice", lambda env, name, deck_text: fake_output(cycles, names, **fake))
-    return pd.simulate(ENV, [], 1, skews, hold, half_period)
+def test_every_probe_follows_a_cycle_that_leaves_its_flop_at_0():
+    run = schedule()
+    for previous, cycle in zip(run.cycles, run.cycles[1:]):
+        if cycle.kind == "probe" and cycle.search == "fl":
+            assert previous.kind == "condition"
+            assert cycle.skew - previous.skew >= pd.CONDITION_PS - 1e-9
+        if cycle.kind == "probe" and cycle.search == "fe":
+            assert previous.skew < FLIPS["fe"] - 20.0
 
 
-def test_half_period_probes_end_the_run_and_read_one_period_later():
-    text, cycles, names = pd.deck(ENV, [], SEARCH, half_period=HALVES)
-    assert cycles == [0.0] + SEARCH + HALVES + [HALVES[-1]]
-    at = reads(text)
-    # fe: REF-clocked, read after the next REF edge, one period later for a half-period probe
-    assert at["fe3"] - at["fe2"] == pytest.approx(1250.0)
-    assert at["fe4"] - at["fe3"] == pytest.approx(2500.0)
-    assert at["fe5"] - at["fe4"] == pytest.approx(1250.0)
-    assert at["fe4"] == pytest.approx(pd.START_PS + 6 * 1250.0 + pd.READ_AFTER_PS)
-    # no strobe drop and margins only for the half-period probes
-    assert re.search(r"^Vstrobe strobe 0 1.8$", text, re.M)
-    assert {name for name in names if name.startswith("clock_a")} == {"clock_a4", "clock_a5"}
+def test_half_period_probes_end_a_sample_with_a_tail():
+    run = schedule()
+    kinds = [c.kind for c in run.cycles]
+    assert kinds[-3:] == ["half", "half", "tail"]
+    assert [c.skew for c in run.cycles[-3:]] == pytest.approx([525.0, 725.0, 725.0])
+    nominal = schedule(nominal=True)
+    kinds = [c.kind for c in nominal.cycles if c.kind != "bridge"]
+    assert kinds[-6:] == ["half"] * 4 + ["tail", "hold"]
+    assert [c.skew for c in nominal.cycles if c.kind == "half"] == pytest.approx([525.0, 585.0, 665.0, 725.0])
+    for name in pd.COARSE:
+        low, high = nominal.searches[name].bracket()
+        assert low < FLIPS[name] < high and high - low <= pd.COARSE_RESOLUTION_PS
 
 
-def test_hold_run_drops_strobe_after_the_last_probe():
-    text, cycles, names = pd.deck(ENV, [], SEARCH + [pd.SPAN_PS], hold=True)
-    assert cycles == [0.0] + SEARCH + [pd.SPAN_PS] + [0.0] * pd.HOLD
-    strobe = re.search(r"^Vstrobe strobe 0 pwl\(0 1.8 ([\d.]+)p 1.8", text, re.M)
-    assert float(strobe.group(1)) == pytest.approx(pd.START_PS + 4 * 1250.0 + 1000.0)
+def test_half_period_probes_are_read_a_period_later():
+    run = schedule()
+    half = next(k for k, c in enumerate(run.cycles) if c.kind == "half")
+    probe = half - 1
+    assert run.read_times(half)[0] - run.read_times(probe)[0] == pytest.approx(2 * pd.PERIOD_PS)
+
+
+def test_a_jump_too_far_back_for_its_stop_gets_a_bridge():
+    run = schedule(nominal=True)
+    bridges = [k for k, c in enumerate(run.cycles) if c.kind == "bridge"]
+    assert bridges                                   # the tail at 725 ps before the hold at 0
+    for k in range(1, len(run.cycles)):
+        floor = max(0.0, run.cycles[k - 1].skew) + pd.READ_AFTER_PS + run.lead - pd.PERIOD_PS / 2
+        assert run.cycles[k].skew > floor
+
+
+def test_shift_must_follow_the_source():
+    run = schedule()
+    for k, cycle in enumerate(run.cycles):
+        cycle.realized = cycle.skew
+        cycle.pins = cycle.skew + 0.3
+    assert run.shift() == pytest.approx(0.3)
+    run.cycles[3].pins += 1.5
+    with pytest.raises(pd.SpiceError):
+        run.shift()
+
+
+def half_period_run(monkeypatch, margins):
+    """A sample's run whose half-period probes have the given (flop A, flop B) margins, one pair a probe."""
+    run = schedule()
+    halves = [k for k, c in enumerate(run.cycles) if c.kind == "half"]
+    times = {}
+    for k, (margin_a, margin_b) in zip(halves, margins):
+        run.cycles[k].pins = run.cycles[k].skew
+        run.cycles[k].levels = {"fe": VDD, "fl": 0.0, "ce": 0.0, "cl": 0.0}
+        fb, ref, next_ref = run.fb_rise(k), run.ref_rise(k), run.ref_rise(k + 1)
+        times[("xdut.ffclk", fb)] = fb + 500.0
+        times[("xdut.rdfd", ref)] = fb + 500.0 - margin_a
+        times[("xdut.rfclk", next_ref)] = next_ref + 300.0
+        times[("xdut.fdfd", fb)] = next_ref + 300.0 - margin_b
+    run.waves = {name: name for name in pd.SAVED}
+    run.waves["time"] = [0.0, 1.0]
+    monkeypatch.setattr(pd.pdsearch, "crossing_after", lambda t, v, level, after, rising=True: times[(v, after)])
+    return run, halves
+
+
+def test_half_period_takes_the_worst_margin_in_either_order(monkeypatch):
+    run, _ = half_period_run(monkeypatch, [(100.0, 250.0), (300.0, 60.0)])
+    assert run.half_period() == (1, pytest.approx(60.0))
+    run, _ = half_period_run(monkeypatch, [(300.0, 60.0), (40.0, 250.0)])
+    assert run.half_period() == (1, pytest.approx(40.0))
+    run, _ = half_period_run(monkeypatch, [(100.0, 250.0), (300.0, -20.0)])
+    assert run.half_period()[1] == pytest.approx(-20.0)
+
+
+def test_half_period_pattern_and_unsettled_outputs(monkeypatch):
+    run, halves = half_period_run(monkeypatch, [(100.0, 250.0), (300.0, 60.0)])
+    run.cycles[halves[1]].levels["fl"] = VDD
+    assert run.half_period()[0] == 0
+    run.cycles[halves[1]].levels["fl"] = 0.9
     with pytest.raises(ValueError):
-        pd.deck(ENV, [], SEARCH, hold=True, half_period=HALVES)
+        run.half_period()
 
 
-def test_split_keeps_search_and_half_period_apart(monkeypatch):
-    levels = {"fe6": VDD, "fl6": 0.0, "fe5": VDD, "fe4": VDD}
-    search, halves, values = run_fake(monkeypatch, SEARCH, half_period=HALVES, levels=levels)
-    assert search["pins"] == pytest.approx([s + 2.0 for s in SEARCH])
-    assert search["shift"] == pytest.approx(2.0)
-    assert len(search["levels"]["fe"]) == len(SEARCH)
-    assert halves["pins"] == pytest.approx([s + 2.0 for s in HALVES])
-    assert halves["cycles"] == [4, 5]
-    assert halves["levels"]["fe"] == [VDD, VDD]
-    ok, margin = pd.half_period_result(ENV, halves, values)
-    assert ok == 1
-    assert margin == pytest.approx(60.0)
+def test_unresolved_probes_must_lie_at_the_flip():
+    run = schedule()
+    run.searches["fl"].unsettled = [FLIPS["fl"] + 0.2]
+    run.check_unresolved()
+    run.searches["fl"].unsettled = [FLIPS["fl"] + 9.0]
+    with pytest.raises(pd.SpiceError):
+        run.check_unresolved()
+    run.searches["fl"].unsettled = [FLIPS["fl"]] * 3
+    with pytest.raises(pd.SpiceError):
+        run.check_unresolved()
 
 
-def test_half_period_result_takes_the_worst_margin_in_either_order(monkeypatch):
-    search, halves, values = run_fake(monkeypatch, SEARCH, half_period=HALVES,
-                                      levels={"fe4": VDD, "fe5": VDD})
-    values["data_a5"] = values["clock_a5"] - 20e-12
-    assert pd.half_period_result(ENV, halves, values)[1] == pytest.approx(20.0)
-    values["data_a5"] = values["clock_a5"] - 200e-12
-    values["data_b4"] = values["clock_b4"] - 15e-12
-    assert pd.half_period_result(ENV, halves, values)[1] == pytest.approx(15.0)
-
-
-def test_half_period_result_flags_a_wrong_pattern(monkeypatch):
-    search, halves, values = run_fake(monkeypatch, SEARCH, half_period=HALVES, levels={"fe4": VDD})
-    assert pd.half_period_result(ENV, halves, values)[0] == 0
-
-
-def test_missing_measure_stops_the_run(monkeypatch):
+def test_fine_line_ports(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    bits = " ".join(f"ft{i}" for i in range(16))
+    netlist.write_text(f".subckt fine_line in out {bits} vdd vss\n.ends\n")
+    assert pd.fine_line_ports(str(netlist)) == ["line_in", "line_out"] + bits.split() + ["vdd", "0"]
+    netlist.write_text(f".subckt fine_line in out {bits}\n+ fhold vdd vss\n.ends\n")
+    assert pd.fine_line_ports(str(netlist))[-3:] == ["0", "vdd", "0"]
+    assert "fhold is held low" in capsys.readouterr().err
+    netlist.write_text(".subckt fine_line in out ft0 vdd vss\n.ends\n")
     with pytest.raises(SystemExit):
-        run_fake(monkeypatch, SEARCH, half_period=HALVES, drop=("fl3",))
-
-
-def test_unsettled_warm_up_stops_the_run(monkeypatch):
-    with pytest.raises(SystemExit):
-        run_fake(monkeypatch, SEARCH, levels={"fe0": 0.9})
-
-
-def test_output_change_with_strobe_low_stops_the_run(monkeypatch):
-    skews = SEARCH + [pd.SPAN_PS]
-    levels = {f"{output}4": VDD for output in pd.OUTPUTS}
-    with pytest.raises(SystemExit):
-        run_fake(monkeypatch, skews, hold=True, levels=levels)
-    levels.update({f"{output}5": VDD for output in pd.OUTPUTS})
-    search, halves, values = run_fake(monkeypatch, skews, hold=True, levels=levels)
-    assert halves["pins"] == []
-
-
-def test_fine_outputs_ignore_the_far_probes():
-    settled = [-200.0, -150.0, 0.0, 150.0, 200.0]
-    bits = [1, 0, 0, 1, 1]
-    kept = pd.within_reach("fe", settled, bits, [-200.0, 10.0])
-    assert kept == ([-150.0, 0.0, 150.0], [0, 0, 1], [10.0])
-    # the coarse flops keep every probe, in order
-    assert pd.within_reach("ce", settled, bits, [-200.0]) == (settled, bits, [-200.0])
+        pd.fine_line_ports(str(netlist))

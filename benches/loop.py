@@ -41,7 +41,13 @@ HELD_CYCLES = 22                   # the run ends this many cycles after the exp
 # two and carries up about a cycle after the drift ends, then takes three cycles to settle
 # (with 2, the tt run ended while FCODE still climbed after the carry, and read -42 ps)
 SETTLE_CYCLES = 5
-T_START = 45e-9                    # CLK_IN starts so CLK_CTL runs when the register transfer leaves (81 ns)
+# The register script's transfer leaves at 81 ns, and the controller takes the preset at 125 to
+# 130 ns whenever its first CLK_CTL edge comes by 80 ns, five CLK_CTL cycles after it when later
+# (Icarus run of the controller and the script). CLK_IN starts as late as that allows: before
+# it the deck is static, after it the whole tracking path runs.
+T_START = 68e-9
+PRESET_AT = 130e-9
+JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
 
 # Maximum time step (design review A2): the largest whose figures move by under a
 # tenth of their margin when halved, shown at tt (see the report of this bench)
@@ -88,13 +94,14 @@ def segment_starts(segments):
     return starts + [time]
 
 
-def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, probes=()):
+def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, probes=(), optional=()):
     """Skew of CLK_FB's rising edges after CLK_IN's, in [0, T), at the end of each segment.
 
     Only the last `judged` CLK_FB edges of a segment count: each segment is long
     enough that they left the line after its code settled (a parallel load opens
     about two cells a period, design review A9), and they must agree within
     tolerance (successive edges differ by about 0.5 ps at a 10 ps step, 3 ps at 20 ps).
+    A segment listed in optional that gives no regular CLK_FB reads None.
     """
     starts = segment_starts(segments)
     lines = [f"* okaskew open loop ({name})"] + deck.includes(e)
@@ -114,15 +121,22 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
     up_fb = lm.crossings(t, w["fb"], level)
     skews = []
     for index, (first, last) in enumerate(zip(starts[:-1], starts[1:])):
-        window = up_fb[(up_fb > first) & (up_fb < last)][-judged:]
-        if window.size < judged or last - window[-1] > 1.1 * PERIOD or np.ptp(window) > (judged - 0.9) * PERIOD:
-            raise deck.BenchError(f"open loop {name}: segment {index} ends without a regular CLK_FB "
-                                  f"(edges at {', '.join(f'{x * 1e9:.2f}' for x in window)} ns, "
-                                  f"segment ends at {last * 1e9:.2f} ns)")
-        each = lm.skews_after(window, up_in, PERIOD)
-        if lm.circular_spread(each, PERIOD) > tolerance:      # a skew near 0 reads near T too
-            raise deck.BenchError(f"open loop {name}: segment {index} did not settle "
-                                  f"({', '.join(f'{x * 1e12:.1f}' for x in each)} ps)")
+        try:
+            window = up_fb[(up_fb > first) & (up_fb < last)][-judged:]
+            if window.size < judged or last - window[-1] > 1.1 * PERIOD or np.ptp(window) > (judged - 0.9) * PERIOD:
+                raise deck.BenchError(f"open loop {name}: segment {index} ends without a regular CLK_FB "
+                                      f"(edges at {', '.join(f'{x * 1e9:.2f}' for x in window)} ns, "
+                                      f"segment ends at {last * 1e9:.2f} ns)")
+            each = lm.skews_after(window, up_in, PERIOD)
+            if lm.circular_spread(each, PERIOD) > tolerance:      # a skew near 0 reads near T too
+                raise deck.BenchError(f"open loop {name}: segment {index} did not settle "
+                                      f"({', '.join(f'{x * 1e12:.1f}' for x in each)} ps)")
+        except deck.BenchError as error:
+            if index not in optional:
+                raise
+            deck.progress(str(error))
+            skews.append(None)
+            continue
         skews.append(lm.circular_mean(each, PERIOD))
     return skews
 
@@ -185,20 +199,18 @@ def steps_pwl(levels, starts, offset, edge=50e-12):
 def survey(e, vddx, tree):
     """Skews at code 0 for both polarities and a coarse step estimate over six steps.
 
-    The survey places codes only, so it is judged at a 20 ps step with a 12 ps
-    tolerance. Where CLK_OUT with INV 1 does not pass the bench tree (its high
-    phase is REF's low phase), only INV 0 is offered.
+    One run: code 0, code 6, then code 6 with INV 1. The survey places codes only,
+    so it is judged at a 20 ps step with a 12 ps tolerance. Where CLK_OUT with INV 1
+    does not pass the bench tree (its high phase is REF's low phase), only INV 0 is offered.
     """
-    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14)]
-    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12)
+    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14), Segment(6, 0, 1, 14)]
+    skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12, optional=(2,))
     coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
     found = {0: skew[0]}
-    try:
-        inverted = open_loop(e, vddx, segments[1:] + [Segment(6, 0, 1, 14)], tree, "survey_inv",
-                             TMAX_SURVEY, tolerance=12e-12)
-        found[1] = (inverted[1] - 6 * coarse_step) % PERIOD
-    except deck.BenchError as error:
-        deck.progress(f"INV 1 not available: {error}")
+    if skew[2] is None:
+        deck.progress("INV 1 not available")
+    else:
+        found[1] = (skew[2] - 6 * coarse_step) % PERIOD
     return found, coarse_step
 
 
@@ -383,6 +395,8 @@ def make_run_plan(e, vddx):
         coarse = plan.coarse                       # measure again where the plan starts
     else:
         raise deck.BenchError(f"the plan moved the coarse code twice (to CCODE {plan.coarse})")
+    if jump / fine_step < JUMP_MIN_STEPS:
+        raise deck.BenchError(f"the tree jump is {jump / fine_step:.2f} fine steps, under {JUMP_MIN_STEPS:g}")
     deck.progress(f"fine step {fine_step * 1e12:.2f} ps, coarse step {coarse_step * 1e12:.1f} ps, "
                   f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps, half window "
                   f"{plan.window_half:.2f}; error nulled at FCODE {plan.lock_fine:.2f} with {plan.bank_start} "
@@ -394,15 +408,15 @@ def make_run_plan(e, vddx):
 def schedule(plan, tree_delay):
     """Times of the closed run: CLK_IN start, jump, each bank load's switch-off, end.
 
-    The controller takes the preset about eight CLK_CTL cycles after CLK_IN starts
-    (reset release and one register transfer: 127 ns in the CI run of 12aebc0), walks
+    The controller takes the preset at PRESET_AT (the register transfer and the
+    crossing into CLK_CTL's domain: 127 ns in the CI run of 12aebc0), walks
     the preset error in up to PRESET_ERROR_STEPS + 2 cycles (the preset is rounded up,
     and the rest lies up to a step under the null) and locks after two more in its
     window; the jump comes after that, so that it falls inside the held window, the
     drift once the carry down has settled, and the run ends a few cycles after it.
     """
     start = T_START
-    lock = start + (8 + 1 + PRESET_ERROR_STEPS + 2 + 2) * FRAME
+    lock = PRESET_AT + (1 + PRESET_ERROR_STEPS + 2 + 2) * FRAME
     jump = lock + 1.5 * FRAME
     drift = jump + 5 * FRAME
     switch_off = [(plan.bank_start, drift)]        # (load, time): the first entry only marks the start

@@ -72,8 +72,9 @@ def test_jump_after_the_expected_lock():
     tree = linear_tree(6.5e-12)
     plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
     start, jump, switch_off, end = loop.schedule(plan, tree)
-    # preset about 8 cycles after CLK_IN, a walk of up to 5 steps and two readings inside
-    assert jump >= start + (8 + 1 + loop.PRESET_ERROR_STEPS + 2 + 2) * loop.FRAME
+    # the preset at PRESET_AT, a walk of up to 5 steps and two readings inside
+    assert start < loop.PRESET_AT
+    assert jump >= loop.PRESET_AT + (1 + loop.PRESET_ERROR_STEPS + 2 + 2) * loop.FRAME
     assert end >= switch_off[-1][1] + (loop.SETTLE_CYCLES + 1) * loop.FRAME - 1e-15
     assert switch_off[0][1] > jump
 

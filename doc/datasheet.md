@@ -52,20 +52,24 @@ more delay (or less): CT moves by one and FT by M the other way, on the same con
 The loop bench (`signoff sim signoff/okaskew.toml loop --corner CORNER`) runs the tracking path on
 transistors at 800 MHz with the controller in Icarus through d_cosim. CLK_IN comes from a 50 ohm
 source with 50 ps edges, CLK_OUT drives the bench tree (benches/tree.spice: a clkbuf_16 root, a
-clkbuf_16 trunk buffer, four inverting clkinv_16 levels with wire capacitors, a 75 fF jump load on
+clkbuf_16 trunk buffer, four inverting clkinv_16 levels with wire capacitors, a 145 fF jump load on
 a pass gate, a bank of 64 switched 18 fF loads spread over six nodes, and a clkbuf_4 leaf), and the
 leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
-first runs the tree alone, then the open loop at code 0 for both polarities to find the codes that
+first runs the tree alone, then one open-loop run at code 0 and code 6 for both polarities to find the codes that
 the decoder's rule would take, then the open loop near that code to measure the fine step, the
 carry ratio M and where the error is nulled. Walking down from a preset, the loop rests at the
 first code where the detector reads inside, floor(null + upper window edge) in fine steps; the
 bench takes the detector's nominal window and offset at the corner from the pd bench (constants in
 benches/loop.py) and places the null so that the loop rests at FCODE 0 or above and the jump takes
 that code under 0. The closed loop then starts from preset codes at least three fine steps above
-the null, written through the register port with M: the walk down and LOCK, the jump (2.3 to 2.7
-fine steps more tree delay), which carries down, and from 50 ns after it a drift of loads switched
-off one at a time at under one fine step a controller cycle, which takes FT past 16: a carry up.
-The run ends five controller cycles after the drift, once the codes have settled.
+the null, written through the register port with M: the walk down and LOCK, the jump (3.4 to 3.75
+fine steps more tree delay; the bench stops when a corner's jump is under three), which carries
+down, and from 50 ns after it a drift of loads switched off one at a time at under one fine step a
+controller cycle, which takes FT past 16: a carry up. The run ends five controller cycles after
+the drift, once the codes have settled. The register script's transfer leaves at 81 ns and the
+controller takes the preset at 125 to 130 ns whenever its first CLK_CTL edge comes by 80 ns
+(Icarus run of the controller with the script), so CLK_IN starts at 68 ns: the deck is static
+before it.
 
 It prints held_cycles (controller cycles that LOCK is held to the end of the run), updates_in_lock,
 glitches (CLK_OUT phases under 40 % of T after the release), dropped_pulses (phases over 90 % of
@@ -88,7 +92,13 @@ taken at FT 0 and the fine span at CT 0. The pd bench feeds CLK_IN from a 50 ohm
 edges into a 150 fF pad and CLK_FB from a replica of the bench tree's leaf (a kit clkbuf_4 into
 18 fF), through the receivers, REF's trim and the REF and FBR arm gates, and searches each output's
 flip in 1 ps brackets (5 ps for the coarse flops). Its fine step is the fine line's largest single
-step, from a short run of the fine line in the same bench. The rxpair bench runs rx alone from the
+step, from a short run of the fine line in the same bench. Since commit dac2997 each sample is one
+transient through ngspice's shared library: after every cycle the bench reads the flops and places
+the next CLK_FB edge, halving each fine flip's bracket from the corner's nominal flip, with every
+fl probe after a cycle 8 ps below it and every fe probe after the fl probe, so that the probed flop
+last decided 0 (the flops keep about 1 ps of memory of their last decision). The coarse flips, the
+four half-period probes and the strobe check run in the nominal run only; a mismatch sample takes
+the two outer half-period probes, which hold the smallest margin of each flop. The rxpair bench runs rx alone from the
 50 ohm source and from slower ideal ramps, and the pd bench's front end at zero skew.
 
 | block | figure | tt | ss_hot | ff_cold | bench |
@@ -175,14 +185,22 @@ does not meet it (below).
 | bench | maximum step | halved | what moved (tt) |
 |---|---|---|---|
 | line | 5 ps | 2.5 ps | fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps |
-| pd | 20 ps search, 7.5 ps fine-line deck (reltol 1e-4 sets the step) | 10 and 3.75 ps | offset -9.16 to 9.22 against -9.33 to 9.27 ps (20 samples; largest move 0.17 of 0.58 allowed); window 1.499 against 1.527 fine steps (0.05 allowed); smallest margin 200.3 ps both; pattern 1 both |
+| pd | 20 ps search at reltol 1e-4; 20 ps fine-line deck at reltol 1e-3 | 10 ps each | nominal: the null (offset) 0.534 against 0.554 ps, 0.02 ps of the 0.58 ps that pd_offset allows and the 1.7 ps that static_phase_error allows; coarse window 204 ps both; margin 218.19 against 218.31 ps; window 58 against 57 ps (one 1 ps bracket); the fine line's largest step 17.862 against 17.923 ps (window 3.247 against 3.236 fine steps, 0.05 allowed) |
 | rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
-| loop | 20 ps | 10 ps | not met: on one plan, phase error 42.13 against 38.98 ps, held 27 against 28 cycles, updates 15 against 17; power 4.209 against 4.212 mW, CLK_OUT high phase 53.51 against 53.73 %, one glitch, a carry each way and the jump inside the window in both |
+| loop | 20 ps | 10 ps | not met: open loop at CCODE/FCODE 5/0, 5/8, 6/0 and 6/0 with INV 1, CLK_FB's skew 132.77, 256.30, 245.30, 919.94 against 119.77, 242.50, 233.82, 907.67 ps: 11.5 to 13.8 ps against the 1.7 ps allowed (a tenth of static_phase_error's margin); the fine and coarse steps between them moved by 0.8 and 1.5 ps. The closed-loop pair of commit 98fe9fd (below) also moved |
 
-The pd pair ran on the pd bench of commit 98fe9fd (`signoff sim signoff/okaskew.toml pd --corner
-tt`, with PD_MAX_STEP_PS=10 for the halved run), the rxpair pair on the same commit with the step
-set in a copy. The loop pair ran on the loop bench of commit 98fe9fd, but with two settling cycles
+The pd pair ran on the pd bench of commit dac2997, nominal at tt (`signoff sim
+signoff/okaskew.toml pd --corner tt --samples 0`, with PD_MAX_STEP_PS=10 for the search's halved
+run and PD_FINE_MAX_STEP_PS=10 for the fine line's). The loop's open-loop pair ran the loop
+bench's open_loop at tt on the corner files of its tt run on the branch cpu (tree with every bank
+load on; 50 ns, judged on the last three CLK_FB edges of each code) at TMAX 20 and 10 ps: every
+CLK_FB edge at the pins came 11.5 to 13.8 ps later at 20 ps, so the loop's step fails the halving
+rule by a factor of about 8. Against a 2 ps run CLK_FB's edges were 2.4 ps off at a 10 ps cap and
+0.6 ps at 5 ps on the tracking-path deck, so a step that passes is 5 ps or less; the 10 ps run took
+542 s of CPU against 368 s at 20 ps (1.5 times), and 5 ps took 2.8 times the CPU of 25 ps there,
+so the loop would need about 2.5 times its CPU at 20 ps, some 8,000 s a corner. The rxpair pair
+ran on commit 98fe9fd with the step set in a copy. The loop pair ran on the loop bench of commit 98fe9fd, but with two settling cycles
 after the drift (run end 440 ns): `signoff sim signoff/okaskew.toml loop --corner tt`, then
 `benches/loop.py --tmax 10 --plan plan.json` on the same corner files with the first run's plan.
 The 10 ps run rested one fine code higher before the jump (5/2 against 5/1, 26.3 against 23.5 ps
@@ -192,6 +210,36 @@ window edge when the line's delay moves by part of a step, and known-here puts C
 earlier plan of the line bench (every code in one run) with 2 fF taps and has not been repeated.
 A 10 ps cap on the loop would take about 1.7 times the CPU of CI's longest runs; listed as
 loop_time_step.
+
+## Bench CPU time
+
+Figures from `signoff sim signoff/okaskew.toml BENCH --corner CORNER` on the branch cpu (user CPU of
+the whole command from `/usr/bin/time -v`, schematic), with two or three runs sharing the machine
+and other work beside them, which inflates each run's CPU by up to about a third.
+
+| bench | runs | earlier bench | this cut |
+|---|---|---|---|
+| pd, tt | nominal and 20 samples | 3159 s (commit 6f5dba8, runs one at a time) | about 1570 s (commit dac2997: samples 46 to 87 s, nominal 127 s) |
+| pd, ss_hot | nominal and 20 samples | 2768 s (commit 6f5dba8, two at a time) | 1384 s (commit dac2997) |
+| pd, ff_cold | nominal and 20 samples | | 1477 s (commit dac2997) |
+| loop, tt | one run | about 3000 s (CI run of commit a465bdb) | 3528 s: plan 744 s, closed loop 2813 s for 483 ns |
+| loop, ss_hot | one run | | 3271 s: plan 708 s, closed loop 2597 s for 474 ns |
+| loop, ff_cold | one run | | 4622 s: plan 1007 s (the open loop near the lock ran twice), closed loop 3654 s for 494 ns |
+
+The pd bench's 20 samples on the same seeds reproduce the earlier bench's rows: pd_offset -9.54 to
+9.34 ps against -9.16 to 9.22 ps at tt, -18.79 to 8.13 against -18.24 to 7.74 at ss_hot, -4.71 to
+9.02 against -4.6 to 9.0 at ff_cold; pd_window 1.481, 0.239 and 2.455 fine steps against 1.499,
+0.245 and 2.44; the smallest half-period margin 201.1, 83.7 and 283.6 ps against 200.3, 89.6 and
+283.0 ps. Sample by sample each fine flip lies within one 1 ps bracket of the earlier one (rms
+difference 0.4 to 0.5 ps, mean 0.1 to 0.25 ps). At ss_hot flop B's margin at T/2 + 100 ps is now
+read on its own data pulse; the earlier bench, whose half-period probes followed each other, found
+the previous pulse's end there and gave margins over 1 ns.
+
+The loop runs (loop bench of the branch cpu, the tree's 145 fF jump) held lock 31 / 30 / 31 cycles
+with 17 / 18 / 15 updates and static phase errors of 39.8 / 40.2 / 36.4 ps at tt / ss_hot /
+ff_cold, and jumps of 3.67 / 3.75 / 3.42 fine steps. At ss_hot the jump took the error to about
+98 ps, past the coarse window, and the controller moved CCODE alone (design review B3) in place of
+a carry down; tt and ff_cold carried down and up inside the held window.
 
 ## Known limits of this cut
 

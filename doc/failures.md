@@ -315,3 +315,49 @@ bench's nominal window and offset instead of taking the window as centred.
 At ss_hot the open loop at CCODE 1 read 0.6, 1248.9, 1248.6 and 1249.2 ps: one skew taken modulo
 T on both sides of zero. The settling check took the plain spread (1248 ps) and stopped the bench.
 It now takes the spread about the circular mean (2 ps).
+
+## pd bench: the detector's flops remember their last decision
+A search that alternated fl and fe probes read the fl flip 1.1 ps lower than the earlier bench
+(tt, nominal, reltol 1e-4; decks of the earlier bench's front end and detector with chosen
+probe sequences, on the working tree before commit dac2997, schematic): a sweep of CLK_FB from below flipped fl between -28.3 and -28.1 ps
+at the source, a sweep from above between -29.4 and -29.1 ps, and a probe after one at +29 ps
+(fl already 1) read as from above. Cause: each flop keeps about 1 ps of memory of its last
+decision, and the earlier bench's ascending sweeps always approached a flip from below. Fix: each
+fl probe follows a cycle 8 ps below it, and each fe probe follows the fl probe, so the probed flop
+last decided 0; against a sweep in 0.1 ps steps this moves the fl flip by 0.1 to 0.2 ps and the
+fe flip by 0.15 ps.
+
+## pd bench: looser tolerances made the flops decide erratically
+To cut the search's cost the flops' cycles ran at reltol 1e-3, then 3e-4 and 2e-4. After a
+cycle 50 ps away the fe flop read 1 below its flip and 0 above it, its flip moved 0.5 to more
+than 1 ps, fl read 5 ps off in one mismatch sample, and the pads' crossings moved by 0.7 ps
+(tt, sweeps near each flip against reltol 1e-4, and sample 15 of the pd bench before commit
+dac2997). A tighter chgtol or vntol at 1e-3 did not
+help. Fix: the search keeps reltol 1e-4; only the fine line's deck runs at 1e-3, where its
+largest step moved by 0.4 %.
+
+## pd bench: stopping a run on time moved the decisions
+The search stops ngspice once a cycle to place the next CLK_FB edge. With `stop when time > t`
+the flops' decisions moved by more than 0.6 ps whenever the stop fell among the rising edges
+(a stop late in the cycle changed nothing). Cause: a stop on time sets a breakpoint, and ngspice
+takes a first-order step after every breakpoint. Fix: the runs stop on the level of a timer node
+(a B source equal to time), which sets none; runs with and without such stops, with the CLK_FB
+source altered at each, decided alike.
+
+## pd bench: a shorter fine line deck changed the steps
+A fine line deck with one rising and one falling edge a code, each code changed once the
+falling edge had left, moved the largest step of one tt sample from 19.6 to 20.8 ps. Cause: the
+switched loads charge through transmission gates and keep the last phases' timing; a low phase
+57 ps short slowed the next falling edge by 3 ps. Fix: the deck keeps the earlier two periods a
+code at 800 MHz, and runs at reltol 1e-3 with a 20 ps cap (largest step within 0.4 % of the
+earlier deck).
+
+## Loop bench: the tree jump was under three fine steps
+The bench tree's jump of 75 fF gave 2.3 to 2.7 fine steps (CI run of commit a465bdb), under the
+three that the loop's case asks for. 110 fF gave 3.2 steps at tt but 2.85 at ff_cold (tree alone
+at ff_cold). Fix: 145 fF (3.67 / 3.75 / 3.42 fine steps at tt / ss_hot / ff_cold, loop bench runs
+on the branch cpu), and the loop bench stops when a corner's jump is under three steps. Open: at
+ss_hot the loop rests about 15 ps late before the jump, the jump adds 84 ps, and the detector's
+coarse flop read outside; the controller then moved CCODE alone (design review B3) in place of a
+carry down. A jump that stays inside the coarse window at ss_hot (the CI run's 64 ps did) is under
+three steps at ff_cold with one capacitor, so the case waits for B3's fine steps in lock.

@@ -364,28 +364,7 @@ def carry_windows(segments, times, stop):
     return windows
 
 
-def _interval_deviation(edge_times, period, start, stop):
-    """Stand-in for loopmeasure.largest_interval_deviation, with its contract."""
-    edge_times = np.asarray(edge_times, dtype=float)
-    if not (np.isfinite(period) and period > 0):
-        raise loopmeasure.MeasureError("period must be positive")
-    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
-        raise loopmeasure.MeasureError("the window must run forward between finite times")
-    if edge_times.ndim != 1 or not np.all(np.isfinite(edge_times)):
-        raise loopmeasure.MeasureError("edges must be a 1-D array of finite times")
-    if np.any(np.diff(edge_times) <= 0):
-        raise loopmeasure.MeasureError("edges are not in increasing order")
-    inside = edge_times[(edge_times >= start) & (edge_times <= stop)]
-    if inside.size < 2:
-        raise loopmeasure.MeasureError(f"{inside.size} edge(s) in the window: no interval to judge")
-    intervals = np.diff(inside)
-    if np.any((intervals <= 0.5 * period) | (intervals >= 1.5 * period)):
-        raise loopmeasure.MeasureError("an interval of under half or over one and a half periods: "
-                                       "a lost or extra edge")
-    return float(np.max(np.abs(intervals - period)))
-
-
-interval_deviation = getattr(loopmeasure, "largest_interval_deviation", _interval_deviation)
+interval_deviation = loopmeasure.largest_interval_deviation
 
 
 def carry_displacement(output_edges, windows, fine_step):

@@ -23,31 +23,31 @@ def clock(count, moves=()):
 
 def test_deviation_known_step():
     times = clock(12, [(5, 40e-12)])
-    assert line._interval_deviation(times, T, 0.0, 20e-9) == pytest.approx(40e-12, abs=1e-15)
+    assert line.interval_deviation(times, T, 0.0, 20e-9) == pytest.approx(40e-12, abs=1e-15)
 
 
 def test_deviation_either_sign_and_largest():
     early = clock(12, [(3, -25e-12), (8, 60e-12)])
     late = clock(12, [(3, 60e-12), (8, -25e-12)])
-    assert line._interval_deviation(early, T, 0.0, 20e-9) == pytest.approx(60e-12, abs=1e-15)
-    assert line._interval_deviation(late, T, 0.0, 20e-9) == pytest.approx(60e-12, abs=1e-15)
+    assert line.interval_deviation(early, T, 0.0, 20e-9) == pytest.approx(60e-12, abs=1e-15)
+    assert line.interval_deviation(late, T, 0.0, 20e-9) == pytest.approx(60e-12, abs=1e-15)
 
 
 def test_deviation_only_inside_window():
     times = clock(12, [(2, 90e-12), (9, 10e-12)])
-    assert line._interval_deviation(times, T, times[4] - 1e-12, 20e-9) == pytest.approx(10e-12, abs=1e-15)
+    assert line.interval_deviation(times, T, times[4] - 1e-12, 20e-9) == pytest.approx(10e-12, abs=1e-15)
 
 
 def test_deviation_lost_edge_fails():
     times = np.delete(clock(12), 6)
     with pytest.raises(loopmeasure.MeasureError):
-        line._interval_deviation(times, T, 0.0, 20e-9)
+        line.interval_deviation(times, T, 0.0, 20e-9)
 
 
 @pytest.mark.parametrize("bad", [np.array([]), np.array([1e-9, np.nan, 3e-9]), np.array([3e-9, 2e-9, 1e-9])])
 def test_deviation_garbled_fails(bad):
     with pytest.raises(loopmeasure.MeasureError):
-        line._interval_deviation(bad, T, 0.0, 20e-9)
+        line.interval_deviation(bad, T, 0.0, 20e-9)
 
 
 def test_carry_displacement_in_fine_steps_both_polarities():

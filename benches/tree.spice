@@ -18,9 +18,12 @@ xb6 n4 vss vss vdd vdd n5 sky130_fd_sc_hd__clkinv_16 $ fifth level, inverting: t
 xc6 n5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
 * switched load for the tree-delay jump
-xsw n5 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 145 fF it switches
+* With 145 fF (about 3.3 fine steps) CLK_FB's swing fell to 1.28 V at ss_hot after the jump and the
+* tree stopped passing CLK_OUT after the next carry: with the drift bank on, the tree at ss_hot passes
+* a 46 % high phase but not 43 %, so the jump stays at 75 fF until the tree carries the bank with margin.
+xsw n5 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 75 fF it switches
 xswp n5 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
-xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ about 170 fF: 3 fine steps or more at every corner with the carry marker's fine line; 145 fF gave 2.97 at ff_cold, 110 fF 2.9 before it
+xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: 2.3 to 2.7 fine steps; 45 fF gave only 1.7 to 1.9
 
 * bank of small switched loads, spread over the root and the five branch nodes so that no node
 * slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did; so did 18 fF, 16 a node): the bench sets the tree

@@ -278,7 +278,7 @@ does not meet it (below).
 
 | bench | maximum step | halved | what moved (tt) |
 |---|---|---|---|
-| line | 20 ps | 10 ps, not run | the pair at 5 against 2.5 ps (earlier plan, 2 fF taps): fine span 243.08 / 260.44 against 243.18 / 260.49 ps; coarse span 3098.2 against 3097.1 ps; supply 34.17 ps both; carry 118.74 against 118.73 ps. The 20 against 10 ps pair of the two-run bench has not run: the 10 ps run would take about twice the 20 ps run's 1025 s of CPU at tt |
+| line | 20 ps | 10 ps | fine_over_coarse 1.968 against 1.983 (0.015 of the 0.077 allowed); coarse span 3504 against 3491 ps, total span 3771 against 3757 ps (225 and 242 ps allowed); carry_displacement_fine_steps 1.281 against 1.299 (0.018 of the 0.022 allowed); supply jitter 41.9 against 40.0 ps (a row not yet met, listed); the pair took 1008 and 1639 s of CPU |
 | pd | 20 ps search at reltol 1e-4; 20 ps fine-line deck at reltol 1e-3 | 10 ps each | nominal: the null (offset) 0.534 against 0.554 ps, 0.02 ps of the 0.58 ps that pd_offset allows and the 1.7 ps that static_phase_error allows; coarse window 204 ps both; margin 218.19 against 218.31 ps; window 58 against 57 ps (one 1 ps bracket); the fine line's largest step 17.862 against 17.923 ps (window 3.247 against 3.236 fine steps, 0.05 allowed) |
 | rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
@@ -300,8 +300,7 @@ after the drift (run end 440 ns): `signoff sim signoff/okaskew.toml loop --corne
 The 10 ps run rested one fine code higher before the jump (5/2 against 5/1, 26.3 against 23.5 ps
 at the pins), and the later codes followed from that: a quantised loop rests on either side of a
 window edge when the line's delay moves by part of a step, and known-here puts CLK_FB's edges
-2.4 ps off at a 10 ps cap and 17 ps off at 25 ps, against a 2 ps run. The line pair ran on an
-earlier plan of the line bench (every code in one run) with 2 fF taps and has not been repeated.
+2.4 ps off at a 10 ps cap and 17 ps off at 25 ps, against a 2 ps run. The line pair ran on commit c14040c, `signoff sim signoff/okaskew.toml line --corner tt` with LINE_MAX_STEP=10e-12 for the halved run.
 A 10 ps cap on the loop would take about 1.7 times the CPU of CI's longest runs; listed as
 loop_time_step.
 

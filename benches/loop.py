@@ -415,11 +415,13 @@ def schedule(plan, tree_delay):
     and the rest lies up to a step under the null) and locks after two more in its
     window; the jump comes after that, so that it falls inside the held window, the
     drift once the carry down has settled, and the run ends a few cycles after it.
+    The carry down after the jump takes up to seven cycles: the steps to FCODE 0, a
+    cycle that raises fhold before the carry, the carry and the steps after it.
     """
     start = T_START
     lock = PRESET_AT + (1 + PRESET_ERROR_STEPS + 2 + 2) * FRAME
     jump = lock + 1.5 * FRAME
-    drift = jump + 5 * FRAME
+    drift = jump + 7 * FRAME
     switch_off = [(plan.bank_start, drift)]        # (load, time): the first entry only marks the start
     time = drift
     for n in range(plan.bank_start, plan.bank_end, -1):

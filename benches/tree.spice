@@ -17,13 +17,19 @@ xc5 n4 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 xb6 n4 vss vss vdd vdd n5 sky130_fd_sc_hd__clkinv_16 $ fifth level, inverting: the pair keeps the tree's polarity
 xc6 n5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
-* switched load for the tree-delay jump
-* With 145 fF (about 3.3 fine steps) CLK_FB's swing fell to 1.28 V at ss_hot after the jump and the
-* tree stopped passing CLK_OUT after the next carry: with the drift bank on, the tree at ss_hot passes
-* a 46 % high phase but not 43 %, so the jump stays at 75 fF until the tree carries the bank with margin.
+* switched loads for the tree-delay jump, on two nodes of opposite polarity
+* With 145 fF on n5 alone (about 3.3 fine steps) CLK_FB's swing fell to 1.28 V at ss_hot after the
+* jump and the tree stopped passing CLK_OUT after the next carry: with the drift bank on, the tree at
+* ss_hot passes a 46 % high phase but not 43 %. The pass gate's resistance also isolates a large load
+* (145 fF gave only 18 % more jump than 75 fF at ss_hot). So n5 keeps 75 fF and the rest of the jump
+* hangs on n4, whose edges are of the other polarity, so that each node slows by less and the two
+* loads' shrinks of a phase cancel as the tree's inverting pairs do.
 xsw n5 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 75 fF it switches
 xswp n5 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
 xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: 2.3 to 2.7 fine steps; 45 fF gave only 1.7 to 1.9
+xsw4 n4 jump nsw4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5 of n5's switch against about 1/4 of its load: a shorter RC, so the load is seen whole
+xswp4 n4 jumpb nsw4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n5
+xcj4 nsw4 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF: with n5's 75 fF the 75 fF alone gave 2.3 to 2.7 fine steps, short of three
 
 * bank of small switched loads, spread over the root and the five branch nodes so that no node
 * slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did; so did 18 fF, 16 a node): the bench sets the tree

@@ -163,12 +163,14 @@ def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
 N_BANK = 64          # small switched loads of the bench tree (benches/tree.spice)
 
 
-def tree_lines(jump, bank):
-    """Bench tree from CLK_OUT to CLK_FB; jump and each bank load's gate as a source value or pwl."""
+def tree_lines(jump, bank, jumpx="0"):
+    """Bench tree from CLK_OUT to CLK_FB; the jump's gates (jump, and jumpx for its further
+    load) and each bank load's gate as a source value or pwl."""
     if len(bank) != N_BANK:
         raise BenchError(f"the bench tree has {N_BANK} bank loads, not {len(bank)}")
-    lines = ["xtree clk_out clk_fb jump jumpb " + " ".join(bus("bank", N_BANK)) + " vdd_tree 0 bench_tree",
-             f"vjump jump 0 {jump}", "ejumpb jumpb 0 vdd_tree jump 1"]
+    lines = ["xtree clk_out clk_fb jump jumpb jumpx jumpxb " + " ".join(bus("bank", N_BANK)) + " vdd_tree 0 bench_tree",
+             f"vjump jump 0 {jump}", "ejumpb jumpb 0 vdd_tree jump 1",
+             f"vjumpx jumpx 0 {jumpx}", "ejumpxb jumpxb 0 vdd_tree jumpx 1"]
     lines += [f"vbank{k} bank{k} 0 {value}" for k, value in enumerate(bank)]
     return lines
 

@@ -26,8 +26,8 @@ PRESET_ERROR_STEPS = 3             # the preset lies this many fine steps above 
 # Approached from above, the loop rests at the first code where the detector reads inside: FCODE
 # floor(null + e_up), where null is the fine code that nulls the error at the pins and e_up the
 # window's upper edge at the pins (its offset and half its width, in fine steps). The null is aimed
-# at half the jump less e_up, so the loop rests at FCODE 0 or above, and the tree jump (2.3 to 2.7
-# fine steps more delay) takes the first inside code under 0: a carry down in the held window.
+# at half the jump less e_up, so the loop rests at FCODE 0 or above, and the tree jump (three fine
+# steps or more of delay) takes the first inside code under 0: a carry down in the held window.
 # Plans that took the window as centred on the pins missed: before REF's trim the window sat 12 ps
 # (tt) to 30 ps (ss_hot) early, and the rest lay -0.9 to +1.3 steps from the aim (doc/failures.md).
 DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
@@ -48,6 +48,10 @@ SETTLE_CYCLES = 5
 T_START = 68e-9
 PRESET_AT = 130e-9
 JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
+# The jump takes the bench tree's further load (jumpx) where its first loads give under this many
+# fine steps: a tree-run jump sits within about 0.1 step of the closed loop's, and a larger jump at
+# ss_hot would bring the rest closer to the detector's coarse window edge
+JUMP_AIM_STEPS = 3.2
 
 # Maximum time step (design review A2): the largest whose figures move by under a
 # tenth of their margin when halved, shown at tt (see the report of this bench)
@@ -144,12 +148,14 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
 def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
-    A level is (jump, bank loads on); loads switch on in order from bank0. Gives
-    the jump and the delay against the bank count, from which the bench places
-    the lock fine code and paces the drift.
+    A level is (jump loads, bank loads on): jump loads 0 (none), 1 (the jump gate)
+    or 2 (both jump gates); bank loads switch on in order from bank0. Gives the
+    jump and the delay against the bank count, from which the bench places the
+    lock fine code and paces the drift.
     """
     starts = [index * periods * PERIOD for index in range(len(levels))]
-    jump = steps_pwl([j * vddx for j, _ in levels], starts, 0.25 * PERIOD)
+    jump = steps_pwl([(j >= 1) * vddx for j, _ in levels], starts, 0.25 * PERIOD)
+    jumpx = steps_pwl([(j >= 2) * vddx for j, _ in levels], starts, 0.25 * PERIOD)
     bank = [steps_pwl([(k < count) * vddx for _, count in levels], starts, 0.25 * PERIOD)
             for k in range(deck.N_BANK)]
     t_end = len(levels) * periods * PERIOD
@@ -162,7 +168,7 @@ def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
         "xdrive clk_in 0 0 vdd_aux vdd_aux mux_y sky130_fd_sc_hd__buf_2",
         "xout mux_y clk_out vdd_ip 0 out_buf",
     ]
-    lines += deck.tree_lines(jump, bank)
+    lines += deck.tree_lines(jump, bank, jumpx)
     lines += [deck.OPTIONS, deck.tran_line(t_end, TMAX / 2), ".save v(clk_out) v(clk_fb)", ".control", "run",
               f"wrdata {name}.txt v(clk_out) v(clk_fb)", ".endc", ".end"]
     deck.run_ngspice("\n".join(lines) + "\n", e["dir"], name)
@@ -264,6 +270,7 @@ class Plan:
     bank_end: int             # bank loads on once the drift is over
     drift_steps: float        # fine steps the drift must move the lock code for the carry up
     jump: float               # tree delay of the jump, s
+    jump_loads: int = 1       # 1: the jump gate alone; 2: with the further load (jumpx)
 
 
 def bank_delay(counts, delays):
@@ -357,15 +364,16 @@ def make_run_plan(e, vddx):
     all_on = [vddx] * deck.N_BANK
     deck.progress(f"corner {corner}: bench tree alone")
     counts = [0, 8, 16, 24, 32, 40, 48, 56, deck.N_BANK]
-    levels = [(0, n) for n in counts] + [(1, deck.N_BANK)]
+    levels = [(0, n) for n in counts] + [(1, deck.N_BANK), (2, deck.N_BANK)]
     # CLK_OUT's high phase is about 53 % of T with INV 0, and its low phase with INV 1
     by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.47)}
     for inv_case, delays in by_inv.items():
-        per_load = np.diff(delays[:-1]) / np.diff(counts)
+        per_load = np.diff(delays[:-2]) / np.diff(counts)
         if np.any(per_load <= 0):
             raise deck.BenchError("bench tree: delay does not grow with the bank count")
         deck.progress(f"tree with a {53 - 6 * inv_case} % high phase: {delays[0] * 1e12:.1f} ps bare, "
-                      f"jump {(delays[-1] - delays[-2]) * 1e12:.1f} ps, bank {(delays[-2] - delays[0]) * 1e12:.1f} ps "
+                      f"jump {(delays[-2] - delays[-3]) * 1e12:.1f} ps ({(delays[-1] - delays[-3]) * 1e12:.1f} ps with "
+                      f"its further load), bank {(delays[-3] - delays[0]) * 1e12:.1f} ps "
                       f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")
 
     deck.progress("open loop at code 0, both polarities (tree with every bank load on)")
@@ -383,13 +391,16 @@ def make_run_plan(e, vddx):
                                             for k, (n, c) in sorted(found.items()))
                   + f"; the decoder's rule takes INV {inv}")
 
-    delays = by_inv[inv][:-1]
-    jump = by_inv[inv][-1] - by_inv[inv][-2]
+    delays = by_inv[inv][:-2]
+    jumps = [by_inv[inv][-2] - by_inv[inv][-3], by_inv[inv][-1] - by_inv[inv][-3]]
     for _ in range(2):
         deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
         fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
+        loads = 1 if jumps[0] / fine_step >= JUMP_AIM_STEPS else 2
+        jump = jumps[loads - 1]
         plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump,
                          WINDOW_PS[corner], OFFSET_PS[corner])
+        plan.jump_loads = loads
         if plan.coarse == coarse:
             break
         coarse = plan.coarse                       # measure again where the plan starts
@@ -399,7 +410,8 @@ def make_run_plan(e, vddx):
         deck.progress(f"the tree jump is {jump / fine_step:.2f} fine steps, under {JUMP_MIN_STEPS:g} "
                       "(listed as loop_jump in signoff/pending)")
     deck.progress(f"fine step {fine_step * 1e12:.2f} ps, coarse step {coarse_step * 1e12:.1f} ps, "
-                  f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps, half window "
+                  f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps"
+                  f"{' with its further load' if plan.jump_loads == 2 else ''}, half window "
                   f"{plan.window_half:.2f}; error nulled at FCODE {plan.lock_fine:.2f} with {plan.bank_start} "
                   f"bank loads on; drift of {plan.drift_steps:.1f} fine steps to {plan.bank_end} loads; "
                   f"preset CCODE {plan.coarse} FCODE {plan.preset_fine} INV {inv} M {plan.carry}")
@@ -447,11 +459,12 @@ def closed(e, vddx, plan, tree_delay):
         else:
             bank.append(f"{vddx:.3f}")
     jump_pwl = f"pwl(0 0 {jump:.4e} 0 {jump + 50e-12:.4e} {vddx:.3f})"
+    jumpx_pwl = jump_pwl if plan.jump_loads == 2 else "0"
     defines = {"MANUAL_PRESET": None, "PRESET_CCODE": plan.coarse, "PRESET_FCODE": plan.preset_fine,
                "PRESET_INV": plan.inv, "PRESET_CARRY": plan.carry}
     deck.progress(f"closed loop to {end * 1e9:.0f} ns: jump at {jump * 1e9:.1f} ns, drift of "
                   f"{len(switch_off) - 1} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
-    t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank),
+    t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank, jumpx_pwl),
                             TMAX, full=False)
     return {"t": t, "w": w, "start": start, "jump": jump, "drift_start": switch_off[0][1],
             "end": end, "dir": e["dir"]}

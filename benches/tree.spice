@@ -1,5 +1,5 @@
 * bench clock tree
-.subckt bench_tree root leaf jump jumpb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 bank44 bank45 bank46 bank47 bank48 bank49 bank50 bank51 bank52 bank53 bank54 bank55 bank56 bank57 bank58 bank59 bank60 bank61 bank62 bank63 vdd vss
+.subckt bench_tree root leaf jump jumpb jumpx jumpxb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 bank44 bank45 bank46 bank47 bank48 bank49 bank50 bank51 bank52 bank53 bank54 bank55 bank56 bank57 bank58 bank59 bank60 bank61 bank62 bank63 vdd vss
 
 * root and branches
 * No trunk of inverters: four clkinv_2 stages (about 400 ps at ss_hot) made the shorter solution at
@@ -30,6 +30,13 @@ xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: 2.3 to 2.7 fin
 xsw4 n4 jump nsw4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5 of n5's switch against about 1/4 of its load: a shorter RC, so the load is seen whole
 xswp4 n4 jumpb nsw4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n5
 xcj4 nsw4 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF: with n5's 75 fF the 75 fF alone gave 2.3 to 2.7 fine steps, short of three
+* A further 20 fF on n2, on its own gate: with the two loads above the jump is 3.23 / 3.64 fine
+* steps at tt / ss_hot but 2.69 at ff_cold, whose fine step is longer against the tree's delay
+* (14.75 ps against a 382 ps tree; 17.42 against 524 at tt). The bench adds this load where a
+* corner's jump would be under three steps, so ss_hot keeps its coarse window's margin.
+xswx n2 jumpx nswx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as n4's switch
+xswpx n2 jumpxb nswx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n4
+xcjx nswx vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, on n2 so that n4 carries no more: n4's 20 fF gave about 10 ps at ff_cold
 
 * bank of small switched loads, spread over the root and the five branch nodes so that no node
 * slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did; so did 18 fF, 16 a node): the bench sets the tree

@@ -473,11 +473,19 @@ code at 800 MHz, and runs at reltol 1e-3 with a 20 ps cap (largest step within 0
 earlier deck).
 
 ## Loop bench: the tree jump was under three fine steps
-The bench tree's jump of 75 fF gave 2.3 to 2.7 fine steps (CI run of commit a465bdb), under the
-three that the loop's case asks for. 110 fF gave 3.2 steps at tt but 2.85 at ff_cold (tree alone
-at ff_cold). Fix: 145 fF (3.67 / 3.75 / 3.42 fine steps at tt / ss_hot / ff_cold, loop bench runs
-on the branch cpu), and the loop bench stops when a corner's jump is under three steps. Open: at
-ss_hot the loop rests about 15 ps late before the jump, the jump adds 84 ps, and the detector's
-coarse flop read outside; the controller then moved CCODE alone (design review B3) in place of a
-carry down. A jump that stays inside the coarse window at ss_hot (the CI run's 64 ps did) is under
-three steps at ff_cold with one capacitor, so the case waits for B3's fine steps in lock.
+The bench tree's jump of 75 fF on its last node gave 2.3 to 2.7 fine steps (CI run of commit
+a465bdb), under the three that the loop's case asks for. 110 fF gave 3.2 steps at tt but 2.85 at
+ff_cold (tree alone at ff_cold). 145 fF gave 3.67 / 3.75 / 3.42 fine steps at tt / ss_hot /
+ff_cold (loop bench runs on the branch cpu), but at ss_hot the error after the jump passed the
+coarse window and the controller moved CCODE alone (design review B3, since fixed), and with B3's
+fine steps in lock (commit c14040c) the tree at ss_hot lost its swing after the carry: with the
+drift bank on it passes a 46 % high phase but not 43 %, CLK_FB fell to 0.2 V and lock was lost.
+170 fF, for ff_cold's longer fine step with the shadow loads, was withdrawn before its loop runs
+ended. Cause: one pass gate isolates a large load (145 fF gave only 18 % more jump than 75 fF at
+ss_hot) while the node it hangs on slows for all of it. Fix: the jump is spread over nodes of
+opposite polarity, 75 fF on n5 and 20 fF on n4 (56.3 / 80.7 / 39.6 ps in the tree alone at tt /
+ss_hot / ff_cold, from 39.7 / 53.7 / 29.5 ps): 3.23 and 3.64 fine steps at tt and ss_hot, but
+2.69 at ff_cold, whose fine step is longer against the tree's delay (14.75 ps against a 382 ps
+tree; 17.42 against 524 ps at tt; loop bench plans of commit 2eb2616). A further 20 fF on n2 has
+its own gate, and the bench adds it where the first two give under 3.2 steps: 3.40 steps at
+ff_cold. ss_hot keeps the smaller jump and its margin to the coarse window.

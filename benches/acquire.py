@@ -18,7 +18,7 @@ def main():
     e = deck.env()
     vddx = e["vdd"]
     deck.progress(f"corner {e['corner']}: acquisition from reset, controller in d_cosim")
-    tree = deck.tree_lines("0", [f"{vddx:.3f}"] * deck.N_BANK)   # every bank load on, no jump
+    tree = deck.tree_lines(["0"] * 3, [f"{vddx:.3f}"] * deck.N_BANK)   # every bank load on, no jump
     t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, "acquire", T_START, tree, TMAX)
 
     level = vddx / 2

@@ -163,14 +163,17 @@ def source_lines(freq_hz, vddx, edge_ps=50, start=1e-9):
 N_BANK = 64          # small switched loads of the bench tree (benches/tree.spice)
 
 
-def tree_lines(jump, bank, jumpx="0"):
-    """Bench tree from CLK_OUT to CLK_FB; the jump's gates (jump, and jumpx for its further
-    load) and each bank load's gate as a source value or pwl."""
+def tree_lines(jumps, bank):
+    """Bench tree from CLK_OUT to CLK_FB; the gates of the jump's three loads (jump, jumpx,
+    jumpy: n5, n4, n2) and of each bank load as source values or pwl."""
     if len(bank) != N_BANK:
         raise BenchError(f"the bench tree has {N_BANK} bank loads, not {len(bank)}")
-    lines = ["xtree clk_out clk_fb jump jumpb jumpx jumpxb " + " ".join(bus("bank", N_BANK)) + " vdd_tree 0 bench_tree",
-             f"vjump jump 0 {jump}", "ejumpb jumpb 0 vdd_tree jump 1",
-             f"vjumpx jumpx 0 {jumpx}", "ejumpxb jumpxb 0 vdd_tree jumpx 1"]
+    if len(jumps) != 3:
+        raise BenchError(f"the bench tree has 3 jump loads, not {len(jumps)}")
+    lines = ["xtree clk_out clk_fb jump jumpb jumpx jumpxb jumpy jumpyb " + " ".join(bus("bank", N_BANK))
+             + " vdd_tree 0 bench_tree"]
+    for name, value in zip(("jump", "jumpx", "jumpy"), jumps):
+        lines += [f"v{name} {name} 0 {value}", f"e{name}b {name}b 0 vdd_tree {name} 1"]
     lines += [f"vbank{k} bank{k} 0 {value}" for k, value in enumerate(bank)]
     return lines
 

@@ -48,10 +48,14 @@ SETTLE_CYCLES = 5
 T_START = 68e-9
 PRESET_AT = 130e-9
 JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
-# The jump takes the bench tree's further load (jumpx) where its first loads give under this many
-# fine steps: a tree-run jump sits within about 0.1 step of the closed loop's, and a larger jump at
-# ss_hot would bring the rest closer to the detector's coarse window edge
+# The jump takes the fewest of the bench tree's three jump loads (n5, then n4, then n2) that give
+# this many fine steps, a tenth of a step above three for the tree run's estimate, and no more
+# jump delay than JUMP_MAX_PS: the tree at ss_hot carried 60.8 ps through a carry down (CI run of
+# commit 8cfb588) but lost CLK_FB's swing after the carry with 93.2 ps (loop bench of commit
+# 2eb2616; 84 ps with 145 fF on n5 alone, commit c14040c). Where no load set meets both, the
+# largest jump under the cap is taken and the bench reports it (listed as loop_jump).
 JUMP_AIM_STEPS = 3.2
+JUMP_MAX_PS = 65e-12
 
 # Maximum time step (design review A2): the largest whose figures move by under a
 # tenth of their margin when halved, shown at tt (see the report of this bench)
@@ -148,14 +152,12 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
 def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
-    A level is (jump loads, bank loads on): jump loads 0 (none), 1 (the jump gate)
-    or 2 (both jump gates); bank loads switch on in order from bank0. Gives the
-    jump and the delay against the bank count, from which the bench places the
-    lock fine code and paces the drift.
+    A level is (jump loads on, bank loads on): the jump's loads switch on in the
+    order n5, n4, n2, the bank's from bank0. Gives the jump and the delay against
+    the bank count, from which the bench places the lock fine code and paces the drift.
     """
     starts = [index * periods * PERIOD for index in range(len(levels))]
-    jump = steps_pwl([(j >= 1) * vddx for j, _ in levels], starts, 0.25 * PERIOD)
-    jumpx = steps_pwl([(j >= 2) * vddx for j, _ in levels], starts, 0.25 * PERIOD)
+    jumps = [steps_pwl([(j > k) * vddx for j, _ in levels], starts, 0.25 * PERIOD) for k in range(3)]
     bank = [steps_pwl([(k < count) * vddx for _, count in levels], starts, 0.25 * PERIOD)
             for k in range(deck.N_BANK)]
     t_end = len(levels) * periods * PERIOD
@@ -168,7 +170,7 @@ def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
         "xdrive clk_in 0 0 vdd_aux vdd_aux mux_y sky130_fd_sc_hd__buf_2",
         "xout mux_y clk_out vdd_ip 0 out_buf",
     ]
-    lines += deck.tree_lines(jump, bank, jumpx)
+    lines += deck.tree_lines(jumps, bank)
     lines += [deck.OPTIONS, deck.tran_line(t_end, TMAX / 2), ".save v(clk_out) v(clk_fb)", ".control", "run",
               f"wrdata {name}.txt v(clk_out) v(clk_fb)", ".endc", ".end"]
     deck.run_ngspice("\n".join(lines) + "\n", e["dir"], name)
@@ -270,7 +272,7 @@ class Plan:
     bank_end: int             # bank loads on once the drift is over
     drift_steps: float        # fine steps the drift must move the lock code for the carry up
     jump: float               # tree delay of the jump, s
-    jump_loads: int = 1       # 1: the jump gate alone; 2: with the further load (jumpx)
+    jump_loads: int = 1       # the jump's loads switched on: 1 (n5), 2 (and n4) or 3 (and n2)
 
 
 def bank_delay(counts, delays):
@@ -324,6 +326,16 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
                           f"from every load on to none)")
 
 
+def choose_jump(jumps, fine_step):
+    """The fewest jump loads (1 to 3) whose jump is JUMP_AIM_STEPS or more and JUMP_MAX_PS or
+    less; where none is, the most loads under the cap (at least one)."""
+    allowed = [k + 1 for k, jump in enumerate(jumps) if jump <= JUMP_MAX_PS] or [1]
+    for loads in allowed:
+        if jumps[loads - 1] / fine_step >= JUMP_AIM_STEPS:
+            return loads
+    return allowed[-1]
+
+
 def option(name):
     """Value of a command-line option, or None."""
     return sys.argv[sys.argv.index(name) + 1] if name in sys.argv else None
@@ -364,20 +376,20 @@ def make_run_plan(e, vddx):
     all_on = [vddx] * deck.N_BANK
     deck.progress(f"corner {corner}: bench tree alone")
     counts = [0, 8, 16, 24, 32, 40, 48, 56, deck.N_BANK]
-    levels = [(0, n) for n in counts] + [(1, deck.N_BANK), (2, deck.N_BANK)]
+    levels = [(0, n) for n in counts] + [(j, deck.N_BANK) for j in (1, 2, 3)]
     # CLK_OUT's high phase is about 53 % of T with INV 0, and its low phase with INV 1
     by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.47)}
     for inv_case, delays in by_inv.items():
-        per_load = np.diff(delays[:-2]) / np.diff(counts)
+        per_load = np.diff(delays[:-3]) / np.diff(counts)
         if np.any(per_load <= 0):
             raise deck.BenchError("bench tree: delay does not grow with the bank count")
         deck.progress(f"tree with a {53 - 6 * inv_case} % high phase: {delays[0] * 1e12:.1f} ps bare, "
-                      f"jump {(delays[-2] - delays[-3]) * 1e12:.1f} ps ({(delays[-1] - delays[-3]) * 1e12:.1f} ps with "
-                      f"its further load), bank {(delays[-3] - delays[0]) * 1e12:.1f} ps "
+                      f"jump {', '.join(f'{(d - delays[-4]) * 1e12:.1f}' for d in delays[-3:])} ps with 1, 2, 3 "
+                      f"loads, bank {(delays[-4] - delays[0]) * 1e12:.1f} ps "
                       f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")
 
     deck.progress("open loop at code 0, both polarities (tree with every bank load on)")
-    tree_ref = deck.tree_lines("0", all_on)
+    tree_ref = deck.tree_lines(["0"] * 3, all_on)
     skew0, coarse_estimate = survey(e, vddx, tree_ref)
     deck.progress("skew " + ", ".join(f"INV {k} {v * 1e12:.1f} ps" for k, v in skew0.items())
                   + f"; coarse step about {coarse_estimate * 1e12:.1f} ps")
@@ -391,12 +403,12 @@ def make_run_plan(e, vddx):
                                             for k, (n, c) in sorted(found.items()))
                   + f"; the decoder's rule takes INV {inv}")
 
-    delays = by_inv[inv][:-2]
-    jumps = [by_inv[inv][-2] - by_inv[inv][-3], by_inv[inv][-1] - by_inv[inv][-3]]
+    delays = by_inv[inv][:-3]
+    jumps = [d - by_inv[inv][-4] for d in by_inv[inv][-3:]]
     for _ in range(2):
         deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
         fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
-        loads = 1 if jumps[0] / fine_step >= JUMP_AIM_STEPS else 2
+        loads = choose_jump(jumps, fine_step)
         jump = jumps[loads - 1]
         plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump,
                          WINDOW_PS[corner], OFFSET_PS[corner])
@@ -411,7 +423,7 @@ def make_run_plan(e, vddx):
                       "(listed as loop_jump in signoff/pending)")
     deck.progress(f"fine step {fine_step * 1e12:.2f} ps, coarse step {coarse_step * 1e12:.1f} ps, "
                   f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps"
-                  f"{' with its further load' if plan.jump_loads == 2 else ''}, half window "
+                  f" ({plan.jump_loads} of the tree's jump loads), half window "
                   f"{plan.window_half:.2f}; error nulled at FCODE {plan.lock_fine:.2f} with {plan.bank_start} "
                   f"bank loads on; drift of {plan.drift_steps:.1f} fine steps to {plan.bank_end} loads; "
                   f"preset CCODE {plan.coarse} FCODE {plan.preset_fine} INV {inv} M {plan.carry}")
@@ -459,12 +471,12 @@ def closed(e, vddx, plan, tree_delay):
         else:
             bank.append(f"{vddx:.3f}")
     jump_pwl = f"pwl(0 0 {jump:.4e} 0 {jump + 50e-12:.4e} {vddx:.3f})"
-    jumpx_pwl = jump_pwl if plan.jump_loads == 2 else "0"
+    jump_gates = [jump_pwl if k < plan.jump_loads else "0" for k in range(3)]
     defines = {"MANUAL_PRESET": None, "PRESET_CCODE": plan.coarse, "PRESET_FCODE": plan.preset_fine,
                "PRESET_INV": plan.inv, "PRESET_CARRY": plan.carry}
     deck.progress(f"closed loop to {end * 1e9:.0f} ns: jump at {jump * 1e9:.1f} ns, drift of "
                   f"{len(switch_off) - 1} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
-    t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_pwl, bank, jumpx_pwl),
+    t, w = deck.closed_loop(e, vddx, FREQ, defines, end, "loop", start, deck.tree_lines(jump_gates, bank),
                             TMAX, full=False)
     return {"t": t, "w": w, "start": start, "jump": jump, "drift_start": switch_off[0][1],
             "end": end, "dir": e["dir"]}

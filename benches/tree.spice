@@ -1,5 +1,5 @@
 * bench clock tree
-.subckt bench_tree root leaf jump jumpb jumpx jumpxb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 bank44 bank45 bank46 bank47 bank48 bank49 bank50 bank51 bank52 bank53 bank54 bank55 bank56 bank57 bank58 bank59 bank60 bank61 bank62 bank63 vdd vss
+.subckt bench_tree root leaf jump jumpb jumpx jumpxb jumpy jumpyb bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 bank40 bank41 bank42 bank43 bank44 bank45 bank46 bank47 bank48 bank49 bank50 bank51 bank52 bank53 bank54 bank55 bank56 bank57 bank58 bank59 bank60 bank61 bank62 bank63 vdd vss
 
 * root and branches
 * No trunk of inverters: four clkinv_2 stages (about 400 ps at ss_hot) made the shorter solution at
@@ -17,26 +17,25 @@ xc5 n4 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 xb6 n4 vss vss vdd vdd n5 sky130_fd_sc_hd__clkinv_16 $ fifth level, inverting: the pair keeps the tree's polarity
 xc6 n5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF
 
-* switched loads for the tree-delay jump, on two nodes of opposite polarity
+* switched loads for the tree-delay jump: 75 fF on n5 (gate jump), 20 fF on n4 (jumpx), 20 fF on n2
+* (jumpy); the loop bench switches on the fewest that give three fine steps at the corner, within
+* what the tree has carried through a carry at ss_hot (benches/loop.py, JUMP_MAX_PS).
 * With 145 fF on n5 alone (about 3.3 fine steps) CLK_FB's swing fell to 1.28 V at ss_hot after the
 * jump and the tree stopped passing CLK_OUT after the next carry: with the drift bank on, the tree at
 * ss_hot passes a 46 % high phase but not 43 %. The pass gate's resistance also isolates a large load
-* (145 fF gave only 18 % more jump than 75 fF at ss_hot). So n5 keeps 75 fF and the rest of the jump
-* hangs on n4, whose edges are of the other polarity, so that each node slows by less and the two
-* loads' shrinks of a phase cancel as the tree's inverting pairs do.
+* (145 fF gave only 18 % more jump than 75 fF at ss_hot), so the rest of the jump hangs on n4 and n2,
+* whose edges are of the other polarity, so that each node slows by less and the loads' shrinks of
+* a phase cancel as the tree's inverting pairs do. n5 and n4 together (93 ps at ss_hot) still lost
+* CLK_FB's swing at ss_hot after the carry down (loop bench of commit 2eb2616).
 xsw n5 jump nsw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ low on-resistance against the 75 fF it switches
 xswp n5 jumpb nsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pass gate: an nfet alone left the jump at 20 ps at ss_hot, 1.5 fine steps
-xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: 2.3 to 2.7 fine steps; 45 fF gave only 1.7 to 1.9
-xsw4 n4 jump nsw4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5 of n5's switch against about 1/4 of its load: a shorter RC, so the load is seen whole
-xswp4 n4 jumpb nsw4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n5
-xcj4 nsw4 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF: with n5's 75 fF the 75 fF alone gave 2.3 to 2.7 fine steps, short of three
-* A further 20 fF on n2, on its own gate: with the two loads above the jump is 3.23 / 3.64 fine
-* steps at tt / ss_hot but 2.69 at ff_cold, whose fine step is longer against the tree's delay
-* (14.75 ps against a 382 ps tree; 17.42 against 524 at tt). The bench adds this load where a
-* corner's jump would be under three steps, so ss_hot keeps its coarse window's margin.
-xswx n2 jumpx nswx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as n4's switch
-xswpx n2 jumpxb nswx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n4
-xcjx nswx vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, on n2 so that n4 carries no more: n4's 20 fF gave about 10 ps at ff_cold
+xcj nsw vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ about 75 fF: 39.7 / 60.8 / 29.5 ps at tt / ss_hot / ff_cold, 2.3 / 2.4 / 2.0 fine steps; 45 fF gave only 1.7 to 1.9
+xsw4 n4 jumpx nsw4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5 of n5's switch against about 1/4 of its load: a shorter RC, so the load is seen whole
+xswp4 n4 jumpxb nsw4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n5
+xcj4 nsw4 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF: with n5's load 56.3 / 80.7 / 39.6 ps in the tree alone, 3.23 fine steps at tt, 2.69 at ff_cold
+xswx n2 jumpy nswx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as n4's switch
+xswpx n2 jumpyb nswx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, as on n4
+xcjx nswx vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, on n2 so that n4 carries no more: with the other two 50.1 ps at ff_cold, 3.36 fine steps
 
 * bank of small switched loads, spread over the root and the five branch nodes so that no node
 * slows enough to lose its swing at ss_hot (25 fF loads, 15 a node, did; so did 18 fF, 16 a node): the bench sets the tree

@@ -482,10 +482,16 @@ fine steps in lock (commit c14040c) the tree at ss_hot lost its swing after the 
 drift bank on it passes a 46 % high phase but not 43 %, CLK_FB fell to 0.2 V and lock was lost.
 170 fF, for ff_cold's longer fine step with the shadow loads, was withdrawn before its loop runs
 ended. Cause: one pass gate isolates a large load (145 fF gave only 18 % more jump than 75 fF at
-ss_hot) while the node it hangs on slows for all of it. Fix: the jump is spread over nodes of
-opposite polarity, 75 fF on n5 and 20 fF on n4 (56.3 / 80.7 / 39.6 ps in the tree alone at tt /
-ss_hot / ff_cold, from 39.7 / 53.7 / 29.5 ps): 3.23 and 3.64 fine steps at tt and ss_hot, but
-2.69 at ff_cold, whose fine step is longer against the tree's delay (14.75 ps against a 382 ps
-tree; 17.42 against 524 ps at tt; loop bench plans of commit 2eb2616). A further 20 fF on n2 has
-its own gate, and the bench adds it where the first two give under 3.2 steps: 3.40 steps at
-ff_cold. ss_hot keeps the smaller jump and its margin to the coarse window.
+ss_hot) while the node it hangs on slows for all of it. Second attempt: the jump spread over nodes
+of opposite polarity, 75 fF on n5 and 20 fF on n4 (56.3 / 80.7 / 39.6 ps in the tree alone at tt /
+ss_hot / ff_cold, from 39.7 / 53.7 / 29.5 ps): 3.23 and 3.64 fine steps at tt and ss_hot, but 2.69
+at ff_cold, whose fine step is longer against the tree's delay (14.75 ps against a 382 ps tree;
+17.42 against 524 ps at tt; loop bench plans of commit 2eb2616). At ss_hot the tree alone passed
+the jump with full swing, but in the closed loop CLK_FB's swing fell from 1.72 to about 1.5 V at
+the jump, and at the carry down, 34 ns later, to under 0.6 V for good; the detector read outside,
+LOL rose and the run held no lock (loop bench at ss_hot, commit 2eb2616). Third attempt: each
+load has its own gate (a further 20 fF on n2), and the bench takes the fewest loads that give 3.2
+steps within 65 ps of jump, the most the tree has carried through a carry at ss_hot (60.8 ps in
+the CI run of commit 8cfb588): n5 and n4 at tt (3.23 steps), all three at ff_cold (3.36 steps),
+n5 alone at ss_hot (61.2 ps, 2.39 steps, listed as loop_jump). Open: a bench tree that carries a
+three-step jump and the bank with margin at ss_hot.

@@ -84,7 +84,7 @@ First round
      - ct and ft retimed inside the lines; the carry's fine change acts on the edge that crossed
        the switched coarse cell
      - loop bench with a carry each way, glitches counted (A5)
-     - open: in the loop bench the carry up gives a CLK_OUT phase of 37.0 % of T at tt, and at ss_hot the carry down one of 25.0 % and the carry up one of 36.3 % (glitches 1 / 2 / 0 at tt / ss_hot / ff_cold, the CI run of commit a465bdb); the line bench's carry segment displaces edges by about a coarse step; the fine line still retimes on its own input
+     - carried on as B1 (below), which replaces it: the marker through a copy of the return NANDs and the controller's fhold; open at ss_hot after three recorded attempts
    * - R10
      - The TDC needs tighter flops and a matched Vernier
      - medium
@@ -147,7 +147,7 @@ Second round
      - high
      - The fine change of a carry acts on the edge that crossed the switched coarse cell
      - line bench carry segment; loop bench with a carry each way (A5)
-     - open: as R9
+     - as R9: carried on as B1
    * - S4
      - Reference stops near the heartbeat timeout break the restart
      - medium
@@ -321,7 +321,7 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - high
      - The pd bench drops its fourth run and far probes (about 28 % less CPU a run)
      - CI wall and CPU time, printed by .ci/run
-     - not fixed: the CI run of commit a465bdb took 4017 s of wall time and 18444 s of CPU on 8 cores with nothing else on the machine; the loop starts 13 minutes in (signoff's run order, listed as ci_order with 'tool:') and runs 40 to 55 minutes a corner; listed as ci_cpu
+     - carried on as B6 (below): the locked file now lists the closed loop's rows first, so signoff hands out the loop runs first and ci_order is gone; the CPU budget is B6's
    * - C7
      - The detector's fine window sat 12 ps (tt) to 30 ps (ss_hot) early at the pins: rx passes CLK_FB's slow leaf edge (20-80 % 72 ps at tt, 122 ps at ss_hot) later than CLK_IN's 31 ps source edge, 15.0 ps at tt and 21.5 ps at ss_hot for a 200 ps ramp (rxpair, the CI run of commit a465bdb), and the pd bench, with equal 50 ohm sources on both pins, did not see it. A plan that rested the loop at the window's late edge after the drift gave 59 ps at ss_hot, over static_phase_error's 50 (signoff sim of the loop bench at each corner on the working tree before commit 98fe9fd, schematic)
      - high
@@ -334,3 +334,64 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - The settling check takes the spread about the circular mean
      - tests/test_loopmeasure.py (test_circular_spread_across_the_wrap); loop bench at ss_hot
      - fixed
+
+After the loop locked
+---------------------
+
+A fresh review of the netlists, the controller and the benches of the loop's first landing (the CI
+run of commit a465bdb) worked cases B1 to B5 through them; B6 is CI's own time on a fresh clone.
+Line-bench figures are from `signoff sim signoff/okaskew.toml line` on the commits named; loop-bench
+figures from the CI run of commit 82aff51 (`bash .ci/run` on a clean clone), all schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - B1
+     - A carry moves one to six CLK_OUT edges by a whole coarse step: CT acts at the switched cell at the first fall of its input, FT at the fine line's next rest, so every edge between them leaves with old CT and new FT; for half the carries the first new edge reaches the fine line while its input is high
+     - high
+     - A copy of the return NANDs driven by the cell selects (coarse_line) flips `mark` as the first edge of the new path crosses the switched cell; fine_line writes its latches on an edge of mark while the controller holds them (fhold), and its idle loads hang on shadow nodes so a load may join at either input level; the return NAND's tin pfet balances rising and falling steps
+     - line bench carry segments at CT 13 and 26 each way, every corner (carry_displacement_line, own row); loop bench update_displacement and no_glitch
+     - open after three recorded attempts: line bench 1.28 / 3.76 / 1.30 fine steps at tt / ss_hot / ff_cold (limit 1.5; attempt 3, commits 107f7f4 and 7476fb3); loop bench update_displacement 1.38 / 4.46 / 1.27 fine steps and glitches 0 / 8 / 0, each with a carry down and a carry up inside the held window; listed as update_displacement, carry_displacement_line and no_glitch
+   * - B2
+     - The window detector's mismatch misses at ss_hot (pd_window 0.24 fine steps, pd_offset -18.2 ps)
+     - high
+     - Larger latch nfets, tails and replica inverters in the four fine-window flops, then re-centre; a run that gives mismatch to one device group at a time first
+     - pd bench, 20 samples at every corner
+     - open after three recorded attempts of the detector: pd_window 0.239 and pd_offset -18.79 to 8.13 ps at ss_hot (pd bench of commit dac2997, same seeds); the area step is next
+   * - B3
+     - While LOCK is high a coarse-outside reading moves CT alone, so one edge moves by a coarse step
+     - high
+     - With LOCK high a coarse-outside reading takes a fine step in its direction (carrying under the fhold protocol); COARSE_LIMIT (2) readings in a row raise LOL, which parks CLK_OUT through OFF before any coarse move
+     - tests/rtl/tb_ctrl.sv (one reading each way, two in a row, LOCK low, and a check on every edge that CT never moves alone while LOCK is high); loop bench jump
+     - fixed in the RTL (tb_ctrl 91 checks pass); the loop bench holds lock through the jump and both carries at every corner (34 / 32 / 36 cycles, 17 / 21 / 20 updates, no LOL), and CCODE moved only in carries; whether a coarse-outside reading came in the loop runs was not read from their waveforms
+   * - B4
+     - The glitch count (phases under 40 % of T at vdd/2) hid a displaced edge at ff_cold and any runt that never crosses vdd/2
+     - medium
+     - The loop and line benches print the largest change of CLK_OUT's same-polarity interval from T at a code update, in fine steps (own rows update_displacement and carry_displacement_line, at most 1.5 at every corner); glitches also count runts between 10 and 90 % of vdd
+     - tests/test_loopmeasure.py (a known displacement, both orders, a one-step update, runts high and low, a runt shorter than a sample, garbled traces, and the loop's report path on synthetic runs)
+     - fixed: the measurement and its rows are in; the rows stay listed while B1 is open
+   * - B5
+     - Static phase error is judged without mismatch: a 3 sigma part rests 51 to 54 ps from the null at ss_hot
+     - high
+     - B2's area; the budget carries the window edge's 3 sigma
+     - loop bench with the nominal detector; a loop run on the two worst pd seeds at ss_hot, outside CI
+     - open: waits on B2 (attempt 3 of the detector recorded); the seeded loop runs are not made. With the nominal detector static_phase_error is 31.2 / 28.8 / 29.8 ps
+   * - B6
+     - CI took 18,444 to 25,000 s of CPU, over a 2-core machine's 120 minutes
+     - high
+     - A CPU budget for every bench, 7,500 s for CI now and 10,000 s once the tdc bench and the acquisition join
+     - .ci/run's printed CPU time; each bench's CPU time in the README
+     - open: the CI run of commit 82aff51 took 19,950 s of CPU and 4,872 s of wall time on 8 cores (loop 3,753 / 3,444 / 4,862 s, pd 4,584 s, line 3,480 s). Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s; the carry marker, the line's second run and the carry's fhold cycle added more. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop and 6 % of the pd bench with every figure within a tenth of its margin: the closed run is about 6 s of CPU a simulated ns once the preset is in, and the pd search's 17 to 25 cycles are near their floor. Listed as ci_cpu; the model's settling run with a short transistor run is next
+   * - B7
+     - The loop bench's tree jump was 2.3 to 2.7 fine steps, under the three that the model's agreement row is about
+     - medium
+     - Three jump loads on their own gates (75 fF on n5, 20 fF on n4 and n2, nodes of opposite polarity); the bench takes the fewest that give 3.2 fine steps within 65 ps of jump
+     - loop bench jump_steps at every corner
+     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md)

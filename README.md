@@ -11,11 +11,18 @@ loop aligns to the falling edge and inverts the output.
 ```
  CLK_IN ─50Ω─► rx ─► arm_gate ─► REF ─► coarse_line (28 NAND cells) ─► fine_line (16 loads) ─► inv_mux ─► out_buf ─► CLK_OUT ─► clock tree
                  │                │ │ │       │ 54 taps ─► snapshot (54 saff, own arm_gate) ─► q        ▲ INV, OFF                   │
-                 │                │ │ │       ▲ CT[27:0]                               ▲ FT[15:0]         │                            │
+                 │                │ │ │       ▲ CT[27:0]    mark (carry marker) ─────► ▲ FT[15:0], fhold  │                            │
                  │                │ │ └─► div8 ─► CLK_CTL (CLK_IN/8) ─► controller (SystemVerilog) ◄─► register port                 │
                  │                │ └───► fine_tdc (REF against FBR)                                                                │
                  │                └─────► window_pd ◄── FBR ◄── arm_gate ◄── rx ◄──────────────────────────── CLK_FB ◄─────────────┘
 ```
+
+A carry (CT one cell, FT M steps the other way) is made to act on one clock edge: a copy of the
+coarse line's return NANDs, driven by the cell selects, sends an edge on `mark` that reaches the
+fine line with the first clock edge of the new coarse path, and while the controller holds `fhold`
+high the fine line's latches take the new FT only on that edge (doc/datasheet.md, Seamless carry).
+At tt and ff_cold a carry moves a CLK_OUT edge by under 1.5 fine steps; at ss_hot it still moves
+one by about 4.5 (listed, below).
 
 REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
 detector and the fine TDC compare the pins through equal paths, but for a 15 fF trim on REF's
@@ -32,35 +39,40 @@ buffer.
 Each figure names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Nothing here is extracted yet (the fine line is not drawn), and the model is not
 built. The limits are the specification's (signoff/okaskew.limits.toml). Figures are from
-`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit a465bdb (clean clone, empty
+`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit 82aff51 (clean clone, empty
 HOME, 8 cores), all from schematic simulations of kit devices with junction areas and wire
-estimates.
+estimates; per-corner figures are read from that run's corner folders, since its report gives the
+worst corner only.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| fine_span (fine span over the largest coarse step) | at least 1.2 | 1.88 | 1.79 | 1.72 | met (line bench) |
-| total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | met (line bench) |
-| coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | met (line bench) |
-| supply_jitter (10 mV pp, longest codes) | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | open: line_bias is not built |
-| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.2 to 9.2 ps | -18.2 to 7.7 ps | -4.6 to 9.0 ps | open at ss_hot (pd bench) |
-| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.50 | 0.24 | 2.44 | open at ss_hot (pd bench) |
-| lock_tt, lock_every_corner (held cycles) | at least 20 | 30 | 28 | 32 | met (loop bench) |
-| updates_in_lock | at least 3 | 15 | 16 | 15 | met (loop bench) |
-| no_glitch (CLK_OUT phases under 40 % of T) | 0 | 1 | 2 | 0 | open: a carry's displaced edge (R9) |
-| static_phase_error (at the pins) | at most 50 ps | 33.1 ps | 31.4 ps | 27.7 ps | met on the schematic; not extracted |
+| fine_span (fine span over the largest coarse step) | at least 1.2 | 1.97 | 1.74 | 1.89 | met (line bench) |
+| total_span | at least 1350 ps | 3771 ps | 5138 ps | 2833 ps | met (line bench) |
+| coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | met (line bench) |
+| supply_jitter (10 mV pp, longest codes) | at most 30 ps | 41.9 ps | 58.3 ps | 26.4 ps | open: line_bias is not built |
+| carry_displacement_line (own row, fine steps) | at most 1.5 | 1.28 | 3.76 | 1.30 | open at ss_hot (line bench; B1, three attempts) |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.5 to 9.3 ps | -18.8 to 8.1 ps | -4.7 to 9.0 ps | open at ss_hot (pd bench; B2) |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.30 | 0.20 | 2.19 | open at ss_hot (pd bench; B2) |
+| lock_tt, lock_every_corner (held cycles) | at least 20 | 34 | 32 | 36 | met (loop bench) |
+| updates_in_lock | at least 3 | 17 | 21 | 20 | met (loop bench) |
+| no_glitch (short phases and runts) | 0 | 0 | 8 | 0 | open at ss_hot: the carry's displaced edges (B1) |
+| update_displacement (own row, fine steps) | at most 1.5 | 1.38 | 4.46 | 1.27 | open at ss_hot (B1) |
+| static_phase_error (at the pins) | at most 50 ps | 31.2 ps | 28.8 ps | 29.8 ps | met on the schematic; not extracted |
 | inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (loop bench) |
-| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.22 mW | | | met (loop bench) |
+| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.09 mW | | | met (loop bench) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
 | tdc_error, random_jitter, acquisition rows, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
-The project's own rows are met at every corner: pd_half_period_pattern and pd_half_period_margin
+The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner
 (the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
-lock raises LOL; margin 200.3 / 89.6 / 283.0 ps over 20 samples), and rx_pair_skew (FBR less REF
-against the pins with the tree leaf's edge on CLK_FB, within +-10 ps: 0.09 / 5.29 / -2.31 ps). In
-the loop bench the loop starts from preset codes, locks, takes the tree jump, which carries down,
-and follows a drift of the tree through a carry up, all inside the held window at every corner;
-the carries' displaced edges are the glitches that no_glitch counts at tt and ss_hot.
+lock raises LOL; smallest margin over 20 samples 201.1 / 83.7 / 283.6 ps), and so is rx_pair_skew
+(FBR less REF against the pins with the tree leaf's edge on CLK_FB, within +-10 ps: 0.09 / 5.29 /
+-2.31 ps). In the loop bench the loop starts from preset codes, locks, takes the tree jump (3.22 /
+2.37 / 3.44 fine steps; under three at ss_hot, listed as loop_jump), which carries down, and
+follows a drift of the tree through a carry up, all inside the held window at every corner. At tt
+and ff_cold no CLK_OUT edge moved by more than 1.5 fine steps at any code update; at ss_hot the
+carries moved one by 115 ps (4.46 fine steps), the short phases that no_glitch counts there.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -78,7 +90,7 @@ machines), ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys and
 that every failure is listed in `signoff/pending`.
 
 Set up and run the main job, the closed loop on transistors at 800 MHz at the typical corner
-(about 35 to 45 CPU-minutes):
+(about an hour of CPU):
 
 ```
 make setup
@@ -94,14 +106,25 @@ make test
 Other benches run one at a time at one corner, for example `make line CORNER=ss_hot`.
 
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
-ff_cold after the unit tests and the controller's testbenches. On 8 cores the CI run of commit
-a465bdb (nothing else on the machine) took 4017 s of wall time and 18444 s of CPU time and ended
-SIGNOFF OPEN: over the 60-minute bound (listed as ci_cpu). The closed loop takes 40 to 55
-CPU-minutes a corner and the line bench about 38, each one ngspice thread, and signoff starts its
-runs in the order of the limits file's rows, not the configuration's, so the loop starts only after
-the line bench's runs and the pd bench's 63 mismatch runs have been handed out (13 minutes in;
-listed as ci_order, a limit of the tool). On a 2-core machine the same work would need about 2.6
-hours, over CI's 120-minute stop.
+ff_cold after the unit tests and the controller's testbenches, and prints its wall and CPU time.
+signoff hands out its runs in the order of the locked file's rows, the closed loop first. On 8
+cores the CI run of commit 82aff51 (a clean clone with an empty HOME; one other single-thread
+simulation shared the machine for its first ten minutes) took 4872 s of wall time and
+19950 s of CPU time and ended SIGNOFF OPEN. That is over the budget of 7,500 s now and 10,000 s once
+the tdc bench and the acquisition join (design review B6, listed as ci_cpu): on a 2-core machine it
+would need about 2.8 hours, over CI's 120-minute stop.
+
+Each bench's share in that run, from its run folders' file times (each run is one ngspice thread,
+and no more runs than cores were under way, so a run's wall time is about its CPU time):
+
+| bench | runs | time | share of the budget (architecture, CI budget) |
+|---|---|---|---|
+| loop | 3 corners, one run each | 3753 / 3444 / 4862 s at tt / ss_hot / ff_cold (plan runs 869 / 807 / 1140 s, closed run 2884 / 2637 / 3722 s for 515 / 510 / 531 ns) | about 1,600 s a corner |
+| pd | 3 corners, nominal and 20 mismatch samples each | 1697 / 1328 / 1559 s (samples 50 to 118 s, nominal runs 91 to 106 s) | 1,000 s in all |
+| line | 3 corners, one run each (sweep and carries) | 1156 / 1162 / 1162 s | about 500 s a corner |
+| rxpair, rxhold | 3 corners each | 19 and 6 s | with the rest, 200 s |
+| logic (Icarus) and the unit tests | once | under 10 s | |
+| all of CI, printed by .ci/run | | 19950 s (user 19833 s, system 117 s) | 7,500 s now, 10,000 s with the tdc bench and the acquisition |
 
 ## Layout of the repository
 

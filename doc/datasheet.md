@@ -69,8 +69,9 @@ so sets the pulse's delay. The copy tracks the return path within 0.5 % at CT 26
 The loop bench (`signoff sim signoff/okaskew.toml loop --corner CORNER`) runs the tracking path on
 transistors at 800 MHz with the controller in Icarus through d_cosim. CLK_IN comes from a 50 ohm
 source with 50 ps edges, CLK_OUT drives the bench tree (benches/tree.spice: a clkbuf_16 root, a
-clkbuf_16 trunk buffer, four inverting clkinv_16 levels with wire capacitors, a 145 fF jump load on
-a pass gate, a bank of 64 switched 18 fF loads spread over six nodes, and a clkbuf_4 leaf), and the
+clkbuf_16 trunk buffer, four inverting clkinv_16 levels with wire capacitors, three jump loads on
+pass gates with their own gates (75 fF on the last node, 20 fF on each of two nodes of the other
+polarity), a bank of 64 switched 18 fF loads spread over six nodes, and a clkbuf_4 leaf), and the
 leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
 first runs the tree alone, then one open-loop run at code 0 and code 6 for both polarities to find the codes that
 the decoder's rule would take, then the open loop near that code to measure the fine step, the
@@ -79,10 +80,13 @@ first code where the detector reads inside, floor(null + upper window edge) in f
 bench takes the detector's nominal window and offset at the corner from the pd bench (constants in
 benches/loop.py) and places the null so that the loop rests at FCODE 0 or above and the jump takes
 that code under 0. The closed loop then starts from preset codes at least three fine steps above
-the null, written through the register port with M: the walk down and LOCK, the jump (3.4 to 3.75
-fine steps more tree delay; the bench stops when a corner's jump is under three), which carries
-down, and from 50 ns after it a drift of loads switched off one at a time at under one fine step a
-controller cycle, which takes FT past 16: a carry up. The run ends five controller cycles after
+the null, written through the register port with M: the walk down and LOCK, the jump, which
+carries down, and from seven controller cycles after it (the steps to FCODE 0, a cycle that raises
+fhold, the carry and the steps after it) a drift of loads switched off one at a time at under one
+fine step a controller cycle, which takes FT past 16: a carry up. The jump takes the fewest of the
+tree's three jump loads that give 3.2 fine steps, within 65 ps, the most that the tree at ss_hot
+has carried through a carry: 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold (the CI run
+of commit 82aff51; ss_hot, under three, is listed as loop_jump). The run ends five controller cycles after
 the drift, once the codes have settled. The register script's transfer leaves at 81 ns and the
 controller takes the preset at 125 to 130 ns whenever its first CLK_CTL edge comes by 80 ns
 (Icarus run of the controller with the script), so CLK_IN starts at 68 ns: the deck is static
@@ -100,10 +104,10 @@ takes for the step-halving check).
 
 ## Blocks
 
-Every figure in this table is from the CI run of commit a465bdb (`signoff run
+Every figure in this table is from the CI run of commit 82aff51 (`signoff run
 signoff/okaskew.toml` on a clean clone), schematic, the per-corner figures from that run's corner
 folders. The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the
-codes through kit buffers, each tap loaded with 2 fF, and takes a code's delay only from edges that
+codes through kit buffers, each tap loaded with 4 fF, and takes a code's delay only from edges that
 enter at least 1.3 T after the change and leave the line before the next one. The coarse steps are
 taken at FT 0 and the fine span at CT 0. The pd bench feeds CLK_IN from a 50 ohm source with 50 ps
 edges into a 150 fF pad and CLK_FB from a replica of the bench tree's leaf (a kit clkbuf_4 into
@@ -120,35 +124,34 @@ the two outer half-period probes, which hold the smallest margin of each flop. T
 
 | block | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| coarse line | step, smallest to largest | 94.8 to 129.3 ps | 127.8 to 163.8 ps | 72.9 to 106.1 ps | line |
-| coarse line | span over 27 steps | 3099 ps | 4062 ps | 2427 ps | line |
-| coarse and fine lines | total span | 3342 ps | 4373 ps | 2609 ps | line |
-| fine line | span over the largest coarse step | 1.88 | 1.79 | 1.72 | line |
-| fine line | settling after a carry (largest change of a held delay) | 0.07 ps | 9.4 ps | 0.03 ps | line |
-| both lines | largest edge displacement during a carry | 120.5 ps | 220.4 ps | 79.5 ps | line |
-| both lines | delay change for 10 mV of supply, longest codes | 35.1 ps | 46.8 ps | 24.2 ps | line |
-| coarse line | power at the loop's lock code (CT 5 at tt), 800 MHz | 0.90 mW | 0.71 mW | 1.27 mW | line |
-| fine line | power at FT 8, 800 MHz | 0.18 mW | 0.16 mW | 0.19 mW | line |
+| coarse line | step, smallest to largest | 108.5 to 135.3 ps | 152.9 to 186.9 ps | 78.9 to 105.1 ps | line |
+| coarse line | span over 27 steps | 3504 ps | 4813 ps | 2631 ps | line |
+| coarse and fine lines | total span | 3771 ps | 5138 ps | 2833 ps | line |
+| fine line | span over the largest coarse step | 1.97 | 1.74 | 1.89 | line |
+| fine line | settling after a one-cell coarse step at FT 16 (first edge against the settled delay) | 0.81 ps | 1.94 ps | 1.19 ps | line |
+| both lines | largest edge displacement at a carry (carry segments at CT 13 and 26, each way) | 2.1 ps (1.28 fine steps of interval deviation) | 47.7 ps (3.76) | 2.9 ps (1.30) | line |
+| fine line | write margin of the carry's latch write (smallest of the carries) | 22.9 ps | 42.2 ps | 25.1 ps | line |
+| both lines | delay change for 10 mV of supply, longest codes | 41.9 ps | 58.3 ps | 26.4 ps | line |
+| coarse line | power, 800 MHz | 0.96 mW | 0.63 mW | 1.18 mW | line |
+| fine line | power, 800 MHz | 0.19 mW | 0.18 mW | 0.20 mW | line |
 | rx | delay, from the 50 ohm source's edge | 142.6 ps | 180.1 ps | 115.7 ps | rxpair |
 | rx | extra delay on a 200 ps (0-100 %) ramp | 15.0 ps | 21.5 ps | 7.9 ps | rxpair |
 | bench tree leaf (replica) | 20-80 % rise / fall | 100 / 69 ps | 133 / 117 ps | 84 / 49 ps | rxpair |
 | rx pair with REF's trim | FBR less REF against the pins, leaf's edge on CLK_FB | 0.09 ps | 5.29 ps | -2.31 ps | rxpair |
-| window_pd | offset at the pins, nominal | 1.0 ps | -4.9 ps | 2.9 ps | pd |
-| window_pd | fine window, nominal | 57 ps | 51 ps | 57 ps | pd |
-| window_pd | coarse window, nominal | 204 ps | 282 ps | 140 ps | pd |
-| fine line | largest single step (pd bench's own run) | 17.9 ps | 24.1 ps | 14.5 ps | pd |
+| window_pd | offset at the pins, nominal | 0.5 ps | -4.9 ps | 2.7 ps | pd |
+| window_pd | fine window, nominal | 58 ps | 51 ps | 57 ps | pd |
+| window_pd | coarse window, nominal | 204 ps | 282 ps | 144 ps | pd |
+| fine line | largest single step (pd bench's own run) | 20.5 ps | 27.5 ps | 16.5 ps | pd |
 | window_pd | (fe, fl) with CLK_FB at T/2 -100 to +100 ps | (1, 0) | (1, 0) | (1, 0) | pd |
 | rx | output edges with the input held, supply disturbed | 0 | 0 | 0 | rxhold |
-| tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 53.4 % | 45.8 % | 47.1 % | loop |
-| tracking path | fine step near the lock code, open loop | 15.34 ps | 22.33 ps | 12.83 ps | loop |
-| tracking path | coarse step near the lock code, open loop (4 fF taps) | 147.6 ps | 197.4 ps (CCODE 1 to 2) | 113.9 ps | loop |
-| bench tree | jump, in fine steps | 2.59 | 2.72 | 2.30 | loop |
+| tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 52.4 % | 44.8 % | 47.0 % | loop |
+| tracking path | fine step near the lock code, open loop | 17.46 ps | 25.77 ps | 14.57 ps | loop |
+| tracking path | coarse step near the lock code, open loop (4 fF taps) | 135.2 ps | 170.3 ps | 100.3 ps | loop |
+| bench tree | jump, in fine steps (its loads: n5 and n4; n5; all three) | 3.22 | 2.37 | 3.44 | loop |
 
 The supply figure holds the supply at the two extremes of a 10 mV peak-to-peak tone (vdd +-5 mV)
 at CT 27 and FT 16. This equals the 1 MHz tone's effect because the tone's period is about 200
-times the longest delay through the lines, so each edge sees a constant supply. The line bench's
-figures are the same as in the CI runs of commits 91a7a55 and 12aebc0: the lines and the line bench
-did not change since.
+times the longest delay through the lines, so each edge sees a constant supply.
 
 The line bench with the marker and the balanced return nand (circuits of commit 761ddd8; each tap
 loaded with 4 fF as in the loop deck, a cap_mim_m3_1 of 1.3 x 1.3 um, which settles the tap load;
@@ -231,44 +234,44 @@ first taken edge in the coarse sweep was 101.2 ps under its code's settled delay
 
 ## Specification rows
 
-The limits are the specification's. Every figure is from the CI run of commit a465bdb (`signoff
-run signoff/okaskew.toml` on a clean clone), schematic.
+The limits are the specification's. Every figure is from the CI run of commit 82aff51 (`bash
+.ci/run` on a clean clone: `signoff run signoff/okaskew.toml`), schematic; per-corner figures
+are read from that run's corner folders, since its report gives the worst corner only.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| fine_span | at least 1.2 coarse steps | 1.88 | 1.79 | 1.72 | line |
-| total_span | at least 1350 ps | 3342 ps | 4373 ps | 2609 ps | line |
-| coarse_span | at least 1250 ps | 3099 ps | 4062 ps | 2427 ps | line |
-| supply_jitter | at most 30 ps | 35.1 ps | 46.8 ps | 24.2 ps | line |
-| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.2 to 9.2 ps | -18.2 to 7.7 ps | -4.6 to 9.0 ps | pd |
-| pd_window, mean less 3 sigma | at least 1 fine step | 1.50 | 0.24 | 2.44 | pd |
+| fine_span | at least 1.2 coarse steps | 1.97 | 1.74 | 1.89 | line |
+| total_span | at least 1350 ps | 3771 ps | 5138 ps | 2833 ps | line |
+| coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | line |
+| supply_jitter | at most 30 ps | 41.9 ps | 58.3 ps | 26.4 ps | line |
+| carry_displacement_line (own row) | at most 1.5 fine steps | 1.28 | 3.76 | 1.30 | line |
+| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.5 to 9.3 ps | -18.8 to 8.1 ps | -4.7 to 9.0 ps | pd |
+| pd_window, mean less 3 sigma | at least 1 fine step | 1.30 | 0.20 | 2.19 | pd |
 | pd_half_period_pattern (own row) | 1 | 1 | 1 | 1 | pd |
-| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 200.3 ps | 89.6 ps | 283.0 ps | pd |
+| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 201.1 ps | 83.7 ps | 283.6 ps | pd |
 | rx_pair_skew (own row) | within +-10 ps | 0.09 ps | 5.29 ps | -2.31 ps | rxpair |
 | rx_static | 0 edges | 0 | 0 | 0 | rxhold |
-| held_cycles (lock_tt, lock_every_corner) | at least 20 | 30 | 28 | 32 | loop |
-| updates_in_lock | at least 3 | 15 | 16 | 15 | loop |
-| glitches (no_glitch) | 0 | 1 | 2 | 0 | loop |
-| phase_error_ps (static_phase_error) | at most 50 ps | 33.1 ps | 31.4 ps | 27.7 ps | loop |
+| held_cycles (lock_tt, lock_every_corner) | at least 20 | 34 | 32 | 36 | loop |
+| updates_in_lock | at least 3 | 17 | 21 | 20 | loop |
+| glitches (no_glitch) | 0 | 0 | 8 | 0 | loop |
+| update_displacement (own row) | at most 1.5 fine steps | 1.38 | 4.46 | 1.27 | loop |
+| phase_error_ps (static_phase_error) | at most 50 ps | 31.2 ps | 28.8 ps | 29.8 ps | loop |
 | inverted (inversion_exercised, ss_hot) | 1 | 0 | 1 | 1 | loop |
-| power_mw (power_analog, tt) | at most 5 mW | 4.22 mW | 3.51 mW | 4.36 mW | loop |
+| power_mw (power_analog, tt) | at most 5 mW | 4.09 mW | 3.48 mW | 4.38 mW | loop |
 | reset_unknowns | 0 | 0 | | | logic |
 
-The pd and loop rows' per-corner figures are from the corner folders of that run, since the CI
-report gives only the worst corner. With CLK_FB from the leaf replica, the pd bench's spread grew
-at ss_hot: the window's sigma is 12.9 ps there (9.3 ps when both pins had equal source edges, in
-the CI run of commit 12aebc0, whose mismatch draws differ), and the trim, set for tt, leaves the
-ss_hot mean at -5.2 ps.
+The pd bench's mean offset at ss_hot is -5.3 ps (REF's trim centres tt, and rx lags the slower
+ss_hot leaf edge by 5 ps more), and its window's sigma there about 13 ps.
 
-The loop bench also printed, at tt / ss_hot / ff_cold: M 9.62 / 8.84 / 8.88; one carry down (at
-the jump) and one carry up (at the end of the drift) inside the held window, with the jump inside
-it, at every corner; no dropped pulse; the largest single-edge displacement of CLK_OUT in the held
-window 149.4 / 196.4 / 34.3 ps; and the phase error at the pins before the jump 23.5 / 2.8 / 23.2
-ps, after it 33.1 / 16.3 / 27.7 ps and after the drift -28.6 / -31.4 / -25.9 ps, each with the
-codes steady (the rest, within a fine step inside the window's edge). The glitches are the carries'
-displaced edges: at tt the carry up gave a low phase of 37.0 % of T; at ss_hot (INV 1, a 197 ps
-coarse step at CCODE 1 to 2) the carry down gave a high phase of 25.0 % and the carry up one of
-36.3 % (read from that run's loop waveforms at each corner).
+The loop bench also printed, at tt / ss_hot / ff_cold: M 7.74 / 6.61 / 6.89; the fine step 17.47 /
+25.77 / 14.57 ps; the jump 3.22 / 2.37 / 3.44 fine steps; one carry down (at the jump) and one
+carry up (at the end of the drift) inside the held window, with the jump inside it, at every
+corner; no dropped pulse; the largest CLK_OUT interval deviation at a code update 24.1 / 115.0 /
+18.4 ps; the phase error at the pins before the jump 16.3 / 14.2 / 23.8 ps, after it 24.6 / 21.0
+/ 18.4 ps and after the drift -31.2 / -28.8 / -29.8 ps, each with the codes steady; and CLK_OUT's
+high phase at lock 52.4 / 44.8 / 47.0 % of T. CCODE moved only in the two carries at every corner
+(codes by cycle in each corner's command.log). At ss_hot the carries' displaced edges gave the 8
+short phases that no_glitch counts.
 
 ## Maximum time step
 
@@ -306,41 +309,47 @@ loop_time_step.
 
 ## Bench CPU time
 
-Figures from `signoff sim signoff/okaskew.toml BENCH --corner CORNER` on the branch cpu (user CPU of
-the whole command from `/usr/bin/time -v`, schematic), with two or three runs sharing the machine
-and other work beside them, which inflates each run's CPU by up to about a third.
+From the CI run of commit 82aff51 (8 cores), each run's time from its run folder's file times:
+each run is one ngspice thread and no more runs than cores were under way, so a run's wall time
+is about its CPU time. .ci/run printed 19950 s of CPU in all (user 19833 s, system 117 s) and
+4872 s of wall time.
 
-| bench | runs | earlier bench | this cut |
-|---|---|---|---|
-| pd, tt | nominal and 20 samples | 3159 s (commit 6f5dba8, runs one at a time) | about 1570 s (commit dac2997: samples 46 to 87 s, nominal 127 s) |
-| pd, ss_hot | nominal and 20 samples | 2768 s (commit 6f5dba8, two at a time) | 1384 s (commit dac2997) |
-| pd, ff_cold | nominal and 20 samples | | 1477 s (commit dac2997) |
-| loop, tt | one run | about 3000 s (CI run of commit a465bdb) | 3528 s: plan 744 s, closed loop 2813 s for 483 ns |
-| loop, ss_hot | one run | | 3271 s: plan 708 s, closed loop 2597 s for 474 ns |
-| loop, ff_cold | one run | | 4622 s: plan 1007 s (the open loop near the lock ran twice), closed loop 3654 s for 494 ns |
+| bench | tt | ss_hot | ff_cold | in all | share (architecture, CI budget) |
+|---|---|---|---|---|---|
+| loop: plan runs (two tree runs, survey, open loop near the lock) | 869 s | 807 s | 1140 s | | |
+| loop: closed run (515 / 510 / 531 ns) | 2884 s | 2637 s | 3722 s | | |
+| loop | 3753 s | 3444 s | 4862 s | 12059 s | about 1,600 s a corner |
+| pd (nominal and 20 samples) | 1697 s | 1328 s | 1559 s | 4584 s | 1,000 s |
+| line (sweep and carry runs) | 1156 s | 1162 s | 1162 s | 3480 s | about 500 s a corner |
+| rxpair, rxhold | 9 s | 8 s | 8 s | 25 s | 200 s with the rest |
 
-The pd bench's 20 samples on the same seeds reproduce the earlier bench's rows: pd_offset -9.54 to
-9.34 ps against -9.16 to 9.22 ps at tt, -18.79 to 8.13 against -18.24 to 7.74 at ss_hot, -4.71 to
-9.02 against -4.6 to 9.0 at ff_cold; pd_window 1.481, 0.239 and 2.455 fine steps against 1.499,
-0.245 and 2.44; the smallest half-period margin 201.1, 83.7 and 283.6 ps against 200.3, 89.6 and
-283.0 ps. Sample by sample each fine flip lies within one 1 ps bracket of the earlier one (rms
-difference 0.4 to 0.5 ps, mean 0.1 to 0.25 ps). At ss_hot flop B's margin at T/2 + 100 ps is now
-read on its own data pulse; the earlier bench, whose half-period probes followed each other, found
-the previous pulse's end there and gave margins over 1 ns.
+The closed run costs about 3 s of CPU a simulated ns while the deck is static (before CLK_IN
+starts at 68 ns), 5 to 8 s from then to the preset and about 6 s after it (measured on the branch
+cpuloop). A pd sample spends 73 % of its time in the skew search (17 to 25 cycles of 1.25 ns, 1.6
+to 2.3 s each, 70 % of it in the kit's device evaluations) and 23 % in the fine-line deck
+(measured on the branch cpupd at tt).
 
-The loop runs (loop bench of the branch cpu, the tree's 145 fF jump) held lock 31 / 30 / 31 cycles
-with 17 / 18 / 15 updates and static phase errors of 39.8 / 40.2 / 36.4 ps at tt / ss_hot /
-ff_cold, and jumps of 3.67 / 3.75 / 3.42 fine steps. At ss_hot the jump took the error to about
-98 ps, past the coarse window, and the controller moved CCODE alone (design review B3) in place of
-a carry down; tt and ff_cold carried down and up inside the held window.
+Attempt 2 of design review B6, not merged (figures from `signoff sim` runs of those branches):
+the register script driving on reg_clk's falling edge (the preset's transfer 20 ns sooner), one
+tree run at the chosen polarity with four periods a level and shorter survey segments cut the
+loop by 130 to 180 s a corner (about 4 %), every printed figure unchanged but for the time
+shift; a pd search that steps out from the prior in four 4 ps steps before doubling cut about 6 %
+(62.6 to 58.4 s a tt sample), with the offset and window within a tenth of their margins on the
+same seeds. Neither reaches the shares: the closed run's length is set by the held window and by
+the drift of about M fine steps at under one a cycle between the two carries, and the pd search
+keeps the tolerances its failure notes record. The architecture's way is the edge-by-edge model's
+settling run with a short transistor run.
 
 ## Known limits of this cut
 
 - A carry moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
-  above): 1.28 and 1.30 fine steps at tt and ff_cold, 3.76 at ss_hot, where every write lands in
-  its window but one falling edge of the carry down at CT 26 moves by 47.7 ps (attempt 3). The
-  coarse step is 187 ps at ss_hot, over the architecture's 170 ps. The loop bench has not run with
-  the marker yet.
+  above): 1.28 and 1.30 fine steps at tt and ff_cold, 3.76 at ss_hot in the line bench, where
+  every write lands in its window but one falling edge of the carry down at CT 26 moves by 47.7 ps
+  (attempt 3). In the loop bench the largest displacement at a code update is 1.38 / 4.46 / 1.27
+  fine steps at tt / ss_hot / ff_cold, with 8 short CLK_OUT phases at ss_hot. The coarse step is
+  187 ps at ss_hot, over the architecture's 170 ps.
+- The bench tree's jump is 2.37 fine steps at ss_hot, under three: larger jumps lost CLK_FB's
+  swing there after the carry down (loop_jump).
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).

@@ -27,7 +27,7 @@ one by about 4.5 (listed, below).
 REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
 detector and the fine TDC compare the pins through equal paths, but for a 15 fF trim on REF's
 side: CLK_FB arrives from the tree's leaf with slower edges than CLK_IN's, and rx passes a slower
-edge later (15.0 ps at tt for a 200 ps ramp: the rxpair bench in the CI run of commit a465bdb,
+edge later (15.0 ps at tt for a 200 ps ramp: the rxpair bench in the CI runs of commits a465bdb and 82aff51,
 schematic), so the trim delays REF as much for the bench tree's leaf at tt. Every block that runs at the
 reference rate is a hand-written transistor netlist of kit devices in `analog/`. The controller is
 synthesisable SystemVerilog in `rtl/`; in the loop bench it runs in Icarus through ngspice's

@@ -226,7 +226,7 @@ after the last old edge at tt and ff_cold, so the lower bound of about 20 ps is 
 there. The carry figure still fails at ss_hot: at the carry down from CT 27 to 26 one falling
 edge moved by 47.7 ps (the rising edges and the CT 13 carries within 5.9 ps), not traced; and at
 CT 13 the fine line's upper 9 steps add about 35 ps less than a coarse step (doc/failures.md). The
-supply figure at ss_hot is 58.3 ps (46.8 ps with the 2 fF taps of the CI run). At ff_cold the falling edge's
+supply figure at ss_hot is 58.3 ps (46.8 ps with the 2 fF taps of the CI run of commit a465bdb). At ff_cold the falling edge's
 first taken edge in the coarse sweep was 101.2 ps under its code's settled delay at one code
 (the settled delays passed their check); not traced.
 

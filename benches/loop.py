@@ -280,7 +280,7 @@ def bank_delay(counts, delays):
     return lambda n: float(np.interp(n, counts, delays))
 
 
-def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, window, offset=0.0):
+def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, window, offset=0.0, jump_loads=1):
     """Preset codes and the bank loads on at the start and at the end of the drift.
 
     ideal(c, n) is the fine code that nulls the error at coarse code c with n bank
@@ -320,7 +320,8 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
         preset = int(math.ceil(ideal[start] + PRESET_ERROR_STEPS))
         return Plan(inv=inv, coarse=c, lock_fine=float(ideal[start]), preset_fine=preset, carry=carry,
                     carry_measured=carry_measured, fine_step=fine_step, window_half=half,
-                    bank_start=int(start), bank_end=int(end), drift_steps=drift_steps, jump=jump)
+                    bank_start=int(start), bank_end=int(end), drift_steps=drift_steps, jump=jump,
+                    jump_loads=jump_loads)
     raise deck.BenchError(f"the bench tree's bank cannot place the lock at FCODE {start_ideal:.1f} and drift "
                           f"{drift_steps:.1f} fine steps for the carry up ({'; '.join(tried)} fine steps "
                           f"from every load on to none)")
@@ -328,8 +329,15 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
 
 def choose_jump(jumps, fine_step):
     """The fewest jump loads (1 to 3) whose jump is JUMP_AIM_STEPS or more and JUMP_MAX_PS or
-    less; where none is, the most loads under the cap (at least one)."""
-    allowed = [k + 1 for k, jump in enumerate(jumps) if jump <= JUMP_MAX_PS] or [1]
+    less; where none is, the most loads under the cap. A tree run whose jump does not grow
+    with each load, or whose first load already passes the cap, stops the bench."""
+    if jumps[0] <= 0 or any(later <= earlier for earlier, later in zip(jumps, jumps[1:])):
+        raise deck.BenchError("bench tree: the jump does not grow with each of its loads ("
+                              + ", ".join(f"{j * 1e12:.1f}" for j in jumps) + " ps)")
+    if jumps[0] > JUMP_MAX_PS:
+        raise deck.BenchError(f"bench tree: n5's jump load alone gives {jumps[0] * 1e12:.1f} ps, over the "
+                              f"{JUMP_MAX_PS * 1e12:.0f} ps that the tree has carried through a carry")
+    allowed = [k + 1 for k, jump in enumerate(jumps) if jump <= JUMP_MAX_PS]
     for loads in allowed:
         if jumps[loads - 1] / fine_step >= JUMP_AIM_STEPS:
             return loads
@@ -411,8 +419,7 @@ def make_run_plan(e, vddx):
         loads = choose_jump(jumps, fine_step)
         jump = jumps[loads - 1]
         plan = make_plan(fine_step, coarse_step, need, inv, coarse, bank_delay(counts, delays), jump,
-                         WINDOW_PS[corner], OFFSET_PS[corner])
-        plan.jump_loads = loads
+                         WINDOW_PS[corner], OFFSET_PS[corner], loads)
         if plan.coarse == coarse:
             break
         coarse = plan.coarse                       # measure again where the plan starts

@@ -94,3 +94,23 @@ def test_plan_survives_json():
     """The step-halving check reads the plan back from plan.json."""
     plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, linear_tree(6.5e-12), 2.5 * FINE, WINDOW)
     assert loop.Plan(**json.loads(json.dumps(asdict(plan)))) == plan
+
+
+# Jump delays with 1, 2 and 3 loads from the tree runs of the CI run of commit 82aff51 (s)
+def test_choose_jump_fewest_loads_over_the_aim():
+    assert loop.choose_jump([39.7e-12, 56.3e-12, 73.1e-12], 17.46e-12) == 2      # tt
+    assert loop.choose_jump([29.5e-12, 39.7e-12, 50.1e-12], 14.57e-12) == 3      # ff_cold
+
+
+def test_choose_jump_keeps_under_the_cap():
+    # ss_hot: two loads give 93.7 ps, over the cap, so one load and 2.37 steps
+    assert loop.choose_jump([61.2e-12, 93.7e-12, 134.7e-12], 25.77e-12) == 1
+
+
+def test_choose_jump_stops_on_a_broken_tree_run():
+    with pytest.raises(deck.BenchError):
+        loop.choose_jump([40e-12, 38e-12, 50e-12], 17e-12)
+    with pytest.raises(deck.BenchError):
+        loop.choose_jump([0.0, 10e-12, 20e-12], 17e-12)
+    with pytest.raises(deck.BenchError):
+        loop.choose_jump([70e-12, 90e-12, 110e-12], 17e-12)

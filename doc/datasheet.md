@@ -332,8 +332,9 @@ to 2.3 s each, 70 % of it in the kit's device evaluations) and 23 % in the fine-
 Attempt 2 of design review B6, not merged (figures from `signoff sim` runs of those branches):
 the register script driving on reg_clk's falling edge (the preset's transfer 20 ns sooner), one
 tree run at the chosen polarity with four periods a level and shorter survey segments cut the
-loop by 130 to 180 s a corner (about 4 %), every printed figure unchanged but for the time
-shift; a pd search that steps out from the prior in four 4 ps steps before doubling cut about 6 %
+loop by 130 to 180 s a corner (about 4 %); at ss_hot every printed figure matched its baseline
+run but for the 20 ns shift (both on the tree of commit 2eb2616, which lost lock there after the
+carry down), and at tt and ff_cold only the plan's figures had a baseline to compare; a pd search that steps out from the prior in four 4 ps steps before doubling cut about 6 %
 (62.6 to 58.4 s a tt sample), with the offset and window within a tenth of their margins on the
 same seeds. Neither reaches the shares: the closed run's length is set by the held window and by
 the drift of about M fine steps at under one a cycle between the two carries, and the pd search
@@ -346,7 +347,8 @@ settling run with a short transistor run.
   above): 1.28 and 1.30 fine steps at tt and ff_cold, 3.76 at ss_hot in the line bench, where
   every write lands in its window but one falling edge of the carry down at CT 26 moves by 47.7 ps
   (attempt 3). In the loop bench the largest displacement at a code update is 1.38 / 4.46 / 1.27
-  fine steps at tt / ss_hot / ff_cold, with 8 short CLK_OUT phases at ss_hot. The coarse step is
+  fine steps at tt / ss_hot / ff_cold, with 8 short CLK_OUT phases at ss_hot (CI run of commit
+  82aff51, schematic). The coarse step is
   187 ps at ss_hot, over the architecture's 170 ps.
 - The bench tree's jump is 2.37 fine steps at ss_hot, under three: larger jumps lost CLK_FB's
   swing there after the carry down (loop_jump).

@@ -388,7 +388,7 @@ figures from the CI run of commit 82aff51 (`bash .ci/run` on a clean clone), all
      - high
      - A CPU budget for every bench, 7,500 s for CI now and 10,000 s once the tdc bench and the acquisition join
      - .ci/run's printed CPU time; each bench's CPU time in the README
-     - open: the CI run of commit 82aff51 took 19,950 s of CPU and 4,872 s of wall time on 8 cores (loop 3,753 / 3,444 / 4,862 s, pd 4,584 s, line 3,480 s). Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s; the carry marker, the line's second run and the carry's fhold cycle added more. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop and 6 % of the pd bench with every figure within a tenth of its margin: the closed run is about 6 s of CPU a simulated ns once the preset is in, and the pd search's 17 to 25 cycles are near their floor. Listed as ci_cpu; the model's settling run with a short transistor run is next
+     - open: the CI run of commit 82aff51 took 19,950 s of CPU and 4,872 s of wall time on 8 cores (loop 3,753 / 3,444 / 4,862 s, pd 4,584 s, line 3,480 s). Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s; the carry marker, the line's second run and the carry's fhold cycle added more. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop (closed-run figures compared at ss_hot only, where they matched) and 6 % of the pd bench (figures within a tenth of their margins on the same seeds): the closed run is about 6 s of CPU a simulated ns once the preset is in, and the pd search's 17 to 25 cycles are near their floor. Listed as ci_cpu; the model's settling run with a short transistor run is next
    * - B7
      - The loop bench's tree jump was 2.3 to 2.7 fine steps, under the three that the model's agreement row is about
      - medium

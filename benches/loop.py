@@ -41,12 +41,16 @@ HELD_CYCLES = 22                   # the run ends this many cycles after the exp
 # two and carries up about a cycle after the drift ends, then takes three cycles to settle
 # (with 2, the tt run ended while FCODE still climbed after the carry, and read -42 ps)
 SETTLE_CYCLES = 5
-# The register script's transfer leaves at 81 ns, and the controller takes the preset at 125 to
-# 130 ns whenever its first CLK_CTL edge comes by 80 ns, five CLK_CTL cycles after it when later
-# (Icarus run of the controller and the script). CLK_IN starts as late as that allows: before
-# it the deck is static, after it the whole tracking path runs.
-T_START = 68e-9
-PRESET_AT = 130e-9
+# The preset word goes straight into the controller's side of the command crossing
+# (DIRECT_PRESET in benches/ctrl_cosim.sv): the register script and its crossing took the deck
+# to 125 to 130 ns, 68 ns of it static and 62 of it with the whole tracking path running, about
+# a sixth of the closed run's CPU (design review B6). CLK_CTL runs once CLK_IN does; the
+# controller leaves its synchronised reset on its second CLK_CTL edge and takes the preset on
+# its third (Icarus run of the wrapper): CLK_CTL's first edge comes about 7.4 ns after CLK_IN's
+# (closed run of 190eb06), so TRACK begins at about 28.4 ns. PRESET_AT bounds that from above,
+# and the bench stops if TRACK comes later.
+T_START = 1e-9
+PRESET_AT = 32e-9
 JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
 # The jump takes the fewest of the bench tree's three jump loads (n5, then n4, then n2) that give
 # this many fine steps, a tenth of a step above three for the tree run's estimate, and no more
@@ -149,12 +153,15 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
     return skews
 
 
-def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
+def tree_run(e, vddx, levels, name="tree", periods=4, high=0.53):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
     A level is (jump loads on, bank loads on): the jump's loads switch on in the
     order n5, n4, n2, the bank's from bank0. Gives the jump and the delay against
     the bank count, from which the bench places the lock fine code and paces the drift.
+    Four periods a level: the loads switch a quarter period into it, the second edge after
+    that was within 0.01 ps of the fifth at every corner (tree runs of 2eb2616 with six
+    periods a level), and the level's last two edges must agree within 1 ps.
     """
     starts = [index * periods * PERIOD for index in range(len(levels))]
     jumps = [steps_pwl([(j > k) * vddx for j, _ in levels], starts, 0.25 * PERIOD) for k in range(3)]
@@ -211,7 +218,11 @@ def survey(e, vddx, tree):
     so it is judged at a 20 ps step with a 12 ps tolerance. Where CLK_OUT with INV 1
     does not pass the bench tree (its high phase is REF's low phase), only INV 0 is offered.
     """
-    segments = [Segment(0, 0, 0, 12), Segment(6, 0, 0, 14), Segment(6, 0, 1, 14)]
+    # At ss_hot, the slowest corner, CLK_FB's skew was settled from the edge 6.2 periods into
+    # the first segment (inv_mux leaves its power-up state), 8.1 periods after the code step and
+    # 6.6 after the INV change (survey runs of 190eb06 and 2eb2616 with 12, 14 and 14 periods);
+    # each segment judges its last three edges and keeps one settled edge to spare.
+    segments = [Segment(0, 0, 0, 10), Segment(6, 0, 0, 12), Segment(6, 0, 1, 10)]
     skew = open_loop(e, vddx, segments, tree, "survey", TMAX_SURVEY, tolerance=12e-12, optional=(2,))
     coarse_step = ((skew[1] - skew[0]) % PERIOD) / 6
     found = {0: skew[0]}
@@ -246,8 +257,13 @@ def exact(e, vddx, tree, inv, coarse):
     The fine step is taken over eight codes: at ss_hot CLK_FB stopped with FCODE 16.
     """
     half = FINE_MAX // 2
-    segments = [Segment(coarse - 1, 0, inv, 18), Segment(coarse - 1, half, inv, 8),
-                Segment(coarse, 0, inv, 12)]
+    # The first segment opens coarse - 1 cells from code 0 at about two a period (A9), and the
+    # path leaves its power-up state: at tt with CCODE 3 the skew read 1127.9, 1116.3, 1114.3,
+    # 1113.8 and 1113.6 ps at the edges 4.9 to 8.9 periods in, and after the fine code's step
+    # it crept up by 1.5 ps over five edges (exact run at tt with 8 and 7 periods, branch
+    # cpu-loop3). Each segment keeps four to five edges beyond that for its four judged ones.
+    segments = [Segment(coarse - 1, 0, inv, (coarse - 1) // 2 + 11), Segment(coarse - 1, half, inv, 9),
+                Segment(coarse, 0, inv, 9)]
     skew = open_loop(e, vddx, segments, tree, "exact", TMAX, judged=4, tolerance=10e-12)
     fine_step = ((skew[1] - skew[0]) % PERIOD) / half
     coarse_step = (skew[2] - skew[0]) % PERIOD
@@ -382,21 +398,7 @@ def make_run_plan(e, vddx):
     """Tree runs, survey and open loop near the lock: the plan, bank counts and tree delays."""
     corner = e["corner"]
     all_on = [vddx] * deck.N_BANK
-    deck.progress(f"corner {corner}: bench tree alone")
-    counts = [0, 8, 16, 24, 32, 40, 48, 56, deck.N_BANK]
-    levels = [(0, n) for n in counts] + [(j, deck.N_BANK) for j in (1, 2, 3)]
-    # CLK_OUT's high phase is about 53 % of T with INV 0, and its low phase with INV 1
-    by_inv = {0: tree_run(e, vddx, levels), 1: tree_run(e, vddx, levels, name="tree_low", high=0.47)}
-    for inv_case, delays in by_inv.items():
-        per_load = np.diff(delays[:-3]) / np.diff(counts)
-        if np.any(per_load <= 0):
-            raise deck.BenchError("bench tree: delay does not grow with the bank count")
-        deck.progress(f"tree with a {53 - 6 * inv_case} % high phase: {delays[0] * 1e12:.1f} ps bare, "
-                      f"jump {', '.join(f'{(d - delays[-4]) * 1e12:.1f}' for d in delays[-3:])} ps with 1, 2, 3 "
-                      f"loads, bank {(delays[-4] - delays[0]) * 1e12:.1f} ps "
-                      f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")
-
-    deck.progress("open loop at code 0, both polarities (tree with every bank load on)")
+    deck.progress(f"corner {corner}: open loop at code 0, both polarities (tree with every bank load on)")
     tree_ref = deck.tree_lines(["0"] * 3, all_on)
     skew0, coarse_estimate = survey(e, vddx, tree_ref)
     deck.progress("skew " + ", ".join(f"INV {k} {v * 1e12:.1f} ps" for k, v in skew0.items())
@@ -411,8 +413,21 @@ def make_run_plan(e, vddx):
                                             for k, (n, c) in sorted(found.items()))
                   + f"; the decoder's rule takes INV {inv}")
 
-    delays = by_inv[inv][:-3]
-    jumps = [d - by_inv[inv][-4] for d in by_inv[inv][-3:]]
+    # the bench tree alone, for the chosen polarity only: CLK_OUT's high phase is about 53 % of
+    # T with INV 0, and its low phase with INV 1
+    deck.progress(f"bench tree alone, INV {inv}")
+    counts = [0, 8, 16, 24, 32, 40, 48, 56, deck.N_BANK]
+    levels = [(0, n) for n in counts] + [(j, deck.N_BANK) for j in (1, 2, 3)]
+    tree = tree_run(e, vddx, levels, name="tree" if inv == 0 else "tree_low", high=0.53 - 0.06 * inv)
+    per_load = np.diff(tree[:-3]) / np.diff(counts)
+    if np.any(per_load <= 0):
+        raise deck.BenchError("bench tree: delay does not grow with the bank count")
+    deck.progress(f"tree with a {53 - 6 * inv} % high phase: {tree[0] * 1e12:.1f} ps bare, "
+                  f"jump {', '.join(f'{(d - tree[-4]) * 1e12:.1f}' for d in tree[-3:])} ps with 1, 2, 3 "
+                  f"loads, bank {(tree[-4] - tree[0]) * 1e12:.1f} ps "
+                  f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")
+    delays = tree[:-3]
+    jumps = [d - tree[-4] for d in tree[-3:]]
     for _ in range(2):
         deck.progress(f"open loop near CCODE {coarse}, INV {inv}")
         fine_step, coarse_step, need = exact(e, vddx, tree_ref, inv, coarse)
@@ -440,8 +455,7 @@ def make_run_plan(e, vddx):
 def schedule(plan, tree_delay):
     """Times of the closed run: CLK_IN start, jump, each bank load's switch-off, end.
 
-    The controller takes the preset at PRESET_AT (the register transfer and the
-    crossing into CLK_CTL's domain: 127 ns in the CI run of 12aebc0), walks
+    The controller takes the preset by PRESET_AT (its third CLK_CTL edge), walks
     the preset error in up to PRESET_ERROR_STEPS + 2 cycles (the preset is rounded up,
     and the rest lies up to a step under the null) and locks after two more in its
     window; the jump comes after that, so that it falls inside the held window, the
@@ -479,7 +493,7 @@ def closed(e, vddx, plan, tree_delay):
             bank.append(f"{vddx:.3f}")
     jump_pwl = f"pwl(0 0 {jump:.4e} 0 {jump + 50e-12:.4e} {vddx:.3f})"
     jump_gates = [jump_pwl if k < plan.jump_loads else "0" for k in range(3)]
-    defines = {"MANUAL_PRESET": None, "PRESET_CCODE": plan.coarse, "PRESET_FCODE": plan.preset_fine,
+    defines = {"DIRECT_PRESET": None, "PRESET_CCODE": plan.coarse, "PRESET_FCODE": plan.preset_fine,
                "PRESET_INV": plan.inv, "PRESET_CARRY": plan.carry}
     deck.progress(f"closed loop to {end * 1e9:.0f} ns: jump at {jump * 1e9:.1f} ns, drift of "
                   f"{len(switch_off) - 1} loads from {switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
@@ -505,13 +519,18 @@ def report(plan, result):
     t, w = result["t"], result["w"]
     vddx = float(np.max(w["clk_in"]))
     level = vddx / 2
-    if not np.any(w["m_preset_applied"] > level):
-        if not np.any(w["m_preset_failed"] > level):
-            raise deck.BenchError("the register script never confirmed the preset")
-        # the script reads CCODE once STATE reads TRACK, a few cycles late: tracking may have
-        # moved it by then; the codes of the first tracking cycle are checked below instead
-        deck.progress("the register read-back of CCODE differed from the preset (read after "
-                      "tracking began); the first tracking cycle's codes are checked instead")
+    # the wrapper raises preset_applied on the CLK_CTL edge after the first TRACK cycle began
+    # with the preset's codes, preset_failed if it began with others
+    if np.any(w["m_preset_failed"] > level):
+        raise deck.BenchError("the controller entered TRACK with codes other than the preset's")
+    applied = lm.crossings(t, w["m_preset_applied"], level)
+    if applied.size == 0:
+        raise deck.BenchError("the controller never entered TRACK with the preset")
+    track_at = applied[0] - FRAME
+    deck.progress(f"TRACK with the preset codes from {track_at * 1e9:.1f} ns")
+    if track_at > PRESET_AT:
+        raise deck.BenchError(f"TRACK began at {track_at * 1e9:.1f} ns, after the schedule's "
+                              f"{PRESET_AT * 1e9:.0f} ns")
     clk_edges = lm.crossings(t, w["clk_ctl"], level)
     if clk_edges.size < 20:
         raise deck.BenchError(f"CLK_CTL gave only {clk_edges.size} edges")

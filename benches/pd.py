@@ -19,8 +19,12 @@ GUARD_PS = 30.0             # a stop lands this long before the next source edge
 
 # The search runs at reltol 1e-4: at 1e-3, 3e-4 and 2e-4 the flops decided 0.5 to 5 ps off
 # and erratically, and the pads' crossings moved by 0.7 ps. The fine line's steps need only
-# ngspice's default 1e-3. KLU solves the same steps in less time.
-OPTIONS = "klu"
+# ngspice's default 1e-3. KLU solves the same steps in less time. Bypass skips the devices
+# whose terminals did not move within those tolerances, most of both decks at any instant:
+# a sample took a third less CPU, its flips kept their 1 ps brackets and the fine step
+# moved by 0.05 ps (tt, design review B6). The search at reltol 1e-3 away from the rising
+# edges moved a window by 4 ps, and a 40 ps cap saved nothing and moved a flip by 1 ps.
+OPTIONS = "klu bypass=1"
 SEARCH_RELTOL = 1e-4
 FINE_RELTOL = 1e-3
 # largest time step: halving it moves no figure by a tenth of its margin (design review A2)
@@ -65,6 +69,8 @@ FINE_CODES = 16                 # fine_line: thermometer ft[15:0]
 FINE_CLEAR_PS = 900.0           # the last edge needs up to 0.75 ns (ss_hot) to leave the fine line
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# the leaf replica's buffer, cut from the kit's library: loading all of it took about 1 s a run
+LEAF_CELL = "sky130_fd_sc_hd__clkbuf_4"
 CELLS = ("rx", "saff", "window_pd", "arm_gate", "fine_line")
 # Runs stop on this node's level: a stop on time itself sets a breakpoint, whose first-order
 # step moved the detector's decisions by up to 1 ps wherever it fell among the edges.
@@ -94,15 +100,33 @@ def environment():
     return env
 
 
-def cell_files(netlist):
-    """Files to include: the netlist, which must hold every cell of the bench, and the kit's cells."""
+def subcircuit(text, name):
+    """The .subckt ... .ends block of name in a netlist's text; raises when it is missing or open."""
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*$", text, re.M | re.I | re.S)
+    if not match:
+        raise ValueError(f"subcircuit {name} not found")
+    block = match.group(0)
+    if len(re.findall(r"^\s*\.subckt\s", block, re.M | re.I)) != 1:
+        raise ValueError(f"subcircuit {name} has no .ends of its own")
+    return block.strip() + "\n"
+
+
+def cell_files(netlist, folder):
+    """Files to include: the netlist, which must hold every cell of the bench, and the leaf's kit cell."""
     text = open(netlist).read().lower()
     for cell in CELLS:
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M):
             fail(f"subcircuit {cell} is not in the netlist")
     if not os.path.exists(KIT_CELLS):
         fail(f"kit cells not found: {KIT_CELLS}")
-    return [netlist, KIT_CELLS]
+    try:
+        block = subcircuit(open(KIT_CELLS).read(), LEAF_CELL)
+    except ValueError as error:
+        fail(f"{KIT_CELLS}: {error}")
+    leaf = os.path.join(folder, "leaf_cell.spice")
+    with open(leaf, "w") as handle:
+        handle.write(block)
+    return [netlist, leaf]
 
 
 def pwl(edges, vdd, ramp=RAMP_PS):
@@ -668,7 +692,7 @@ def main():
     env = environment()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
     os.chdir(env["SIGNOFF_DIR"])
-    files = cell_files(env["SIGNOFF_NETLIST"])
+    files = cell_files(env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
     nominal = not env["SIGNOFF_SEED"]
     progress(f"corner {env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED'] or 'none'}")
     try:

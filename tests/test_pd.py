@@ -151,3 +151,55 @@ def test_fine_line_ports(tmp_path, capsys):
     netlist.write_text(".subckt fine_line in out ft0 vdd vss\n.ends\n")
     with pytest.raises(SystemExit):
         pd.fine_line_ports(str(netlist))
+
+
+def test_leaf_cell_is_cut_from_the_library():
+    library = (".subckt buf_1 A VGND VNB VPB VPWR X\nX0 X A VGND VNB nfet w=1 l=1\n.ends\n"
+               "* between\n.SUBCKT clkbuf_4 A VGND VNB VPB VPWR X\nX0 X A VGND VNB nfet w=2 l=1\n"
+               "X1 X A VPWR VPB pfet w=3 l=1\n.ENDS clkbuf_4\n.subckt inv_2 A Y\n.ends\n")
+    block = pd.subcircuit(library, "clkbuf_4")
+    assert block.splitlines() == [".SUBCKT clkbuf_4 A VGND VNB VPB VPWR X", "X0 X A VGND VNB nfet w=2 l=1",
+                                  "X1 X A VPWR VPB pfet w=3 l=1", ".ENDS clkbuf_4"]
+    assert pd.subcircuit(library, "buf_1").count("\n") == 3
+    with pytest.raises(ValueError):
+        pd.subcircuit(library, "clkbuf_2")
+    with pytest.raises(ValueError):
+        pd.subcircuit(".subckt clkbuf_4 A X\nX0 X A 0 0 nfet\n.subckt inv_2 A Y\n.ends\n", "clkbuf_4")
+
+
+def test_cell_files_write_the_leaf_cell(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in pd.CELLS))
+    library = tmp_path / "kit.spice"
+    library.write_text(f".subckt {pd.LEAF_CELL} A VGND VNB VPB VPWR X\nX0 X A VGND VNB nfet\n.ends\n")
+    monkeypatch.setattr(pd, "KIT_CELLS", str(library))
+    files = pd.cell_files(str(netlist), str(tmp_path))
+    assert files[0] == str(netlist)
+    assert open(files[1]).read().startswith(f".subckt {pd.LEAF_CELL} ")
+    library.write_text(".subckt other A X\n.ends\n")
+    with pytest.raises(SystemExit):
+        pd.cell_files(str(netlist), str(tmp_path))
+    netlist.write_text(".subckt rx a b\n.ends\n")
+    with pytest.raises(SystemExit):
+        pd.cell_files(str(netlist), str(tmp_path))
+
+
+def test_a_sample_ends_without_reading_its_tail(monkeypatch):
+    run = schedule()
+    tail = len(run.cycles) - 1
+    assert run.cycles[tail].kind == "tail"
+    read = []
+    monkeypatch.setattr(run, "_take", lambda k: read.append(k))
+    run.waves = {"time": [0.0, max(run.read_times(tail)) + 1.0]}
+    assert run._take_landed(0, tail) == tail
+    assert read == list(range(tail))
+    # the last half-period probe's readings land before the tail's
+    assert max(run.read_times(tail - 1)) < max(run.read_times(tail))
+    run.unread_tail = True
+    run.cycles[tail].levels = {output: 0.9 for output in pd.OUTPUTS}
+    run.waves = {name: [0.0, 0.0] for name in pd.SAVED}
+    run.waves["time"] = [0.0, 1.0]
+    run.check_settled_end()
+    run.unread_tail = False
+    with pytest.raises(pd.SpiceError):
+        run.check_settled_end()

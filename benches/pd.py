@@ -334,6 +334,7 @@ class SearchRun:
         self.fb_points = [(0.0, 0.0)]
         self.strobe_points = [(0.0, self.vdd)]
         self.waves = None
+        self.unread_tail = False
 
     # --- deck
 
@@ -500,19 +501,24 @@ class SearchRun:
         fall = self.ref_rise(last) + PERIOD_PS / 2 + self.cycles[last].skew - self.cycles[last].lead
         self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0)]
         spice.alter("vfb_source", self.fb_points)
-        end = max(max(self.read_times(index)) for index in range(taken, last + 1))
+        # a sample's run ends once its last half-period probe has been read: the tail only
+        # clocks that probe's CLK_FB-side flops, and its own decisions took another period
+        self.unread_tail = self.cycles[last].kind == "tail"
+        read = last if self.unread_tail else last + 1
+        end = max((max(self.read_times(index)) for index in range(taken, read)), default=self.waves["time"][-1])
         if self.cycles[last].kind == "hold":
             end = max(end, self.ref_rise(last + 1) + 2 * READ_AFTER_PS)
         spice.run_to(end + 1.0)
         self._read_waves()
-        taken = self._take_landed(taken)
-        if taken != len(self.cycles):
-            raise SpiceError(f"internal: {len(self.cycles) - taken} cycles unread at the end of the run")
+        taken = self._take_landed(taken, read)
+        if taken != read:
+            raise SpiceError(f"internal: {read - taken} cycles unread at the end of the run")
         spice.write_log()
 
-    def _take_landed(self, taken):
-        """Read every cycle from `taken` on whose outputs have landed, in order; returns the next unread."""
-        while taken < len(self.cycles) and max(self.read_times(taken)) <= self.waves["time"][-1]:
+    def _take_landed(self, taken, count=None):
+        """Read every cycle from `taken` on (before `count`) whose outputs have landed, in order; returns the next unread."""
+        count = len(self.cycles) if count is None else count
+        while taken < count and max(self.read_times(taken)) <= self.waves["time"][-1]:
             self._take(taken)
             taken += 1
         return taken
@@ -584,9 +590,15 @@ class SearchRun:
         return pdsearch.half_period_ok(fe_bits, fl_bits), pdsearch.smallest_margin(clocks, falls)
 
     def check_settled_end(self):
-        """The tail (and the hold) must read settled levels; with strobe low no output may change."""
+        """The tail (and the hold) must read settled levels; with strobe low no output may change.
+
+        A sample's tail is not read (SearchRun.run); half_period() reads the last
+        half-period probe's four outputs as settled levels.
+        """
         t = self.waves["time"]
         for k, cycle in enumerate(self.cycles):
+            if cycle.kind == "tail" and self.unread_tail:
+                continue
             if cycle.kind in ("tail", "hold"):
                 for output in OUTPUTS:
                     try:

@@ -18,18 +18,24 @@ READ_AFTER_PS = 150.0       # an output is read this long after the next edge th
 GUARD_PS = 30.0             # a stop lands this long before the next source edge it decides
 
 # The search runs at reltol 1e-4: at 1e-3, 3e-4 and 2e-4 the flops decided 0.5 to 5 ps off
-# and erratically, and the pads' crossings moved by 0.7 ps. The fine line's steps need only
-# ngspice's default 1e-3. KLU solves the same steps in less time. Bypass skips the devices
-# whose terminals did not move within those tolerances, most of both decks at any instant:
-# a sample took a third less CPU, its flips kept their 1 ps brackets and the fine step
-# moved by 0.05 ps (tt, design review B6). The search at reltol 1e-3 away from the rising
-# edges moved a window by 4 ps, and a 40 ps cap saved nothing and moved a flip by 1 ps.
+# and erratically, and the pads' crossings moved by 0.7 ps. It stays at 1e-4 through the low
+# phases too: at 1e-3 from 400 ps after a cycle's later pin edge to 100 ps before the next
+# source edge, a sample's window moved by 4 ps (tt sample 11). The fine line's steps need only
+# ngspice's default 1e-3. KLU solves the same steps in less time.
+# Bypass skips each device whose terminals moved less than those tolerances, and most of
+# either deck rests at any instant: the bench took 26 % less CPU at tt on the same 20 seeds,
+# 5 of the 40 fine flips moved by their 1 ps bracket and the fine step by at most 0.05 ps
+# (design review B6).
 OPTIONS = "klu bypass=1"
 SEARCH_RELTOL = 1e-4
 FINE_RELTOL = 1e-3
-# largest time step: halving it moves no figure by a tenth of its margin (design review A2)
+# largest time step: halving it moves no figure by a tenth of its margin (design review A2).
+# The search's edges set its steps: a 40 ps cap saved no CPU and moved fl by one bracket.
 MAX_STEP_PS = float(os.environ.get("PD_MAX_STEP_PS", "20"))
-# the fine line's largest step moved by 0.4 % from reltol 1e-4 and a 7.5 ps cap at tt
+# the fine line's largest step moved by 0.4 % from reltol 1e-4 and a 7.5 ps cap at tt, and by
+# 0.004 ps at a 10 ps cap; a 40 ps cap took it from 21.47 to 25.51 ps, and even at reltol 1e-4
+# an 80 ps cap to 22.53 ps (tt sample 11), so the 20 ps cap stays though it sets 70 % of the
+# deck's time points
 FINE_MAX_STEP_PS = float(os.environ.get("PD_FINE_MAX_STEP_PS", "20"))
 
 OUTPUTS = ("fe", "fl", "ce", "cl")

@@ -495,3 +495,16 @@ steps within 65 ps of jump, the most the tree has carried through a carry at ss_
 the CI run of commit 8cfb588): n5 and n4 at tt (3.23 steps), all three at ff_cold (3.36 steps),
 n5 alone at ss_hot (61.2 ps, 2.39 steps, listed as loop_jump). Open: a bench tree that carries a
 three-step jump and the bank with margin at ss_hot.
+
+## pd bench: a looser search between cycles moved the window
+To cut the search's CPU (design review B6), each cycle's low phase ran at reltol 1e-3, from
+400 ps after the later pin edge to 100 ps before the next source edge, and at 1e-4 around the
+rising edges. Sample 11 at tt then read a window of 52 ps against 56 ps, both flips 2 ps nearer
+the centre, and saved 7 % of its CPU; sample 1's fe flip moved by one bracket (run by hand with
+signoff's headers for those seeds, branch cpu-pd3 from commit 08d26d3, schematic). Likely cause:
+the flops keep about 1 ps of memory of their last decision, so their state at the next rising
+edges still carries the low phase, and looser steps there misplace it. Fix: none kept; the
+search runs at 1e-4 throughout, and ngspice's bypass cuts its CPU instead. Raising either
+deck's 20 ps cap fails as well: the search saved nothing at 40 ps and its fl flip moved by
+0.9 ps, and the fine line's largest step read 25.51 ps against 21.47 ps at 40 ps (22.53 ps at 80 ps
+even at reltol 1e-4).

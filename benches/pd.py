@@ -23,14 +23,14 @@ GUARD_PS = 30.0             # a stop lands this long before the next source edge
 # source edge, a sample's window moved by 4 ps (tt sample 11). The fine line's steps need only
 # ngspice's default 1e-3. KLU solves the same steps in less time.
 # Bypass skips each device whose terminals moved less than those tolerances, and most of
-# either deck rests at any instant: the bench took 26 % less CPU at tt on the same 20 seeds,
-# 5 of the 40 fine flips moved by their 1 ps bracket and the fine step by at most 0.05 ps
-# (design review B6).
+# either deck rests at any instant: on the same 20 seeds the bench took 26 % less CPU at tt
+# and 15 % less at ss_hot, 5 and 4 of the 40 fine flips moved by their 1 ps bracket and the
+# fine step by at most 0.07 ps (design review B6).
 OPTIONS = "klu bypass=1"
 SEARCH_RELTOL = 1e-4
 FINE_RELTOL = 1e-3
 # largest time step: halving it moves no figure by a tenth of its margin (design review A2).
-# The search's edges set its steps: a 40 ps cap saved no CPU and moved fl by one bracket.
+# The search's edges set its steps: a 40 ps cap saved no CPU and moved fl by 0.9 ps.
 MAX_STEP_PS = float(os.environ.get("PD_MAX_STEP_PS", "20"))
 # the fine line's largest step moved by 0.4 % from reltol 1e-4 and a 7.5 ps cap at tt, and by
 # 0.004 ps at a 10 ps cap; a 40 ps cap took it from 21.47 to 25.51 ps, and even at reltol 1e-4

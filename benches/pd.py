@@ -25,8 +25,10 @@ GUARD_PS = 30.0             # a stop lands this long before the next source edge
 # Bypass skips each device whose terminals moved less than those tolerances, and most of
 # either deck rests at any instant: on the same 20 seeds the bench took 26 % less CPU at tt
 # and 15 % less at ss_hot, 5 and 4 of the 40 fine flips moved by their 1 ps bracket and the
-# fine step by at most 0.07 ps (design review B6).
-OPTIONS = "klu bypass=1"
+# fine step by at most 0.07 ps (design review B6). The fine line's operating point is found
+# without it: with bypass, dynamic gmin stepping failed there in 7 of 20 samples at ff_cold.
+OPTIONS = "klu"
+BYPASS = "bypass=1"
 SEARCH_RELTOL = 1e-4
 FINE_RELTOL = 1e-3
 # largest time step: halving it moves no figure by a tenth of its margin (design review A2).
@@ -349,7 +351,7 @@ class SearchRun:
         count = MAX_CYCLES
         ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
         stop = START_PS + count * PERIOD_PS
-        lines = deck_head(self.env, "window_pd skew search", self.files, vdd, f"{OPTIONS} reltol={SEARCH_RELTOL}")
+        lines = deck_head(self.env, "window_pd skew search", self.files, vdd, f"{OPTIONS} {BYPASS} reltol={SEARCH_RELTOL}")
         lines += [f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
                   "Vfb_source fb_source 0 pwl(0 0 1e-6 0)"]
         lines += front_end(vdd)
@@ -681,6 +683,8 @@ def fine_step(spice, env):
         lines.append(f"Vft{bit} ft{bit} 0 pwl({' '.join(points)})")
     lines += [TIMER, f".tran 1p {stop:.1f}p 0 {FINE_MAX_STEP_PS}p", ".save v(line_in) v(line_out) v(timer)", ".end"]
     spice.load(lines)
+    spice.run_to(1.0)
+    spice.command(f"option {BYPASS}")
     spice.run_to(stop - 1.0)
     spice.write_log()
     t = spice.vector("time", scale=1e12)

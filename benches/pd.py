@@ -23,9 +23,9 @@ GUARD_PS = 30.0             # a stop lands this long before the next source edge
 # source edge, a sample's window moved by 4 ps (tt sample 11). The fine line's steps need only
 # ngspice's default 1e-3. KLU solves the same steps in less time.
 # Bypass skips each device whose terminals moved less than those tolerances, and most of
-# either deck rests at any instant: on the same 20 seeds the bench took 26 % less CPU at tt
-# and 15 % less at ss_hot, 5 and 4 of the 40 fine flips moved by their 1 ps bracket and the
-# fine step by at most 0.07 ps (design review B6). The fine line's operating point is found
+# either deck rests at any instant: on the same 20 seeds a corner took 10 to 40 % less CPU
+# (tt, ss_hot, ff_cold on a shared machine), 1 to 5 of its 40 fine flips moved by their 1 ps
+# bracket and the fine step by at most 0.07 ps (design review B6). The fine line's operating point is found
 # without it: with bypass, dynamic gmin stepping failed there in 7 of 20 samples at ff_cold.
 OPTIONS = "klu"
 BYPASS = "bypass=1"

@@ -511,6 +511,7 @@ even at reltol 1e-4).
 
 ## pd bench: bypass broke the fine line's operating point at ff_cold
 With ngspice's bypass in the fine-line deck from the start, dynamic gmin stepping failed in 7 of
-20 samples at ff_cold (`signoff sim signoff/okaskew.toml pd --corner ff_cold` at commit a5fb5cb, schematic), and the bench stopped on the warning, as it must. Fix: the deck finds
-its operating point without bypass and switches it on 1 ps into the run; ff_cold's 20 samples
+20 samples at ff_cold (`signoff sim signoff/okaskew.toml pd --corner ff_cold` at commit
+275d7ea, schematic), and the bench stopped on the warning, as it must. Fix: the deck finds its
+operating point without bypass and switches it on 1 ps into the run; ff_cold's 20 samples
 then ran, and sample 2's largest fine step read 16.186 ps against 16.185 ps without bypass.

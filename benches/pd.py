@@ -18,14 +18,26 @@ READ_AFTER_PS = 150.0       # an output is read this long after the next edge th
 GUARD_PS = 30.0             # a stop lands this long before the next source edge it decides
 
 # The search runs at reltol 1e-4: at 1e-3, 3e-4 and 2e-4 the flops decided 0.5 to 5 ps off
-# and erratically, and the pads' crossings moved by 0.7 ps. The fine line's steps need only
+# and erratically, and the pads' crossings moved by 0.7 ps. It stays at 1e-4 through the low
+# phases too: at 1e-3 from 400 ps after a cycle's later pin edge to 100 ps before the next
+# source edge, a sample's window moved by 4 ps (tt sample 11). The fine line's steps need only
 # ngspice's default 1e-3. KLU solves the same steps in less time.
+# Bypass skips each device whose terminals moved less than those tolerances, and most of
+# either deck rests at any instant: on the same 20 seeds a corner took 10 to 40 % less CPU
+# (tt, ss_hot, ff_cold on a shared machine), 1 to 5 of its 40 fine flips moved by their 1 ps
+# bracket and the fine step by at most 0.07 ps (design review B6). The fine line's operating point is found
+# without it: with bypass, dynamic gmin stepping failed there in 7 of 20 samples at ff_cold.
 OPTIONS = "klu"
+BYPASS = "bypass=1"
 SEARCH_RELTOL = 1e-4
 FINE_RELTOL = 1e-3
-# largest time step: halving it moves no figure by a tenth of its margin (design review A2)
+# largest time step: halving it moves no figure by a tenth of its margin (design review A2).
+# The search's edges set its steps: a 40 ps cap saved no CPU and moved fl by 0.9 ps.
 MAX_STEP_PS = float(os.environ.get("PD_MAX_STEP_PS", "20"))
-# the fine line's largest step moved by 0.4 % from reltol 1e-4 and a 7.5 ps cap at tt
+# the fine line's largest step moved by 0.4 % from reltol 1e-4 and a 7.5 ps cap at tt, and by
+# 0.004 ps at a 10 ps cap; a 40 ps cap took it from 21.47 to 25.51 ps, and even at reltol 1e-4
+# an 80 ps cap to 22.53 ps (tt sample 11), so the 20 ps cap stays though it sets 70 % of the
+# deck's time points
 FINE_MAX_STEP_PS = float(os.environ.get("PD_FINE_MAX_STEP_PS", "20"))
 
 OUTPUTS = ("fe", "fl", "ce", "cl")
@@ -65,6 +77,8 @@ FINE_CODES = 16                 # fine_line: thermometer ft[15:0]
 FINE_CLEAR_PS = 900.0           # the last edge needs up to 0.75 ns (ss_hot) to leave the fine line
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# the leaf replica's buffer, cut from the kit's library: loading all of it took about 1 s a run
+LEAF_CELL = "sky130_fd_sc_hd__clkbuf_4"
 CELLS = ("rx", "saff", "window_pd", "arm_gate", "fine_line")
 # Runs stop on this node's level: a stop on time itself sets a breakpoint, whose first-order
 # step moved the detector's decisions by up to 1 ps wherever it fell among the edges.
@@ -94,15 +108,33 @@ def environment():
     return env
 
 
-def cell_files(netlist):
-    """Files to include: the netlist, which must hold every cell of the bench, and the kit's cells."""
+def subcircuit(text, name):
+    """The .subckt ... .ends block of name in a netlist's text; raises when it is missing or open."""
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*$", text, re.M | re.I | re.S)
+    if not match:
+        raise ValueError(f"subcircuit {name} not found")
+    block = match.group(0)
+    if len(re.findall(r"^\s*\.subckt\s", block, re.M | re.I)) != 1:
+        raise ValueError(f"subcircuit {name} has no .ends of its own")
+    return block.strip() + "\n"
+
+
+def cell_files(netlist, folder):
+    """Files to include: the netlist, which must hold every cell of the bench, and the leaf's kit cell."""
     text = open(netlist).read().lower()
     for cell in CELLS:
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M):
             fail(f"subcircuit {cell} is not in the netlist")
     if not os.path.exists(KIT_CELLS):
         fail(f"kit cells not found: {KIT_CELLS}")
-    return [netlist, KIT_CELLS]
+    try:
+        block = subcircuit(open(KIT_CELLS).read(), LEAF_CELL)
+    except ValueError as error:
+        fail(f"{KIT_CELLS}: {error}")
+    leaf = os.path.join(folder, "leaf_cell.spice")
+    with open(leaf, "w") as handle:
+        handle.write(block)
+    return [netlist, leaf]
 
 
 def pwl(edges, vdd, ramp=RAMP_PS):
@@ -310,6 +342,7 @@ class SearchRun:
         self.fb_points = [(0.0, 0.0)]
         self.strobe_points = [(0.0, self.vdd)]
         self.waves = None
+        self.unread_tail = False
 
     # --- deck
 
@@ -318,7 +351,7 @@ class SearchRun:
         count = MAX_CYCLES
         ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
         stop = START_PS + count * PERIOD_PS
-        lines = deck_head(self.env, "window_pd skew search", self.files, vdd, f"{OPTIONS} reltol={SEARCH_RELTOL}")
+        lines = deck_head(self.env, "window_pd skew search", self.files, vdd, f"{OPTIONS} {BYPASS} reltol={SEARCH_RELTOL}")
         lines += [f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
                   "Vfb_source fb_source 0 pwl(0 0 1e-6 0)"]
         lines += front_end(vdd)
@@ -476,19 +509,24 @@ class SearchRun:
         fall = self.ref_rise(last) + PERIOD_PS / 2 + self.cycles[last].skew - self.cycles[last].lead
         self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0)]
         spice.alter("vfb_source", self.fb_points)
-        end = max(max(self.read_times(index)) for index in range(taken, last + 1))
+        # a sample's run ends once its last half-period probe has been read: the tail only
+        # clocks that probe's CLK_FB-side flops, and its own decisions took another period
+        self.unread_tail = self.cycles[last].kind == "tail"
+        read = last if self.unread_tail else last + 1
+        end = max((max(self.read_times(index)) for index in range(taken, read)), default=self.waves["time"][-1])
         if self.cycles[last].kind == "hold":
             end = max(end, self.ref_rise(last + 1) + 2 * READ_AFTER_PS)
         spice.run_to(end + 1.0)
         self._read_waves()
-        taken = self._take_landed(taken)
-        if taken != len(self.cycles):
-            raise SpiceError(f"internal: {len(self.cycles) - taken} cycles unread at the end of the run")
+        taken = self._take_landed(taken, read)
+        if taken != read:
+            raise SpiceError(f"internal: {read - taken} cycles unread at the end of the run")
         spice.write_log()
 
-    def _take_landed(self, taken):
-        """Read every cycle from `taken` on whose outputs have landed, in order; returns the next unread."""
-        while taken < len(self.cycles) and max(self.read_times(taken)) <= self.waves["time"][-1]:
+    def _take_landed(self, taken, count=None):
+        """Read every cycle from `taken` on (before `count`) whose outputs have landed, in order; returns the next unread."""
+        count = len(self.cycles) if count is None else count
+        while taken < count and max(self.read_times(taken)) <= self.waves["time"][-1]:
             self._take(taken)
             taken += 1
         return taken
@@ -560,9 +598,15 @@ class SearchRun:
         return pdsearch.half_period_ok(fe_bits, fl_bits), pdsearch.smallest_margin(clocks, falls)
 
     def check_settled_end(self):
-        """The tail (and the hold) must read settled levels; with strobe low no output may change."""
+        """The tail (and the hold) must read settled levels; with strobe low no output may change.
+
+        A sample's tail is not read (SearchRun.run); half_period() reads the last
+        half-period probe's four outputs as settled levels.
+        """
         t = self.waves["time"]
         for k, cycle in enumerate(self.cycles):
+            if cycle.kind == "tail" and self.unread_tail:
+                continue
             if cycle.kind in ("tail", "hold"):
                 for output in OUTPUTS:
                     try:
@@ -639,6 +683,8 @@ def fine_step(spice, env):
         lines.append(f"Vft{bit} ft{bit} 0 pwl({' '.join(points)})")
     lines += [TIMER, f".tran 1p {stop:.1f}p 0 {FINE_MAX_STEP_PS}p", ".save v(line_in) v(line_out) v(timer)", ".end"]
     spice.load(lines)
+    spice.run_to(1.0)
+    spice.command(f"option {BYPASS}")
     spice.run_to(stop - 1.0)
     spice.write_log()
     t = spice.vector("time", scale=1e12)
@@ -668,7 +714,7 @@ def main():
     env = environment()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
     os.chdir(env["SIGNOFF_DIR"])
-    files = cell_files(env["SIGNOFF_NETLIST"])
+    files = cell_files(env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
     nominal = not env["SIGNOFF_SEED"]
     progress(f"corner {env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED'] or 'none'}")
     try:

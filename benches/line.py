@@ -17,7 +17,9 @@ COARSE_CELLS = 28
 FINE_BITS = 16
 TAPS = 54
 PERIOD = 1.25e-9
-STARTUP_CYCLES = 2
+# From the DC start the first edge of each polarity is a few ps off at tt (4.1 ps falling), and the
+# next ones are settled to 0.1 ps; the first hold takes its edges after one period.
+STARTUP_CYCLES = 1
 # Codes change just after a rising input edge, as the controller's do. Edges that enter within
 # SKIP periods of a change are not taken: the coarse selects take about a period to settle.
 CHANGE_PHASE = 0.6
@@ -54,9 +56,11 @@ HOLD_LEAD = 8 * PERIOD
 HOLD_LAG = 8 * PERIOD
 CARRY_LABELS = ("carry", "return")
 
-# Fine steps in a coarse step (the controller's M) for the carry segments: plans() takes these
-# unless given one; the bench gives it the ratio its own sweep measured (carry_ratio).
-CARRY_RATIO = {"tt": 8, "ss_hot": 9, "ff_cold": 7}
+# Fine steps in a coarse step (the controller's M) for the carry segments: the ratios the sweep
+# measures with the circuits of commit 107f7f4 (carry_ratio). The carries come before CT 14 and 15
+# in the one run, so they take these; where the run's own ratio differs, a second run repeats the
+# carries with it.
+CARRY_RATIO = {"tt": 7, "ss_hot": 9, "ff_cold": 7}
 
 # The tt loop deck read CLK_FB 525 ps after CLK_IN with every code at 0, so the loop locks with
 # 725 ps added by the lines (the shorter of the two solutions the decoder may take).
@@ -66,9 +70,9 @@ LOCK_ADDED_DELAY = 725e-12
 # edge sees a constant supply: the bench holds the supply at the tone's two extremes in turn.
 TONE_PP = 10e-3
 
-# The coarse sweep (FT 0, where a coarse step is not mixed with the fine line's settling) is split
-# in two runs at this code; the third run holds the fine codes, carries and supply steps.
-SWEEP_SPLIT = 16
+# M is the mean coarse step over CT 0 to RATIO_CODES - 1 at FT 0 (where a coarse step is not mixed
+# with the fine line's settling), in fine steps.
+RATIO_CODES = 16
 LAST = COARSE_CELLS - 1
 # a middle code and the last that can carry
 CARRY_CODES = (13, LAST - 1)
@@ -87,16 +91,17 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def periods(corner, coarse, fine, count, extra=0, reach=False):
+def periods(corner, coarse, fine, count, extra=0, reach=False, first=False):
     """Periods to hold a code: SKIP, count edges of each polarity, and the line's delay (or, with
-    reach, the time an edge takes to reach the switched cell)."""
+    reach, the time an edge takes to reach the switched cell). The first hold has no change to
+    skip: its edges are taken from STARTUP_CYCLES on."""
     base, coarse_step, fine_step = ESTIMATE[corner]
     if reach:
         # the entry deadline is the estimate itself, so the window must hold count edges of each
         # polarity at any phase: count periods after SKIP
         return math.ceil(SKIP + count + reach_time(corner, coarse) / PERIOD) + extra
     delay = base + coarse * coarse_step + fine * fine_step + 0.1e-9
-    return math.ceil(SKIP + 0.65 + (count - 1) + delay / PERIOD) + extra
+    return math.ceil((0 if first else SKIP) + 0.65 + (count - 1) + delay / PERIOD) + extra
 
 
 def reach_time(corner, coarse):
@@ -111,43 +116,45 @@ def reach_time(corner, coarse):
 
 
 def plans(corner, ratio=None):
-    """Two runs of held codes, each a list of (label, coarse, fine, supply offset, edges, periods,
-    reach): reach is the time a taken edge needs before the next change (0: it must leave the line)."""
+    """Held codes, each (label, coarse, fine, supply offset, edges, periods, reach): reach is the
+    time a taken edge needs before the next change (0: it must leave the line).
 
-    def hold(label, coarse, fine, count, offset=0.0, extra=0, least=0):
-        return (label, coarse, fine, offset, count, max(least, periods(corner, coarse, fine, count, extra)), 0.0)
+    "line" is the one run: the fine codes at CT 0, the coarse sweep at FT 0 with a carry and its
+    return at each of CARRY_CODES on the way, and the supply steps. "carries" holds the carries
+    alone, for a ratio other than the preset one."""
+    ratio = CARRY_RATIO[corner] if ratio is None else ratio
+    lead, lag = round(HOLD_LEAD / PERIOD) + 1, round(HOLD_LAG / PERIOD) + 1
+
+    def hold(label, coarse, fine, count, offset=0.0, extra=0, least=0, first=False):
+        return (label, coarse, fine, offset, count,
+                max(least, periods(corner, coarse, fine, count, extra, first=first)), 0.0)
 
     def swept(coarse):
         """A coarse code at FT 0 followed by the next one up: edges need only reach the switched cell."""
         return ("coarse", coarse, 0, 0.0, SWEEP_EDGES, periods(corner, coarse, 0, SWEEP_EDGES, reach=True),
                 reach_time(corner, coarse))
 
-    # from the DC start and at each parallel load the line opens only about two cells a period,
-    # and closing it loses the edges in flight (and the pairing of edges): codes only go up, but
-    # for a carry's return
-    fine = [hold("fine", 0, FINE_BITS // 2, FINE_EDGES), hold("fine", 0, FINE_BITS, FINE_EDGES)]
-    low = fine + [swept(c) for c in range(SWEEP_SPLIT - 1)] + [hold("coarse", SWEEP_SPLIT - 1, 0, SWEEP_EDGES)]
-
-    # The second run holds the carries (each carry and its return share one hold window: hold rises
-    # a controller cycle before the carry and falls a cycle after the return), the rest of the sweep
-    # and the supply steps. Its carries use the ratio the first run measures.
-    ratio = CARRY_RATIO[corner] if ratio is None else ratio
-    lead, lag = round(HOLD_LEAD / PERIOD) + 1, round(HOLD_LAG / PERIOD) + 1
-
-    def carry(coarse, extra):
+    # Each carry and its return share one hold window: hold rises a controller cycle before the carry
+    # and falls a cycle after the return.
+    def carry(coarse, extra=0):
         return [hold("step", coarse, FINE_BITS, SETTLE_EDGES, extra=extra, least=lead),
                 hold("carry", coarse + 1, FINE_BITS - ratio, SETTLE_EDGES),
                 hold("return", coarse, FINE_BITS, SETTLE_EDGES, least=lag)]
 
+    # From the DC start and at each parallel load the line opens only about two cells a period, and
+    # closing it loses the edges in flight (and the pairing of edges): codes only go up, but for a
+    # carry's return.
     first, second = CARRY_CODES
-    high = carry(first, math.ceil(first / 2))
-    high.append(hold("coarse", SWEEP_SPLIT, 0, SWEEP_EDGES, extra=math.ceil((SWEEP_SPLIT - first) / 2)))
-    high += [swept(c) for c in range(SWEEP_SPLIT + 1, second)] + [hold("coarse", second, 0, SWEEP_EDGES)]
-    high += carry(second, 0)
-    high.append(hold("coarse", LAST, 0, SWEEP_EDGES))
-    high.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2, extra=1))
-    high.append(hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2))
-    return {"sweep": low, "climb": high}
+    line = [hold("fine", 0, FINE_BITS // 2, FINE_EDGES, first=True), hold("fine", 0, FINE_BITS, FINE_EDGES)]
+    line += [swept(c) for c in range(first)] + [hold("coarse", first, 0, SWEEP_EDGES)] + carry(first)
+    line += [swept(c) for c in range(first + 1, second)] + [hold("coarse", second, 0, SWEEP_EDGES)]
+    line += carry(second)
+    line.append(hold("coarse", LAST, 0, SWEEP_EDGES))
+    line.append(hold("supply_high", LAST, FINE_BITS, SUPPLY_EDGES, TONE_PP / 2, extra=1))
+    line.append(hold("supply_low", LAST, FINE_BITS, SUPPLY_EDGES, -TONE_PP / 2))
+    carries = carry(first, math.ceil(first / 2))
+    carries += carry(second, math.ceil((second - first) / 2))
+    return {"line": line, "carries": carries}
 
 
 def change_times(segments):
@@ -400,14 +407,14 @@ def carry_ratio(coarse_delays, fine_span):
 
 
 def sweep_ratio(env, vdd, schedule):
-    """carry_ratio from the first run (CT 0 to SWEEP_SPLIT - 1 and the fine span), both edge
+    """carry_ratio from the one run (CT 0 to RATIO_CODES - 1 and the fine span), both edge
     polarities averaged."""
-    segments, times, stop = schedule["sweep"]
-    table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], "sweep", "sweep.txt"))
+    segments, times, stop = schedule["line"]
+    table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], "line", "line.txt"))
     measured = measure(table, vdd, segments, times, stop)
     steady = {segment[:3]: np.mean([measured[edge][0][index] for edge in measured])
               for index, segment in enumerate(segments)}
-    coarse = [steady[("coarse", c, 0)] for c in range(SWEEP_SPLIT)]
+    coarse = [steady[("coarse", c, 0)] for c in range(RATIO_CODES)]
     return carry_ratio(coarse, steady[("fine", 0, FINE_BITS)] - steady[("coarse", 0, 0)])
 
 
@@ -496,15 +503,21 @@ def main():
         probes = WRITE_PROBES + GATE_PROBES if any(segment[0] in CARRY_LABELS for segment in segments) else ()
         finish(env, {name: start(env, name, deck(env, vdd, segments, times, stop, name + ".txt", probes))})
 
-    # the sweep first: the carries use the ratio it measures, as the controller's trial carry does
-    run("sweep", plans(corner)["sweep"])
+    # The carries must use the ratio the sweep measures, as the controller's trial carry does. The
+    # one run takes the preset ratio; a differing measured one repeats the carries in a run of their own.
+    run("line", plans(corner)["line"])
     ratio = sweep_ratio(env, vdd, schedule)
-    run("climb", plans(corner, ratio)["climb"])
+    carries_from = "line"
+    if ratio != CARRY_RATIO[corner]:
+        print(f"the sweep's ratio M {ratio} is not the preset {CARRY_RATIO[corner]}: the carries run again "
+              "with it", flush=True)
+        run("carries", plans(corner, ratio)["carries"])
+        carries_from = "carries"
     usage = os.times()
     print(f"runs took {time.time() - wall:.0f} s wall, {usage.children_user + usage.children_system:.0f} s "
           "of CPU in all", flush=True)
 
-    # every held code of the three runs by (label, coarse, fine)
+    # every held code by (label, coarse, fine); carry figures from the run with the measured ratio
     delay = {"rise": {}, "fall": {}}
     first = {"rise": {}, "fall": {}}
     carry = {"rise": [], "fall": []}
@@ -514,8 +527,9 @@ def main():
     for name, (segments, times, stop) in schedule.items():
         table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
         measured = measure(table, vdd, segments, times, stop)
+        carries = name == carries_from
         windows = carry_windows(segments, times, stop)
-        if windows:
+        if carries:
             timings = write_timing(table, vdd, segments, times, stop)
             write_timings += timings
             for label, code, early, late, window, done in timings:
@@ -528,12 +542,14 @@ def main():
         watts = powers(table, segments, times, stop) * 1e3
         for index, (label, coarse, fine) in enumerate(segment[:3] for segment in segments):
             key = (label, coarse, fine)
+            if label in ("step",) + CARRY_LABELS and not carries:
+                continue
             for edge in measured:
                 delay[edge][key] = measured[edge][0][index] * 1e12
                 first[edge][key] = measured[edge][1][index] * 1e12
             power[key] = watts[index]
         for edge in measured:
-            carry[edge] += list(measured[edge][2] * 1e12)
+            carry[edge] += list(measured[edge][2] * 1e12) if carries else []
 
     figures = {}
     fine_spans, coarse_steps = [], []

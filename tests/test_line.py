@@ -76,7 +76,7 @@ def test_carry_windows_span_carry_and_return():
 
 
 def test_hold_window_leads_and_lags_by_a_controller_cycle():
-    segments = line.plans("tt")["climb"]
+    segments = line.plans("tt")["line"]
     times, _ = line.change_times(segments)
     windows = line.hold_windows(segments, times)
     carries = [times[i] for i, s in enumerate(segments) if s[0] == "carry"]
@@ -207,22 +207,48 @@ def test_reach_plans_shorter_holds_and_grows_with_the_code():
     for corner in line.ESTIMATE:
         assert line.reach_time(corner, 20) > line.reach_time(corner, 3) > 0
         assert line.periods(corner, 20, 0, 2, reach=True) < line.periods(corner, 20, 0, 2)
-    sweep = line.plans("tt")["sweep"]
-    reached = [segment for segment in sweep if segment[6] > 0]
+    plan = line.plans("tt")["line"]
+    reached = [segment[1] for segment in plan if segment[6] > 0]
     # only coarse codes followed by the next code up at FT 0 may change early
-    for segment, following in zip(sweep, sweep[1:]):
+    for segment, following in zip(plan, plan[1:]):
         if segment[6] > 0:
             assert segment[0] == following[0] == "coarse" and following[1] == segment[1] + 1
             assert segment[2] == following[2] == 0
-    assert sweep[-1][6] == 0 and len(reached) == line.SWEEP_SPLIT - 1
+    assert plan[-1][6] == 0
+    assert reached == [c for c in range(line.LAST) if c not in line.CARRY_CODES]
 
 
-def test_climb_holds_every_code_the_sweep_does_not():
-    plan = line.plans("ss_hot", 9)
-    coarse = sorted(s[1] for s in plan["sweep"] + plan["climb"] if s[0] == "coarse")
-    assert coarse == list(range(line.COARSE_CELLS))
-    carries = [s for s in plan["climb"] if s[0] == "carry"]
-    assert [(s[1], s[2]) for s in carries] == [(14, 7), (27, 7)]
+def test_one_run_holds_every_code_once_and_the_carries_on_the_way():
+    for corner in line.ESTIMATE:
+        plan = line.plans(corner)["line"]
+        assert sorted(s[1] for s in plan if s[0] == "coarse") == list(range(line.COARSE_CELLS))
+        assert [s[0] for s in plan[:2]] == ["fine", "fine"] and [s[0] for s in plan[-2:]] == ["supply_high", "supply_low"]
+        steps = [index for index, s in enumerate(plan) if s[0] == "step"]
+        assert len(steps) == len(line.CARRY_CODES)
+        for index, code in zip(steps, line.CARRY_CODES):
+            assert [s[:3] for s in plan[index - 1:index + 4]] == [
+                ("coarse", code, 0), ("step", code, line.FINE_BITS),
+                ("carry", code + 1, line.FINE_BITS - line.CARRY_RATIO[corner]),
+                ("return", code, line.FINE_BITS), ("coarse", code + 1, 0)]
+        times, stop = line.change_times(plan)
+        assert len(line.hold_windows(plan, times)) == len(line.CARRY_CODES)
+
+
+def test_the_first_hold_skips_no_change():
+    assert line.periods("tt", 0, 8, 3, first=True) < line.periods("tt", 0, 8, 3)
+    plan = line.plans("tt")["line"]
+    assert plan[0][5] == line.periods("tt", 0, 8, line.FINE_EDGES, first=True)
+
+
+def test_carries_alone_take_the_measured_ratio():
+    plan = line.plans("ss_hot", 8)["carries"]
+    assert [(s[0], s[1], s[2]) for s in plan] == [
+        ("step", 13, 16), ("carry", 14, 8), ("return", 13, 16), ("step", 26, 16), ("carry", 27, 8), ("return", 26, 16)]
+    # each step waits for the line to open from the code before it, about two cells a period
+    assert plan[0][5] >= line.periods("ss_hot", 13, 16, line.SETTLE_EDGES) + 7
+    assert plan[3][5] >= line.periods("ss_hot", 26, 16, line.SETTLE_EDGES) + 7
+    times, _ = line.change_times(plan)
+    assert len(line.hold_windows(plan, times)) == 2
 
 
 @pytest.mark.parametrize("corner", list(line.ESTIMATE))

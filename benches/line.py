@@ -33,7 +33,7 @@ MAX_STEP = float(os.environ.get("LINE_MAX_STEP", "20e-12"))
 # the step (2.5 ps at ff_cold at a 20 ps step), so the tolerance follows it.
 SETTLE_TOLERANCE = max(2e-12, 0.2 * MAX_STEP)
 
-# nodes the holds run saves, for where each carry's write lands
+# nodes the run saves, for where each carry's write lands
 WRITE_PROBES = ("xfine.en", "xfine.n1", "xfine.n2")
 # every load switch's gates, for when a write is done
 GATE_PROBES = tuple(f"xfine.{node}{bit}" for bit in range(FINE_BITS) for node in ("b", "g"))
@@ -273,7 +273,7 @@ def deck(env, vdd, segments, times, stop, table, probes=()):
 
 
 # Each ngspice holds about 1.7 GB with the kit's models, and CI runs the three corners beside the
-# closed loop, so the runs go one after another.
+# closed loop, so a second run (the carries alone) waits for the first.
 
 
 def start(env, name, text):

@@ -304,6 +304,23 @@ under the estimate and gives slack, and here the estimate itself is the deadline
 code's window held one edge of a polarity and the bench stopped. A swept code is now held SKIP plus
 two whole periods plus the estimate (commit 7476fb3), and a test checks every code at every phase.
 
+## Line bench: a 40 ps maximum step moved the steps
+To cut the bench's CPU time (design review B6), the bench of commit 08d26d3 ran at tt with a 40 ps
+maximum step (schematic, `LINE_MAX_STEP=40e-12`). It took 788 s of CPU against 1166 s at 20 ps,
+but single coarse steps moved by up to 14 ps, so the largest step rose from 135.3 to 149.4 ps and
+fine_over_coarse fell from 1.968 to 1.779, more than twice the 0.077 that a tenth of its margin
+allows. The sweep's ratio M became 8 instead of 7, and the carry figure went from 1.281 to 0.771
+fine steps. The bench keeps its 20 ps step.
+
+## Line bench: a clock without breakpoints moved the carry figure
+The pulse source's four breakpoints a period cost about 12 % of the bench's time points. The same
+trapezoid as a clipped sine (a B source) with one flat PWL point a period to keep the time steps in
+step with the clock took 882 s of CPU at tt against 1003 s (the one-run bench of commit 331c04a,
+schematic), and its sweep figures stayed within 0.02 of the pulse's fine_over_coarse. But its carry
+figure was 1.376 fine steps at a 20 ps step and 1.312 at 10 ps, a halving change of 0.064 against
+the 0.019 that a tenth of the margin allows (the pulse source's pair: 1.281 and 1.299). The
+breakpoints at each clock corner hold the edges' timing to the step, so the pulse source stays.
+
 ## Line bench: an output crossing before the first input edge
 At ff_cold (commit 761ddd8) the sweep_high run, which starts from DC at CT 16, crossed vdd/2 at the
 output 49 ps into the run, before any input edge, and the bench stopped on a stop edge before its

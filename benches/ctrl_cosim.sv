@@ -77,44 +77,6 @@ module ctrl_cosim (
 `ifndef PRESET_CARRY
   `define PRESET_CARRY 11
 `endif
-`ifdef DIRECT_PRESET
-  // Bench shortcut for the closed-loop deck (design review B6): the preset word is forced
-  // into the controller's side of the command crossing for one CLK_CTL cycle, as the
-  // handshake delivers it, once the controller's own synchronised reset has ended. The
-  // register script below would take until about 130 ns (the crossing waits for CLK_CTL,
-  // which runs only once CLK_IN does), all of it transistor time; the register path and
-  // the crossing are covered by the Icarus reset test and tb_ctrl, not by this deck.
-  // The word's layout is okaskew_registers' command: {carry_ratio, start, soft_reset,
-  // auto_relock, hold, manual, preset_inv, preset_ccode, preset_fcode, lock_count, k_default}.
-  localparam logic [28:0] PRESET_WORD = {5'(`PRESET_CARRY), 1'b1, 1'b0, 1'b1, 1'b0, 1'b1,
-                                         1'(`PRESET_INV), 5'(`PRESET_CCODE), 5'(`PRESET_FCODE),
-                                         3'd2, 5'd11};
-  localparam logic [3:0] TRACK_STATE = 4'd10;
-  assign reg_we = 1'b0;
-  assign reg_addr = 4'd0;
-  assign reg_wdata = 8'd0;
-
-  initial begin
-    preset_applied = 1'b0;
-    preset_failed = 1'b0;
-    @(posedge ctrl.rst_n);
-    @(negedge clk);
-    force ctrl.command = PRESET_WORD;
-    force ctrl.command_valid = 1'b1;
-    @(negedge clk);
-    release ctrl.command_valid;
-    release ctrl.command;
-  end
-
-  // the codes of the first TRACK cycle are the preset's, or the preset failed
-  always @(posedge clk)
-    if (!preset_applied && !preset_failed && ctrl.state == TRACK_STATE) begin
-      if (ctrl.ccode == 5'(`PRESET_CCODE) && ctrl.fcode == 5'(`PRESET_FCODE) && ctrl.inv == 1'(`PRESET_INV))
-        preset_applied <= 1'b1;
-      else
-        preset_failed <= 1'b1;
-    end
-`else
 `ifdef MANUAL_PRESET
   localparam int N_WRITES = 4;
 `else
@@ -195,6 +157,5 @@ module ctrl_cosim (
         default: ;
       endcase
     end
-`endif
 `endif
 endmodule

@@ -7,7 +7,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop  # noqa: E402
-import deck  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
 T = 1.25e-9
@@ -305,9 +304,7 @@ def synthetic_run(tmp_path, displaced=0, shift=0.0, bump=None):
          "clk_fb": ramp_wave(t, in_rises + 20e-12, in_rises + 20e-12 + loop.PERIOD / 2),
          "clk_out": ramp_wave(t, out_rises, out_rises + 0.53 * loop.PERIOD, extra),
          "clk_ctl": ramp_wave(t, frames, frames + loop.FRAME / 2),
-         # TRACK from the third frame, with the preset's codes: the wrapper says so a frame later
-         "m_preset_applied": step_wave(t, [0.0] * 3 + [VDD] * (CYCLES - 3), frames),
-         "m_preset_failed": np.zeros_like(t),
+         "m_preset_applied": np.full_like(t, VDD), "m_preset_failed": np.zeros_like(t),
          "inv": np.zeros_like(t), "i_vdd": np.full_like(t, -2e-3),
          "off": step_wave(t, [VDD] * 2 + [0.0] * (CYCLES - 2), frames),
          "m_lock": step_wave(t, [0.0] * 6 + [VDD] * (CYCLES - 6), frames)}
@@ -363,18 +360,3 @@ def test_report_counts_an_extra_edge_and_leaves_out_the_displacement(tmp_path, c
 def test_report_leaves_out_a_runt_before_the_release(tmp_path, capsys):
     loop.report(*synthetic_run(tmp_path, bump=(1, 0.4 * VDD, 60e-12)))
     assert printed(capsys)["glitches"] == 0
-
-
-def test_report_stops_on_a_preset_that_failed_or_came_late(tmp_path, monkeypatch):
-    plan, result = synthetic_run(tmp_path)
-    result["w"]["m_preset_failed"] = result["w"]["m_preset_applied"].copy()
-    with pytest.raises(deck.BenchError, match="other than the preset"):
-        loop.report(plan, result)
-    plan, result = synthetic_run(tmp_path)
-    monkeypatch.setattr(loop, "PRESET_AT", loop.FRAME)     # TRACK came at the third frame
-    with pytest.raises(deck.BenchError, match="after the schedule"):
-        loop.report(plan, result)
-    plan, result = synthetic_run(tmp_path)
-    result["w"]["m_preset_applied"] = np.zeros_like(result["t"])
-    with pytest.raises(deck.BenchError, match="never entered TRACK"):
-        loop.report(plan, result)

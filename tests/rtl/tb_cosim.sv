@@ -1,5 +1,4 @@
-// Cosim wrapper: the preset survives the register block's reset release (MANUAL_PRESET), or
-// goes straight into the controller's side of the crossing (DIRECT_PRESET, the loop deck's)
+// Cosim wrapper: the preset survives the register block's reset release
 `timescale 1ps / 1ps
 
 module tb_cosim;
@@ -42,14 +41,9 @@ module tb_cosim;
         #100 rst_n = 0;
         #400 rst_n = 1;
         wait (dut.ctrl.sequencer.state == 4'd10);
-`ifdef DIRECT_PRESET
-        check(sends == 0 && clk_edges == 3,
-              $sformatf("tracking after %0d register transfer(s), at CLK_CTL edge %0d", sends, clk_edges));
-`else
         check(sends == 1 && clk_edges <= 9,
               $sformatf("tracking after %0d register transfer(s), %0d CLK_CTL edges after it starts",
                         sends, clk_edges));
-`endif
         wait (status != 2'b00);
         check(status == 2'b10, $sformatf("preset reported applied (status %b)", status));
         check(codes[4:0] == PRESET_C, $sformatf("CCODE %0d", codes[4:0]));
@@ -60,11 +54,7 @@ module tb_cosim;
                                                            dut.ctrl.carry_ratio));
         check(dut.ctrl.sequencer.state == 4'd10, "tracking");
         // the first write must not have been lost: hold was cleared by the start write
-`ifdef DIRECT_PRESET
-        check(!dut.ctrl.hold && dut.ctrl.manual && dut.ctrl.auto_relock, "preset word's settings taken");
-`else
         check(!dut.ctrl.hold && dut.ctrl.manual && dut.ctrl.registers.manual, "CTRL write taken");
-`endif
         repeat (4) @(posedge clk);
         check(codes[9:5] == PRESET_F, $sformatf("FCODE %0d held at the preset inside the window", codes[9:5]));
         $display("%0d passed, %0d failed", passed, failed);

@@ -341,7 +341,8 @@ After the loop locked
 A fresh review of the netlists, the controller and the benches of the loop's first landing (the CI
 run of commit a465bdb) worked cases B1 to B5 through them; B6 is CI's own time on a fresh clone.
 Line-bench figures are from `signoff sim signoff/okaskew.toml line` on the commits named; loop-bench
-figures from the CI run of commit 82aff51 (`bash .ci/run` on a clean clone), all schematic.
+figures from the CI run of commit 82aff51 (`bash .ci/run` on a clean clone; the CI run of commit
+de5f033 gave the same loop figures), all schematic.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +389,10 @@ figures from the CI run of commit 82aff51 (`bash .ci/run` on a clean clone), all
      - high
      - A CPU budget for every bench, 7,500 s for CI now and 10,000 s once the tdc bench and the acquisition join
      - .ci/run's printed CPU time; each bench's CPU time in the README
-     - open: the CI run of commit 82aff51 took 19,950 s of CPU and 4,872 s of wall time on 8 cores (loop 3,753 / 3,444 / 4,862 s, pd 4,584 s, line 3,480 s). Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s; the carry marker, the line's second run and the carry's fhold cycle added more. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop (closed-run figures compared at ss_hot only, where they matched) and 6 % of the pd bench (figures within a tenth of their margins on the same seeds): the closed run is about 6 s of CPU a simulated ns once the preset is in, and the pd search's 17 to 25 cycles are near their floor. Listed as ci_cpu; the model's settling run with a short transistor run is next
+     - open after three attempts: the CI run of commit de5f033 took 18,485 s of CPU and 4,671 s of wall time on 8 cores (loop 3,543 / 3,254 / 4,659 s, pd 3,880 s, line 3,074 s); about 2.6 hours on 2 cores. Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop and 6 % of the pd bench. Attempt 3 (merged in de5f033: device bypass in the pd decks, the line bench as one run, shorter survey segments and one tree run in the loop) cut CI from 19,950 s (CI run of commit 82aff51) to 18,485 s, every row's figure unchanged at its printed precision but pd's, which moved by under a tenth of their margins (doc/datasheet.md, Bench CPU time); a forced preset with CLK_IN from 1 ns (closed runs of 416 / 408 / 433 ns) lost lock at ss_hot after the carry down and was taken back (doc/failures.md, B7). Listed as ci_cpu; the model's settling run with a short transistor run is next
    * - B7
      - The loop bench's tree jump was 2.3 to 2.7 fine steps, under the three that the model's agreement row is about
      - medium
      - Three jump loads on their own gates (75 fF on n5, 20 fF on n4 and n2, nodes of opposite polarity); the bench takes the fewest that give 3.2 fine steps within 65 ps of jump
      - loop bench jump_steps at every corner
-     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md)
+     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md). Even so, after the carry down at ss_hot CLK_FB swings only 0.9 to 1.1 V at the leaf (CLK_OUT's high phase with INV 1 is 44.7 to 45.0 % there), and a closed run that reached TRACK 100 ns sooner lost lock on it (loop bench at ss_hot on commits 08d26d3 and 2d4c225, doc/failures.md): the next tree must pass that phase with margin

@@ -21,7 +21,7 @@ A carry (CT one cell, FT M steps the other way) is made to act on one clock edge
 coarse line's return NANDs, driven by the cell selects, sends an edge on `mark` that reaches the
 fine line with the first clock edge of the new coarse path, and while the controller holds `fhold`
 high the fine line's latches take the new FT only on that edge (doc/datasheet.md, Seamless carry).
-In the loop bench (CI run of commit 82aff51, schematic) a carry moves a CLK_OUT edge by under 1.5
+In the loop bench (CI runs of commits 82aff51 and de5f033, schematic) a carry moves a CLK_OUT edge by under 1.5
 fine steps at tt and ff_cold; at ss_hot it still moves one by 4.46 (listed, below).
 
 REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
@@ -39,7 +39,7 @@ buffer.
 Each figure names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Nothing here is extracted yet (the fine line is not drawn), and the model is not
 built. The limits are the specification's (signoff/okaskew.limits.toml). Figures are from
-`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit 82aff51 (clean clone, empty
+`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit de5f033 (clean clone, empty
 HOME, 8 cores), all from schematic simulations of kit devices with junction areas and wire
 estimates; per-corner figures are read from that run's corner folders, since its report gives the
 worst corner only.
@@ -51,8 +51,8 @@ worst corner only.
 | coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | met (line bench) |
 | supply_jitter (10 mV pp, longest codes) | at most 30 ps | 41.9 ps | 58.3 ps | 26.4 ps | open: line_bias is not built |
 | carry_displacement_line (own row, fine steps) | at most 1.5 | 1.28 | 3.76 | 1.30 | open at ss_hot (line bench; B1, three attempts) |
-| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.5 to 9.3 ps | -18.8 to 8.1 ps | -4.7 to 9.0 ps | open at ss_hot (pd bench; B2) |
-| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.30 | 0.20 | 2.19 | open at ss_hot (pd bench; B2) |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.7 to 9.5 ps | -18.8 to 8.0 ps | -4.7 to 9.0 ps | open at ss_hot (pd bench; B2) |
+| pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.30 | 0.20 | 2.21 | open at ss_hot (pd bench; B2) |
 | lock_tt, lock_every_corner (held cycles) | at least 20 | 34 | 32 | 36 | met (loop bench) |
 | updates_in_lock | at least 3 | 17 | 21 | 20 | met (loop bench) |
 | no_glitch (short phases and runts) | 0 | 0 | 8 | 0 | open at ss_hot: the carry's displaced edges (B1) |
@@ -66,7 +66,7 @@ worst corner only.
 
 The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner
 (the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
-lock raises LOL; smallest margin over 20 samples 201.1 / 83.7 / 283.6 ps), and so is rx_pair_skew
+lock raises LOL; smallest margin over 20 samples 201.2 / 83.5 / 283.6 ps), and so is rx_pair_skew
 (FBR less REF against the pins with the tree leaf's edge on CLK_FB, within +-10 ps: 0.09 / 5.29 /
 -2.31 ps). In the loop bench the loop starts from preset codes, locks, takes the tree jump (3.22 /
 2.37 / 3.44 fine steps; under three at ss_hot, listed as loop_jump), which carries down, and
@@ -108,23 +108,24 @@ Other benches run one at a time at one corner, for example `make line CORNER=ss_
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
 ff_cold after the unit tests and the controller's testbenches, and prints its wall and CPU time.
 signoff hands out its runs in the order of the locked file's rows, the closed loop first. On 8
-cores the CI run of commit 82aff51 (a clean clone with an empty HOME; one other single-thread
-simulation shared the machine for its first ten minutes) took 4872 s of wall time and
-19950 s of CPU time and ended SIGNOFF OPEN. That is over the budget of 7,500 s now and 10,000 s once
-the tdc bench and the acquisition join (design review B6, listed as ci_cpu): on a 2-core machine it
-would need about 2.8 hours, over CI's 120-minute stop.
+cores the CI run of commit de5f033 (a clean clone with an empty HOME, nothing else on the machine)
+took 4671 s of wall time and 18485 s of CPU time and ended SIGNOFF OPEN; the run before, of commit
+82aff51, took 19950 s. That is over the budget of 7,500 s now and 10,000 s once the tdc bench and
+the acquisition join (design review B6, listed as ci_cpu after three attempts): on a 2-core machine
+it would need about 2.6 hours, over CI's 120-minute stop.
 
-Each bench's share in that run, from its run folders' file times (each run is one ngspice thread,
-and no more runs than cores were under way, so a run's wall time is about its CPU time):
+Each bench's share in the run of de5f033 (the loop's from its run folders' file times: each run is
+one ngspice thread and no more runs than cores were under way, so a run's wall time is about its
+CPU time; pd and line from their own CPU lines):
 
 | bench | runs | time | share of the budget (architecture, CI budget) |
 |---|---|---|---|
-| loop | 3 corners, one run each | 3753 / 3444 / 4862 s at tt / ss_hot / ff_cold (plan runs 869 / 807 / 1140 s, closed run 2884 / 2637 / 3722 s for 515 / 510 / 531 ns) | about 1,600 s a corner |
-| pd | 3 corners, nominal and 20 mismatch samples each | 1697 / 1328 / 1559 s (samples 50 to 118 s, nominal runs 91 to 106 s) | 1,000 s in all |
-| line | 3 corners, one run each (sweep and carries) | 1156 / 1162 / 1162 s | about 500 s a corner |
-| rxpair, rxhold | 3 corners each | 19 and 6 s | with the rest, 200 s |
+| loop | 3 corners, one run each | 3543 / 3254 / 4659 s at tt / ss_hot / ff_cold (plan runs 709 / 638 / 955 s, closed run 2835 / 2616 / 3704 s for 515 / 510 / 531 ns) | about 1,600 s a corner |
+| pd | 3 corners, nominal and 20 mismatch samples each | 1382 / 1075 / 1423 s (samples 39 to 86 s, nominal runs 103 to 119 s) | 1,000 s in all |
+| line | 3 corners, one run each (268 / 290 / 256 ns: fine codes, coarse sweep with the carries, supply steps) | 1020 / 1023 / 1031 s | about 500 s a corner |
+| rxpair, rxhold | 3 corners each | 20 and 6 s | with the rest, 200 s |
 | logic (Icarus) and the unit tests | once | under 10 s | |
-| all of CI, printed by .ci/run | | 19950 s (user 19833 s, system 117 s) | 7,500 s now, 10,000 s with the tdc bench and the acquisition |
+| all of CI, printed by .ci/run | | 18485 s (user 18368 s, system 117 s) | 7,500 s now, 10,000 s with the tdc bench and the acquisition |
 
 ## Layout of the repository
 

@@ -104,7 +104,7 @@ takes for the step-halving check).
 
 ## Blocks
 
-Every figure in this table is from the CI run of commit 82aff51 (`signoff run
+Every figure in this table is from the CI run of commit de5f033 (`signoff run
 signoff/okaskew.toml` on a clean clone), schematic, the per-corner figures from that run's corner
 folders. The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the
 codes through kit buffers, each tap loaded with 4 fF, and takes a code's delay only from edges that
@@ -119,7 +119,12 @@ the next CLK_FB edge, halving each fine flip's bracket from the corner's nominal
 fl probe after a cycle 8 ps below it and every fe probe after the fl probe, so that the probed flop
 last decided 0 (the flops keep about 1 ps of memory of their last decision). The coarse flips, the
 four half-period probes and the strobe check run in the nominal run only; a mismatch sample takes
-the two outer half-period probes, which hold the smallest margin of each flop. The rxpair bench runs rx alone from the
+the two outer half-period probes, which hold the smallest margin of each flop. Since commit
+b49d54c both pd decks run with ngspice's device bypass (the fine line's deck switches it on 1 ps
+into the run, after an operating point found without it, since with it 7 of 20 ff_cold samples
+failed there); on the same seeds it moved pd_offset by at most 0.19 ps, pd_window by at most 0.011
+fine steps and the half-period margin by at most 0.18 ps, each under a tenth of its margin
+(`signoff sim` of commit 08d26d3 against 2671b26 at each corner, schematic). The rxpair bench runs rx alone from the
 50 ohm source and from slower ideal ramps, and the pd bench's front end at zero skew.
 
 | block | figure | tt | ss_hot | ff_cold | bench |
@@ -128,9 +133,9 @@ the two outer half-period probes, which hold the smallest margin of each flop. T
 | coarse line | span over 27 steps | 3504 ps | 4813 ps | 2631 ps | line |
 | coarse and fine lines | total span | 3771 ps | 5138 ps | 2833 ps | line |
 | fine line | span over the largest coarse step | 1.97 | 1.74 | 1.89 | line |
-| fine line | settling after a one-cell coarse step at FT 16 (first edge against the settled delay) | 0.81 ps | 1.94 ps | 1.19 ps | line |
+| fine line | settling after a one-cell coarse step at FT 16 (first edge against the settled delay) | 0.84 ps | 1.97 ps | 1.16 ps | line |
 | both lines | largest edge displacement at a carry (carry segments at CT 13 and 26, each way) | 2.1 ps (1.28 fine steps of interval deviation) | 47.7 ps (3.76) | 2.9 ps (1.30) | line |
-| fine line | write margin of the carry's latch write (smallest of the carries) | 22.9 ps | 42.2 ps | 25.1 ps | line |
+| fine line | write margin of the carry's latch write (smallest of the carries) | 22.9 ps | 42.3 ps | 25.1 ps | line |
 | both lines | delay change for 10 mV of supply, longest codes | 41.9 ps | 58.3 ps | 26.4 ps | line |
 | coarse line | power, 800 MHz | 0.96 mW | 0.63 mW | 1.18 mW | line |
 | fine line | power, 800 MHz | 0.19 mW | 0.18 mW | 0.20 mW | line |
@@ -141,7 +146,7 @@ the two outer half-period probes, which hold the smallest margin of each flop. T
 | window_pd | offset at the pins, nominal | 0.5 ps | -4.9 ps | 2.7 ps | pd |
 | window_pd | fine window, nominal | 58 ps | 51 ps | 57 ps | pd |
 | window_pd | coarse window, nominal | 204 ps | 282 ps | 144 ps | pd |
-| fine line | largest single step (pd bench's own run) | 20.5 ps | 27.5 ps | 16.5 ps | pd |
+| fine line | largest single step (pd bench's own run) | 20.5 ps | 27.4 ps | 16.6 ps | pd |
 | window_pd | (fe, fl) with CLK_FB at T/2 -100 to +100 ps | (1, 0) | (1, 0) | (1, 0) | pd |
 | rx | output edges with the input held, supply disturbed | 0 | 0 | 0 | rxhold |
 | tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 52.4 % | 44.8 % | 47.0 % | loop |
@@ -228,13 +233,25 @@ edge moved by 47.7 ps (the rising edges and the CT 13 carries within 5.9 ps), no
 CT 13 the fine line's upper 9 steps add about 35 ps less than a coarse step (doc/failures.md). The
 supply figure at ss_hot is 58.3 ps (46.8 ps with the 2 fF taps of the CI run of commit a465bdb). At ff_cold the falling edge's
 first taken edge in the coarse sweep was 101.2 ps under its code's settled delay at one code
-(the settled delays passed their check); not traced.
+(the settled delays passed their check). That edge came from the two-run bench's second run,
+whose hold at CT 16 followed its jump from 13/16 to 16/0; the one-run bench (below) has no such
+jump, and in its ff_cold run (`signoff sim` on commit cc0f66b) the first taken edges of the sweep
+lay within -0.4 to 1.9 ps of their settled delays.
+
+Since commit 331c04a the bench is one run (design review B6): the fine codes at CT 0, the whole
+coarse sweep with the carries at CT 13 and 26 on the way, then the supply steps, with one
+start-up period and no wait at the first hold. The carries take the corner's preset ratio M (7 /
+9 / 7), which the sweep measured at every corner; where the sweep measures another M a second run
+repeats the carries alone with it (that path has its unit tests and has not run on transistors).
+The one run is 268 / 290 / 256 ns at tt / ss_hot / ff_cold against 285 / 305 / 269 ns for the
+two, and every figure of the table above moved by 0.03 or less on the same corners (runs of
+08d26d3 against 331c04a, `signoff sim` or the bench run on signoff's corner files, schematic).
 
 ![coarse line tuning](tuning_curve.png)
 
 ## Specification rows
 
-The limits are the specification's. Every figure is from the CI run of commit 82aff51 (`bash
+The limits are the specification's. Every figure is from the CI run of commit de5f033 (`bash
 .ci/run` on a clean clone: `signoff run signoff/okaskew.toml`), schematic; per-corner figures
 are read from that run's corner folders, since its report gives the worst corner only.
 
@@ -245,10 +262,10 @@ are read from that run's corner folders, since its report gives the worst corner
 | coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | line |
 | supply_jitter | at most 30 ps | 41.9 ps | 58.3 ps | 26.4 ps | line |
 | carry_displacement_line (own row) | at most 1.5 fine steps | 1.28 | 3.76 | 1.30 | line |
-| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.5 to 9.3 ps | -18.8 to 8.1 ps | -4.7 to 9.0 ps | pd |
-| pd_window, mean less 3 sigma | at least 1 fine step | 1.30 | 0.20 | 2.19 | pd |
+| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.7 to 9.5 ps | -18.8 to 8.0 ps | -4.7 to 9.0 ps | pd |
+| pd_window, mean less 3 sigma | at least 1 fine step | 1.30 | 0.20 | 2.21 | pd |
 | pd_half_period_pattern (own row) | 1 | 1 | 1 | 1 | pd |
-| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 201.1 ps | 83.7 ps | 283.6 ps | pd |
+| pd_half_period_margin, 20 samples (own row) | at least 0 ps | 201.2 ps | 83.5 ps | 283.6 ps | pd |
 | rx_pair_skew (own row) | within +-10 ps | 0.09 ps | 5.29 ps | -2.31 ps | rxpair |
 | rx_static | 0 edges | 0 | 0 | 0 | rxhold |
 | held_cycles (lock_tt, lock_every_corner) | at least 20 | 34 | 32 | 36 | loop |
@@ -281,7 +298,7 @@ does not meet it (below).
 
 | bench | maximum step | halved | what moved (tt) |
 |---|---|---|---|
-| line | 20 ps | 10 ps | fine_over_coarse 1.968 against 1.983 (0.015 of the 0.077 allowed); coarse span 3504 against 3491 ps, total span 3771 against 3757 ps (225 and 242 ps allowed); carry_displacement_fine_steps 1.281 against 1.299 (0.018 of the 0.022 allowed); supply jitter 41.9 against 40.0 ps (a row not yet met, listed); the pair took 1008 and 1639 s of CPU |
+| line | 20 ps | 10 ps | fine_over_coarse 1.968 against 1.983 (0.015 of the 0.077 allowed); coarse span 3504 against 3491 ps, total span 3771 against 3757 ps (225 and 242 ps allowed); carry_displacement_fine_steps 1.281 against 1.299 (0.018 of the 0.022 allowed); supply jitter 41.9 against 40.0 ps (a row not yet met, listed); the pair took 1008 and 1639 s of CPU. The pair ran on the two-run bench; the one-run bench of commit 331c04a (same circuits, step and settling rule) has no pair of its own |
 | pd | 20 ps search at reltol 1e-4; 20 ps fine-line deck at reltol 1e-3 | 10 ps each | nominal: the null (offset) 0.534 against 0.554 ps, 0.02 ps of the 0.58 ps that pd_offset allows and the 1.7 ps that static_phase_error allows; coarse window 204 ps both; margin 218.19 against 218.31 ps; window 58 against 57 ps (one 1 ps bracket); the fine line's largest step 17.862 against 17.923 ps (window 3.247 against 3.236 fine steps, 0.05 allowed) |
 | rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
@@ -309,19 +326,20 @@ loop_time_step.
 
 ## Bench CPU time
 
-From the CI run of commit 82aff51 (8 cores), each run's time from its run folder's file times:
-each run is one ngspice thread and no more runs than cores were under way, so a run's wall time
-is about its CPU time. .ci/run printed 19950 s of CPU in all (user 19833 s, system 117 s) and
-4872 s of wall time.
+From the CI run of commit de5f033 (8 cores, nothing else on the machine): the loop's runs from
+their run folders' file times (each run is one ngspice thread and no more runs than cores were
+under way, so a run's wall time is about its CPU time), pd and line from their own CPU lines.
+.ci/run printed 18485 s of CPU in all (user 18368 s, system 117 s) and 4671 s of wall time. The
+run of commit 82aff51 before it took 19950 s.
 
 | bench | tt | ss_hot | ff_cold | in all | share (architecture, CI budget) |
 |---|---|---|---|---|---|
-| loop: plan runs (two tree runs, survey, open loop near the lock) | 869 s | 807 s | 1140 s | | |
-| loop: closed run (515 / 510 / 531 ns) | 2884 s | 2637 s | 3722 s | | |
-| loop | 3753 s | 3444 s | 4862 s | 12059 s | about 1,600 s a corner |
-| pd (nominal and 20 samples) | 1697 s | 1328 s | 1559 s | 4584 s | 1,000 s |
-| line (sweep and carry runs) | 1156 s | 1162 s | 1162 s | 3480 s | about 500 s a corner |
-| rxpair, rxhold | 9 s | 8 s | 8 s | 25 s | 200 s with the rest |
+| loop: plan runs (survey, one tree run, open loop near the lock) | 709 s | 638 s | 955 s | | |
+| loop: closed run (515 / 510 / 531 ns) | 2835 s | 2616 s | 3704 s | | |
+| loop | 3543 s | 3254 s | 4659 s | 11456 s | about 1,600 s a corner |
+| pd (nominal and 20 samples) | 1382 s | 1075 s | 1423 s | 3880 s | 1,000 s |
+| line (one run) | 1020 s | 1023 s | 1031 s | 3074 s | about 500 s a corner |
+| rxpair, rxhold | 8 s | 8 s | 10 s | 26 s | 200 s with the rest |
 
 The closed run costs about 3 s of CPU a simulated ns while the deck is static (before CLK_IN
 starts at 68 ns), 5 to 8 s from then to the preset and about 6 s after it (measured on the branch
@@ -341,6 +359,25 @@ the drift of about M fine steps at under one a cycle between the two carries, an
 keeps the tolerances its failure notes record. The architecture's way is the edge-by-edge model's
 settling run with a short transistor run.
 
+Attempt 3 of design review B6 (merged in de5f033; its CPU is the table above): ngspice's device
+bypass in both pd decks (pd 4584 to 3880 s), the line bench as one run (3480 to 3074 s), and in the
+loop the survey's segments cut to 10 / 12 / 10 periods (the settling that attempt 2 measured, with
+an edge to spare) and one tree run at the chosen polarity (loop 12059 to 11456 s). Every figure of
+every bench in that run is the one of the run of 82aff51 at its printed precision but for the pd
+rows (offset -9.7 to 9.5 ps at tt against -9.5 to 9.3, window 2.21 fine steps at ff_cold against
+2.19, the smallest half-period margin 83.5 ps at ss_hot against 83.7: each within a tenth of its
+margin, from bypass), and three figures with no row: the line bench's fine settling (0.84 / 1.97
+/ 1.16 ps against 0.81 / 1.94 / 1.19) and write margin at ss_hot (42.28 against 42.24 ps), and the
+pd bench's nominal largest fine-line step at ss_hot and ff_cold (27.45 and 16.59 ps against 27.46
+and 16.53). Tried and taken back (doc/failures.md): a forced preset with CLK_IN
+from 1 ns, which took the closed run to 416 / 408 / 433 ns and would have cut about 500 s a
+corner, lost lock at ss_hot after the carry down, where CLK_FB already swings only about 1 V in
+the kept run; shorter exact and tree runs went with it, since they move the plan's figures and
+so the ss_hot trajectory. Also tried (doc/failures.md): a looser search and larger caps in the pd
+bench, a 40 ps step and a clock without breakpoints in the line bench; each moved a figure by more
+than a tenth of its margin. The shares are still out of reach by trimming; the model's settling
+run with a short transistor run (architecture, CI budget) is the next step.
+
 ## Known limits of this cut
 
 - A carry moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
@@ -352,6 +389,11 @@ settling run with a short transistor run.
   187 ps at ss_hot, over the architecture's 170 ps.
 - The bench tree's jump is 2.37 fine steps at ss_hot, under three: larger jumps lost CLK_FB's
   swing there after the carry down (loop_jump).
+- The loop's held lock at ss_hot rests on a degraded CLK_FB: after the carry down, CLK_OUT's high
+  phase with INV 1 is 44.7 to 45.0 % and the bench tree with 62 bank loads and the jump load on
+  passes it only as a 0.9 to 1.1 V swing at the leaf, with single pulses that peak at 0.00 to
+  0.48 V (loop bench at ss_hot, `signoff sim` on commit 08d26d3, schematic; the same figures as the
+  CI run). A closed run that reached TRACK 100 ns sooner lost lock there (doc/failures.md).
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).

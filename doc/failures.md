@@ -532,3 +532,26 @@ With ngspice's bypass in the fine-line deck from the start, dynamic gmin steppin
 275d7ea, schematic), and the bench stopped on the warning, as it must. Fix: the deck finds its
 operating point without bypass and switches it on 1 ps into the run; ff_cold's 20 samples
 then ran, and sample 2's largest fine step read 16.186 ps against 16.185 ps without bypass.
+
+## Loop bench: a shorter closed run lost lock at ss_hot after the carry down
+To cut the closed run's CPU (design review B6, attempt 3), the bench wrapper forced the preset
+word into the controller's side of the command crossing for one CLK_CTL cycle once the
+controller's reset had ended, instead of the register script's writes and the crossing, and
+CLK_IN started at 1 ns instead of 68 ns: TRACK came at 28.4 / 28.8 / 20.6 ns at tt / ss_hot /
+ff_cold instead of about 127 ns, and the closed run ended at 416 / 408 / 433 ns instead of 515 /
+510 / 531 ns (`signoff sim signoff/okaskew.toml loop --corner C` on branch cpu-loop3 at commit
+2d4c225, schematic; the exact run's segments were shortened too). tt and ff_cold held lock with
+both carries (held 34 and 36 cycles, static phase error 31.3 and 20.6 ps, displacement 1.26 and
+1.20 fine steps). At ss_hot the codes followed the baseline's cycle by cycle, 2/4 to 2/0 and the
+carry down to 1/7 and 1/6, and then LOL: the phase error read 109 ps and CLK_OUT was parked.
+The same deck with the preset forced three CLK_CTL cycles later (TRACK at 58.8 ns, about as long
+after CLK_IN's start as the register path lets the line run before TRACK) lost lock the same way. Cause: at ss_hot with INV 1, CLK_OUT's high
+phase is 44.7 to 45.0 % after the carry down, and the bench tree with 62 bank loads and the jump
+load on no longer passes it whole: CLK_FB at the leaf swings only 0.9 to 1.1 V from that carry
+on, with pulses that peak at 0.00 to 0.48 V among them, in the baseline run too (main at commit 08d26d3,
+same command, which held lock and matched the CI run's figures exactly). The detector then reads
+a feedback clock near rx's threshold, and whether the loop rides through is decided by
+picosecond differences. Fix: none yet; the bench keeps the register path and CLK_IN from 68 ns,
+whose ss_hot run is the one that CI has shown to hold. The held lock at ss_hot rests on that
+degraded CLK_FB; a bench tree that passes CLK_OUT's high phase at ss_hot with margin is the
+next step (design review B7, and clk_out_duty in signoff/pending).

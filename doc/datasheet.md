@@ -397,10 +397,10 @@ run with a short transistor run (architecture, CI budget) is the next step.
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).
-- CLK_OUT's high phase at lock is 53.4 % at tt and 45.8 % at ss_hot with INV 1: the arm gate and
+- CLK_OUT's high phase at lock is 52.4 % at tt and 44.8 % at ss_hot with INV 1 (CI run of de5f033): the arm gate and
   the lines add 2 to 3 % of T to the high phase.
 - The window detector's spread at ss_hot misses pd_offset and pd_window; with CLK_FB from the leaf
-  replica pd_window at ss_hot is 0.24 fine steps (window sigma 12.9 ps).
+  replica pd_window at ss_hot is 0.20 fine steps (CI run of de5f033; window sigma about 13 ps).
 - The loop bench's 20 ps step does not meet the halving rule: the 10 ps run rests a fine code
   higher (above, loop_time_step).
 - Supply-induced jitter misses at tt and ss_hot, since line_bias is not built.

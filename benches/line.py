@@ -528,8 +528,8 @@ def main():
         table = edges.read_table(os.path.join(env["SIGNOFF_DIR"], name, name + ".txt"))
         measured = measure(table, vdd, segments, times, stop)
         carries = name == carries_from
-        windows = carry_windows(segments, times, stop)
         if carries:
+            windows = carry_windows(segments, times, stop)
             timings = write_timing(table, vdd, segments, times, stop)
             write_timings += timings
             for label, code, early, late, window, done in timings:

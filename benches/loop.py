@@ -62,6 +62,9 @@ JUMP_MAX_PS = 65e-12
 # tenth of their margin when halved, shown at tt (see the report of this bench)
 TMAX = 20e-12
 TMAX_SURVEY = 20e-12               # the survey only places the codes to about 20 ps
+# CLK_OUT's high phase in the tree run, by INV: about 53 % of T with INV 0 at every corner (open
+# loop, rx to out_buf), and REF's low phase, 47 %, with INV 1
+TREE_HIGH = {0: 0.53, 1: 0.47}
 
 
 @dataclass
@@ -150,7 +153,7 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
     return skews
 
 
-def tree_run(e, vddx, levels, name="tree", periods=6, high=0.53):
+def tree_run(e, vddx, levels, name="tree", periods=6, high=TREE_HIGH[0]):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
     A level is (jump loads on, bank loads on): the jump's loads switch on in the
@@ -402,16 +405,15 @@ def make_run_plan(e, vddx):
                                             for k, (n, c) in sorted(found.items()))
                   + f"; the decoder's rule takes INV {inv}")
 
-    # the bench tree alone, for the chosen polarity only: CLK_OUT's high phase is about 53 % of
-    # T with INV 0, and its low phase with INV 1
+    # the bench tree alone, for the chosen polarity only
     deck.progress(f"bench tree alone, INV {inv}")
     counts = [0, 8, 16, 24, 32, 40, 48, 56, deck.N_BANK]
     levels = [(0, n) for n in counts] + [(j, deck.N_BANK) for j in (1, 2, 3)]
-    tree = tree_run(e, vddx, levels, name="tree" if inv == 0 else "tree_low", high=0.53 - 0.06 * inv)
+    tree = tree_run(e, vddx, levels, name="tree" if inv == 0 else "tree_low", high=TREE_HIGH[inv])
     per_load = np.diff(tree[:-3]) / np.diff(counts)
     if np.any(per_load <= 0):
         raise deck.BenchError("bench tree: delay does not grow with the bank count")
-    deck.progress(f"tree with a {53 - 6 * inv} % high phase: {tree[0] * 1e12:.1f} ps bare, "
+    deck.progress(f"tree with a {TREE_HIGH[inv] * 100:.0f} % high phase: {tree[0] * 1e12:.1f} ps bare, "
                   f"jump {', '.join(f'{(d - tree[-4]) * 1e12:.1f}' for d in tree[-3:])} ps with 1, 2, 3 "
                   f"loads, bank {(tree[-4] - tree[0]) * 1e12:.1f} ps "
                   f"in all ({per_load.min() * 1e12:.2f} to {per_load.max() * 1e12:.2f} ps a load)")

@@ -131,7 +131,7 @@ CPU time; pd and line from their own CPU lines):
 
 | folder | contents |
 |---|---|
-| analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, tap_select, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
+| analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
 | rtl/ | the controller: sequencer, decoder, shift control, thermometer registers, register block, crossings |
 | benches/ | signoff command benches (loop, line, pd, rxpair, rxhold, logic; tdc and acquire are not in the configuration yet), the bench clock tree, the d_cosim wrapper |
 | sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator |

@@ -1,126 +1,165 @@
-"""Two-step TDC decode for the tdc bench: snapshot to tap, waveforms to units, reading to delay."""
-import numpy as np
+"""The tdc bench's reading, formed from counts only with the controller's steps.
 
-# taps that carry fb inverted in TDC mode (coarse_line): odd k <= 26, even k >= 27
+The rule is the acquisition arithmetic fixed for issue 16 (the RTL's sequencer and decoder
+implement it): snapshot to N and INV in whole coarse steps; residue r1 to FT; CAL's r2 to K;
+the trial carry's r3 to M; CORRECT's final CT and FT. Nothing here reads a waveform or a time.
+"""
+
 N_TAPS = 54
+CT_MAX = 27
+FT_MAX = 16
+FT_RESET = 8
+N_FDC = 32
+FDC_ZERO = 16            # ones at zero skew (half-range offset)
+K0 = 11                  # LSBs a fine step in eighths (CONFIG reset)
+M0 = 11                  # fine steps a coarse step (CARRY reset)
 
 
-def tap_inverted(k):
-    return (k % 2 == 1) if k <= 26 else (k % 2 == 0)
+class RangeError(ValueError):
+    """The controller would set RANGE_ERR."""
 
 
-def tap_position(k):
-    """Position of tap k along the TDC path in half coarse steps.
-
-    The turn at cell 27 adds one NAND between tap 26 and tap 27 (turn gate then return gate),
-    so taps 27..53 sit one half step further than their index."""
-    if not 0 <= k < N_TAPS:
-        raise ValueError(f"tap {k} out of range")
-    return k if k <= 26 else k + 1
-
-
-def logic_levels(volts, vdd, what):
-    """Volts to bits; a level between 20 % and 80 % of vdd is an unresolved reading."""
-    v = np.asarray(volts, dtype=float)
-    if v.ndim != 1 or v.size == 0 or not np.all(np.isfinite(v)):
-        raise ValueError(f"{what}: missing or non-numeric levels")
-    if np.any((v > 0.2 * vdd) & (v < 0.8 * vdd)):
-        raise ValueError(f"{what}: level between the rails {np.round(v, 3).tolist()}")
-    return (v > 0.5 * vdd).astype(int)
+def div(a, b):
+    """a / b rounded to nearest, halves away from zero (integers only)."""
+    if b == 0:
+        raise ZeroDivisionError("div by zero")
+    negative = (a < 0) != (b < 0)
+    q, r = divmod(abs(a), abs(b))
+    if 2 * r >= abs(b):
+        q += 1
+    return -q if negative else q
 
 
-def last_passed_tap(q):
-    """Snapshot bits q (q_k = level of tap k) to (p, pol), as tap_select does.
+def clamp(value, low, high):
+    return max(low, min(high, value))
 
-    After polarity correction every tap up to p agrees with tap 0; p is the last of that run.
-    pol = 1 when the raw edge at tap p rises."""
+
+def transitions(q):
+    """(first, second) as the decoder finds them in the polarity-corrected snapshot q[0..53].
+
+    first: the first tap i >= 1 where q[i] and q[i+1] both differ from q[0] (the newest edge
+    has not passed them); second: the first tap after that where both agree with q[0] again
+    (the previous, opposite edge's end). Single-tap bubbles are ignored; q[54] repeats q[53].
+    None where not found."""
     q = [int(x) for x in q]
     if len(q) != N_TAPS or any(x not in (0, 1) for x in q):
         raise ValueError("snapshot must be 54 bits")
-    c = [q[k] ^ int(tap_inverted(k)) for k in range(N_TAPS)]
-    for k in range(N_TAPS - 1):
-        if c[k + 1] != c[0]:
-            return k, q[k]
-    raise ValueError("snapshot has no transition (range error)")
+    padded = q + [q[-1]]
+    polarity = q[0]
+    first = second = None
+    for i in range(1, N_TAPS):
+        if first is None:
+            if padded[i] != polarity and padded[i + 1] != polarity:
+                first = i
+        elif second is None and padded[i] == polarity and padded[i + 1] == polarity:
+            second = i
+    return first, second
 
 
-def thermometer_count(bits):
-    """Ones in fdc; a bubble is counted, not rejected (bit i = start still leads after i+1 stages)."""
-    b = [int(x) for x in bits]
-    if len(b) != 16 or any(x not in (0, 1) for x in b):
-        raise ValueError("fdc must be 16 bits")
-    return sum(b)
+def whole_steps(tap):
+    """N from a transition tap: taps_before = tap - 1, N = (taps_before + 1) >> 1, clamped 0..27."""
+    return clamp(tap >> 1, 0, CT_MAX)
 
 
-def crossings(t, v, level, rising):
-    """Times where v crosses level in the given direction (linear interpolation)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 2 or t.shape != v.shape:
-        raise ValueError("waveform missing")
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+def decode_snapshot(q, flip=False, previous_inv=0):
+    """(N, INV) from the polarity-corrected snapshot q, the decoder's rule.
+
+    Of the two solutions (newest edge: INV = not q[0]; previous edge: INV = q[0]) take one
+    whose N lies in 2..25, the shorter where both do; after an end-of-range LOL (flip) the
+    other polarity than previous_inv. No transition: RangeError."""
+    first, second = transitions(q)
+    if first is None:
+        raise RangeError("snapshot has no transition")
+    polarity = int(q[0])
+    newest = (whole_steps(first), 1 - polarity)
+    previous = (whole_steps(second), polarity) if second is not None else None
+
+    def inside(n):
+        return 2 <= n <= 25
+
+    if flip and previous is not None and (1 - polarity) == previous_inv:
+        return previous
+    if flip and polarity == previous_inv:
+        return newest
+    if inside(newest[0]) or previous is None or not inside(previous[0]):
+        return newest
+    return previous
 
 
-def first_after(times, t0):
-    later = times[times > t0]
-    if later.size == 0:
-        raise ValueError(f"no crossing after {t0:.4e} s")
-    return later[0]
+def settle_cycles(n):
+    """SETTLE cycles after LOAD: N/2 + 5 REF periods from LOAD's edge, 8 periods a cycle."""
+    periods = n // 2 + 5
+    return -(-periods // 8) - 1
 
 
-def follow_edge(t, waves, level, t_start):
-    """Crossing times of one edge followed along a chain of nodes (each node's first crossing
-    after the previous node's), either direction. waves: list of arrays in path order."""
-    out = []
-    t_prev = t_start
-    for v in waves:
-        both = np.sort(np.concatenate([crossings(t, v, level, True), crossings(t, v, level, False)]))
-        t_prev = first_after(both, t_prev)
-        out.append(t_prev)
-    return np.array(out)
+def count(fdc):
+    """c = ones of the fine TDC's 32 flops (a bubble is counted)."""
+    bits = [int(x) for x in fdc]
+    if len(bits) != N_FDC or any(x not in (0, 1) for x in bits):
+        raise ValueError(f"fdc must be {N_FDC} bits")
+    return sum(bits)
 
 
-def tap_delay(tap_times, taps):
-    """Mean tap interval: least-squares slope of crossing time against tap position."""
-    pos = np.array([tap_position(k) for k in taps], dtype=float)
-    tt = np.asarray(tap_times, dtype=float)
-    if tt.size != pos.size or tt.size < 2 or np.any(np.diff(tt) <= 0):
-        raise ValueError("tap crossing times must increase along the path")
-    return np.polyfit(pos, tt, 1)[0]
+def saturated(c):
+    return c in (0, N_FDC)
 
 
-def vernier_lsb(start_times, stop_times):
-    """LSB = mean start stage delay minus mean stop stage delay over the same stages."""
-    a = np.asarray(start_times, dtype=float)
-    b = np.asarray(stop_times, dtype=float)
-    if a.size != b.size or a.size < 2 or np.any(np.diff(a) <= 0) or np.any(np.diff(b) <= 0):
-        raise ValueError("stage times must increase along each chain")
-    n = a.size - 1
-    lsb = (a[-1] - a[0]) / n - (b[-1] - b[0]) / n
-    if lsb <= 0:
-        raise ValueError(f"start stages not slower than stop stages (LSB {lsb:.3e} s)")
-    return lsb
+def signed(c):
+    """r = c - 16: LSBs by which FBR leads REF (> 0: more delay needed)."""
+    if not 0 <= c <= N_FDC:
+        raise ValueError(f"count {c} outside 0..{N_FDC}")
+    return c - FDC_ZERO
 
 
-def reading_to_delay(p, count, t_tap, lsb):
-    """Lead of the newest fb edge over REF: coarse part from the tap, fine part from the Vernier."""
-    if t_tap <= 0 or lsb <= 0:
-        raise ValueError("units must be positive")
-    return tap_position(p) * t_tap + count * lsb
+def residue_move(c1):
+    """FT after a first saturated residue: 16 if all ones, 0 if none; None when not saturated."""
+    if c1 == N_FDC:
+        return FT_MAX
+    if c1 == 0:
+        return 0
+    return None
 
 
-def worst_error(measured, true):
-    """Errors after removing their mean (the offset that RESIDUE removes in the loop).
-    Returns (offset, worst |error|)."""
-    m = np.asarray(measured, dtype=float)
-    r = np.asarray(true, dtype=float)
-    if m.size != r.size or m.size < 2 or not np.all(np.isfinite(m)) or not np.all(np.isfinite(r)):
-        raise ValueError("need the same number (>= 2) of measured and true delays")
-    e = m - r
-    off = e.mean()
-    return off, np.max(np.abs(e - off))
+def fine(ft_base, r1, k0=K0):
+    """FINE: FT = clamp(FT_base + div(8 r1, K0), 0, 16); returns (FT, moved1)."""
+    ft = clamp(ft_base + div(8 * r1, k0), 0, FT_MAX)
+    return ft, ft - ft_base
+
+
+def calibrate_k(r1, r2, moved1, k0=K0):
+    """CAL: K8 = div(8 (r1 - r2), moved1) where |moved1| >= 3; (K8, cal_err)."""
+    if abs(moved1) < 3:
+        return k0, False
+    k8 = div(8 * (r1 - r2), moved1)
+    if k8 <= 0 or 2 * k8 < k0 or k8 > 2 * k0:
+        return k0, True
+    return k8, False
+
+
+def trial_carry(ct, ft, m0=M0):
+    """CARRY's trial: up (CT + 1, FT - M0) if FT >= 8, else down; the other way at an end.
+
+    Returns (ct_after, ft_after, s, moved2)."""
+    s = 1 if ft >= FT_RESET else -1
+    if ct + s < 0 or ct + s > CT_MAX:
+        s = -s
+    ft_after = clamp(ft - s * m0, 0, FT_MAX)
+    return ct + s, ft_after, s, ft_after - ft
+
+
+def calibrate_m(r2, r3, k8, s, moved2, m0=M0):
+    """M = s (div(8 (r2 - r3), K8) - moved2); outside M0/2..2 M0: (M0, cal_err)."""
+    m = s * (div(8 * (r2 - r3), k8) - moved2)
+    if 2 * m < m0 or m > 2 * m0:
+        return m0, True
+    return m, False
+
+
+def correct(ct, ft, r3, k8, m):
+    """CORRECT: FT_t = FT + div(8 r3, K8); beyond 0..16 a carry at M; codes clamped."""
+    ft_t = ft + div(8 * r3, k8)
+    if ft_t > FT_MAX and ct < CT_MAX:
+        ct, ft_t = ct + 1, ft_t - m
+    elif ft_t < 0 and ct > 0:
+        ct, ft_t = ct - 1, ft_t + m
+    return clamp(ct, 0, CT_MAX), clamp(ft_t, 0, FT_MAX)

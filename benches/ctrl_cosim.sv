@@ -12,16 +12,17 @@ module ctrl_cosim (
   input  logic [7:0]  in_control,   // reg_clk cl ce fl fe fb_seen rst_n clk
   input  logic [26:0] in_q_low,     // q[26:0]
   input  logic [26:0] in_q_high,    // q[53:27]
-  input  logic [15:0] in_fdc,       // fdc[15:0]
+  input  logic [31:0] in_fdc,       // fdc[31:0]
   output logic [27:0] out_ct,       // ct[27:0]
   output logic [15:0] out_ft,       // ft[15:0]
   output logic [8:0]  out_control,  // fhold lol lock fb_clr arm_f arm_c tdc off inv
   output logic [9:0]  out_codes,    // fcode[4:0] ccode[4:0]
-  output logic [1:0]  out_status    // preset_applied preset_failed
+  output logic [1:0]  out_status,   // preset_applied preset_failed
+  output logic [3:0]  out_state     // the sequencer's state, a monitor
 );
   logic        clk, fb_seen, fe, fl, ce, cl, reg_clk, bench_rst_n;
   logic [53:0] q;
-  logic [15:0] fdc;
+  logic [31:0] fdc;
 
   assign {reg_clk, cl, ce, fl, fe, fb_seen, bench_rst_n, clk} = in_control;
   assign q   = {in_q_high, in_q_low};
@@ -32,24 +33,27 @@ module ctrl_cosim (
   logic        inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol, fhold;
   logic [4:0]  ccode, fcode;
   logic        preset_applied, preset_failed;
+  logic [3:0]  state;
 
   assign out_ct      = ct;
   assign out_ft      = ft;
   assign out_control = {fhold, lol, lock, fb_clr, arm_f, arm_c, tdc, off, inv};
   assign out_codes   = {fcode, ccode};
   assign out_status  = {preset_applied, preset_failed};
+  assign out_state   = state;
 
 `ifdef COSIM_LOOPBACK
   // Each output bit copies one named input bit, or two through an XOR where the
   // inputs outnumber the outputs or the control bits run out (the test holds the same map)
   assign ct = {q[27:14], q[13:0] ^ q[41:28]};
-  assign ft = {q[53:42], fdc[3:0]};
+  assign ft = {q[53:42] ^ fdc[31:20], fdc[3:0]};
   assign {inv, off, tdc, arm_c, arm_f, fb_clr, lock, lol} = {clk, bench_rst_n, fb_seen, fe, fl, ce, cl, reg_clk};
   assign fhold = clk ^ reg_clk;
   assign ccode = fdc[8:4];
   assign fcode = fdc[13:9];
   assign preset_applied = fdc[14];
   assign preset_failed  = fdc[15];
+  assign state = fdc[19:16];
 `else
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
@@ -63,6 +67,7 @@ module ctrl_cosim (
     .fb_clr(fb_clr), .lock(lock), .lol(lol), .fhold(fhold), .ccode(ccode), .fcode(fcode),
     .reg_rdata(reg_rdata)
   );
+  assign state = ctrl.state;
 
   // Register writes a driver would make after reset
 `ifndef PRESET_CCODE

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-N_CT, N_FT, N_Q, N_FDC = 28, 16, 54, 16
+N_CT, N_FT, N_Q, N_FDC = 28, 16, 54, 32
 PARENTS = ["analog/coarse_line.spice", "analog/snapshot.spice", "analog/okaskew_track.spice",
            "analog/okaskew_tdc.spice", "analog/okaskew.spice", "benches/tree.spice"]
 
@@ -37,6 +37,7 @@ COSIM_OUTPUTS = [
     ("out_control", ["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol", "fhold"]),
     ("out_codes", bus("ccode", 5) + bus("fcode", 5)),
     ("out_status", ["preset_failed", "preset_applied"]),
+    ("out_state", bus("state", 4)),
 ]
 CTRL_IN = [n for _, nodes in COSIM_INPUTS for n in nodes]
 CTRL_OUT = [n for _, nodes in COSIM_OUTPUTS for n in nodes]

@@ -127,11 +127,13 @@ def fine(ft_base, r1, k0=K0):
 
 
 def calibrate_k(r1, r2, moved1, k0=K0):
-    """CAL: K8 = div(8 (r1 - r2), moved1) where |moved1| >= 3; (K8, cal_err)."""
+    """CAL: K8 = div(8 (r1 - r2), moved1) where |moved1| >= 3; (K8, cal_err).
+
+    Outside K0/2..2 K0, or over 31 (K's five bits), CAL_ERR and K0."""
     if abs(moved1) < 3:
         return k0, False
     k8 = div(8 * (r1 - r2), moved1)
-    if k8 <= 0 or 2 * k8 < k0 or k8 > 2 * k0:
+    if k8 <= 0 or 2 * k8 < k0 or k8 > 2 * k0 or k8 > 31:
         return k0, True
     return k8, False
 
@@ -148,9 +150,10 @@ def trial_carry(ct, ft, m0=M0):
 
 
 def calibrate_m(r2, r3, k8, s, moved2, m0=M0):
-    """M = s (div(8 (r2 - r3), K8) - moved2); outside M0/2..2 M0: (M0, cal_err)."""
+    """M = s (div(8 (r2 - r3), K8) - moved2); outside M0/2..2 M0 or over FT's range 16:
+    (M0, cal_err)."""
     m = s * (div(8 * (r2 - r3), k8) - moved2)
-    if 2 * m < m0 or m > 2 * m0:
+    if 2 * m < m0 or m > 2 * m0 or m > FT_MAX:
         return m0, True
     return m, False
 

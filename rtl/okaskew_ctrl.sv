@@ -1,9 +1,7 @@
 // okaskew controller
 `timescale 1ns / 1ps
 
-module okaskew_ctrl #(
-    parameter int TDC_LSB = 12             // fine TDC LSB in sixteenths of a fine step
-) (
+module okaskew_ctrl (
     input  logic        clk,
     input  logic        reg_rst_n,
     input  logic        fb_seen,
@@ -12,7 +10,7 @@ module okaskew_ctrl #(
     input  logic        ce,
     input  logic        cl,
     input  logic [53:0] q,
-    input  logic [15:0] fdc,
+    input  logic [31:0] fdc,
     input  logic        reg_clk,
     input  logic [3:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
@@ -42,9 +40,9 @@ module okaskew_ctrl #(
 
     // Register domain
     logic        command_send, command_ready, command_valid;
-    logic [28:0] command_source, command;
+    logic [29:0] command_source, command;
     logic        status_ready, status_valid;
-    logic [26:0] status_source, status;
+    logic [36:0] status_source, status;
 
     okaskew_registers registers (
         .clk(reg_clk), .rst_n(reg_rst_sync_n), .address(reg_addr), .write_data(reg_wdata),
@@ -52,13 +50,14 @@ module okaskew_ctrl #(
         .command(command_source), .command_ready(command_ready),
         .status_valid(status_valid), .status(status));
 
-    okaskew_handshake #(.WIDTH(29)) command_crossing (
+    okaskew_handshake #(.WIDTH(30)) command_crossing (
         .source_clk(reg_clk), .source_rst_n(reg_rst_sync_n), .send(command_send),
         .source_data(command_source), .ready(command_ready),
         .target_clk(clk), .target_rst_n(rst_n), .target_data(command),
         .target_valid(command_valid));
 
-    // Settings held in the controller domain, reset to the register defaults
+    // Settings held in the controller domain, reset to the register defaults;
+    // carry_ratio is M0, the CARRY register, for acquisition's trial carry
     logic       auto_relock, hold, manual, preset_inv;
     logic [4:0] preset_ccode, preset_fcode, k_default, carry_ratio;
     logic [2:0] lock_count;
@@ -78,22 +77,24 @@ module okaskew_ctrl #(
         end
 
     // Sequencer
-    logic [4:0] ccode_next, fcode_next;
+    logic [4:0] ccode_next, fcode_next, carry_in_use, k_in_use;
     logic [3:0] state;
     logic [7:0] lock_cycles;
     logic       lol_event, range_event, cal_event;
 
-    okaskew_sequencer #(.TDC_LSB(TDC_LSB)) sequencer (
+    okaskew_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .fb_seen_sync(fb_seen_sync),
         .fe(fe), .fl(fl), .ce(ce), .cl(cl), .q(q), .fdc(fdc),
         .command_valid(command_valid), .command_start(command[23]),
-        .command_soft_reset(command[22]), .auto_relock(auto_relock), .hold(hold),
+        .command_soft_reset(command[22]), .command_carry_write(command[29]),
+        .command_carry(command[28:24]), .auto_relock(auto_relock), .hold(hold),
         .manual(command[19]), .preset_inv(command[18]), .preset_ccode(command[17:13]),
         .preset_fcode(command[12:8]), .lock_count(lock_count), .k_default(k_default),
-        .carry_ratio(carry_ratio),
+        .carry_default(carry_ratio),
         .tdc(tdc), .arm_c(arm_c), .arm_f(arm_f), .fb_clr(fb_clr), .off(off), .inv(inv),
         .lock(lock), .lol(lol), .fhold(fhold), .ccode(ccode), .fcode(fcode), .ccode_next(ccode_next),
         .fcode_next(fcode_next), .state(state), .lock_cycles(lock_cycles),
+        .carry_ratio(carry_in_use), .k_ratio(k_in_use),
         .lol_event(lol_event), .range_event(range_event), .cal_event(cal_event));
 
     // Thermometer code registers follow the binary codes
@@ -103,7 +104,7 @@ module okaskew_ctrl #(
         .load(ccode_next != ccode + 5'd1 && ccode_next != ccode - 5'd1 && ccode_next != ccode),
         .load_code(ccode_next), .code(ct));
 
-    okaskew_thermometer #(.WIDTH(16), .MAX_CODE(16)) fine_register (
+    okaskew_thermometer #(.WIDTH(16), .MAX_CODE(16), .RESET_CODE(8)) fine_register (
         .clk(clk), .rst_n(rst_n),
         .up(fcode_next == fcode + 5'd1), .down(fcode_next == fcode - 5'd1),
         .load(fcode_next != fcode + 5'd1 && fcode_next != fcode - 5'd1 && fcode_next != fcode),
@@ -121,10 +122,10 @@ module okaskew_ctrl #(
             cal_pending   <= cal_event   || (cal_pending   && !status_ready);
         end
 
-    assign status_source = {lock, inv, state, ccode, fcode, lock_cycles,
+    assign status_source = {carry_in_use, k_in_use, lock, inv, state, ccode, fcode, lock_cycles,
                             lol_pending, range_pending, cal_pending};
 
-    okaskew_handshake #(.WIDTH(27)) status_crossing (
+    okaskew_handshake #(.WIDTH(37)) status_crossing (
         .source_clk(clk), .source_rst_n(rst_n), .send(1'b1),
         .source_data(status_source), .ready(status_ready),
         .target_clk(reg_clk), .target_rst_n(reg_rst_sync_n), .target_data(status),

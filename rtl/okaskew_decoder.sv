@@ -1,52 +1,41 @@
-// Snapshot decoder
+// Snapshot decoder: whole coarse steps and the output polarity
 `timescale 1ns / 1ps
 
 // q[k] is CLK_FB's level at the line entry k tap delays before the snapshot, with the
 // alternating tap polarity removed, so q[0] gives the newest edge's direction. The taps
 // that agree with q[0] were passed by the newest edge; where q returns to q[0] the
 // previous, opposite edge has passed, half a period further along.
-module okaskew_decoder #(
-    parameter int TDC_LSB = 12             // fine TDC LSB in sixteenths of a fine step
-) (
+//
+// A tap is half a coarse step, so a transition at tap t (t - 1 taps passed) asks for
+// (t - 1) / 2 coarse steps; the code rounds to the nearest whole step, N = t >> 1, and
+// the fine TDC measures what is left through the loaded line (architecture, CTDC and
+// RESIDUE; design review R7). benches/tdcdecode.py holds the same rule.
+module okaskew_decoder (
     input  logic [53:0] q,
-    input  logic [4:0]  fine_count,        // fine TDC ones, last passed tap to REF
-    input  logic [4:0]  k,                 // fine steps a coarse step
     input  logic        flip,              // take the polarity other than previous_inv
     input  logic        previous_inv,
     output logic [4:0]  ccode,
-    output logic [4:0]  fcode,
     output logic        inv,
     output logic        no_transition
 );
     localparam int TAPS = 54;
+    localparam logic [5:0] COARSE_MAX = 6'd27;
 
     logic [TAPS:0] padded;
     logic          polarity;
     logic [5:0]    first, second;
     logic          found_first, found_second;
-    logic [4:0]    half;
-    logic [5:0]    residue;
-    logic [9:0]    newest, previous;
-    logic          newest_usable, previous_usable, previous_found;
+    logic [4:0]    newest, previous;
+    logic          newest_usable, previous_usable;
 
-    // Place a delay of (tap - 1) tap delays plus the residue into coarse and fine codes
-    function automatic logic [9:0] place(input logic [5:0] tap, input logic [4:0] half_step,
-                                         input logic [5:0] fine_residue, input logic [4:0] step);
-        logic [5:0] coarse;
-        logic [6:0] fine;
-        logic [5:0] taps_before;
-        taps_before = tap - 6'd1;
-        coarse = {1'b0, taps_before[5:1]};
-        fine   = (taps_before[0] ? {2'b00, half_step} : 7'd0) + {1'b0, fine_residue};
-        if (fine > 7'd16 && coarse < 6'd27) begin
-            coarse = coarse + 6'd1;
-            fine   = fine - {2'b00, step};
-        end
-        if (fine > 7'd16) fine = 7'd16;
-        return {coarse[4:0], fine[4:0]};
+    // Whole coarse steps for a transition at a tap
+    function automatic logic [4:0] whole_steps(input logic [5:0] tap);
+        logic [5:0] steps;
+        steps = tap >> 1;
+        return (steps > COARSE_MAX) ? 5'(COARSE_MAX) : steps[4:0];
     endfunction
 
-    // Keep two coarse steps from either end of the line
+    // Keep two coarse steps from either end of the line (R2)
     function automatic logic inside_margin(input logic [4:0] coarse);
         return coarse >= 5'd2 && coarse <= 5'd25;
     endfunction
@@ -54,9 +43,8 @@ module okaskew_decoder #(
     assign padded   = {q[TAPS-1], q};
     assign polarity = q[0];
 
+    // Find both transitions, ignoring single-tap bubbles
     always_comb begin
-
-        // Find both transitions, ignoring single-tap bubbles
         first        = 6'd54;
         second       = 6'd54;
         found_first  = 1'b0;
@@ -71,35 +59,29 @@ module okaskew_decoder #(
                 found_second = 1'b1;
             end
         end
-
     end
 
-    // Convert the residue to fine steps
-    assign half    = 5'((k + 5'd1) >> 1);
-    assign residue = 6'(({5'd0, fine_count} * 10'(TDC_LSB) + 10'd8) >> 4);
-
-    assign newest          = place(first, half, residue, k);
-    assign previous        = place(second, half, residue, k);
+    assign newest          = whole_steps(first);
+    assign previous        = whole_steps(second);
     assign no_transition   = !found_first;
-    assign previous_found  = found_second;
-    assign newest_usable   = inside_margin(newest[9:5]);
-    assign previous_usable = previous_found && inside_margin(previous[9:5]);
+    assign newest_usable   = inside_margin(newest);
+    assign previous_usable = found_second && inside_margin(previous);
 
+    // The other polarity after an end-of-range loss of lock, else the shorter
+    // solution that keeps the margin
     always_comb begin
-        // Pick a solution: the other polarity after an end-of-range loss of lock,
-        // else the shorter one that keeps the margin
-        if (flip && previous_found && (~polarity) == previous_inv) begin
-            {ccode, fcode} = previous;
-            inv = polarity;
+        if (flip && found_second && (~polarity) == previous_inv) begin
+            ccode = previous;
+            inv   = polarity;
         end else if (flip && polarity == previous_inv) begin
-            {ccode, fcode} = newest;
-            inv = ~polarity;
+            ccode = newest;
+            inv   = ~polarity;
         end else if (newest_usable || !previous_usable) begin
-            {ccode, fcode} = newest;
-            inv = ~polarity;
+            ccode = newest;
+            inv   = ~polarity;
         end else begin
-            {ccode, fcode} = previous;
-            inv = polarity;
+            ccode = previous;
+            inv   = polarity;
         end
     end
 endmodule

@@ -3,7 +3,8 @@
 
 module okaskew_thermometer #(
     parameter int WIDTH    = 16,
-    parameter int MAX_CODE = 16
+    parameter int MAX_CODE = 16,
+    parameter int RESET_CODE = 0           // code held in reset
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -15,7 +16,8 @@ module okaskew_thermometer #(
 );
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            code <= '0;
+            for (int i = 0; i < WIDTH; i++)
+                code[i] <= (i < RESET_CODE);
         else if (load)
             for (int i = 0; i < WIDTH; i++)
                 code[i] <= (i < load_code) && (i < MAX_CODE);

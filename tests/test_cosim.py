@@ -12,7 +12,7 @@ import deck  # noqa: E402
 
 VDD = 1.8
 SLOT = 0.5e-9               # one input high a slot, walking
-SLOTS = 78
+SLOTS = 94
 EDGE = 20e-12
 
 # Loop-back build of benches/ctrl_cosim.sv: each output and the inputs it copies
@@ -21,7 +21,7 @@ LOOPBACK = {}
 for k in range(28):
     LOOPBACK[f"ct{k}"] = [f"q{k}", f"q{28 + k}"] if k < 14 else [f"q{k}"]
 for k in range(16):
-    LOOPBACK[f"ft{k}"] = [f"fdc{k}"] if k < 4 else [f"q{38 + k}"]
+    LOOPBACK[f"ft{k}"] = [f"fdc{k}"] if k < 4 else [f"q{38 + k}", f"fdc{16 + k}"]
 for out, source in zip(["inv", "off", "tdc", "arm_c", "arm_f", "fb_clr", "lock", "lol"],
                        ["clk_ctl", "rst_n", "fb_seen", "fe", "fl", "ce", "cl", "reg_clk"]):
     LOOPBACK[out] = [source]
@@ -31,6 +31,8 @@ for k in range(5):
     LOOPBACK[f"fcode{k}"] = [f"fdc{9 + k}"]
 LOOPBACK["preset_applied"] = ["fdc14"]
 LOOPBACK["preset_failed"] = ["fdc15"]
+for k in range(4):
+    LOOPBACK[f"state{k}"] = [f"fdc{16 + k}"]
 
 
 def pattern(index):

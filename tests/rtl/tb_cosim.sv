@@ -6,18 +6,20 @@ module tb_cosim;
 
     logic clk = 0, reg_clk = 0, rst_n;   // rst_n starts unknown, as the shim gives it
     logic [26:0] q_low = '0, q_high = '0;
-    logic [15:0] fdc = '0;
+    logic [31:0] fdc = '0;
     logic [27:0] ct;
     logic [15:0] ft;
     logic [8:0]  control;
     logic [9:0]  codes;
     logic [1:0]  status;
+    logic [3:0]  state;
 
     // bench order: reg_clk cl ce fl fe fb_seen rst_n clk; detector inside its window
     ctrl_cosim dut (
         .in_control({reg_clk, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, rst_n, clk}),
         .in_q_low(q_low), .in_q_high(q_high), .in_fdc(fdc),
-        .out_ct(ct), .out_ft(ft), .out_control(control), .out_codes(codes), .out_status(status));
+        .out_ct(ct), .out_ft(ft), .out_control(control), .out_codes(codes), .out_status(status),
+        .out_state(state));
 
     // CLK_CTL, 100 MHz, starts once the writes are in, as in the loop deck
     // (CLK_IN starts late there: the deck costs as much idle as running)
@@ -50,8 +52,9 @@ module tb_cosim;
         check(ct == 28'((64'd1 << PRESET_C) - 1), $sformatf("ct %h is its thermometer", ct));
         check(control[1] == 0, "off released");
         check(control[8] == 0, "fhold low inside the window");
-        check(dut.ctrl.carry_ratio == PRESET_M, $sformatf("carry ratio %0d reached the controller",
-                                                           dut.ctrl.carry_ratio));
+        check(dut.ctrl.carry_in_use == PRESET_M, $sformatf("carry ratio %0d reached the controller",
+                                                            dut.ctrl.carry_in_use));
+        check(state == 4'd10, $sformatf("state monitor reads %0d", state));
         check(dut.ctrl.sequencer.state == 4'd10, "tracking");
         // the first write must not have been lost: hold was cleared by the start write
         check(!dut.ctrl.hold && dut.ctrl.manual && dut.ctrl.registers.manual, "CTRL write taken");

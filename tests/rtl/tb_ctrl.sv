@@ -13,13 +13,14 @@ module tb_ctrl;
     real fine_window    = 12.0;
     real coarse_window  = 85.0;
     bit  snapshot_fault = 0;        // snapshot with no transition
+    int  residue_fault = 0;         // 1: the first residue reading saturates; 2: every one does
     bit  detector_dither = 0;       // fine pair never inside its window
     bit  detector_forced = 0;       // readings set by the test
 
     logic        clk = 0, reg_clk = 0, reg_rst_n = 0;
     logic        fb_seen = 0, fe = 0, fl = 0, ce = 0, cl = 0;
     logic [53:0] q = '0;
-    logic [15:0] fdc = '0;
+    logic [31:0] fdc = '0;
     logic [3:0]  reg_addr = 0;
     logic [7:0]  reg_wdata = 0;
     logic        reg_we = 0;
@@ -76,17 +77,18 @@ module tb_ctrl;
         return 2'b01;
     endfunction
 
-    function automatic logic [15:0] thermometer(input int count);
+    // Fine TDC word: count ones from fdc0 up
+    function automatic logic [31:0] thermometer(input int count);
         if (count < 0) count = 0;
-        if (count > 16) count = 16;
-        return 16'((32'd1 << count) - 1);
+        if (count > 32) count = 32;
+        return 32'((64'd1 << count) - 1);
     endfunction
 
     // Analog side of each controller cycle
     real tap_delay;
-    int  fine_tdc_count, measure_count;
-    bit  arm_f_before = 0;
+    bit  residue_saturated = 0;
     int  edge_count = 0, fb_edge = -1;
+    int  states_seen[12];
 
     always @(posedge clk) begin
         real d0, since, newest, e;
@@ -115,26 +117,25 @@ module tb_ctrl;
             join_none
         end
 
-        // Snapshot of CLK_FB along the line
+        // Snapshot of CLK_FB along the line, CT 0 and FT 8 in TDC mode
         if (arm_c) begin
-            d0 = minimum_delay + tree_delay;
+            d0 = loop_delay();
             for (int k = 0; k < 54; k++) q[k] = wrap(-k * tap_delay - d0, period) < period / 2.0;
             if (snapshot_fault) q = '1;
-            since  = wrap(-d0, period);
-            newest = (since < period / 2.0) ? since : since - period / 2.0;
-            first  = 54;
-            for (int k = 53; k >= 1; k--) if (q[k] != q[0]) first = k;
-            fine_tdc_count = $floor((newest - (first - 1) * tap_delay) / tdc_lsb);
+            residue_saturated = 0;
         end
 
-        // Fine TDC: FTDC, then CAL, or RESIDUE out of TDC mode
+        // Fine TDC, REF against FBR through the loaded line: 16 at zero skew, more ones
+        // while CLK_FB is early; read at the end of RESIDUE, CAL and CARRY
         if (arm_f) begin
-            if (tdc && !arm_f_before)  measure_count = fine_tdc_count;
-            else if (tdc)              measure_count = $rtoi(coarse_step / tdc_lsb + 0.5);
-            else                       measure_count = 8 + $rtoi($floor(-phase_error() / tdc_lsb + 0.5));
-            fdc = thermometer(measure_count);
+            if (residue_fault == 2 || (residue_fault == 1 && !residue_saturated)) begin
+                fdc = '1;
+                residue_saturated = 1;
+            end else begin
+                fdc = thermometer(16 + $rtoi($floor(-phase_error() / tdc_lsb + 0.5)));
+            end
         end
-        arm_f_before = arm_f;
+        states_seen[dut.sequencer.state]++;
     end
 
     // Codes stay thermometer and match the pins
@@ -148,8 +149,8 @@ module tb_ctrl;
             if (thermometer_errors < 5) $display("  thermometer error: ct %h ccode %0d ft %h fcode %0d", ct, ccode, ft, fcode);
         end
         if (dut.state == 4'd10 && dut.sequencer.state == 4'd10) begin
-            if (ccode == ccode_before + 1 && fcode_before == 16 && fcode == 16 - dut.carry_ratio) carries_up++;
-            if (ccode == ccode_before - 1 && fcode_before == 0 && fcode == dut.carry_ratio) carries_down++;
+            if (ccode == ccode_before + 1 && fcode_before == 16 && fcode == 16 - dut.sequencer.carry_ratio) carries_up++;
+            if (ccode == ccode_before - 1 && fcode_before == 0 && fcode == dut.sequencer.carry_ratio) carries_down++;
             if (ccode == ccode_before + 1 && fcode_before == 16) carry_moves.push_back(int'(fcode) - 16);
             if (ccode == ccode_before - 1 && fcode_before == 0)  carry_moves.push_back(int'(fcode));
         end
@@ -162,7 +163,8 @@ module tb_ctrl;
     int fhold_errors = 0, protocol_carries = 0, back_to_back = 0, locked_coarse_moves = 0;
     logic [4:0] ccode_last = 0, fcode_last = 0;
     logic [3:0] state_last = 0;
-    logic       fhold_last = 0, lock_last = 0, carry_last = 0;
+    logic       fhold_last = 0, lock_last = 0, carry_last = 0, off_last = 1;
+    int         acquisition_carries = 0;
 
     task automatic protocol_error(input string what);
         fhold_errors++;
@@ -172,14 +174,20 @@ module tb_ctrl;
     endtask
 
     always @(negedge clk) begin
-        bit tracking, coarse_moved, fine_moved, carried;
+        bit tracking, coarse_moved, fine_moved, carried, running;
         tracking     = state_last == TRACK && dut.sequencer.state == TRACK;
+        running      = !off_last && !off;        // CLK_OUT ran before and after the edge
         coarse_moved = ccode != ccode_last;
         fine_moved   = fcode != fcode_last;
-        carried      = tracking && coarse_moved && fine_moved;
-        if (fhold && dut.sequencer.state != TRACK) protocol_error("high outside TRACK");
+        carried      = running && coarse_moved && fine_moved;
+        // fhold is high only around a carry: CAL and CARRY (the trial), CORRECT and TRACK
+        if (fhold && !(dut.sequencer.state >= 4'd7 && dut.sequencer.state <= TRACK))
+            protocol_error($sformatf("high in state %0d", dut.sequencer.state));
+        if (running && coarse_moved && !fine_moved && !tracking)
+            protocol_error("coarse-only move with CLK_OUT running outside TRACK");
         if (carried) begin
             protocol_carries++;
+            if (!tracking) acquisition_carries++;
             if (!fhold_last) protocol_error("carry in a cycle that started with fhold low");
             if (!fhold)      protocol_error("fhold low on a carry edge");
             if (carry_last)  back_to_back++;
@@ -193,7 +201,16 @@ module tb_ctrl;
         state_last = dut.sequencer.state;
         fhold_last = fhold;
         lock_last  = lock;
+        off_last   = off;
     end
+
+    // FT rests at its middle code through WAIT_FB and CTDC (R15)
+    int rest_errors = 0, rest_checks = 0;
+    always @(negedge clk)
+        if (dut.sequencer.state == 4'd1 || dut.sequencer.state == 4'd2) begin
+            rest_checks++;
+            if (fcode != 8 || ft != 16'h00ff) rest_errors++;
+        end
 
     // Register access
     task automatic register_write(input logic [3:0] address, input logic [7:0] data);
@@ -392,7 +409,7 @@ module tb_ctrl;
             @(posedge clk); #200;
             saw_lol |= lol;
             saw_off |= off;
-            saw_clear |= off && ccode == 0 && fcode == 0 && !inv;
+            saw_clear |= off && ccode == 0 && fcode == 8 && !inv;
         end
         check(saw_lol && saw_off && saw_clear, "LOL, CLK_OUT parked, codes cleared");
         wait_lock(60, lock_cycle);
@@ -442,12 +459,25 @@ module tb_ctrl;
         check(lock && small_error(), $sformatf("locked from the preset, FCODE %0d, error %0.1f ps", fcode, phase_error()));
         register_write(0, 8'h04);
 
-        $display("calibration error");
-        tdc_lsb = 4.0;
+        $display("calibration: K and M measured");
         restart(1250.0, 650.0);
         wait_lock(60, lock_cycle);
-        check(lock_cycle > 0 && lock_cycle <= 16, $sformatf("lock at cycle %0d with the default ratio", lock_cycle));
         cycles(6);
+        register_read(9, value);
+        check(value >= 10 && value <= 12, $sformatf("K reads %0d eighths (6 ps LSB, 8 ps step: 10.7)", value));
+        register_read(8, value);
+        check(value >= 10 && value <= 11, $sformatf("M reads %0d (85 ps over 8 ps: 10.6)", value));
+        register_read(1, value);
+        check(value[3] == 0, $sformatf("STATUS %h: no CAL_ERR", value));
+
+        $display("calibration error: K out of range");
+        tdc_lsb = 2.5;                           // K 25.6 eighths, over 2 K0
+        restart(1250.0, 650.0);
+        wait_lock(80, lock_cycle);
+        check(lock, $sformatf("locks (at cycle %0d from the last start) with K0", lock_cycle));
+        cycles(6);
+        register_read(9, value);
+        check(value == 11, $sformatf("K reads K0 %0d", value));
         register_read(1, value);
         check(value[3] == 1, $sformatf("STATUS %h flags CAL_ERR", value));
         tdc_lsb = 6.0;
@@ -455,6 +485,38 @@ module tb_ctrl;
         cycles(4);
         register_read(1, value);
         check(value[3] == 0, $sformatf("STATUS %h after clearing CAL_ERR", value));
+
+        $display("calibration error: M out of range");
+        register_write(8, 8'd4);                 // M0 4 against 10.6 on the die: over 2 M0
+        restart(1250.0, 650.0);
+        wait_lock(80, lock_cycle);
+        cycles(10);
+        register_read(8, value);
+        check(value == 4, $sformatf("M reads M0 %0d", value));
+        register_read(1, value);
+        check(value[3] == 1 && (lock || value[1]), $sformatf("STATUS %h flags CAL_ERR; LOCK %0d or LOL", value, lock));
+        register_write(8, 8'd11);
+        register_write(1, 8'h0a);
+        cycles(4);
+
+        $display("saturated residue");
+        residue_fault = 1;
+        restart(1250.0, 650.0);
+        wait_lock(60, lock_cycle);
+        check(lock_cycle > 0 && lock_cycle <= 16 && residue_saturated,
+              $sformatf("one saturated reading, read again: lock at cycle %0d", lock_cycle));
+        register_read(1, value);
+        check(value[2] == 0, $sformatf("STATUS %h: no RANGE_ERR", value));
+        residue_fault = 2;
+        restart(1250.0, 650.0);
+        cycles(40);
+        register_read(1, value);
+        check(value[2] == 1 && !lock, $sformatf("saturated twice: STATUS %h flags RANGE_ERR", value));
+        residue_fault = 0;
+        wait_lock(60, lock_cycle);
+        check(lock, "acquires again once the residue is in range");
+        register_write(1, 8'h04);
+        cycles(4);
 
         $display("range error");
         snapshot_fault = 1;
@@ -484,11 +546,14 @@ module tb_ctrl;
             int ups, downs, wrong;
             coarse_step = 72.0;                  // nine fine steps of 8 ps
             register_write(8, 8'd9);
+            cycles(16);
             register_read(8, value);
-            check(value == 8'd9, $sformatf("CARRY reads %0d", value));
+            check(value == 8'd9, $sformatf("CARRY reads %0d once written", value));
             restart(1250.0, 650.0);
             wait_lock(60, lock_cycle);
             check(lock, $sformatf("locked at CCODE %0d FCODE %0d", ccode, fcode));
+            register_read(8, value);
+            check(value == 8'd9, $sformatf("CARRY reads M %0d measured in acquisition (72 ps over 8 ps)", value));
             carry_moves.delete();
             saw_lol = 0;
             for (int i = 0; i < 60; i++) begin
@@ -512,9 +577,11 @@ module tb_ctrl;
                   $sformatf("carries by 9 fine steps: %0d up, %0d down, %0d by another count", ups, downs, wrong));
             check(!saw_lol && lock && small_error(), $sformatf("lock held across them, error %0.1f ps", phase_error()));
             register_write(8, 8'd0);
+            cycles(16);
             register_read(8, value);
             check(value == 8'd1, $sformatf("CARRY 0 reads back as %0d", value));
             register_write(8, 8'd40);
+            cycles(16);
             register_read(8, value);
             check(value == 8'd16, $sformatf("CARRY 40 reads back as %0d", value));
             register_write(8, 8'd11);
@@ -561,7 +628,7 @@ module tb_ctrl;
                       $sformatf("readings %b %b from fine %0d: LOL, parked, CT never moved: %s",
                                 first[n], second[n], fine[n], shown()));
                 reading(INSIDE);
-                check(off && ccode == 0 && fcode == 0 && !fhold, $sformatf("codes cleared while parked: %s", shown()));
+                check(off && ccode == 0 && fcode == 8 && !fhold, $sformatf("codes cleared while parked, FT at 8: %s", shown()));
             end
         end
 
@@ -607,13 +674,21 @@ module tb_ctrl;
                         protocol_carries, back_to_back, fhold_errors));
         check(locked_coarse_moves == 0, $sformatf("no coarse-only move while locked (%0d)", locked_coarse_moves));
         check(thermometer_errors == 0, $sformatf("codes thermometer at every edge (%0d errors)", thermometer_errors));
+        check(acquisition_carries > 0, $sformatf("acquisition's carries under the same protocol: %0d", acquisition_carries));
+        check(rest_errors == 0 && rest_checks > 0,
+              $sformatf("FT at 8 through WAIT_FB and CTDC (%0d cycles, %0d errors)", rest_checks, rest_errors));
+        begin
+            string missing = "";
+            foreach (states_seen[n]) if (states_seen[n] == 0) missing = {missing, $sformatf(" %0d", n)};
+            check(missing == "", $sformatf("every state visited (missing:%s)", missing));
+        end
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
 
     initial if ($test$plusargs("trace"))
         forever @(posedge clk) #300 $display("    %0d state %0d off %b tdc %b arm %b%b fb %b q0 %b c %0d f %0d inv %b fe%b%b ce%b%b fdc %0d lock %b lol %b err %0.1f",
-            edge_count, dut.state, off, tdc, arm_c, arm_f, fb_seen, q[0], ccode, fcode, inv, fe, fl, ce, cl, ones({12'd0, fdc}), lock, lol, phase_error());
+            edge_count, dut.state, off, tdc, arm_c, arm_f, fb_seen, q[0], ccode, fcode, inv, fe, fl, ce, cl, $countones(fdc), lock, lol, phase_error());
 
     initial begin
         #20ms;

@@ -5,7 +5,7 @@ module tb_reset;
     logic        clk = 0, reg_clk = 0, reg_rst_n;
     logic        fb_seen = 0, fe = 0, fl = 0, ce = 0, cl = 0;
     logic [53:0] q = '0;
-    logic [15:0] fdc = '0;
+    logic [31:0] fdc = '0;
     logic [3:0]  reg_addr = 0;
     logic [7:0]  reg_wdata = 0;
     logic        reg_we = 0;
@@ -53,8 +53,8 @@ module tb_reset;
         #400000;
         unknown = unknown_bits();
         check(unknown == 0, $sformatf("after release: %0d unknown output bits", unknown));
-        check(off && fb_clr && !tdc && !arm_c && !arm_f && !lock && !lol && !fhold && ct == 0 && ft == 0,
-              "CLK_OUT parked, fb_seen held clear, fhold low, codes 0");
+        check(off && fb_clr && !tdc && !arm_c && !arm_f && !lock && !lol && !fhold && ct == 0 && ft == 16'h00ff,
+              "CLK_OUT parked, fb_seen held clear, fhold low, CT 0 and FT at its middle code 8 (R15)");
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

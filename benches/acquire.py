@@ -1,7 +1,17 @@
-"""Acquisition on transistors from reset, through the two-step TDC, to lock at 800 MHz."""
-import sys
+"""acquire bench: acquisition on transistors from reset, through the two-step TDC, to lock.
 
-import numpy as np
+The whole deck (receivers, arm gates, coarse line with its snapshot, fine line, fine TDC, window
+detector, div8, inv_mux, out_buf, bench tree) at 800 MHz with the controller in d_cosim, started
+by the driver's one register write (CTRL: auto relock, start). The controller runs WAIT_FB, CTDC,
+LOAD, SETTLE, RESIDUE, FINE, CAL, CARRY, CORRECT and TRACK on the deck's own counts
+(architecture.md, operation table). The run stops a few ns after LOCK rises, or at T_END, which
+leaves 20 controller cycles after the first CLK_FB edge: LOCK_LIMIT (16) raises LOL before that.
+
+Prints lock_cycles (controller cycles from the first CLK_FB edge to LOCK, the controller's own
+count being LOCK_CYCLES), glitches (CLK_OUT phases under 40 % of T and runts between 10 and 90 %
+of vdd, from the release out of reset to the end), the codes at lock and the phase error after it.
+"""
+import sys
 
 import deck
 import loopmeasure as lm
@@ -9,17 +19,28 @@ import loopmeasure as lm
 FREQ = 800e6
 PERIOD = 1.0 / FREQ
 FRAME = 8 * PERIOD
-T_START = 25e-9             # CLK_IN starts once the start write is in
-TMAX = 20e-12               # as the loop bench
-T_END = 240e-9
+T_START = 25e-9             # CLK_IN starts once the start write is in (reg_clk 100 MHz)
+TMAX = 20e-12               # the loop bench's cap on the same blocks (datasheet, step halving)
+T_END = T_START + 26 * FRAME    # first CLK_FB edge within about 3 cycles, then 20 cycles
+STOP_AFTER_LOCK = 6e-9      # LOCK's rise then a few periods of tracking, for the phase error
+PROBES = ["m_state0", "m_state1", "m_state2", "m_state3"]
+
+
+def stop_lines(vddx):
+    """An integrator of LOCK whose crossing stops the run STOP_AFTER_LOCK after LOCK rises."""
+    current = 0.5 * 1e-12 / STOP_AFTER_LOCK      # 1 pF to 0.5 V in STOP_AFTER_LOCK
+    return [f"blk 0 lk_int i={{v(m_lock) > {vddx / 2:.3f} ? {current:.4e} : 0}}",
+            "clk_int lk_int 0 1p",
+            "rlk_int lk_int 0 1e12"]
 
 
 def main():
     e = deck.env()
     vddx = e["vdd"]
-    deck.progress(f"corner {e['corner']}: acquisition from reset, controller in d_cosim")
+    deck.progress(f"corner {e['corner']}: acquisition from reset at 800 MHz, controller in d_cosim")
     tree = deck.tree_lines(["0"] * 3, [f"{vddx:.3f}"] * deck.N_BANK)   # every bank load on, no jump
-    t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, "acquire", T_START, tree, TMAX)
+    t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, "acquire", T_START, tree + stop_lines(vddx),
+                            TMAX, full=True, probes=PROBES + ["lk_int"], stop="v(lk_int) > 0.5")
 
     level = vddx / 2
     clk_edges = lm.crossings(t, w["clk_ctl"], level)
@@ -28,27 +49,36 @@ def main():
         raise deck.BenchError(f"CLK_CTL gave only {clk_edges.size} edges")
     if fb_edges.size == 0:
         raise deck.BenchError("CLK_FB never rose: the output was never released")
-    lock_rise = lm.crossings(t, w["m_lock"], level)
     first_fb = fb_edges[0]
-    deck.progress(f"first CLK_FB edge at {first_fb * 1e9:.2f} ns")
+    deck.progress(f"first CLK_FB edge at {first_fb * 1e9:.2f} ns; run ended at {t[-1] * 1e9:.2f} ns")
 
-    glitches = lm.short_phases(t, w["clk_out"], level, PERIOD, start=clk_edges[0])
+    released = lm.crossings(t, w["off"], level, False)
+    start = released[0] if released.size else clk_edges[0]
+    short = lm.short_phases(t, w["clk_out"], level, PERIOD, start=start)
+    runts = lm.runts(t, w["clk_out"], 0.1 * vddx, 0.9 * vddx, start=start)
+    deck.progress(f"CLK_OUT from the release at {start * 1e9:.2f} ns: {short} short phases, {runts} runts")
+
     sample = clk_edges + 0.5 * FRAME
     sample = sample[sample < t[-1]]
-    inv = lm.sample_at(t, w["inv"], sample) > level
     coarse = lm.bits_to_code([lm.sample_at(t, w[f"m_ccode{i}"], sample) for i in range(5)])
     fine = lm.bits_to_code([lm.sample_at(t, w[f"m_fcode{i}"], sample) for i in range(5)])
-    deck.progress(f"final codes: CCODE {coarse[-1]} FCODE {fine[-1]} INV {int(inv[-1])}")
-    print(f"glitches = {glitches}")
+    inv = lm.sample_at(t, w["inv"], sample) > level
+    state = lm.bits_to_code([lm.sample_at(t, w[f"m_state{i}"], sample) for i in range(4)])
+    history = " ".join(f"{s}:{c}/{f}{'i' if v else ''}" for s, c, f, v in zip(state, coarse, fine, inv))
+    deck.progress(f"state:CCODE/FCODE a controller cycle: {history}")
+
+    print(f"glitches = {short + runts}")
+    lock_rise = lm.crossings(t, w["m_lock"], level)
     if lock_rise.size == 0:
         raise deck.BenchError(f"no LOCK within {T_END * 1e9:.0f} ns; "
                               f"{lm.edges_between(clk_edges, first_fb, t[-1])} controller cycles "
                               "after the first CLK_FB edge")
     cycles = lm.edges_between(clk_edges, first_fb, lock_rise[0])
+    deck.progress(f"LOCK at {lock_rise[0] * 1e9:.2f} ns: CCODE {coarse[-1]} FCODE {fine[-1]} INV {int(inv[-1])}")
     in_edges = lm.crossings(t, w["clk_in"], level)
     after = in_edges[(in_edges > lock_rise[0]) & (in_edges < t[-1] - PERIOD)]
     if after.size:
-        deck.progress(f"phase error after lock {lm.phase_error(after, fb_edges, PERIOD) * 1e12:.1f} ps")
+        print(f"phase_error_after_lock_ps = {lm.phase_error(after, fb_edges, PERIOD) * 1e12:.2f}")
     print(f"lock_cycles = {cycles}")
     print(f"first_fb_ns = {first_fb * 1e9:.3f}")
 

@@ -179,7 +179,9 @@ def tree_lines(jumps, bank):
     return lines
 
 
-def run_ngspice(deck_text, workdir, name):
+def run_ngspice(deck_text, workdir, name, stop=False):
+    """Run one deck in batch mode; fail on any error. With stop, the deck's own "stop when"
+    condition may end the run: ngspice then reports the run interrupted after "condition met"."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
@@ -189,7 +191,10 @@ def run_ngspice(deck_text, workdir, name):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "simulation interrupted" in text.lower() or "fatal" in text.lower():
+    interrupted = "simulation interrupted" in text.lower()
+    if stop and interrupted and "condition met: stop" in text.lower():
+        interrupted = text.lower().count("simulation interrupted") > 1
+    if result.returncode != 0 or interrupted or "fatal" in text.lower():
         tail = "\n".join(text.splitlines()[-30:])
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
     return text
@@ -244,12 +249,14 @@ def tran_line(t_end, tmax):
     return f".tran {tmax:.3e} {t_end:.4e} 0 {tmax:.3e}"
 
 
-def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, full=True, probes=()):
+def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, full=True, probes=(),
+                stop=None):
     """Run the transistor deck with the controller in d_cosim; return time and waveforms.
 
     CLK_IN starts at start, after the register writes: the deck is static before
     it, so ngspice passes that time quickly. stimulus holds the lines that drive
     the bench tree's jump and drift inputs; probes are further nodes to record.
+    stop, an ngspice condition such as "v(x) > 0.5", ends the run early once it holds.
     """
     compile_controller(e["dir"], defines)
     lines = [f"* okaskew closed loop ({name})"] + includes(e)
@@ -269,11 +276,13 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, f
         tran_line(t_end, tmax),
         # keep only what is read back: all nodes of this deck fill gigabytes
         ".save " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
-        ".control", "run",
+        ".control",
+    ] + ([f"stop when {stop}"] if stop else []) + [
+        "run",
         f"wrdata {name}.txt " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".endc", ".end",
     ]
-    run_ngspice("\n".join(lines) + "\n", e["dir"], name)
+    run_ngspice("\n".join(lines) + "\n", e["dir"], name, stop=bool(stop))
     t, w = read_table(e["dir"] / f"{name}.txt", names + ["i_vdd"])
     check_controller(t, w, vddx)
     return t, w

@@ -33,10 +33,11 @@ CORNER` repeats it, and `signoff run` in CI runs every bench at tt, ss_hot and f
 | 2 | CCODE | reads the coarse code; a write sets the preset code |
 | 3 | FCODE | reads the fine code; a write sets the preset code |
 | 4 | LOCK_CYCLES | controller cycles from the first CLK_FB edge to LOCK |
-| 5 | CONFIG | {K[4:0], LOCK_N[2:0]}, reset 0x5A (K 11, LOCK_N 2) |
+| 5 | CONFIG | {K0[4:0], LOCK_N[2:0]}, reset 0x5A (K0 11, LOCK_N 2): K0 is the fine TDC's LSBs in one fine step, in eighths, used by FINE and wherever CAL finds no usable K |
 | 6 | ID | 0x4B |
 | 7 | STATE | sequencer state |
-| 8 | CARRY | M, the fine steps in one coarse step, used by every carry (1 to 16, reset 11) |
+| 8 | CARRY | a write sets M0 (1 to 16, reset 11), the ratio of acquisition's trial carry, and makes it the ratio in use; a read gives M in use, the fine steps in one coarse step used by every carry: M0 until state CARRY measures M, which then stays until the next acquisition or write |
+| 9 | K | read only: K in use, the fine TDC's LSBs in one fine step in eighths, measured in state CAL (K0 where CAL finds none or sets CAL_ERR) |
 
 The controller waits for a start write after reset. Writing start with CTRL.manual set loads the
 preset codes and enters tracking directly, which is how the loop bench starts from preset codes.
@@ -46,6 +47,23 @@ by the crossing handshake, about 3 reg_clk plus 3 controller cycles.
 
 A carry happens in tracking when the fine code sits at an end and the detector still asks for
 more delay (or less): CT moves by one and FT by M the other way, on the same controller edge.
+
+Acquisition after a start write, one controller cycle a state (architecture, operation table; the
+register STATE gives the number): WAIT_FB (1) until the first CLK_FB edge has passed its
+synchroniser, with FT resting at its middle code 8 and the coarse line in TDC mode; CTDC (2) arms
+the snapshot; on its last edge CT takes N, the whole coarse steps that the snapshot asks for, and
+INV its polarity, while LOAD (3) parks CLK_OUT; SETTLE (4) lasts until N/2 + 5 REF periods have
+passed since that edge (none to two cycles); RESIDUE (5) reads the fine TDC, r1 = count - 16 (a
+count of 0 or 32 moves FT to that end and reads again; a second one sets RANGE_ERR); on its last
+edge FT moves by 8 r1 / K0; FINE (6) lets it settle and raises fhold; CAL (7) reads r2 and takes
+K = 8 (r1 - r2) / (fine steps moved) where they are at least 3 (CAL_ERR and K0 outside K0/2 to
+2 K0); on its last edge a trial carry at M0 (CT +1 and FT -M0 from FT 8 or more, else the other
+way); CARRY (8) reads r3 and takes M = s (8 (r2 - r3) / K - moved) (CAL_ERR and M0 outside M0/2
+to 2 M0 or over 16), and on its last edge CT and FT take the code that r3 and M ask for; CORRECT
+(9) lets it settle, and TRACK (10) follows. Each division rounds to the nearest, halves away from
+zero; benches/tdcdecode.py holds the same arithmetic. In tests/rtl/tb_ctrl.sv (Icarus, a
+behavioural stand-in for line, tree, TDCs and detector) LOCK comes 12 to 13 controller cycles
+after the first CLK_FB edge over 72 phases at 400, 600 and 800 MHz.
 
 ## Seamless carry
 

@@ -555,3 +555,12 @@ picosecond differences. Fix: none yet; the bench keeps the register path and CLK
 whose ss_hot run is the one that CI has shown to hold. The held lock at ss_hot rests on that
 degraded CLK_FB; a bench tree that passes CLK_OUT's high phase at ss_hot with margin is the
 next step (design review B7, and clk_out_duty in signoff/pending).
+
+## okaskew, okaskew_tdc: the whole deck ran without a supply
+The first acquisition deck (the core instance with its snapshot and fine TDC) ran its 285 ns with
+every node near 0 V. ngspice of this machine drops a node named vdd from an instance line of 99
+nodes or more when the corner header defines `.param vdd`: a 100-node instance with a 1 kohm load
+from its vdd port drew no current in a two-line test deck, while the same load on a short instance
+drew 1.8 mA. The tracking deck passed vdd_ip from the top, so the loop bench never met it; inside
+the core, xtrack (117 nodes), xtdc (147) and the snapshot (166) were passed vdd. The parent
+subcircuits okaskew and okaskew_tdc now name their supply vpwr.

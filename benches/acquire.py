@@ -21,7 +21,7 @@ PERIOD = 1.0 / FREQ
 FRAME = 8 * PERIOD
 T_START = 25e-9             # CLK_IN starts once the start write is in (reg_clk 100 MHz)
 TMAX = 20e-12               # the loop bench's cap on the same blocks (datasheet, step halving)
-T_END = T_START + 26 * FRAME    # first CLK_FB edge within about 3 cycles, then 20 cycles
+T_END = T_START + 30 * FRAME    # the start write's transfer, then 20 cycles after the first CLK_FB edge
 STOP_AFTER_LOCK = 6e-9      # LOCK's rise then a few periods of tracking, for the phase error
 PROBES = ["m_state0", "m_state1", "m_state2", "m_state3"]
 
@@ -47,16 +47,25 @@ def main():
     fb_edges = lm.crossings(t, w["clk_fb"], level)
     if clk_edges.size < 10:
         raise deck.BenchError(f"CLK_CTL gave only {clk_edges.size} edges")
-    if fb_edges.size == 0:
-        raise deck.BenchError("CLK_FB never rose: the output was never released")
-    first_fb = fb_edges[0]
-    deck.progress(f"first CLK_FB edge at {first_fb * 1e9:.2f} ns; run ended at {t[-1] * 1e9:.2f} ns")
-
     released = lm.crossings(t, w["off"], level, False)
-    start = released[0] if released.size else clk_edges[0]
+    if released.size == 0:
+        raise deck.BenchError("off never fell: the controller never released CLK_OUT")
+    start = released[0]
+    # Before the release CLK_OUT may pass one pulse: the deck's operating point is solved with
+    # the controller's outputs at 0, so inv_mux starts with a leg enabled, and off (high from
+    # reset) parks it at CLK_IN's first edges. Acquisition is judged from the release.
+    early = lm.crossings(t, w["clk_out"], level)
+    early = early[early < start]
+    fb_after = fb_edges[fb_edges > start]
+    if fb_after.size == 0:
+        raise deck.BenchError(f"CLK_FB never rose after the release at {start * 1e9:.2f} ns")
+    first_fb = fb_after[0]
+    deck.progress(f"release at {start * 1e9:.2f} ns ({early.size} CLK_OUT edges before it); first CLK_FB "
+                  f"edge after it at {first_fb * 1e9:.2f} ns; run ended at {t[-1] * 1e9:.2f} ns")
+
     short = lm.short_phases(t, w["clk_out"], level, PERIOD, start=start)
     runts = lm.runts(t, w["clk_out"], 0.1 * vddx, 0.9 * vddx, start=start)
-    deck.progress(f"CLK_OUT from the release at {start * 1e9:.2f} ns: {short} short phases, {runts} runts")
+    deck.progress(f"CLK_OUT from the release: {short} short phases, {runts} runts")
 
     sample = clk_edges + 0.5 * FRAME
     sample = sample[sample < t[-1]]

@@ -12,7 +12,7 @@ FT_RESET = 8
 N_FDC = 32
 FDC_ZERO = 16            # ones at zero skew (half-range offset)
 K0 = 11                  # LSBs a fine step in eighths (CONFIG reset)
-M0 = 11                  # fine steps a coarse step (CARRY reset)
+M0 = 8                   # fine steps a coarse step (CARRY reset)
 
 
 class RangeError(ValueError):

@@ -69,7 +69,7 @@ module okaskew_ctrl (
             preset_fcode <= 5'd0;
             lock_count   <= 3'd2;
             k_default    <= 5'd11;
-            carry_ratio  <= 5'd11;
+            carry_ratio  <= 5'd8;
         end else if (command_valid) begin
             {auto_relock, hold, manual, preset_inv, preset_ccode, preset_fcode,
              lock_count, k_default} <= command[21:0];

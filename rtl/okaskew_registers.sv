@@ -73,7 +73,7 @@ module okaskew_registers #(
             preset_fcode    <= 5'd0;
             lock_count      <= 3'd2;
             k_default       <= 5'd11;
-            carry_ratio     <= 5'd11;
+            carry_ratio     <= 5'd8;
             start_flag      <= 1'b0;
             soft_reset_flag <= 1'b0;
             carry_flag      <= 1'b0;
@@ -114,7 +114,7 @@ module okaskew_registers #(
             status_ccode       <= 5'd0;
             status_fcode       <= 5'd0;
             status_lock_cycles <= 8'd0;
-            status_carry       <= 5'd11;
+            status_carry       <= 5'd8;
             status_k           <= 5'd11;
             lol_sticky         <= 1'b0;
             range_sticky       <= 1'b0;

@@ -475,7 +475,7 @@ module okaskew_sequencer (
             lol            <= 1'b0;
             fhold          <= 1'b0;
             lock_cycles    <= 8'd0;
-            carry_ratio    <= 5'd11;
+            carry_ratio    <= 5'd8;      // M0's reset: the line's coarse step over its fine step is 6.6 to 9.2
             k_ratio        <= 5'd11;
             settle_left    <= 2'd0;
             saturated_once <= 1'b0;

@@ -95,16 +95,20 @@ def test_fine_and_k():
 
 
 def test_trial_carry_and_m():
-    assert d.trial_carry(5, 12) == (6, 1, 1, -11)
-    assert d.trial_carry(5, 3) == (4, 14, -1, 11)
+    assert d.trial_carry(5, 12) == (6, 4, 1, -8)
+    assert d.trial_carry(5, 3) == (4, 11, -1, 8)
     assert d.trial_carry(27, 12) == (26, 16, -1, 4)    # at the top end: down
+    assert d.trial_carry(5, 12, m0=11) == (6, 1, 1, -11)
     # up: FT 12 -> 1 (moved -11); the coarse step added 12 fine steps, so r3 = r2 - 1 step
     k8 = 11
     r2 = 0
     r3 = -d.div(1 * k8, 8)      # one fine step late (about 1.4 LSB, rounded)
-    m, err = d.calibrate_m(r2, r3, k8, 1, -11)
+    m, err = d.calibrate_m(r2, r3, k8, 1, -11, m0=11)
     assert (m, err) == (12, False)
-    assert d.calibrate_m(0, 40, 11, 1, -11) == (11, True)
+    assert d.calibrate_m(0, 40, 11, 1, -11) == (8, True)
+    assert d.calibrate_m(r2, r3, k8, 1, -11, m0=7) == (12, False)
+    assert d.calibrate_m(r2, r3, k8, 1, -11, m0=5) == (5, True)   # over 2 M0
+    assert d.calibrate_m(r2, -d.div(6 * k8, 8), k8, 1, -11, m0=11) == (11, True)   # 17: over FT's range
 
 
 def test_correct():

@@ -36,7 +36,7 @@ CORNER` repeats it, and `signoff run` in CI runs every bench at tt, ss_hot and f
 | 5 | CONFIG | {K0[4:0], LOCK_N[2:0]}, reset 0x5A (K0 11, LOCK_N 2): K0 is the fine TDC's LSBs in one fine step, in eighths, used by FINE and wherever CAL finds no usable K |
 | 6 | ID | 0x4B |
 | 7 | STATE | sequencer state |
-| 8 | CARRY | a write sets M0 (1 to 16, reset 11), the ratio of acquisition's trial carry, and makes it the ratio in use; a read gives M in use, the fine steps in one coarse step used by every carry: M0 until state CARRY measures M, which then stays until the next acquisition or write |
+| 8 | CARRY | a write sets M0 (1 to 16, reset 8: the line's coarse step over its fine step is 6.6 to 9.2 over the corners, line and loop benches), the ratio of acquisition's trial carry, and makes it the ratio in use; a read gives M in use, the fine steps in one coarse step used by every carry: M0 until state CARRY measures M, which then stays until the next acquisition or write |
 | 9 | K | read only: K in use, the fine TDC's LSBs in one fine step in eighths, measured in state CAL (K0 where CAL finds none or sets CAL_ERR) |
 
 The controller waits for a start write after reset. Writing start with CTRL.manual set loads the

@@ -35,7 +35,7 @@ EDGE_PS = 30.0
 ARM_PS = 2000.37
 FIRST_STOP_PS = 2500.37
 LEAD_STEP_PS = 2.0
-LEAD_MAX_PS = 300.0        # the brief's +-260 ps misses the outer thresholds at ss_hot (15.5 x 17 ps)
+LEAD_MAX_PS = {"tt": 260.0, "ss_hot": 300.0, "ff_cold": 260.0}   # ss_hot: 15.5 LSB of 17.5 ps is past 260
 HOLD_PERIODS = 6           # arm low at the end: the bits must not move
 GRID_PS = 10.0             # the written waveforms' grid (bits are static, clocks interpolated)
 MC_HALF_WINDOW_PS = 30.0   # mismatch runs sweep only around the nominal zero and outer thresholds
@@ -84,7 +84,7 @@ def pwl(edges, vdd):
 
 def clock_node(bit):
     """The fast stage output that clocks the flop of fdc[bit]."""
-    return f"xtdc.af_o{bit - 15}" if bit >= 16 else f"xtdc.bf_o{16 - bit}"
+    return f"xtdc.ack{bit - 15}" if bit >= 16 else f"xtdc.bck{16 - bit}"
 
 
 def deck(corner, leads, tmax_ps, seed, name):
@@ -213,8 +213,8 @@ def summary(corner, res):
     return text, row
 
 
-def sweep_leads():
-    k = int(round(LEAD_MAX_PS / LEAD_STEP_PS))
+def sweep_leads(corner):
+    k = int(round(LEAD_MAX_PS[corner] / LEAD_STEP_PS))
     return [LEAD_STEP_PS * i for i in range(-k, k + 1)]
 
 
@@ -234,7 +234,7 @@ def main():
     failed = False
     nominal = {}
     with ThreadPoolExecutor(args.jobs) as pool:
-        futs = {c: pool.submit(run, c, sweep_leads(), args.tmax_ps, 0, args.tag) for c in corners}
+        futs = {c: pool.submit(run, c, sweep_leads(c), args.tmax_ps, 0, args.tag) for c in corners}
         for c in corners:
             text, row = summary(c, futs[c].result())
             print(text, flush=True)

@@ -555,3 +555,17 @@ picosecond differences. Fix: none yet; the bench keeps the register path and CLK
 whose ss_hot run is the one that CI has shown to hold. The held lock at ss_hot rests on that
 degraded CLK_FB; a bench tree that passes CLK_OUT's high phase at ss_hot with margin is the
 next step (design review B7, and clk_out_duty in signoff/pending).
+
+## fine_tdc: the flops' own loads and offset spoiled the 32-bit Vernier's thresholds
+Three faults of the first two-arm Vernier (sizing/fine_tdc_lsb.py sweeps, 2 ps lead steps).
+With the saff's d on the slow stage's output and db on its middle node, the flops of both arms
+read 1 until about 5 LSB past their thresholds (tt): the saff decides well after its clock
+crosses half supply, and the d/db crossing is half an inverter ahead of d. Near each threshold
+the slow edge was also slower than in a free-running chain, because a saff's input pair is a
+small capacitance until the flop is clocked and a large one after: at ss_hot the threshold
+spacing was 21 ps where the stage difference was 17.5, and the LSB spread over corners more than
+the fine step does. Fix: minimum buffers between every chain node and its flop, the clock's
+buffer in the fast stage matching the data buffers in the slow stage, and the remaining offset
+(2.6 to 2.7 LSB at all three corners) taken back with four more fine-line loads on the first
+slow stage, so it follows the LSB. The sweep decks also stopped with "timestep too small" at a
+source corner until the ideal start and stop sources got 50 ohm.

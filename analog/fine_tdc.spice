@@ -15,12 +15,11 @@
 * slow stage d = inv(mid) rises and db = inv(out) falls; in the fast stage ck = inv(mid) rises
 * and clocks the flop, and a dummy buffer loads out as db's buffer does. Every compared edge
 * is rising, and both chains carry the same buffers.
-* Threshold offset: the saff decides some 65 ps after its clock crosses half supply, so a flop
-* at stage k with equal stages reads 1 from lead > (k - 2.7) LSB (2.6 to 2.7 at tt, ss_hot and
-* ff_cold, from sweeps of the tdc without xx loads). Four more loads on the first slow stage
-* move that by 2 LSB to (k - 0.7) = (j + 0.3) LSB, close to (j + 0.5). They are the LSB's own
-* load, so they follow it over corners as a separate offset delay line would not; the arms are
-* mirrors, so the zero point is centred by symmetry.
+* Threshold offset: the saff decides well after its clock crosses half supply (some 35 to 55
+* ps, set by the saff and the minimum buffers, not by the stage), so with equal stages a flop at
+* stage k read 1 from lead > (k - 3.4) LSB at 1.18 um stages (tt; 3.5 at ff_cold). Seven more
+* loads on the first slow stage (3.5 LSB) put the thresholds back near (j + 0.5) LSB. They
+* are the LSB's own load; the arms are mirrors, so the zero point is centred by symmetry.
 *
 * arm: latched while each input is low (kit dlxtn_1, as in arm_gate), so only whole pulses
 * enter the chains; with arm low both entries stay low, no flop is clocked and fdc holds.
@@ -99,11 +98,14 @@ xpb_stop na_stop en_stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xh_stop_n hp na_stop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives two stage inputs with an edge like a stage's
 xh_stop_p hp na_stop vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nfet
 
-* arm A: slow chain from start, fast chain from stop; slow stage 1 with four more loads (the threshold offset)
-xxa1 as_m1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
-xxa2 as_m1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
-xxa3 as_o1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
-xxa4 as_o1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
+* arm A: slow chain from start, fast chain from stop; slow stage 1 with seven more loads (the threshold offset)
+xxa1 as_m1 vdd vss fine_tdc_load $ threshold offset
+xxa2 as_m1 vdd vss fine_tdc_load $ threshold offset
+xxa3 as_o1 vdd vss fine_tdc_load $ threshold offset
+xxa4 as_o1 vdd vss fine_tdc_load $ threshold offset
+xxa5 as_m1 vdd vss fine_tdc_load $ threshold offset
+xxa6 as_m1 vdd vss fine_tdc_load $ threshold offset
+xxa7 as_o1 vdd vss fine_tdc_load $ threshold offset
 xas1 hs as_m1 as_o1 ad1 adb1 vdd vss fine_tdc_slow
 xas2 as_o1 as_m2 as_o2 ad2 adb2 vdd vss fine_tdc_slow
 xas3 as_o2 as_m3 as_o3 ad3 adb3 vdd vss fine_tdc_slow
@@ -159,11 +161,14 @@ xqa13 ack14 ad14 adb14 fdc29 aqb13 vdd vss saff
 xqa14 ack15 ad15 adb15 fdc30 aqb14 vdd vss saff
 xqa15 ack16 ad16 adb16 fdc31 aqb15 vdd vss saff
 
-* arm B: slow chain from stop, fast chain from start; slow stage 1 with four more loads (the threshold offset)
-xxb1 bs_m1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
-xxb2 bs_m1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
-xxb3 bs_o1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
-xxb4 bs_o1 vdd vss fine_tdc_load $ threshold offset: with the flop's 2.7 LSB, thresholds at (j + 0.3) LSB
+* arm B: slow chain from stop, fast chain from start; slow stage 1 with seven more loads (the threshold offset)
+xxb1 bs_m1 vdd vss fine_tdc_load $ threshold offset
+xxb2 bs_m1 vdd vss fine_tdc_load $ threshold offset
+xxb3 bs_o1 vdd vss fine_tdc_load $ threshold offset
+xxb4 bs_o1 vdd vss fine_tdc_load $ threshold offset
+xxb5 bs_m1 vdd vss fine_tdc_load $ threshold offset
+xxb6 bs_m1 vdd vss fine_tdc_load $ threshold offset
+xxb7 bs_o1 vdd vss fine_tdc_load $ threshold offset
 xbs1 hp bs_m1 bs_o1 bd1 bdb1 vdd vss fine_tdc_slow
 xbs2 bs_o1 bs_m2 bs_o2 bd2 bdb2 vdd vss fine_tdc_slow
 xbs3 bs_o2 bs_m3 bs_o3 bd3 bdb3 vdd vss fine_tdc_slow

@@ -272,6 +272,7 @@ def main():
     ap.add_argument("--mc", type=int, default=0, help="mismatch seeds 1..N at tt after the corners")
     ap.add_argument("--mc-centres", default="", help="leads of fdc0, the zero and fdc31 (ps); default: this run's tt")
     ap.add_argument("--tag", default="")
+    ap.add_argument("--leads", default="", help="LO,HI: sweep only these leads (ps) at every corner")
     ap.add_argument("--halve", action="store_true", help="check the step cap against half of it (tt, near zero)")
     ap.add_argument("--reuse", action="store_true", help="analyse identical decks' finished runs again")
     args = ap.parse_args()
@@ -284,6 +285,10 @@ def main():
     kit_latch()
     failed = False
     pool = ThreadPoolExecutor(16)       # threads wait; ngspice runs are limited to MAX_SPICE
+    if args.leads:
+        lo, hi = (float(x) for x in args.leads.split(","))
+        for c in LEAD_RANGE_PS:
+            LEAD_RANGE_PS[c] = (lo, hi)
     futs = {c: pool.submit(run, c, sweep_leads(c), args.tmax_ps, 0, args.tag) for c in corners}
     cap_leads = [LEAD_STEP_PS * i for i in range(-4, 5)]
     caps = [pool.submit(run, "tt", cap_leads, t, 0, f"_cap{t:g}") for t in (args.tmax_ps, args.tmax_ps / 2)] \
@@ -314,7 +319,7 @@ def main():
         res["thresholds"] = mirror(th)
         text, row = summary(c, res)
         print(text, flush=True)
-        print(f"{c:8s} thresholds (ps): " + " ".join(f"{x:.0f}" for x in res["thresholds"]), flush=True)
+        print(f"{c:8s} thresholds (ps): " + " ".join("-" if x is None else f"{x:.0f}" for x in res["thresholds"]), flush=True)
         failed |= row is None or not row["inside"] or not row["mono"]
     if caps:
         full, half = caps[0].result(), caps[1].result()

@@ -39,7 +39,8 @@ LEAD_STEP_PS = 2.0
 # Lead range a corner. The nominal tdc is symmetric (arm B is arm A with start and stop
 # swapped), so the sweep covers arm A's thresholds and the two of arm B next to zero; arm B's
 # others are arm A's mirrored (fdc[15-j] at minus fdc[16+j]'s lead), and the two measured ones
-# check the mirror. Upper ends: 15.5 LSB plus 2 LSB. This halves the CPU of the brief's
+# check the mirror (an arm B bit measured at the sweep's first lead reads that first period,
+# which is not trusted). Upper ends: 15.5 LSB plus 2 LSB. This halves the CPU of the brief's
 # -260..+260 ps sweep, which took over an hour a corner.
 LEAD_RANGE_PS = {"tt": (-30.0, 230.0), "ss_hot": (-30.0, 300.0), "ff_cold": (-30.0, 190.0)}
 HOLD_PERIODS = 6           # arm low at the end: the bits must not move
@@ -47,7 +48,7 @@ MAX_SPICE = 3              # ngspice runs at once on this shared machine
 SLOT = threading.Lock()
 REUSE = False              # --reuse: analyse an identical deck's finished run again
 GRID_PS = 10.0             # the written waveforms' grid (bits are static, clocks interpolated)
-MC_HALF_WINDOW_PS = 16.0   # mismatch runs sweep only around the nominal zero and outer thresholds
+MC_HALF_WINDOW_PS = 14.0   # mismatch runs sweep only around the nominal zero and outer thresholds
 
 
 def header(corner):
@@ -259,9 +260,8 @@ def sweep_leads(corner):
 def mirror(th):
     """Arm B's thresholds outside the sweep from arm A's (nominal runs only)."""
     out = list(th)
-    for b in range(16):
-        if out[b] is None and th[31 - b] is not None:
-            out[b] = -th[31 - b]
+    for b in range(14):                # fdc14 and fdc15 stay measured: they check the mirror
+        out[b] = None if th[31 - b] is None else -th[31 - b]
     return out
 
 

@@ -1,4 +1,21 @@
 #!/usr/bin/env python3
+# Results (output of this script, 22 Dec 2026; analog/fine_tdc.spice of commit 2659a96, 1,442 kit
+# devices; 2 ps step cap, lead steps of 2 ps, one lead a period, 800 MHz, 30 ps edges):
+#
+#   corner   LSB ps  LSB/step  window      chain LSB  c15->16  c16->17  zero    max|DNL|  monotonic  CPU s
+#   tt       13.35   0.79      10.5-15.3   12.06      -3 ps    +5 ps    +1.0    0.80      yes        1462 + 421
+#   ss_hot   17.74   0.84      15.5-18.9   16.06      -7 ps    +9 ps    +1.0    0.80      yes        1621 + 418
+#   ff_cold  10.26   0.79      8.8-11.7     9.35      -3 ps    +3 ps     0.0    0.75      yes        1264 + 413
+#
+# LSB: mean threshold spacing (fdc31's threshold less fdc0's, over 31); LSB/step against the
+# fine step 17 / 21 / 13 ps; chain LSB: the spacing away from the middle. max|DNL| is at
+# fdc14->15 and fdc16->17 (24 ps at tt): each arm's first flop sits about 1 LSB below the
+# line through the others, the zero step itself is 0.6 to 0.9 LSB. The full sweeps (first
+# CPU figure) ran on commit a2fb2ee, which had four offset loads; the three added in 2659a96
+# move every arm A threshold but the first by the same amount (measured +20 / +26 / +14 ps on
+# fdc17 in the -40..+40 ps middle runs, second CPU figure), so the table shifts those sweeps'
+# arm A thresholds by it and takes fdc14..fdc17 from the middle runs; arm B is arm A's mirror
+# (fdc14, fdc15 measured: -27/-3, -39/-7, -21/-3 ps). Mismatch: see MISMATCH below.
 """fine_tdc: LSB, thresholds, DNL and monotonicity from a lead sweep, one ngspice deck a corner.
 
 Start (FBR) and stop (REF) are ideal 800 MHz PWL clocks with 30 ps edges; arm rises after the
@@ -107,10 +124,18 @@ def deck(corner, leads, tmax_ps, seed, name):
     tstop = stops[-1] + 3 * PERIOD_PS + 0.21
     bits = " ".join(f"fdc{b}" for b in range(32))
     clocks = " ".join(f"v({clock_node(b)})" for b in range(32))
-    lines = [f"* fine_tdc lead sweep, {corner}" + (f", mismatch seed {seed}" if seed else ""),
-             f".include {header(corner)}"]
+    hdr = header(corner)
     if seed:
-        lines += [".param MC_MM_SWITCH=1", f".option seed={seed}"]
+        # a later ".param MC_MM_SWITCH=1" left every seed the same (the arms stayed exact mirrors):
+        # the sample's header is a copy with the switch set and its own seed
+        text = open(hdr).read().replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+        if ".param MC_MM_SWITCH=1" not in text or f".option seed={seed}" not in text:
+            raise SystemExit("mismatch header: switch or seed line not found")
+        hdr = os.path.join(WORK, f"header_{corner}_seed{seed}.spice")
+        open(hdr, "w").write(text)
+    lines = [f"* fine_tdc lead sweep, {corner}" + (f", mismatch seed {seed}" if seed else ""),
+             f".include {hdr}"]
     lines += [f".include {kit_latch()}", f".include {ROOT}/analog/saff.spice",
               f".include {ROOT}/analog/fine_tdc.spice",
               ".options method=trap klu bypass=1",

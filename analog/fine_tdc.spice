@@ -20,6 +20,9 @@
 * stage k read 1 from lead > (k - 3.4) LSB at 1.18 um stages (tt; 3.5 at ff_cold). Seven more
 * loads on the first slow stage (3.5 LSB) put the thresholds back near (j + 0.5) LSB. They
 * are the LSB's own load; the arms are mirrors, so the zero point is centred by symmetry.
+* Open: the first flop of each arm sits on the loaded stage and reads about 1 LSB lower than
+* the line through the others (DNL 0.8 at fdc14->15 and fdc16->17, all corners); the offset
+* loads belong on a stage of their own before stage 1.
 *
 * arm: latched while each input is low (kit dlxtn_1, as in arm_gate), so only whole pulses
 * enter the chains; with arm low both entries stay low, no flop is clocked and fdc holds.

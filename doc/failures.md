@@ -567,5 +567,9 @@ spacing was 21 ps where the stage difference was 17.5, and the LSB spread over c
 the fine step does. Fix: minimum buffers between every chain node and its flop, the clock's
 buffer in the fast stage matching the data buffers in the slow stage, and the remaining offset
 (2.6 to 2.7 LSB at all three corners) taken back with four more fine-line loads on the first
-slow stage, so it follows the LSB. The sweep decks also stopped with "timestep too small" at a
-source corner until the ideal start and stop sources got 50 ohm.
+slow stage, so it follows the LSB. The offset in LSB grew to 3.4 to 3.5 when the stages were
+widened (it is set by the saff and the buffers, not by the stage), so seven loads were needed;
+on that loaded stage the first flop of each arm reads 1 LSB low against the others (DNL 0.8,
+not fixed: the loads belong on a stage of their own). The sweep decks also stopped with
+"timestep too small" at a source corner until the ideal start and stop sources got 50 ohm, and
+a ".param MC_MM_SWITCH=1" after the corner header left every mismatch seed the same.

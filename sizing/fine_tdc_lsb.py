@@ -15,7 +15,11 @@
 # move every arm A threshold but the first by the same amount (measured +20 / +26 / +14 ps on
 # fdc17 in the -40..+40 ps middle runs, second CPU figure), so the table shifts those sweeps'
 # arm A thresholds by it and takes fdc14..fdc17 from the middle runs; arm B is arm A's mirror
-# (fdc14, fdc15 measured: -27/-3, -39/-7, -21/-3 ps). Mismatch: see MISMATCH below.
+# (fdc14, fdc15 measured: -27/-3, -39/-7, -21/-3 ps).
+# MISMATCH, tt, seeds 1..3 (--mc 3, commit 3ae70f7, windows of +-14 ps, 498 to 545 s CPU each): zero -2.0, -2.0,
+# +1.0 ps; fdc0 at -209, -207, -209 ps; fdc31 at +209, +209, +197 ps: sigma 1.7 ps (zero), 1.2 ps
+# (fdc0), 6.9 ps (fdc31) from three seeds only. Not done: seeds 4 and 5; the step cap halving
+# (--halve; its one run fell where the earlier netlist had no threshold).
 """fine_tdc: LSB, thresholds, DNL and monotonicity from a lead sweep, one ngspice deck a corner.
 
 Start (FBR) and stop (REF) are ideal 800 MHz PWL clocks with 30 ps edges; arm rises after the
@@ -126,7 +130,7 @@ def deck(corner, leads, tmax_ps, seed, name):
     clocks = " ".join(f"v({clock_node(b)})" for b in range(32))
     hdr = header(corner)
     if seed:
-        # a later ".param MC_MM_SWITCH=1" left every seed the same (the arms stayed exact mirrors):
+        # the header's own ".option seed=1" won over a later one (every seed gave seed 1's figures):
         # the sample's header is a copy with the switch set and its own seed
         text = open(hdr).read().replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
         text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)

@@ -572,4 +572,5 @@ widened (it is set by the saff and the buffers, not by the stage), so seven load
 on that loaded stage the first flop of each arm reads 1 LSB low against the others (DNL 0.8,
 not fixed: the loads belong on a stage of their own). The sweep decks also stopped with
 "timestep too small" at a source corner until the ideal start and stop sources got 50 ohm, and
-a ".param MC_MM_SWITCH=1" after the corner header left every mismatch seed the same.
+a sample's ".option seed=N" after the corner header lost to the header's own seed=1, so every
+mismatch seed gave the same figures (the header copy now carries the seed).

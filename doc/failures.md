@@ -564,3 +564,22 @@ from its vdd port drew no current in a two-line test deck, while the same load o
 drew 1.8 mA. The tracking deck passed vdd_ip from the top, so the loop bench never met it; inside
 the core, xtrack (117 nodes), xtdc (147) and the snapshot (166) were passed vdd. The parent
 subcircuits okaskew and okaskew_tdc now name their supply vpwr.
+
+## fine_tdc: the flops' own loads and offset spoiled the 32-bit Vernier's thresholds
+Three faults of the first two-arm Vernier (sizing/fine_tdc_lsb.py sweeps, 2 ps lead steps).
+With the saff's d on the slow stage's output and db on its middle node, the flops of both arms
+read 1 until about 5 LSB past their thresholds (tt): the saff decides well after its clock
+crosses half supply, and the d/db crossing is half an inverter ahead of d. Near each threshold
+the slow edge was also slower than in a free-running chain, because a saff's input pair is a
+small capacitance until the flop is clocked and a large one after: at ss_hot the threshold
+spacing was 21 ps where the stage difference was 17.5, and the LSB spread over corners more than
+the fine step does. Fix: minimum buffers between every chain node and its flop, the clock's
+buffer in the fast stage matching the data buffers in the slow stage, and the remaining offset
+(2.6 to 2.7 LSB at all three corners) taken back with four more fine-line loads on the first
+slow stage, so it follows the LSB. The offset in LSB grew to 3.4 to 3.5 when the stages were
+widened (it is set by the saff and the buffers, not by the stage), so seven loads were needed;
+on that loaded stage the first flop of each arm reads 1 LSB low against the others (DNL 0.8,
+not fixed: the loads belong on a stage of their own). The sweep decks also stopped with
+"timestep too small" at a source corner until the ideal start and stop sources got 50 ohm, and
+a sample's ".option seed=N" after the corner header lost to the header's own seed=1, so every
+mismatch seed gave the same figures (the header copy now carries the seed).

@@ -47,7 +47,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 OPTIONS = ".options method=trap klu bypass=1"
 # Largest time step of each deck: halving it moves no figure by a tenth of its margin (0.1 fine
 # step). Check at tt nominal: see the comment at MAX_STEP_NOTE.
-MAX_STEP_PS = float(os.environ.get("TDC_MAX_STEP_PS", "10"))
+MAX_STEP_PS = float(os.environ.get("TDC_MAX_STEP_PS", "20"))
 MAX_STEP_NOTE = "not yet checked"
 
 # snapshot: periods a delay is held; q is read after the last REF edge of each
@@ -59,7 +59,14 @@ READ_PHASE = 0.75               # of a period after the source edge that clocked
 CHANGE_PHASE = 0.6
 SKIP_PERIODS = 1.3
 EDGES_TAKEN = 2
+# inv_mux changes legs through OFF by handshake: its output rested for about three periods at tt
+INV_PERIODS = 3
 SETTLE_PS = 1.0                 # the taken edges of a held code must agree within this
+# Upper estimates of the base code's delay (REF to inv_mux's output at CT 0, FT 8) and of a coarse
+# step, for the line runs' segment lengths and the pairing of edges (a quarter period either way)
+BASE_GUESS_PS = {"tt": 850.0, "ss_hot": 1150.0, "ff_cold": 700.0}
+COARSE_GUESS_PS = {"tt": 115.0, "ss_hot": 170.0, "ff_cold": 80.0}
+FINE_GUESS_PS = 10.0
 # Vernier: periods a reading is held
 VERNIER_PERIODS = 3
 
@@ -318,3 +325,298 @@ def snapshot_run(e, delays):
             bits.append(1 if value > vdd / 2 else 0)
         result.append(bits)
     return result
+
+
+# ---------------------------------------------------------------- 2. line runs
+
+def line_plan(codes, base_ps):
+    """Segments of a line run from codes [(ct, ft, inv, added ps)] in the given order: each
+    (ct, ft, inv, expected delay, change time, first taken input edge index, end time), in ps,
+    the expected delay base_ps + added.
+
+    Codes change CHANGE_PHASE into a period; an edge is taken from SKIP_PERIODS after the change
+    plus half a period for each coarse cell the select chain has to open (two cells a period)."""
+    T = PERIOD_PS
+    plan, previous_ct, previous_inv = [], 0, 0
+    when = START_PS + (1 + CHANGE_PHASE) * T       # the first code is in force from the start
+    for index, (ct, ft, inv, added) in enumerate(codes):
+        expected = base_ps + added
+        opening = max(0, ct - previous_ct) / 2 if index else 0.0
+        if inv != previous_inv:
+            opening += INV_PERIODS
+        first = int(np.ceil((when + (SKIP_PERIODS + opening) * T - START_PS) / T))
+        last = first + EDGES_TAKEN - 1
+        end = START_PS + last * T + (T / 2 if inv else 0.0) + expected + T / 3
+        end = START_PS + (np.ceil((end - START_PS) / T - CHANGE_PHASE) + CHANGE_PHASE) * T
+        plan.append((ct, ft, inv, expected, when, first, end))
+        when, previous_ct, previous_inv = end, ct, inv
+    return plan
+
+
+def line_run(e, name, codes):
+    """Delay from the line's input (REF) to inv_mux's output at each code of codes
+    [(ct, ft, inv, added ps)], the first CT 0, FT 8, INV 0 (the base): from a rising input edge for
+    INV 0 and a falling one for INV 1 to the output's rise. added is the expected delay over the
+    base, which pairs each input edge with its output edge (within a quarter period). Returns
+    the delays less the base's, in ps, and the base."""
+    if tuple(codes[0][:3]) != (0, 8, 0):
+        raise BenchError("a line run starts at its base code")
+    vdd, T = e["vdd"], PERIOD_PS
+    plan = line_plan(codes, BASE_GUESS_PS.get(e["corner"], max(BASE_GUESS_PS.values())))
+    stop = plan[-1][6]
+    count = int((stop - START_PS) / T) + 2
+    rises = [START_PS + k * T for k in range(count)]
+    times = [0.0] + [segment[4] for segment in plan[1:]]
+    taps = " ".join(f"tap{k}" for k in range(N_TAP))
+    lines = head(e, f"line run {name}")
+    lines += [f"Vclk_in clk_in_src 0 {pwl_text(clock_pwl(rises, T, vdd))}"]
+    lines += pads([("clk_in", "ref_in")])
+    lines += [
+        "xref_gate ref_in vp ref vp 0 arm_gate",
+        "Cw_ref ref 0 10f", "Cw_ref_in ref_in 0 4f",
+        "Cref_rest ref 0 20f $ estimate: divider, detector, fine TDC stop",
+        "* lines as okaskew_track joins them: TDC mode off, fb parked, hold low (latches open)",
+        "xline ref cout 0 " + " ".join(f"ct{i}" for i in range(N_CT)) + f" 0 {taps} mark vp 0 coarse_line",
+        "xfine cout fout " + " ".join(f"ft{i}" for i in range(N_FT)) + " 0 mark vp 0 fine_line",
+        "xmux fout inv 0 y vp 0 inv_mux",
+        "Cw_cout cout 0 1f", "Cw_mark mark 0 1f", "Cw_fout fout 0 1f",
+        "Cy y 0 7f $ out_buf's input and wire",
+        "* a snapshot saff input and its wire on each tap",
+    ]
+    lines += [f"xtapload{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3" for k in range(N_TAP)]
+    for i in range(N_CT):
+        levels = [1 if segment[0] > i else 0 for segment in plan]
+        lines.append(f"Vct{i} ct{i} 0 {pwl_text(levels_pwl(levels, times, vdd))}")
+    for i in range(N_FT):
+        levels = [1 if segment[1] > i else 0 for segment in plan]
+        lines.append(f"Vft{i} ft{i} 0 {pwl_text(levels_pwl(levels, times, vdd))}")
+    lines.append(f"Vinv inv 0 {pwl_text(levels_pwl([segment[2] for segment in plan], times, vdd))}")
+    lines += tail(stop, ["ref", "y"], f"{name}.txt")
+    data = run(e, name, "\n".join(lines) + "\n", f"{name}.txt")
+    t = data["time"] * 1e12
+    out = edges.crossings(t, data["v(y)"], vdd / 2, rising=True)
+    delays, base = [], None
+    for ct, ft, inv, _, _, first, end in plan:
+        starts = edges.crossings(t, data["v(ref)"], vdd / 2, rising=not inv)
+        nominal = START_PS + first * T + (T / 2 if inv else 0.0)
+        taken = [s for s in starts if s >= nominal - T / 4][:EDGES_TAKEN]
+        if len(taken) < EDGES_TAKEN:
+            raise BenchError(f"{name}: too few input edges at CT {ct} FT {ft} INV {inv}")
+        if base is None:
+            found = np.array([out[out > s][0] - s if np.any(out > s) else np.inf for s in taken])
+            if not np.all(found < T):
+                raise BenchError(f"{name}: the base code's delay is not under a period")
+        else:
+            found = paired_delay(taken, out, base + codes[len(delays)][3], T)
+        if taken[-1] + found[-1] > end:
+            raise BenchError(f"{name}: CT {ct} FT {ft} INV {inv}: the last edge leaves after its segment")
+        if np.ptp(found) > SETTLE_PS:
+            raise BenchError(f"{name}: CT {ct} FT {ft} INV {inv}: delays {found} not settled")
+        if base is None:
+            base = float(np.mean(found))
+        delays.append(float(np.mean(found)) - base)
+    return delays, base
+
+
+# ---------------------------------------------------------------- 3. Vernier runs
+
+def fdc_width(e):
+    """Number of fdc ports of fine_tdc in the netlist."""
+    text = open(e["SIGNOFF_NETLIST"]).read()
+    match = re.search(r"^\s*\.subckt\s+fine_tdc\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not match:
+        raise BenchError("fine_tdc not in the netlist")
+    ports = match.group(1).replace("\n+", " ").split()
+    return sum(1 for p in ports if re.fullmatch(r"fdc\d+", p, re.I))
+
+
+def vernier_run(e, name, cases):
+    """fdc bits of the fine TDC for each case (CLK_FB source shift in ps, FT of the FB path's fine
+    line): one segment each. REF: CLK_IN's source through a twin fine line held at FT 8, rx and arm
+    gate; FBR: CLK_FB's source shifted, through the fine line at FT, rx and arm gate."""
+    vdd, T = e["vdd"], PERIOD_PS
+    width = fdc_width(e)
+    if width != dec.N_FDC:
+        raise BenchError(f"fine_tdc has {width} outputs; the reading takes {dec.N_FDC}")
+    count = 1 + VERNIER_PERIODS * len(cases)
+    rises = [START_PS + k * T for k in range(count)]
+    shifts = [cases[0][0]] + [shift for shift, _ in cases for _ in range(VERNIER_PERIODS)]
+    fb_rises = [r + s for r, s in zip(rises, shifts)]
+    reads = [rises[VERNIER_PERIODS * (i + 1)] + READ_PHASE * T for i in range(len(cases))]
+    changes = [0.0] + [rises[1 + VERNIER_PERIODS * i] - T / 2 for i in range(1, len(cases))]
+    stop = reads[-1] + 10.0
+    fdc = " ".join(f"fdc{i}" for i in range(width))
+    lines = head(e, f"Vernier run {name}")
+    lines += [f"Vclk_in clk_in_src 0 {pwl_text(clock_pwl(rises, T, vdd))}",
+              f"Vclk_fb clk_fb_src 0 {pwl_text(clock_pwl(fb_rises, T, vdd))}",
+              "Rclk_in clk_in_src clk_in 50", "Rclk_fb clk_fb_src clk_fb 50",
+              "* the fine line in the FB path, and its twin at FT 8 in CLK_IN's",
+              "xfine_fb clk_fb fb_pin " + " ".join(f"ft{i}" for i in range(N_FT)) + " 0 0 vp 0 fine_line",
+              "xfine_in clk_in in_pin " + " ".join(["vp"] * 8 + ["0"] * 8) + " 0 0 vp 0 fine_line",
+              "xrx_in in_pin ref_in vp 0 rx", "xrx_fb fb_pin fb_in vp 0 rx"]
+    lines += ref_fbr()
+    lines += [f"xtdc fbr ref vp {fdc} vp 0 fine_tdc"]
+    for i in range(N_FT):
+        levels = [1 if ft > i else 0 for _, ft in cases]
+        lines.append(f"Vft{i} ft{i} 0 {pwl_text(levels_pwl(levels, changes, vdd))}")
+    lines += tail(stop, [f"fdc{i}" for i in range(width)], f"{name}.txt")
+    data = run(e, name, "\n".join(lines) + "\n", f"{name}.txt")
+    t = data["time"] * 1e12
+    result = []
+    for when in reads:
+        index = int(np.searchsorted(t, when))
+        bits = []
+        for i in range(width):
+            value = data[f"v(fdc{i})"][index]
+            if abs(value - vdd / 2) < 0.3 * vdd:
+                raise BenchError(f"{name}: fdc{i} at {value:.3f} V at {when:.0f} ps: not resolved")
+            bits.append(1 if value > vdd / 2 else 0)
+        result.append(bits)
+    return result
+
+
+# ---------------------------------------------------------------- the reading and its error
+
+def wrap(value, period=PERIOD_PS):
+    """value taken into [-T/2, T/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+class Delay:
+    """One known delay through the reading: codes, counts and the line's delays."""
+
+    def __init__(self, known):
+        self.known = known
+        self.n = self.inv = None
+        self.range_error = None
+        self.codes = {}          # (ct, ft) -> added delay over the base, ps (this delay's INV)
+
+    @property
+    def needed(self):
+        return (self.known + (PERIOD_PS / 2 if self.inv else 0.0)) % PERIOD_PS
+
+
+def main():
+    started = os.times()
+    try:
+        e = environment()
+        e["dir"].mkdir(parents=True, exist_ok=True)
+        prepare(e)
+        T = PERIOD_PS
+        progress(f"corner {e['corner']}, seed {e['seed'] or 'none (nominal)'}, vdd {e['vdd']}, "
+                 f"maximum step {MAX_STEP_PS} ps")
+        coarse_guess = COARSE_GUESS_PS.get(e["corner"], max(COARSE_GUESS_PS.values()))
+        cases = [Delay(known) for known in DELAYS_PS]
+
+        # 1. snapshot: N and INV
+        for case, q in zip(cases, snapshot_run(e, DELAYS_PS)):
+            try:
+                case.n, case.inv = dec.decode_snapshot(q)
+            except dec.RangeError as error:
+                case.range_error = f"snapshot: {error}"
+                case.n, case.inv = 0, 0
+            progress(f"{case.known:.0f} ps: q {''.join(map(str, q))} -> N {case.n}, INV {case.inv}, "
+                     f"needed {case.needed:.0f} ps")
+
+        # 2. line run: fine step at CT 0, N - 1, N, N + 1 at FT 8 for each delay
+        codes = [(0, 8, 0, 0.0), (0, 0, 0, -8 * FINE_GUESS_PS), (0, 16, 0, 8 * FINE_GUESS_PS)]
+        wanted = sorted({(ct, case.inv) for case in cases for ct in (case.n - 1, case.n, case.n + 1)
+                         if 0 <= ct <= dec.CT_MAX})
+        guess = {case.inv: case for case in cases}
+        for ct, inv in wanted:
+            near = min((c for c in cases if c.inv == inv), key=lambda c: abs(c.n - ct))
+            codes.append((ct, 8, inv, near.needed + (ct - near.n) * coarse_guess))
+        added, base = line_run(e, "line1", codes)
+        fine_step = (added[2] - added[1]) / dec.FT_MAX
+        if not 0 < fine_step < 50:
+            raise BenchError(f"fine step {fine_step:.2f} ps")
+        table = {(ct, ft, inv): a for (ct, ft, inv, _), a in zip(codes, added)}
+        progress(f"line1: base {base:.1f} ps, fine step {fine_step:.3f} ps; added "
+                 + ", ".join(f"CT {ct} INV {inv}: {table[(ct, 8, inv)]:.1f}" for ct, inv in wanted))
+        steps = []
+        for case in cases:
+            lower = table.get((case.n - 1, 8, case.inv))
+            upper = table.get((case.n + 1, 8, case.inv))
+            low_ct = case.n - 1 if lower is not None else case.n
+            high_ct = case.n + 1 if upper is not None else case.n
+            steps.append((table[(high_ct, 8, case.inv)] - table[(low_ct, 8, case.inv)]) / (high_ct - low_ct))
+        coarse_step = float(np.mean(steps))
+
+        # 3. Vernier runs
+        def shift(case, ct):
+            return wrap(table[(ct, 8, case.inv)] - case.needed)
+
+        live = [c for c in cases if c.range_error is None]
+        for case in live:
+            case.ft_base = dec.FT_RESET
+        counts = vernier_run(e, "r1", [(shift(c, c.n), c.ft_base) for c in live]) if live else []
+        again = []
+        for case, bits in zip(live, counts):
+            case.c1 = dec.count(bits)
+            moved = dec.residue_move(case.c1)
+            if moved is not None:
+                case.ft_base = moved
+                again.append(case)
+        if again:
+            progress("saturated r1 for " + ", ".join(f"{c.known:.0f} ps (c {c.c1})" for c in again)
+                     + ": FT moved, read once more")
+            for case, bits in zip(again, vernier_run(e, "r1b", [(shift(c, c.n), c.ft_base) for c in again])):
+                case.c1 = dec.count(bits)
+                if dec.saturated(case.c1):
+                    case.range_error = f"r1 saturated twice (c {case.c1})"
+        live = [c for c in live if c.range_error is None]
+        for case in live:
+            case.r1 = dec.signed(case.c1)
+            case.ft2, case.moved1 = dec.fine(case.ft_base, case.r1)
+        counts = vernier_run(e, "r2", [(shift(c, c.n), c.ft2) for c in live]) if live else []
+        for case, bits in zip(live, counts):
+            case.r2 = dec.signed(dec.count(bits))
+            case.k8, case.k_err = dec.calibrate_k(case.r1, case.r2, case.moved1)
+            case.ct_t, case.ft_t, case.s, case.moved2 = dec.trial_carry(case.n, case.ft2)
+        counts = vernier_run(e, "r3", [(shift(c, c.ct_t), c.ft_t) for c in live]) if live else []
+        for case, bits in zip(live, counts):
+            case.r3 = dec.signed(dec.count(bits))
+            case.m, case.m_err = dec.calibrate_m(case.r2, case.r3, case.k8, case.s, case.moved2)
+            case.final = dec.correct(case.ct_t, case.ft_t, case.r3, case.k8, case.m)
+            progress(f"{case.known:.0f} ps: r1 {case.r1} (FT {case.ft_base}) r2 {case.r2} (FT {case.ft2}) "
+                     f"K8 {case.k8}{' CAL_ERR' if case.k_err else ''}, trial CT {case.ct_t} FT {case.ft_t}: "
+                     f"r3 {case.r3}, M {case.m}{' CAL_ERR' if case.m_err else ''} -> CT {case.final[0]} "
+                     f"FT {case.final[1]}")
+        for case in cases:
+            if case.range_error is not None:
+                # RANGE_ERR: the codes in force stay; their error is what the bench reports
+                case.final = (case.n, getattr(case, "ft_base", dec.FT_RESET))
+                progress(f"{case.known:.0f} ps: RANGE_ERR ({case.range_error}); codes CT {case.final[0]} "
+                         f"FT {case.final[1]} stay")
+
+        # 4. the final codes on the line
+        codes = [(0, 8, 0, 0.0)] + sorted(
+            {(c.final[0], c.final[1], c.inv, c.needed) for c in cases}, key=lambda code: (code[2], code[0]))
+        added, _ = line_run(e, "line2", codes)
+        final = {code[:3]: a for code, a in zip(codes, added)}
+        errors = []
+        for case in cases:
+            error = wrap(final[(case.final[0], case.final[1], case.inv)] - case.needed) / fine_step
+            errors.append(error)
+            progress(f"{case.known:.0f} ps: needed {case.needed:.1f} ps, set "
+                     f"{final[(case.final[0], case.final[1], case.inv)]:.1f} ps: error {error:+.3f} fine steps")
+        moved = sum(abs(c.moved1) for c in live if c.moved1 and c.r1 != c.r2)
+        lsbs = sum(abs(c.r1 - c.r2) for c in live if c.moved1 and c.r1 != c.r2)
+        if not moved or not lsbs:
+            raise BenchError("no reading moved the fine line: the LSB is not measured")
+        lsb = moved * fine_step / lsbs
+    except (BenchError, edges.EdgeError, ValueError, OSError) as error:
+        progress(f"FAILED: {error}")
+        sys.exit(1)
+    print(f"error_fine_steps = {max(abs(x) for x in errors):.4f}")
+    print(f"lsb_ps = {lsb:.3f}")
+    print(f"fine_step_ps = {fine_step:.3f}")
+    print(f"coarse_step_ps = {coarse_step:.3f}")
+    used = os.times()
+    progress("CPU by run: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in CPU)
+             + f"; in all {sum(cpu for _, cpu in CPU):.1f} s of ngspice, "
+             f"{used.user - started.user + used.system - started.system:.1f} s of Python")
+
+
+if __name__ == "__main__":
+    main()

@@ -114,6 +114,19 @@ def clock_pwl(rises, period, vdd, edge=EDGE_PS):
     return points
 
 
+def arm_pwl(captures, period, vdd, edge=30.0):
+    """arm: it moves 0.45 period after a source edge, while ref_in is high and the gate's latch is
+    shut (rx takes 0.1 to 0.4 ns): up after the edge before each capture edge, down after the
+    capture edge, so that one REF edge a capture passes the gate."""
+    points = [(0.0, 0.0)]
+    for capture in captures:
+        rise, fall = capture - 0.55 * period, capture + 0.45 * period
+        if rise < points[-1][0] + edge:
+            raise ValueError("captures closer than a period")
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    return points
+
+
 def pwl_text(points):
     return "pwl(" + " ".join(f"{t:.3f}p {v:.4g}" for t, v in points) + ")"
 
@@ -292,7 +305,8 @@ def snapshot_run(e, delays):
     rises = [START_PS + k * T for k in range(count)]
     lead = [delays[0]] * SNAP_LEAD_PERIODS + [d for d in delays for _ in range(SNAP_PERIODS)]
     fb_rises = [r - d for r, d in zip(rises, lead)]
-    reads = [rises[SNAP_LEAD_PERIODS + SNAP_PERIODS * (i + 1) - 1] + READ_PHASE * T for i in range(len(delays))]
+    captures = [rises[SNAP_LEAD_PERIODS + SNAP_PERIODS * (i + 1) - 1] for i in range(len(delays))]
+    reads = [capture + READ_PHASE * T for capture in captures]
     stop = reads[-1] + 10.0
     taps = " ".join(f"tap{k}" for k in range(N_TAP))
     qs = [f"q{k}" if q_from_flop(k) else f"nq{k}" for k in range(N_TAP)]
@@ -307,8 +321,10 @@ def snapshot_run(e, delays):
         "xline ref cout fbr " + " ".join(["0"] * N_CT) + f" vp {taps} mark vp 0 coarse_line",
         "Ccout cout 0 5f $ fine_line input and wire",
         "Cmark mark 0 5f $ fine_line's carry enable and wire",
-        "* snapshot, clocked by its armed gate on ref_in (arm held high: every REF edge samples)",
-        f"xsnap ref_in vp {taps} " + " ".join(qs) + " " + " ".join(qbs) + " vp 0 snapshot",
+        "* snapshot, clocked by its armed gate on ref_in: armed for the last REF edge of each",
+        "* segment only, as the controller arms it for one edge (the flops rest between)",
+        f"xsnap ref_in arm_c {taps} " + " ".join(qs) + " " + " ".join(qbs) + " vp 0 snapshot",
+        f"Varm arm_c 0 {pwl_text(arm_pwl(captures, T, vdd))}",
     ]
     saved = [f"q{k}" for k in range(N_TAP)]
     lines += tail(stop, saved, "snap.txt")
@@ -520,9 +536,9 @@ def main():
 
         # 2. line run: fine step at CT 0, N - 1, N, N + 1 at FT 8 for each delay
         codes = [(0, 8, 0, 0.0), (0, 0, 0, -8 * FINE_GUESS_PS), (0, 16, 0, 8 * FINE_GUESS_PS)]
+        # by INV, then CT upwards: inv_mux changes legs once, and the line opens a cell or two a time
         wanted = sorted({(ct, case.inv) for case in cases for ct in (case.n - 1, case.n, case.n + 1)
-                         if 0 <= ct <= dec.CT_MAX})
-        guess = {case.inv: case for case in cases}
+                         if 0 <= ct <= dec.CT_MAX}, key=lambda code: (code[1], code[0]))
         for ct, inv in wanted:
             near = min((c for c in cases if c.inv == inv), key=lambda c: abs(c.n - ct))
             codes.append((ct, 8, inv, near.needed + (ct - near.n) * coarse_guess))

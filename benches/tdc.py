@@ -18,9 +18,9 @@ coarse_step_ps; exits non-zero on any failed run or unread value.
 """
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -67,8 +67,13 @@ SETTLE_PS = 1.0                 # the taken edges of a held code must agree with
 BASE_GUESS_PS = {"tt": 850.0, "ss_hot": 1150.0, "ff_cold": 700.0}
 COARSE_GUESS_PS = {"tt": 115.0, "ss_hot": 170.0, "ff_cold": 80.0}
 FINE_GUESS_PS = 10.0
-# Vernier: periods a reading is held
+# Vernier: periods a case is held. The first FB edge of a case reads apart from the next ones (the
+# fine line's new code and the chains' last edges; 3 LSB at tt); its later edges agree.
 VERNIER_PERIODS = 3
+# fdc is read this long after the last source edge of a case: the flops of the last stages decide up
+# to about 0.8 period after it at tt (REF's rx and gate, then the stop chain); before the next REF edge
+# reaches the first flop, each flop holds the last or the next-to-last edge of the case
+VERNIER_READ = 1.1
 
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)|singular|timestep too small|simulation interrupted", re.I | re.M)
 
@@ -110,19 +115,6 @@ def clock_pwl(rises, period, vdd, edge=EDGE_PS):
         fall = rise + period / 2
         if rise < points[-1][0] + 1.0:
             raise ValueError(f"edge at {rise:.1f} ps overlaps the previous one")
-        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
-    return points
-
-
-def arm_pwl(captures, period, vdd, edge=30.0):
-    """arm: it moves 0.45 period after a source edge, while ref_in is high and the gate's latch is
-    shut (rx takes 0.1 to 0.4 ns): up after the edge before each capture edge, down after the
-    capture edge, so that one REF edge a capture passes the gate."""
-    points = [(0.0, 0.0)]
-    for capture in captures:
-        rise, fall = capture - 0.55 * period, capture + 0.45 * period
-        if rise < points[-1][0] + edge:
-            raise ValueError("captures closer than a period")
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return points
 
@@ -222,19 +214,19 @@ def run(e, name, deck, table):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["nice", "-n", "5", "ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        process = subprocess.Popen(["nice", "-n", "5", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     CPU.append((name, cpu))
     progress(f"run {name}: {cpu:.1f} s CPU")
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = SPICE_ERROR.search(text)
-    if result.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice {name} failed (exit {result.returncode}"
+        raise BenchError(f"ngspice {name} failed (exit {process.returncode}"
                          f"{', ' + bad.group(0).strip() if bad else ''}):\n{tail}")
     path = folder / table
     if not path.exists():
@@ -321,10 +313,9 @@ def snapshot_run(e, delays):
         "xline ref cout fbr " + " ".join(["0"] * N_CT) + f" vp {taps} mark vp 0 coarse_line",
         "Ccout cout 0 5f $ fine_line input and wire",
         "Cmark mark 0 5f $ fine_line's carry enable and wire",
-        "* snapshot, clocked by its armed gate on ref_in: armed for the last REF edge of each",
-        "* segment only, as the controller arms it for one edge (the flops rest between)",
-        f"xsnap ref_in arm_c {taps} " + " ".join(qs) + " " + " ".join(qbs) + " vp 0 snapshot",
-        f"Varm arm_c 0 {pwl_text(arm_pwl(captures, T, vdd))}",
+        "* snapshot, clocked by its armed gate on ref_in, arm held high: every REF edge samples",
+        "* and the last one of each segment is read (arming one edge a segment saved no CPU)",
+        f"xsnap ref_in vp {taps} " + " ".join(qs) + " " + " ".join(qbs) + " vp 0 snapshot",
     ]
     saved = [f"q{k}" for k in range(N_TAP)]
     lines += tail(stop, saved, "snap.txt")
@@ -454,12 +445,14 @@ def vernier_run(e, name, cases):
     width = fdc_width(e)
     if width != dec.N_FDC:
         raise BenchError(f"fine_tdc has {width} outputs; the reading takes {dec.N_FDC}")
-    count = 1 + VERNIER_PERIODS * len(cases)
+    count = 2 + VERNIER_PERIODS * len(cases)
     rises = [START_PS + k * T for k in range(count)]
     shifts = [cases[0][0]] + [shift for shift, _ in cases for _ in range(VERNIER_PERIODS)]
     fb_rises = [r + s for r, s in zip(rises, shifts)]
-    reads = [rises[VERNIER_PERIODS * (i + 1)] + READ_PHASE * T for i in range(len(cases))]
-    changes = [0.0] + [rises[1 + VERNIER_PERIODS * i] - T / 2 for i in range(1, len(cases))]
+    reads = [rises[VERNIER_PERIODS * (i + 1)] + VERNIER_READ * T for i in range(len(cases))]
+    # FT changes after the previous case's read, 0.2 period before its first REF edge; with
+    # shifts within a quarter period, the case's last FB edge and all its flops see the new code
+    changes = [0.0] + [rises[1 + VERNIER_PERIODS * i] - 0.2 * T for i in range(1, len(cases))]
     stop = reads[-1] + 10.0
     fdc = " ".join(f"fdc{i}" for i in range(width))
     lines = head(e, f"Vernier run {name}")
@@ -534,38 +527,29 @@ def main():
             progress(f"{case.known:.0f} ps: q {''.join(map(str, q))} -> N {case.n}, INV {case.inv}, "
                      f"needed {case.needed:.0f} ps")
 
-        # 2. line run: fine step at CT 0, N - 1, N, N + 1 at FT 8 for each delay
-        codes = [(0, 8, 0, 0.0), (0, 0, 0, -8 * FINE_GUESS_PS), (0, 16, 0, 8 * FINE_GUESS_PS)]
-        # by INV, then CT upwards: inv_mux changes legs once, and the line opens a cell or two a time
-        wanted = sorted({(ct, case.inv) for case in cases for ct in (case.n - 1, case.n, case.n + 1)
-                         if 0 <= ct <= dec.CT_MAX}, key=lambda code: (code[1], code[0]))
-        for ct, inv in wanted:
-            near = min((c for c in cases if c.inv == inv), key=lambda c: abs(c.n - ct))
-            codes.append((ct, 8, inv, near.needed + (ct - near.n) * coarse_guess))
-        added, base = line_run(e, "line1", codes)
-        fine_step = (added[2] - added[1]) / dec.FT_MAX
-        if not 0 < fine_step < 50:
-            raise BenchError(f"fine step {fine_step:.2f} ps")
-        table = {(ct, ft, inv): a for (ct, ft, inv, _), a in zip(codes, added)}
-        progress(f"line1: base {base:.1f} ps, fine step {fine_step:.3f} ps; added "
-                 + ", ".join(f"CT {ct} INV {inv}: {table[(ct, 8, inv)]:.1f}" for ct, inv in wanted))
-        steps = []
-        for case in cases:
-            lower = table.get((case.n - 1, 8, case.inv))
-            upper = table.get((case.n + 1, 8, case.inv))
-            low_ct = case.n - 1 if lower is not None else case.n
-            high_ct = case.n + 1 if upper is not None else case.n
-            steps.append((table[(high_ct, 8, case.inv)] - table[(low_ct, 8, case.inv)]) / (high_ct - low_ct))
-        coarse_step = float(np.mean(steps))
+        # 2. line run at N, FT 8 for each delay (by INV, then CT upwards: inv_mux changes legs
+        # once, and the line opens a few cells a time)
+        def line_codes(pairs):
+            """Codes [(ct, 8, inv, expected added delay)] for (ct, inv, case) pairs, after the base."""
+            codes = [(0, 8, 0, 0.0)]
+            for ct, inv in sorted({(ct, inv) for ct, inv, _ in pairs}, key=lambda code: (code[1], code[0])):
+                near = min((c for c_ct, c_inv, c in pairs if c_inv == inv), key=lambda c: abs(c.n - ct))
+                codes.append((ct, 8, inv, near.needed + (ct - near.n) * coarse_guess))
+            return codes
 
-        # 3. Vernier runs
-        def shift(case, ct):
-            return wrap(table[(ct, 8, case.inv)] - case.needed)
+        codes = line_codes([(c.n, c.inv, c) for c in cases])
+        added, base = line_run(e, "line_n", codes)
+        at_n = {(ct, inv): a for (ct, _, inv, _), a in zip(codes, added)}
+        progress(f"line_n: base {base:.1f} ps; added " + ", ".join(
+            f"CT {ct} INV {inv} {a:.1f} ps" for (ct, inv), a in at_n.items()))
 
+        # 3. Vernier runs. The FB source is shifted by what the line adds over the needed delay
+        # (positive: CLK_FB late, a negative count)
         live = [c for c in cases if c.range_error is None]
         for case in live:
             case.ft_base = dec.FT_RESET
-        counts = vernier_run(e, "r1", [(shift(c, c.n), c.ft_base) for c in live]) if live else []
+            case.shift_n = wrap(at_n[(case.n, case.inv)] - case.needed)
+        counts = vernier_run(e, "r1", [(c.shift_n, c.ft_base) for c in live]) if live else []
         again = []
         for case, bits in zip(live, counts):
             case.c1 = dec.count(bits)
@@ -576,7 +560,7 @@ def main():
         if again:
             progress("saturated r1 for " + ", ".join(f"{c.known:.0f} ps (c {c.c1})" for c in again)
                      + ": FT moved, read once more")
-            for case, bits in zip(again, vernier_run(e, "r1b", [(shift(c, c.n), c.ft_base) for c in again])):
+            for case, bits in zip(again, vernier_run(e, "r1b", [(c.shift_n, c.ft_base) for c in again])):
                 case.c1 = dec.count(bits)
                 if dec.saturated(case.c1):
                     case.range_error = f"r1 saturated twice (c {case.c1})"
@@ -584,12 +568,26 @@ def main():
         for case in live:
             case.r1 = dec.signed(case.c1)
             case.ft2, case.moved1 = dec.fine(case.ft_base, case.r1)
-        counts = vernier_run(e, "r2", [(shift(c, c.n), c.ft2) for c in live]) if live else []
+            # the trial carry depends on N and the FINE code alone
+            case.ct_t, case.ft_t, case.s, case.moved2 = dec.trial_carry(case.n, case.ft2)
+        # r2 and the line at the trial's coarse codes are independent: run them side by side
+        with ThreadPoolExecutor(max_workers=int(os.environ.get("TDC_RUNS_AT_ONCE", "2"))) as pool:
+            r2_job = pool.submit(vernier_run, e, "r2", [(c.shift_n, c.ft2) for c in live]) if live else None
+            trial_codes = line_codes([(c.ct_t, c.inv, c) for c in live]) if live else None
+            line_job = pool.submit(line_run, e, "line_trial", trial_codes) if live else None
+            counts = r2_job.result() if live else []
+            added_t = line_job.result()[0] if live else []
+        at_trial = {(ct, inv): a for (ct, _, inv, _), a in zip(trial_codes or [], added_t)}
+        steps = []
         for case, bits in zip(live, counts):
             case.r2 = dec.signed(dec.count(bits))
             case.k8, case.k_err = dec.calibrate_k(case.r1, case.r2, case.moved1)
-            case.ct_t, case.ft_t, case.s, case.moved2 = dec.trial_carry(case.n, case.ft2)
-        counts = vernier_run(e, "r3", [(shift(c, c.ct_t), c.ft_t) for c in live]) if live else []
+            case.shift_t = wrap(at_trial[(case.ct_t, case.inv)] - case.needed)
+            steps.append(case.s * (at_trial[(case.ct_t, case.inv)] - at_n[(case.n, case.inv)]))
+        if not steps:
+            raise BenchError("no delay reached the trial carry: the coarse step is not measured")
+        coarse_step = float(np.mean(steps))
+        counts = vernier_run(e, "r3", [(c.shift_t, c.ft_t) for c in live]) if live else []
         for case, bits in zip(live, counts):
             case.r3 = dec.signed(dec.count(bits))
             case.m, case.m_err = dec.calibrate_m(case.r2, case.r3, case.k8, case.s, case.moved2)
@@ -605,11 +603,15 @@ def main():
                 progress(f"{case.known:.0f} ps: RANGE_ERR ({case.range_error}); codes CT {case.final[0]} "
                          f"FT {case.final[1]} stay")
 
-        # 4. the final codes on the line
-        codes = [(0, 8, 0, 0.0)] + sorted(
+        # 4. the final codes on the line, and the fine step (FT 16 less FT 0 at CT 0, over 16)
+        codes = [(0, 8, 0, 0.0), (0, 0, 0, -8 * FINE_GUESS_PS), (0, 16, 0, 8 * FINE_GUESS_PS)] + sorted(
             {(c.final[0], c.final[1], c.inv, c.needed) for c in cases}, key=lambda code: (code[2], code[0]))
-        added, _ = line_run(e, "line2", codes)
-        final = {code[:3]: a for code, a in zip(codes, added)}
+        added, _ = line_run(e, "line_final", codes)
+        final = {code[:3]: a for code, a in zip(codes[3:], added[3:])}
+        fine_step = (added[2] - added[1]) / dec.FT_MAX
+        if not 0 < fine_step < 50:
+            raise BenchError(f"fine step {fine_step:.2f} ps")
+        progress(f"line_final: fine step {fine_step:.3f} ps, coarse step {coarse_step:.2f} ps")
         errors = []
         for case in cases:
             error = wrap(final[(case.final[0], case.final[1], case.inv)] - case.needed) / fine_step

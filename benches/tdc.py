@@ -45,10 +45,14 @@ DELAYS_PS = (100.0, 400.0, 700.0, 1000.0)
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 OPTIONS = ".options method=trap klu bypass=1"
-# Largest time step of each deck: halving it moves no figure by a tenth of its margin (0.1 fine
-# step). Check at tt nominal: see the comment at MAX_STEP_NOTE.
-MAX_STEP_PS = float(os.environ.get("TDC_MAX_STEP_PS", "20"))
-MAX_STEP_NOTE = "not yet checked"
+# Largest time step of every deck: halving it moves no figure by a tenth of its margin (0.1 fine
+# step). Checked once at tt nominal (schematic, the 32-output fine_tdc of branch vernier32 before
+# its first commit), errors of the four delays in fine steps:
+#   10 ps: -4.091 +0.288 -0.722 +0.398, fine step 16.597 ps, LSB 10.214 ps, 724 s of CPU
+#    5 ps: -4.157 +0.259 -0.753 +0.388, fine step 16.618 ps, LSB 10.227 ps, 1269 s of CPU
+# (largest move 0.066 step; the same counts but one LSB of one r1, and the same final codes).
+# At 20 ps the line's added delays moved by up to 5.5 ps (0.33 fine step) against 10 ps.
+MAX_STEP_PS = float(os.environ.get("TDC_MAX_STEP_PS", "10"))
 
 # snapshot: periods a delay is held; q is read after the last REF edge of each
 SNAP_PERIODS = 2
@@ -196,6 +200,9 @@ def prepare(e):
     for cell in CELLS:
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I):
             raise BenchError(f"subcircuit {cell} is not in {e['SIGNOFF_NETLIST']}")
+    width = fdc_width(e)
+    if width != dec.N_FDC:
+        raise BenchError(f"fine_tdc has {width} outputs; the reading takes {dec.N_FDC} (fdc0..fdc{dec.N_FDC - 1})")
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", text))
     for parent in PARENTS:
         used |= set(re.findall(r"sky130_fd_sc_hd__\w+", (ROOT / parent).read_text()))
@@ -281,9 +288,10 @@ def ref_fbr(lines_only_gates=False):
         "xref_gate ref_in vp ref vp 0 arm_gate",
         "xfbr_gate fb_in vp fbr vp 0 arm_gate",
         "xsnap_twin fb_in 0 snap_twin vp 0 arm_gate",
-        "Cw_ref ref 0 10f", "Cw_fbr fbr 0 10f", "Ctrim_fbr fbr 0 4f",
+        "Cw_ref ref 0 10f", "Cw_fbr fbr 0 10f",
         "Cw_ref_in ref_in 0 4f", "Cw_fb_in fb_in 0 4f", "Cw_snap_twin snap_twin 0 5f",
-        "* REF's divider, detector and fine TDC stop; FBR's detector, fine TDC start and fb_seen flop",
+        "* REF's divider and detector, FBR's detector and fb_seen flop: equal estimates, so the",
+        "* track's 4 fF trim on FBR (for REF's divider and retiming gates) is left out with them",
         "Cref_rest ref 0 20f $ estimate", "Cfbr_rest fbr 0 20f $ estimate",
     ]
 

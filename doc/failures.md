@@ -555,3 +555,12 @@ picosecond differences. Fix: none yet; the bench keeps the register path and CLK
 whose ss_hot run is the one that CI has shown to hold. The held lock at ss_hot rests on that
 degraded CLK_FB; a bench tree that passes CLK_OUT's high phase at ss_hot with margin is the
 next step (design review B7, and clk_out_duty in signoff/pending).
+
+## tdc bench: the snapshot's supply read 0 V inside the instance
+The first snapshot run read every q at 0 V: inside the snapshot instance (166 ports) the supply node
+was at 0 V while the same node fed the rx and arm gate instances (tdc bench, tt, schematic, branch
+tdcbench before commit 9334c6e). Cause: with the corner header's `.param vdd=1.8`, ngspice of this
+machine sets a node named vdd to 0 V inside an instance of 99 nodes or more that is passed it; a
+test subcircuit of two resistors across its supply ports read 0.9 V with 98 other ports and 0 V
+with 99, and 0.9 V with 120 ports when the header was left out. Fix: the bench's decks name their
+supply node vp (deck.py's decks use vdd_ip for the same reason or by luck).

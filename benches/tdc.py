@@ -331,15 +331,39 @@ def snapshot_run(e, delays):
     t = data["time"] * 1e12
     result = []
     for i, when in enumerate(reads):
-        index = int(np.searchsorted(t, when))
-        bits = []
-        for k in range(N_TAP):
-            value = data[f"v(q{k})"][index]
-            if abs(value - vdd / 2) < 0.3 * vdd:
-                raise BenchError(f"snapshot q{k} at {value:.3f} V at {when:.0f} ps: not resolved")
-            bits.append(1 if value > vdd / 2 else 0)
+        bits, open_bits = read_bits(data, t, [f"q{k}" for k in range(N_TAP)], when, vdd)
+        if open_bits:
+            # a flop still deciding: the controller takes either level; the reading must not
+            # depend on which
+            readings = set()
+            for k in open_bits:
+                for level in (0, 1):
+                    trial = list(bits)
+                    trial[k] = level
+                    try:
+                        readings.add(dec.decode_snapshot(trial))
+                    except dec.RangeError:
+                        readings.add(None)
+            if len(readings) > 1:
+                raise BenchError(f"snapshot at {when:.0f} ps: undecided q{open_bits} change N or INV")
+            progress(f"snapshot at {when:.0f} ps: q{open_bits} undecided, taken at vdd/2; N and INV do not depend on it")
         result.append(bits)
     return result
+
+
+def read_bits(data, t, names, when, vdd):
+    """Levels of the named nodes at time when (ps), at vdd/2, and the indices of those that lie
+    within 0.3 vdd of it (a flop still deciding)."""
+    index = int(np.searchsorted(t, when))
+    if index >= t.size:
+        raise BenchError(f"no data at {when:.0f} ps")
+    bits, open_bits = [], []
+    for k, name in enumerate(names):
+        value = data[f"v({name})"][index]
+        if abs(value - vdd / 2) < 0.3 * vdd:
+            open_bits.append(k)
+        bits.append(1 if value > vdd / 2 else 0)
+    return bits, open_bits
 
 
 # ---------------------------------------------------------------- 2. line runs
@@ -481,13 +505,12 @@ def vernier_run(e, name, cases):
     t = data["time"] * 1e12
     result = []
     for when in reads:
-        index = int(np.searchsorted(t, when))
-        bits = []
-        for i in range(width):
-            value = data[f"v(fdc{i})"][index]
-            if abs(value - vdd / 2) < 0.3 * vdd:
-                raise BenchError(f"{name}: fdc{i} at {value:.3f} V at {when:.0f} ps: not resolved")
-            bits.append(1 if value > vdd / 2 else 0)
+        bits, open_bits = read_bits(data, t, [f"fdc{i}" for i in range(width)], when, vdd)
+        if len(open_bits) > 1:
+            raise BenchError(f"{name}: fdc{open_bits} undecided at {when:.0f} ps")
+        if open_bits:
+            # one flop at its flip: the count moves by one either way, as the controller's would
+            progress(f"{name}: fdc{open_bits} undecided at {when:.0f} ps, taken at vdd/2")
         result.append(bits)
     return result
 

@@ -79,7 +79,11 @@ VERNIER_PERIODS = 3
 # reaches the first flop, each flop holds the last or the next-to-last edge of the case
 VERNIER_READ = 1.1
 
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)|singular|timestep too small|simulation interrupted", re.I | re.M)
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted|stepping failed", re.I | re.M)
+# A singular matrix on the way to the operating point is a warning when gmin stepping then finds
+# it (inv_mux's node ab at ss_hot); in the transient it voids the run
+SINGULAR = re.compile(r"singular", re.I)
+TRANSIENT = "Initial Transient Solution"
 
 
 class BenchError(RuntimeError):
@@ -230,7 +234,9 @@ def run(e, name, deck, table):
     CPU.append((name, cpu))
     progress(f"run {name}: {cpu:.1f} s CPU")
     text = (folder / f"{name}.log").read_text(errors="replace")
-    bad = SPICE_ERROR.search(text)
+    bad = SPICE_ERROR.search(text) or SINGULAR.search(text.split(TRANSIENT, 1)[-1])
+    if TRANSIENT not in text:
+        bad = bad or SINGULAR.search(text)
     if process.returncode != 0 or bad:
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"ngspice {name} failed (exit {process.returncode}"

@@ -79,9 +79,10 @@ VERNIER_PERIODS = 3
 # reaches the first flop, each flop holds the last or the next-to-last edge of the case
 VERNIER_READ = 1.1
 
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted|stepping failed", re.I | re.M)
-# A singular matrix on the way to the operating point is a warning when gmin stepping then finds
-# it (inv_mux's node ab at ss_hot); in the transient it voids the run
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted", re.I | re.M)
+# On the way to the operating point, a singular matrix (inv_mux's node ab at ss_hot) or a failed
+# dynamic gmin stepping (the snapshot deck at ff_cold) are warnings when a later method completes
+# and the transient starts; a singular matrix in the transient voids the run
 SINGULAR = re.compile(r"singular", re.I)
 TRANSIENT = "Initial Transient Solution"
 
@@ -235,8 +236,10 @@ def run(e, name, deck, table):
     progress(f"run {name}: {cpu:.1f} s CPU")
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = SPICE_ERROR.search(text) or SINGULAR.search(text.split(TRANSIENT, 1)[-1])
-    if TRANSIENT not in text:
-        bad = bad or SINGULAR.search(text)
+    operating = text.split(TRANSIENT, 1)[0]
+    if TRANSIENT not in text or ("stepping failed" in operating and "stepping completed" not in
+                                 operating.rsplit("stepping failed", 1)[-1]):
+        bad = bad or re.search(r"stepping failed|singular|$", operating)
     if process.returncode != 0 or bad:
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"ngspice {name} failed (exit {process.returncode}"
@@ -249,9 +252,15 @@ def run(e, name, deck, table):
 
 
 def head(e, title):
-    lines = [f"* tdc bench: {title}", f".include {e['SIGNOFF_HEADER']}"]
+    # A sample's header (signoff) holds MC_MM_SWITCH=1 and its seed. By hand, with a nominal header
+    # and SIGNOFF_SEED set, mismatch is switched on after it and the seed is set before it: a seed
+    # option after the header's own .option seed=1 did not change the draws here.
+    lines = [f"* tdc bench: {title}"]
     if e["seed"]:
-        lines += [".param MC_MM_SWITCH=1", f".option seed={int(e['seed'])}"]
+        lines.append(f".option seed={int(e['seed'])}")
+    lines.append(f".include {e['SIGNOFF_HEADER']}")
+    if e["seed"]:
+        lines.append(".param MC_MM_SWITCH=1")
     lines += [f".include {e['kit']}", f".include {e['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / p}" for p in PARENTS]
     # The supply node is vp, not vdd: with the header's .param vdd, ngspice left a subcircuit

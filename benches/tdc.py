@@ -62,10 +62,12 @@ READ_PHASE = 0.75               # of a period after the source edge that clocked
 # SKIP periods after the change plus half a period a coarse cell the select chain opens
 CHANGE_PHASE = 0.6
 SKIP_PERIODS = 1.3
-EDGES_TAKEN = 2
+# edges taken at a held code; the last two must agree within SETTLE_PS, and their mean is its
+# delay. With two, FT 16 at CT 0 at ss_hot read 1188.4 then 1191.6 ps after the change from FT 0.
+EDGES_TAKEN = 3
+SETTLE_PS = 1.0
 # inv_mux changes legs through OFF by handshake: its output rested for about three periods at tt
 INV_PERIODS = 3
-SETTLE_PS = 1.0                 # the taken edges of a held code must agree within this
 # Upper estimates of the base code's delay (REF to inv_mux's output at CT 0, FT 8) and of a coarse
 # step, for the line runs' segment lengths and the pairing of edges (a quarter period either way)
 BASE_GUESS_PS = {"tt": 850.0, "ss_hot": 1150.0, "ff_cold": 700.0}
@@ -464,11 +466,11 @@ def line_run(e, name, codes):
             found = paired_delay(taken, out, base + codes[len(delays)][3], T)
         if taken[-1] + found[-1] > end:
             raise BenchError(f"{name}: CT {ct} FT {ft} INV {inv}: the last edge leaves after its segment")
-        if np.ptp(found) > SETTLE_PS:
+        if np.ptp(found[-2:]) > SETTLE_PS:
             raise BenchError(f"{name}: CT {ct} FT {ft} INV {inv}: delays {found} not settled")
         if base is None:
-            base = float(np.mean(found))
-        delays.append(float(np.mean(found)) - base)
+            base = float(np.mean(found[-2:]))
+        delays.append(float(np.mean(found[-2:])) - base)
     return delays, base
 
 

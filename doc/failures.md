@@ -583,3 +583,12 @@ not fixed: the loads belong on a stage of their own). The sweep decks also stopp
 "timestep too small" at a source corner until the ideal start and stop sources got 50 ohm, and
 a sample's ".option seed=N" after the corner header lost to the header's own seed=1, so every
 mismatch seed gave the same figures (the header copy now carries the seed).
+
+## tdc bench: the snapshot's supply read 0 V inside the instance
+The first snapshot run read every q at 0 V: inside the snapshot instance (166 ports) the supply node
+was at 0 V while the same node fed the rx and arm gate instances (tdc bench, tt, schematic, branch
+tdcbench before commit 9334c6e). Cause: with the corner header's `.param vdd=1.8`, ngspice of this
+machine sets a node named vdd to 0 V inside an instance of 99 nodes or more that is passed it; a
+test subcircuit of two resistors across its supply ports read 0.9 V with 98 other ports and 0 V
+with 99, and 0.9 V with 120 ports when the header was left out. Fix: the bench's decks name their
+supply node vp; deck.py's top-level decks pass vdd_ip, and the core's parents now pass vpwr (the entry on okaskew and okaskew_tdc above).

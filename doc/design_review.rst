@@ -245,7 +245,7 @@ After the first loop
      - high
      - FT rests at 8 from reset and after every LOL
      - model sweep over 64 phases; tb_ctrl checks FT in WAIT_FB and CTDC
-     - open: the revised sequencer is not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
+     - fixed in the RTL: FT resets to 8 and HALT returns it to 8; tests/rtl/tb_ctrl.sv checks FCODE 8 and ft 0x00ff on every WAIT_FB and CTDC cycle (105 checks pass) and after every LOL; in the acquire bench at tt the snapshot was taken with FT 8 (state history in its log). The model sweep is issue 17's
    * - R16
      - The detector and the fine TDC nulled another pair than the coarse TDC, leaving CLK_FB about 120 ps late at the pins
      - high
@@ -257,13 +257,13 @@ After the first loop
      - high
      - A carry ratio M in its own register, used by every carry; written here by the loop bench from its open-loop measurement until state CARRY measures it
      - tb_ctrl carry cases; loop bench carries at every corner
-     - shown in part: register CARRY and tb_ctrl's carry cases pass; the loop bench carries with the preset M at every corner (the CI run of commit 12aebc0); state CARRY's measurement waits for the TDC
+     - fixed in the RTL: state CAL measures K from the steps moved and state CARRY makes a trial carry at M0 and measures M, kept for every later carry (register 8 reads M in use, register 9 K); tb_ctrl reads K 11 and M 10 against the stand-in's 10.7 and 10.6, a written M0 of 9 against a 9-step line, and both CAL_ERR paths (K out of range, M out of range) with lock still reached; on transistors the acquire bench makes the trial carry and CORRECT (tt). The loop bench keeps its preset M (manual start)
    * - R18
      - The fine TDC's range missed the inverted residue at ff_cold
      - high
      - About 32 stages; a saturated reading moves FT by half its range and reads again
      - model sweep at ff_cold; logic bench range case
-     - open: the 32-stage Vernier and the saturation rule are not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
+     - fixed in the RTL: a count of 0 or 32 moves FT to that end and reads again, a second one sets RANGE_ERR (tb_ctrl: one saturated reading then lock at cycle 13; two, RANGE_ERR and a relock once the residue is in range); fine_tdc has 32 outputs (two 16-stage arms). The model sweep at ff_cold is issue 17's
    * - R19
      - The tdc bench could not form the sequential reading within CI's time
      - medium

@@ -185,7 +185,7 @@ After the first loop
      - high
      - Revision 2: sequential two-step TDC without a tap selector
      - tdc bench in CI; acquire in CI at tt
-     - open: the sequential two-step TDC and the acquisition on transistors are not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
+     - fixed for the acquisition: tap_select is gone; the whole deck (core with snapshot and the 1,442-device fine_tdc, controller in d_cosim) ran from reset to LOCK at tt in 1,244 s of CPU, about 5 s a simulated ns (acquire bench by hand on commit f2fa10d with fine_tdc of commit 2659a96; in CI's configuration). Open for the tdc bench: about 730 s of CPU a sample at tt, kept out of CI (R19)
    * - A4
      - The line bench's settling check failed a line that works: its window admitted edges that met the next code, and its 25 ps step spread the delay by 2 to 6 ps
      - high
@@ -221,7 +221,7 @@ After the first loop
      - medium
      - SETTLE lasts until N/2 + 5 periods have passed
      - acquisition at tt with a large N; model sweep
-     - open: the sequencer's SETTLE and the acquisition bench are not built yet; marked for the next issue (the sequential two-step TDC and the acquisition)
+     - fixed in the RTL: SETTLE lasts ceil((N/2 + 5) / 8) - 1 cycles after LOAD's cycle (none to two), counted from the edge that loads N; tb_ctrl passes with N up to 25. On transistors at tt the acquire bench loaded N 3 (no SETTLE cycle) and read r1 one cycle later. The run with a large N and the model sweep are not made (issue 17)
    * - A10
      - The fine span was 1.09 coarse steps at ss_hot; the coarse steps alternated between about 107 and 130 ps at tt
      - high
@@ -269,7 +269,7 @@ After the first loop
      - medium
      - The reading is built from short runs of only the blocks each step needs
      - tdc bench CPU time at tt, then tdc_error at every corner
-     - open: the tdc bench is not rebuilt yet; marked for the next issue (the sequential two-step TDC and the acquisition)
+     - open: benches/tdc.py forms the reading from short runs (snapshot, line at the codes used, Vernier r1, r2, r3) and counts only, but takes about 730 s of CPU a sample at tt (line runs 153 to 169 s each, Vernier runs about 57 s), so it is not in the configuration; by hand 1.79 / 0.73 / 0.85 fine steps nominal at tt / ss_hot / ff_cold with a work-in-progress fine_tdc (signoff/pending, tdc_error)
 
 While closing the loop
 ----------------------
@@ -396,3 +396,44 @@ de5f033 gave the same loop figures), all schematic.
      - Three jump loads on their own gates (75 fF on n5, 20 fF on n4 and n2, nodes of opposite polarity); the bench takes the fewest that give 3.2 fine steps within 65 ps of jump
      - loop bench jump_steps at every corner
      - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md). Even so, after the carry down at ss_hot CLK_FB swings only 0.9 to 1.1 V at the leaf (CLK_OUT's high phase with INV 1 is 44.7 to 45.0 % there), and a closed run that reached TRACK 100 ns sooner lost lock on it (loop bench at ss_hot on commits 08d26d3 and 2d4c225, doc/failures.md): the next tree must pass that phase with margin
+
+The two-step TDC on transistors
+-------------------------------
+
+Found while building the sequential TDC and the acquisition run (issue 16); schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - D1
+     - The first acquisition deck ran 285 ns with every node near 0 V: ngspice drops a node named vdd from an instance line of 99 nodes or more when the corner header defines .param vdd, and the core passed vdd to the track path (117 nodes), the TDC (147) and the snapshot (166)
+     - high
+     - The core's parents okaskew and okaskew_tdc name their supply vpwr; the tdc bench's decks use vp
+     - a 100-node test deck (no current in a load on the dropped node); the acquire bench's clocks and lock
+     - fixed: the acquire bench locks at tt (doc/failures.md)
+   * - D2
+     - The acquisition's trial carry at M0 11 moved a CLK_OUT edge by 57 ps at tt (the line's coarse step is 6.6 to 9.2 fine steps), leaving a low phase of 521.7 ps, 41.7 % of T; at ss_hot the same trial would move one by about 114 ps, a glitch
+     - high
+     - M0 (the CARRY register's reset) is 8
+     - acquire bench at tt
+     - fixed at tt: with M0 8 the narrowest phase after the release is no glitch (glitches 0, acquire bench by hand on commit f2fa10d); ss_hot and ff_cold not run
+   * - D3
+     - Before the release CLK_OUT passes one pulse: the deck's operating point is solved with the controller's outputs at 0, so inv_mux starts with a leg enabled and parks at CLK_IN's first edges
+     - low
+     - none in the circuit (inv_mux has no reset); the acquire bench judges glitches and counts cycles from the release
+     - acquire bench (it reports the edges before the release)
+     - open: a reset for inv_mux's state, or off reaching it before CLK_IN runs, is not built
+   * - D4
+     - FINE and CORRECT load FT in one update, so a residue that asks for several fine steps less shortens one CLK_OUT phase by all of them: with the work-in-progress fine_tdc a CORRECT of a coarse step and four fine steps down made one short phase at tt (acquire by hand, fine_tdc of the vernier32 work in progress)
+     - medium
+     - none yet; with the final fine_tdc the residue at tt asked for one fine step and no phase was short
+     - acquire bench at tt; the model sweep (issue 17) for the largest FINE and CORRECT moves at each corner
+     - open: moves above about 60 ps down (2 to 3 fine steps at ss_hot) would be glitches at 800 MHz; splitting them costs cycles of the lock budget
+

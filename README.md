@@ -62,7 +62,10 @@ worst corner only.
 | power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.09 mW | | | met (loop bench) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
-| tdc_error, random_jitter, acquisition rows, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
+| acquisition_tt (controller cycles from the first CLK_FB edge to LOCK, 800 MHz) | at most 16 | 12 | | | met (acquire bench by hand on commit f2fa10d with the fine_tdc of commit 2659a96, schematic; 1,244 s of CPU) |
+| acquisition_glitches_tt (from the release) | 0 | 0 | | | met (same run) |
+| tdc_error (20 samples) | at most 1 fine step | 1.79 (nominal) | 0.73 (nominal) | 0.85 (nominal) | open: benches/tdc.py by hand with a work-in-progress fine_tdc; about 730 s of CPU a sample, so not in CI (R19) |
+| random_jitter, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
 The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner
 (the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
@@ -133,7 +136,7 @@ CPU time; pd and line from their own CPU lines):
 |---|---|
 | analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
 | rtl/ | the controller: sequencer, decoder, shift control, thermometer registers, register block, crossings |
-| benches/ | signoff command benches (loop, line, pd, rxpair, rxhold, logic; tdc and acquire are not in the configuration yet), the bench clock tree, the d_cosim wrapper |
+| benches/ | signoff command benches (loop, acquire, line, pd, rxpair, rxhold, logic; tdc is built but not in the configuration: its CPU time), the bench clock tree, the d_cosim wrapper |
 | sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator |
 | tests/ | unit tests of the bench measurements, controller testbenches, cases, fixtures and faults |
 | signoff/ | the configuration, the locked limits and the pending list |

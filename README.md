@@ -62,8 +62,8 @@ worst corner only.
 | power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.09 mW | | | met (loop bench) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
-| acquisition_tt (controller cycles from the first CLK_FB edge to LOCK, 800 MHz) | at most 16 | 12 | | | met (acquire bench by hand on commit f2fa10d with the fine_tdc of commit 2659a96, schematic; 1,244 s of CPU) |
-| acquisition_glitches_tt (from the release) | 0 | 0 | | | met (same run) |
+| acquisition_tt (controller cycles from the first CLK_FB edge to LOCK, 800 MHz) | at most 16 | 12 | | | met (acquire bench, CI run of commit 3543335, schematic; 12 at ss_hot and ff_cold by hand, doc/datasheet.md) |
+| acquisition_glitches_tt (from the release) | 0 | 0 | | | met (same run; 0 at ss_hot and ff_cold by hand) |
 | tdc_error (20 samples) | at most 1 fine step | 1.79 (nominal) | 0.73 (nominal) | 0.85 (nominal) | open: benches/tdc.py by hand with a work-in-progress fine_tdc; about 730 s of CPU a sample, so not in CI (R19) |
 | random_jitter, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
@@ -116,6 +116,11 @@ took 4671 s of wall time and 18485 s of CPU time and ended SIGNOFF OPEN; the run
 82aff51, took 19950 s. That is over the budget of 7,500 s now and 10,000 s once the tdc bench and
 the acquisition join (design review B6, listed as ci_cpu after three attempts): on a 2-core machine
 it would need about 2.6 hours, over CI's 120-minute stop.
+The CI run of commit 3543335, with the acquire bench added (one run at tt, about 1,250 s of CPU
+by the hand run of the same deck), took 2601 s of wall time and printed 11089 s of CPU time, ended
+SIGNOFF OPEN, and is still over the 10,000 s; its per-bench shares were not read from its run
+folders, so the table below stays that of de5f033. The tdc bench is not in the configuration (about
+730 s of CPU a sample at tt, R19).
 
 Each bench's share in the run of de5f033 (the loop's from its run folders' file times: each run is
 one ngspice thread and no more runs than cores were under way, so a run's wall time is about its

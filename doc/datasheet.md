@@ -65,6 +65,20 @@ zero; benches/tdcdecode.py holds the same arithmetic. In tests/rtl/tb_ctrl.sv (I
 behavioural stand-in for line, tree, TDCs and detector) LOCK comes 12 to 13 controller cycles
 after the first CLK_FB edge over 72 phases at 400, 600 and 800 MHz.
 
+On transistors (acquire bench, whole deck with the controller in d_cosim, 800 MHz, bench tree with
+every bank load on, schematic, fine_tdc of commit 2659a96, runs by hand on commit f2fa10d):
+
+| corner | snapshot N, INV | FT after FINE | trial carry | codes at CORRECT | LOCK (cycles from the first CLK_FB edge) | glitches from the release | phase error after LOCK | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3, 0 | 9 | CT 4, FT 1 | CT 4, FT 2 | 12 | 0 | -14.5 ps | 1,244 s |
+| ss_hot | 2, 1 | 1 | CT 1, FT 9 | CT 1, FT 7 | 12 | 0 | 5.6 ps | 1,304 s |
+| ff_cold | 3, 1 | 4 | CT 2, FT 12 | CT 2, FT 11 | 12 | 0 | 8.2 ps | 1,829 s |
+
+The tt run is the configuration's (CI runs it); ss_hot and ff_cold are run by hand
+(`SIGNOFF_HEADER` from `signoff sim ... rxhold --corner C`). Before the release CLK_OUT passes one or
+two pulses: the deck's operating point is solved with the controller's outputs at 0 (design review
+D3). The deck's ngspice holds about 4.6 GB of memory.
+
 ## Seamless carry
 
 A carry moves CT by one cell and FT by M the other way on one controller edge. The switched cell

@@ -436,4 +436,10 @@ Found while building the sequential TDC and the acquisition run (issue 16); sche
      - none yet; with the final fine_tdc the residue at tt asked for one fine step and no phase was short
      - acquire bench at tt; the model sweep (issue 17) for the largest FINE and CORRECT moves at each corner
      - open: moves above about 60 ps down (2 to 3 fine steps at ss_hot) would be glitches at 800 MHz; splitting them costs cycles of the lock budget
+   * - D5
+     - The controller takes the snapshot (decoded into CT and INV) on CTDC's last edge and the fine TDC's count on the last edges of RESIDUE, CAL and CARRY while arm_c or arm_f is still high, so a flop clocked by the REF edge just before that CLK_CTL edge may be changing as it is sampled, with no synchroniser between
+     - medium
+     - none yet: the readings are the same at every armed edge once the loop is static, so only a bit near its threshold can differ; the plan's fix is to drop arm a REF edge before the controller's edge or to sample one cycle after arm falls (a cycle each)
+     - acquire bench (tt in CI, ss_hot and ff_cold by hand: each decoded N and count gave a lock in 12 cycles); tb_ctrl does not model it
+     - open: found at the end-of-stop review of issue 16
 

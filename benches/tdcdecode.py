@@ -1,6 +1,6 @@
 """The tdc bench's reading, formed from counts only with the controller's steps.
 
-The rule is the acquisition arithmetic fixed for issue 16 (the RTL's sequencer and decoder
+The rule is the acquisition arithmetic of the operation table (the RTL's sequencer and decoder
 implement it): snapshot to N and INV in whole coarse steps; residue r1 to FT; CAL's r2 to K;
 the trial carry's r3 to M; CORRECT's final CT and FT. Nothing here reads a waveform or a time.
 """

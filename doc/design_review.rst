@@ -221,7 +221,7 @@ After the first loop
      - medium
      - SETTLE lasts until N/2 + 5 periods have passed
      - acquisition at tt with a large N; model sweep
-     - fixed in the RTL: SETTLE lasts ceil((N/2 + 5) / 8) - 1 cycles after LOAD's cycle (none to two), counted from the edge that loads N; tb_ctrl passes with N up to 25. On transistors at tt the acquire bench loaded N 3 (no SETTLE cycle) and read r1 one cycle later. The run with a large N and the model sweep are not made (issue 17)
+     - fixed in the RTL: SETTLE lasts ceil((N/2 + 5) / 8) - 1 cycles after LOAD's cycle (none to two), counted from the edge that loads N; tb_ctrl passes with N up to 25. On transistors at tt the acquire bench loaded N 3 (no SETTLE cycle) and read r1 one cycle later. The run with a large N and the model sweep are not made
    * - A10
      - The fine span was 1.09 coarse steps at ss_hot; the coarse steps alternated between about 107 and 130 ps at tt
      - high
@@ -245,7 +245,7 @@ After the first loop
      - high
      - FT rests at 8 from reset and after every LOL
      - model sweep over 64 phases; tb_ctrl checks FT in WAIT_FB and CTDC
-     - fixed in the RTL: FT resets to 8 and HALT returns it to 8; tests/rtl/tb_ctrl.sv checks FCODE 8 and ft 0x00ff on every WAIT_FB and CTDC cycle (105 checks pass) and after every LOL; in the acquire bench at tt the snapshot was taken with FT 8 (state history in its log). The model sweep is issue 17's
+     - fixed in the RTL: FT resets to 8 and HALT returns it to 8; tests/rtl/tb_ctrl.sv checks FCODE 8 and ft 0x00ff on every WAIT_FB and CTDC cycle (105 checks pass) and after every LOL; in the acquire bench at tt the snapshot was taken with FT 8 (state history in its log). The model sweep covers it
    * - R16
      - The detector and the fine TDC nulled another pair than the coarse TDC, leaving CLK_FB about 120 ps late at the pins
      - high
@@ -263,7 +263,7 @@ After the first loop
      - high
      - About 32 stages; a saturated reading moves FT by half its range and reads again
      - model sweep at ff_cold; logic bench range case
-     - fixed in the RTL: a count of 0 or 32 moves FT to that end and reads again, a second one sets RANGE_ERR (tb_ctrl: one saturated reading then lock at cycle 13; two, RANGE_ERR and a relock once the residue is in range); fine_tdc has 32 outputs (two 16-stage arms). The model sweep at ff_cold is issue 17's
+     - fixed in the RTL: a count of 0 or 32 moves FT to that end and reads again, a second one sets RANGE_ERR (tb_ctrl: one saturated reading then lock at cycle 13; two, RANGE_ERR and a relock once the residue is in range); fine_tdc has 32 outputs (two 16-stage arms). The model sweep at ff_cold is still to come
    * - R19
      - The tdc bench could not form the sequential reading within CI's time
      - medium
@@ -400,7 +400,7 @@ de5f033 gave the same loop figures), all schematic.
 The two-step TDC on transistors
 -------------------------------
 
-Found while building the sequential TDC and the acquisition run (issue 16); schematic runs.
+Found while building the sequential TDC and the acquisition run (architecture revision 4); schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -434,12 +434,12 @@ Found while building the sequential TDC and the acquisition run (issue 16); sche
      - FINE and CORRECT load FT in one update, so a residue that asks for several fine steps less shortens one CLK_OUT phase by all of them: with the work-in-progress fine_tdc a CORRECT of a coarse step and four fine steps down made one short phase at tt (acquire by hand, fine_tdc of the vernier32 work in progress)
      - medium
      - none yet; with the final fine_tdc the residue at tt asked for one fine step and no phase was short
-     - acquire bench at tt; the model sweep (issue 17) for the largest FINE and CORRECT moves at each corner
+     - acquire bench at tt; the model sweep for the largest FINE and CORRECT moves at each corner
      - open: moves above about 60 ps down (2 to 3 fine steps at ss_hot) would be glitches at 800 MHz; splitting them costs cycles of the lock budget
    * - D5
      - The controller takes the snapshot (decoded into CT and INV) on CTDC's last edge and the fine TDC's count on the last edges of RESIDUE, CAL and CARRY while arm_c or arm_f is still high, so a flop clocked by the REF edge just before that CLK_CTL edge may be changing as it is sampled, with no synchroniser between
      - medium
      - none yet: the readings are the same at every armed edge once the loop is static, so only a bit near its threshold can differ; the plan's fix is to drop arm a REF edge before the controller's edge or to sample one cycle after arm falls (a cycle each)
      - acquire bench (tt in CI, ss_hot and ff_cold by hand: each decoded N and count gave a lock in 12 cycles); tb_ctrl does not model it
-     - open: found at the end-of-stop review of issue 16
+     - open: found in the review of the acquisition's netlists and RTL (design review C1)
 

@@ -61,7 +61,7 @@ LEAD_STEP_PS = 2.0
 # swapped), so the sweep covers arm A's thresholds and the two of arm B next to zero; arm B's
 # others are arm A's mirrored (fdc[15-j] at minus fdc[16+j]'s lead), and the two measured ones
 # check the mirror (an arm B bit measured at the sweep's first lead reads that first period,
-# which is not trusted). Upper ends: 15.5 LSB plus 2 LSB. This halves the CPU of the brief's
+# which is not trusted). Upper ends: 15.5 LSB plus 2 LSB. This halves the CPU of a
 # -260..+260 ps sweep, which took over an hour a corner.
 LEAD_RANGE_PS = {"tt": (-30.0, 230.0), "ss_hot": (-30.0, 300.0), "ff_cold": (-30.0, 190.0)}
 HOLD_PERIODS = 6           # arm low at the end: the bits must not move

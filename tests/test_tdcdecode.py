@@ -1,4 +1,4 @@
-"""Tests of the tdc bench's reading (acquisition arithmetic of issue 16)."""
+"""Tests of the tdc bench's reading (the operation table's acquisition arithmetic)."""
 import os
 import sys
 

@@ -82,6 +82,41 @@ module ctrl_cosim (
 `ifndef PRESET_CARRY
   `define PRESET_CARRY 11
 `endif
+`ifdef PRESET_AT_RESET
+  // Start in tracking at the preset codes: the loop bench's transistor run begins where the
+  // model's settling run ends. The sequencer and both code registers take the preset as their
+  // state on the controller's own reset release, so the register transfer's 120 ns is not spent.
+  // A carry ratio deposited here is the one the tracking carries use.
+  localparam logic [27:0] PRESET_CT = 28'((64'd1 << `PRESET_CCODE) - 1);
+  localparam logic [15:0] PRESET_FT = 16'((64'd1 << `PRESET_FCODE) - 1);
+
+  initial begin
+    @(posedge ctrl.rst_n);
+    #1;
+    force ctrl.sequencer.state       = 4'd10;
+    force ctrl.sequencer.ccode       = 5'(`PRESET_CCODE);
+    force ctrl.sequencer.fcode       = 5'(`PRESET_FCODE);
+    force ctrl.sequencer.inv         = 1'(`PRESET_INV);
+    force ctrl.sequencer.carry_ratio = 5'(`PRESET_CARRY);
+    force ctrl.sequencer.manual_run  = 1'b1;
+    force ctrl.sequencer.off         = 1'b0;
+    force ctrl.sequencer.fb_clr      = 1'b0;
+    force ctrl.coarse_register.code  = PRESET_CT;
+    force ctrl.fine_register.code    = PRESET_FT;
+    #1;
+    release ctrl.sequencer.state;
+    release ctrl.sequencer.ccode;
+    release ctrl.sequencer.fcode;
+    release ctrl.sequencer.inv;
+    release ctrl.sequencer.carry_ratio;
+    release ctrl.sequencer.manual_run;
+    release ctrl.sequencer.off;
+    release ctrl.sequencer.fb_clr;
+    release ctrl.coarse_register.code;
+    release ctrl.fine_register.code;
+  end
+`endif
+
 `ifdef MANUAL_PRESET
   localparam int N_WRITES = 4;
 `else

@@ -146,12 +146,17 @@ module ctrl_cosim (
   localparam logic [7:0] TRACK = 8'd10;
   typedef enum logic [2:0] {PROBE, WRITE, POLL_STATE, READ_COARSE, CHECK_COARSE, DONE} phase_t;
   phase_t     phase;
+`ifdef PRESET_AT_RESET
+  localparam phase_t FIRST_PHASE = DONE;                  // no writes: the preset is the reset state
+`else
+  localparam phase_t FIRST_PHASE = PROBE;
+`endif
   logic [5:0] step;
   logic [9:0] polls;
 
   always_ff @(posedge reg_clk or negedge bench_rst_n)
     if (!bench_rst_n) begin
-      phase <= PROBE;                                     // reg_addr rests on ID
+      phase <= FIRST_PHASE;                               // reg_addr rests on ID
       step <= '0;
       polls <= '0;
       reg_we <= 1'b0;

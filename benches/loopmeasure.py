@@ -254,3 +254,55 @@ def runts(t, v, low, high, start=0.0):
     same = region[at_rail[1:]] == region[at_rail[:-1]]
     apart = np.diff(at_rail) > 1
     return int(np.count_nonzero(same & apart))
+
+
+def smallest_swing(t, v, period, start, stop):
+    """Smallest max - min of v over whole periods in [start, stop]: a clock that loses its
+    swing anywhere in the window reads low."""
+    t, v = _check(t, v)
+    if not (period > 0 and start < stop):
+        raise MeasureError("the window must run forward over a positive period")
+    count = int((stop - start) // period)
+    if count < 1:
+        raise MeasureError("the window holds no whole period")
+    swings = []
+    for k in range(count):
+        inside = (t >= start + k * period) & (t < start + (k + 1) * period)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"period {k} of the window holds fewer than four samples")
+        swings.append(np.ptp(v[inside]))
+    return float(min(swings))
+
+
+def settling_area(times, errors, start, stop, final=None):
+    """Area under |error - final| over the cycles in [start, stop), each held for its cycle.
+
+    times are the cycles' end times, errors the mean phase error over each cycle; final
+    defaults to the mean error of the last two cycles in the window. A quantised loop
+    that removes a jump step by step leaves an area of about the jump times the cycles
+    it took; the figure is continuous in the jump and the step.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 3:
+        raise MeasureError("times and errors must be equal 1-D arrays of at least three cycles")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("cycle times must increase")
+    inside = (times > start) & (times <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"{np.count_nonzero(inside)} cycles between {start * 1e9:.2f} and "
+                           f"{stop * 1e9:.2f} ns: too few to judge settling")
+    e = errors[inside]
+    if not np.all(np.isfinite(e)):
+        raise MeasureError("a cycle in the settling window has no phase error reading")
+    if final is None:
+        final = float(np.mean(e[-2:]))
+    widths = np.diff(np.concatenate([[start], times[inside]]))
+    return float(np.sum(np.abs(e - final) * widths))
+
+
+def agreement_pct(model, transistor):
+    """|model - transistor| in % of the transistor figure."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
+        raise MeasureError(f"no agreement figure for model {model} and transistors {transistor}")
+    return float(abs(model - transistor) / transistor * 100)

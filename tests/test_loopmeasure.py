@@ -360,3 +360,38 @@ def test_report_counts_an_extra_edge_and_leaves_out_the_displacement(tmp_path, c
 def test_report_leaves_out_a_runt_before_the_release(tmp_path, capsys):
     loop.report(*synthetic_run(tmp_path, bump=(1, 0.4 * VDD, 60e-12)))
     assert printed(capsys)["glitches"] == 0
+
+
+def test_smallest_swing_finds_the_weak_period():
+    t, v = clock(T, 8)
+    assert lm.smallest_swing(t, v, T, 0, 8 * T) == pytest.approx(1.8, rel=1e-6)
+    weak = v.copy()
+    weak[(t >= 3 * T) & (t < 4 * T)] *= 0.5
+    assert lm.smallest_swing(t, weak, T, 0, 8 * T) == pytest.approx(0.9, rel=1e-6)
+    with pytest.raises(lm.MeasureError):
+        lm.smallest_swing(t, v, T, 0, 0.5 * T)
+
+
+def test_settling_area_of_a_stepped_return():
+    frame = 10e-9
+    times = frame * np.arange(1, 11)
+    errors = np.array([0, 0, 0, 30, 20, 10, 0, 0, 0, 0], dtype=float) * 1e-12
+    area = lm.settling_area(times, errors, 2 * frame, 10 * frame)
+    assert area == pytest.approx(60e-12 * frame)
+    # a larger jump reads a larger area, a final offset is removed
+    assert lm.settling_area(times, 2 * errors, 2 * frame, 10 * frame) == pytest.approx(2 * area)
+    assert lm.settling_area(times, errors + 5e-12, 2 * frame, 10 * frame) == pytest.approx(area)
+    with pytest.raises(lm.MeasureError):
+        lm.settling_area(times, errors, 9 * frame, 10 * frame)
+    bad = errors.copy()
+    bad[4] = np.nan
+    with pytest.raises(lm.MeasureError):
+        lm.settling_area(times, bad, 2 * frame, 10 * frame)
+
+
+def test_agreement_both_orders():
+    assert lm.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lm.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lm.agreement_pct(100.0, 90.0) == pytest.approx(100 / 9)
+    with pytest.raises(lm.MeasureError):
+        lm.agreement_pct(1.0, 0.0)

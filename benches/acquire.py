@@ -63,6 +63,12 @@ def main():
     deck.progress(f"release at {start * 1e9:.2f} ns ({early.size} CLK_OUT edges before it); first CLK_FB "
                   f"edge after it at {first_fb * 1e9:.2f} ns; run ended at {t[-1] * 1e9:.2f} ns")
 
+    # a CLK_FB near rx's threshold is no evidence of lock (design review C4)
+    swing = lm.smallest_swing(t, w["clk_fb"], PERIOD, first_fb + PERIOD, t[-1] - PERIOD)
+    print(f"fb_swing_pct = {swing / vddx * 100:.1f}")
+    if swing < 0.9 * vddx:
+        raise deck.BenchError(f"CLK_FB swings only {swing:.3f} V after its first edge, under 90 % of vdd")
+
     short = lm.short_phases(t, w["clk_out"], level, PERIOD, start=start)
     runts = lm.runts(t, w["clk_out"], 0.1 * vddx, 0.9 * vddx, start=start)
     deck.progress(f"CLK_OUT from the release: {short} short phases, {runts} runts")

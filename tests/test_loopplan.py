@@ -5,6 +5,7 @@ import os
 import sys
 from dataclasses import asdict
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -71,12 +72,58 @@ def test_offset_moves_the_aim():
 def test_jump_after_the_expected_lock():
     tree = linear_tree(6.5e-12)
     plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
-    start, jump, switch_off, end = loop.schedule(plan, tree)
-    # the preset at PRESET_AT, a walk of up to 5 steps and two readings inside
-    assert start < loop.PRESET_AT
-    assert jump >= loop.PRESET_AT + (1 + loop.PRESET_ERROR_STEPS + 2 + 2) * loop.FRAME
-    assert end >= switch_off[-1][1] + (loop.SETTLE_CYCLES + 1) * loop.FRAME - 1e-15
-    assert switch_off[0][1] > jump
+    jump, switch_off, end = loop.schedule(plan, tree)
+    # the release, the line's fill and two readings inside, then the jump in the held window
+    assert loop.T_START < loop.RELEASE_BY < loop.LOCK_BY < jump
+    assert switch_off[0][1] >= jump + loop.DRIFT_AFTER_JUMP * loop.FRAME - 1e-15
+    assert end >= switch_off[-1][1] + loop.SETTLE_CYCLES * loop.FRAME - 1e-15
+    assert end >= loop.LOCK_BY + loop.HELD_CYCLES * loop.FRAME - 1e-15
+    # each load's switch-off paces the drift at DRIFT_RATE fine steps a cycle
+    times = [time for _, time in switch_off]
+    assert np.allclose(np.diff(times), 6.5e-12 / FINE / loop.DRIFT_RATE * loop.FRAME)
+
+
+def blocks_dict(tree_per_load=6.5e-12, inv_leg=5.0):
+    """A block measurement whose path is linear: 100 ps + 126 ps a coarse code + 15 ps a fine code."""
+    path = [{"ct": c, "ft": 0, "inv": 0, "rise": 300.0 + 126.0 * c, "fall": 300.0 + 126.0 * c} for c in range(28)]
+    path += [{"ct": 13, "ft": f, "inv": 0, "rise": 300.0 + 126.0 * 13 + 15.0 * f, "fall": 0.0} for f in range(1, 17)]
+    path += [{"ct": c, "ft": 0, "inv": 1, "rise": 300.0 + 126.0 * c + inv_leg, "fall": 0.0} for c in (0, 13)]
+    counts = list(range(0, deck.N_BANK + 1, 8))
+    return {"path_ps": path,
+            "tree_ps": {"bank_counts": counts, "delay": [700.0 + n * tree_per_load * 1e12 for n in counts],
+                        "jump": [30.0, 52.0, 75.0]},
+            "pd": {"offset_ps": 0.0, "window_ps": 60.0, "coarse_window_ps": 200.0}}
+
+
+def test_path_delays_from_the_blocks():
+    delays = loop.PathDelays(blocks_dict())
+    assert delays.coarse(10) == pytest.approx((300 + 1260) * 1e-12)
+    assert delays.fine(8) == pytest.approx(120e-12)
+    assert delays.leg(5) == pytest.approx(5e-12)
+    assert delays.tree(4) == pytest.approx(726e-12)
+    skew = 1560e-12 + 45e-12 + loop.PERIOD / 2 + 5e-12 + 700e-12
+    assert delays.skew(10, 3, 1, 0) == pytest.approx(skew)
+
+
+def test_path_delays_refuse_a_short_measurement():
+    raw = blocks_dict()
+    raw["path_ps"] = [p for p in raw["path_ps"] if p["ft"] != 16]
+    with pytest.raises(deck.BenchError):
+        loop.PathDelays(raw)
+    raw = blocks_dict()
+    raw["tree_ps"]["delay"][3] = 0.0
+    with pytest.raises(deck.BenchError):
+        loop.PathDelays(raw)
+
+
+def test_run_plan_nulls_the_error_at_the_lock():
+    raw = blocks_dict()
+    plan, delays = loop.make_run_plan(raw)
+    assert 2 <= plan.coarse <= 25
+    # the fine line extends linearly below FCODE 0 for the null
+    error = loop.wrap(delays.skew(plan.coarse, 0, plan.inv, plan.bank_start)) + plan.lock_fine * FINE
+    assert abs(error) < 1e-13
+    assert plan.jump_loads == 2                  # 52 ps is 3.47 fine steps, the fewest over 3.2
 
 
 def test_short_bank_fails():
@@ -103,8 +150,10 @@ def test_choose_jump_fewest_loads_over_the_aim():
 
 
 def test_choose_jump_keeps_under_the_cap():
-    # ss_hot: two loads give 93.7 ps, over the cap, so one load and 2.37 steps
-    assert loop.choose_jump([61.2e-12, 93.7e-12, 134.7e-12], 25.77e-12) == 1
+    # three loads give 134.7 ps, over the cap: two loads and 3.64 steps at a 25.77 ps step
+    assert loop.choose_jump([61.2e-12, 93.7e-12, 134.7e-12], 25.77e-12) == 2
+    # where no set reaches the aim under the cap, the most loads under it
+    assert loop.choose_jump([40e-12, 60e-12, 130e-12], 25.77e-12) == 2
 
 
 def test_choose_jump_stops_on_a_broken_tree_run():
@@ -113,4 +162,4 @@ def test_choose_jump_stops_on_a_broken_tree_run():
     with pytest.raises(deck.BenchError):
         loop.choose_jump([0.0, 10e-12, 20e-12], 17e-12)
     with pytest.raises(deck.BenchError):
-        loop.choose_jump([70e-12, 90e-12, 110e-12], 17e-12)
+        loop.choose_jump([125e-12, 140e-12, 160e-12], 17e-12)

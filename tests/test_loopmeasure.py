@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import deck  # noqa: E402
 import loop  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
@@ -314,9 +315,8 @@ def synthetic_run(tmp_path, displaced=0, shift=0.0, bump=None):
     plan = loop.Plan(inv=0, coarse=10, lock_fine=3.2, preset_fine=5, carry=12,
                      carry_measured=COARSE_STEP / FINE_STEP, fine_step=FINE_STEP, window_half=2.3,
                      bank_start=40, bank_end=20, drift_steps=12.0, jump=36e-12)
-    result = {"t": t, "w": w, "start": 0.0, "jump": 9.5 * loop.FRAME, "drift_start": 15 * loop.FRAME,
-              "end": t[-1], "dir": tmp_path}
-    return plan, result
+    switch_off = [(40, 15 * loop.FRAME), (39, 16 * loop.FRAME)]
+    return plan, t, w, 9.5 * loop.FRAME, switch_off, t[-1], VDD, tmp_path
 
 
 def printed(capsys):
@@ -395,3 +395,12 @@ def test_agreement_both_orders():
     assert lm.agreement_pct(100.0, 90.0) == pytest.approx(100 / 9)
     with pytest.raises(lm.MeasureError):
         lm.agreement_pct(1.0, 0.0)
+
+
+def test_report_fails_a_run_whose_feedback_loses_its_swing(tmp_path):
+    run = list(synthetic_run(tmp_path))
+    w = dict(run[2])
+    w["clk_fb"] = 0.55 + 0.5 * w["clk_fb"]       # 0.9 V of swing about the threshold
+    run[2] = w
+    with pytest.raises(deck.BenchError):
+        loop.report(*run)

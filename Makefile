@@ -5,7 +5,7 @@ CORNER   ?= tt
 BUILD    := build
 
 .PHONY: setup build rtl sizing unit rtl-test test signoff pending plots \
-        loop acquire line pd rxpair rxhold logic clean
+        loop acquire line pd rxpair rxhold logic model-sweep clean
 
 # Tools and Python packages
 setup:
@@ -62,6 +62,14 @@ acquire:
 	  dir=build/signoff/okaskew.sim.loop/spec/loop/$(CORNER); \
 	  SIGNOFF_DIR=$$dir/acquire SIGNOFF_CORNER=$(CORNER) SIGNOFF_HEADER=$$dir/header.spice \
 	  SIGNOFF_NETLIST=$$dir/cells.spice $(PYTHON) benches/acquire.py
+
+# The model's lock-time sweep (9 frequencies by 64 phases and every decode boundary) on a
+# blocks file; BLOCKS defaults to the hand-written example at the corner
+BLOCKS ?= tests/cases/blocks_$(CORNER).json
+model-sweep:
+	@mkdir -p $(BUILD)/model
+	$(PYTHON) -m model.run --sweep --corner $(CORNER) --blocks $(BLOCKS) \
+	  --workdir $(BUILD)/model/sweep_$(CORNER) --json $(BUILD)/model/sweep_$(CORNER).json
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""okaskew edge-by-edge model."""

@@ -330,9 +330,9 @@ class Loop:
         ce = 1 - self.sample(self.fbr_level, ref + centre + coarse_half, self.fbr_times)
 
         # A and C, clocked by the FBR edge that passes the strobe latch
-        window = [edge for edge in self.fbr_rising if ref - self.period / 2.0 <= edge < ref + self.period / 2.0]
-        if window:
-            fbr = window[0]
+        first = bisect.bisect_left(self.fbr_rising, ref - self.period / 2.0)
+        if first < len(self.fbr_rising) and self.fbr_rising[first] < ref + self.period / 2.0:
+            fbr = self.fbr_rising[first]
             a = 0
             for rising in (ref_edge - 2, ref_edge, ref_edge + 2):
                 skew = fbr - self.ref(rising)

@@ -162,5 +162,6 @@ The model leaves these out:
 blocks, not a corner's benches) ran 852 cases, 576 on the grid and 276 at 138 decode boundaries.
 Every case locked without RANGE_ERR, CAL_ERR or LOL, in 12 or 13 controller cycles from the first
 CLK_FB edge (13 at 400 to 650 MHz, where SETTLE takes a cycle). 410 cases locked with INV 1. The
-largest phase error while locked was 19.8 ps, and CLK_OUT's shortest phase 45.4 % of T. The run
-took 10.6 s of CPU to build and simulate, and 13.1 s for the whole command.
+largest phase error while locked was 19.8 ps, and CLK_OUT's shortest phase 45.4 % of T. Over
+three runs the build and simulation took 10.4 to 10.6 s of CPU, and the whole command 11.4 to
+13.1 s (user and system time of one thread).

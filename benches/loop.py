@@ -268,16 +268,19 @@ def make_run_plan(raw):
 
 
 def schedule(plan, tree_delay, lock_by=LOCK_BY):
-    """Times of the transistor run: the jump, each bank load's switch-off, the end."""
+    """Times of the transistor run: the jump, each bank load's switch-off, the end.
+
+    The loads go off at one interval, set so that the drift's mean pace is DRIFT_RATE fine
+    steps a cycle; the model's run of the same case switches its loads at the same times."""
     jump = lock_by + JUMP_AFTER_LOCK * FRAME
     drift = jump + DRIFT_AFTER_JUMP * FRAME
+    loads = plan.bank_start - plan.bank_end
+    per_load = (tree_delay(plan.bank_start) - tree_delay(plan.bank_end)) / loads / plan.fine_step
+    every = per_load / DRIFT_RATE * FRAME
     switch_off = [(plan.bank_start, drift)]        # (load, time): the first entry marks the start
-    time = drift
-    for n in range(plan.bank_start, plan.bank_end, -1):
-        step = (tree_delay(n) - tree_delay(n - 1)) / plan.fine_step
-        time += step / DRIFT_RATE * FRAME
-        switch_off.append((n - 1, time))
-    end = max(time + SETTLE_CYCLES * FRAME, lock_by + HELD_CYCLES * FRAME)
+    for k in range(1, loads + 1):
+        switch_off.append((plan.bank_start - k, drift + k * every))
+    end = max(switch_off[-1][1] + SETTLE_CYCLES * FRAME, lock_by + HELD_CYCLES * FRAME)
     return jump, switch_off, end
 
 
@@ -310,10 +313,10 @@ def closed(e, vddx, plan, start_codes, jump, switch_off, end):
     return deck.closed_loop(e, vddx, FREQ, defines, end, "loop", T_START, stimulus, TMAX, full=False)
 
 
-def cycle_errors(sample, in_edges, fb_edges):
-    """Mean phase error at the pins over each controller cycle ending at a sample time."""
+def cycle_errors(ends, in_edges, fb_edges):
+    """Mean phase error at the pins over the CLK_IN edges of each controller cycle ending at ends."""
     errors = []
-    for time in sample:
+    for time in ends:
         edges = in_edges[(in_edges > time - FRAME) & (in_edges <= time)]
         try:
             errors.append(lm.phase_error(edges, fb_edges, PERIOD) if edges.size else float("nan"))
@@ -341,28 +344,33 @@ def main():
     deck.progress(f"corner {e['corner']}: block runs for the model")
     raw = blocks.measure(e)
     (e["dir"] / "blocks.json").write_text(json.dumps(raw, indent=1) + "\n")
-    fitted = loopmodel.fit(raw)
     plan, delays = make_run_plan(raw)
 
-    # settling from the preset on the model
-    preset = (plan.coarse, plan.preset_fine, plan.inv)
-    settle = loopmodel.settle_from_preset(fitted, plan, delays, e["dir"])
+    # the settling from the preset, three fine steps above the lock, on the model
+    settle = loopmodel.settle_from_preset(raw, plan, e["dir"])
     start_codes = settle["codes"]
-    deck.progress(f"model: from CCODE {preset[0]} FCODE {preset[1]} INV {preset[2]} the loop locks in "
+    deck.progress(f"model: from CCODE {plan.coarse} FCODE {plan.preset_fine} INV {plan.inv} the loop locks in "
                   f"{settle['lock_cycles']} cycles at CCODE {start_codes[0]} FCODE {start_codes[1]} "
                   f"INV {start_codes[2]}")
     print(f"model_lock_cycles = {settle['lock_cycles']}")
+    if start_codes[2] != plan.inv:
+        raise deck.BenchError("the model's settling changed the polarity")
 
+    # the transistor run from the model's codes
     jump, switch_off, end = schedule(plan, delays.tree)
     t, w = closed(e, vddx, plan, start_codes, jump, switch_off, end)
     result = report(plan, t, w, jump, switch_off, end, vddx, e["dir"])
 
-    # the same case on the model, aligned to the transistor run's release
-    trace = loopmodel.same_case(fitted, plan, delays, start_codes, result["released"], jump, switch_off,
-                                end, e["dir"])
-    stop = switch_off[0][1]
-    model_area = lm.settling_area(trace["time"], trace["error"], jump, stop)
+    # the same case on the model, timed from the release, and the settling after the jump
+    drift_at = switch_off[0][1]
+    every = switch_off[2][1] - switch_off[1][1] if len(switch_off) > 2 else FRAME
+    trace = loopmodel.same_case(raw, plan, start_codes, result["released"], jump, drift_at + every, every,
+                                len(switch_off) - 1, end, e["dir"])
+    model_area = lm.settling_area(trace["time"], trace["error"], jump, drift_at)
     tran_area = result["settle_area"]
+    deck.progress("model by cycle: " + " ".join(
+        f"{x['ct']}/{x['ft']}{'L' if x['lock'] else ''}" for x in trace["result"]["trace"]
+        if x["t_ns"] * 1e-9 >= trace["release"]))
     print(f"settle_area_model_ps_ns = {model_area * 1e21:.1f}")
     print(f"settle_area_ps_ns = {tran_area * 1e21:.1f}")
     print(f"settle_error_pct = {lm.agreement_pct(model_area, tran_area):.1f}")
@@ -421,7 +429,9 @@ def report(plan, t, w, jump, switch_off, end, vddx, folder):
         edges = in_edges[(in_edges > finish - FRAME) & (in_edges < finish)]
         readings.append(lm.phase_error(edges, fb_edges, PERIOD))
     errors = cycle_errors(sample, in_edges, fb_edges)
-    settle_area = lm.settling_area(sample, errors, jump, switch_off[0][1])
+    # the settling over whole cycles, CLK_CTL edge to edge, as the model counts them
+    ends = clk_edges[1:]
+    settle_area = lm.settling_area(ends, cycle_errors(ends, in_edges, fb_edges), jump, switch_off[0][1])
 
     locked = (t > sample[window][0] - 0.5 * FRAME) & (t < sample[window][-1] + 0.5 * FRAME)
     power = float(np.trapezoid(-w["i_vdd"][locked], t[locked]) / (t[locked][-1] - t[locked][0]) * vddx)

@@ -5,7 +5,7 @@ CORNER   ?= tt
 BUILD    := build
 
 .PHONY: setup build rtl sizing unit rtl-test test signoff pending plots \
-        loop acquire line pd rxpair rxhold logic model-sweep clean
+        loop model tree acquire line pd rxpair rxhold logic model-sweep clean
 
 # Tools and Python packages
 setup:
@@ -47,10 +47,11 @@ plots:
 	$(PYTHON) doc/plots.py build/signoff/okaskew "$(RUN)"
 
 # Benches, one corner (CORNER=tt by default)
-line pd rxpair rxhold logic:
+line pd rxpair rxhold logic model tree:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# The closed loop, in CI at tt, ss_hot and ff_cold
+# The closed loop as its two runs (the model's settling, then transistors from lock), in CI at
+# tt, ss_hot and ff_cold
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 

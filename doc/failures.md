@@ -592,3 +592,20 @@ machine sets a node named vdd to 0 V inside an instance of 99 nodes or more that
 test subcircuit of two resistors across its supply ports read 0.9 V with 98 other ports and 0 V
 with 99, and 0.9 V with 120 ports when the header was left out. Fix: the bench's decks name their
 supply node vp; deck.py's top-level decks pass vdd_ip, and the core's parents now pass vpwr (the entry on okaskew and okaskew_tdc above).
+
+## blocks_front bench: probes placed with tt's leaf lead missed their flips at the other corners
+The detector deck first placed CLK_FB's source with the leaf replica's lead at tt (208.1 ps, the
+pd bench's table holds it for every corner). The lead is 266.3 ps at ss_hot and 173.9 ps at
+ff_cold, so every probe landed 58 ps or 34 ps off its flip, and three further decks of probes did
+not reach it (schematic). The Vernier deck, placed the same way and with the pair's skew taken as
+zero (5.3 ps at ss_hot), found its 15 to 16 step outside its close leads. Fix: a lead for each
+corner, and the further decks and the Vernier's sources take the lead and the pair skew that the
+detector deck has just measured.
+
+## blocks_front bench: saff alone alternates its decision near the flip at ss_hot
+Narrowing the lone saff's flip stopped with "not monotonic" at ss_hot (schematic): within about
+0.5 ps of the flip the decision alternates. In 25 fs steps at vdd + 5 mV it read 1 up to 50.775 ps
+(data after clock at the sources) and 0 from 50.8 ps, with a second near-balance at 50.975 ps
+(resolved after 461 ps, reading 0), and another deck read 1 at 51.0 ps. The band is now the range
+from the earliest data that reads 0 to the latest that reads 1 over both supply copies, which
+takes the alternating range in: 0.48 ps at ss_hot, 0.075 ps at tt.

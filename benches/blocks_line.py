@@ -1,0 +1,741 @@
+"""Line, taps and tree of okaskew at a corner, for the model's fit (the blocks dict's line part).
+
+measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from four short runs:
+
+- line: the tracking path as the open-loop deck joins it (okaskew_track, the taps' 4 fF loads, the
+  bench tree with every bank load on) at CT 27, FT 0, INV 0, latches preset, with one CLK_IN rising
+  and one falling edge; each edge's arrival at the 54 taps gives the path at every CT (see
+  coarse_delays). Then TDC mode, where cell 0 turns as at CT 0, and one more edge pair: CT 0.
+- taps: TDC mode as okaskew_tdc uses it (the snapshot on the taps, its arm gate on rx(CLK_IN), the
+  fine TDC and the detector on REF and FBR): one REF edge pair, then one FBR rising edge down the
+  line. taps_ps and snapshot_clock_ps.
+- fine: the fine line, inv_mux and out_buf behind a copy of the coarse line's last return stages
+  (two coarse cells), 800 MHz, FT 0 to 16 one period each, and both mux legs: the fine line's delay
+  at each FT, and the mux legs' difference.
+- tree: the bench tree behind out_buf, 800 MHz with CLK_OUT's high phase, bank and jump loads
+  switched between periods.
+"""
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck  # noqa: E402
+import edges  # noqa: E402
+
+FREQ = 800e6
+PERIOD = 1.0 / FREQ
+EDGE = 50e-12                  # 0 to 100 % edges of the 50 ohm sources
+LAST = deck.N_CT - 1           # CT 27: every cell passes but the last, which turns
+FINE_MAX = deck.N_FT           # FT 16
+SWEEP_CT = 13                  # the CT of the FT sweep and of the second INV 1 entry
+
+# Maximum time steps, each deck's own (design review A2). Halving check at tt (schematic), see the
+# report of this bench: the line and taps decks pass an edge through 54 to 60 NAND stages, and their
+# trapezoidal error grows with the stages (about 0.13 ps a stage at 10 ps, 0.03 ps at 5 ps).
+LINE_STEP = float(os.environ.get("BLOCKS_LINE_STEP", "5e-12"))
+TAPS_STEP = float(os.environ.get("BLOCKS_TAPS_STEP", "5e-12"))
+FINE_STEP = float(os.environ.get("BLOCKS_FINE_STEP", "10e-12"))
+TREE_STEP = float(os.environ.get("BLOCKS_TREE_STEP", "10e-12"))
+# Newton tolerances: abstol and vntol far under the line's milliampere and 1.8 V swings; with the
+# kit's leakage the defaults (1 pA, 1 uV) cost a quarter more CPU and moved no edge by 1 ps
+TOLERANCES = "abstol=1e-10 vntol=1e-5"
+
+# Upper estimates by corner (s): CLK_IN to cout at CT 27 (the falling edge must have left the
+# coarse line before TDC mode holds its return out), CLK_IN to CLK_OUT at CT 0, and FBR to the
+# last tap in TDC mode. They set when each run switches and ends; a low one fails the run.
+ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.25e-9, "fine_change": 0.0, "inv_periods": 5, "tdc_span": 3.65e-9},
+            "ss_hot": {"cout27": 5.4e-9, "tdc_settle": 0.45e-9, "path0": 1.75e-9, "fine_change": 0.05e-9, "inv_periods": 7, "tdc_span": 5.0e-9},
+            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": -0.05e-9, "inv_periods": 4, "tdc_span": 2.9e-9}}
+
+KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
+
+
+class Runs:
+    """The runs of one measure_line call: folder, kit cells, CPU by run."""
+
+    def __init__(self, e):
+        self.e = e
+        self.dir = Path(e["dir"])
+        self.vdd = float(e["vdd"])
+        self.corner = e["corner"]
+        if self.corner not in ESTIMATE:
+            raise deck.BenchError(f"no delay estimates for corner {self.corner}")
+        self.estimate = ESTIMATE[self.corner]
+        self.kit = kit_cells(e, KIT_USED)
+        self.cpu = {}
+
+    def head(self, title):
+        lines = [f"* {title}", f".include {self.e['header']}", f".include {self.kit}",
+                 f".include {self.e['netlist']}"]
+        return lines + [f".include {deck.ROOT / p}" for p in deck.PARENTS]
+
+    def run(self, name, lines, saved, step, stop):
+        """Run a deck to stop at a maximum step; return time and the saved nodes' waveforms."""
+        lines = list(lines) + [
+            f"{deck.OPTIONS} {TOLERANCES}",
+            ".save " + " ".join(f"v({n})" for n in saved),
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
+            f"wrdata {name}.txt " + " ".join(f"v({n})" for n in saved),
+            "rusage all", "quit", ".endc", ".end"]
+        self.dir.mkdir(parents=True, exist_ok=True)
+        (self.dir / ".spiceinit").write_text(deck.SPICEINIT)
+        (self.dir / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        log = self.dir / f"{name}.log"
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        deck.progress(f"run {name}: {self.cpu[name]:.1f} s of CPU")
+        text = log.read_text(errors="replace")
+        lowered = text.lower()
+        if code != 0 or "simulation interrupted" in lowered or "fatal" in lowered or "timestep too small" in lowered:
+            tail = "\n".join(text.splitlines()[-20:])
+            raise deck.BenchError(f"ngspice failed on {name}.sp (exit {code}):\n{tail}")
+        table = edges.read_table(self.dir / f"{name}.txt")
+        missing = [n for n in saved if f"v({n.lower()})" not in table]
+        if missing:
+            raise deck.BenchError(f"{name}: no column for {', '.join(missing[:5])}")
+        return table["time"], {n: table[f"v({n.lower()})"] for n in saved}
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def kit_cells(e, used):
+    """The kit's standard cells that the decks use and the netlist lacks, cut from the kit's
+    library into the run folder: the whole library costs seconds of CPU a deck to read."""
+    netlist = Path(e["netlist"]).read_text()
+    have = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    wanted = set(used)
+    for parent in deck.PARENTS:
+        wanted |= set(re.findall(r"sky130_fd_sc_hd__\w+", (deck.ROOT / parent).read_text()))
+    if not deck.KIT_CELLS.exists():
+        raise deck.BenchError(f"kit cells not found: {deck.KIT_CELLS}")
+    kit = deck.KIT_CELLS.read_text()
+    blocks = []
+    for name in sorted(n for n in wanted if n.lower() not in have):
+        match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*$", kit, re.M | re.I | re.S)
+        if not match:
+            raise deck.BenchError(f"kit cell {name} not found in {deck.KIT_CELLS}")
+        blocks.append(match.group(0).strip() + "\n")
+    path = Path(e["dir"]) / "kit_cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* kit cells of the blocks_line decks\n" + "".join(blocks))
+    return path
+
+
+# ---------------------------------------------------------------- pure helpers (tests/test_blocks_line.py)
+
+def pwl(points):
+    """ngspice pwl() text from (time s, value V) points; times must increase."""
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("pwl times must increase")
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
+
+
+def clock_points(edges_at, vdd, start_high=False, ramp=EDGE):
+    """PWL points of a clock with its edges (0 to 100 % ramps) starting at edges_at, alternating
+    from the starting level."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
+    for when in edges_at:
+        if when <= points[-1][0]:
+            raise ValueError(f"edge at {when:.4g} s overlaps the previous one")
+        level_after = 0.0 if level else vdd
+        points += [(when, level), (when + ramp, level_after)]
+        level = level_after
+    return points
+
+
+def transitions(t, v, level):
+    """Crossings of level in time order: (time, +1 rising or -1 falling)."""
+    up = edges.crossings(t, v, level, True)
+    down = edges.crossings(t, v, level, False)
+    merged = sorted([(float(x), 1) for x in up] + [(float(x), -1) for x in down])
+    return merged
+
+
+def crossings_between(found, start, stop, count, name):
+    """Exactly count crossings of found (from transitions) in (start, stop), alternating in
+    direction; else the run went wrong."""
+    inside = [c for c in found if start < c[0] < stop]
+    if len(inside) != count:
+        raise deck.BenchError(f"{name}: {len(inside)} crossings between {start * 1e9:.3f} and "
+                              f"{stop * 1e9:.3f} ns, expected {count}")
+    for a, b in zip(inside, inside[1:]):
+        if a[1] == b[1]:
+            raise deck.BenchError(f"{name}: two crossings in the same direction")
+    return inside
+
+
+def coarse_delays(start, taps, out):
+    """Path delay at every CT from one edge pair at CT 27.
+
+    start: {edge: time of the CLK_IN edge}; taps: {edge: 54 arrival times}; out: {edge: CLK_OUT's
+    edge}, for edge "rise" and "fall" (CLK_IN's direction). At CT c (1 to 26) an edge runs the
+    same forward cells as at CT 27 to cell c's input (tap c-1), turns in cell c as it turns in
+    cell 27 (tap 26 to tap 27; the same cell, loads and static inputs), and returns from cell c's
+    return node (tap 54-c) as at CT 27. The forward and return parts keep the edge's direction
+    (an even number of inversions apart); cell c sees at its input the direction that cell 27 sees
+    under the same CLK_IN edge for odd c, the other for even c. Returns {edge: 28 delays, CT 0
+    left None}.
+    """
+    other = {"rise": "fall", "fall": "rise"}
+    for table in (start, taps, out):
+        if set(table) != {"rise", "fall"}:
+            raise ValueError("each table needs a rise and a fall entry")
+    for edge in ("rise", "fall"):
+        if len(taps[edge]) != deck.N_Q or not np.all(np.isfinite(taps[edge])):
+            raise ValueError(f"{edge}: need {deck.N_Q} finite tap times")
+        if not start[edge] < min(taps[edge]) or not max(taps[edge]) < out[edge]:
+            raise ValueError(f"{edge}: tap times not between the CLK_IN edge and CLK_OUT's")
+    result = {}
+    for edge in ("rise", "fall"):
+        delays = [None] * deck.N_CT
+        for c in range(1, deck.N_CT):
+            turning = edge if c % 2 == 1 else other[edge]
+            turn = taps[turning][LAST] - taps[turning][LAST - 1]
+            forward = taps[edge][c - 1] - start[edge]
+            back = out[edge] - taps[edge][deck.N_Q - c]
+            delays[c] = forward + turn + back
+        result[edge] = delays
+    return result
+
+
+def tap_directions_ok(directions):
+    """Tap k's direction alternates with k along the forward and the return path and repeats
+    across the turn (taps 26 and 27 are two gates apart)."""
+    if len(directions) != deck.N_Q:
+        return False
+    for k in range(deck.N_Q - 1):
+        same = directions[k + 1] == directions[k]
+        if same != (k == LAST - 1):
+            return False
+    return True
+
+
+def path_entries(coarse, zero, fine, legs):
+    """The blocks dict's path_ps rows.
+
+    coarse: {edge: 28 delays at FT 0, INV 0 (CT 0 may be None)}; zero: {edge: CT 0 delay};
+    fine: {"rise"/"fall": 17 delays of the fine line, cout to fout, for cout's rising / falling
+    edge}; legs: {"rise"/"fall": INV 1's leg less INV 0's, fout to CLK_OUT, for fout's rising /
+    falling edge}. Times in s; rows in ps.
+    """
+    if len(fine["rise"]) != FINE_MAX + 1 or len(fine["fall"]) != FINE_MAX + 1:
+        raise ValueError(f"need {FINE_MAX + 1} fine delays a direction")
+    rows = []
+    base = {edge: [zero[edge]] + list(coarse[edge][1:]) for edge in ("rise", "fall")}
+
+    def row(ct, ft, inv, rise, fall):
+        if not (np.isfinite(rise) and np.isfinite(fall)):
+            raise ValueError(f"CT {ct} FT {ft} INV {inv}: not finite")
+        rows.append({"ct": ct, "ft": ft, "inv": inv, "rise": round(rise * 1e12, 3), "fall": round(fall * 1e12, 3)})
+
+    for ct in range(deck.N_CT):
+        row(ct, 0, 0, base["rise"][ct], base["fall"][ct])
+    for ft in range(1, FINE_MAX + 1):
+        row(SWEEP_CT, ft, 0, base["rise"][SWEEP_CT] + fine["rise"][ft] - fine["rise"][0],
+            base["fall"][SWEEP_CT] + fine["fall"][ft] - fine["fall"][0])
+    # INV 1: CLK_OUT rises after CLK_IN falls, through the line's falling edge and the inverting leg
+    for ct in (0, SWEEP_CT):
+        row(ct, 0, 1, base["fall"][ct] + legs["fall"], base["rise"][ct] + legs["rise"])
+    return rows
+
+
+def settled(values, tolerance, name):
+    """The last of values, once the last two agree within tolerance."""
+    if len(values) < 2:
+        raise deck.BenchError(f"{name}: fewer than two edges")
+    if abs(values[-1] - values[-2]) > tolerance:
+        raise deck.BenchError(f"{name}: not settled ({values[-2] * 1e12:.2f} then {values[-1] * 1e12:.2f} ps)")
+    return values[-1]
+
+
+# ---------------------------------------------------------------- runs
+
+def supplies():
+    return ["vdd_ip vdd_ip 0 {vdd}", "vdd_aux vdd_aux 0 {vdd}", "vdd_tree vdd_tree 0 {vdd}",
+            "vhi hi_src 0 {vdd}", "vlo lo_src 0 0"]
+
+
+def held(codes):
+    """Held control levels through kit buffers, as the controller's outputs enter the deck: one
+    buffer a level drives every input held at it (the codes do not move)."""
+    lines = []
+    for level in sorted(set(codes.values())):
+        names = [name for name, value in codes.items() if value == level]
+        lines.append(f"xb_{level} {level}_src 0 0 vdd_aux vdd_aux {level}_held sky130_fd_sc_hd__buf_2")
+        lines += [f"r_{name} {level}_held {name} 1" for name in names]
+    return lines
+
+
+def pin(name, points):
+    """A clock pin from a 50 ohm source into the loop deck's 150 fF pad."""
+    return [f"v{name} {name}_src 0 {pwl(points)}", f"r{name} {name}_src {name} 50", f"cpad_{name} {name} 0 150f"]
+
+
+def line_ic(prefix, vdd):
+    """Latches of okaskew_track at CT 27, INV 0 with REF and fout low, as a running clock leaves
+    them: where a latch is shut at that level its state is set (cell 0 and odd cells: the master,
+    the slave being open; even cells: the slave); the hold latch's second stage passes a low tdc;
+    the mux's leg A flops (clock ab high) hold their masters, leg B's (clock at low) their slaves."""
+    ic = {}
+    for i in range(LAST):
+        ic[f"{prefix}.xline.xc{i}.{'xm' if i == 0 or i % 2 else 'xs'}"] = vdd
+    ic[f"{prefix}.xline.hc"] = vdd
+    ic.update({f"{prefix}.xmux.fa1_m": vdd, f"{prefix}.xmux.fa2_m": vdd,
+               f"{prefix}.xmux.fb1_s": vdd, f"{prefix}.xmux.fb2_s": vdd})
+    return [".ic " + " ".join(f"v({node})={value:.4g}" for node, value in ic.items())]
+
+
+def line_run(r):
+    """The open-loop deck at CT 27 (one edge pair), then TDC mode (cell 0 turns) and one more pair."""
+    vdd, est = r.vdd, r.estimate
+    t_rise = 0.05e-9
+    t_fall = t_rise + PERIOD / 2
+    # tdc's buffer drives every cell and the hold latch: holdb falls about 0.25 ns after the buffer's
+    # input (tt) and cell 0's select about 0.45 ns after it
+    t_tdc = t_fall + est["cout27"] - 0.15e-9
+    t_zero = t_tdc + est["tdc_settle"]
+    stop = t_zero + PERIOD / 2 + est["path0"] + 0.1e-9
+    lines = r.head("blocks_line: path at CT 27, then CT 0 (TDC mode)")
+    lines += supplies()
+    lines += pin("clk_in", clock_points([t_rise, t_fall, t_zero, t_zero + PERIOD / 2], vdd))
+    lines += deck.track_instance()
+    lines += deck.tree_lines(["0"] * 3, [f"{vdd:.3f}"] * deck.N_BANK)
+    codes = {f"ct{i}": "hi" for i in range(LAST)}
+    codes.update({name: "lo" for name in ["ct27"] + deck.bus("ft", deck.N_FT) + ["inv", "off", "fb_clr", "fhold"]})
+    lines += held(codes)
+    lines += [f"vtdc tdc_src 0 {pwl([(0, 0), (t_tdc, 0), (t_tdc + 20e-12, vdd)])}",
+              "xb_tdc tdc_src 0 0 vdd_aux vdd_aux tdc sky130_fd_sc_hd__buf_2"]
+    lines += line_ic("xtrack", vdd)
+    nodes = {"in": "clk_in", "ref": "ref", "cout": "xtrack.cout", "fout": "xtrack.fout",
+             "mux_y": "xtrack.mux_y", "out": "clk_out", "fbr": "fbr"}
+    selects = ([f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
+               + ["xtrack.xmux.en_a", "xtrack.xmux.en_b", "xtrack.xline.holdb"])
+    taps = deck.bus("tap", deck.N_Q)
+    t, w = r.run("line", lines, list(nodes.values()) + taps + selects, LINE_STEP, stop)
+
+    # latches as preset: cells 0 to 26 pass, 27 turns, leg A on, until TDC mode
+    early = t < t_rise
+    for i in range(deck.N_CT):
+        want = i < LAST
+        if np.any((w[f"xtrack.xline.p{i}"][t < t_tdc] > vdd / 2) != want):
+            raise deck.BenchError(f"line run: cell {i}'s select left its preset before TDC mode")
+    if not (np.all(w["xtrack.xmux.en_a"][early] > vdd / 2) and np.all(w["xtrack.xmux.en_b"][early] < vdd / 2)):
+        raise deck.BenchError("line run: inv_mux's legs are not as preset for INV 0")
+    level = vdd / 2
+    found = {key: transitions(t, w[node], level) for key, node in nodes.items()}
+    tap_found = [transitions(t, w[name], level) for name in taps]
+    edges_in = crossings_between(found["in"], 0, t_zero - 0.05e-9, 2, "CLK_IN at CT 27")
+    start = {"rise": edges_in[0][0], "fall": edges_in[1][0]}
+    if edges_in[0][1] != 1:
+        raise deck.BenchError("line run: CLK_IN's first edge is not rising")
+    # CLK_OUT's edges return through the bench tree as FBR's, which TDC mode lets into the line
+    fbr_edges = [c[0] for c in found["fbr"] if c[0] > start["rise"]]
+    quiet = fbr_edges[0] if fbr_edges else stop
+    arrivals = {"rise": [], "fall": []}
+    directions = []
+    for k, found_k in enumerate(tap_found):
+        pair = crossings_between(found_k, start["rise"], quiet, 2, f"tap {k}")
+        arrivals["rise"].append(pair[0][0])
+        arrivals["fall"].append(pair[1][0])
+        directions.append(pair[0][1])
+    if not tap_directions_ok(directions):
+        raise deck.BenchError(f"line run: tap directions {directions} do not alternate as the line's")
+    # each node passes four edges: CT 27's pair, then CT 0's
+    zero_in = crossings_between(found["in"], t_zero - 0.05e-9, stop, 2, "CLK_IN at CT 0")
+    zero_start = {"rise": zero_in[0][0], "fall": zero_in[1][0]}
+    times, zero = {}, {}
+    for key in ("ref", "cout", "fout", "mux_y", "out"):
+        four = crossings_between(found[key], start["rise"], stop, 4, key)
+        if [c[1] for c in four] != [1, -1, 1, -1] or four[2][0] < zero_start["rise"]:
+            raise deck.BenchError(f"line run: {key}'s edges are not CT 27's pair and then CT 0's")
+        times[key] = {"rise": four[0][0], "fall": four[1][0]}
+        zero[key] = {"rise": four[2][0], "fall": four[3][0]}
+    out = {edge: times["out"][edge] for edge in ("rise", "fall")}
+    coarse = coarse_delays(start, arrivals, out)
+
+    for i in range(1, LAST):
+        if np.any(w[f"xtrack.xline.p{i}"][t > t_zero] < vdd / 2):
+            raise deck.BenchError(f"line run: cell {i} closed in TDC mode")
+    if np.any(w["xtrack.xline.p0"][t > zero["ref"]["rise"] - 0.05e-9] > vdd / 2):
+        raise deck.BenchError(f"line run: cell 0 still passed at REF's CT 0 edge: raise ESTIMATE['{r.corner}']['tdc_settle']")
+    segments = {}
+    for label, first, table in (("ct27", start, times), ("ct0", zero_start, zero)):
+        segments[label] = {edge: {key: table[key][edge] - first[edge] for key in table} for edge in ("rise", "fall")}
+    return {"coarse": coarse, "zero": {edge: zero["out"][edge] - zero_start[edge] for edge in ("rise", "fall")},
+            "segments": segments, "taps": {edge: [a - start[edge] for a in arrivals[edge]] for edge in ("rise", "fall")}}
+
+
+def track_without_output(dir_):
+    """okaskew_track less its fine line, mux and output buffer, as okaskew_track_tdc: the taps run
+    holds cout static but for REF's edges, which need no CLK_OUT. cout and mark keep the fine
+    line's input loads as estimates."""
+    text = (deck.ROOT / "analog/okaskew_track.spice").read_text()
+    match = re.search(r"^\.subckt\s+okaskew_track\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise deck.BenchError("okaskew_track not found in analog/okaskew_track.spice")
+    body = match.group(0).replace("\n+", " ").splitlines()
+    dropped = ("fine_line", "inv_mux", "out_buf")
+    kept = []
+    gone_nodes = set()
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1] in dropped:
+            gone_nodes |= set(words[1:-1])
+            continue
+        kept.append(line)
+    # wires that only the dropped blocks joined (fout, mux_y) would float
+    inside_nodes = {"fout", "mux_y"}
+    kept = [line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_")
+                                          and line.split()[1] in inside_nodes)]
+    if not {"cout", "mark"} <= gone_nodes:
+        raise deck.BenchError("okaskew_track's fine line no longer joins cout and mark")
+    kept[0] = kept[0].replace("okaskew_track", "okaskew_track_tdc", 1)
+    kept.insert(-1, "Cfine_in cout vss 3f $ fine line's two input inverters, estimate")
+    kept.insert(-1, "Cfine_mark mark vss 4f $ fine line's carry enable input, estimate")
+    path = Path(dir_) / "okaskew_track_tdc.spice"
+    path.write_text("* okaskew_track without fine line, mux and output buffer (taps run)\n" + "\n".join(kept) + "\n")
+    return path
+
+
+def taps_preset(prefix, vdd):
+    """TDC mode with REF and FBR low: every even cell from 2 has its slave shut (its input high,
+    the previous cell passing) and passes; the rest take their state through open slaves. Entering
+    TDC mode from CT 0 instead ripples down the line for about 1.3 ns at tt (tdc's buffer drives
+    every cell), which costs more than the operating point's preset."""
+    return [".nodeset " + " ".join(f"v({prefix}.xline.xc{i}.xs)={vdd:.4g}" for i in range(2, LAST, 2))]
+
+
+def taps_run(r):
+    """TDC mode, preset, then one FBR rising edge down the line, and once it has reached the last
+    tap one REF rising edge (the snapshot's clock)."""
+    vdd, est = r.vdd, r.estimate
+    t_fb = 0.05e-9
+    t_ref = t_fb + est["tdc_span"] + 0.1e-9    # REF's edge reaches the flops after the last tap moved
+    stop = t_ref + 0.5e-9
+    track = track_without_output(r.dir)
+    lines = r.head("blocks_line: taps in TDC mode, snapshot clock")
+    lines.append(f".include {track}")
+    lines += supplies()
+    lines += pin("clk_in", clock_points([t_ref], vdd))
+    lines += pin("clk_fb", clock_points([t_fb], vdd))
+    taps = deck.bus("tap", deck.N_Q)
+    ports = (["clk_in", "clk_fb", "0", "clk_ctl", "ref", "ref_in", "fbr", "fb_seen", "fe", "fl", "ce", "cl"]
+             + taps + deck.bus("ct", deck.N_CT) + ["0"] * deck.N_FT + ["0", "0", "tdc", "fb_clr", "0", "vdd_ip", "0"])
+    lines.append("xtrack " + " ".join(ports) + " okaskew_track_tdc")
+    lines.append("xtdc ref ref_in fbr arm_c arm_f " + " ".join(taps) + " " + " ".join(deck.bus("q", deck.N_Q))
+                 + " " + " ".join(deck.bus("fdc", deck.N_FDC)) + " vdd_ip 0 okaskew_tdc")
+    codes = {f"ct{i}": "lo" for i in range(deck.N_CT)}
+    codes.update({"fb_clr": "lo", "arm_c": "hi", "arm_f": "lo"})
+    codes["tdc"] = "hi"
+    lines += held(codes)
+    lines += taps_preset("xtrack", vdd)
+    selects = [f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
+    saved = ["clk_in", "clk_fb", "ref", "fbr", "xtdc.xsnap.snap_clk"] + taps + selects
+    t, w = r.run("taps", lines, saved, TAPS_STEP, stop)
+    level = vdd / 2
+    for i in range(deck.N_CT):
+        want = 0 < i < LAST
+        if np.any((w[f"xtrack.xline.p{i}"] > level) != want):
+            raise deck.BenchError(f"taps run: cell {i}'s select is not TDC mode's throughout")
+    found = {n: transitions(t, w[n], level) for n in saved}
+    fbr = crossings_between(found["fbr"], t_fb, t_ref, 1, "FBR")[0]
+    if fbr[1] != 1:
+        raise deck.BenchError("taps run: FBR does not rise")
+    arrivals, directions = [], []
+    for k, name in enumerate(taps):
+        if [c for c in found[name] if c[0] < fbr[0]]:
+            raise deck.BenchError(f"taps run: tap {k} moved before FBR's edge")
+        arrival = crossings_between(found[name], fbr[0], stop, 1, f"tap {k} in TDC mode")[0]
+        if arrival[0] > t_ref:
+            raise deck.BenchError(f"taps run: tap {k} moved after REF's edge: raise ESTIMATE['{r.corner}']['tdc_span']")
+        arrivals.append(arrival[0] - fbr[0])
+        directions.append(arrival[1])
+    if not tap_directions_ok(directions) or directions[0] != 1:
+        raise deck.BenchError(f"taps run: tap directions {directions} are not FBR's along the line")
+    ref = crossings_between(found["ref"], t_ref, stop, 1, "REF")[0]
+    clock = crossings_between(found["xtdc.xsnap.snap_clk"], t_ref, stop, 1, "snapshot clock")[0]
+    if ref[1] != 1 or clock[1] != 1:
+        raise deck.BenchError("taps run: REF or the snapshot clock does not rise")
+    pins = {"in": crossings_between(found["clk_in"], t_ref - 0.1e-9, stop, 1, "CLK_IN")[0][0],
+            "fb": crossings_between(found["clk_fb"], t_fb - 0.1e-9, t_ref, 1, "CLK_FB")[0][0]}
+    return {"taps": arrivals, "snapshot_clock": clock[0] - ref[0],
+            "ref_from_pin": ref[0] - pins["in"], "fbr_from_pin": fbr[0] - pins["fb"],
+            "clock_from_pin": clock[0] - pins["in"]}
+
+
+def mux_preset(prefix, inv, out_high, vdd):
+    """inv_mux's four flops as a running clock leaves them with leg A (INV 0) or B (INV 1) on; fout
+    at rest high or low. Each leg's flops are clocked by its own phase of fout (A by ab, B by at):
+    the shut latch of each flop is set (master while its clock is high, slave while it is low)."""
+    on, off = ("a", "b") if inv == 0 else ("b", "a")
+    clock_high = {"a": not out_high, "b": out_high}          # ab = not fout, at = fout
+    preset = {}
+    for leg, active in ((on, True), (off, False)):
+        for flop in ("1", "2"):
+            if clock_high[leg]:
+                preset[f"{prefix}.f{leg}{flop}_m"] = vdd if active else 0.0
+            else:
+                preset[f"{prefix}.f{leg}{flop}_s"] = 0.0 if active else vdd
+    return preset
+
+
+def fine_plan(inv_periods):
+    """(FT, INV, measured) for each edge of the source (two a period). The first edge after a code
+    change reads apart (by up to 4 ps on a falling edge at FT 16, tt: the new load's switch is
+    still settling), the next ones within 0.2 ps: each code holds three edges and the last two, a
+    rising and a falling one, are taken. INV 0 from the preset: FT 0, 1 to 16, and 0 again; then
+    INV 1 at FT 0 once the mux has changed legs (its flops hand over in a few periods), the last two
+    periods taken. The fine line's falling edge reads 1.4 ps later with leg B on than with leg A
+    (tt), so each INV's figures come from edges with that leg settled."""
+    plan = [(0, 0, False), (0, 0, False), (0, 0, True), (0, 0, True)]
+    for ft in list(range(1, FINE_MAX + 1)) + [0]:
+        plan += [(ft, 0, False), (ft, 0, True), (ft, 0, True)]
+    if len(plan) % 2:
+        plan.append((0, 0, False))
+    plan += [(0, 1, False)] * (2 * inv_periods) + [(0, 1, True)] * 4
+    return plan
+
+
+def fine_run(r):
+    """The fine line, inv_mux and out_buf behind two coarse cells that drive cout as the line's
+    last return stage does (a turning cell into a passing cell's return input), 800 MHz, codes
+    changed while n1 and n2 rest (fine_plan)."""
+    vdd = r.vdd
+    plan = fine_plan(r.estimate["inv_periods"])
+    t0 = 0.05e-9
+    source = [t0 + k * PERIOD / 2 for k in range(len(plan))]
+    stop = source[-1] + PERIOD     # the last edge through the fine line, mux and buffer
+    # cout lags the source by 0.26 ns at tt: a code changed at a source edge (less or more by
+    # corner) lands after the last edge has left n2 (FT 16 loads it most) and before the next one
+    # reaches n1, about 0.3 ns on; the buffer and the latch take about 0.17 ns
+    change = [0.0] + [when + r.estimate["fine_change"] for when in source[1:]]
+    lines = r.head("blocks_line: fine line and mux legs")
+    lines += supplies()
+    lines += [f"vclk clk_src 0 {pwl(clock_points(source, vdd))}", "rclk clk_src clk_in 50",
+              "xdrv clk_in 0 0 vdd_aux vdd_aux fin1 sky130_fd_sc_hd__buf_2",
+              "xfin1_load fin1 0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ a tap's load, as on a cell input",
+              "Cw_fin1 fin1 0 1f",
+              "* turning cell (as cell c at CT c) into a passing cell's return input (as rj into cell 0)",
+              "xd1 fin1 fout1 vdd_ip r1 t1 t1 ct_lo tdc_lo 0 p0 p1 vdd_ip 0 coarse_cell",
+              "xd0 fin0 fout0 r1 cout t0 t0 ct_hi tdc_lo 0 vdd_ip p0 vdd_ip 0 coarse_cell",
+              "Cw_fout1 fout1 0 1f", "Cw_fout0 fout0 0 1f", "Cw_p1 p1 0 1f", "Cw_p0 p0 0 1f", "Cw_r1 r1 0 0.5f",
+              "Cw_t1 t1 0 1f", "Cw_t0 t0 0 1f",
+              "xfine cout fout " + " ".join(deck.bus("ft", deck.N_FT)) + " fhold mark vdd_ip 0 fine_line",
+              "xmux fout inv off mux_y vdd_ip 0 inv_mux",
+              "xout mux_y clk_out vdd_ip 0 out_buf",
+              "Cw_cout cout 0 1f", "Cw_mark mark 0 1f", "Cw_fout fout 0 1f", "Cw_mux_y mux_y 0 1f",
+              "* CLK_OUT: the bench tree's root buffer and about its first node's load",
+              "xroot clk_out 0 0 vdd_tree vdd_tree root_y sky130_fd_sc_hd__clkbuf_16",
+              "Croot_y root_y 0 60f"]
+    lines += held({"ct_lo": "lo", "tdc_lo": "lo", "fin0": "lo", "ct_hi": "hi", "fhold": "lo", "mark": "lo", "off": "lo"})
+    for name, values in [(f"ft{i}", [int(i < ft) for ft, _, _ in plan]) for i in range(deck.N_FT)] + \
+                        [("inv", [inv for _, inv, _ in plan])]:
+        points = [(0.0, values[0] * vdd)]
+        for k in range(1, len(plan)):
+            if values[k] != values[k - 1]:
+                points += [(change[k], values[k - 1] * vdd), (change[k] + 20e-12, values[k] * vdd)]
+        lines += [f"v{name} {name}_src 0 {pwl(points)}",
+                  f"xb_{name} {name}_src 0 0 vdd_aux vdd_aux {name} sky130_fd_sc_hd__buf_2"]
+    # at rest the source is low, cout high, fout high
+    preset = mux_preset("xmux", 0, True, vdd)
+    lines.append(".ic " + " ".join(f"v({n})={v:.4g}" for n, v in preset.items()))
+    gates = [f"xfine.b{i}" for i in range(deck.N_FT)]
+    saved = ["clk_in", "cout", "fout", "mux_y", "clk_out", "xfine.n1", "xfine.n2", "xmux.en_a", "xmux.en_b"] + gates
+    t, w = r.run("fine", lines, saved, FINE_STEP, stop)
+    level = vdd / 2
+    found = {n: transitions(t, w[n], level) for n in saved}
+    fine = {"rise": [None] * (FINE_MAX + 1), "fall": [None] * (FINE_MAX + 1)}
+    zero_again = {}
+    through = {0: {"rise": [], "fall": []}, 1: {"rise": [], "fall": []}}     # cout to CLK_OUT at FT 0
+    for k, (ft, inv, measured) in enumerate(plan):
+        if not measured:
+            continue
+        edge_cout = crossings_between(found["cout"], source[k], source[k] + PERIOD / 2, 1, f"cout after edge {k}")[0]
+        direction = "rise" if edge_cout[1] == 1 else "fall"
+        after = [c for c in found["fout"] if c[0] > edge_cout[0]]
+        if not after or after[0][1] != edge_cout[1] or after[0][0] - edge_cout[0] > PERIOD / 2:
+            raise deck.BenchError(f"fine run: fout does not follow cout's edge after edge {k}")
+        delay = after[0][0] - edge_cout[0]
+        if inv == 0 and fine[direction][ft] is None:
+            fine[direction][ft] = delay
+        elif inv == 0:
+            zero_again[direction] = delay
+        if ft == 0:
+            out = [c for c in found["clk_out"] if c[0] > after[0][0]]
+            want = after[0][1] if inv == 0 else -after[0][1]
+            if not out or out[0][1] != want or out[0][0] - after[0][0] > PERIOD / 2:
+                raise deck.BenchError(f"fine run: CLK_OUT does not follow fout's edge after edge {k} (INV {inv})")
+            through[inv][direction].append(out[0][0] - edge_cout[0])
+    # the codes must change while n1 and n2 rest
+    rests = sorted(c[0] for n in ("xfine.n1", "xfine.n2") for c in found[n])
+    for i, gate in enumerate(gates):
+        for when, _ in found[gate]:
+            near = [x for x in rests if abs(x - when) < 40e-12]
+            if near:
+                raise deck.BenchError(f"fine run: FT bit {i}'s switch moved {abs(near[0] - when) * 1e12:.0f} ps "
+                                      f"from an edge on n1 or n2: move ESTIMATE['{r.corner}']['fine_change']")
+    inv_from = source[plan.index((0, 1, True))]
+    if not np.all(w["xmux.en_b"][t > inv_from] > level) or not np.all(w["xmux.en_a"][t > inv_from] < level):
+        raise deck.BenchError(f"fine run: inv_mux not settled on leg B (INV 1): raise ESTIMATE['{r.corner}']['inv_periods']")
+    sweep_end = source[plan.index((0, 1, False))]
+    if not np.all(w["xmux.en_a"][t < sweep_end] > level):
+        raise deck.BenchError("fine run: inv_mux left leg A (INV 0) during the FT sweep")
+    for direction in ("rise", "fall"):
+        if abs(zero_again[direction] - fine[direction][0]) > 0.3e-12:
+            raise deck.BenchError(f"fine run: FT 0 reads {fine[direction][0] * 1e12:.2f} ps before the sweep and "
+                                  f"{zero_again[direction] * 1e12:.2f} ps after it ({direction})")
+    legs = {}
+    for direction in ("rise", "fall"):
+        true_leg = through[0][direction]
+        inv_leg = settled(through[1][direction], 0.3e-12, f"fine run, INV 1 {direction}")
+        if abs(true_leg[0] - true_leg[-1]) > 0.3e-12:
+            raise deck.BenchError(f"fine run: INV 0 at FT 0 reads {true_leg[0] * 1e12:.2f} and {true_leg[-1] * 1e12:.2f} ps")
+        legs[direction] = inv_leg - true_leg[0]
+    return {"fine": fine, "legs": legs, "through": through}
+
+
+BANK_COUNTS = list(range(0, deck.N_BANK + 1, 8))
+TREE_HOLD = 3                  # periods a load set is held: switched in the first, the last two must agree
+
+
+def tree_levels():
+    """(jump loads on, bank loads on) for each held level: the bank counts, then 1 to 3 jump loads
+    with the whole bank on."""
+    return [(0, n) for n in BANK_COUNTS] + [(j, deck.N_BANK) for j in (1, 2, 3)]
+
+
+def tree_run(r):
+    """The bench tree from CLK_OUT (out_buf behind a kit buffer, 50 % clock) to CLK_FB, load sets
+    switched a quarter period after a rising edge (the tree is never idle: that edge and the next
+    falling one see the switch) and held TREE_HOLD periods each."""
+    vdd = r.vdd
+    levels = tree_levels()
+    t0 = 0.05e-9
+    periods = 1 + len(levels) * TREE_HOLD       # the first from the operating point reads apart (27 ps at tt)
+    rises = [t0 + k * PERIOD for k in range(periods)]
+    source = [x for k in range(periods) for x in (rises[k], rises[k] + PERIOD / 2)]
+    starts = [rises[1 + i * TREE_HOLD] for i in range(len(levels))]
+    stop = rises[-1] + PERIOD
+
+    def steps(values):
+        points = [(0.0, values[0])]
+        for i in range(1, len(values)):
+            if values[i] != values[i - 1]:
+                when = starts[i] + 0.25 * PERIOD
+                points += [(when, values[i - 1]), (when + EDGE, values[i])]
+        return pwl(points)
+
+    jumps = [steps([vdd * (j > k) for j, _ in levels]) for k in range(3)]
+    bank = [steps([vdd * (k < n) for _, n in levels]) for k in range(deck.N_BANK)]
+    lines = r.head("blocks_line: bench tree by load set")
+    lines += supplies()
+    lines += [f"vclk clk_src 0 {pwl(clock_points(source, vdd))}", "rclk clk_src clk_in 50",
+              "xdrive clk_in 0 0 vdd_aux vdd_aux mux_y sky130_fd_sc_hd__buf_2",
+              "xout mux_y clk_out vdd_ip 0 out_buf", "Cw_mux_y mux_y 0 1f"]
+    lines += deck.tree_lines(jumps, bank)
+    t, w = r.run("tree", lines, ["clk_out", "clk_fb"], TREE_STEP, stop)
+    root = edges.crossings(t, w["clk_out"], vdd / 2, True)
+    leaf = edges.crossings(t, w["clk_fb"], vdd / 2, True)
+    delays = []
+    for i, start in enumerate(starts):
+        end = start + TREE_HOLD * PERIOD
+        inside = root[(root > start) & (root < end)]
+        if inside.size != TREE_HOLD:
+            raise deck.BenchError(f"tree run: {inside.size} CLK_OUT edges at level {i}, expected {TREE_HOLD}")
+        each = []
+        for edge in inside[1:]:
+            after = leaf[leaf > edge]
+            if after.size == 0 or after[0] - edge > PERIOD:
+                raise deck.BenchError(f"tree run: no CLK_FB edge after CLK_OUT's at level {i}")
+            each.append(after[0] - edge)
+        delays.append(settled(each, 0.3e-12, f"tree run, level {i}"))
+    count = len(BANK_COUNTS)
+    bank_delay = delays[:count]
+    if any(b <= a for a, b in zip(bank_delay, bank_delay[1:])):
+        raise deck.BenchError("tree run: the delay does not grow with the bank count")
+    return {"bank_counts": BANK_COUNTS, "delay": bank_delay,
+            "jump": [d - bank_delay[-1] for d in delays[count:]]}
+
+
+def measure_line(e):
+    """The blocks dict's line part at e's corner: path_ps, tree_ps, taps_ps, snapshot_clock_ps.
+    Two runs at a time (the line and taps decks, then the fine and tree decks)."""
+    from concurrent.futures import ThreadPoolExecutor
+    r = Runs(e)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(function, r) for name, function in
+                (("line", line_run), ("taps", taps_run), ("fine", fine_run), ("tree", tree_run))}
+        results = {name: job.result() for name, job in jobs.items()}
+    line, taps, fine, tree = (results[n] for n in ("line", "taps", "fine", "tree"))
+    path = path_entries(line["coarse"], line["zero"], fine["fine"], fine["legs"])
+    deck.progress("CPU by run: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in r.cpu.items())
+                  + f"; {sum(r.cpu.values()):.1f} s in all")
+    return {
+        "path_ps": path,
+        "tree_ps": {"bank_counts": list(tree["bank_counts"]),
+                    "delay": [round(d * 1e12, 3) for d in tree["delay"]],
+                    "jump": [round(d * 1e12, 3) for d in tree["jump"]]},
+        "taps_ps": [round(a * 1e12, 3) for a in taps["taps"]],
+        "snapshot_clock_ps": round(taps["snapshot_clock"] * 1e12, 3),
+    }, {"cpu": dict(r.cpu), "line": line, "taps": taps, "fine": fine, "tree": tree}
+
+
+def summary(blocks):
+    """Scalars printed for the configuration's rows and the reader: figures of the dict."""
+    rows = {(p["ct"], p["ft"], p["inv"]): p for p in blocks["path_ps"]}
+    coarse = [rows[(c, 0, 0)]["rise"] for c in range(deck.N_CT)]
+    fine = [rows[(SWEEP_CT, f, 0)]["rise"] for f in range(FINE_MAX + 1)]
+    return {
+        "path_ct0_rise_ps": rows[(0, 0, 0)]["rise"], "path_ct0_fall_ps": rows[(0, 0, 0)]["fall"],
+        "path_ct27_rise_ps": rows[(LAST, 0, 0)]["rise"], "path_ct27_fall_ps": rows[(LAST, 0, 0)]["fall"],
+        "coarse_step_mean_ps": (coarse[LAST] - coarse[1]) / (LAST - 1),
+        "fine_span_rise_ps": fine[-1] - fine[0],
+        "inv1_rise_ct0_ps": rows[(0, 0, 1)]["rise"],
+        "tree_bank_full_ps": blocks["tree_ps"]["delay"][-1],
+        "tree_jump1_ps": blocks["tree_ps"]["jump"][0],
+        "tap53_ps": blocks["taps_ps"][-1],
+        "snapshot_clock_ps": blocks["snapshot_clock_ps"],
+    }
+
+
+def main():
+    e = deck.env()
+    e["dir"].mkdir(parents=True, exist_ok=True)
+    wall = time.time()
+    blocks, detail = measure_line(e)
+    for name, value in summary(blocks).items():
+        if not math.isfinite(value):
+            raise deck.BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+    cpu = sum(detail["cpu"].values())
+    deck.progress(f"{cpu:.1f} s of CPU in the runs, {time.time() - wall:.0f} s wall; children's CPU "
+                  f"{cpu_children():.1f} s")
+    print(f"cpu_s = {cpu:.1f}")
+    (e["dir"] / "blocks_line.json").write_text(json.dumps(blocks, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.BenchError, edges.EdgeError, ValueError) as error:
+        print(f"blocks_line bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -16,7 +16,8 @@ def measure(e):
 
     before = cpu_seconds()
     raw = {"written_by": "benches/blocks.py", "corner": e["corner"], "vdd": e["vdd"], "freq_hz": 800e6}
-    raw.update(blocks_line.measure_line(e))
+    line = blocks_line.measure_line(e)
+    raw.update(line[0] if isinstance(line, tuple) else line)     # (the dict, the runs' details)
     raw.update(blocks_front.measure_front(e))
     missing = [key for key in ("rx_ps", "pair_skew_ps", "path_ps", "tree_ps", "taps_ps", "snapshot_clock_ps",
                                "vernier", "pd", "saff_band_ps") if key not in raw]

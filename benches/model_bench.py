@@ -52,7 +52,7 @@ def main():
     print(f"cases = {len(cases)}")
     print(f"unlocked_cases = {unlocked}")
     print(f"inverted_cases = {inverted}")
-    print(f"fine_step_ps = {fitted.fine_step_ps():.3f}")
+    print(f"fine_step_ps = {fitted.fine_step_ps:.3f}")
 
 
 if __name__ == "__main__":

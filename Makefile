@@ -5,7 +5,7 @@ CORNER   ?= tt
 BUILD    := build
 
 .PHONY: setup build rtl sizing unit rtl-test test signoff pending plots \
-        loop acquire line pd rxpair rxhold logic clean
+        loop acquire line pd rxpair rxhold logic tree clean
 
 # Tools and Python packages
 setup:
@@ -47,7 +47,7 @@ plots:
 	$(PYTHON) doc/plots.py build/signoff/okaskew "$(RUN)"
 
 # Benches, one corner (CORNER=tt by default)
-line pd rxpair rxhold logic:
+line pd rxpair rxhold logic tree:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The closed loop, in CI at tt, ss_hot and ff_cold

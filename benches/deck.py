@@ -165,8 +165,8 @@ N_BANK = 64          # small switched loads of the bench tree (benches/tree.spic
 
 
 def tree_lines(jumps, bank):
-    """Bench tree from CLK_OUT to CLK_FB; the gates of the jump's three loads (jump, jumpx,
-    jumpy: n5, n4, n2) and of each bank load as source values or pwl."""
+    """Bench tree from CLK_OUT to CLK_FB; the jump's three gates (jump, jumpx, jumpy: a load
+    pair each on n10/n11, n6/n7 and n3/n4) and each bank load's gate as source values or pwl."""
     if len(bank) != N_BANK:
         raise BenchError(f"the bench tree has {N_BANK} bank loads, not {len(bank)}")
     if len(jumps) != 3:

@@ -49,14 +49,17 @@ SETTLE_CYCLES = 5
 T_START = 68e-9
 PRESET_AT = 130e-9
 JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
-# The jump takes the fewest of the bench tree's three jump loads (n5, then n4, then n2) that give
-# this many fine steps, a tenth of a step above three for the tree run's estimate, and no more
-# jump delay than JUMP_MAX_PS: the tree at ss_hot carried 60.8 ps through a carry down (CI run of
-# commit 8cfb588) but lost CLK_FB's swing after the carry with 93.2 ps (loop bench of commit
-# 2eb2616; 84 ps with 145 fF on n5 alone, commit c14040c). Where no load set meets both, the
-# largest jump under the cap is taken and the bench reports it (listed as loop_jump).
+# The jump takes the fewest of the bench tree's three jump gates (jump, then jumpx, then jumpy) that
+# give this many fine steps, a tenth of a step above three for the tree run's estimate, and no more
+# jump delay than JUMP_MAX_PS. The bench tree carries all three at full swing with CLK_OUT's high
+# phase kept within 2 % of T at every corner (tree bench: 70 / 103 / 50 ps at tt / ss_hot /
+# ff_cold, 4.0 / 4.0 / 3.4 fine steps; this bench's tree run: 30 / 53 / 70 ps for one, two and
+# three gates at tt, 44 / 80 / 104 ps at ss_hot); the cap keeps the jump inside the detector's
+# coarse half-window (141 ps at ss_hot). The earlier tree lost CLK_FB's swing at ss_hot beyond 61 ps,
+# hence the 65 ps cap of the runs before it. Where no gate set meets both, the largest jump under
+# the cap is taken and the bench reports it (listed as loop_jump).
 JUMP_AIM_STEPS = 3.2
-JUMP_MAX_PS = 65e-12
+JUMP_MAX_PS = 120e-12
 
 # Maximum time step (design review A2): the largest whose figures move by under a
 # tenth of their margin when halved, shown at tt (see the report of this bench)
@@ -156,8 +159,8 @@ def open_loop(e, vddx, segments, tree, name, tmax, judged=3, tolerance=2e-12, pr
 def tree_run(e, vddx, levels, name="tree", periods=6, high=TREE_HIGH[0]):
     """Bench tree alone, root driven through out_buf: leaf rising-edge delay at each level.
 
-    A level is (jump loads on, bank loads on): the jump's loads switch on in the
-    order n5, n4, n2, the bank's from bank0. Gives the jump and the delay against
+    A level is (jump gates on, bank loads on): the jump's gates switch on in the
+    order jump, jumpx, jumpy, the bank's from bank0. Gives the jump and the delay against
     the bank count, from which the bench places the lock fine code and paces the drift.
     """
     starts = [index * periods * PERIOD for index in range(len(levels))]
@@ -280,7 +283,7 @@ class Plan:
     bank_end: int             # bank loads on once the drift is over
     drift_steps: float        # fine steps the drift must move the lock code for the carry up
     jump: float               # tree delay of the jump, s
-    jump_loads: int = 1       # the jump's loads switched on: 1 (n5), 2 (and n4) or 3 (and n2)
+    jump_loads: int = 1       # the jump gates switched on: 1 (jump), 2 (and jumpx) or 3 (and jumpy)
 
 
 def bank_delay(counts, delays):
@@ -336,15 +339,15 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
 
 
 def choose_jump(jumps, fine_step):
-    """The fewest jump loads (1 to 3) whose jump is JUMP_AIM_STEPS or more and JUMP_MAX_PS or
-    less; where none is, the most loads under the cap. A tree run whose jump does not grow
-    with each load, or whose first load already passes the cap, stops the bench."""
+    """The fewest jump gates (1 to 3) whose jump is JUMP_AIM_STEPS or more and JUMP_MAX_PS or
+    less; where none is, the most gates under the cap. A tree run whose jump does not grow
+    with each gate, or whose first gate already passes the cap, stops the bench."""
     if jumps[0] <= 0 or any(later <= earlier for earlier, later in zip(jumps, jumps[1:])):
         raise deck.BenchError("bench tree: the jump does not grow with each of its loads ("
                               + ", ".join(f"{j * 1e12:.1f}" for j in jumps) + " ps)")
     if jumps[0] > JUMP_MAX_PS:
-        raise deck.BenchError(f"bench tree: n5's jump load alone gives {jumps[0] * 1e12:.1f} ps, over the "
-                              f"{JUMP_MAX_PS * 1e12:.0f} ps that the tree has carried through a carry")
+        raise deck.BenchError(f"bench tree: the jump gate alone gives {jumps[0] * 1e12:.1f} ps, over the "
+                              f"{JUMP_MAX_PS * 1e12:.0f} ps cap")
     allowed = [k + 1 for k, jump in enumerate(jumps) if jump <= JUMP_MAX_PS]
     for loads in allowed:
         if jumps[loads - 1] / fine_step >= JUMP_AIM_STEPS:

@@ -103,8 +103,18 @@ def test_choose_jump_fewest_loads_over_the_aim():
 
 
 def test_choose_jump_keeps_under_the_cap():
-    # ss_hot: two loads give 93.7 ps, over the cap, so one load and 2.37 steps
-    assert loop.choose_jump([61.2e-12, 93.7e-12, 134.7e-12], 25.77e-12) == 1
+    # three gates would give 134.7 ps, over the 120 ps cap: two gates, 3.64 steps
+    assert loop.choose_jump([61.2e-12, 93.7e-12, 134.7e-12], 25.77e-12) == 2
+    # two gates under the aim and three over the cap: the two, the most under the cap
+    assert loop.choose_jump([40e-12, 70e-12, 125e-12], 25.77e-12) == 2
+
+
+def test_choose_jump_with_the_bench_tree():
+    # the loop bench's tree run on benches/tree.spice at tt (INV 0) / ss_hot / ff_cold (INV 1),
+    # against the fine steps of the CI run of commit de5f033: every corner takes all three gates
+    assert loop.choose_jump([30.2e-12, 53.4e-12, 69.7e-12], 17.47e-12) == 3
+    assert loop.choose_jump([44.3e-12, 79.5e-12, 103.7e-12], 25.77e-12) == 3
+    assert loop.choose_jump([22.3e-12, 38.3e-12, 50.2e-12], 14.57e-12) == 3
 
 
 def test_choose_jump_stops_on_a_broken_tree_run():
@@ -113,4 +123,4 @@ def test_choose_jump_stops_on_a_broken_tree_run():
     with pytest.raises(deck.BenchError):
         loop.choose_jump([0.0, 10e-12, 20e-12], 17e-12)
     with pytest.raises(deck.BenchError):
-        loop.choose_jump([70e-12, 90e-12, 110e-12], 17e-12)
+        loop.choose_jump([130e-12, 140e-12, 150e-12], 17e-12)

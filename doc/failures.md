@@ -592,3 +592,39 @@ machine sets a node named vdd to 0 V inside an instance of 99 nodes or more that
 test subcircuit of two resistors across its supply ports read 0.9 V with 98 other ports and 0 V
 with 99, and 0.9 V with 120 ports when the header was left out. Fix: the bench's decks name their
 supply node vp; deck.py's top-level decks pass vdd_ip, and the core's parents now pass vpwr (the entry on okaskew and okaskew_tdc above).
+
+## bench tree: pass-gate bank loads made the tree's delay too steep over the corners
+A drift bank of 64 pass-gate loads (nfet 0.42 um, pfet 0.84 um, 3.6 fF) on the ten clkinv_8
+stages spanned 287 / 477 / 184 ps at tt / ss_hot / ff_cold, 1.66 times from tt to ss_hot, and
+left the tree's delay at 986 / 1491 / 710 ps against the earlier tree's 949 / 1357 / 712 (tree
+bench, schematic, design iteration). A MIM load that follows the node fully slows it as the
+driver's resistance and the MIM's corner both move: small MIMs (1.2 to 1.4 um) carry their
+0.15 um edge allowance, which makes them 28 % larger at ss_hot and 23 % smaller at ff_cold.
+Loads on pfet switches alone did the same (1.68). Fix: every bank load on an nfet alone (1 um,
+4.6 fF): it passes the load only to vdd - Vt, which weakens the pull more where vdd is lowest;
+the bank spans 227 / 341 / 162 ps (1.50 from tt to ss_hot) and the tree's delay matches the
+earlier tree's within 13 ps. Each nfet load slows its node's rising edge more than its falling
+one, so the loads sit on nodes of both polarities in equal numbers.
+
+## bench tree: CLK_FB's high phase grew by 2.0 to 2.3 % of T at ff_cold
+With a plain chain of clkinv stages and the clkbuf_4 leaf, CLK_FB's high phase came out 2.00 to
+2.28 % of T longer than CLK_OUT's at ff_cold (limit 2), 1.1 to 1.8 % at tt and -0.4 to +1.5 % at
+ss_hot (tree bench, design iteration). Two causes: the leaf buffer's falling edge lags its
+rising edge by 16 to 18 ps at every corner (its first stage has a weak hvt pfet), and the first
+stages after the root, at ff_cold, add their own unequal rise and fall. Moving load between the
+first odd and even nodes moved ff_cold and ss_hot in opposite directions (0.7 % of T down at
+ff_cold, 1.4 % up at ss_hot). Fix: the branch buffer after the root inverter is the leaf's own
+cell (clkbuf_4) with the leaf's load (20 fF), at an inverted point of the tree, so that its
+slower falling edge delays the rising edges of CLK_FB as much as the leaf's delays the falling
+ones: 0.4 to 1.1 % at tt, -0.4 to +1.5 % at ss_hot and 0.7 to 1.1 % at ff_cold. The rest at
+ss_hot is the nfet-switched loads' memory of the phase before (a load charges towards vdd - Vt
+through a switch that is nearly off, so it holds more charge after a longer high phase): 60 %
+in reads 1.3 % of T more than 40 % in there, with the jump on.
+
+## tree bench: the operating point at ff_cold left the whole deck near mid-rail
+The first eleven-copy decks at ff_cold started with every clock node, the root too, between 0.84
+and 1.12 V: ngspice's gmin stepping reported success on that point, and the leaf then gave one
+rising edge more than the root, which the bench read as a count mismatch. .nodeset on every
+clock node found the right point but took 32 s of CPU in the operating point. Fix: the deck
+skips gmin stepping (.options gminsteps=0), so ngspice falls back to source stepping (2.5 s), and
+the bench fails a case whose clock nodes do not start within 10 % of vdd of their rest levels.

@@ -395,7 +395,7 @@ de5f033 gave the same loop figures), all schematic.
      - medium
      - Three jump loads on their own gates (75 fF on n5, 20 fF on n4 and n2, nodes of opposite polarity); the bench takes the fewest that give 3.2 fine steps within 65 ps of jump
      - loop bench jump_steps at every corner
-     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md). Even so, after the carry down at ss_hot CLK_FB swings only 0.9 to 1.1 V at the leaf (CLK_OUT's high phase with INV 1 is 44.7 to 45.0 % there), and a closed run that reached TRACK 100 ns sooner lost lock on it (loop bench at ss_hot on commits 08d26d3 and 2d4c225, doc/failures.md): the next tree must pass that phase with margin
+     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md). Even so, after the carry down at ss_hot CLK_FB swings only 0.9 to 1.1 V at the leaf (CLK_OUT's high phase with INV 1 is 44.7 to 45.0 % there), and a closed run that reached TRACK 100 ns sooner lost lock on it (loop bench at ss_hot on commits 08d26d3 and 2d4c225, doc/failures.md): the next tree must pass that phase with margin. Attempt 4 (commit 77d4e6a): a new bench tree of clkinv stages at fanout 4 or less whose own bench (rows tree_swing, tree_high_change, tree_slew) passes 40 to 60 % high phases at full swing with every load on and gives 4.0 / 4.0 / 3.4 fine steps of jump with its three gates (70 / 103 / 50 ps); the loop has not run on it, and its drift bank is shorter than the loop's present plan asks for (doc/datasheet.md, Bench tree)
 
 The two-step TDC on transistors
 -------------------------------

@@ -61,6 +61,9 @@ worst corner only.
 | inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (loop bench) |
 | power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.09 mW | | | met (loop bench) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
+| tree_swing (own row, smallest CLK_FB swing, 40 to 60 % in, bank and jump on and off) | at least 90 % of vdd | 105.6 % | 105.2 % | 105.2 % | met (tree bench, `signoff sim` on commit 77d4e6a, schematic; not yet in a CI run) |
+| tree_high_change (own row, CLK_FB high phase less CLK_OUT's) | at most 2 % of T | 0.96 % | 1.31 % | 0.98 % | met (same runs) |
+| tree_slew (own row, largest 20-80 % edge in the tree) | at most 15 % of T | 5.3 % | 8.7 % | 4.1 % | met (same runs) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
 | acquisition_tt (controller cycles from the first CLK_FB edge to LOCK, 800 MHz) | at most 16 | 12 | | | met (acquire bench, CI run of commit 3543335, schematic; 12 at ss_hot and ff_cold by hand, doc/datasheet.md) |
 | acquisition_glitches_tt (from the release) | 0 | 0 | | | met (same run; 0 at ss_hot and ff_cold by hand) |
@@ -71,11 +74,18 @@ The project's own rows pd_half_period_pattern and pd_half_period_margin are met 
 (the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
 lock raises LOL; smallest margin over 20 samples 201.2 / 83.5 / 283.6 ps), and so is rx_pair_skew
 (FBR less REF against the pins with the tree leaf's edge on CLK_FB, within +-10 ps: 0.09 / 5.29 /
--2.31 ps). In the loop bench the loop starts from preset codes, locks, takes the tree jump (3.22 /
-2.37 / 3.44 fine steps; under three at ss_hot, listed as loop_jump), which carries down, and
+-2.31 ps). In the loop bench (on the earlier bench tree) the loop starts from preset codes, locks,
+takes the tree jump (3.22 / 2.37 / 3.44 fine steps; under three at ss_hot, listed as loop_jump), which carries down, and
 follows a drift of the tree through a carry up, all inside the held window at every corner. At tt
 and ff_cold no CLK_OUT edge moved by more than 1.5 fine steps at any code update; at ss_hot the
 carries moved one by 115 ps (4.46 fine steps), the short phases that no_glitch counts there.
+
+The bench tree is now a converter's clock tree of inverting clkinv stages at fanout 4 or less
+(doc/datasheet.md, Bench tree): its own bench passes CLK_OUT's 40 to 60 % high phase at full
+swing with the drift bank and the jump loads on and off at every corner, its jump is 4.0 / 4.0 /
+3.4 fine steps, and its delay is within 12 ps of the earlier tree's, so the loop keeps its
+polarities. The loop has not run on it yet, and its drift bank (13 fine steps at tt) is shorter
+than the loop bench's present plan asks for (about 14.5 steps plus up to a coarse step).
 
 ![lock transient](doc/lock_transient.png)
 
@@ -132,6 +142,7 @@ CPU time; pd and line from their own CPU lines):
 | pd | 3 corners, nominal and 20 mismatch samples each | 1382 / 1075 / 1423 s (samples 39 to 86 s, nominal runs 103 to 119 s) | 1,000 s in all |
 | line | 3 corners, one run each (268 / 290 / 256 ns: fine codes, coarse sweep with the carries, supply steps) | 1020 / 1023 / 1031 s | about 500 s a corner |
 | rxpair, rxhold | 3 corners each | 20 and 6 s | with the rest, 200 s |
+| tree (not yet in a CI run; `signoff sim` on commit 77d4e6a) | 3 corners, one deck each | 46 / 46 / 48 s | with the rest |
 | logic (Icarus) and the unit tests | once | under 10 s | |
 | all of CI, printed by .ci/run | | 18485 s (user 18368 s, system 117 s) | 7,500 s now, 10,000 s with the tdc bench and the acquisition |
 
@@ -141,8 +152,8 @@ CPU time; pd and line from their own CPU lines):
 |---|---|
 | analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
 | rtl/ | the controller: sequencer, decoder, shift control, thermometer registers, register block, crossings |
-| benches/ | signoff command benches (loop, acquire, line, pd, rxpair, rxhold, logic; tdc is built but not in the configuration: its CPU time), the bench clock tree, the d_cosim wrapper |
-| sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator |
+| benches/ | signoff command benches (loop, acquire, line, pd, rxpair, rxhold, tree, logic; tdc is built but not in the configuration: its CPU time), the bench clock tree, the d_cosim wrapper |
+| sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator; the bench tree's fanout check |
 | tests/ | unit tests of the bench measurements, controller testbenches, cases, fixtures and faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table (design_review.rst), design failures, plots |

@@ -100,11 +100,10 @@ so sets the pulse's delay. The copy tracks the return path within 0.5 % at CT 26
 
 The loop bench (`signoff sim signoff/okaskew.toml loop --corner CORNER`) runs the tracking path on
 transistors at 800 MHz with the controller in Icarus through d_cosim. CLK_IN comes from a 50 ohm
-source with 50 ps edges, CLK_OUT drives the bench tree (benches/tree.spice: a clkbuf_16 root, a
-clkbuf_16 trunk buffer, four inverting clkinv_16 levels with wire capacitors, three jump loads on
-pass gates with their own gates (75 fF on the last node, 20 fF on each of two nodes of the other
-polarity), a bank of 64 switched 18 fF loads spread over six nodes, and a clkbuf_4 leaf), and the
-leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
+source with 50 ps edges, CLK_OUT drives the bench tree (benches/tree.spice, below under Bench
+tree; the loop figures in this datasheet are from the earlier tree: a clkbuf_16 root, a clkbuf_16
+trunk buffer, four inverting clkinv_16 levels, three jump loads on pass gates, 64 switched 18 fF
+loads on six nodes and the same clkbuf_4 leaf), and the leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
 first runs the tree alone, then one open-loop run at code 0 and code 6 for both polarities to find the codes that
 the decoder's rule would take, then the open loop near that code to measure the fine step, the
 carry ratio M and where the error is nulled. Walking down from a preset, the loop rests at the
@@ -116,9 +115,13 @@ the null, written through the register port with M: the walk down and LOCK, the 
 carries down, and from seven controller cycles after it (the steps to FCODE 0, a cycle that raises
 fhold, the carry and the steps after it) a drift of loads switched off one at a time at under one
 fine step a controller cycle, which takes FT past 16: a carry up. The jump takes the fewest of the
-tree's three jump loads that give 3.2 fine steps, within 65 ps, the most that the tree at ss_hot
-has carried through a carry: 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold (the CI run
-of commit 82aff51; ss_hot, under three, is listed as loop_jump). The run ends five controller cycles after
+tree's three jump gates that give 3.2 fine steps, within 120 ps (65 ps on the earlier tree, the
+most it carried through a carry at ss_hot: 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot /
+ff_cold, the CI run of commit 82aff51; ss_hot, under three, is listed as loop_jump). On the
+present tree the bench's own tree run gives 30 / 53 / 70 ps for one, two and three gates at tt,
+44 / 80 / 104 ps at ss_hot and 22 / 38 / 50 ps at ff_cold, so the loop takes all three: about
+4.0 / 4.0 / 3.4 fine steps (tree_run of benches/loop.py by hand on commit 77d4e6a, schematic;
+the loop itself has not run on this tree). The run ends five controller cycles after
 the drift, once the codes have settled. The register script's transfer leaves at 81 ns and the
 controller takes the preset at 125 to 130 ns whenever its first CLK_CTL edge comes by 80 ns
 (Icarus run of the controller with the script), so CLK_IN starts at 68 ns: the deck is static
@@ -133,6 +136,73 @@ fine step, the jump in fine steps, the largest single-edge displacement of CLK_O
 clk_out_high_pct (CLK_OUT's median high phase at lock). It writes loop_trace.csv (codes and phase
 error a controller cycle), which doc/plots.py draws, and plan.json (the plan, which `loop.py --plan`
 takes for the step-halving check).
+
+## Bench tree
+
+The bench tree (benches/tree.spice) stands for a converter's clock tree between CLK_OUT and
+CLK_FB. It is built of inverting clkinv stages, each driving at most four times its own input
+capacitance with every switched load on (sizing/tree_fanout.py: 3.81 at most, on n2, n5, n8 and
+n9), and keeps the earlier tree's leaf, a clkbuf_4 into about 18 fF of wire, so that CLK_FB's edge
+into rx, REF's trim and the pair skew stay as they were.
+
+```
+root ─► clkinv_2 ─► n1 ─► clkbuf_4 ─► b1 ─► clkinv_8 x10 (n2 .. n11) ─► clkinv_2 ─► n12 ─► clkbuf_4 ─► leaf (CLK_FB)
+          4 other branch buffers ┘     bank: 64 nfet-switched 5 fF loads on n2..n11   2 other leaf-group inverters ┘   └ 5 other leaf buffers
+                                       jump: gate pairs on n10/n11, n6/n7, n3/n4
+```
+
+- Twelve inversions and two buffers: non-inverting, as the earlier tree, so the loop's choice of
+  polarity is kept. The loop bench's survey (open loop at codes 0 and 6, both polarities; by hand
+  on commit 77d4e6a with the loop's corner files, schematic) takes INV 0 at tt (need 505 ps, CCODE
+  5; 492 ps and CCODE 4 on the earlier tree), INV 1 at ss_hot (333 ps, CCODE 2; 321 ps, CCODE 2)
+  and INV 1 at ff_cold (325 ps, CCODE 4; 318 ps, CCODE 4).
+- The drift bank: 64 loads of about 5 fF (MIM 1.4 um) on 1 um nfets, nine on n2, n5, n8 and n9,
+  five on n3, n4, n6, n7, four on n10 and n11, switched on in the order that spreads them round
+  the nodes. An nfet passes its load only to vdd - Vt, so each load slows its node's rising edge
+  more than its falling one; the loads sit on nodes of both polarities in equal numbers. Pass
+  gates made the bank, and the tree, about 1.66 times slower from tt to ss_hot (doc/failures.md).
+- The jump: three gates, each switching a pair of loads on two adjacent nodes (28, 20 and 15 fF
+  on 2, 1.5 and 1.2 um nfets). jumpb, jumpxb and jumpyb stay in the port list, unused.
+- The branch buffer after the root inverter is the leaf's cell at the leaf's load, at an inverted
+  point: the leaf's falling edge lags its rising edge by 16 to 18 ps at every corner, and the branch
+  buffer's lag falls on CLK_FB's rising edges instead (doc/failures.md).
+
+The tree bench (`signoff sim signoff/okaskew.toml tree --corner C`, benches/tree.py) runs eleven
+copies of the tree in one deck, each driven as in the loop (a 50 ohm source with 50 ps ramps into
+a kit buf_2 into out_buf), CLK_OUT's high phase 40, 50 or 60 % of T, with the bank all on or all
+off and the jump's gates on or off (at 40 and 60 %: all four; at 50 %: bank on with and without
+the jump, bank off), four periods at 800 MHz, the first left out. Figures from `signoff sim` on
+commit 77d4e6a (schematic, 10 ps maximum step):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tree_swing: smallest CLK_FB swing, % of vdd | at least 90 | 105.6 | 105.2 | 105.2 |
+| tree_high_change: largest CLK_FB high phase less CLK_OUT's, % of T | at most 2 | 0.96 | 1.31 | 0.98 |
+| tree_slew: largest 20-80 % edge of a clock node or CLK_FB, % of T | at most 15 | 5.3 (n2) | 8.7 (n2) | 4.1 (b1) |
+| delay root to leaf, bank on, no jump, 50 % in | earlier tree +-40 ps: 949 / 1357 / 712 ps | 938.0 ps | 1360.9 ps | 704.7 ps |
+| delay, bank off | | 710.7 ps | 1019.9 ps | 542.6 ps |
+| drift span (bank on less bank off) | about 200 / 260 / 150 ps at least | 227.3 ps | 341.0 ps | 162.2 ps |
+| bank load, mean step over each eighth of the bank (tree run, 53 / 47 / 47 % in) | under a fine step | 3.3 to 3.7 ps | 4.8 to 5.6 ps | 2.3 to 2.6 ps |
+| jump, three gates, bank on, 50 % in | three fine steps at least; aim about 61 / 90 / 51 ps | 70.5 ps (4.0 steps) | 103.1 ps (4.0) | 50.2 ps (3.4) |
+| CPU of the bench (user and system, `/usr/bin/time` on `signoff sim`) | aim under 60 s at tt | 46 s | 46 s | 48 s |
+
+The fine steps are the loop bench's (CI run of commit de5f033: 17.47 / 25.77 / 14.57 ps). CLK_FB's
+high phase less CLK_OUT's runs +0.35 to +0.96 % of T at tt, -0.67 to +1.30 % at ss_hot and +0.58
+to +0.98 % at ff_cold over the eleven cases; the spread at ss_hot comes from the nfet-switched
+loads (60 % in reads 2.0 % of T more than 40 % in with the jump on). With 45 % in at ss_hot, bank
+and jump on, CLK_FB swings from -0.03 to 1.77 V and its high phase moves by 0.13 % of T (the bench
+with that case added, by hand on commit 77d4e6a). The swing is above 100 % because the leaf
+overshoots both rails by about 50 mV.
+
+What the bank does not give: the loop bench's present plan (benches/loop.py make_plan) drifts
+the tree from the lock after the jump's carry down to past a carry up, 17 + the window in fine
+steps + half the jump - M: about 14.5 / 14.4 / 15.7 fine steps (254 / 370 / 229 ps) at tt /
+ss_hot / ff_cold with this jump and the window and M of the CI run of de5f033, and it places the
+start anywhere within a coarse step of the bank's end, so it wants about a coarse step more. This
+bank spans 13.0 / 13.2 / 11.1 fine steps, so make_plan will not find a start and end on it: the
+loop bench needs the start placed for it (the two runs of design review C5) or a shorter drift.
+A bank of 390 / 540 / 330 ps within fanout 4 would need about seven more bank stages, over 400 ps
+more delay at tt than the earlier tree's.
 
 ## Blocks
 
@@ -184,7 +254,8 @@ fine steps and the half-period margin by at most 0.18 ps, each under a tenth of 
 | tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 52.4 % | 44.8 % | 47.0 % | loop |
 | tracking path | fine step near the lock code, open loop | 17.46 ps | 25.77 ps | 14.57 ps | loop |
 | tracking path | coarse step near the lock code, open loop (4 fF taps) | 135.2 ps | 170.3 ps | 100.3 ps | loop |
-| bench tree | jump, in fine steps (its loads: n5 and n4; n5; all three) | 3.22 | 2.37 | 3.44 | loop |
+| earlier bench tree | jump, in fine steps (its loads: n5 and n4; n5; all three) | 3.22 | 2.37 | 3.44 | loop |
+| bench tree | see Bench tree: swing, high phase, slews, delay, drift span, jump | | | | tree |
 
 The supply figure holds the supply at the two extremes of a 10 mV peak-to-peak tone (vdd +-5 mV)
 at CT 27 and FT 16. This equals the 1 MHz tone's effect because the tone's period is about 200
@@ -334,6 +405,7 @@ does not meet it (below).
 | pd | 20 ps search at reltol 1e-4; 20 ps fine-line deck at reltol 1e-3 | 10 ps each | nominal: the null (offset) 0.534 against 0.554 ps, 0.02 ps of the 0.58 ps that pd_offset allows and the 1.7 ps that static_phase_error allows; coarse window 204 ps both; margin 218.19 against 218.31 ps; window 58 against 57 ps (one 1 ps bracket); the fine line's largest step 17.862 against 17.923 ps (window 3.247 against 3.236 fine steps, 0.05 allowed) |
 | rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
+| tree | 10 ps | 5 ps | at tt / ss_hot / ff_cold: fb_swing_pct 105.59 / 105.21 / 105.18 against 105.78 / 105.30 / 105.58 (1.5 allowed); high_change_pct 0.96 / 1.31 / 0.98 against 0.92 / 1.28 / 0.95 (0.10 / 0.07 / 0.10 allowed); slew_max_pct 5.27 / 8.70 / 4.14 against 5.24 / 8.68 / 4.10; delay 938.0 / 1360.9 / 704.7 against 936.9 / 1359.7 / 702.4 ps (4 ps allowed against the +-40 ps match); jump 70.48 / 103.14 / 50.23 against 70.21 / 103.24 / 50.63 ps (0.4 ps at ff_cold: under a tenth of its margin over three fine steps, 0.65 ps, but over a tenth of its 3.2 ps over the 47 ps aim); bank span within 0.8 ps. Run at every corner, by hand on commit 77d4e6a with the bench's --tmax option (43 / 39 / 48 s of CPU at 10 ps, 61 / 61 / 72 s at 5 ps) |
 | loop | 20 ps | 10 ps | not met: open loop at CCODE/FCODE 5/0, 5/8, 6/0 and 6/0 with INV 1, CLK_FB's skew 132.77, 256.30, 245.30, 919.94 against 119.77, 242.50, 233.82, 907.67 ps: 11.5 to 13.8 ps against the 1.7 ps allowed (a tenth of static_phase_error's margin); the fine and coarse steps between them moved by 0.8 and 1.5 ps. The closed-loop pair of commit 98fe9fd (below) also moved |
 
 The pd pair ran on the pd bench of commit dac2997, nominal at tt (`signoff sim
@@ -419,13 +491,15 @@ run with a short transistor run (architecture, CI budget) is the next step.
   fine steps at tt / ss_hot / ff_cold, with 8 short CLK_OUT phases at ss_hot (CI run of commit
   82aff51, schematic). The coarse step is
   187 ps at ss_hot, over the architecture's 170 ps.
-- The bench tree's jump is 2.37 fine steps at ss_hot, under three: larger jumps lost CLK_FB's
-  swing there after the carry down (loop_jump).
-- The loop's held lock at ss_hot rests on a degraded CLK_FB: after the carry down, CLK_OUT's high
-  phase with INV 1 is 44.7 to 45.0 % and the bench tree with 62 bank loads and the jump load on
-  passes it only as a 0.9 to 1.1 V swing at the leaf, with single pulses that peak at 0.00 to
-  0.48 V (loop bench at ss_hot, `signoff sim` on commit 08d26d3, schematic; the same figures as the
-  CI run). A closed run that reached TRACK 100 ns sooner lost lock there (doc/failures.md).
+- On the earlier bench tree the jump was 2.37 fine steps at ss_hot, under three: larger jumps
+  lost CLK_FB's swing there after the carry down (loop_jump), and the loop's held lock at ss_hot
+  rested on a degraded CLK_FB: after the carry down, CLK_OUT's high phase with INV 1 is 44.7 to
+  45.0 % and that tree with 62 bank loads and the jump load on passed it only as a 0.9 to 1.1 V
+  swing at the leaf, with single pulses that peak at 0.00 to 0.48 V (loop bench at ss_hot,
+  `signoff sim` on commit 08d26d3, schematic; the same figures as the CI run). The present tree
+  passes 40 to 60 % at full swing with every load on (Bench tree); the loop has not run on it.
+- The present tree's drift bank (227 / 341 / 162 ps) is shorter than the loop bench's present
+  plan asks for (Bench tree): make_plan will stop on it until the loop's start is placed for it.
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).

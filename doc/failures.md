@@ -616,10 +616,11 @@ first odd and even nodes moved ff_cold and ss_hot in opposite directions (0.7 % 
 ff_cold, 1.4 % up at ss_hot). Fix: the branch buffer after the root inverter is the leaf's own
 cell (clkbuf_4) with the leaf's load (20 fF), at an inverted point of the tree, so that its
 slower falling edge delays the rising edges of CLK_FB as much as the leaf's delays the falling
-ones: 0.4 to 1.1 % at tt, -0.4 to +1.5 % at ss_hot and 0.7 to 1.1 % at ff_cold. The rest at
-ss_hot is the nfet-switched loads' memory of the phase before (a load charges towards vdd - Vt
-through a switch that is nearly off, so it holds more charge after a longer high phase): 60 %
-in reads 1.3 % of T more than 40 % in there, with the jump on.
+ones: +0.35 to +0.96 % of T at tt, -0.67 to +1.30 % at ss_hot and +0.58 to +0.98 % at ff_cold
+(tree bench on commit 77d4e6a, CLK_FB's high phase less CLK_OUT's). The spread at ss_hot is the
+nfet-switched loads' memory of the phase before (a load charges towards vdd - Vt through a
+switch that is nearly off, so it holds more charge after a longer phase): 60 % in reads 2.0 %
+of T more than 40 % in there with the jump on, and 0.2 % with the bank and the jump off.
 
 ## tree bench: the operating point at ff_cold left the whole deck near mid-rail
 The first eleven-copy decks at ff_cold started with every clock node, the root too, between 0.84

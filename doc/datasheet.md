@@ -192,7 +192,9 @@ to +0.98 % at ff_cold over the eleven cases; the spread at ss_hot comes from the
 loads (60 % in reads 2.0 % of T more than 40 % in with the jump on). With 45 % in at ss_hot, bank
 and jump on, CLK_FB swings from -0.03 to 1.77 V and its high phase moves by 0.13 % of T (the bench
 with that case added, by hand on commit 77d4e6a). The swing is above 100 % because the leaf
-overshoots both rails by about 50 mV.
+overshoots both rails by about 50 mV. CLK_FB's 20-80 % edges (bank on, no jump, 50 % in) are 63.0 /
+48.6 ps rise / fall at tt, 89.0 / 80.9 ps at ss_hot (the earlier tree: 89.1 / 84.1 ps, its
+tree-bench run at ss_hot) and 48.9 / 34.9 ps at ff_cold: the leaf's edge into rx is kept.
 
 What the bank does not give: the loop bench's present plan (benches/loop.py make_plan) drifts
 the tree from the lock after the jump's carry down to past a carry up, 17 + the window in fine

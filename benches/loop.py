@@ -43,8 +43,13 @@ LOCK_BY = RELEASE_BY + 3 * FRAME   # the line fills, then two readings inside th
 JUMP_AFTER_LOCK = 1.5              # controller cycles
 DRIFT_AFTER_JUMP = 6               # the steps to FCODE 0, fhold's cycle, the carry and a step
 JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
+# The jump takes the fewest of the bench tree's three jump gates (jump, then jumpx, then jumpy) that
+# give JUMP_AIM_STEPS, and no more jump delay than JUMP_MAX_PS. The bench tree carries all three
+# at full swing with CLK_OUT's high phase kept within 2 % of T at every corner (tree bench: 70 /
+# 103 / 50 ps at tt / ss_hot / ff_cold); the cap keeps the jump inside the detector's coarse
+# half-window (141 ps at ss_hot). The earlier tree lost CLK_FB's swing at ss_hot beyond 61 ps.
 JUMP_AIM_STEPS = 3.2
-JUMP_MAX_PS = 120e-12              # the tree's jump loads switch on in order until the aim is met
+JUMP_MAX_PS = 120e-12
 # Maximum time step (design review A2): the largest whose figures move by under a tenth of their
 # margin when halved, shown at tt (doc/datasheet.md, step-halving table; loop_time_step)
 TMAX = 20e-12
@@ -85,7 +90,7 @@ class Plan:
     bank_end: int             # bank loads on once the drift is over
     drift_steps: float        # fine steps the drift must move the lock code for the carry up
     jump: float               # tree delay of the jump, s
-    jump_loads: int = 1       # the jump's loads switched on: 1 (n5), 2 (and n4) or 3 (and n2)
+    jump_loads: int = 1       # the jump gates switched on: 1 (jump), 2 (and jumpx) or 3 (and jumpy)
 
 
 
@@ -147,15 +152,15 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
 
 
 def choose_jump(jumps, fine_step):
-    """The fewest jump loads (1 to 3) whose jump is JUMP_AIM_STEPS or more and JUMP_MAX_PS or
-    less; where none is, the most loads under the cap. A tree run whose jump does not grow
-    with each load, or whose first load already passes the cap, stops the bench."""
+    """The fewest jump gates (1 to 3) whose jump is JUMP_AIM_STEPS or more and JUMP_MAX_PS or
+    less; where none is, the most gates under the cap. A tree run whose jump does not grow
+    with each gate, or whose first gate already passes the cap, stops the bench."""
     if jumps[0] <= 0 or any(later <= earlier for earlier, later in zip(jumps, jumps[1:])):
         raise deck.BenchError("bench tree: the jump does not grow with each of its loads ("
                               + ", ".join(f"{j * 1e12:.1f}" for j in jumps) + " ps)")
     if jumps[0] > JUMP_MAX_PS:
-        raise deck.BenchError(f"bench tree: n5's jump load alone gives {jumps[0] * 1e12:.1f} ps, over the "
-                              f"{JUMP_MAX_PS * 1e12:.0f} ps that the tree has carried through a carry")
+        raise deck.BenchError(f"bench tree: the jump gate alone gives {jumps[0] * 1e12:.1f} ps, over the "
+                              f"{JUMP_MAX_PS * 1e12:.0f} ps cap")
     allowed = [k + 1 for k, jump in enumerate(jumps) if jump <= JUMP_MAX_PS]
     for loads in allowed:
         if jumps[loads - 1] / fine_step >= JUMP_AIM_STEPS:

@@ -32,7 +32,8 @@ PRESET_ERROR_STEPS = 3             # the model's settling run starts this many f
 # at half the jump less e_up, so the loop rests at FCODE 0 or above, and the tree jump (three fine
 # steps or more of delay) takes the first inside code under 0: a carry down in the held window.
 DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
-CARRY_MARGIN = 1.0                 # fine steps of drift beyond the carry up
+CARRY_MARGIN = 0.5                 # fine steps of drift beyond the carry up
+START_MARGIN = 0.4                 # fine steps kept from the ends of the start's range
 HELD_CYCLES = 21                   # the run ends this many cycles after the expected LOCK at least
 SETTLE_CYCLES = 3                  # after the drift: the carry up and two readings
 # CLK_IN starts at once; the controller leaves its synchronised reset on its second CLK_CTL edge
@@ -91,6 +92,7 @@ class Plan:
     drift_steps: float        # fine steps the drift must move the lock code for the carry up
     jump: float               # tree delay of the jump, s
     jump_loads: int = 1       # the jump gates switched on: 1 (jump), 2 (and jumpx) or 3 (and jumpy)
+    drift_short: float = 0.0  # fine steps by which the bank's drift falls short of the carry up
 
 
 
@@ -105,14 +107,17 @@ def bank_delay(counts, delays):
 def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, window, offset=0.0, jump_loads=1):
     """Preset codes and the bank loads on at the start and at the end of the drift.
 
-    ideal(c, n) is the fine code that nulls the error at coarse code c with n bank
-    loads on; need is the line delay to add at (coarse, 0) with every load on, and a
-    coarse step more moves ideal down by M. window and offset are the detector's fine
-    window and its centre at the pins. The start puts ideal + e_up at half the jump, so
-    the loop rests at FCODE 0 or above and the jump carries down to CCODE c-1 with FT + M.
-    The drift then switches loads off until ideal passes 16 by the window's lower edge
-    and a margin: the carry up. Coarse codes c, c+1, c-1, c+2 are tried for a start and
-    an end that the bank can reach.
+    ideal(c, n) is the fine code that nulls the error at coarse code c with n bank loads on;
+    need is the line delay to add at (coarse, 0) with every load on, and a coarse step more
+    moves ideal down by M. window and offset are the detector's fine window and its centre at
+    the pins, e_up and e_low its edges from the null in fine steps. Walking down, the loop rests
+    at floor(ideal + e_up), so a start with ideal in [-e_up, jump - e_up) rests at FCODE 0 or
+    above and the jump carries down to CCODE c-1 with FT + M; the start keeps START_MARGIN from
+    both ends of that range for the block runs' error. The drift then switches loads off, and
+    the jump's loads switch off again at its end: the loop carries up once ideal passes 16 by
+    e_low and CARRY_MARGIN. Of the coarse codes c, c+1, c-1, c+2 and the bank counts that place
+    the start, the one with the most drift to spare is taken; where none reaches the carry up,
+    the one that comes nearest, and drift_short says by how much.
     """
     carry_measured = coarse_step / fine_step
     carry = int(round(carry_measured))
@@ -122,33 +127,37 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
     upper = (window / 2 + offset) / fine_step          # window edges from the null, fine steps
     lower = (window / 2 - offset) / fine_step
     jump_steps = jump / fine_step
-    start_ideal = jump_steps / 2 - upper
-    # after the jump and the carry down, ideal is start_ideal - jump + M; trailing the drift
-    # from below, the loop carries up once ideal passes 16 by the lower edge
-    drift_steps = FINE_MAX + lower + CARRY_MARGIN - (start_ideal - jump_steps + carry_measured)
+    low, high = -upper + START_MARGIN, jump_steps - upper - START_MARGIN
+    if low > high:
+        low = high = jump_steps / 2 - upper
     full = tree_delay(deck.N_BANK)
     counts = np.arange(deck.N_BANK + 1)
-    tried = []
+    middle = (low + high) / 2
+    best, tried = None, []
     for c in (coarse, coarse + 1, coarse - 1, coarse + 2):
         if not 2 <= c <= COARSE_MAX - 2:
             continue
         ideal = np.array([(need - (c - coarse) * coarse_step + full - tree_delay(n)) / fine_step for n in counts])
-        start = int(np.argmin(np.abs(ideal - start_ideal)))
-        reach = ideal[:start + 1] >= start_ideal + drift_steps
         tried.append(f"CCODE {c}: ideal {ideal[-1]:.1f} to {ideal[0]:.1f}")
-        if abs(ideal[start] - start_ideal) > 0.35 or not reach.any():
-            continue
-        end = int(np.nonzero(reach)[0][-1])
-        preset = int(math.ceil(ideal[start] + PRESET_ERROR_STEPS))
-        return Plan(inv=inv, coarse=c, lock_fine=float(ideal[start]), preset_fine=preset, carry=carry,
-                    carry_measured=carry_measured, fine_step=fine_step, window_half=half,
-                    bank_start=int(start), bank_end=int(end), drift_steps=drift_steps, jump=jump,
-                    jump_loads=jump_loads)
-    raise deck.BenchError(f"the bench tree's bank cannot place the lock at FCODE {start_ideal:.1f} and drift "
-                          f"{drift_steps:.1f} fine steps for the carry up ({'; '.join(tried)} fine steps "
-                          f"from every load on to none)")
-
-
+        for start in np.nonzero((ideal >= low - 1e-9) & (ideal <= high + 1e-9))[0]:
+            x = ideal[start]
+            # after the carry down ideal is x - jump + M; the drift and the jump's return lift it
+            drift = FINE_MAX + lower + CARRY_MARGIN - (x + carry_measured)
+            spare = ideal[0] - x - drift
+            key = (round(spare, 6), -abs(x - middle))
+            if best is None or key > best[0]:
+                best = (key, c, int(start), ideal, drift)
+    if best is None:
+        raise deck.BenchError(f"the bench tree's bank cannot place the lock between FCODE {low:.1f} and "
+                              f"{high:.1f} ({'; '.join(tried)} fine steps from every load on to none)")
+    (spare, _), c, start, ideal, drift = best
+    reach = np.nonzero(ideal[:start + 1] >= ideal[start] + drift)[0]
+    end = int(reach[-1]) if reach.size else 0
+    preset = int(math.ceil(ideal[start] + PRESET_ERROR_STEPS))
+    return Plan(inv=inv, coarse=c, lock_fine=float(ideal[start]), preset_fine=preset, carry=carry,
+                carry_measured=carry_measured, fine_step=fine_step, window_half=half,
+                bank_start=start, bank_end=end, drift_steps=drift, jump=jump, jump_loads=jump_loads,
+                drift_short=max(0.0, -spare))
 
 
 def choose_jump(jumps, fine_step):
@@ -268,25 +277,31 @@ def make_run_plan(raw):
                   f"M {plan.carry_measured:.2f}, jump {jump / fine_step:.2f} fine steps ({loads} jump loads), "
                   f"half window {plan.window_half:.2f}; error nulled at FCODE {plan.lock_fine:.2f} with "
                   f"{plan.bank_start} bank loads on; drift of {plan.drift_steps:.1f} fine steps to "
-                  f"{plan.bank_end} loads")
+                  f"{plan.bank_end} loads, then the jump's return"
+                  + (f"; the bank falls {plan.drift_short:.1f} fine steps short of the carry up"
+                     if plan.drift_short > 0 else ""))
     return plan, delays
 
 
 def schedule(plan, tree_delay, lock_by=LOCK_BY):
-    """Times of the transistor run: the jump, each bank load's switch-off, the end.
+    """Times of the transistor run: the jump, each bank load's switch-off, the jump's return, the end.
 
     The loads go off at one interval, set so that the drift's mean pace is DRIFT_RATE fine
-    steps a cycle; the model's run of the same case switches its loads at the same times."""
+    steps a cycle, and the jump's loads switch off a cycle after the last; the model's run of
+    the same case switches its loads at the same times."""
     jump = lock_by + JUMP_AFTER_LOCK * FRAME
     drift = jump + DRIFT_AFTER_JUMP * FRAME
-    loads = plan.bank_start - plan.bank_end
-    per_load = (tree_delay(plan.bank_start) - tree_delay(plan.bank_end)) / loads / plan.fine_step
+    loads = max(plan.bank_start - plan.bank_end, 1)
+    per_load = (tree_delay(plan.bank_start) - tree_delay(plan.bank_start - loads)) / loads / plan.fine_step
     every = per_load / DRIFT_RATE * FRAME
     switch_off = [(plan.bank_start, drift)]        # (load, time): the first entry marks the start
-    for k in range(1, loads + 1):
+    for k in range(1, plan.bank_start - plan.bank_end + 1):
         switch_off.append((plan.bank_start - k, drift + k * every))
-    end = max(switch_off[-1][1] + SETTLE_CYCLES * FRAME, lock_by + HELD_CYCLES * FRAME)
-    return jump, switch_off, end
+    jump_off = switch_off[-1][1] + FRAME
+    # the loop follows the jump's return a step a cycle, raises fhold and carries, then reads twice
+    after = math.ceil(plan.jump / plan.fine_step) + SETTLE_CYCLES + 1
+    end = max(jump_off + after * FRAME, lock_by + HELD_CYCLES * FRAME)
+    return jump, jump_off, switch_off, end
 
 
 def bank_sources(plan, switch_off, vddx):
@@ -304,16 +319,18 @@ def bank_sources(plan, switch_off, vddx):
     return bank
 
 
-def closed(e, vddx, plan, start_codes, jump, switch_off, end):
+def closed(e, vddx, plan, start_codes, jump, jump_off, switch_off, end):
     """The tracking deck on transistors from the model's codes, controller in d_cosim."""
-    jump_pwl = f"pwl(0 0 {jump:.4e} 0 {jump + 50e-12:.4e} {vddx:.3f})"
+    jump_pwl = (f"pwl(0 0 {jump:.4e} 0 {jump + 50e-12:.4e} {vddx:.3f} {jump_off:.4e} {vddx:.3f} "
+                f"{jump_off + 50e-12:.4e} 0)")
     jump_gates = [jump_pwl if k < plan.jump_loads else "0" for k in range(3)]
     coarse, fine, inv = start_codes
     defines = {"PRESET_AT_RESET": None, "PRESET_CCODE": coarse, "PRESET_FCODE": fine,
                "PRESET_INV": inv, "PRESET_CARRY": plan.carry}
     deck.progress(f"transistors to {end * 1e9:.0f} ns from CCODE {coarse} FCODE {fine} INV {inv} M {plan.carry}: "
                   f"jump at {jump * 1e9:.1f} ns, drift of {len(switch_off) - 1} loads from "
-                  f"{switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns")
+                  f"{switch_off[0][1] * 1e9:.1f} to {switch_off[-1][1] * 1e9:.1f} ns, the jump's return at "
+                  f"{jump_off * 1e9:.1f} ns")
     stimulus = deck.tree_lines(jump_gates, bank_sources(plan, switch_off, vddx))
     return deck.closed_loop(e, vddx, FREQ, defines, end, "loop", T_START, stimulus, TMAX, full=False)
 
@@ -362,15 +379,15 @@ def main():
         raise deck.BenchError("the model's settling changed the polarity")
 
     # the transistor run from the model's codes
-    jump, switch_off, end = schedule(plan, delays.tree)
-    t, w = closed(e, vddx, plan, start_codes, jump, switch_off, end)
+    jump, jump_off, switch_off, end = schedule(plan, delays.tree)
+    t, w = closed(e, vddx, plan, start_codes, jump, jump_off, switch_off, end)
     result = report(plan, t, w, jump, switch_off, end, vddx, e["dir"])
 
     # the same case on the model, timed from the release, and the settling after the jump
     drift_at = switch_off[0][1]
     every = switch_off[2][1] - switch_off[1][1] if len(switch_off) > 2 else FRAME
-    trace = loopmodel.same_case(raw, plan, start_codes, result["released"], jump, drift_at + every, every,
-                                len(switch_off) - 1, end, e["dir"])
+    trace = loopmodel.same_case(raw, plan, start_codes, result["released"], jump, jump_off, drift_at + every,
+                                every, len(switch_off) - 1, end, e["dir"])
     model_area = lm.settling_area(trace["time"], trace["error"], jump, drift_at)
     tran_area = result["settle_area"]
     deck.progress("model by cycle: " + " ".join(

@@ -30,7 +30,7 @@ def settle_from_preset(raw, plan, folder):
             "trace": result["trace"]}
 
 
-def same_case(raw, plan, start_codes, released, jump, drift_at, drift_every, drift_loads, end, folder):
+def same_case(raw, plan, start_codes, released, jump, jump_off, drift_at, drift_every, drift_loads, end, folder):
     """The transistor run's case on the model: its codes, jump and drift, timed from the release.
 
     The model takes its preset through the register port, so a first run finds the cycle where
@@ -44,6 +44,7 @@ def same_case(raw, plan, start_codes, released, jump, drift_at, drift_every, dri
     release = model_release(first["trace"])
     span = end - released
     case.update({"jump_loads": plan.jump_loads, "jump_at_ns": (release + jump - released) * 1e9,
+                 "jump_off_at_ns": (release + jump_off - released) * 1e9,
                  "drift_loads": drift_loads, "drift_every_ns": drift_every * 1e9,
                  "drift_at_ns": (release + drift_at - released) * 1e9,
                  "cycles": int(np.ceil(span / FRAME)) + 2, "drift_after_jump": 0, "after_drift": 2})

@@ -22,10 +22,11 @@ class Tree:
     drift_at_ps: float = math.inf
     drift_every_ps: float = math.inf
     drift_ps: tuple = ()         # delay removed once the first i + 1 loads are off
+    jump_off_at_ps: float = math.inf
 
     def delay(self, t):
         delay = self.start_ps
-        if t >= self.jump_at_ps:
+        if self.jump_at_ps <= t < self.jump_off_at_ps:
             delay += self.jump_ps
         if t >= self.drift_at_ps and self.drift_ps:
             off = min(int((t - self.drift_at_ps) // self.drift_every_ps) + 1, len(self.drift_ps))

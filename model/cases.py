@@ -23,7 +23,7 @@ COMMON = {
     "hold_cycles": 6,           # cycles run after LOCK
     # tree jump: by ps, by the tree's jump loads or by fine steps; at a time or after LOCK
     "jump_ps": None, "jump_loads": 0, "jump_steps": None,
-    "jump_at_ns": None, "jump_after_lock": 6,
+    "jump_at_ns": None, "jump_after_lock": 6, "jump_off_at_ns": None,
     # drift: bank loads switched off one at a time; at a time or after the jump
     "drift_loads": 0, "drift_every_ns": None, "drift_at_ns": None, "drift_after_jump": 14,
     "after_drift": 10,          # cycles run after the drift's last load

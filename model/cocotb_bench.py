@@ -83,6 +83,8 @@ def case_tree(blocks, case, period):
         tree.jump_ps = blocks.tree_jump_ps[case["jump_loads"] - 1]
     if tree.jump_ps and case["jump_at_ns"] is not None:
         tree.jump_at_ps = case["jump_at_ns"] * 1e3
+    if tree.jump_ps and case["jump_off_at_ns"] is not None:
+        tree.jump_off_at_ps = case["jump_off_at_ns"] * 1e3
     if case["drift_loads"]:
         tree.drift_ps = make_tree(blocks, banks=case["banks"], drift_loads=case["drift_loads"]).drift_ps
         tree.drift_every_ps = 8 * period if case["drift_every_ns"] is None else case["drift_every_ns"] * 1e3
@@ -109,6 +111,8 @@ def end_cycle(case, loop, lock_cycle, preset_cycle):
         end = max(end, preset_cycle + case["cycles"])
     if tree.jump_ps:
         end = max(end, loop.cycle_of(tree.jump_at_ps) + case["drift_after_jump"])
+    if not math.isinf(tree.jump_off_at_ps):
+        end = max(end, loop.cycle_of(tree.jump_off_at_ps) + case["after_drift"])
     if tree.drift_ps:
         every = math.ceil(tree.drift_every_ps / (8 * loop.period))
         end = max(end, loop.cycle_of(tree.drift_at_ps) + len(tree.drift_ps) * every + case["after_drift"])

@@ -32,13 +32,15 @@ def test_plan_places_the_lock_and_reaches_the_carry_up():
     need = -6 * FINE                             # every load on: error nulled at FCODE -6
     plan = loop.make_plan(FINE, COARSE, need, 0, 10, tree, 2.5 * FINE, WINDOW)
     start = ideal(plan, need, 10, tree, plan.bank_start)
-    aim = 2.5 / 2 - 2.0                          # half the jump less the window's upper edge
-    assert abs(start - aim) <= 0.35
+    # the start rests at FCODE 0 or above and the jump takes it under 0, with the margin kept
+    assert -2.0 + loop.START_MARGIN - 1e-9 <= start <= 2.5 - 2.0 - loop.START_MARGIN + 1e-9
     assert plan.preset_fine - start >= loop.PRESET_ERROR_STEPS
-    # drift: from the null less the jump, plus M after the carry down, past 16 by the lower edge
-    assert plan.drift_steps == pytest.approx(16 + 2 + loop.CARRY_MARGIN - (aim - 2.5 + 8.4))
+    # drift: from the null plus M after the carry down, past 16 by the lower edge, the jump's
+    # return giving the rest
+    assert plan.drift_steps == pytest.approx(16 + 2 + loop.CARRY_MARGIN - (start + 8.4))
     assert ideal(plan, need, 10, tree, plan.bank_end) - start >= plan.drift_steps
     assert plan.bank_end < plan.bank_start
+    assert plan.drift_short == 0
     assert plan.carry == 8
 
 
@@ -61,22 +63,25 @@ def test_rest_before_and_after_the_jump():
 
 
 def test_offset_moves_the_aim():
-    tree = linear_tree(6.5e-12)
-    centred = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
-    early = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW, offset=-15e-12)
-    # a window 15 ps early (one fine step) has its upper edge a step lower: aim a step higher
-    assert early.lock_fine - centred.lock_fine == pytest.approx(1.0, abs=0.5)
-    assert early.drift_steps - centred.drift_steps == pytest.approx(0.0, abs=1e-9)
+    tree = linear_tree(2e-12)                    # fine placement: 0.13 fine steps a load
+    centred = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 4 * FINE, WINDOW)
+    early = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 4 * FINE, WINDOW, offset=-15e-12)
+    # a window 15 ps early (one fine step) has its upper edge a step lower: the start's range
+    # [-e_up + margin, jump - e_up - margin] lies a step higher
+    margin = loop.START_MARGIN
+    assert -2 + margin - 1e-9 <= centred.lock_fine <= 4 - 2 - margin + 1e-9
+    assert -1 + margin - 1e-9 <= early.lock_fine <= 4 - 1 - margin + 1e-9
 
 
 def test_jump_after_the_expected_lock():
     tree = linear_tree(6.5e-12)
     plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
-    jump, switch_off, end = loop.schedule(plan, tree)
+    jump, jump_off, switch_off, end = loop.schedule(plan, tree)
     # the release, the line's fill and two readings inside, then the jump in the held window
     assert loop.T_START < loop.RELEASE_BY < loop.LOCK_BY < jump
     assert switch_off[0][1] >= jump + loop.DRIFT_AFTER_JUMP * loop.FRAME - 1e-15
-    assert end >= switch_off[-1][1] + loop.SETTLE_CYCLES * loop.FRAME - 1e-15
+    assert jump_off == pytest.approx(switch_off[-1][1] + loop.FRAME)
+    assert end >= jump_off + loop.SETTLE_CYCLES * loop.FRAME - 1e-15
     assert end >= loop.LOCK_BY + loop.HELD_CYCLES * loop.FRAME - 1e-15
     # each load's switch-off paces the drift at DRIFT_RATE fine steps a cycle
     times = [time for _, time in switch_off]
@@ -126,10 +131,11 @@ def test_run_plan_nulls_the_error_at_the_lock():
     assert plan.jump_loads == 2                  # 52 ps is 3.47 fine steps, the fewest over 3.2
 
 
-def test_short_bank_fails():
+def test_short_bank_reports_the_shortfall():
     tree = linear_tree(2e-12)                    # 8.5 fine steps in all
-    with pytest.raises(deck.BenchError):
-        loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
+    plan = loop.make_plan(FINE, COARSE, -6 * FINE, 0, 10, tree, 2.5 * FINE, WINDOW)
+    assert plan.drift_short > 0
+    assert plan.bank_end == 0                    # every load off: as far as the bank goes
 
 
 def test_fine_line_shorter_than_a_coarse_step_fails():

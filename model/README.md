@@ -75,6 +75,7 @@ A case is a dict with `kind` set to `acquisition`, `preset` or `tdc`. Keys left 
 | `max_cycles` | 200 | cycles from reset before the case stops unlocked |
 | `jump_ps`, `jump_loads`, `jump_steps` | none | tree jump: in ps, by the tree's own jump loads (1 to 3), or in fine steps |
 | `jump_at_ns`, `jump_after_lock` | none, 6 | when the jump comes: a time, or cycles after LOCK |
+| `jump_off_at_ns` | none | when the jump's loads switch off again (the loop bench's carry up) |
 | `drift_loads`, `drift_every_ns` | 0, one cycle | bank loads switched off one at a time |
 | `drift_at_ns`, `drift_after_jump`, `after_drift` | none, 14, 10 | when the drift starts, and the cycles run after it |
 | `ct`, `ft`, `inv`, `m`, `cycles` | (preset) required, required, 0, 8, 40 | preset codes, CARRY register, cycles run after the preset is taken |

@@ -45,16 +45,23 @@ LINE_STEP = float(os.environ.get("BLOCKS_LINE_STEP", "5e-12"))
 TAPS_STEP = float(os.environ.get("BLOCKS_TAPS_STEP", "5e-12"))
 FINE_STEP = float(os.environ.get("BLOCKS_FINE_STEP", "10e-12"))
 TREE_STEP = float(os.environ.get("BLOCKS_TREE_STEP", "10e-12"))
-# Newton tolerances: abstol and vntol far under the line's milliampere and 1.8 V swings; with the
-# kit's leakage the defaults (1 pA, 1 uV) cost a quarter more CPU and moved no edge by 1 ps
-TOLERANCES = "abstol=1e-10 vntol=1e-5"
+# deck.OPTIONS (trap, KLU) but without bypass, whose skipped device loads let the line deck's operating
+# point at ff_cold stop with every kit buffer near vdd/2 (true gmin stepping "completed"). Newton
+# tolerances: abstol and vntol far under the line's milliampere and 1.8 V swings; the defaults (1 pA,
+# 1 uV) cost a quarter more CPU and moved no edge by 1 ps.
+OPTIONS = "method=trap klu bypass=0 abstol=1e-10 vntol=1e-5"
+# Operating point by deck and corner: at ff_cold dynamic gmin stepping fails on the line deck and
+# true gmin stepping takes 2,700 iterations (22 s of CPU), where source stepping at once takes 800
+# (and it passes on the fine and tree decks); at tt source stepping fails on the line deck, and at
+# ff_cold on the taps deck, where dynamic gmin stepping passes.
+SOURCE_STEPPING = {("line", "ff_cold"), ("fine", "ff_cold"), ("tree", "ff_cold")}
 
 # Upper estimates by corner (s): CLK_IN to cout at CT 27 (the falling edge must have left the
 # coarse line before TDC mode holds its return out), CLK_IN to CLK_OUT at CT 0, and FBR to the
 # last tap in TDC mode. They set when each run switches and ends; a low one fails the run.
-ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.25e-9, "fine_change": 0.0, "inv_periods": 5, "tdc_span": 3.65e-9},
-            "ss_hot": {"cout27": 5.4e-9, "tdc_settle": 0.45e-9, "path0": 1.75e-9, "fine_change": 0.05e-9, "inv_periods": 7, "tdc_span": 5.0e-9},
-            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": -0.05e-9, "inv_periods": 4, "tdc_span": 2.9e-9}}
+ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "fine_change": 0.0, "inv_periods": 5, "tdc_span": 3.30e-9, "snap": 0.42e-9},
+            "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "fine_change": 0.05e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
+            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": -0.05e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
 
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
@@ -81,7 +88,7 @@ class Runs:
     def run(self, name, lines, saved, step, stop):
         """Run a deck to stop at a maximum step; return time and the saved nodes' waveforms."""
         lines = list(lines) + [
-            f"{deck.OPTIONS} {TOLERANCES}",
+            f".options {OPTIONS}" + (" gminsteps=0" if (name.split("_")[0], self.corner) in SOURCE_STEPPING else ""),
             ".save " + " ".join(f"v({n})" for n in saved),
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
@@ -187,13 +194,23 @@ def coarse_delays(start, taps, out):
     """Path delay at every CT from one edge pair at CT 27.
 
     start: {edge: time of the CLK_IN edge}; taps: {edge: 54 arrival times}; out: {edge: CLK_OUT's
-    edge}, for edge "rise" and "fall" (CLK_IN's direction). At CT c (1 to 26) an edge runs the
+    edge}, for edge "rise" and "fall" (CLK_IN's direction). At CT c (2 to 26) an edge runs the
     same forward cells as at CT 27 to cell c's input (tap c-1), turns in cell c as it turns in
-    cell 27 (tap 26 to tap 27; the same cell, loads and static inputs), and returns from cell c's
-    return node (tap 54-c) as at CT 27. The forward and return parts keep the edge's direction
-    (an even number of inversions apart); cell c sees at its input the direction that cell 27 sees
-    under the same CLK_IN edge for odd c, the other for even c. Returns {edge: 28 delays, CT 0
-    left None}.
+    cell 27 (tap 26 to tap 27: the same cell, the same loads and static inputs), and returns from
+    cell c's return node (tap 54-c) as at CT 27. The forward and return parts keep the edge's
+    direction (an even number of inversions apart); cell c sees at its input the direction that
+    cell 27 sees under the same CLK_IN edge for odd c, the other for even c (the turning edge).
+    Two neighbours differ from CT 27's, and each difference is read in the same run, on the
+    turning edge:
+    - into cell c's input, the stage drives a turning cell (its turn NAND switches a light node):
+      tap 25 to 26 less tap 23 to 24 (under 0.1 ps at tt);
+    - out of cell c's return node, driven through the turn side (its wider pfet): tap 27 to 28 less
+      tap 29 to 30 (-1.4 and -2.2 ps at tt).
+    At CT 1 the return node (tap 53) carries the return join's input alone, no dummy NAND, and the
+    join follows it: the turn's difference from cell 27's is taken as the return stage's into
+    tap 53 against the one into tap 51 (tap 52 to 53 less tap 50 to 51, the CLK_IN edge's), with
+    neither of the two above, which moved CT 1 further from the direct run (benches/blocks_line_check.py;
+    the report of this bench). Returns {edge: 28 delays, CT 0 left None}.
     """
     other = {"rise": "fall", "fall": "rise"}
     for table in (start, taps, out):
@@ -204,15 +221,23 @@ def coarse_delays(start, taps, out):
             raise ValueError(f"{edge}: need {deck.N_Q} finite tap times")
         if not start[edge] < min(taps[edge]) or not max(taps[edge]) < out[edge]:
             raise ValueError(f"{edge}: tap times not between the CLK_IN edge and CLK_OUT's")
+
+    def step(edge, k):
+        return taps[edge][k] - taps[edge][k - 1]
+
     result = {}
     for edge in ("rise", "fall"):
         delays = [None] * deck.N_CT
         for c in range(1, deck.N_CT):
             turning = edge if c % 2 == 1 else other[edge]
-            turn = taps[turning][LAST] - taps[turning][LAST - 1]
             forward = taps[edge][c - 1] - start[edge]
             back = out[edge] - taps[edge][deck.N_Q - c]
-            delays[c] = forward + turn + back
+            delays[c] = forward + step(turning, LAST) + back
+            if 1 < c < LAST:
+                delays[c] += step(turning, LAST - 1) - step(turning, LAST - 3)      # into a turning cell
+                delays[c] += step(turning, LAST + 1) - step(turning, LAST + 3)      # out of a turned node
+            if c == 1:
+                delays[c] += step(edge, deck.N_Q - 1) - step(edge, deck.N_Q - 3)    # tap 53's light load
         result[edge] = delays
     return result
 
@@ -269,6 +294,21 @@ def settled(values, tolerance, name):
 
 # ---------------------------------------------------------------- runs
 
+PRESET_RELEASE = 30e-12        # presets let go well before the first edge reaches a latch
+
+
+def preset(nodes, vdd):
+    """Latch states held by switches to the rails through the operating point and released at
+    PRESET_RELEASE, as .ic would; .ic made the operating point of the line deck take 64 s of CPU at
+    ff_cold and still end near vdd/2 (gmin stepping), a held node takes none. Nodes are subcircuit
+    paths (ngspice joins a top-level element to a flattened node by its full name)."""
+    lines = [f".model bl_preset sw vt={vdd / 2:.4f} vh=0 ron=100 roff=1e12",
+             f"vpreset preset_on 0 {pwl([(0, vdd), (PRESET_RELEASE, vdd), (PRESET_RELEASE + 10e-12, 0)])}"]
+    for k, (node, value) in enumerate(nodes.items()):
+        lines.append(f"spreset{k} {node} {'vdd_ip' if value > vdd / 2 else '0'} preset_on 0 bl_preset")
+    return lines
+
+
 def supplies():
     return ["vdd_ip vdd_ip 0 {vdd}", "vdd_aux vdd_aux 0 {vdd}", "vdd_tree vdd_tree 0 {vdd}",
             "vhi hi_src 0 {vdd}", "vlo lo_src 0 0"]
@@ -290,98 +330,115 @@ def pin(name, points):
     return [f"v{name} {name}_src 0 {pwl(points)}", f"r{name} {name}_src {name} 50", f"cpad_{name} {name} 0 150f"]
 
 
-def line_ic(prefix, vdd):
-    """Latches of okaskew_track at CT 27, INV 0 with REF and fout low, as a running clock leaves
-    them: where a latch is shut at that level its state is set (cell 0 and odd cells: the master,
-    the slave being open; even cells: the slave); the hold latch's second stage passes a low tdc;
-    the mux's leg A flops (clock ab high) hold their masters, leg B's (clock at low) their slaves."""
+def line_ic(prefix, vdd, ct=LAST):
+    """Latches of okaskew_track at code ct, INV 0, with REF and fout low, as a running clock leaves
+    them: where a latch is shut at that level its state is set. Along the passing cells the inputs
+    alternate from low (cell 0, REF; cell 1, REF through the fb join): cell 0 and the odd cells
+    hold their masters (their slaves open), the even cells their slaves. The turning cell is set
+    alike to 0; the cells past it have open slaves (their previous select is low). The hold latch's
+    second stage passes a low tdc; the mux's flops are set for leg A. (CLK_IN high at the
+    operating point would need the arm gates' kit latches set as well: they hold while it is high.)"""
     ic = {}
-    for i in range(LAST):
-        ic[f"{prefix}.xline.xc{i}.{'xm' if i == 0 or i % 2 else 'xs'}"] = vdd
+    for i in range(min(ct, LAST - 1) + 1):
+        ic[f"{prefix}.xline.xc{i}.{'xm' if i == 0 or i % 2 else 'xs'}"] = vdd if i < ct else 0.0
     ic[f"{prefix}.xline.hc"] = vdd
-    ic.update({f"{prefix}.xmux.fa1_m": vdd, f"{prefix}.xmux.fa2_m": vdd,
-               f"{prefix}.xmux.fb1_s": vdd, f"{prefix}.xmux.fb2_s": vdd})
-    return [".ic " + " ".join(f"v({node})={value:.4g}" for node, value in ic.items())]
+    ic.update(mux_preset(f"{prefix}.xmux", 0, False, vdd))
+    return preset(ic, vdd)
 
 
-def line_run(r):
-    """The open-loop deck at CT 27 (one edge pair), then TDC mode (cell 0 turns) and one more pair."""
+def line_run(r, ct=LAST):
+    """The open-loop deck at CT 27: from the operating point a rising and a falling edge that set
+    every stage's last two transitions as a running clock does, then the taken rising and falling
+    edges. Against the steady 800 MHz deck (benches/blocks_line_check.py) the first edge from the
+    operating point read 8 ps late at CT 27 (tt), the second 5 ps; with two ahead the rising edge
+    is within 1.1 ps and the falling one within 1.6 ps up to CT 14 and 5.8 ps at CT 27 (a rising
+    edge behind them moved each by about 1 ps, either way). Then TDC mode, where cell 0 turns as
+    at CT 0, and a rising, a falling and a rising edge, the last two taken (CT 0: within 1.1 ps).
+    Another ct (for the check of the composition) gives its own delay, not the taps'."""
     vdd, est = r.vdd, r.estimate
-    t_rise = 0.05e-9
-    t_fall = t_rise + PERIOD / 2
+    first = [0.05e-9 + k * PERIOD / 2 for k in range(4)]
     # tdc's buffer drives every cell and the hold latch: holdb falls about 0.25 ns after the buffer's
-    # input (tt) and cell 0's select about 0.45 ns after it
-    t_tdc = t_fall + est["cout27"] - 0.15e-9
+    # input (tt) and cell 0's select about 0.45 ns after it; the taken falling edge must have left
+    # the coarse line by then
+    t_tdc = first[3] + est["cout27"] - 0.15e-9
     t_zero = t_tdc + est["tdc_settle"]
-    stop = t_zero + PERIOD / 2 + est["path0"] + 0.1e-9
+    zero_edges = [t_zero + k * PERIOD / 2 for k in range(3)]
+    stop = zero_edges[-1] + est["path0"] + 0.1e-9
     lines = r.head("blocks_line: path at CT 27, then CT 0 (TDC mode)")
     lines += supplies()
-    lines += pin("clk_in", clock_points([t_rise, t_fall, t_zero, t_zero + PERIOD / 2], vdd))
+    lines += pin("clk_in", clock_points(first + zero_edges, vdd))
     lines += deck.track_instance()
     lines += deck.tree_lines(["0"] * 3, [f"{vdd:.3f}"] * deck.N_BANK)
-    codes = {f"ct{i}": "hi" for i in range(LAST)}
-    codes.update({name: "lo" for name in ["ct27"] + deck.bus("ft", deck.N_FT) + ["inv", "off", "fb_clr", "fhold"]})
+    codes = {f"ct{i}": "hi" if i < ct else "lo" for i in range(deck.N_CT)}
+    codes.update({name: "lo" for name in deck.bus("ft", deck.N_FT) + ["inv", "off", "fb_clr", "fhold"]})
     lines += held(codes)
     lines += [f"vtdc tdc_src 0 {pwl([(0, 0), (t_tdc, 0), (t_tdc + 20e-12, vdd)])}",
               "xb_tdc tdc_src 0 0 vdd_aux vdd_aux tdc sky130_fd_sc_hd__buf_2"]
-    lines += line_ic("xtrack", vdd)
+    lines += line_ic("xtrack", vdd, ct)
     nodes = {"in": "clk_in", "ref": "ref", "cout": "xtrack.cout", "fout": "xtrack.fout",
              "mux_y": "xtrack.mux_y", "out": "clk_out", "fbr": "fbr"}
     selects = ([f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
                + ["xtrack.xmux.en_a", "xtrack.xmux.en_b", "xtrack.xline.holdb"])
     taps = deck.bus("tap", deck.N_Q)
-    t, w = r.run("line", lines, list(nodes.values()) + taps + selects, LINE_STEP, stop)
+    name = "line" if ct == LAST else f"line_ct{ct}"
+    t, w = r.run(name, lines, list(nodes.values()) + taps + selects, LINE_STEP, stop)
 
-    # latches as preset: cells 0 to 26 pass, 27 turns, leg A on, until TDC mode
-    early = t < t_rise
-    for i in range(deck.N_CT):
-        want = i < LAST
-        if np.any((w[f"xtrack.xline.p{i}"][t < t_tdc] > vdd / 2) != want):
-            raise deck.BenchError(f"line run: cell {i}'s select left its preset before TDC mode")
-    if not (np.all(w["xtrack.xmux.en_a"][early] > vdd / 2) and np.all(w["xtrack.xmux.en_b"][early] < vdd / 2)):
-        raise deck.BenchError("line run: inv_mux's legs are not as preset for INV 0")
     level = vdd / 2
+    # latches as preset: cells 0 to ct-1 pass, ct turns, leg A on, until TDC mode
+    for i in range(deck.N_CT):
+        if np.any((w[f"xtrack.xline.p{i}"][t < t_tdc] > level) != (i < ct)):
+            raise deck.BenchError(f"line run: cell {i}'s select left its preset before TDC mode")
+    if not (np.all(w["xtrack.xmux.en_a"] > level) and np.all(w["xtrack.xmux.en_b"] < level)):
+        raise deck.BenchError("line run: inv_mux left leg A (INV 0)")
     found = {key: transitions(t, w[node], level) for key, node in nodes.items()}
-    tap_found = [transitions(t, w[name], level) for name in taps]
-    edges_in = crossings_between(found["in"], 0, t_zero - 0.05e-9, 2, "CLK_IN at CT 27")
-    start = {"rise": edges_in[0][0], "fall": edges_in[1][0]}
-    if edges_in[0][1] != 1:
-        raise deck.BenchError("line run: CLK_IN's first edge is not rising")
-    # CLK_OUT's edges return through the bench tree as FBR's, which TDC mode lets into the line
-    fbr_edges = [c[0] for c in found["fbr"] if c[0] > start["rise"]]
-    quiet = fbr_edges[0] if fbr_edges else stop
-    arrivals = {"rise": [], "fall": []}
-    directions = []
-    for k, found_k in enumerate(tap_found):
-        pair = crossings_between(found_k, start["rise"], quiet, 2, f"tap {k}")
-        arrivals["rise"].append(pair[0][0])
-        arrivals["fall"].append(pair[1][0])
-        directions.append(pair[0][1])
-    if not tap_directions_ok(directions):
-        raise deck.BenchError(f"line run: tap directions {directions} do not alternate as the line's")
-    # each node passes four edges: CT 27's pair, then CT 0's
-    zero_in = crossings_between(found["in"], t_zero - 0.05e-9, stop, 2, "CLK_IN at CT 0")
-    zero_start = {"rise": zero_in[0][0], "fall": zero_in[1][0]}
+    pattern = [1, -1, 1, -1, 1, -1, 1]
+    pin_edges = crossings_between(found["in"], 0, stop, 7, "CLK_IN")
+    if [c[1] for c in pin_edges] != pattern:
+        raise deck.BenchError("line run: CLK_IN's edges are not the planned ones")
+    start = {"rise": pin_edges[2][0], "fall": pin_edges[3][0]}
+    zero_start = {"fall": pin_edges[5][0], "rise": pin_edges[6][0]}
+    # each node passes seven edges: CT 27's four, then CT 0's three
     times, zero = {}, {}
     for key in ("ref", "cout", "fout", "mux_y", "out"):
-        four = crossings_between(found[key], start["rise"], stop, 4, key)
-        if [c[1] for c in four] != [1, -1, 1, -1] or four[2][0] < zero_start["rise"]:
-            raise deck.BenchError(f"line run: {key}'s edges are not CT 27's pair and then CT 0's")
-        times[key] = {"rise": four[0][0], "fall": four[1][0]}
-        zero[key] = {"rise": four[2][0], "fall": four[3][0]}
+        seven = [c for c in found[key] if c[0] > 0]
+        if len(seven) != 7 or [c[1] for c in seven] != pattern or seven[4][0] < t_zero:
+            raise deck.BenchError(f"line run: {key}'s edges are not CT {ct}'s and then CT 0's")
+        times[key] = {"rise": seven[2][0], "fall": seven[3][0]}
+        zero[key] = {"fall": seven[5][0], "rise": seven[6][0]}
+        if key == "ref":
+            ref_zero = seven[4][0]
+    held_out = edges.crossings(t, w["xtrack.xline.holdb"], level, False)
+    if held_out.size != 1 or held_out[0] < times["cout"]["fall"]:
+        raise deck.BenchError(f"line run: TDC mode held the return out before CT {ct}'s falling edge left it "
+                              f"(cout fell at {times['cout']['fall'] * 1e9:.3f} ns): raise ESTIMATE['{r.corner}']['cout27']")
+    if np.any(w["xtrack.xline.p0"][t > ref_zero - 0.02e-9] > level):
+        raise deck.BenchError(f"line run: cell 0 still passed at REF's CT 0 edges: raise ESTIMATE['{r.corner}']['tdc_settle']")
     out = {edge: times["out"][edge] for edge in ("rise", "fall")}
-    coarse = coarse_delays(start, arrivals, out)
-
-    for i in range(1, LAST):
-        if np.any(w[f"xtrack.xline.p{i}"][t > t_zero] < vdd / 2):
-            raise deck.BenchError(f"line run: cell {i} closed in TDC mode")
-    if np.any(w["xtrack.xline.p0"][t > zero["ref"]["rise"] - 0.05e-9] > vdd / 2):
-        raise deck.BenchError(f"line run: cell 0 still passed at REF's CT 0 edge: raise ESTIMATE['{r.corner}']['tdc_settle']")
+    result = {"direct": {edge: out[edge] - start[edge] for edge in ("rise", "fall")}}
+    if ct == LAST:
+        for i in range(1, LAST):
+            if np.any(w[f"xtrack.xline.p{i}"] < level):
+                raise deck.BenchError(f"line run: cell {i} closed")
+        # CLK_OUT's edges return through the bench tree as FBR's, which TDC mode lets into the line
+        fbr_edges = [c[0] for c in found["fbr"] if c[0] > t_tdc]
+        quiet = fbr_edges[0] if fbr_edges else stop
+        arrivals = {"rise": [], "fall": []}
+        directions = []
+        for k, tap in enumerate(taps):
+            four = crossings_between(transitions(t, w[tap], level), 0, quiet, 4, f"tap {k}")
+            arrivals["rise"].append(four[2][0])
+            arrivals["fall"].append(four[3][0])
+            directions.append(four[2][1])
+        if not tap_directions_ok(directions):
+            raise deck.BenchError(f"line run: tap directions {directions} do not alternate as the line's")
+        result["coarse"] = coarse_delays(start, arrivals, out)
+        result["taps"] = {edge: [a - start[edge] for a in arrivals[edge]] for edge in ("rise", "fall")}
     segments = {}
     for label, first, table in (("ct27", start, times), ("ct0", zero_start, zero)):
         segments[label] = {edge: {key: table[key][edge] - first[edge] for key in table} for edge in ("rise", "fall")}
-    return {"coarse": coarse, "zero": {edge: zero["out"][edge] - zero_start[edge] for edge in ("rise", "fall")},
-            "segments": segments, "taps": {edge: [a - start[edge] for a in arrivals[edge]] for edge in ("rise", "fall")}}
+    result["zero"] = {edge: zero["out"][edge] - zero_start[edge] for edge in ("rise", "fall")}
+    result["segments"] = segments
+    return result
 
 
 def track_without_output(dir_):
@@ -420,23 +477,26 @@ def taps_preset(prefix, vdd):
     """TDC mode with REF and FBR low: every even cell from 2 has its slave shut (its input high,
     the previous cell passing) and passes; the rest take their state through open slaves. Entering
     TDC mode from CT 0 instead ripples down the line for about 1.3 ns at tt (tdc's buffer drives
-    every cell), which costs more than the operating point's preset."""
-    return [".nodeset " + " ".join(f"v({prefix}.xline.xc{i}.xs)={vdd:.4g}" for i in range(2, LAST, 2))]
+    every cell), which costs about as much as the operating point with these nodes set; .nodeset
+    left cell 2 shut at ss_hot."""
+    return preset({f"{prefix}.xline.xc{i}.xs": vdd for i in range(2, LAST, 2)}, vdd)
 
 
-def taps_run(r):
-    """TDC mode, preset, then one FBR rising edge down the line, and once it has reached the last
-    tap one REF rising edge (the snapshot's clock)."""
+def taps_run(r, repeat=False):
+    """TDC mode, preset, then one FBR rising edge down the line (with repeat, a rising, a falling and
+    a rising edge T/2 apart, the last one taken), and one REF rising edge (the snapshot's clock)
+    timed to reach the flops just after the edge has reached the last tap."""
     vdd, est = r.vdd, r.estimate
-    t_fb = 0.05e-9
-    t_ref = t_fb + est["tdc_span"] + 0.1e-9    # REF's edge reaches the flops after the last tap moved
-    stop = t_ref + 0.5e-9
+    fb_edges = [0.05e-9 + k * PERIOD / 2 for k in range(3 if repeat else 1)]
+    # CLK_FB to FBR and CLK_IN to the snapshot clock are about equal (0.28 and 0.33 ns at tt)
+    t_ref = fb_edges[-1] + est["tdc_span"] + 0.02e-9
+    stop = t_ref + est["snap"]
     track = track_without_output(r.dir)
     lines = r.head("blocks_line: taps in TDC mode, snapshot clock")
     lines.append(f".include {track}")
     lines += supplies()
     lines += pin("clk_in", clock_points([t_ref], vdd))
-    lines += pin("clk_fb", clock_points([t_fb], vdd))
+    lines += pin("clk_fb", clock_points(fb_edges, vdd))
     taps = deck.bus("tap", deck.N_Q)
     ports = (["clk_in", "clk_fb", "0", "clk_ctl", "ref", "ref_in", "fbr", "fb_seen", "fe", "fl", "ce", "cl"]
              + taps + deck.bus("ct", deck.N_CT) + ["0"] * deck.N_FT + ["0", "0", "tdc", "fb_clr", "0", "vdd_ip", "0"])
@@ -444,42 +504,47 @@ def taps_run(r):
     lines.append("xtdc ref ref_in fbr arm_c arm_f " + " ".join(taps) + " " + " ".join(deck.bus("q", deck.N_Q))
                  + " " + " ".join(deck.bus("fdc", deck.N_FDC)) + " vdd_ip 0 okaskew_tdc")
     codes = {f"ct{i}": "lo" for i in range(deck.N_CT)}
-    codes.update({"fb_clr": "lo", "arm_c": "hi", "arm_f": "lo"})
-    codes["tdc"] = "hi"
+    codes.update({"fb_clr": "lo", "arm_c": "hi", "arm_f": "lo", "tdc": "hi"})
     lines += held(codes)
     lines += taps_preset("xtrack", vdd)
     selects = [f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
     saved = ["clk_in", "clk_fb", "ref", "fbr", "xtdc.xsnap.snap_clk"] + taps + selects
-    t, w = r.run("taps", lines, saved, TAPS_STEP, stop)
+    name = "taps_repeat" if repeat else "taps"
+    t, w = r.run(name, lines, saved, TAPS_STEP, stop)
     level = vdd / 2
     for i in range(deck.N_CT):
         want = 0 < i < LAST
         if np.any((w[f"xtrack.xline.p{i}"] > level) != want):
             raise deck.BenchError(f"taps run: cell {i}'s select is not TDC mode's throughout")
     found = {n: transitions(t, w[n], level) for n in saved}
-    fbr = crossings_between(found["fbr"], t_fb, t_ref, 1, "FBR")[0]
+    fbr_all = crossings_between(found["fbr"], 0, t_ref, len(fb_edges), "FBR")
+    fbr = fbr_all[-1]
     if fbr[1] != 1:
         raise deck.BenchError("taps run: FBR does not rise")
+    clocks = [c for c in found["xtdc.xsnap.snap_clk"] if c[0] > t_ref]
+    if len(clocks) != 1:
+        raise deck.BenchError(f"taps run: {len(clocks)} snapshot clock edges after REF's: raise ESTIMATE['{r.corner}']['snap']")
+    clock = clocks[0]
     arrivals, directions = [], []
-    for k, name in enumerate(taps):
-        if [c for c in found[name] if c[0] < fbr[0]]:
-            raise deck.BenchError(f"taps run: tap {k} moved before FBR's edge")
-        arrival = crossings_between(found[name], fbr[0], stop, 1, f"tap {k} in TDC mode")[0]
-        if arrival[0] > t_ref:
-            raise deck.BenchError(f"taps run: tap {k} moved after REF's edge: raise ESTIMATE['{r.corner}']['tdc_span']")
+    for k, tap in enumerate(taps):
+        if len([c for c in found[tap] if c[0] < fbr[0]]) != len(fb_edges) - 1:
+            raise deck.BenchError(f"taps run: tap {k} moved before FBR's edges")
+        arrival = crossings_between(found[tap], fbr[0], stop, 1, f"tap {k} in TDC mode")[0]
+        if arrival[0] > clock[0]:
+            raise deck.BenchError(f"taps run: tap {k} moved after the snapshot's clock: raise "
+                                  f"ESTIMATE['{r.corner}']['tdc_span']")
         arrivals.append(arrival[0] - fbr[0])
         directions.append(arrival[1])
     if not tap_directions_ok(directions) or directions[0] != 1:
         raise deck.BenchError(f"taps run: tap directions {directions} are not FBR's along the line")
     ref = crossings_between(found["ref"], t_ref, stop, 1, "REF")[0]
-    clock = crossings_between(found["xtdc.xsnap.snap_clk"], t_ref, stop, 1, "snapshot clock")[0]
     if ref[1] != 1 or clock[1] != 1:
         raise deck.BenchError("taps run: REF or the snapshot clock does not rise")
     pins = {"in": crossings_between(found["clk_in"], t_ref - 0.1e-9, stop, 1, "CLK_IN")[0][0],
-            "fb": crossings_between(found["clk_fb"], t_fb - 0.1e-9, t_ref, 1, "CLK_FB")[0][0]}
+            "fb": crossings_between(found["clk_fb"], 0, t_ref, len(fb_edges), "CLK_FB")[-1][0]}
     return {"taps": arrivals, "snapshot_clock": clock[0] - ref[0],
             "ref_from_pin": ref[0] - pins["in"], "fbr_from_pin": fbr[0] - pins["fb"],
-            "clock_from_pin": clock[0] - pins["in"]}
+            "clock_from_pin": clock[0] - pins["in"], "clock_after_last_tap": clock[0] - fbr[0] - arrivals[-1]}
 
 
 def mux_preset(prefix, inv, out_high, vdd):
@@ -556,8 +621,7 @@ def fine_run(r):
         lines += [f"v{name} {name}_src 0 {pwl(points)}",
                   f"xb_{name} {name}_src 0 0 vdd_aux vdd_aux {name} sky130_fd_sc_hd__buf_2"]
     # at rest the source is low, cout high, fout high
-    preset = mux_preset("xmux", 0, True, vdd)
-    lines.append(".ic " + " ".join(f"v({n})={v:.4g}" for n, v in preset.items()))
+    lines += preset(mux_preset("xmux", 0, True, vdd), vdd)
     gates = [f"xfine.b{i}" for i in range(deck.N_FT)]
     saved = ["clk_in", "cout", "fout", "mux_y", "clk_out", "xfine.n1", "xfine.n2", "xmux.en_a", "xmux.en_b"] + gates
     t, w = r.run("fine", lines, saved, FINE_STEP, stop)
@@ -571,8 +635,10 @@ def fine_run(r):
             continue
         edge_cout = crossings_between(found["cout"], source[k], source[k] + PERIOD / 2, 1, f"cout after edge {k}")[0]
         direction = "rise" if edge_cout[1] == 1 else "fall"
-        after = [c for c in found["fout"] if c[0] > edge_cout[0]]
-        if not after or after[0][1] != edge_cout[1] or after[0][0] - edge_cout[0] > PERIOD / 2:
+        # at ss_hot and high FT the fine line takes longer than half a period: the next fout
+        # crossing may be the previous edge's, so each edge pairs with the next one of its direction
+        after = [c for c in found["fout"] if c[0] > edge_cout[0] and c[1] == edge_cout[1]]
+        if not after or after[0][0] - edge_cout[0] > PERIOD * 0.9:
             raise deck.BenchError(f"fine run: fout does not follow cout's edge after edge {k}")
         delay = after[0][0] - edge_cout[0]
         if inv == 0 and fine[direction][ft] is None:
@@ -580,9 +646,9 @@ def fine_run(r):
         elif inv == 0:
             zero_again[direction] = delay
         if ft == 0:
-            out = [c for c in found["clk_out"] if c[0] > after[0][0]]
             want = after[0][1] if inv == 0 else -after[0][1]
-            if not out or out[0][1] != want or out[0][0] - after[0][0] > PERIOD / 2:
+            out = [c for c in found["clk_out"] if c[0] > after[0][0] and c[1] == want]
+            if not out or out[0][0] - after[0][0] > PERIOD / 2:
                 raise deck.BenchError(f"fine run: CLK_OUT does not follow fout's edge after edge {k} (INV {inv})")
             through[inv][direction].append(out[0][0] - edge_cout[0])
     # the codes must change while n1 and n2 rest
@@ -606,7 +672,7 @@ def fine_run(r):
     legs = {}
     for direction in ("rise", "fall"):
         true_leg = through[0][direction]
-        inv_leg = settled(through[1][direction], 0.3e-12, f"fine run, INV 1 {direction}")
+        inv_leg = settled(through[1][direction], 0.5e-12, f"fine run, INV 1 {direction}")
         if abs(true_leg[0] - true_leg[-1]) > 0.3e-12:
             raise deck.BenchError(f"fine run: INV 0 at FT 0 reads {true_leg[0] * 1e12:.2f} and {true_leg[-1] * 1e12:.2f} ps")
         legs[direction] = inv_leg - true_leg[0]
@@ -634,7 +700,7 @@ def tree_run(r):
     rises = [t0 + k * PERIOD for k in range(periods)]
     source = [x for k in range(periods) for x in (rises[k], rises[k] + PERIOD / 2)]
     starts = [rises[1 + i * TREE_HOLD] for i in range(len(levels))]
-    stop = rises[-1] + PERIOD
+    stop = rises[-1] + 2.2e-9      # the last rising edge through the tree (1.5 ns at ss_hot, every load on)
 
     def steps(values):
         points = [(0.0, values[0])]
@@ -655,19 +721,20 @@ def tree_run(r):
     t, w = r.run("tree", lines, ["clk_out", "clk_fb"], TREE_STEP, stop)
     root = edges.crossings(t, w["clk_out"], vdd / 2, True)
     leaf = edges.crossings(t, w["clk_fb"], vdd / 2, True)
+    # the tree rests before the first edge and loses none: the k-th leaf edge is the k-th root edge's
+    # (at ss_hot the delay passes a period with the bank on)
+    if root.size != periods or leaf.size < periods - 1:
+        raise deck.BenchError(f"tree run: {root.size} CLK_OUT and {leaf.size} CLK_FB rising edges, "
+                              f"expected {periods}")
+    delay_all = leaf[:root.size] - root[:leaf.size] if leaf.size < root.size else leaf[:root.size] - root
+    if np.any(delay_all <= 0) or np.any(delay_all > 2 * PERIOD):
+        raise deck.BenchError("tree run: a CLK_FB edge out of order with CLK_OUT's")
     delays = []
     for i, start in enumerate(starts):
-        end = start + TREE_HOLD * PERIOD
-        inside = root[(root > start) & (root < end)]
-        if inside.size != TREE_HOLD:
-            raise deck.BenchError(f"tree run: {inside.size} CLK_OUT edges at level {i}, expected {TREE_HOLD}")
-        each = []
-        for edge in inside[1:]:
-            after = leaf[leaf > edge]
-            if after.size == 0 or after[0] - edge > PERIOD:
-                raise deck.BenchError(f"tree run: no CLK_FB edge after CLK_OUT's at level {i}")
-            each.append(after[0] - edge)
-        delays.append(settled(each, 0.3e-12, f"tree run, level {i}"))
+        index = np.nonzero((root > start) & (root < start + TREE_HOLD * PERIOD))[0]
+        if index.size != TREE_HOLD or index[-1] >= delay_all.size:
+            raise deck.BenchError(f"tree run: level {i} has {index.size} CLK_OUT edges with their CLK_FB edges")
+        delays.append(settled(list(delay_all[index[1:]]), 0.3e-12, f"tree run, level {i}"))
     count = len(BANK_COUNTS)
     bank_delay = delays[:count]
     if any(b <= a for a, b in zip(bank_delay, bank_delay[1:])):

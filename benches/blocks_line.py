@@ -376,7 +376,7 @@ def line_run(r, ct=LAST):
               "xb_tdc tdc_src 0 0 vdd_aux vdd_aux tdc sky130_fd_sc_hd__buf_2"]
     lines += line_ic("xtrack", vdd, ct)
     nodes = {"in": "clk_in", "ref": "ref", "cout": "xtrack.cout", "fout": "xtrack.fout",
-             "mux_y": "xtrack.mux_y", "out": "clk_out", "fbr": "fbr"}
+             "mux_y": "xtrack.mux_y", "out": "clk_out", "fbr": "fbr", "fb": "clk_fb"}
     selects = ([f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
                + ["xtrack.xmux.en_a", "xtrack.xmux.en_b", "xtrack.xline.holdb"])
     taps = deck.bus("tap", deck.N_Q)
@@ -415,6 +415,11 @@ def line_run(r, ct=LAST):
         raise deck.BenchError(f"line run: cell 0 still passed at REF's CT 0 edges: raise ESTIMATE['{r.corner}']['tdc_settle']")
     out = {edge: times["out"][edge] for edge in ("rise", "fall")}
     result = {"direct": {edge: out[edge] - start[edge] for edge in ("rise", "fall")}}
+    # the bench tree as this deck drives it: CLK_OUT's taken rising edge to its CLK_FB edge
+    fb_rises = [c[0] for c in found["fb"] if c[1] == 1 and c[0] > out["rise"]]
+    if not fb_rises or fb_rises[0] > stop:
+        raise deck.BenchError("line run: CLK_OUT's taken rising edge did not return as CLK_FB")
+    result["tree_in_deck"] = fb_rises[0] - out["rise"]
     if ct == LAST:
         for i in range(1, LAST):
             if np.any(w[f"xtrack.xline.p{i}"] < level):
@@ -754,6 +759,14 @@ def measure_line(e):
         results = {name: job.result() for name, job in jobs.items()}
     line, taps, fine, tree = (results[n] for n in ("line", "taps", "fine", "tree"))
     path = path_entries(line["coarse"], line["zero"], fine["fine"], fine["legs"])
+    # The tree alone (out_buf behind a kit buffer, a 50 % clock) read 26 ps faster at tt than the
+    # same tree behind the tracking path (open-loop deck at 10 and 20 ps steps, CT 5, every bank
+    # load on), so the tree run gives the bank's and the jump's steps and the line run, which
+    # drives the tree as the loop does, its delay with every load on.
+    shift = line["tree_in_deck"] - tree["delay"][-1]
+    tree["delay"] = [d + shift for d in tree["delay"]]
+    deck.progress(f"tree in the line run {line['tree_in_deck'] * 1e12:.1f} ps with every load on, "
+                  f"{shift * 1e12:+.1f} ps from the tree run")
     deck.progress("CPU by run: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in r.cpu.items())
                   + f"; {sum(r.cpu.values()):.1f} s in all")
     return {

@@ -415,11 +415,16 @@ def line_run(r, ct=LAST):
         raise deck.BenchError(f"line run: cell 0 still passed at REF's CT 0 edges: raise ESTIMATE['{r.corner}']['tdc_settle']")
     out = {edge: times["out"][edge] for edge in ("rise", "fall")}
     result = {"direct": {edge: out[edge] - start[edge] for edge in ("rise", "fall")}}
-    # the bench tree as this deck drives it: CLK_OUT's taken rising edge to its CLK_FB edge
-    fb_rises = [c[0] for c in found["fb"] if c[1] == 1 and c[0] > out["rise"]]
-    if not fb_rises or fb_rises[0] > stop:
+    # the bench tree as this deck drives it: CLK_OUT's taken rising edge to its own CLK_FB edge,
+    # paired by order, since the tree's delay passes a period at ss_hot
+    out_rises = [c[0] for c in found["out"] if c[1] == 1 and c[0] > 0]
+    fb_rises = [c[0] for c in found["fb"] if c[1] == 1 and c[0] > out_rises[0]]
+    taken = out_rises.index(out["rise"])
+    if len(fb_rises) <= taken:
         raise deck.BenchError("line run: CLK_OUT's taken rising edge did not return as CLK_FB")
-    result["tree_in_deck"] = fb_rises[0] - out["rise"]
+    result["tree_in_deck"] = fb_rises[taken] - out["rise"]
+    if not 0.2e-9 < result["tree_in_deck"] < 3e-9:
+        raise deck.BenchError(f"line run: the tree's delay reads {result['tree_in_deck'] * 1e12:.0f} ps")
     if ct == LAST:
         for i in range(1, LAST):
             if np.any(w[f"xtrack.xline.p{i}"] < level):
@@ -750,13 +755,10 @@ def tree_run(r):
 
 def measure_line(e):
     """The blocks dict's line part at e's corner: path_ps, tree_ps, taps_ps, snapshot_clock_ps.
-    Two runs at a time (the line and taps decks, then the fine and tree decks)."""
-    from concurrent.futures import ThreadPoolExecutor
+    One run at a time: the taps deck alone holds about 3.9 GB, and CI runs benches side by side."""
     r = Runs(e)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(function, r) for name, function in
-                (("line", line_run), ("taps", taps_run), ("fine", fine_run), ("tree", tree_run))}
-        results = {name: job.result() for name, job in jobs.items()}
+    results = {name: function(r) for name, function in
+               (("line", line_run), ("taps", taps_run), ("fine", fine_run), ("tree", tree_run))}
     line, taps, fine, tree = (results[n] for n in ("line", "taps", "fine", "tree"))
     path = path_entries(line["coarse"], line["zero"], fine["fine"], fine["legs"])
     # The tree alone (out_buf behind a kit buffer, a 50 % clock) read 26 ps faster at tt than the

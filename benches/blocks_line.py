@@ -1,19 +1,24 @@
 """Line, taps and tree of okaskew at a corner, for the model's fit (the blocks dict's line part).
 
-measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from four short runs:
+measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from four short runs, two
+at a time:
 
-- line: the tracking path as the open-loop deck joins it (okaskew_track, the taps' 4 fF loads, the
-  bench tree with every bank load on) at CT 27, FT 0, INV 0, latches preset, with one CLK_IN rising
-  and one falling edge; each edge's arrival at the 54 taps gives the path at every CT (see
-  coarse_delays). Then TDC mode, where cell 0 turns as at CT 0, and one more edge pair: CT 0.
-- taps: TDC mode as okaskew_tdc uses it (the snapshot on the taps, its arm gate on rx(CLK_IN), the
-  fine TDC and the detector on REF and FBR): one REF edge pair, then one FBR rising edge down the
-  line. taps_ps and snapshot_clock_ps.
-- fine: the fine line, inv_mux and out_buf behind a copy of the coarse line's last return stages
-  (two coarse cells), 800 MHz, FT 0 to 16 one period each, and both mux legs: the fine line's delay
-  at each FT, and the mux legs' difference.
-- tree: the bench tree behind out_buf, 800 MHz with CLK_OUT's high phase, bank and jump loads
-  switched between periods.
+- line: the tracking path as the open-loop deck joins it (okaskew_track with the taps' 4 fF loads,
+  REF's divider and detector, the bench tree with every bank load on) at CT 27, FT 0, INV 0, the
+  latches held as a running clock leaves them: two edges ahead, then a taken rising and falling
+  edge; each one's arrival at the 54 taps gives the path at every CT (coarse_delays). Then TDC
+  mode, where cell 0 turns as at CT 0: CT 0's rising and falling edge.
+- taps: TDC mode as okaskew_tdc has it (the snapshot on the taps, its arm gate on rx(CLK_IN), the
+  fine TDC and the detector on REF and FBR): one FBR rising edge down the line, then one REF
+  rising edge that clocks the snapshot after the last tap: taps_ps and snapshot_clock_ps.
+- fine: the fine line, inv_mux and out_buf behind two coarse cells that drive cout as the line's
+  last return stages do, 800 MHz, FT 0 to 16 three edges each (fine_plan), then INV 1: the fine
+  line's delay at each FT and the inverting leg's difference from the true one.
+- tree: the bench tree behind out_buf, 800 MHz, bank and jump loads switched and held three periods.
+
+path_ps rows: every CT at FT 0, INV 0; FT 1 to 16 at CT 13 (CT 13's path with the fine run's
+delay over FT 0); INV 1 at CT 0 and 13 (the line's edge of the other direction and the inverting
+leg). By hand, benches/blocks_line_check.py compares them with the steady open-loop deck.
 """
 import json
 import math
@@ -38,9 +43,14 @@ LAST = deck.N_CT - 1           # CT 27: every cell passes but the last, which tu
 FINE_MAX = deck.N_FT           # FT 16
 SWEEP_CT = 13                  # the CT of the FT sweep and of the second INV 1 entry
 
-# Maximum time steps, each deck's own (design review A2). Halving check at tt (schematic), see the
-# report of this bench: the line and taps decks pass an edge through 54 to 60 NAND stages, and their
-# trapezoidal error grows with the stages (about 0.13 ps a stage at 10 ps, 0.03 ps at 5 ps).
+# Maximum time steps, each deck's own (design review A2). Halving check at tt (schematic, every step
+# halved, benches/blocks_line.py with BLOCKS_*_STEP set; 183 s of CPU against 297 s): path_ps moved
+# by 1.67 ps at most (CT 27; 1.1 ps at CT 13, 0.6 ps at CT 0 to 2), the fine line's span by 0.27 ps,
+# taps_ps by 1.2 ps (tap 53), snapshot_clock_ps by 0.01 ps, the tree's delays by 1.0 ps and its
+# jumps by 0.1 ps. That is under the 2 ps the model's fit asks but not under a tenth of it, which
+# no step this budget allows reaches: the line and taps decks pass an edge through 54 to 60 NAND
+# stages, and the trapezoidal error grows with the stages (about 0.13 ps a stage at 10 ps, 0.03 ps
+# at 5 ps). At 10 ps the line deck read CT 27 8 ps late.
 LINE_STEP = float(os.environ.get("BLOCKS_LINE_STEP", "5e-12"))
 TAPS_STEP = float(os.environ.get("BLOCKS_TAPS_STEP", "5e-12"))
 FINE_STEP = float(os.environ.get("BLOCKS_FINE_STEP", "10e-12"))
@@ -59,9 +69,9 @@ SOURCE_STEPPING = {("line", "ff_cold"), ("fine", "ff_cold"), ("tree", "ff_cold")
 # Upper estimates by corner (s): CLK_IN to cout at CT 27 (the falling edge must have left the
 # coarse line before TDC mode holds its return out), CLK_IN to CLK_OUT at CT 0, and FBR to the
 # last tap in TDC mode. They set when each run switches and ends; a low one fails the run.
-ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "fine_change": 0.0, "inv_periods": 5, "tdc_span": 3.30e-9, "snap": 0.42e-9},
-            "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "fine_change": 0.05e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
-            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": -0.05e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
+ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "fine_change": 0.3e-9, "inv_periods": 5, "tdc_span": 3.30e-9, "snap": 0.42e-9},
+            "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "fine_change": 0.4e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
+            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": 0.25e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
 
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
@@ -567,13 +577,16 @@ def fine_plan(inv_periods):
     """(FT, INV, measured) for each edge of the source (two a period). The first edge after a code
     change reads apart (by up to 4 ps on a falling edge at FT 16, tt: the new load's switch is
     still settling), the next ones within 0.2 ps: each code holds three edges and the last two, a
-    rising and a falling one, are taken. INV 0 from the preset: FT 0, 1 to 16, and 0 again; then
+    rising and a falling one, are taken. INV 0 from the preset: FT 0, 1 to 16, and 0 again (five
+    edges, the last two taken); then
     INV 1 at FT 0 once the mux has changed legs (its flops hand over in a few periods), the last two
     periods taken. The fine line's falling edge reads 1.4 ps later with leg B on than with leg A
     (tt), so each INV's figures come from edges with that leg settled."""
     plan = [(0, 0, False), (0, 0, False), (0, 0, True), (0, 0, True)]
-    for ft in list(range(1, FINE_MAX + 1)) + [0]:
+    for ft in range(1, FINE_MAX + 1):
         plan += [(ft, 0, False), (ft, 0, True), (ft, 0, True)]
+    # back to FT 0: sixteen loads let go at once settle slower (1.7 ps off on the second edge at ss_hot)
+    plan += [(0, 0, False)] * 3 + [(0, 0, True)] * 2
     if len(plan) % 2:
         plan.append((0, 0, False))
     plan += [(0, 1, False)] * (2 * inv_periods) + [(0, 1, True)] * 4
@@ -589,9 +602,10 @@ def fine_run(r):
     t0 = 0.05e-9
     source = [t0 + k * PERIOD / 2 for k in range(len(plan))]
     stop = source[-1] + PERIOD     # the last edge through the fine line, mux and buffer
-    # cout lags the source by 0.26 ns at tt: a code changed at a source edge (less or more by
-    # corner) lands after the last edge has left n2 (FT 16 loads it most) and before the next one
-    # reaches n1, about 0.3 ns on; the buffer and the latch take about 0.17 ns
+    # a code changes while its first edge (not taken) runs through the fine line: after the last
+    # taken edge of the code before has left n2 (FT 16 loads it most; cout lags the source by
+    # 0.26 ns at tt) and well before the second edge reaches n1; the buffer and the latch take
+    # about 0.17 ns
     change = [0.0] + [when + r.estimate["fine_change"] for when in source[1:]]
     lines = r.head("blocks_line: fine line and mux legs")
     lines += supplies()
@@ -630,6 +644,7 @@ def fine_run(r):
     fine = {"rise": [None] * (FINE_MAX + 1), "fall": [None] * (FINE_MAX + 1)}
     zero_again = {}
     through = {0: {"rise": [], "fall": []}, 1: {"rise": [], "fall": []}}     # cout to CLK_OUT at FT 0
+    busy = []
     for k, (ft, inv, measured) in enumerate(plan):
         if not measured:
             continue
@@ -641,6 +656,7 @@ def fine_run(r):
         if not after or after[0][0] - edge_cout[0] > PERIOD * 0.9:
             raise deck.BenchError(f"fine run: fout does not follow cout's edge after edge {k}")
         delay = after[0][0] - edge_cout[0]
+        busy.append((edge_cout[0], after[0][0]))
         if inv == 0 and fine[direction][ft] is None:
             fine[direction][ft] = delay
         elif inv == 0:
@@ -651,14 +667,13 @@ def fine_run(r):
             if not out or out[0][0] - after[0][0] > PERIOD / 2:
                 raise deck.BenchError(f"fine run: CLK_OUT does not follow fout's edge after edge {k} (INV {inv})")
             through[inv][direction].append(out[0][0] - edge_cout[0])
-    # the codes must change while n1 and n2 rest
-    rests = sorted(c[0] for n in ("xfine.n1", "xfine.n2") for c in found[n])
-    for i, gate in enumerate(gates):
-        for when, _ in found[gate]:
-            near = [x for x in rests if abs(x - when) < 40e-12]
-            if near:
-                raise deck.BenchError(f"fine run: FT bit {i}'s switch moved {abs(near[0] - when) * 1e12:.0f} ps "
-                                      f"from an edge on n1 or n2: move ESTIMATE['{r.corner}']['fine_change']")
+    # no load switch may move while a taken edge runs from cout to fout
+    switched = sorted(c[0] for gate in gates for c in found[gate])
+    for start, end in busy:
+        inside = [g for g in switched if start - 20e-12 < g < end + 20e-12]
+        if inside:
+            raise deck.BenchError(f"fine run: an FT load switched at {inside[0] * 1e9:.3f} ns while a taken edge "
+                                  f"ran through the fine line: move ESTIMATE['{r.corner}']['fine_change']")
     inv_from = source[plan.index((0, 1, True))]
     if not np.all(w["xmux.en_b"][t > inv_from] > level) or not np.all(w["xmux.en_a"][t > inv_from] < level):
         raise deck.BenchError(f"fine run: inv_mux not settled on leg B (INV 1): raise ESTIMATE['{r.corner}']['inv_periods']")

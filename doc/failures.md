@@ -592,3 +592,51 @@ machine sets a node named vdd to 0 V inside an instance of 99 nodes or more that
 test subcircuit of two resistors across its supply ports read 0.9 V with 98 other ports and 0 V
 with 99, and 0.9 V with 120 ports when the header was left out. Fix: the bench's decks name their
 supply node vp; deck.py's top-level decks pass vdd_ip, and the core's parents now pass vpwr (the entry on okaskew and okaskew_tdc above).
+
+## blocks_line bench: an edge from the operating point is not a running clock's edge
+The bench times the path from one held code's edges in a short deck (benches/blocks_line.py).
+The first CLK_IN edge after the operating point read CT 27 8 ps late at tt against the steady
+800 MHz open-loop deck at codes held (benches/blocks_line_check.py, 2.5 ps step), the second
+edge 5 ps: each stage's delay depends on its last transitions, which a stage at rest since the
+operating point lacks. Fix: a rising and a falling edge ahead of the taken pair. The falling
+edge still reads 3.4 to 5.8 ps late at CT 25 to 27 (the rising one 1.1 ps at most); a rising
+edge behind the pair moved both by about 1 ps either way and is not used. Not fixed.
+
+## blocks_line bench: CT 1 is not a cell like the others
+The path at each CT comes from CT 27's tap arrivals: forward to cell c's input, cell 27's turn,
+back from cell c's return node. At CT 1 that read 12 ps over the direct run (tt, rising edge):
+cell 1's return node (tap 53) carries the return join's input alone, without the dummy NAND that
+loads every other return node, so cell 1 turns into a lighter node. Fix: CT 1 adds the
+difference between the return stage into tap 53 and the one into tap 51, read in the same run;
+the direct run and the steady deck now agree with it within 1.2 ps (tt). The other codes take two
+in-run differences of the neighbours (a turning cell's input, a node driven through the turn
+side): CT 2 to 26 agree within 1.8 ps (rising) and 4.1 ps (falling, CT 25) with the steady deck.
+
+## blocks_line bench: the fine line's first edge after an FT change
+Stepping FT one code a period, the first edge after each change read up to 4.2 ps off the
+settled delay (falling, FT 16, tt) and 1.4 ps after FT 16 to 0; the fine line's comment has the
+first edge after a load turns on see a whole step. The second edge was within 0.5 ps and the
+third within 0.2 ps. Fix in the bench: three edges a code, the first one not taken, the code
+changed while that first edge runs (changed between edges, the switch still moved while a slow
+FT 16 edge left n2 at ss_hot). The loop's first edge after an update still sees the short step
+(not fixed; the loop bench's displacement figure includes it). At CT 13, FT 16 the rising edge
+reads 3.2 ps over the steady deck (the falling one 0.1 ps, FT 8 1.1 ps): the two coarse cells
+that drive cout in the fine run are not the line's return join (a third cell moved it by 0.4 ps). Not
+fixed.
+
+## blocks_line bench: the operating point of the line deck
+With .options bypass=1 the line deck's operating point at ff_cold "completed" true gmin stepping
+with every kit buffer near vdd/2; without bypass it converged to the right levels. Latch states
+set with .ic cost up to 0.8 s of CPU a node (4.5 times the load time per Newton iteration while
+they were held; 64 s for the line deck at ff_cold) and .nodeset left cell 2 shut at ss_hot. Fix:
+no bypass in these decks; latches held by switches to a rail through the operating point and
+released 30 ps into the run; source stepping at once where gmin stepping fails (the line, fine
+and tree decks at ff_cold).
+
+## loop deck: the taps' 4 fF stand-ins are heavier than the snapshot
+The open-loop path at CT 27 read 4515 ps at tt (10 ps step, first edge) with track_instance's
+4 fF MIM load on each tap and 4187 ps with the snapshot disarmed on the taps as okaskew places it:
+328 ps, about 6 ps a coarse cell. A saff's input while its clock is low is lighter than the
+stand-in's 4 fF (the comment in benches/deck.py takes 3 fF and 1 fF of wire). The loop bench
+and the blocks dict's path_ps follow the stand-ins; the TDC's taps_ps carry the snapshot. Not
+fixed.

@@ -1,6 +1,6 @@
 """Line, taps and tree of okaskew at a corner, for the model's fit (the blocks dict's line part).
 
-measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from four short runs, two
+measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from four short runs, one
 at a time:
 
 - line: the tracking path as the open-loop deck joins it (okaskew_track with the taps' 4 fF loads,
@@ -14,7 +14,8 @@ at a time:
 - fine: the fine line, inv_mux and out_buf behind two coarse cells that drive cout as the line's
   last return stages do, 800 MHz, FT 0 to 16 three edges each (fine_plan), then INV 1: the fine
   line's delay at each FT and the inverting leg's difference from the true one.
-- tree: the bench tree behind out_buf, 800 MHz, bank and jump loads switched and held three periods.
+- tree: the bench tree behind out_buf, 800 MHz, bank and jump loads switched and held three periods;
+  its delay with every load on is the line run's, which drives the tree as the loop does.
 
 path_ps rows: every CT at FT 0, INV 0; FT 1 to 16 at CT 13 (CT 13's path with the fine run's
 delay over FT 0); INV 1 at CT 0 and 13 (the line's edge of the other direction and the inverting

@@ -96,7 +96,9 @@ class Blocks:
     def fine_step_at(self, ft):
         """Local fine step (rising edge) around FT."""
         low, high = (ft - 1, ft) if ft >= FT_MAX else (ft, ft + 1)
-        return self.fine_rise_ps[high] - self.fine_rise_ps[low]
+        step = self.fine_rise_ps[high] - self.fine_rise_ps[low]
+        # a step that runs backwards or nearly so measures nothing: the mean step stands in
+        return step if step > 0.25 * self.fine_step_ps else self.fine_step_ps
 
 
 def number(value, name, low=None, above=None):
@@ -183,10 +185,17 @@ def fit_fine(codes):
     ct = sweeps[0]
     rise = [codes[(ct, ft, 0)][0] - codes[(ct, 0, 0)][0] for ft in range(FT_MAX + 1)]
     fall = [codes[(ct, ft, 0)][1] - codes[(ct, 0, 0)][1] for ft in range(FT_MAX + 1)]
-    increasing(rise, "path_ps rise against FT", strict=False)
-    increasing(fall, "path_ps fall against FT", strict=False)
     if rise[FT_MAX] <= 0.0 or fall[FT_MAX] <= 0.0:
         raise BlocksError("path_ps: the fine sweep spans no delay")
+    # A step of the line may run backwards by part of a step (the rising edge's FT 15 to 16 at
+    # ss_hot read -4.3 ps against a 20 ps mean step): the model keeps it, as the loop sees it.
+    # A step back by half the mean step or more is a broken sweep.
+    for name, values in (("rise", rise), ("fall", fall)):
+        mean = values[FT_MAX] / FT_MAX
+        for ft in range(1, FT_MAX + 1):
+            if values[ft] - values[ft - 1] <= -0.5 * mean:
+                raise BlocksError(f"path_ps {name} against FT: {values[ft] - values[ft - 1]:.1f} ps from FT "
+                                  f"{ft - 1} to {ft}, against a mean step of {mean:.1f} ps")
     return tuple(rise), tuple(fall), ct
 
 

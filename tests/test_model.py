@@ -360,3 +360,20 @@ def test_lock_count_from_the_first_clk_fb_edge(blocks):
     loop.first_fb_ps = loop.ctl(14) - 10.0
     assert figures.lock_count(loop, 26) == 13
     assert figures.lock_count(loop, None) is None
+
+
+def test_fit_keeps_a_small_backward_fine_step_and_refuses_a_large_one():
+    fit, BlocksError = blocks_module.fit, blocks_module.BlocksError
+    raw = json.load(open(ROOT / "tests/cases/blocks_tt.json"))
+    rows = [p for p in raw["path_ps"] if p["inv"] == 0 and p["ft"] > 0]
+    ct = rows[0]["ct"]
+    top = next(p for p in raw["path_ps"] if (p["ct"], p["ft"], p["inv"]) == (ct, 16, 0))
+    below = next(p for p in raw["path_ps"] if (p["ct"], p["ft"], p["inv"]) == (ct, 15, 0))
+    small = copy.deepcopy(raw)
+    next(p for p in small["path_ps"] if (p["ct"], p["ft"], p["inv"]) == (ct, 16, 0))["rise"] = below["rise"] - 2.0
+    fit(small)
+    large = copy.deepcopy(raw)
+    next(p for p in large["path_ps"] if (p["ct"], p["ft"], p["inv"]) == (ct, 16, 0))["rise"] = below["rise"] - 12.0
+    with pytest.raises(BlocksError):
+        fit(large)
+    assert top["rise"] > below["rise"]

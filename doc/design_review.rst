@@ -443,3 +443,56 @@ Found while building the sequential TDC and the acquisition run (architecture re
      - acquire bench (tt in CI, ss_hot and ff_cold by hand: each decoded N and count gave a lock in 12 cycles); tb_ctrl does not model it
      - open: found in the review of the acquisition's netlists and RTL (design review C1)
 
+
+After the acquisition ran on transistors
+----------------------------------------
+
+The fourth round read the fine TDC, snapshot, core netlists, sequencer, decoder, the acquire, tdc
+and decode scripts and the bench tree (architecture revision 4); schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - C1
+     - The snapshot and Vernier words are sampled on the CLK_CTL edge that ends their armed cycle, while their flops are still clocked (the project's D5 above): a late boundary bit can load a code that neither reading asks for
+     - high
+     - Arm both only in the first REF periods of a controller cycle (div8's frame strobe into the arm gates), so the words are static two REF periods before the sampling edge
+     - the acquire bench's shortest time from a change of q or fdc to the sampling edge; a logic bench case
+     - open: not built in this cut
+   * - C2
+     - A saturated residue moves FT to an end without a carry; FINE can then move no step and CAL keeps K0 without CAL_ERR. The model's sweep at tt on the hand-written example blocks found FINE moving FT by under three steps in 455 of 852 cases, CAL keeping K0 there without CAL_ERR
+     - high
+     - The first saturation is a carry with FT back to 8 and a second reading; FINE moves at least three steps; a kept K0 or M0 sets CAL_ERR; K0 resets to the Vernier's ratio
+     - logic bench case with a residue beyond the Vernier's range; a tdc bench delay that saturates
+     - open: not built in this cut
+   * - C3
+     - The decoder and the tdc bench's decode count the last cell's turn (taps 26 and 27, two gates apart) as half a step
+     - medium
+     - N = (t + 1) >> 1 from tap 27 on, in the decoder and in benches/tdcdecode.py
+     - a tdc bench case at 400 MHz on taps 27 to 29; the model's decode boundaries at +-1 ps
+     - open: not built in this cut (the model's sweep already runs every decode boundary at +-1 ps)
+   * - C4
+     - The bench tree did not pass a 45 % high phase at ss_hot (CLK_FB at 0.9 to 1.1 V after the carry down), and its jump was 2.37 fine steps there
+     - high
+     - A bench tree of inverting clkinv stages at fanout 4 or less (benches/tree.spice, sizing/tree_fanout.py), bank and jump loads spread over ten nodes, its own bench; the loop and acquire benches fail a run whose CLK_FB swings under 90 % of vdd
+     - tree bench rows tree_swing, tree_high_change, tree_slew at every corner; loop_jump; fb_swing_pct in the loop and acquire benches
+     - STATUS_C4
+   * - C5
+     - The loop bench took over 30 minutes a corner (open-loop plan runs, then 510 to 531 ns closed)
+     - high
+     - The specification's two runs: the block runs (benches/blocks.py) and the edge-by-edge model (model/) for the settling from preset codes, then the tracking deck on transistors from the model's codes, started in tracking through the controller's reset state (benches/ctrl_cosim.sv, PRESET_AT_RESET), with the jump, the drift and the jump's return; the model runs the same case and settle_error_pct compares the settling after the jump
+     - loop bench at every corner; model_agreement; ci_cpu
+     - STATUS_C5
+   * - C6
+     - The power goal leaves the routed controller 0.9 mW, not the plan's 1.0 mW
+     - medium
+     - Controller budget 0.8 mW, clock gating where it idles in TRACK
+     - the flow's power_mw and the goal power_total_mw
+     - open: the flow is not built

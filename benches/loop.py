@@ -32,7 +32,9 @@ PRESET_ERROR_STEPS = 3             # the model's settling run starts this many f
 # at half the jump less e_up, so the loop rests at FCODE 0 or above, and the tree jump (three fine
 # steps or more of delay) takes the first inside code under 0: a carry down in the held window.
 DRIFT_RATE = 0.9                   # fine steps a controller cycle, under one
-CARRY_MARGIN = 0.5                 # fine steps of drift beyond the carry up
+# fine steps of drift beyond the carry up: at 0.5 the tt run (transistors resting a code under the
+# model) ended at FCODE 16 without the carry up
+CARRY_MARGIN = 1.5
 START_MARGIN = 0.4                 # fine steps kept from the ends of the start's range
 HELD_CYCLES = 21                   # the run ends this many cycles after the expected LOCK at least
 SETTLE_CYCLES = 3                  # after the drift: the carry up and two readings
@@ -120,7 +122,10 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
     the one that comes nearest, and drift_short says by how much.
     """
     carry_measured = coarse_step / fine_step
-    carry = int(round(carry_measured))
+    # The block runs take the coarse step at a 5 ps step; the loop's deck at its 20 ps step reads
+    # it about 6 % longer (loop_time_step), so the deck's own ratio lies about 0.4 higher. With
+    # M 7 from 7.46 the carry down at tt moved a CLK_OUT edge by 1.80 fine steps.
+    carry = int(math.floor(carry_measured + 0.6))
     if carry > FINE_MAX:
         raise deck.BenchError(f"M {carry_measured:.1f} is above {FINE_MAX}: the fine line spans less than a coarse step")
     half = window / 2 / fine_step

@@ -41,7 +41,7 @@ def test_plan_places_the_lock_and_reaches_the_carry_up():
     assert ideal(plan, need, 10, tree, plan.bank_end) - start >= plan.drift_steps
     assert plan.bank_end < plan.bank_start
     assert plan.drift_short == 0
-    assert plan.carry == 8
+    assert plan.carry == 9                        # M 8.4 with the deck's 0.4 more, rounded
 
 
 def test_plan_moves_the_coarse_code_when_the_bank_cannot_reach():

@@ -694,3 +694,33 @@ The open-loop path at CT 27 read 4515 ps at tt (10 ps step, first edge) with tra
 stand-in's 4 fF (the comment in benches/deck.py takes 3 fF and 1 fF of wire). The loop bench
 and the blocks dict's path_ps follow the stand-ins; the TDC's taps_ps carry the snapshot. Not
 fixed.
+
+## Loop bench: the model's codes started the transistors off lock
+The first two-run loop at tt (`signoff sim` on commit 340d634, old bench tree) planned the lock from
+the block runs and started the transistors at the model's codes, 5/1, where the model rested. The
+transistors walked down and carried before the jump: the tracking deck's CLK_FB came 34 to 47 ps
+later than the block runs gave (an open-loop run of the deck at CT 5 against the plan). Of that,
+the bench tree alone (out_buf behind a kit buffer, a 50 % clock) read 26 ps faster than the same
+tree behind the tracking path, at 10 and 20 ps steps alike (964.7 and 968.9 ps in the deck at
+tt against 938.8 ps alone, new tree), and the line 3 to 7 ps. Fix: the line run, which drives the
+tree as the loop does, gives the tree's delay with every load on, and the tree run only the
+bank's and the jump's steps (benches/blocks_line.py).
+
+## Block runs: two decks at a time ran the machine out of memory
+Three loop benches and two model benches by hand, each running its line part's decks two at a time,
+lost three ngspice runs to the kernel's out-of-memory killer: the taps deck (snapshot, fine TDC
+and detector on the line in TDC mode) holds about 3.9 GB. Fix: the block runs go one at a time;
+CI still runs several benches side by side, with the acquire deck at 4.6 GB.
+
+## Model fit: the fine line's rising edge runs back at its top at ss_hot
+The model bench at ss_hot stopped in the fit: the rising edge's delay at FT 16 read 4.3 ps under
+FT 15 (3962.9 against 3967.2 ps from CLK_IN at CT 13, a 20 ps mean step; block runs on commit
+4a37bf4). The fit had asked for a monotonic sweep. Fix: a step that runs back by less than half
+the mean step is kept as the loop sees it; a larger one still stops the fit.
+
+## Loop bench: no carry up at tt, and M 7 moved an edge by 1.8 fine steps
+The two-run loop at tt (`signoff sim` on commit 9c0a443) rested a fine code under the model (4/2
+against 4/3), so the drift, planned 0.5 fine step beyond the carry up, left it at FCODE 16 with no
+carry. M, rounded from the block runs' 7.46, was 7; the deck's own coarse step at its 20 ps step
+is about 6 % longer, and the carry down moved a CLK_OUT edge by 30.5 ps, 1.80 fine steps. Fix: 1.5
+fine steps of drift beyond the carry up, and M rounded 0.4 higher (8 at tt).

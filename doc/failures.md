@@ -696,7 +696,7 @@ and the blocks dict's path_ps follow the stand-ins; the TDC's taps_ps carry the 
 fixed.
 
 ## Loop bench: the model's codes started the transistors off lock
-The first two-run loop at tt (`signoff sim` on commit 340d634, old bench tree) planned the lock from
+The first two-run loop at tt (`signoff sim` on commit f991eb8, old bench tree) planned the lock from
 the block runs and started the transistors at the model's codes, 5/1, where the model rested. The
 transistors walked down and carried before the jump: the tracking deck's CLK_FB came 34 to 47 ps
 later than the block runs gave (an open-loop run of the deck at CT 5 against the plan). Of that,

@@ -98,44 +98,86 @@ so sets the pulse's delay. The copy tracks the return path within 0.5 % at CT 26
 
 ## Closed-loop bench
 
-The loop bench (`signoff sim signoff/okaskew.toml loop --corner CORNER`) runs the tracking path on
-transistors at 800 MHz with the controller in Icarus through d_cosim. CLK_IN comes from a 50 ohm
-source with 50 ps edges, CLK_OUT drives the bench tree (benches/tree.spice, below under Bench
-tree; the loop figures in this datasheet are from the earlier tree: a clkbuf_16 root, a clkbuf_16
-trunk buffer, four inverting clkinv_16 levels, three jump loads on pass gates, 64 switched 18 fF
-loads on six nodes and the same clkbuf_4 leaf), and the leaf returns as CLK_FB. Each tap of the coarse line carries 4 fF for its snapshot flop. The bench
-first runs the tree alone, then one open-loop run at code 0 and code 6 for both polarities to find the codes that
-the decoder's rule would take, then the open loop near that code to measure the fine step, the
-carry ratio M and where the error is nulled. Walking down from a preset, the loop rests at the
-first code where the detector reads inside, floor(null + upper window edge) in fine steps; the
-bench takes the detector's nominal window and offset at the corner from the pd bench (constants in
-benches/loop.py) and places the null so that the loop rests at FCODE 0 or above and the jump takes
-that code under 0. The closed loop then starts from preset codes at least three fine steps above
-the null, written through the register port with M: the walk down and LOCK, the jump, which
-carries down, and from seven controller cycles after it (the steps to FCODE 0, a cycle that raises
-fhold, the carry and the steps after it) a drift of loads switched off one at a time at under one
-fine step a controller cycle, which takes FT past 16: a carry up. The jump takes the fewest of the
-tree's three jump gates that give 3.2 fine steps, within 120 ps (65 ps on the earlier tree, the
-most it carried through a carry at ss_hot: 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot /
-ff_cold, the CI run of commit 82aff51; ss_hot, under three, is listed as loop_jump). On the
-present tree the bench's own tree run gives 30 / 53 / 70 ps for one, two and three gates at tt,
-44 / 80 / 104 ps at ss_hot and 22 / 38 / 50 ps at ff_cold, so the loop takes all three: about
-4.0 / 4.0 / 3.4 fine steps (tree_run of benches/loop.py by hand on commit 77d4e6a, schematic;
-the loop itself has not run on this tree). The run ends five controller cycles after
-the drift, once the codes have settled. The register script's transfer leaves at 81 ns and the
-controller takes the preset at 125 to 130 ns whenever its first CLK_CTL edge comes by 80 ns
-(Icarus run of the controller with the script), so CLK_IN starts at 68 ns: the deck is static
-before it.
+The closed loop is judged as the specification's two runs, since one closed run from a phase
+error takes over 30 minutes a corner. The loop bench (`signoff sim signoff/okaskew.toml loop
+--corner CORNER`, benches/loop.py) first measures the blocks at the corner in short transistor
+runs (benches/blocks.py: the line, the taps in TDC mode, the fine line and mux legs, the bench tree,
+the receivers, the window detector, the Vernier and a lone flop, about 250 s of CPU at tt) and
+fits the edge-by-edge model to them. From the same measurements it places the case: the polarity
+and coarse code by the decoder's rule, the bank loads that put the null where the loop rests at
+FCODE 0 or above and the tree jump carries down, and a drift of bank loads switched off one at a
+time at 0.9 fine step a controller cycle, after which the jump's loads switch off again so that
+the loop carries up. The model then settles the loop from preset codes three fine steps above
+the lock (the first run).
 
-It prints held_cycles (controller cycles that LOCK is held to the end of the run), updates_in_lock,
-glitches (CLK_OUT phases under 40 % of T after the release), dropped_pulses (phases over 90 % of
-T), phase_error_ps (CLK_FB against CLK_IN at the pins, the largest of the readings before the jump,
-after it and after the drift), inverted, power_mw (the IP's own supply while locked, tree and logic
-buffers excluded), jump_in_window, the carries in each direction inside the held window, M, the
-fine step, the jump in fine steps, the largest single-edge displacement of CLK_OUT, and
-clk_out_high_pct (CLK_OUT's median high phase at lock). It writes loop_trace.csv (codes and phase
-error a controller cycle), which doc/plots.py draws, and plan.json (the plan, which `loop.py --plan`
-takes for the step-halving check).
+The second run is the tracking deck on transistors at 800 MHz (CLK_IN from a 50 ohm source with 50
+ps edges, the controller in Icarus through d_cosim, CLK_OUT into the bench tree) started at the
+codes where the model rests, with the preset taken as the controller's reset state
+(benches/ctrl_cosim.sv, PRESET_AT_RESET): CLK_OUT is released on the controller's second CLK_CTL
+edge, about 18.5 ns in, with no register transfer. The jump comes 1.5 cycles after the expected
+LOCK, the drift six cycles later, and the run holds lock through the carry down and the carry up.
+The model runs the same case, timed from its own release, and settle_error_pct compares the
+settling after the jump: the area under the phase error's distance from its final value, cycle
+by cycle from the jump to the drift (ps ns), model against transistors. A run whose CLK_FB swings
+under 90 % of vdd fails (fb_swing_pct).
+
+It prints held_cycles, updates_in_lock, glitches (CLK_OUT phases under 40 % of T and runts between
+10 and 90 % of vdd after the release), dropped_pulses, phase_error_ps (CLK_FB against CLK_IN at
+the pins, the largest of the readings before the jump, before the drift and at the end),
+inverted, power_mw (the IP's own supply while locked, tree and logic buffers excluded),
+jump_in_window, the carries each way inside the held window, the carry ratio, the fine step, the
+jump in fine steps, the largest CLK_OUT interval deviation at a code update (displacement),
+clk_out_high_pct, model_lock_cycles (the model's settling from the preset), the two settling
+areas and settle_error_pct. It writes loop_trace.csv (codes and phase error a controller cycle)
+and blocks.json.
+
+Two-run loop by hand (`signoff sim` on commit 9c0a443, schematic; the carry ratio and the drift's
+margin were changed after it, doc/failures.md):
+
+| figure | tt | ss_hot |
+|---|---|---|
+| plan: INV, CCODE, jump, drift | 0, 4, 4.12 fine steps (3 gates), 8.8 fine steps | 1, 2, 3.30 (2 gates), 9.5 |
+| model: settling from the preset | 5 cycles, to 4/3 | 6 cycles, to 2/1 |
+| transistors: codes before the jump | 4/2 | 2/0 |
+| held_cycles, updates_in_lock | 29, 16 | 28, 17 |
+| carries down / up in the held window | 1 / 0 | 1 / 1 |
+| glitches, largest displacement | 0, 1.80 fine steps | 13, 4.83 fine steps |
+| phase_error_ps | 35.9 ps | 25.7 ps |
+| CLK_FB's smallest swing | 102.3 % of vdd | 101.5 % of vdd |
+| power_mw, clk_out_high_pct | 4.058 mW, 52.6 % | 3.531 mW, 45.0 % |
+| settling area, model / transistors | 1117 / 919 ps ns (21.5 %) | 863 / 1183 ps ns (27.1 %) |
+| CPU (block runs, transistor run of 336 / 332 ns) | about 250 s and 1,260 s | about 210 s and 1,300 s |
+
+## Edge-by-edge model
+
+The model (model/, guide in model/README.md) runs the controller's RTL on Icarus under cocotb
+against a Python model of the analog blocks, one controller cycle a CLK_CTL edge, with every edge
+of CLK_IN, REF, CLK_OUT, CLK_FB and FBR as an event, separate rise and fall delays, and each
+sense-amplifier flop inside its measured band deciding at random from the case's seed. Its
+parameters come from the corner's block runs; a few timings no bench measures (REF to CLK_CTL,
+CLK_CTL to a new code at the lines, the parallel load's two cells a period) are assumed and listed
+in the guide. You run one case from the command line:
+
+```
+python3 -m model.run --corner tt --blocks build/.../blocks.json --freq 800 --phase-ps 150 --jump-steps 3
+```
+
+The model bench (`signoff sim signoff/okaskew.toml model --corner CORNER`, benches/model_bench.py)
+measures the blocks, fits the model and runs 9 frequencies from 400 to 800 MHz by 64 initial phases
+and every snapshot decode boundary at -1 and +1 ps (882 acquisitions from reset at tt), and prints
+lock_cycles_max with the worst case's frequency and phase. By hand (`signoff sim` on commits
+f991eb8 at tt and 9c0a443 and b6f0adb at ff_cold and ss_hot, model on schematic block runs):
+
+| corner | lock_cycles_max | worst case | cases that never locked | CPU (block runs) |
+|---|---|---|---|---|
+| tt | 13 | 400 MHz, phase 0 | 0 | 217 s |
+| ss_hot | 15 | 400 MHz, decode boundary at +933.4 ps, +1 ps | 0 (812 cases) | 308 s |
+| ff_cold | 13 | 400 MHz, phase 0 | 0 | 299 s |
+
+The sweep itself takes about 12 s of CPU. The [[fault]] tests/faults/window_loads.patch (the
+detector's fine-clock stages with seven of their thirteen delay loads) closes the fine window to
+11.4 ps at tt against a 17.0 ps fine step (block runs), and the model's sweep on those blocks
+left 299 of 882 cases unlocked.
 
 ## Bench tree
 

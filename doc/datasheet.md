@@ -166,7 +166,7 @@ The model bench (`signoff sim signoff/okaskew.toml model --corner CORNER`, bench
 measures the blocks, fits the model and runs 9 frequencies from 400 to 800 MHz by 64 initial phases
 and every snapshot decode boundary at -1 and +1 ps (882 acquisitions from reset at tt), and prints
 lock_cycles_max with the worst case's frequency and phase. By hand (`signoff sim` on commits
-f991eb8 at tt and 9c0a443 and b6f0adb at ff_cold and ss_hot, model on schematic block runs):
+f991eb8 at tt, ead1465 at ff_cold and b6f0adb at ss_hot, model on schematic block runs):
 
 | corner | lock_cycles_max | worst case | cases that never locked | CPU (block runs) |
 |---|---|---|---|---|

@@ -11,8 +11,7 @@ import json
 import math
 import os
 import sys
-from dataclasses import asdict, dataclass
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -183,10 +182,6 @@ def choose_jump(jumps, fine_step):
 
 
 
-
-def option(name):
-    """Value of a command-line option, or None."""
-    return sys.argv[sys.argv.index(name) + 1] if name in sys.argv else None
 
 
 

@@ -7,7 +7,6 @@ import numpy as np
 import deck
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.blocks import fit  # noqa: E402,F401
 from model.cosim import CosimError, run_cases  # noqa: E402
 
 FREQ = 800e6

@@ -483,13 +483,13 @@ and decode scripts and the bench tree (architecture revision 4); schematic runs.
      - high
      - A bench tree of inverting clkinv stages at fanout 4 or less (benches/tree.spice, sizing/tree_fanout.py), bank and jump loads spread over ten nodes, its own bench; the loop and acquire benches fail a run whose CLK_FB swings under 90 % of vdd
      - tree bench rows tree_swing, tree_high_change, tree_slew at every corner; loop_jump; fb_swing_pct in the loop and acquire benches
-     - STATUS_C4
+     - fixed for the tree's own rows (tree bench by hand on commit 77d4e6a: smallest swing 105.6 / 105.2 / 105.2 % of vdd, high-phase change 0.96 / 1.31 / 0.98 % of T); in the CI run by hand of commit ced1dbb the loop's CLK_FB swung at least 102.3 / 103.0 / 103.0 % of vdd and the jump was 4.12 / 3.30 / 4.03 fine steps; not yet in a landed CI run
    * - C5
      - The loop bench took over 30 minutes a corner (open-loop plan runs, then 510 to 531 ns closed)
      - high
      - The specification's two runs: the block runs (benches/blocks.py) and the edge-by-edge model (model/) for the settling from preset codes, then the tracking deck on transistors from the model's codes, started in tracking through the controller's reset state (benches/ctrl_cosim.sv, PRESET_AT_RESET), with the jump, the drift and the jump's return; the model runs the same case and settle_error_pct compares the settling after the jump
      - loop bench at every corner; model_agreement; ci_cpu
-     - STATUS_C5
+     - open: built; in the CI run by hand of commit ced1dbb the loop held 30 / 30 / 34 cycles, but static_phase_error read 54.82 ps at tt (a regression), settle_error_pct 84.6 / 12.7 / 39.7 %, ff_cold took neither carry, and CI printed 11658 s of CPU with two model-bench runs lost to out-of-memory kills (signoff/pending)
    * - C6
      - The power goal leaves the routed controller 0.9 mW, not the plan's 1.0 mW
      - medium

@@ -44,6 +44,17 @@ HOME, 8 cores), all from schematic simulations of kit devices with junction area
 estimates; per-corner figures are read from that run's corner folders, since its report gives the
 worst corner only.
 
+The loop is now judged as the specification's two runs (the model's settling, then the tracking
+deck on transistors from the model's codes; doc/datasheet.md, Closed-loop bench) on the new bench
+tree. Its latest figures come from the CI run by hand of commit ced1dbb (clean clone, empty HOME,
+schematic), which ended SIGNOFF FAIL with 11658 s of CPU: held 30 / 30 / 34 cycles, glitches 0 / 4 / 0,
+static phase error 54.82 / 48.98 / 21.74 ps (a regression at tt, listed in signoff/pending),
+displacement 1.37 / 5.28 / 1.40 fine steps, jump 4.12 / 3.30 / 4.03 fine steps, CLK_FB's smallest
+swing 102.3 / 103.0 / 103.0 % of vdd, settle_error_pct 84.6 / 12.7 / 39.7 %, power 4.08 mW at tt.
+The model's lock time is 13 / 15 / 13 controller cycles (model bench by hand, model on schematic
+block runs); in that CI run two model-bench runs were lost to out-of-memory kills. The loop rows in
+the table below are still those of the earlier one-run loop (CI run of commit de5f033).
+
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
 | fine_span (fine span over the largest coarse step) | at least 1.2 | 1.97 | 1.74 | 1.89 | met (line bench) |

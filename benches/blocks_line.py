@@ -26,7 +26,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -74,6 +73,10 @@ ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "
             "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "fine_change": 0.4e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
             "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": 0.25e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
 
+# Memory pool share of each deck (deck.memory), from max resident sizes at tt (/usr/bin/time): taps
+# 3.9 GB, line 2.4 GB, fine 0.5 GB, tree 0.3 GB
+DECK_GB = {"line": 3, "taps": 4, "fine": 1, "tree": 1}
+
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
 
@@ -110,11 +113,8 @@ class Runs:
         (self.dir / f"{name}.sp").write_text("\n".join(lines) + "\n")
         log = self.dir / f"{name}.log"
         with open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=handle,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        code = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
+            code, self.cpu[name] = deck.ngspice(["-b", f"{name}.sp"], self.dir, handle,
+                                                DECK_GB[name.split("_")[0]])
         deck.progress(f"run {name}: {self.cpu[name]:.1f} s of CPU")
         text = log.read_text(errors="replace")
         lowered = text.lower()

@@ -1,7 +1,10 @@
-"""Loop deck builder."""
+"""Loop deck builder, and the memory gate that every bench's ngspice run passes."""
+import contextlib
+import fcntl
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +13,73 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 N_CT, N_FT, N_Q, N_FDC = 28, 16, 54, 32
 PARENTS = ["analog/coarse_line.spice", "analog/snapshot.spice", "analog/okaskew_track.spice",
            "analog/okaskew_tdc.spice", "analog/okaskew.spice", "benches/tree.spice"]
+
+
+# Memory gate. An ngspice run on the kit's continuous models holds a copy of every bin's model
+# card for each transistor: the taps deck of the block runs holds 3.9 GB, the closed loop 2.7 GB,
+# the line deck 2.4 GB (max resident sizes at tt, /usr/bin/time). signoff runs the benches side by
+# side, and in the CI run by hand of commit ced1dbb the kernel killed three such runs for memory.
+# Each run takes its estimate in gigabyte tokens from one pool a machine (lock files under TMPDIR,
+# released when the run ends or its bench dies) and waits while the pool is short. The pool is
+# the machine's memory less MEMORY_RESERVE_GB for Python, Icarus and the system.
+MEMORY_RESERVE_GB = 3
+MEMORY_DIR = Path(os.environ.get("TMPDIR", "/tmp")) / "okaskew-ngspice-memory"
+MEMORY_POLL_S = 2.0
+
+
+def memory_pool_gb():
+    with open("/proc/meminfo") as handle:
+        for line in handle:
+            if line.startswith("MemTotal:"):
+                return max(1, int(int(line.split()[1]) / 1024 ** 2) - MEMORY_RESERVE_GB)
+    raise BenchError("/proc/meminfo gives no MemTotal")
+
+
+@contextlib.contextmanager
+def memory(gigabytes):
+    """Hold gigabytes (rounded up, at most the pool) of the machine's ngspice memory pool."""
+    pool = memory_pool_gb()
+    need = max(1, min(pool, int(-(-gigabytes // 1))))
+    MEMORY_DIR.mkdir(parents=True, exist_ok=True)
+    held = []
+    waited = False
+    try:
+        while True:
+            with open(MEMORY_DIR / "gate", "a") as gate:
+                fcntl.flock(gate, fcntl.LOCK_EX)
+                for k in range(pool):
+                    handle = open(MEMORY_DIR / f"token{k}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    held.append(handle)
+                    if len(held) == need:
+                        break
+                if len(held) < need:
+                    for handle in held:
+                        handle.close()
+                    held = []
+            if held:
+                break
+            if not waited:
+                progress(f"waiting for {need} GB of the {pool} GB ngspice pool")
+                waited = True
+            time.sleep(MEMORY_POLL_S)
+        yield
+    finally:
+        for handle in held:
+            handle.close()
+
+
+def ngspice(args, cwd, log, gigabytes):
+    """Run ngspice (args after the command) in cwd with its output to the open file log, holding
+    its memory estimate; return the exit code and the CPU seconds it used."""
+    with memory(gigabytes):
+        process = subprocess.Popen(["ngspice"] + list(args), cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def bus(name, width):
@@ -179,24 +249,24 @@ def tree_lines(jumps, bank):
     return lines
 
 
-def run_ngspice(deck_text, workdir, name, stop=False):
-    """Run one deck in batch mode; fail on any error. With stop, the deck's own "stop when"
-    condition may end the run: ngspice then reports the run interrupted after "condition met"."""
+def run_ngspice(deck_text, workdir, name, stop=False, gigabytes=1):
+    """Run one deck in batch mode, holding gigabytes of the memory pool; fail on any error. With
+    stop, the deck's own "stop when" condition may end the run: ngspice then reports the run
+    interrupted after "condition met"."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        code, _ = ngspice(["-b", deck.name], workdir, handle, gigabytes)
     text = log.read_text(errors="replace")
     interrupted = "simulation interrupted" in text.lower()
     if stop and interrupted and "condition met: stop" in text.lower():
         interrupted = text.lower().count("simulation interrupted") > 1
-    if result.returncode != 0 or interrupted or "fatal" in text.lower():
+    if code != 0 or interrupted or "fatal" in text.lower():
         tail = "\n".join(text.splitlines()[-30:])
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+        raise BenchError(f"ngspice failed on {deck.name} (exit {code}):\n{tail}")
     return text
 
 
@@ -282,7 +352,8 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, f
         f"wrdata {name}.txt " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".endc", ".end",
     ]
-    run_ngspice("\n".join(lines) + "\n", e["dir"], name, stop=bool(stop))
+    # max resident size at tt: 2.7 GB for the tracking deck, 4 GB and more for the whole one
+    run_ngspice("\n".join(lines) + "\n", e["dir"], name, stop=bool(stop), gigabytes=5 if full else 3)
     t, w = read_table(e["dir"] / f"{name}.txt", names + ["i_vdd"])
     check_controller(t, w, vddx)
     return t, w

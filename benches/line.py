@@ -2,13 +2,13 @@
 # Delay line bench
 import math
 import os
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from deck import ngspice  # noqa: E402
 import edges  # noqa: E402
 import loopmeasure  # noqa: E402
 
@@ -273,11 +273,13 @@ def deck(env, vdd, segments, times, stop, table, probes=()):
 
 
 # Each ngspice holds about 1.7 GB with the kit's models, and CI runs the three corners beside the
-# closed loop, so a second run (the carries alone) waits for the first.
+# closed loop, so a second run (the carries alone) waits for the first, and each run holds its
+# share of the machine's ngspice memory pool (deck.memory).
+LINE_DECK_GB = 2
 
 
 def start(env, name, text):
-    """Write a run's deck in its own folder, with its own start-up file, and start ngspice."""
+    """Write a run's deck in its own folder, with its own start-up file, and run ngspice on it."""
     folder = os.path.join(env["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -285,16 +287,15 @@ def start(env, name, text):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    log = open(os.path.join(folder, name + ".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        code, _ = ngspice(["-b", path], folder, log, LINE_DECK_GB)
+    return code
 
 
 def finish(env, runs):
-    """Wait for every run; fail if any failed."""
+    """Fail if any of the runs (name: exit code) failed."""
     failures = []
-    for name, (process, log) in runs.items():
-        code = process.wait()
-        log.close()
+    for name, code in runs.items():
         with open(os.path.join(env["SIGNOFF_DIR"], name, name + ".log")) as handle:
             output = handle.read()
         if code != 0 or "rror" in output.replace("warning", ""):

@@ -9,6 +9,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pdsearch  # noqa: E402
+from deck import memory  # noqa: E402
 
 PERIOD_PS = 1250.0          # 800 MHz
 RAMP_PS = 50.0              # source ramp, 0 to 100 % (40 ps 10-90 %)
@@ -717,6 +718,10 @@ def main():
     files = cell_files(env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
     nominal = not env["SIGNOFF_SEED"]
     progress(f"corner {env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED'] or 'none'}")
+    # the shared library's run holds about 0.5 GB at tt: a token of the machine's ngspice pool,
+    # held until this process ends (its lock file closes with it)
+    pool = memory(1)
+    pool.__enter__()
     try:
         spice = Spice(os.path.join(env["SIGNOFF_DIR"], "pd_spice.log"))
         search = SearchRun(spice, env, files, nominal)

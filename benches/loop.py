@@ -42,8 +42,13 @@ SETTLE_CYCLES = 3                  # after the drift: the carry up and two readi
 T_START = 1e-9
 RELEASE_BY = T_START + 3 * FRAME
 LOCK_BY = RELEASE_BY + 3 * FRAME   # the line fills, then two readings inside the window
-JUMP_AFTER_LOCK = 1.5              # controller cycles
-DRIFT_AFTER_JUMP = 6               # the steps to FCODE 0, fhold's cycle, the carry and a step
+JUMP_AFTER_LOCK = 1.0              # controller cycles
+# The steps to FCODE 0 (up to three), fhold's cycle, the carry, the steps after it (up to two, M
+# rounded up), and two cycles at rest for the reading before the drift. At 6 the tt run of the CI
+# run by hand of commit ced1dbb read the error before the drift while still stepping after the
+# carry down (54.8 ps at 3/7, resting at 3/6 a cycle after the drift began).
+DRIFT_AFTER_JUMP = 9
+PLAN_ROUNDS = 3                    # plan and model settling rounds (plan_on_model)
 JUMP_MIN_STEPS = 3.0               # the tree jump, in fine steps of the corner
 # The jump takes the fewest of the bench tree's three jump gates (jump, then jumpx, then jumpy) that
 # give JUMP_AIM_STEPS, and no more jump delay than JUMP_MAX_PS. The bench tree carries all three
@@ -54,7 +59,7 @@ JUMP_AIM_STEPS = 3.2
 JUMP_MAX_PS = 120e-12
 # Maximum time step (design review A2): the largest whose figures move by under a tenth of their
 # margin when halved, shown at tt (doc/datasheet.md, step-halving table; loop_time_step)
-TMAX = 20e-12
+TMAX = float(os.environ.get("LOOP_TMAX", "20e-12"))   # LOOP_TMAX: the halving check's override
 
 
 def solutions(skew_at_zero, coarse_step, target_fine_delay):
@@ -94,6 +99,7 @@ class Plan:
     jump: float               # tree delay of the jump, s
     jump_loads: int = 1       # the jump gates switched on: 1 (jump), 2 (and jumpx) or 3 (and jumpy)
     drift_short: float = 0.0  # fine steps by which the bank's drift falls short of the carry up
+    rest_fine: int = 0        # FCODE where the loop should rest at the start, approached from above
 
 
 
@@ -161,7 +167,7 @@ def make_plan(fine_step, coarse_step, need, inv, coarse, tree_delay, jump, windo
     return Plan(inv=inv, coarse=c, lock_fine=float(ideal[start]), preset_fine=preset, carry=carry,
                 carry_measured=carry_measured, fine_step=fine_step, window_half=half,
                 bank_start=start, bank_end=end, drift_steps=drift, jump=jump, jump_loads=jump_loads,
-                drift_short=max(0.0, -spare))
+                drift_short=max(0.0, -spare), rest_fine=int(math.floor(ideal[start] + upper)))
 
 
 def choose_jump(jumps, fine_step):
@@ -192,9 +198,12 @@ class PathDelays:
     The coarse delay is interpolated over the measured coarse codes at FT 0, the fine delay
     over the fine sweep's codes (taken as the same at every coarse code), and INV 1 adds half a
     period (CLK_OUT's rising edge comes from CLK_IN's falling edge) and its leg's difference.
+    correction is taken off every skew: the model's settling sets it where these sums and the
+    model's edge-by-edge run part (make_run_plan).
     """
 
-    def __init__(self, raw):
+    def __init__(self, raw, correction=0.0):
+        self.correction = correction
         path = raw["path_ps"]
         base = sorted((p["ct"], p["rise"]) for p in path if p["ft"] == 0 and p["inv"] == 0)
         if len(base) < 3:
@@ -234,7 +243,8 @@ class PathDelays:
 
     def skew(self, ct, ft, inv, n):
         """CLK_FB's rising edge after the CLK_IN rising edge that launched it (not wrapped)."""
-        return self.coarse(ct) + self.fine(ft) + inv * (PERIOD / 2 + self.leg(ct)) + self.tree(n)
+        return (self.coarse(ct) + self.fine(ft) + inv * (PERIOD / 2 + self.leg(ct)) + self.tree(n)
+                - self.correction)
 
 
 def wrap(skew):
@@ -243,9 +253,10 @@ def wrap(skew):
     return value - PERIOD if value > PERIOD / 2 else value
 
 
-def make_run_plan(raw):
-    """The plan from the block measurements: polarity, codes, bank counts, jump loads."""
-    delays = PathDelays(raw)
+def make_run_plan(raw, correction=0.0, inv=None):
+    """The plan from the block measurements: polarity, codes, bank counts, jump loads. correction
+    (s) is taken off the path's skew (PathDelays); inv, where given, fixes the polarity."""
+    delays = PathDelays(raw, correction)
     pd = raw["pd"]
     window, offset = pd["window_ps"] * 1e-12, pd["offset_ps"] * 1e-12
     full = deck.N_BANK
@@ -255,7 +266,10 @@ def make_run_plan(raw):
     found = solutions(skew0, coarse_estimate, -0.5 * coarse_estimate)
     if not found:
         raise deck.BenchError("neither polarity has a lock code 2 coarse steps from both ends")
-    inv = min(found, key=lambda k: found[k][0])
+    if inv is None:
+        inv = min(found, key=lambda k: found[k][0])
+    elif inv not in found:
+        raise deck.BenchError(f"INV {inv} has no lock code 2 coarse steps from both ends")
     coarse = found[inv][1]
     deck.progress("solutions: " + ", ".join(f"INV {k} CCODE {c} (need {n * 1e12:.0f} ps)"
                                             for k, (n, c) in sorted(found.items()))
@@ -355,6 +369,66 @@ def write_trace(path, sample, coarse, fine, lock, inv, errors, source):
     path.write_text("\n".join(rows) + "\n")
 
 
+def rest_shift(plan, codes):
+    """Fine steps by which the model's rest lies above the plan's (the coarse code at M)."""
+    coarse, fine, _ = codes
+    return (coarse - plan.coarse) * plan.carry_measured + fine - plan.rest_fine
+
+
+def plan_on_model(raw, folder, loopmodel):
+    """The plan, with the model's settling from its preset as the judge of where the loop rests.
+
+    The plan sums the path's delays from the block runs (PathDelays); the model runs the same
+    blocks edge by edge, both edges of each cell and the inverting leg as they are. Where the
+    model rests more than a fine step from the plan's rest (at ff_cold with INV 1 in the CI run
+    by hand of commit ced1dbb, 5.3 fine steps under it, so the jump carried nothing), the path's
+    skew is corrected by that many fine steps and the plan made again, with the polarity kept.
+    The decoder's polarity comes first; where its plan leaves the drift short of the carry up,
+    the other polarity is planned too, and the one nearer the carry up is taken."""
+    first = make_run_plan(raw)[0].inv
+    best = None
+    for inv in (first, 1 - first):
+        correction = 0.0
+        for round_ in range(1, PLAN_ROUNDS + 1):
+            try:
+                plan, delays = make_run_plan(raw, correction, inv)
+            except deck.BenchError as error:
+                if inv == first:
+                    raise
+                deck.progress(f"INV {inv}: no plan ({error})")
+                plan = None
+                break
+            # the settling from the preset, three fine steps above the lock, on the model
+            settle = loopmodel.settle_from_preset(raw, plan, folder / f"inv{inv}_round{round_}")
+            if settle["codes"][2] != plan.inv:
+                raise deck.BenchError("the model's settling changed the polarity")
+            shift = rest_shift(plan, settle["codes"])
+            deck.progress(f"INV {inv} plan round {round_}: the model rests at CCODE {settle['codes'][0]} "
+                          f"FCODE {settle['codes'][1]}, {shift:+.2f} fine steps from the plan's FCODE "
+                          f"{plan.rest_fine} at CCODE {plan.coarse}")
+            if abs(shift) <= 1.0:
+                break
+            correction += shift * plan.fine_step
+        else:
+            deck.progress(f"INV {inv}: the plan and the model still differ by {shift:+.2f} fine steps "
+                          f"after {PLAN_ROUNDS} rounds")
+        if plan is None:
+            continue
+        key = (abs(shift) <= 1.0, -plan.drift_short)
+        if best is None or key > best[0]:
+            best = (key, plan, delays, settle, shift, correction)
+        if key == (True, 0.0):
+            break
+    _, plan, delays, settle, shift, correction = best
+    if plan.inv != first:
+        deck.progress(f"INV {plan.inv} taken: the decoder's INV {first} leaves the drift short of the carry up")
+    if plan.drift_short > 0:
+        deck.progress(f"the bank falls {plan.drift_short:.1f} fine steps short of the carry up")
+    print(f"plan_rest_shift_steps = {shift:.2f}")
+    print(f"plan_correction_ps = {correction * 1e12:.1f}")
+    return plan, delays, settle
+
+
 def main():
     e = deck.env()
     if os.environ.get("OKASKEW_FILES_ONLY"):       # make acquire: signoff's corner files alone
@@ -366,17 +440,12 @@ def main():
     deck.progress(f"corner {e['corner']}: block runs for the model")
     raw = blocks.measure(e)
     (e["dir"] / "blocks.json").write_text(json.dumps(raw, indent=1) + "\n")
-    plan, delays = make_run_plan(raw)
-
-    # the settling from the preset, three fine steps above the lock, on the model
-    settle = loopmodel.settle_from_preset(raw, plan, e["dir"])
+    plan, delays, settle = plan_on_model(raw, e["dir"], loopmodel)
     start_codes = settle["codes"]
     deck.progress(f"model: from CCODE {plan.coarse} FCODE {plan.preset_fine} INV {plan.inv} the loop locks in "
                   f"{settle['lock_cycles']} cycles at CCODE {start_codes[0]} FCODE {start_codes[1]} "
                   f"INV {start_codes[2]}")
     print(f"model_lock_cycles = {settle['lock_cycles']}")
-    if start_codes[2] != plan.inv:
-        raise deck.BenchError("the model's settling changed the polarity")
 
     # the transistor run from the model's codes
     jump, jump_off, switch_off, end = schedule(plan, delays.tree)
@@ -446,10 +515,19 @@ def report(plan, t, w, jump, switch_off, end, vddx, folder):
 
     in_edges = lm.crossings(t, w["clk_in"], level)
     fb_edges = lm.crossings(t, w["clk_fb"], level)
-    readings = []
+    readings, moving = [], []
+    code = coarse * 32 + fine
     for finish in (jump, switch_off[0][1], end - 4 * PERIOD):
         edges = in_edges[(in_edges > finish - FRAME) & (in_edges < finish)]
         readings.append(lm.phase_error(edges, fb_edges, PERIOD))
+        # a static reading: the codes held over its frame and the one before
+        near = code[(sample > finish - 2.5 * FRAME) & (sample < finish)]
+        if near.size and np.any(near != near[-1]):
+            moving.append(f"{finish * 1e9:.0f} ns")
+    if moving:
+        deck.progress("the codes still moved before the reading at " + ", ".join(moving)
+                      + ": that reading is not of a loop at rest")
+    print(f"readings_at_rest = {3 - len(moving)}")
     errors = cycle_errors(sample, in_edges, fb_edges)
     # the settling over whole cycles, CLK_CTL edge to edge, as the model counts them
     ends = clk_edges[1:]

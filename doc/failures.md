@@ -724,3 +724,13 @@ against 4/3), so the drift, planned 0.5 fine step beyond the carry up, left it a
 carry. M, rounded from the block runs' 7.46, was 7; the deck's own coarse step at its 20 ps step
 is about 6 % longer, and the carry down moved a CLK_OUT edge by 30.5 ps, 1.80 fine steps. Fix: 1.5
 fine steps of drift beyond the carry up, and M rounded 0.4 higher (8 at tt).
+
+## CI: benches side by side ran the machine out of memory
+In the CI run by hand of commit ced1dbb the kernel's out-of-memory killer ended the acquire run and
+two model-bench runs (their taps decks): signoff runs the benches side by side, and a deck on the
+kit's continuous models holds a copy of every bin's model card for each transistor (max resident
+size at tt: taps deck 3.9 GB, closed loop 2.7 GB, line deck 2.4 GB, the whole deck of the acquire
+bench 4 GB and more). One block run at a time within a bench was not enough. Fix: every large
+ngspice run takes its estimate in gigabyte tokens from one pool a machine (benches/deck.py,
+memory and ngspice; lock files under TMPDIR, released when the run ends or its bench dies) and
+waits while the pool is short; tests/test_memory_gate.py.

@@ -452,6 +452,16 @@ does not meet it (below).
 | tree | 10 ps | 5 ps | at tt / ss_hot / ff_cold: fb_swing_pct 105.59 / 105.21 / 105.18 against 105.78 / 105.30 / 105.58 (1.5 allowed); high_change_pct 0.96 / 1.31 / 0.98 against 0.92 / 1.28 / 0.95 (0.10 / 0.07 / 0.10 allowed); slew_max_pct 5.27 / 8.70 / 4.14 against 5.24 / 8.68 / 4.10; delay 938.0 / 1360.9 / 704.7 against 936.9 / 1359.7 / 702.4 ps (4 ps allowed against the +-40 ps match); jump 70.48 / 103.14 / 50.23 against 70.21 / 103.24 / 50.63 ps (0.4 ps at ff_cold: under a tenth of its margin over three fine steps, 0.65 ps, but over a tenth of its 3.2 ps over the 47 ps aim); bank span within 0.8 ps. Run at every corner, by hand on commit 77d4e6a with the bench's --tmax option (43 / 39 / 48 s of CPU at 10 ps, 61 / 61 / 72 s at 5 ps) |
 | loop | 20 ps | 10 ps | not met: open loop at CCODE/FCODE 5/0, 5/8, 6/0 and 6/0 with INV 1, CLK_FB's skew 132.77, 256.30, 245.30, 919.94 against 119.77, 242.50, 233.82, 907.67 ps: 11.5 to 13.8 ps against the 1.7 ps allowed (a tenth of static_phase_error's margin); the fine and coarse steps between them moved by 0.8 and 1.5 ps. The closed-loop pair of commit 98fe9fd (below) also moved |
 
+On the present bench tree (every bank load on, no jump) the open-loop tracking deck at CCODE 5,
+FCODE 0, INV 0, tt, was run once more for 14 periods at several step controls (the corner files of
+the loop bench at tt; CPU from the runs' rusage, taken with other runs beside them,
+so the CPU figures are rough): CLK_FB's skew read 101.17 ps at a 5 ps cap (220 s of CPU), 106.14 ps
+at 10 ps (122 s), 120.07 ps at 20 ps (108 s), and at a 20 ps cap with trtol 1 and 3 105.21 ps
+(209 s) and 111.99 ps (123 s), with trtol 1 at 30 and 40 ps caps 105.12 and 104.96 ps (174 and
+175 s). So the loop's 20 ps cap reads CLK_FB about 19 ps late against 5 ps, more than a fine step
+at tt, and 10 ps about 5 ps late, still over the 2 ps that the halving rule allows. The closed
+loop at 10 ps (LOOP_TMAX) ran once at tt beside it (below, Closed-loop bench).
+
 The pd pair ran on the pd bench of commit dac2997, nominal at tt (`signoff sim
 signoff/okaskew.toml pd --corner tt --samples 0`, with PD_MAX_STEP_PS=10 for the search's halved
 run and PD_FINE_MAX_STEP_PS=10 for the fine line's). The loop's open-loop pair ran the loop

@@ -734,3 +734,23 @@ bench 4 GB and more). One block run at a time within a bench was not enough. Fix
 ngspice run takes its estimate in gigabyte tokens from one pool a machine (benches/deck.py,
 memory and ngspice; lock files under TMPDIR, released when the run ends or its bench dies) and
 waits while the pool is short; tests/test_memory_gate.py.
+
+## Loop bench: the static reading before the drift was taken while the codes still moved
+In the CI run by hand of commit ced1dbb the tt loop read 54.82 ps before the drift, over the 50 ps
+of static_phase_error: the drift began six controller cycles after the jump, while the loop still
+stepped after the carry down (3/7, resting at 3/6 a cycle later), so the reading was of a moving
+loop. Fix: nine cycles from the jump to the drift (the steps to FCODE 0, fhold's cycle, the carry,
+up to two steps after it and two cycles at rest), and the bench prints readings_at_rest and says
+which reading, if any, saw the codes move in its frame or the one before. At tt (`signoff sim` on
+commit 2fd306f) the readings were 19.1, 12.0 and -26.9 ps, all three at rest.
+
+## Loop bench: at ff_cold the plan placed the lock 5.3 fine steps from where the loop rests
+In that CI run the ff_cold loop (INV 1) took neither carry: the plan, which sums the block runs'
+delays (CT, FT, the inverting leg, the tree), placed the rest at FCODE 2 of CCODE 4, but the model
+and the transistors both rested at 3/4, 5.3 fine steps lower, so the jump moved FT within CCODE 3.
+Fix: the model's settling from the preset judges the plan (benches/loop.py, plan_on_model): where
+the model rests more than a fine step from the plan's rest, the plan's skew is corrected by that
+many fine steps and the plan made again (three rounds at most, 41.8 ps at ff_cold); the other
+polarity is planned where the decoder's leaves the drift short of the carry up. At ff_cold the
+carry down now happens; the bench tree's bank, started at 50 of its 64 loads to place the lock,
+falls 2.7 fine steps short of the carry up (listed).

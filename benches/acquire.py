@@ -41,7 +41,11 @@ def main():
     tree = deck.tree_lines(["0"] * 3, [f"{vddx:.3f}"] * deck.N_BANK)   # every bank load on, no jump
     t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, "acquire", T_START, tree + stop_lines(vddx),
                             TMAX, full=True, probes=PROBES + ["lk_int"], stop="v(lk_int) > 0.5")
+    judge(t, w, vddx)
 
+
+def judge(t, w, vddx):
+    """Judge the acquisition run's waveforms and print its figures."""
     level = vddx / 2
     clk_edges = lm.crossings(t, w["clk_ctl"], level)
     fb_edges = lm.crossings(t, w["clk_fb"], level)
@@ -63,11 +67,19 @@ def main():
     deck.progress(f"release at {start * 1e9:.2f} ns ({early.size} CLK_OUT edges before it); first CLK_FB "
                   f"edge after it at {first_fb * 1e9:.2f} ns; run ended at {t[-1] * 1e9:.2f} ns")
 
-    # a CLK_FB near rx's threshold is no evidence of lock (design review C4)
-    swing = lm.smallest_swing(t, w["clk_fb"], PERIOD, first_fb + PERIOD, t[-1] - PERIOD)
-    print(f"fb_swing_pct = {swing / vddx * 100:.1f}")
-    if swing < 0.9 * vddx:
-        raise deck.BenchError(f"CLK_FB swings only {swing:.3f} V after its first edge, under 90 % of vdd")
+    # A CLK_FB near rx's threshold is no evidence of lock (design review C4). CLK_OUT is held low
+    # through OFF while the TDC reads, so CLK_FB rests for whole periods then (8 periods at tt):
+    # a period is held (under 10 % of vdd) or swings 90 % of vdd or more, and nothing between.
+    swings = lm.period_swings(t, w["clk_fb"], PERIOD, first_fb + PERIOD, t[-1] - PERIOD)
+    held = swings < 0.1 * vddx
+    if held.all():
+        raise deck.BenchError("CLK_FB rests through every period after its first edge")
+    partial = swings[(~held) & (swings < 0.9 * vddx)]
+    print(f"fb_swing_pct = {swings[~held].min() / vddx * 100:.1f}")
+    print(f"fb_held_periods = {int(held.sum())}")
+    if partial.size:
+        raise deck.BenchError(f"CLK_FB swings only {partial.min():.3f} V in {partial.size} periods after its "
+                              f"first edge, between 10 and 90 % of vdd")
 
     short = lm.short_phases(t, w["clk_out"], level, PERIOD, start=start)
     runts = lm.runts(t, w["clk_out"], 0.1 * vddx, 0.9 * vddx, start=start)

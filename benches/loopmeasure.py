@@ -259,6 +259,11 @@ def runts(t, v, low, high, start=0.0):
 def smallest_swing(t, v, period, start, stop):
     """Smallest max - min of v over whole periods in [start, stop]: a clock that loses its
     swing anywhere in the window reads low."""
+    return float(period_swings(t, v, period, start, stop).min())
+
+
+def period_swings(t, v, period, start, stop):
+    """max - min of v over each whole period in [start, stop]."""
     t, v = _check(t, v)
     if not (period > 0 and start < stop):
         raise MeasureError("the window must run forward over a positive period")
@@ -271,7 +276,7 @@ def smallest_swing(t, v, period, start, stop):
         if np.count_nonzero(inside) < 4:
             raise MeasureError(f"period {k} of the window holds fewer than four samples")
         swings.append(np.ptp(v[inside]))
-    return float(min(swings))
+    return np.array(swings)
 
 
 def settling_area(times, errors, start, stop, final=None):

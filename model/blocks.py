@@ -259,7 +259,10 @@ def fit(raw):
 
     vernier = table(raw, "vernier", ("lsb_ps", "zero_ps"))
     pd = table(raw, "pd", ("offset_ps", "window_ps", "coarse_window_ps"))
-    window = number(pd["window_ps"], "pd.window_ps", above=0.0)
+    # A window at or under zero is a measurement too: the two fine flops' thresholds have crossed
+    # (a detector with too little delay between them), and between them fe and fl both read 1,
+    # which the detector's equations give (analog.py) and the controller must meet.
+    window = number(pd["window_ps"], "pd.window_ps")
     coarse_window = number(pd["coarse_window_ps"], "pd.coarse_window_ps", above=window)
 
     assumed = dict(ASSUMED)

@@ -125,9 +125,12 @@ def sweep_report(results, cpu):
     errors = [abs(r["phase_error_ps"]) for r in results if r["phase_error_ps"] is not None]
     moves = max(r["max_displacement_steps"] for r in results)
     phases = [r["min_phase_pct"] for r in results if r["min_phase_pct"] is not None]
+    # a sweep where no case locks (a broken block) has no phase error or phase to report
+    largest = f"{max(errors):.1f} ps" if errors else "none (no case locked)"
+    shortest = f"{min(phases):.1f} % of T" if phases else "none"
     print(f"{inverted} of {len(results)} cases lock with INV 1; largest phase error while locked "
-          f"{max(errors):.1f} ps; largest CLK_OUT edge move {moves:.2f} fine steps; shortest "
-          f"CLK_OUT phase {min(phases):.1f} % of T")
+          f"{largest}; largest CLK_OUT edge move {moves:.2f} fine steps; shortest "
+          f"CLK_OUT phase {shortest}")
     print(f"worst LOCK {worst if worst < 999 else 'none'} cycles over {len(results)} cases; "
           f"{flagged} with RANGE_ERR, CAL_ERR or LOL; {cpu:.1f} s of CPU")
 

@@ -404,3 +404,13 @@ def test_report_fails_a_run_whose_feedback_loses_its_swing(tmp_path):
     run[2] = w
     with pytest.raises(deck.BenchError):
         loop.report(*run)
+
+
+def test_period_swings_tell_held_periods_from_weak_ones():
+    t, v = clock(T, 8)
+    held = v.copy()
+    held[(t >= 2 * T) & (t < 4 * T)] = 0.0
+    swings = lm.period_swings(t, held, T, 0, 8 * T)
+    assert swings.shape == (8,)
+    assert swings[2] == swings[3] == 0.0
+    assert swings[[0, 1, 4, 5, 6, 7]] == pytest.approx(1.8, rel=1e-6)

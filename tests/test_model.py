@@ -377,3 +377,9 @@ def test_fit_keeps_a_small_backward_fine_step_and_refuses_a_large_one():
     with pytest.raises(BlocksError):
         fit(large)
     assert top["rise"] > below["rise"]
+
+
+def test_a_crossed_fine_window_is_kept(raw):
+    """A detector whose fine flops' thresholds crossed (window under zero) is fitted as measured."""
+    crossed = garble(raw, lambda b: b["pd"].__setitem__("window_ps", -8.6))
+    assert blocks_module.fit(crossed).pd_window_ps == pytest.approx(-8.6)

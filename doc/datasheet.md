@@ -108,14 +108,18 @@ and coarse code by the decoder's rule, the bank loads that put the null where th
 FCODE 0 or above and the tree jump carries down, and a drift of bank loads switched off one at a
 time at 0.9 fine step a controller cycle, after which the jump's loads switch off again so that
 the loop carries up. The model then settles the loop from preset codes three fine steps above
-the lock (the first run).
+the lock (the first run). The model's rest judges the plan: where it lies more than a fine step
+from the plan's, the plan's path skew is corrected by that much and the plan made again (up to
+three rounds), and the other polarity is planned where the decoder's leaves the drift short of
+the carry up (plan_rest_shift_steps, plan_correction_ps).
 
 The second run is the tracking deck on transistors at 800 MHz (CLK_IN from a 50 ohm source with 50
 ps edges, the controller in Icarus through d_cosim, CLK_OUT into the bench tree) started at the
 codes where the model rests, with the preset taken as the controller's reset state
 (benches/ctrl_cosim.sv, PRESET_AT_RESET): CLK_OUT is released on the controller's second CLK_CTL
-edge, about 18.5 ns in, with no register transfer. The jump comes 1.5 cycles after the expected
-LOCK, the drift six cycles later, and the run holds lock through the carry down and the carry up.
+edge, about 18.5 ns in, with no register transfer. The jump comes a cycle after the expected
+LOCK, the drift nine cycles later (the steps to FCODE 0, fhold's cycle, the carry, the steps after
+it and two cycles at rest), and the run holds lock through the carry down and the carry up.
 The model runs the same case, timed from its own release, and settle_error_pct compares the
 settling after the jump: the area under the phase error's distance from its final value, cycle
 by cycle from the jump to the drift (ps ns), model against transistors. A run whose CLK_FB swings
@@ -123,7 +127,9 @@ under 90 % of vdd fails (fb_swing_pct).
 
 It prints held_cycles, updates_in_lock, glitches (CLK_OUT phases under 40 % of T and runts between
 10 and 90 % of vdd after the release), dropped_pulses, phase_error_ps (CLK_FB against CLK_IN at
-the pins, the largest of the readings before the jump, before the drift and at the end),
+the pins, the largest of the readings before the jump, before the drift and at the end, each the
+mean over the controller cycle before it; readings_at_rest counts those whose codes held over that
+cycle and the one before),
 inverted, power_mw (the IP's own supply while locked, tree and logic buffers excluded),
 jump_in_window, the carries each way inside the held window, the carry ratio, the fine step, the
 jump in fine steps, the largest CLK_OUT interval deviation at a code update (displacement),
@@ -131,8 +137,34 @@ clk_out_high_pct, model_lock_cycles (the model's settling from the preset), the 
 areas and settle_error_pct. It writes loop_trace.csv (codes and phase error a controller cycle)
 and blocks.json.
 
-Two-run loop by hand (`signoff sim` on commit 9c0a443, schematic; the carry ratio and the drift's
-margin were changed after it, doc/failures.md):
+Two-run loop by hand (`signoff sim` on the code of commit 2fd306f, schematic, 20 ps step; the
+tt case once more at a 10 ps step with LOOP_TMAX for the halving check):
+
+| figure | tt | ss_hot | ff_cold | tt at 10 ps |
+|---|---|---|---|---|
+| plan: INV, CCODE, jump, drift | 0, 4, 4.12 fine steps (3 gates), 9.8 | 1, 2, 3.30 (2 gates), 10.5 | 1, 4, 4.03 (3 gates), 12.7, 2.7 short of the carry up | as tt |
+| plan against the model's rest | 0.00 fine steps | 0.00 | -5.33, then +2.00 and +1.00 (41.8 ps taken off) | as tt |
+| model: settling from the preset | 5 cycles, to 4/3 | 6 cycles, to 2/1 | 3 cycles, to 4/3 | as tt |
+| held_cycles, updates_in_lock | 32, 19 | 32, 19 | 32, 13 | 33, 19 |
+| carries down / up in the held window | 1 / 1 | 1 / 1 | 1 / 0 | 1 / 1 |
+| glitches, largest displacement | 0, 1.37 fine steps | 5, 5.28 fine steps | 0, 1.41 fine steps | 0, 1.34 fine steps |
+| phase error before the jump, before the drift, at the end | 19.1, 12.0, -26.9 ps | 0.9, 8.9, -31.1 ps | 21.2, 24.4, -17.2 ps | 24.9, 17.0, -26.5 ps |
+| readings at rest | 3 of 3 | 3 of 3 | 3 of 3 | 3 of 3 |
+| CLK_FB's smallest swing | 102.3 % of vdd | 103.0 % | 102.9 % | 104.3 % |
+| inverted, power_mw, clk_out_high_pct | 0, 4.075 mW, 52.5 % | 1, 3.526 mW, 44.9 % | 1, 4.339 mW, 46.9 % | 0, 4.075 mW, 52.7 % |
+| settling area, model / transistors | 2431 / 2988 ps ns (18.6 %) | 2939 / 3737 ps ns (21.4 %) | 1786 / 1487 ps ns (20.2 %) | 2431 / 2480 ps ns (2.0 %) |
+| transistor run (372 / 369 / 372 ns), wall time with other runs beside it | 1593 s | 1327 s | 1968 s | 2068 s |
+
+At the 20 ps step the transistors rest a fine code under the model after the carry down at ss_hot
+and ff_cold (1/4 against 1/5, 3/5 against 3/6), which is where the settling areas part; at 10 ps
+the tt case rests at the model's codes throughout. ss_hot and ff_cold at 10 ps, run after that
+table: static phase error 38.6 and 30.6 ps (readings 17.6, 1.3, -38.6 and 19.7, 25.6, -30.6 ps,
+all at rest), glitches 16 and 0, displacement 5.24 and 1.38 fine steps, settle_error_pct 34.5 and
+56.4 % (ss_hot still a code under the model after the carry down; ff_cold at the model's codes but
+with 1142 against 1786 ps ns of settling area). So the 20 ps step is not the whole of the
+model's difference from the transistors (Maximum time step; model_agreement in signoff/pending).
+
+The first two-run loop by hand (`signoff sim` on commit 9c0a443):
 
 | figure | tt | ss_hot |
 |---|---|---|
@@ -460,7 +492,7 @@ at 10 ps (122 s), 120.07 ps at 20 ps (108 s), and at a 20 ps cap with trtol 1 an
 (209 s) and 111.99 ps (123 s), with trtol 1 at 30 and 40 ps caps 105.12 and 104.96 ps (174 and
 175 s). So the loop's 20 ps cap reads CLK_FB about 19 ps late against 5 ps, more than a fine step
 at tt, and 10 ps about 5 ps late, still over the 2 ps that the halving rule allows. The closed
-loop at 10 ps (LOOP_TMAX) ran once at tt beside it (below, Closed-loop bench).
+loop at 10 ps (LOOP_TMAX) ran once at each corner beside it (Closed-loop bench).
 
 The pd pair ran on the pd bench of commit dac2997, nominal at tt (`signoff sim
 signoff/okaskew.toml pd --corner tt --samples 0`, with PD_MAX_STEP_PS=10 for the search's halved

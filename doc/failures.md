@@ -754,3 +754,21 @@ many fine steps and the plan made again (three rounds at most, 41.8 ps at ff_col
 polarity is planned where the decoder's leaves the drift short of the carry up. At ff_cold the
 carry down now happens; the bench tree's bank, started at 50 of its 64 loads to place the lock,
 falls 2.7 fine steps short of the carry up (listed).
+
+## Acquire bench: the CLK_FB swing check failed on the periods where CLK_OUT is held
+In the CI run by hand of commit a1d89a3 the acquire bench stopped with "CLK_FB swings only 0.000 V":
+its check took the smallest swing over every period after the first CLK_FB edge, but CLK_OUT is
+held low through OFF while the TDC reads, so CLK_FB rested for 8 periods (136 to 145 ns at tt).
+The check was added with the bench tree (design review C4) and had not run on the acquire deck
+before. Fix: a period is either held (under 10 % of vdd) or swings 90 % of vdd or more, and one in
+between fails (lm.period_swings; fb_held_periods printed). On that run's waveforms: 8 periods
+held, the smallest swing 102.6 % of vdd, LOCK in 12 cycles, no glitch.
+
+## Model bench: the planted window fault crashed the fit at ss_hot instead of failing the sweep
+In the same run the window_loads fault (the detector's fine-clock loads cut to seven) gave a fine
+window of -8.6 ps at ss_hot, and the fit refused a window not above zero, so the faulted bench
+exited with an error at ss_hot (tt read 130 cycles, ff_cold 14) and signoff counted no catch: a
+crash is no catch. A window under zero is a measurement (the two fine flops' thresholds have
+crossed, and between them fe and fl both read 1), which the detector's equations already model.
+Fix: the fit keeps it (model/blocks.py; tests/test_model.py); on that run's faulted ss_hot blocks
+no case of the sweep locks (`python3 -m model.run --sweep`).

@@ -483,13 +483,13 @@ and decode scripts and the bench tree (architecture revision 4); schematic runs.
      - high
      - A bench tree of inverting clkinv stages at fanout 4 or less (benches/tree.spice, sizing/tree_fanout.py), bank and jump loads spread over ten nodes, its own bench; the loop and acquire benches fail a run whose CLK_FB swings under 90 % of vdd
      - tree bench rows tree_swing, tree_high_change, tree_slew at every corner; loop_jump; fb_swing_pct in the loop and acquire benches
-     - fixed for the tree's own rows (tree bench by hand on commit 77d4e6a: smallest swing 105.6 / 105.2 / 105.2 % of vdd, high-phase change 0.96 / 1.31 / 0.98 % of T); in the CI run by hand of commit ced1dbb the loop's CLK_FB swung at least 102.3 / 103.0 / 103.0 % of vdd and the jump was 4.12 / 3.30 / 4.03 fine steps; not yet in a landed CI run
+     - fixed (CI run by hand of commit af157f2, schematic): tree bench smallest swing 105.6 / 105.2 / 105.2 % of vdd, high-phase change 0.96 / 1.31 / 0.99 % of T, slowest edge 5.3 / 8.7 / 4.1 % of T; the loop's CLK_FB swung at least 102.3 / 103.0 / 102.9 % of vdd, the acquisition's 102.6 % in the periods it ran (8 held through OFF), and the jump was 4.12 / 3.30 / 4.03 fine steps
    * - C5
      - The loop bench took over 30 minutes a corner (open-loop plan runs, then 510 to 531 ns closed)
      - high
      - The specification's two runs: the block runs (benches/blocks.py) and the edge-by-edge model (model/) for the settling from preset codes, then the tracking deck on transistors from the model's codes, started in tracking through the controller's reset state (benches/ctrl_cosim.sv, PRESET_AT_RESET), with the jump, the drift and the jump's return; the model runs the same case and settle_error_pct compares the settling after the jump
      - loop bench at every corner; model_agreement; ci_cpu
-     - open: built; in the CI run by hand of commit ced1dbb the loop held 30 / 30 / 34 cycles, but static_phase_error read 54.82 ps at tt (a regression), settle_error_pct 84.6 / 12.7 / 39.7 %, ff_cold took neither carry, and CI printed 11658 s of CPU with two model-bench runs lost to out-of-memory kills (signoff/pending)
+     - open: built and run in CI (CI run by hand of commit af157f2, schematic): the loop held 32 / 32 / 32 cycles with static phase errors of 26.9 / 31.1 / 24.4 ps, every reading at rest; the model's settling now judges the plan (41.8 ps moved at ff_cold, where the bench tree's bank falls 2.7 fine steps short of the carry up: loop_carry_up); settle_error_pct 18.6 / 21.4 / 20.2 % (model_agreement, three attempts recorded in signoff/pending); lock_time_model 13 / 15 / 13 cycles; CI's CPU is still over 10,000 s (ci_cpu): the loop's transistor runs of 369 to 372 ns took 1,390 to 1,930 s a corner
    * - C6
      - The power goal leaves the routed controller 0.9 mW, not the plan's 1.0 mW
      - medium

@@ -37,23 +37,18 @@ buffer.
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or the
-extracted layout. Nothing here is extracted yet (the fine line is not drawn), and the model is not
-built. The limits are the specification's (signoff/okaskew.limits.toml). Figures are from
-`signoff run signoff/okaskew.toml` as CI runs it, the CI run of commit de5f033 (clean clone, empty
-HOME, 8 cores), all from schematic simulations of kit devices with junction areas and wire
-estimates; per-corner figures are read from that run's corner folders, since its report gives the
-worst corner only.
+extracted layout. Nothing here is extracted yet (the fine line is not drawn). The limits are the
+specification's (signoff/okaskew.limits.toml). Figures are from `signoff run signoff/okaskew.toml`
+as CI runs it, all from schematic simulations of kit devices with junction areas and wire
+estimates, except lock_time_model, which is the edge-by-edge model fitted to the corner's
+schematic block runs; per-corner figures are read from the runs' corner folders, since the report
+gives the worst corner only.
 
-The loop is now judged as the specification's two runs (the model's settling, then the tracking
-deck on transistors from the model's codes; doc/datasheet.md, Closed-loop bench) on the new bench
-tree. Its latest figures come from the CI run by hand of commit ced1dbb (clean clone, empty HOME,
-schematic), which ended SIGNOFF FAIL with 11658 s of CPU: held 30 / 30 / 34 cycles, glitches 0 / 4 / 0,
-static phase error 54.82 / 48.98 / 21.74 ps (a regression at tt, listed in signoff/pending),
-displacement 1.37 / 5.28 / 1.40 fine steps, jump 4.12 / 3.30 / 4.03 fine steps, CLK_FB's smallest
-swing 102.3 / 103.0 / 103.0 % of vdd, settle_error_pct 84.6 / 12.7 / 39.7 %, power 4.08 mW at tt.
-The model's lock time is 13 / 15 / 13 controller cycles (model bench by hand, model on schematic
-block runs); in that CI run two model-bench runs were lost to out-of-memory kills. The loop rows in
-the table below are still those of the earlier one-run loop (CI run of commit de5f033).
+The loop is judged as the specification's two runs (the model's settling, then the tracking deck
+on transistors from the model's codes; doc/datasheet.md, Closed-loop bench) on the bench tree of
+clkinv stages. The loop, model, tree and acquire rows below come from the CI run by hand of commit
+af157f2 (clean clone, empty HOME, 8 cores, schematic); the line, pd, rxpair and rxhold rows are
+those of the CI run of commit de5f033, whose circuits those benches still run.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
@@ -64,39 +59,36 @@ the table below are still those of the earlier one-run loop (CI run of commit de
 | carry_displacement_line (own row, fine steps) | at most 1.5 | 1.28 | 3.76 | 1.30 | open at ss_hot (line bench; B1, three attempts) |
 | pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.7 to 9.5 ps | -18.8 to 8.0 ps | -4.7 to 9.0 ps | open at ss_hot (pd bench; B2) |
 | pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.30 | 0.20 | 2.21 | open at ss_hot (pd bench; B2) |
-| lock_tt, lock_every_corner (held cycles) | at least 20 | 34 | 32 | 36 | met (loop bench) |
-| updates_in_lock | at least 3 | 17 | 21 | 20 | met (loop bench) |
-| no_glitch (short phases and runts) | 0 | 0 | 8 | 0 | open at ss_hot: the carry's displaced edges (B1) |
-| update_displacement (own row, fine steps) | at most 1.5 | 1.38 | 4.46 | 1.27 | open at ss_hot (B1) |
-| static_phase_error (at the pins) | at most 50 ps | 31.2 ps | 28.8 ps | 29.8 ps | met on the schematic; not extracted |
-| inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (loop bench) |
-| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.09 mW | | | met (loop bench) |
+| lock_tt, lock_every_corner (held cycles) | at least 20 | 32 | 32 | 32 | met (loop bench, CI run by hand of af157f2) |
+| updates_in_lock | at least 3 | 19 | 19 | 13 | met (same run) |
+| no_glitch (short phases and runts) | 0 | 0 | 5 | 0 | open at ss_hot: the carry's displaced edges (B1) |
+| update_displacement (own row, fine steps) | at most 1.5 | 1.37 | 5.28 | 1.41 | open at ss_hot (B1) |
+| static_phase_error (at the pins, readings at rest) | at most 50 ps | 26.9 ps | 31.1 ps | 24.4 ps | met on the schematic (same run); not extracted |
+| inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (same run) |
+| power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.08 mW | | | met (same run) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
-| tree_swing (own row, smallest CLK_FB swing, 40 to 60 % in, bank and jump on and off) | at least 90 % of vdd | 105.6 % | 105.2 % | 105.2 % | met (tree bench, `signoff sim` on commit 77d4e6a, schematic; not yet in a CI run) |
-| tree_high_change (own row, CLK_FB high phase less CLK_OUT's) | at most 2 % of T | 0.96 % | 1.31 % | 0.98 % | met (same runs) |
-| tree_slew (own row, largest 20-80 % edge in the tree) | at most 15 % of T | 5.3 % | 8.7 % | 4.1 % | met (same runs) |
+| tree_swing (own row, smallest CLK_FB swing, 40 to 60 % in, bank and jump on and off) | at least 90 % of vdd | 105.6 % | 105.2 % | 105.2 % | met (tree bench, same run) |
+| tree_high_change (own row, CLK_FB high phase less CLK_OUT's) | at most 2 % of T | 0.96 % | 1.31 % | 0.99 % | met (same run) |
+| tree_slew (own row, largest 20-80 % edge in the tree) | at most 15 % of T | 5.3 % | 8.7 % | 4.1 % | met (same run) |
 | reset_unknowns | 0 | 0 | | | met (logic bench, Icarus) |
-| acquisition_tt (controller cycles from the first CLK_FB edge to LOCK, 800 MHz) | at most 16 | 12 | | | met (acquire bench, CI run of commit 3543335, schematic; 12 at ss_hot and ff_cold by hand, doc/datasheet.md) |
+| acquisition_tt (controller cycles from the first CLK_FB edge to LOCK, 800 MHz) | at most 16 | 12 | | | met (acquire bench, same run; 12 at ss_hot and ff_cold by hand, doc/datasheet.md) |
 | acquisition_glitches_tt (from the release) | 0 | 0 | | | met (same run; 0 at ss_hot and ff_cold by hand) |
 | tdc_error (20 samples) | at most 1 fine step | 1.79 (nominal) | 0.73 (nominal) | 0.85 (nominal) | open: benches/tdc.py by hand with a work-in-progress fine_tdc; about 730 s of CPU a sample, so not in CI (R19) |
-| random_jitter, the model's rows, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
+| loop_jump (own row, the tree jump in fine steps) | at least 3 | 4.12 | 3.30 | 4.03 | met (loop bench, same run) |
+| lock_time_model (model, 9 frequencies by 64 phases and every decode boundary) | at most 16 cycles | 13 | 15 | 13 | met (model bench on the corner's schematic block runs, same run) |
+| model_agreement (settling after the jump, model against transistors) | at most 20 % | 18.6 % | 21.4 % | 20.2 % | open at ss_hot and ff_cold (three attempts, signoff/pending) |
+| random_jitter, the logic bench around the model, bring-up, the flow's rows | see the limits file | not built | | | open |
 
 The project's own rows pd_half_period_pattern and pd_half_period_margin are met at every corner
 (the detector reads (fe, fl) = (1, 0) with CLK_FB at T/2 -100 to +100 ps, so a half-period false
 lock raises LOL; smallest margin over 20 samples 201.2 / 83.5 / 283.6 ps), and so is rx_pair_skew
 (FBR less REF against the pins with the tree leaf's edge on CLK_FB, within +-10 ps: 0.09 / 5.29 /
--2.31 ps). In the loop bench (on the earlier bench tree) the loop starts from preset codes, locks,
-takes the tree jump (3.22 / 2.37 / 3.44 fine steps; under three at ss_hot, listed as loop_jump), which carries down, and
-follows a drift of the tree through a carry up, all inside the held window at every corner. At tt
-and ff_cold no CLK_OUT edge moved by more than 1.5 fine steps at any code update; at ss_hot the
-carries moved one by 115 ps (4.46 fine steps), the short phases that no_glitch counts there.
-
-The bench tree is now a converter's clock tree of inverting clkinv stages at fanout 4 or less
-(doc/datasheet.md, Bench tree): its own bench passes CLK_OUT's 40 to 60 % high phase at full
-swing with the drift bank and the jump loads on and off at every corner, its jump is 4.0 / 4.0 /
-3.4 fine steps, and its delay is within 12 ps of the earlier tree's, so the loop keeps its
-polarities. The loop has not run on it yet, and its drift bank (13 fine steps at tt) is shorter
-than the loop bench's present plan asks for (about 14.5 steps plus up to a coarse step).
+-2.31 ps). In the loop bench the loop starts from the model's codes, holds lock, takes the tree
+jump, which carries down, rests, and follows a drift of the tree's bank through a carry up, all
+inside the held window; at ff_cold the bank falls 2.7 fine steps short of the carry up
+(loop_carry_up in signoff/pending). At tt and ff_cold no CLK_OUT edge moved by more than 1.5 fine
+steps at any code update; at ss_hot the carries moved one by 5.28 fine steps, the short phases
+that no_glitch counts there (B1).
 
 ![lock transient](doc/lock_transient.png)
 
@@ -131,31 +123,28 @@ Other benches run one at a time at one corner, for example `make line CORNER=ss_
 
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
 ff_cold after the unit tests and the controller's testbenches, and prints its wall and CPU time.
-signoff hands out its runs in the order of the locked file's rows, the closed loop first. On 8
-cores the CI run of commit de5f033 (a clean clone with an empty HOME, nothing else on the machine)
-took 4671 s of wall time and 18485 s of CPU time and ended SIGNOFF OPEN; the run before, of commit
-82aff51, took 19950 s. That is over the budget of 7,500 s now and 10,000 s once the tdc bench and
-the acquisition join (design review B6, listed as ci_cpu after three attempts): on a 2-core machine
-it would need about 2.6 hours, over CI's 120-minute stop.
-The CI run of commit 3543335, with the acquire bench added (one run at tt, about 1,250 s of CPU
-by the hand run of the same deck), took 2601 s of wall time and printed 11089 s of CPU time, ended
-SIGNOFF OPEN, and is still over the 10,000 s; its per-bench shares were not read from its run
-folders, so the table below stays that of de5f033. The tdc bench is not in the configuration (about
-730 s of CPU a sample at tt, R19).
+signoff hands out its runs in the order of the locked file's rows, the closed loop first. The CI
+run by hand of commit af157f2 (a clean clone with an empty HOME, 8 cores, nothing else on the
+machine) ended SIGNOFF OPEN (every failure listed in signoff/pending) and printed 13257 s of CPU
+and 2607 s of wall time: over the budget of 10,000 s (listed as ci_cpu; on a 2-core machine it
+would need about 110 minutes of CI's 120). Earlier runs printed 11658 s (ced1dbb, with two runs
+lost to the out-of-memory killer, which the memory gate now prevents), 11089 s (3543335) and
+18485 s (de5f033). The tdc bench is not in the configuration (about 730 s of CPU a sample at tt,
+R19).
 
-Each bench's share in the run of de5f033 (the loop's from its run folders' file times: each run is
-one ngspice thread and no more runs than cores were under way, so a run's wall time is about its
-CPU time; pd and line from their own CPU lines):
+Each bench's share in the run of af157f2 (transistor runs from their run folders' file times:
+one ngspice thread each, so wall time is about CPU time; the rest from the benches' own CPU lines):
 
 | bench | runs | time | share of the budget (architecture, CI budget) |
 |---|---|---|---|
-| loop | 3 corners, one run each | 3543 / 3254 / 4659 s at tt / ss_hot / ff_cold (plan runs 709 / 638 / 955 s, closed run 2835 / 2616 / 3704 s for 515 / 510 / 531 ns) | about 1,600 s a corner |
-| pd | 3 corners, nominal and 20 mismatch samples each | 1382 / 1075 / 1423 s (samples 39 to 86 s, nominal runs 103 to 119 s) | 1,000 s in all |
-| line | 3 corners, one run each (268 / 290 / 256 ns: fine codes, coarse sweep with the carries, supply steps) | 1020 / 1023 / 1031 s | about 500 s a corner |
-| rxpair, rxhold | 3 corners each | 20 and 6 s | with the rest, 200 s |
-| tree (not yet in a CI run; `signoff sim` on commit 77d4e6a) | 3 corners, one deck each | 46 / 46 / 48 s | with the rest |
-| logic (Icarus) and the unit tests | once | under 10 s | |
-| all of CI, printed by .ci/run | | 18485 s (user 18368 s, system 117 s) | 7,500 s now, 10,000 s with the tdc bench and the acquisition |
+| loop | 3 corners: block runs, the model's settling, one transistor run of 369 to 372 ns | 1892 / 1805 / 2196 s at tt / ss_hot / ff_cold (block runs 346 / 375 / 339 s) | about 1,000 s a corner |
+| model | 3 corners: block runs and a sweep of 812 to 946 cases on Icarus | block runs 295 / 325 / 286 s, the sweep on top | about 200 s a corner |
+| window_loads fault | the model bench at 3 corners on the faulted copy | block runs 316 / 332 / 327 s, the sweep on top | |
+| acquire | tt, one run | 1467 s | 1,300 s |
+| pd | 3 corners, nominal and 20 mismatch samples each | 1867 s in all | 1,600 s |
+| line | 3 corners, one run each | 643 / 646 / 631 s | about 550 s a corner |
+| tree, rxpair, rxhold, logic, the unit tests and the model's sweeps | | not read off one by one: the total less the rows above leaves about 230 s, a rough figure since the transistor runs above are timed by wall clock | 200 s with the rest |
+| all of CI, printed by .ci/run | | 13257 s (user 13085 s, system 171 s) | 10,000 s |
 
 ## Layout of the repository
 

@@ -516,6 +516,31 @@ loop_time_step.
 
 ## Bench CPU time
 
+From the CI run by hand of commit af157f2 (clean clone, empty HOME, 8 cores, nothing else on the
+machine; SIGNOFF OPEN): .ci/run printed 13257 s of CPU (user 13085 s, system 171 s) and 2607 s of
+wall time, against the 10,000 s budget (ci_cpu in signoff/pending). The loop's and acquire's
+transistor runs from their run folders' file times (one ngspice thread each, so wall time is about
+CPU time), the block runs, pd and line from their own CPU lines.
+
+| bench | tt | ss_hot | ff_cold | share (architecture, CI budget) |
+|---|---|---|---|---|
+| loop: block runs | 346 s | 375 s | 339 s | |
+| loop: transistor run (372 / 369 / 372 ns) | 1546 s | 1430 s | 1857 s | |
+| loop | 1892 s | 1805 s | 2196 s | about 1,000 s a corner |
+| model: block runs (the sweep of 876 / 812 / 946 cases on Icarus comes on top and was not read off) | 295 s | 325 s | 286 s | about 200 s a corner |
+| window_loads fault: block runs of the model bench on the faulted copy | 316 s | 332 s | 327 s | |
+| acquire (one run) | 1467 s | | | 1,300 s |
+| pd (nominal and 20 samples) | | | | 1867 s in all; 1,600 s |
+| line (one run) | 643 s | 646 s | 631 s | about 550 s a corner |
+
+Attempt 5 of design review B6 (this cut): the memory gate lets every run finish, and the loop's
+schedule grew by 25 ns for two cycles at rest before the drift, so CI rose from 11658 s (commit
+ced1dbb, two runs lost) to 13257 s. The branch blocks-cpu, not merged, cuts one call of the block
+runs by about a third (280 to 185 s at tt side by side with the old code; taps deck 3.7 to 2.3 GB)
+with every output the model reads within its tolerance; the loop has not run on it.
+
+The earlier runs follow.
+
 From the CI run of commit de5f033 (8 cores, nothing else on the machine): the loop's runs from
 their run folders' file times (each run is one ngspice thread and no more runs than cores were
 under way, so a run's wall time is about its CPU time), pd and line from their own CPU lines.

@@ -177,3 +177,37 @@ def test_choose_jump_stops_on_a_broken_tree_run():
         loop.choose_jump([0.0, 10e-12, 20e-12], 17e-12)
     with pytest.raises(deck.BenchError):
         loop.choose_jump([130e-12, 140e-12, 150e-12], 17e-12)
+
+
+class _Model:
+    """A stand-in for loopmodel: its loop rests offsets[k] fine steps from the plan's rest at call k."""
+
+    def __init__(self, *offsets):
+        self.offsets, self.calls, self.codes = list(offsets), [], []
+
+    def settle_from_preset(self, raw, plan, folder):
+        offset = self.offsets[min(len(self.calls), len(self.offsets) - 1)]
+        self.calls.append(plan)
+        fine, coarse = plan.rest_fine + offset, plan.coarse
+        while fine < 0:
+            fine, coarse = fine + round(plan.carry_measured), coarse - 1
+        self.codes.append((coarse, fine, plan.inv))
+        return {"codes": self.codes[-1], "lock_cycles": 3, "trace": []}
+
+
+def test_plan_on_model_agrees_at_once(tmp_path):
+    model = _Model(0)
+    plan, _, settle = loop.plan_on_model(blocks_dict(), tmp_path, model)
+    assert len(model.calls) == 1 and settle["codes"][:2] == (plan.coarse, plan.rest_fine)
+
+
+def test_plan_on_model_corrects_the_sums(tmp_path, capsys):
+    """A model resting 5 fine steps under the plan moves the plan's skew by 5 fine steps."""
+    model = _Model(-5, 0)
+    plan, _, _ = loop.plan_on_model(blocks_dict(), tmp_path, model)
+    printed = capsys.readouterr().out
+    assert len(model.calls) == 2
+    shift = loop.rest_shift(model.calls[0], model.codes[0])
+    assert shift == pytest.approx(-5, abs=0.5)
+    assert f"plan_correction_ps = {shift * model.calls[0].fine_step * 1e12:.1f}" in printed
+    assert "plan_rest_shift_steps = 0.00" in printed

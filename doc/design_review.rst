@@ -389,13 +389,13 @@ de5f033 gave the same loop figures), all schematic.
      - high
      - A CPU budget for every bench, 7,500 s for CI now and 10,000 s once the tdc bench and the acquisition join
      - .ci/run's printed CPU time; each bench's CPU time in the README
-     - open after three attempts: the CI run of commit de5f033 took 18,485 s of CPU and 4,671 s of wall time on 8 cores (loop 3,543 / 3,254 / 4,659 s, pd 3,880 s, line 3,074 s); about 2.6 hours on 2 cores. Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop and 6 % of the pd bench. Attempt 3 (merged in de5f033: device bypass in the pd decks, the line bench as one run, shorter survey segments and one tree run in the loop) cut CI from 19,950 s (CI run of commit 82aff51) to 18,485 s, every row's figure unchanged at its printed precision but pd's, which moved by under a tenth of their margins (doc/datasheet.md, Bench CPU time); a forced preset with CLK_IN from 1 ns (closed runs of 416 / 408 / 433 ns) lost lock at ss_hot after the carry down and was taken back (doc/failures.md, B7). Listed as ci_cpu; the model's settling run with a short transistor run is next
+     - open after three attempts: the CI run of commit de5f033 took 18,485 s of CPU and 4,671 s of wall time on 8 cores (loop 3,543 / 3,254 / 4,659 s, pd 3,880 s, line 3,074 s); about 2.6 hours on 2 cores. Attempt 1 (commits dac2997, 190eb06: one adaptive search a pd sample, one survey run for both polarities, CLK_IN from 68 ns) cut the pd bench from 6,700 to about 4,400 s. Attempt 2 (branches cpuloop and cpupd, `signoff sim` runs, not merged) cut about 4 % of the loop and 6 % of the pd bench. Attempt 3 (merged in de5f033: device bypass in the pd decks, the line bench as one run, shorter survey segments and one tree run in the loop) cut CI from 19,950 s (CI run of commit 82aff51) to 18,485 s, every row's figure unchanged at its printed precision but pd's, which moved by under a tenth of their margins (doc/datasheet.md, Bench CPU time); a forced preset with CLK_IN from 1 ns (closed runs of 416 / 408 / 433 ns) lost lock at ss_hot after the carry down and was taken back (doc/failures.md, B7). Listed as ci_cpu; the model's settling run with a short transistor run is next; attempt 4, the two-run loop (C5): 11,658 s (commit ced1dbb, two runs lost to out-of-memory kills); attempt 5, the memory gate and the loop at rest before its drift: 13,257 s (CI run by hand of commit af157f2, SIGNOFF OPEN); a branch that cuts the block runs by a third (blocks-cpu) is not merged (signoff/pending, ci_cpu)
    * - B7
      - The loop bench's tree jump was 2.3 to 2.7 fine steps, under the three that the model's agreement row is about
      - medium
      - Three jump loads on their own gates (75 fF on n5, 20 fF on n4 and n2, nodes of opposite polarity); the bench takes the fewest that give 3.2 fine steps within 65 ps of jump
      - loop bench jump_steps at every corner
-     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md). Even so, after the carry down at ss_hot CLK_FB swings only 0.9 to 1.1 V at the leaf (CLK_OUT's high phase with INV 1 is 44.7 to 45.0 % there), and a closed run that reached TRACK 100 ns sooner lost lock on it (loop bench at ss_hot on commits 08d26d3 and 2d4c225, doc/failures.md): the next tree must pass that phase with margin. Attempt 4 (commit 77d4e6a): a new bench tree of clkinv stages at fanout 4 or less whose own bench (rows tree_swing, tree_high_change, tree_slew) passes 40 to 60 % high phases at full swing with every load on and gives 4.0 / 4.0 / 3.4 fine steps of jump with its three gates (70 / 103 / 50 ps); the loop has not run on it, and its drift bank is shorter than the loop's present plan asks for (doc/datasheet.md, Bench tree)
+     - open at ss_hot after three attempts (145 fF on n5; 75 and 20 fF on n5 and n4; the chosen set): 3.22 / 2.37 / 3.44 fine steps at tt / ss_hot / ff_cold. At ss_hot 93 ps (3.64 steps, commit 2eb2616) and 84 ps (145 fF, commit c14040c) both lost CLK_FB's swing after the carry down and with it lock; the tree at ss_hot keeps n5's 75 fF (61 ps); listed as loop_jump (doc/failures.md). Even so, after the carry down at ss_hot CLK_FB swings only 0.9 to 1.1 V at the leaf (CLK_OUT's high phase with INV 1 is 44.7 to 45.0 % there), and a closed run that reached TRACK 100 ns sooner lost lock on it (loop bench at ss_hot on commits 08d26d3 and 2d4c225, doc/failures.md): the next tree must pass that phase with margin. Attempt 4 (commit 77d4e6a): a new bench tree of clkinv stages at fanout 4 or less whose own bench (rows tree_swing, tree_high_change, tree_slew) passes 40 to 60 % high phases at full swing with every load on and gives 4.0 / 4.0 / 3.4 fine steps of jump with its three gates (70 / 103 / 50 ps); fixed in the CI run by hand of commit af157f2 (schematic): the loop on this tree took jumps of 4.12 / 3.30 / 4.03 fine steps (loop_jump met) with CLK_FB at 102.3 / 103.0 / 102.9 % of vdd or more; at ff_cold its drift bank falls 2.7 fine steps short of the carry up (loop_carry_up in signoff/pending)
 
 The two-step TDC on transistors
 -------------------------------

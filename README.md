@@ -21,8 +21,8 @@ A carry (CT one cell, FT M steps the other way) is made to act on one clock edge
 coarse line's return NANDs, driven by the cell selects, sends an edge on `mark` that reaches the
 fine line with the first clock edge of the new coarse path, and while the controller holds `fhold`
 high the fine line's latches take the new FT only on that edge (doc/datasheet.md, Seamless carry).
-In the loop bench (CI runs of commits 82aff51 and de5f033, schematic) a carry moves a CLK_OUT edge by under 1.5
-fine steps at tt and ff_cold; at ss_hot it still moves one by 4.46 (listed, below).
+In the loop bench (CI run by hand of commit af157f2, schematic) a carry moves a CLK_OUT edge by
+under 1.5 fine steps at tt and ff_cold; at ss_hot it still moves one by 5.28 (listed, below).
 
 REF and FBR come from two copies of one hand-written arm gate with equal loads, so the window
 detector and the fine TDC compare the pins through equal paths, but for a 15 fF trim on REF's

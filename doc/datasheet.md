@@ -598,19 +598,19 @@ run with a short transistor run (architecture, CI budget) is the next step.
 - A carry moves CLK_OUT's edges by about |coarse step - M fine steps| (the seamless carry
   above): 1.28 and 1.30 fine steps at tt and ff_cold, 3.76 at ss_hot in the line bench, where
   every write lands in its window but one falling edge of the carry down at CT 26 moves by 47.7 ps
-  (attempt 3). In the loop bench the largest displacement at a code update is 1.38 / 4.46 / 1.27
-  fine steps at tt / ss_hot / ff_cold, with 8 short CLK_OUT phases at ss_hot (CI run of commit
-  82aff51, schematic). The coarse step is
+  (attempt 3). In the loop bench the largest displacement at a code update is 1.37 / 5.28 / 1.41
+  fine steps at tt / ss_hot / ff_cold, with 5 short CLK_OUT phases at ss_hot (CI run by hand of
+  commit af157f2, schematic). The coarse step is
   187 ps at ss_hot, over the architecture's 170 ps.
-- On the earlier bench tree the jump was 2.37 fine steps at ss_hot, under three: larger jumps
-  lost CLK_FB's swing there after the carry down (loop_jump), and the loop's held lock at ss_hot
-  rested on a degraded CLK_FB: after the carry down, CLK_OUT's high phase with INV 1 is 44.7 to
-  45.0 % and that tree with 62 bank loads and the jump load on passed it only as a 0.9 to 1.1 V
-  swing at the leaf, with single pulses that peak at 0.00 to 0.48 V (loop bench at ss_hot,
-  `signoff sim` on commit 08d26d3, schematic; the same figures as the CI run). The present tree
-  passes 40 to 60 % at full swing with every load on (Bench tree); the loop has not run on it.
-- The present tree's drift bank (227 / 341 / 162 ps) is shorter than the loop bench's present
-  plan asks for (Bench tree): make_plan will stop on it until the loop's start is placed for it.
+- The bench tree passes CLK_OUT's 40 to 60 % high phase at full swing with every load on (Bench
+  tree), and the loop runs on it: CLK_FB's smallest swing is 102.3 / 103.0 / 102.9 % of vdd (CI run
+  by hand of commit af157f2). Its drift bank (227 / 341 / 162 ps) cannot take the ff_cold loop to
+  the carry up: started at 50 of its 64 loads to place the lock, it falls 2.7 fine steps short, so
+  ff_cold's loop takes the carry down only (loop_carry_up).
+- The model's settling after the jump differs from the transistors' by 18.6 / 21.4 / 20.2 %
+  (model_agreement, at most 20 %): at the loop's 20 ps step the transistors rest a fine code under
+  the model after the carry down at ss_hot and ff_cold; at 10 ps the difference is 2.0 / 34.5 /
+  56.4 %, so the step is not all of it (Closed-loop bench).
 - The static phase error depends on CLK_FB's edge: rx passes a slower edge later, 0.12 to 0.18 ps
   a ps of 20-80 % transition. REF's trim centres the detector for the bench tree's clkbuf_4 leaf at
   tt; at ss_hot the pair still differs by 5.3 ps and at ff_cold by -2.3 ps (rxpair).
@@ -618,8 +618,9 @@ run with a short transistor run (architecture, CI budget) is the next step.
   the lines add 2 to 3 % of T to the high phase.
 - The window detector's spread at ss_hot misses pd_offset and pd_window; with CLK_FB from the leaf
   replica pd_window at ss_hot is 0.20 fine steps (CI run of de5f033; window sigma about 13 ps).
-- The loop bench's 20 ps step does not meet the halving rule: the 10 ps run rests a fine code
-  higher (above, loop_time_step).
+- The loop bench's 20 ps step does not meet the halving rule: the open-loop deck reads CLK_FB 19 ps
+  late against a 5 ps step at tt (Maximum time step, loop_time_step).
 - Supply-induced jitter misses at tt and ss_hot, since line_bias is not built.
-- The coarse TDC, the fine TDC's reading, CAL and CARRY are not measured on transistors, so the
-  acquisition from reset is not run, and the reference-loss detector is not built.
+- The two-step TDC's reading of known delays (the tdc bench) is not in CI; the acquisition from
+  reset runs on transistors at tt in CI (12 cycles; acquire bench) and at ss_hot and ff_cold by
+  hand, and the reference-loss detector is not built.

@@ -127,7 +127,8 @@ signoff hands out its runs in the order of the locked file's rows, the closed lo
 run by hand of commit af157f2 (a clean clone with an empty HOME, 8 cores, nothing else on the
 machine) ended SIGNOFF OPEN (every failure listed in signoff/pending) and printed 13257 s of CPU
 and 2607 s of wall time: over the budget of 10,000 s (listed as ci_cpu; on a 2-core machine it
-would need about 110 minutes of CI's 120). Earlier runs printed 11658 s (ced1dbb, with two runs
+would need about 110 minutes of CI's 120). A second run of the same benches (commit c67bcf2, docs
+only changed) gave the same figures with 11505 s of CPU and 2376 s of wall time. Earlier runs printed 11658 s (ced1dbb, with two runs
 lost to the out-of-memory killer, which the memory gate now prevents), 11089 s (3543335) and
 18485 s (de5f033). The tdc bench is not in the configuration (about 730 s of CPU a sample at tt,
 R19).

@@ -521,8 +521,9 @@ def report(plan, t, w, jump, switch_off, end, vddx, folder):
         edges = in_edges[(in_edges > finish - FRAME) & (in_edges < finish)]
         readings.append(lm.phase_error(edges, fb_edges, PERIOD))
         # a static reading: the codes held over its frame and the one before
+        # (fewer than two controller cycles sampled there cannot show a rest, so it counts as moving)
         near = code[(sample > finish - 2.5 * FRAME) & (sample < finish)]
-        if near.size and np.any(near != near[-1]):
+        if near.size < 2 or np.any(near != near[-1]):
             moving.append(f"{finish * 1e9:.0f} ns")
     if moving:
         deck.progress("the codes still moved before the reading at " + ", ".join(moving)

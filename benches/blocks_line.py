@@ -4,17 +4,19 @@ measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from fou
 at a time:
 
 - line: the tracking path as the open-loop deck joins it (okaskew_track with the taps' 4 fF loads,
-  REF's divider and detector, the bench tree with every bank load on) at CT 27, FT 0, INV 0, the
+  REF's divider and detector, the bench tree with every bank load on; the blocks it does not read
+  as their loads, bench_blocks) at CT 27, FT 0, INV 0, the
   latches held as a running clock leaves them: two edges ahead, then a taken rising and falling
   edge; each one's arrival at the 54 taps gives the path at every CT (coarse_delays). Then TDC
   mode, where cell 0 turns as at CT 0: CT 0's rising and falling edge.
 - taps: TDC mode as okaskew_tdc has it (the snapshot on the taps, its arm gate on rx(CLK_IN), the
-  fine TDC and the detector on REF and FBR): one FBR rising edge down the line, then one REF
-  rising edge that clocks the snapshot after the last tap: taps_ps and snapshot_clock_ps.
+  fine TDC and the detector on REF and FBR, the last two as their input stages): one FBR rising
+  edge down the line, then one REF rising edge that clocks the snapshot after the last tap:
+  taps_ps and snapshot_clock_ps.
 - fine: the fine line, inv_mux and out_buf behind two coarse cells that drive cout as the line's
   last return stages do, 800 MHz, FT 0 to 16 three edges each (fine_plan), then INV 1: the fine
   line's delay at each FT and the inverting leg's difference from the true one.
-- tree: the bench tree behind out_buf, 800 MHz, bank and jump loads switched and held three periods;
+- tree: the bench tree behind out_buf, 800 MHz, bank and jump loads switched and held two periods;
   its delay with every load on is the line run's, which drives the tree as the loop does.
 
 path_ps rows: every CT at FT 0, INV 0; FT 1 to 16 at CT 13 (CT 13's path with the fine run's
@@ -35,6 +37,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deck  # noqa: E402
 import edges  # noqa: E402
+import standin  # noqa: E402
 
 FREQ = 800e6
 PERIOD = 1.0 / FREQ
@@ -55,11 +58,19 @@ LINE_STEP = float(os.environ.get("BLOCKS_LINE_STEP", "5e-12"))
 TAPS_STEP = float(os.environ.get("BLOCKS_TAPS_STEP", "5e-12"))
 FINE_STEP = float(os.environ.get("BLOCKS_FINE_STEP", "10e-12"))
 TREE_STEP = float(os.environ.get("BLOCKS_TREE_STEP", "10e-12"))
-# deck.OPTIONS (trap, KLU) but without bypass, whose skipped device loads let the line deck's operating
-# point at ff_cold stop with every kit buffer near vdd/2 (true gmin stepping "completed"). Newton
-# tolerances: abstol and vntol far under the line's milliampere and 1.8 V swings; the defaults (1 pA,
-# 1 uV) cost a quarter more CPU and moved no edge by 1 ps.
-OPTIONS = "method=trap klu bypass=0 abstol=1e-10 vntol=1e-5"
+# Trap and KLU as deck.OPTIONS. Newton tolerances: abstol and vntol far under the line's milliampere
+# and 1.8 V swings; the defaults (1 pA, 1 uV) cost a quarter more CPU and moved no edge by 1 ps.
+# Bypass skips a device's evaluation while its voltages and currents stand within the tolerances,
+# which in these decks, one edge running through a line at a time, is most devices at most steps:
+# the line deck at tt took 0.59 times the load time a Newton iteration. At reltol 1e-3 it read CT
+# 27 1.1 ps early against the run without bypass; at 5e-4 the line deck's taps, CT 0 and the tree
+# moved by 0.3 ps at most, at 0.68 times the CPU.
+OPTIONS = "method=trap klu bypass=1 reltol=5e-4 abstol=1e-10 vntol=1e-5"
+# The line deck's operating point at ff_cold fails with bypass: source stepping fails, and gmin
+# stepping "completes" with the hold latch and the return path near vdd/2 (skipped device loads).
+# That deck runs without bypass, at the default reltol.
+OPTIONS_NO_BYPASS = "method=trap klu bypass=0 abstol=1e-10 vntol=1e-5"
+NO_BYPASS = {("line", "ff_cold")}
 # Operating point by deck and corner: at ff_cold dynamic gmin stepping fails on the line deck and
 # true gmin stepping takes 2,700 iterations (22 s of CPU), where source stepping at once takes 800
 # (and it passes on the fine and tree decks); at tt source stepping fails on the line deck, and at
@@ -73,9 +84,10 @@ ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "
             "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "fine_change": 0.4e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
             "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": 0.25e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
 
-# Memory pool share of each deck (deck.memory), from max resident sizes at tt (/usr/bin/time): taps
-# 3.9 GB, line 2.4 GB, fine 0.5 GB, tree 0.3 GB
-DECK_GB = {"line": 3, "taps": 4, "fine": 1, "tree": 1}
+# Memory pool share of each deck (deck.memory rounds up), from max resident sizes at tt (wait4's
+# ru_maxrss, as /usr/bin/time): taps 2.3 GB (3.7 GB with okaskew_tdc and the detector whole), line
+# 2.0 GB, fine 0.5 GB, tree 0.3 GB
+DECK_GB = {"line": 2.1, "taps": 2.4, "fine": 0.6, "tree": 0.3}
 
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
@@ -102,7 +114,8 @@ class Runs:
     def run(self, name, lines, saved, step, stop):
         """Run a deck to stop at a maximum step; return time and the saved nodes' waveforms."""
         lines = list(lines) + [
-            f".options {OPTIONS}" + (" gminsteps=0" if (name.split("_")[0], self.corner) in SOURCE_STEPPING else ""),
+            f".options {OPTIONS_NO_BYPASS if (name.split('_')[0], self.corner) in NO_BYPASS else OPTIONS}"
+            + (" gminsteps=0" if (name.split("_")[0], self.corner) in SOURCE_STEPPING else ""),
             ".save " + " ".join(f"v({n})" for n in saved),
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
@@ -378,7 +391,13 @@ def line_run(r, ct=LAST):
     lines = r.head("blocks_line: path at CT 27, then CT 0 (TDC mode)")
     lines += supplies()
     lines += pin("clk_in", clock_points(first + zero_edges, vdd))
-    lines += deck.track_instance()
+    track = deck.track_instance()
+    if ct == LAST:
+        # cells 1 to 26 pass throughout (checked below): the bench variant with the marker's
+        # static stages and the detector's input stage (bench_blocks)
+        lines.append(f".include {bench_blocks(r)}")
+        track[0] = track[0].replace(" okaskew_track", " okaskew_track_line")
+    lines += track
     lines += deck.tree_lines(["0"] * 3, [f"{vdd:.3f}"] * deck.N_BANK)
     codes = {f"ct{i}": "hi" if i < ct else "lo" for i in range(deck.N_CT)}
     codes.update({name: "lo" for name in deck.bus("ft", deck.N_FT) + ["inv", "off", "fb_clr", "fhold"]})
@@ -462,35 +481,106 @@ def line_run(r, ct=LAST):
     return result
 
 
-def track_without_output(dir_):
-    """okaskew_track less its fine line, mux and output buffer, as okaskew_track_tdc: the taps run
-    holds cout static but for REF's edges, which need no CLK_OUT. cout and mark keep the fine
-    line's input loads as estimates."""
-    text = (deck.ROOT / "analog/okaskew_track.spice").read_text()
-    match = re.search(r"^\.subckt\s+okaskew_track\b.*?^\.ends\b", text, re.M | re.S | re.I)
+def subckt_lines(source, name):
+    """The lines of subcircuit name in analog/source, continuations joined."""
+    text = (deck.ROOT / "analog" / source).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.M | re.S | re.I)
     if not match:
-        raise deck.BenchError("okaskew_track not found in analog/okaskew_track.spice")
-    body = match.group(0).replace("\n+", " ").splitlines()
-    dropped = ("fine_line", "inv_mux", "out_buf")
-    kept = []
-    gone_nodes = set()
-    for line in body:
+        raise deck.BenchError(f"{name} not found in analog/{source}")
+    return match.group(0).replace("\n+", " ").splitlines()
+
+
+def renamed(lines, name, models, instances=None):
+    """Subcircuit lines under a new name, instances of the models given (or the instances named)
+    turned to their stand-ins."""
+    instances = instances or {}
+    out = [lines[0].replace(lines[0].split()[1], name, 1)]
+    for line in lines[1:]:
         words = line.split("$")[0].split()
-        if words and words[0].lower().startswith("x") and words[-1] in dropped:
-            gone_nodes |= set(words[1:-1])
+        if words and words[0].lower().startswith("x") and (words[-1] in models or words[0] in instances):
+            body, _, comment = line.partition("$")
+            head, _, _ = body.rstrip().rpartition(" ")
+            line = f"{head} {instances.get(words[0]) or models[words[-1]]}" + (f" ${comment}" if comment else "")
+        out.append(line)
+    return out
+
+
+def line_held(lines):
+    """coarse_line's lines less the carry marker's stages 1 to 26, mk1 tied high.
+
+    The marker copies the return path: mk<j> = nand(p<j>, mk<j+1>), driven by the selects alone.
+    With cells 1 to 26 passing throughout a run (p1 to p26 high, which each run checks), stages 26
+    to 1 rest at alternate levels, mk1 high, and their gates are static loads on static selects:
+    179 transistors and 26 MIM capacitors that do not move. Stage 0 (p0 turns with TDC mode) and
+    mark's stage stay."""
+    stage = re.compile(r"\s*(x(mk|md|mc)|cw_(mk|md))(\d+)(_|\s)", re.I)
+    kept, dropped = [], 0
+    for line in lines:
+        match = stage.match(line)
+        if match and int(match.group(4)) >= 1:
+            dropped += not line.lstrip().lower().startswith("cw_")
             continue
+        if not line.lstrip().startswith((".", "*")):
+            body, _, comment = line.partition("$")
+            line = re.sub(r"(?<=\s)mk1(?=\s|$)", "vdd", body) + (f"${comment}" if comment else "")
         kept.append(line)
-    # wires that only the dropped blocks joined (fout, mux_y) would float
-    inside_nodes = {"fout", "mux_y"}
-    kept = [line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_")
-                                          and line.split()[1] in inside_nodes)]
-    if not {"cout", "mark"} <= gone_nodes:
+    left = " ".join(x.split("$")[0] for x in kept[1:] if not x.lstrip().startswith("*"))
+    if dropped != 205 or re.search(r"\b(mk[1-9]\d*|md[1-9]\d*)(_m)?\b", left):
+        raise deck.BenchError(f"coarse_line's carry marker is no longer the 205 elements of stages 1 to 26 "
+                              f"that line_held drops ({dropped} found)")
+    return kept
+
+
+def bench_blocks(r):
+    """Bench variants of okaskew_track and okaskew_tdc, in one file of the run folder. Each block
+    whose outputs a run does not read keeps the load it puts on the timed nets:
+    - okaskew_track_line (line run): the carry marker's static stages go (line_held, 179
+      transistors); window_pd (268 transistors, on REF and FBR) and fb_seen's kit flop (28, on
+      FBR) keep their input stages, the gates behind them as capacitors (benches/standin.py): 12
+      and 2 transistors.
+    - okaskew_track_tdc (taps run): as okaskew_track_line, less the fine line, mux and output
+      buffer (TDC mode holds cout static but for REF's edges, which need no CLK_OUT); cout and
+      mark keep the fine line's input loads as estimates.
+    - okaskew_tdc_taps (taps run): the snapshot whole (its flops load the taps, and its clock is
+      read); the fine TDC (1442 transistors on REF and FBR, held disarmed) keeps its input stage:
+      44 transistors.
+    The taps run's two blocks hold 3000 transistors where okaskew_track and okaskew_tdc hold 5277."""
+    lib = standin.project_library(deck.ROOT, deck.KIT_CELLS)
+    text = ["* bench variants of the blocks_line runs (benches/blocks_line.py, bench_blocks)"]
+    for name, inputs in (("window_pd", ("ref", "fb")), ("fine_tdc", ("start", "stop")),
+                         ("sky130_fd_sc_hd__dfrtp_1", ("CLK",))):
+        stage, _ = standin.input_stage(lib, name, inputs, f"{name}_inputs",
+                                       reason="its outputs are not read in these runs")
+        text.append(stage)
+    text += ["* coarse_line, the carry marker's static stages left out"]
+    text += renamed(line_held(subckt_lines("coarse_line.spice", "coarse_line")), "coarse_line_held", {}) + [""]
+    track = subckt_lines("okaskew_track.spice", "okaskew_track")
+    models = {"coarse_line": "coarse_line_held", "window_pd": "window_pd_inputs"}
+    loads = {"xfbseen": "sky130_fd_sc_hd__dfrtp_1_inputs"}
+    text += ["* okaskew_track with the held marker and the input stages of the detector and fb_seen's flop"]
+    text += renamed(track, "okaskew_track_line", models, loads) + [""]
+    dropped = ("fine_line", "inv_mux", "out_buf")
+    kept, gone = [], set()
+    for x in track:
+        words = x.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1] in dropped:
+            gone |= set(words[1:-1])
+            continue
+        # wires that only the dropped blocks joined (fout, mux_y) would float
+        if words and words[0].lower().startswith("cw_") and words[1] in ("fout", "mux_y"):
+            continue
+        kept.append(x)
+    if not {"cout", "mark"} <= gone:
         raise deck.BenchError("okaskew_track's fine line no longer joins cout and mark")
-    kept[0] = kept[0].replace("okaskew_track", "okaskew_track_tdc", 1)
     kept.insert(-1, "Cfine_in cout vss 3f $ fine line's two input inverters, estimate")
     kept.insert(-1, "Cfine_mark mark vss 4f $ fine line's carry enable input, estimate")
-    path = Path(dir_) / "okaskew_track_tdc.spice"
-    path.write_text("* okaskew_track without fine line, mux and output buffer (taps run)\n" + "\n".join(kept) + "\n")
+    text += ["* okaskew_track_line without fine line, mux and output buffer"]
+    text += renamed(kept, "okaskew_track_tdc", models, loads) + [""]
+    text += ["* okaskew_tdc with the fine TDC's input stage"]
+    text += renamed(subckt_lines("okaskew_tdc.spice", "okaskew_tdc"), "okaskew_tdc_taps",
+                    {"fine_tdc": "fine_tdc_inputs"})
+    path = r.dir / "bench_blocks.spice"
+    path.write_text("\n".join(text) + "\n")
     return path
 
 
@@ -512,9 +602,9 @@ def taps_run(r, repeat=False):
     # CLK_FB to FBR and CLK_IN to the snapshot clock are about equal (0.28 and 0.33 ns at tt)
     t_ref = fb_edges[-1] + est["tdc_span"] + 0.02e-9
     stop = t_ref + est["snap"]
-    track = track_without_output(r.dir)
+    blocks = bench_blocks(r)
     lines = r.head("blocks_line: taps in TDC mode, snapshot clock")
-    lines.append(f".include {track}")
+    lines.append(f".include {blocks}")
     lines += supplies()
     lines += pin("clk_in", clock_points([t_ref], vdd))
     lines += pin("clk_fb", clock_points(fb_edges, vdd))
@@ -523,7 +613,7 @@ def taps_run(r, repeat=False):
              + taps + deck.bus("ct", deck.N_CT) + ["0"] * deck.N_FT + ["0", "0", "tdc", "fb_clr", "0", "vdd_ip", "0"])
     lines.append("xtrack " + " ".join(ports) + " okaskew_track_tdc")
     lines.append("xtdc ref ref_in fbr arm_c arm_f " + " ".join(taps) + " " + " ".join(deck.bus("q", deck.N_Q))
-                 + " " + " ".join(deck.bus("fdc", deck.N_FDC)) + " vdd_ip 0 okaskew_tdc")
+                 + " " + " ".join(deck.bus("fdc", deck.N_FDC)) + " vdd_ip 0 okaskew_tdc_taps")
     codes = {f"ct{i}": "lo" for i in range(deck.N_CT)}
     codes.update({"fb_clr": "lo", "arm_c": "hi", "arm_f": "lo", "tdc": "hi"})
     lines += held(codes)
@@ -706,7 +796,10 @@ def fine_run(r):
 
 
 BANK_COUNTS = list(range(0, deck.N_BANK + 1, 8))
-TREE_HOLD = 3                  # periods a load set is held: switched in the first, the last two must agree
+# Periods a load set is held: the first rising edge sees the switch, the second is taken. Held three
+# periods (commit 2ed8f1b), the second and third edges of every level agreed within 0.04 ps at tt,
+# ss_hot and ff_cold (the first read up to 6.6 ps apart at ff_cold).
+TREE_HOLD = 2
 
 
 def tree_levels():
@@ -760,7 +853,7 @@ def tree_run(r):
         index = np.nonzero((root > start) & (root < start + TREE_HOLD * PERIOD))[0]
         if index.size != TREE_HOLD or index[-1] >= delay_all.size:
             raise deck.BenchError(f"tree run: level {i} has {index.size} CLK_OUT edges with their CLK_FB edges")
-        delays.append(settled(list(delay_all[index[1:]]), 0.3e-12, f"tree run, level {i}"))
+        delays.append(float(delay_all[index[-1]]))
     count = len(BANK_COUNTS)
     bank_delay = delays[:count]
     if any(b <= a for a, b in zip(bank_delay, bank_delay[1:])):
@@ -771,7 +864,8 @@ def tree_run(r):
 
 def measure_line(e):
     """The blocks dict's line part at e's corner: path_ps, tree_ps, taps_ps, snapshot_clock_ps.
-    One run at a time: the taps deck alone holds about 3.9 GB, and CI runs benches side by side."""
+    One run at a time, each holding its share of the memory pool (DECK_GB): CI runs benches side
+    by side."""
     r = Runs(e)
     results = {name: function(r) for name, function in
                (("line", line_run), ("taps", taps_run), ("fine", fine_run), ("tree", tree_run))}

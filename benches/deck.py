@@ -16,9 +16,10 @@ PARENTS = ["analog/coarse_line.spice", "analog/snapshot.spice", "analog/okaskew_
 
 
 # Memory gate. An ngspice run on the kit's continuous models holds a copy of every bin's model
-# card for each transistor: the taps deck of the block runs holds 3.9 GB, the closed loop 2.7 GB,
-# the line deck 2.4 GB (max resident sizes at tt, /usr/bin/time). signoff runs the benches side by
-# side, and in the CI run by hand of commit ced1dbb the kernel killed three such runs for memory.
+# card for each transistor (about 0.75 MB): the closed loop holds 2.7 GB, the block runs' taps
+# deck 2.3 GB and their line deck 2.0 GB (max resident sizes at tt, /usr/bin/time). signoff runs
+# the benches side by side, and in the CI run by hand of commit ced1dbb the kernel killed three
+# such runs for memory.
 # Each run takes its estimate in gigabyte tokens from one pool a machine (lock files under TMPDIR,
 # released when the run ends or its bench dies) and waits while the pool is short. The pool is
 # the machine's memory less MEMORY_RESERVE_GB for Python, Icarus and the system.

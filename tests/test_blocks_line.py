@@ -156,3 +156,35 @@ def test_tree_levels():
     levels = bl.tree_levels()
     assert levels[0] == (0, 0) and levels[len(bl.BANK_COUNTS) - 1] == (0, deck.N_BANK)
     assert levels[-3:] == [(1, deck.N_BANK), (2, deck.N_BANK), (3, deck.N_BANK)]
+
+
+def test_line_held_drops_the_static_marker_stages():
+    lines = bl.subckt_lines("coarse_line.spice", "coarse_line")
+    held = bl.line_held(lines)
+    text = "\n".join(held)
+    assert "xmk26_na" not in text and "xmk1_na" not in text and "xmc1 " not in text
+    # stage 0 stays, its mk1 input tied high; mark's stage stays
+    stage0 = [x for x in held if x.startswith("xmk0_na")][0]
+    assert stage0.split()[2] == "vdd"
+    assert any(x.startswith("xmo_na") for x in held)
+    assert len(lines) - len(held) == 205 + 26        # the devices and their wires Cw_mk1..Cw_mk26
+
+
+def test_bench_blocks(tmp_path):
+    class R:
+        dir = tmp_path
+    path = bl.bench_blocks(R())
+    import standin
+    lib = standin.library(path.read_text(), *[p.read_text() for p in sorted((deck.ROOT / "analog").glob("*.spice"))],
+                          deck.KIT_CELLS.read_text())
+    full = standin.transistors(lib, "okaskew_track") + standin.transistors(lib, "okaskew_tdc")
+    taps = standin.transistors(lib, "okaskew_track_tdc") + standin.transistors(lib, "okaskew_tdc_taps")
+    line = standin.transistors(lib, "okaskew_track_line")
+    marker = 179                # stages 1 to 26: four NAND and three dummy transistors each, stage 1 no dummy
+    stages = 268 - 12 + 28 - 2  # window_pd and fb_seen's flop less their input stages
+    assert full - taps == 310 + 104 + 4 + marker + stages + 1442 - 44
+    assert standin.transistors(lib, "okaskew_track") - line == marker + stages
+    # the variants keep their parents' ports
+    for variant, parent in (("okaskew_track_line", "okaskew_track"), ("okaskew_track_tdc", "okaskew_track"),
+                            ("okaskew_tdc_taps", "okaskew_tdc"), ("coarse_line_held", "coarse_line")):
+        assert lib[variant][0] == lib[parent][0]

@@ -16,8 +16,8 @@ holds the schema). Times in ps at 50 % of vdd, 800 MHz.
    CLK_IN at the pins, rising edges), averaged over the probe cycles, and the leaf's lead.
 2. Vernier deck: the same front end with fine_tdc on REF (stop) and FBR (start), armed through
    a kit buffer, CLK_FB's source placed with the leaf's lead and pair skew of the detector deck.
-   One lead a cycle: three wide leads (about -10, -5 and +10 LSB) for the slope and two 2.5 ps
-   apart about the count's step to 16. Each bit is read half a period after its own flop's
+   One lead a cycle: two wide leads (about +5 and +10 LSB) for the slope and two 2.5 ps apart
+   about the count's step to 16. Each bit is read half a period after its own flop's
    clock; the count is the number of ones. lsb_ps is the inverse of
    the least-squares slope of the count against the lead (unsaturated counts); zero_ps is the
    midpoint between the leads that read 15 and 16.
@@ -105,12 +105,13 @@ VERNIER_TAIL_PERIODS = {"tt": 1.9, "ss_hot": 2.3, "ff_cold": 1.7}
 VERNIER_TAIL_DEFAULT = 2.4
 VERNIER_RELTOL = 1e-3
 # wide leads, in LSBs from the prior zero: the slope; close leads, in ps from it: the 15 -> 16 step.
-# Five leads, five periods of the deck. The seven of the first plan (wide leads also at +5.3 LSB, a
-# close one also at +2.5 ps) gave the same counts at tt, ss_hot and ff_cold (5, 11, 15, 16, 16, 21,
-# 26), an lsb 0.2 % under these five's and the same bracket of the step: the step lies 1.25 ps
-# under the prior zero, midway between the two close leads, and a step outside them gets a
-# further deck.
-VERNIER_WIDE_LSB = (-10.4, -5.2, 10.5)
+# Four leads, four periods of the deck. The seven of the first plan (wide leads also at -10.4 and
+# -5.2 LSB, a close one also at +2.5 ps) gave the same counts at tt, ss_hot and ff_cold (5, 11,
+# 15, 16, 16, 21, 26); these four give an lsb within 0.25 % of the seven's (arm A's thresholds
+# alone set the slope: the arms are mirrors) and the same bracket of the step, which lies 1.25 ps
+# under the prior zero, midway between the two close leads; a step outside them gets a further
+# deck.
+VERNIER_WIDE_LSB = (5.3, 10.5)
 VERNIER_CLOSE_PS = (-2.5, 0.0)
 VERNIER_EXTRA_RUNS = 2
 VERNIER_BRACKET_PS = 3.0            # widest bracket of the 15 -> 16 step taken: zero to +-1.5 ps

@@ -1,14 +1,16 @@
 """Line, taps and tree of okaskew at a corner, for the model's fit (the blocks dict's line part).
 
-measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from four short runs, one
+measure_line(e) returns path_ps, tree_ps, taps_ps and snapshot_clock_ps from five short runs, one
 at a time:
 
 - line: the tracking path as the open-loop deck joins it (okaskew_track with the taps' 4 fF loads,
-  REF's divider and detector, the bench tree with every bank load on; the blocks it does not read
-  as their loads, bench_blocks) at CT 27, FT 0, INV 0, the
-  latches held as a running clock leaves them: two edges ahead, then a taken rising and falling
-  edge; each one's arrival at the 54 taps gives the path at every CT (coarse_delays). Then TDC
-  mode, where cell 0 turns as at CT 0: CT 0's rising and falling edge.
+  REF's divider and detector; CLK_OUT on the bench tree's root stage; the blocks it does not read
+  as their loads, bench_blocks) at CT 27, FT 0, INV 0, the latches held as a running clock leaves
+  them: two edges ahead, then a taken rising and falling edge; each one's arrival at the 54 taps
+  gives the path at every CT (coarse_delays). Then TDC mode, where cell 0 turns as at CT 0: CT 0's
+  rising and falling edge.
+- treein: out_buf and the whole bench tree, every bank load on, behind the line run's mux_y
+  replayed: the tree's delay as the line drives it.
 - taps: TDC mode as okaskew_tdc has it (the snapshot on the taps, its arm gate on rx(CLK_IN), the
   fine TDC and the detector on REF and FBR, the last two as their input stages): one FBR rising
   edge down the line, then one REF rising edge that clocks the snapshot after the last tap:
@@ -17,7 +19,7 @@ at a time:
   last return stages do, 800 MHz, FT 0 to 16 three edges each (fine_plan), then INV 1: the fine
   line's delay at each FT and the inverting leg's difference from the true one.
 - tree: the bench tree behind out_buf, 800 MHz, bank and jump loads switched and held two periods;
-  its delay with every load on is the line run's, which drives the tree as the loop does.
+  its delay with every load on is the treein run's.
 
 path_ps rows: every CT at FT 0, INV 0; FT 1 to 16 at CT 13 (CT 13's path with the fine run's
 delay over FT 0); INV 1 at CT 0 and 13 (the line's edge of the other direction and the inverting
@@ -75,19 +77,20 @@ NO_BYPASS = {("line", "ff_cold")}
 # true gmin stepping takes 2,700 iterations (22 s of CPU), where source stepping at once takes 800
 # (and it passes on the fine and tree decks); at tt source stepping fails on the line deck, and at
 # ff_cold on the taps deck, where dynamic gmin stepping passes.
-SOURCE_STEPPING = {("line", "ff_cold"), ("fine", "ff_cold"), ("tree", "ff_cold")}
+SOURCE_STEPPING = {("line", "ff_cold"), ("fine", "ff_cold"), ("tree", "ff_cold"), ("treein", "ff_cold")}
 
 # Upper estimates by corner (s): CLK_IN to cout at CT 27 (the falling edge must have left the
-# coarse line before TDC mode holds its return out), CLK_IN to CLK_OUT at CT 0, and FBR to the
-# last tap in TDC mode. They set when each run switches and ends; a low one fails the run.
-ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "fine_change": 0.3e-9, "inv_periods": 5, "tdc_span": 3.30e-9, "snap": 0.42e-9},
-            "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "fine_change": 0.4e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
-            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "fine_change": 0.25e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
+# coarse line before TDC mode holds its return out), CLK_IN to CLK_OUT at CT 0, CLK_OUT to CLK_FB
+# with every bank load on, and FBR to the last tap in TDC mode. They set when each run switches
+# and ends; a low one fails the run.
+ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "tree": 1.05e-9, "fine_change": 0.3e-9, "inv_periods": 5, "tdc_span": 3.30e-9, "snap": 0.42e-9},
+            "ss_hot": {"cout27": 5.45e-9, "tdc_settle": 0.45e-9, "path0": 1.5e-9, "tree": 1.5e-9, "fine_change": 0.4e-9, "inv_periods": 7, "tdc_span": 4.35e-9, "snap": 0.62e-9},
+            "ff_cold": {"cout27": 3.2e-9, "tdc_settle": 0.3e-9, "path0": 0.95e-9, "tree": 0.82e-9, "fine_change": 0.25e-9, "inv_periods": 4, "tdc_span": 2.6e-9, "snap": 0.36e-9}}
 
 # Memory pool share of each deck (deck.memory rounds up), from max resident sizes at tt (wait4's
 # ru_maxrss, as /usr/bin/time): taps 2.3 GB (3.7 GB with okaskew_tdc and the detector whole), line
 # 2.0 GB, fine 0.5 GB, tree 0.3 GB
-DECK_GB = {"line": 2.1, "taps": 2.4, "fine": 0.6, "tree": 0.3}
+DECK_GB = {"line": 2.1, "treein": 0.3, "taps": 2.4, "fine": 0.6, "tree": 0.3}
 
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
@@ -378,7 +381,9 @@ def line_run(r, ct=LAST):
     is within 1.1 ps and the falling one within 1.6 ps up to CT 14 and 5.8 ps at CT 27 (a rising
     edge behind them moved each by about 1 ps, either way). Then TDC mode, where cell 0 turns as
     at CT 0, and a rising, a falling and a rising edge, the last two taken (CT 0: within 1.1 ps).
-    Another ct (for the check of the composition) gives its own delay, not the taps'."""
+    CLK_OUT carries the bench tree's root stage (bench_blocks); tree_in_run runs the whole tree on
+    this run's mux_y. Another ct (for the check of the composition) gives its own delay, not the
+    taps'."""
     vdd, est = r.vdd, r.estimate
     first = [0.05e-9 + k * PERIOD / 2 for k in range(4)]
     # tdc's buffer drives every cell and the hold latch: holdb falls about 0.25 ns after the buffer's
@@ -387,18 +392,17 @@ def line_run(r, ct=LAST):
     t_tdc = first[3] + est["cout27"] - 0.15e-9
     t_zero = t_tdc + est["tdc_settle"]
     zero_edges = [t_zero + k * PERIOD / 2 for k in range(3)]
-    stop = zero_edges[-1] + est["path0"] + 0.1e-9
-    lines = r.head("blocks_line: path at CT 27, then CT 0 (TDC mode)")
+    stop = zero_edges[-1] + est["path0"]
+    lines = r.head(f"blocks_line: path at CT {ct}, then CT 0 (TDC mode)")
+    lines.append(f".include {bench_blocks(r)}")
     lines += supplies()
     lines += pin("clk_in", clock_points(first + zero_edges, vdd))
     track = deck.track_instance()
     if ct == LAST:
-        # cells 1 to 26 pass throughout (checked below): the bench variant with the marker's
-        # static stages and the detector's input stage (bench_blocks)
-        lines.append(f".include {bench_blocks(r)}")
+        # cells 1 to 26 pass throughout (checked below): the marker's static stages go (bench_blocks)
         track[0] = track[0].replace(" okaskew_track", " okaskew_track_line")
     lines += track
-    lines += deck.tree_lines(["0"] * 3, [f"{vdd:.3f}"] * deck.N_BANK)
+    lines += root_load(vdd)
     codes = {f"ct{i}": "hi" if i < ct else "lo" for i in range(deck.N_CT)}
     codes.update({name: "lo" for name in deck.bus("ft", deck.N_FT) + ["inv", "off", "fb_clr", "fhold"]})
     lines += held(codes)
@@ -406,7 +410,7 @@ def line_run(r, ct=LAST):
               "xb_tdc tdc_src 0 0 vdd_aux vdd_aux tdc sky130_fd_sc_hd__buf_2"]
     lines += line_ic("xtrack", vdd, ct)
     nodes = {"in": "clk_in", "ref": "ref", "cout": "xtrack.cout", "fout": "xtrack.fout",
-             "mux_y": "xtrack.mux_y", "out": "clk_out", "fbr": "fbr", "fb": "clk_fb"}
+             "mux_y": "xtrack.mux_y", "out": "clk_out"}
     selects = ([f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
                + ["xtrack.xmux.en_a", "xtrack.xmux.en_b", "xtrack.xline.holdb"])
     taps = deck.bus("tap", deck.N_Q)
@@ -444,28 +448,17 @@ def line_run(r, ct=LAST):
     if np.any(w["xtrack.xline.p0"][t > ref_zero - 0.02e-9] > level):
         raise deck.BenchError(f"line run: cell 0 still passed at REF's CT 0 edges: raise ESTIMATE['{r.corner}']['tdc_settle']")
     out = {edge: times["out"][edge] for edge in ("rise", "fall")}
-    result = {"direct": {edge: out[edge] - start[edge] for edge in ("rise", "fall")}}
-    # the bench tree as this deck drives it: CLK_OUT's taken rising edge to its own CLK_FB edge,
-    # paired by order, since the tree's delay passes a period at ss_hot
-    out_rises = [c[0] for c in found["out"] if c[1] == 1 and c[0] > 0]
-    fb_rises = [c[0] for c in found["fb"] if c[1] == 1 and c[0] > out_rises[0]]
-    taken = out_rises.index(out["rise"])
-    if len(fb_rises) <= taken:
-        raise deck.BenchError("line run: CLK_OUT's taken rising edge did not return as CLK_FB")
-    result["tree_in_deck"] = fb_rises[taken] - out["rise"]
-    if not 0.2e-9 < result["tree_in_deck"] < 3e-9:
-        raise deck.BenchError(f"line run: the tree's delay reads {result['tree_in_deck'] * 1e12:.0f} ps")
+    result = {"direct": {edge: out[edge] - start[edge] for edge in ("rise", "fall")},
+              "mux_y": (t, w["xtrack.mux_y"]), "out_rise": out["rise"]}
     if ct == LAST:
         for i in range(1, LAST):
             if np.any(w[f"xtrack.xline.p{i}"] < level):
                 raise deck.BenchError(f"line run: cell {i} closed")
-        # CLK_OUT's edges return through the bench tree as FBR's, which TDC mode lets into the line
-        fbr_edges = [c[0] for c in found["fbr"] if c[0] > t_tdc]
-        quiet = fbr_edges[0] if fbr_edges else stop
+        # CLK_FB rests low (the tree's root stage alone): the taps pass CLK_IN's four CT 27 edges
         arrivals = {"rise": [], "fall": []}
         directions = []
         for k, tap in enumerate(taps):
-            four = crossings_between(transitions(t, w[tap], level), 0, quiet, 4, f"tap {k}")
+            four = crossings_between(transitions(t, w[tap], level), 0, stop, 4, f"tap {k}")
             arrivals["rise"].append(four[2][0])
             arrivals["fall"].append(four[3][0])
             directions.append(four[2][1])
@@ -479,6 +472,79 @@ def line_run(r, ct=LAST):
     result["zero"] = {edge: zero["out"][edge] - zero_start[edge] for edge in ("rise", "fall")}
     result["segments"] = segments
     return result
+
+
+def root_load(vdd, leaf="clk_fb"):
+    """CLK_OUT's load: the bench tree's root stage, every bank load on (bench_blocks). The leaf has
+    no driver in the root stage: it rests low."""
+    lines = deck.tree_lines(["0"] * 3, [f"{vdd:.3f}"] * deck.N_BANK)
+    lines[0] = lines[0].replace(" clk_fb ", f" {leaf} ", 1).replace(" bench_tree", " bench_tree_root")
+    return lines + [f"vleaf {leaf} 0 0"]
+
+
+# The replayed mux_y keeps a point where a straight line from the last one kept would miss the
+# waveform by more than this. Every point of a PWL is a breakpoint: with all the line run's points
+# (5 ps apart) the replay at tt took 2306 steps for 2.5 ns against 1205, and read the tree 0.35 ps
+# faster.
+REPLAY_TOLERANCE = 0.2e-3
+
+
+def thinned(times, values, tolerance):
+    """The points of a polyline that keep every dropped point within tolerance of the straight
+    line between its kept neighbours (first and last kept)."""
+    kept = [0]
+    for k in range(1, len(times) - 1):
+        a = kept[-1]
+        span = slice(a + 1, k + 2)
+        line = values[a] + (values[k + 1] - values[a]) * (times[span] - times[a]) / (times[k + 1] - times[a])
+        if np.max(np.abs(values[span] - line)) > tolerance:
+            kept.append(k)
+    kept.append(len(times) - 1)
+    return times[kept], values[kept]
+
+
+def tree_in_run(r, line):
+    """The bench tree as the line run drives it: out_buf and the whole tree behind the line run's
+    own mux_y, replayed from before its first edge (the tree rests at its operating point until
+    then, as in the line run), at the line run's step. The taken rising edge's CLK_OUT to its own
+    CLK_FB edge, paired by order (the tree's delay passes a period at ss_hot), the leaf loaded by
+    CLK_FB's receiver as in the loop."""
+    vdd, est = r.vdd, r.estimate
+    t, v = line["mux_y"]
+    moves = [c[0] for c in transitions(t, v, vdd / 2)]
+    if len(moves) < 4:
+        raise deck.BenchError(f"tree_in run: the line run's mux_y has {len(moves)} edges, not CT 27's four")
+    t0 = 0.05e-9
+    begin = moves[0] - 0.1e-9
+    taken = t0 + line["out_rise"] - begin        # the line run's taken CLK_OUT edge, replay time
+    stop = taken + est["tree"]
+    keep = (t >= begin) & (t <= begin + stop)
+    times, values = thinned(np.concatenate(([0.0], t0 + t[keep] - begin)),
+                            np.concatenate(([np.interp(begin, t, v)], v[keep])), REPLAY_TOLERANCE)
+    pairs = [f"{a:.9e} {b:.6f}" for a, b in zip(times, values)]
+    points = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+    lines = r.head("blocks_line: the bench tree behind the line run's mux_y")
+    lines.append(f".include {bench_blocks(r)}")
+    lines += supplies()
+    lines += [f"vmux mux_y 0 pwl({points})", "xout mux_y clk_out vdd_ip 0 out_buf"]
+    lines += deck.tree_lines(["0"] * 3, [f"{vdd:.3f}"] * deck.N_BANK)
+    # the leaf drives CLK_FB's receiver (about 15 fF): without it the tree read 26 ps faster (tt).
+    # okaskew_track as its receiver on CLK_FB, the other pins grounded
+    ports = deck.track_instance()[0].split()[1:-1]
+    lines.append("xfb_rx " + " ".join(n if n in ("clk_fb", "vdd_ip") else "0" for n in ports) + " okaskew_track_fbin")
+    tr, wr = r.run("treein", lines, ["clk_out", "clk_fb"], LINE_STEP, stop)
+    out_rises = edges.crossings(tr, wr["clk_out"], vdd / 2, True)
+    fb_rises = edges.crossings(tr, wr["clk_fb"], vdd / 2, True)
+    if out_rises.size < 2 or fb_rises.size < 2:
+        raise deck.BenchError(f"tree_in run: {out_rises.size} CLK_OUT and {fb_rises.size} CLK_FB rising edges "
+                              f"by {stop * 1e9:.3f} ns: raise ESTIMATE['{r.corner}']['tree']")
+    # the replay's CLK_OUT behind the whole tree against the line run's behind its root stage
+    if abs(out_rises[1] - taken) > 0.5e-12:
+        raise deck.BenchError(f"tree_in run: CLK_OUT rises {(out_rises[1] - taken) * 1e12:.2f} ps from the line run's")
+    delay = fb_rises[1] - out_rises[1]
+    if not 0.2e-9 < delay < 3e-9:
+        raise deck.BenchError(f"tree_in run: the tree's delay reads {delay * 1e12:.0f} ps")
+    return {"tree_in_deck": float(delay), "out_shift": float(out_rises[1] - taken)}
 
 
 def subckt_lines(source, name):
@@ -532,8 +598,8 @@ def line_held(lines):
 
 
 def bench_blocks(r):
-    """Bench variants of okaskew_track and okaskew_tdc, in one file of the run folder. Each block
-    whose outputs a run does not read keeps the load it puts on the timed nets:
+    """Bench variants of okaskew_track, okaskew_tdc and the bench tree, in one file of the run
+    folder. Each block whose outputs a run does not read keeps the load it puts on the timed nets:
     - okaskew_track_line (line run): the carry marker's static stages go (line_held, 179
       transistors); window_pd (268 transistors, on REF and FBR) and fb_seen's kit flop (28, on
       FBR) keep their input stages, the gates behind them as capacitors (benches/standin.py): 12
@@ -544,13 +610,20 @@ def bench_blocks(r):
     - okaskew_tdc_taps (taps run): the snapshot whole (its flops load the taps, and its clock is
       read); the fine TDC (1442 transistors on REF and FBR, held disarmed) keeps its input stage:
       44 transistors.
-    The taps run's two blocks hold 3000 transistors where okaskew_track and okaskew_tdc hold 5277."""
-    lib = standin.project_library(deck.ROOT, deck.KIT_CELLS)
+    - bench_tree_root (line run): the bench tree (400 transistors) as its root stage on CLK_OUT, 5
+      transistors; tree_in_run runs the whole tree on the line run's mux_y, its leaf loaded by
+      okaskew_track's input stage on CLK_FB (okaskew_track_fbin: the receiver, 8 transistors).
+    The taps run holds 3000 transistors where okaskew_track and okaskew_tdc hold 5277, the line run
+    2267 where okaskew_track and the bench tree hold 3123."""
+    lib = standin.project_library(deck.ROOT, deck.KIT_CELLS, deck.ROOT / "benches/tree.spice")
     text = ["* bench variants of the blocks_line runs (benches/blocks_line.py, bench_blocks)"]
-    for name, inputs in (("window_pd", ("ref", "fb")), ("fine_tdc", ("start", "stop")),
-                         ("sky130_fd_sc_hd__dfrtp_1", ("CLK",))):
-        stage, _ = standin.input_stage(lib, name, inputs, f"{name}_inputs",
-                                       reason="its outputs are not read in these runs")
+    for name, inputs, new_name in (("window_pd", ("ref", "fb"), "window_pd_inputs"),
+                                   ("fine_tdc", ("start", "stop"), "fine_tdc_inputs"),
+                                   ("sky130_fd_sc_hd__dfrtp_1", ("CLK",), "sky130_fd_sc_hd__dfrtp_1_inputs"),
+                                   ("bench_tree", ("root",), "bench_tree_root"),
+                                   ("sky130_fd_sc_hd__clkbuf_16", ("A",), "sky130_fd_sc_hd__clkbuf_16_inputs"),
+                                   ("okaskew_track", ("clk_fb",), "okaskew_track_fbin")):
+        stage, _ = standin.input_stage(lib, name, inputs, new_name, reason="its outputs are not read in these runs")
         text.append(stage)
     text += ["* coarse_line, the carry marker's static stages left out"]
     text += renamed(line_held(subckt_lines("coarse_line.spice", "coarse_line")), "coarse_line_held", {}) + [""]
@@ -709,6 +782,7 @@ def fine_run(r):
     # about 0.17 ns
     change = [0.0] + [when + r.estimate["fine_change"] for when in source[1:]]
     lines = r.head("blocks_line: fine line and mux legs")
+    lines.append(f".include {bench_blocks(r)}")
     lines += supplies()
     lines += [f"vclk clk_src 0 {pwl(clock_points(source, vdd))}", "rclk clk_src clk_in 50",
               "xdrv clk_in 0 0 vdd_aux vdd_aux fin1 sky130_fd_sc_hd__buf_2",
@@ -723,9 +797,8 @@ def fine_run(r):
               "xmux fout inv off mux_y vdd_ip 0 inv_mux",
               "xout mux_y clk_out vdd_ip 0 out_buf",
               "Cw_cout cout 0 1f", "Cw_mark mark 0 1f", "Cw_fout fout 0 1f", "Cw_mux_y mux_y 0 1f",
-              "* CLK_OUT: the bench tree's root buffer and about its first node's load",
-              "xroot clk_out 0 0 vdd_tree vdd_tree root_y sky130_fd_sc_hd__clkbuf_16",
-              "Croot_y root_y 0 60f"]
+              "* CLK_OUT: an earlier bench tree's root buffer, clkbuf_16, as its input stage (8 of 40 transistors)",
+              "xroot clk_out 0 0 vdd_tree vdd_tree root_y sky130_fd_sc_hd__clkbuf_16_inputs"]
     lines += held({"ct_lo": "lo", "tdc_lo": "lo", "fin0": "lo", "ct_hi": "hi", "fhold": "lo", "mark": "lo", "off": "lo"})
     for name, values in [(f"ft{i}", [int(i < ft) for ft, _, _ in plan]) for i in range(deck.N_FT)] + \
                         [("inv", [inv for _, inv, _ in plan])]:
@@ -867,18 +940,21 @@ def measure_line(e):
     One run at a time, each holding its share of the memory pool (DECK_GB): CI runs benches side
     by side."""
     r = Runs(e)
-    results = {name: function(r) for name, function in
-               (("line", line_run), ("taps", taps_run), ("fine", fine_run), ("tree", tree_run))}
-    line, taps, fine, tree = (results[n] for n in ("line", "taps", "fine", "tree"))
+    line = line_run(r)
+    tree_in = tree_in_run(r, line)
+    taps = taps_run(r)
+    fine = fine_run(r)
+    tree = tree_run(r)
     path = path_entries(line["coarse"], line["zero"], fine["fine"], fine["legs"])
-    # The tree alone (out_buf behind a kit buffer, a 50 % clock) read 26 ps faster at tt than the
-    # same tree behind the tracking path (open-loop deck at 10 and 20 ps steps, CT 5, every bank
-    # load on), so the tree run gives the bank's and the jump's steps and the line run, which
-    # drives the tree as the loop does, its delay with every load on.
-    shift = line["tree_in_deck"] - tree["delay"][-1]
+    # The tree alone (out_buf behind a kit buffer, a 50 % clock, its leaf unloaded) reads 24 ps
+    # faster at tt than behind the line run's mux_y with CLK_FB's receiver on its leaf, as in the
+    # loop: the tree run gives the bank's and the jump's steps, tree_in_run the delay with every
+    # load on.
+    shift = tree_in["tree_in_deck"] - tree["delay"][-1]
     tree["delay"] = [d + shift for d in tree["delay"]]
-    deck.progress(f"tree in the line run {line['tree_in_deck'] * 1e12:.1f} ps with every load on, "
+    deck.progress(f"tree behind the line run {tree_in['tree_in_deck'] * 1e12:.1f} ps with every load on, "
                   f"{shift * 1e12:+.1f} ps from the tree run")
+    line.pop("mux_y")
     deck.progress("CPU by run: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in r.cpu.items())
                   + f"; {sum(r.cpu.values()):.1f} s in all")
     return {
@@ -888,7 +964,7 @@ def measure_line(e):
                     "jump": [round(d * 1e12, 3) for d in tree["jump"]]},
         "taps_ps": [round(a * 1e12, 3) for a in taps["taps"]],
         "snapshot_clock_ps": round(taps["snapshot_clock"] * 1e12, 3),
-    }, {"cpu": dict(r.cpu), "line": line, "taps": taps, "fine": fine, "tree": tree}
+    }, {"cpu": dict(r.cpu), "line": line, "tree_in": tree_in, "taps": taps, "fine": fine, "tree": tree}
 
 
 def summary(blocks):

@@ -212,10 +212,10 @@ def input_stage(lib, name, inputs, new_name, supplies=RAILS, ground="vss", reaso
     return "\n".join(out) + "\n", len(kept)
 
 
-def project_library(root, kit_cells):
-    """Subcircuits of analog/ and the kit's standard cells."""
+def project_library(root, kit_cells, *more):
+    """Subcircuits of analog/, the kit's standard cells and the files more."""
     texts = [p.read_text() for p in sorted((Path(root) / "analog").glob("*.spice"))]
-    texts.append(Path(kit_cells).read_text())
+    texts += [Path(kit_cells).read_text()] + [Path(p).read_text() for p in more]
     return library(*texts)
 
 

@@ -176,15 +176,18 @@ def test_bench_blocks(tmp_path):
     path = bl.bench_blocks(R())
     import standin
     lib = standin.library(path.read_text(), *[p.read_text() for p in sorted((deck.ROOT / "analog").glob("*.spice"))],
-                          deck.KIT_CELLS.read_text())
-    full = standin.transistors(lib, "okaskew_track") + standin.transistors(lib, "okaskew_tdc")
-    taps = standin.transistors(lib, "okaskew_track_tdc") + standin.transistors(lib, "okaskew_tdc_taps")
-    line = standin.transistors(lib, "okaskew_track_line")
+                          deck.KIT_CELLS.read_text(), (deck.ROOT / "benches/tree.spice").read_text())
+    count = lambda *names: sum(standin.transistors(lib, n) for n in names)  # noqa: E731
     marker = 179                # stages 1 to 26: four NAND and three dummy transistors each, stage 1 no dummy
     stages = 268 - 12 + 28 - 2  # window_pd and fb_seen's flop less their input stages
-    assert full - taps == 310 + 104 + 4 + marker + stages + 1442 - 44
-    assert standin.transistors(lib, "okaskew_track") - line == marker + stages
+    assert count("okaskew_track") - count("okaskew_track_line") == marker + stages
+    assert count("okaskew_tdc") - count("okaskew_tdc_taps") == 1442 - 44
+    assert count("bench_tree") - count("bench_tree_root") == 400 - 5      # the root clkinv_2 stays
+    assert count("okaskew_track") - count("okaskew_track_tdc") == 310 + 104 + 4 + marker + stages
+    assert count("okaskew_track_tdc", "okaskew_tdc_taps") == 3000       # the taps run
+    assert count("okaskew_track_line", "bench_tree_root") == 2267       # the line run
     # the variants keep their parents' ports
     for variant, parent in (("okaskew_track_line", "okaskew_track"), ("okaskew_track_tdc", "okaskew_track"),
-                            ("okaskew_tdc_taps", "okaskew_tdc"), ("coarse_line_held", "coarse_line")):
+                            ("okaskew_tdc_taps", "okaskew_tdc"), ("coarse_line_held", "coarse_line"),
+                            ("bench_tree_root", "bench_tree"), ("okaskew_track_fbin", "okaskew_track")):
         assert lib[variant][0] == lib[parent][0]

@@ -43,9 +43,9 @@ Checks at tt (schematic), against longer, finer runs of the same decks:
   +180 ps (5 ps step) gives an lsb of 13.53 ps, where this bench gives 13.47 (the middle of the
   word is wider: over +-100 ps the slope gives 14.54). sizing/fine_tdc_lsb.py's mean threshold
   spacing with ideal sources is 13.35 ps.
-CPU of the nominal runs (signoff sim, on a machine shared with other runs): 60.6 s at tt, 63.9 s
-at ss_hot, 65.5 s at ff_cold, the Vernier deck two thirds of it; the same decks varied by up
-to 20 % between runs.
+CPU of the nominal runs (benches/blocks.py by hand, on a machine shared with other runs) at tt:
+detector 20 s, Vernier 36 s (seven leads took 56 s side by side), flop decks 7 s; the same decks
+varied by up to 25 % between runs.
 """
 import json
 import math
@@ -302,10 +302,16 @@ def deck_text(e, title, body, tmax_ps, stop_ps, reltol, saved, table):
 CPU = []
 
 
+# Memory pool share of a deck (deck.memory rounds up), from max resident sizes at tt (wait4's
+# ru_maxrss, as /usr/bin/time): the Vernier deck 1.2 GB, the detector deck 0.33 GB, a flop deck
+# 0.08 GB
+DECK_GB = {"vernier": 1.2, "detector": 0.4, "saff": 0.1}
+
+
 def run_deck(e, name, text, saved):
     """Run a deck; time in ps and the saved waveforms. Records the run's CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck.run_ngspice(text, e["dir"], name)
+    deck.run_ngspice(text, e["dir"], name, gigabytes=DECK_GB[name.rstrip("0123456789_").split("_")[0]])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     CPU.append((name, cpu))

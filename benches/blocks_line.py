@@ -64,15 +64,18 @@ TREE_STEP = float(os.environ.get("BLOCKS_TREE_STEP", "10e-12"))
 # and 1.8 V swings; the defaults (1 pA, 1 uV) cost a quarter more CPU and moved no edge by 1 ps.
 # Bypass skips a device's evaluation while its voltages and currents stand within the tolerances,
 # which in these decks, one edge running through a line at a time, is most devices at most steps:
-# the line deck at tt took 0.59 times the load time a Newton iteration. At reltol 1e-3 it read CT
-# 27 1.1 ps early against the run without bypass; at 5e-4 the line deck's taps, CT 0 and the tree
-# moved by 0.3 ps at most, at 0.68 times the CPU.
-OPTIONS = "method=trap klu bypass=1 reltol=5e-4 abstol=1e-10 vntol=1e-5"
-# The line deck's operating point at ff_cold fails with bypass: source stepping fails, and gmin
-# stepping "completes" with the hold latch and the return path near vdd/2 (skipped device loads).
-# That deck runs without bypass, at the default reltol.
+# it cut the load time of a Newton iteration by about a quarter in the line and taps decks and a
+# fifth in the tree deck (tt, side by side). Against the runs without bypass, the line deck read
+# CT 27 1.1 ps early at reltol 1e-3 (tt) and 1.3 ps early at 5e-4 (ss_hot, the slowest edges);
+# at 2.5e-4 its taps, CT 0 and CT 27 moved by 0.32 ps at most at ss_hot, for 0.87 times the CPU.
+OPTIONS = "method=trap klu bypass=1 reltol=2.5e-4 abstol=1e-10 vntol=1e-5"
+# The operating points of the line and fine decks at ff_cold fail with bypass: source stepping
+# fails, and gmin stepping "completes" with the hold latch and the return path (line) or the fine
+# line's nodes (fine) near vdd/2 (skipped device loads); ngspice's transient operating point then
+# left the fine deck's FT 0 reading 1.8 ps apart before and after the sweep. Those two decks run
+# without bypass there, at the default reltol.
 OPTIONS_NO_BYPASS = "method=trap klu bypass=0 abstol=1e-10 vntol=1e-5"
-NO_BYPASS = {("line", "ff_cold")}
+NO_BYPASS = {("line", "ff_cold"), ("fine", "ff_cold")}
 # Operating point by deck and corner: at ff_cold dynamic gmin stepping fails on the line deck and
 # true gmin stepping takes 2,700 iterations (22 s of CPU), where source stepping at once takes 800
 # (and it passes on the fine and tree decks); at tt source stepping fails on the line deck, and at
@@ -89,8 +92,8 @@ ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "
 
 # Memory pool share of each deck (deck.memory rounds up), from max resident sizes at tt (wait4's
 # ru_maxrss, as /usr/bin/time): taps 2.3 GB (3.7 GB with okaskew_tdc and the detector whole), line
-# 2.0 GB, fine 0.5 GB, tree 0.3 GB
-DECK_GB = {"line": 2.1, "treein": 0.3, "taps": 2.4, "fine": 0.6, "tree": 0.3}
+# 1.75 GB (2.35 GB with them and the bench tree), fine 0.5 GB, tree and treein 0.3 GB
+DECK_GB = {"line": 1.8, "treein": 0.3, "taps": 2.4, "fine": 0.6, "tree": 0.3}
 
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 

@@ -17,7 +17,7 @@ PARENTS = ["analog/coarse_line.spice", "analog/snapshot.spice", "analog/okaskew_
 
 # Memory gate. An ngspice run on the kit's continuous models holds a copy of every bin's model
 # card for each transistor (about 0.75 MB): the closed loop holds 2.7 GB, the block runs' taps
-# deck 2.3 GB and their line deck 2.0 GB (max resident sizes at tt, /usr/bin/time). signoff runs
+# deck 2.3 GB and their line deck 1.75 GB (max resident sizes at tt, /usr/bin/time). signoff runs
 # the benches side by side, and in the CI run by hand of commit ced1dbb the kernel killed three
 # such runs for memory.
 # Each run takes its estimate in gigabyte tokens from one pool a machine (lock files under TMPDIR,

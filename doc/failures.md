@@ -724,3 +724,36 @@ against 4/3), so the drift, planned 0.5 fine step beyond the carry up, left it a
 carry. M, rounded from the block runs' 7.46, was 7; the deck's own coarse step at its 20 ps step
 is about 6 % longer, and the carry down moved a CLK_OUT edge by 30.5 ps, 1.80 fine steps. Fix: 1.5
 fine steps of drift beyond the carry up, and M rounded 0.4 higher (8 at tt).
+
+## Block runs: over CI's CPU budget, and the taps deck at 3.7 GB
+The nine block measurements of a CI run (the loop and model benches at three corners and the
+fault run) took about 330 s of CPU each, and CI was 1,700 s over its 10,000 s. The decks carried
+blocks whose outputs they never read: the taps deck held the fine TDC (1442 transistors) and the
+window detector (268) whole, both big decks the carry marker (179, static at held codes), and the
+line deck the whole bench tree (400) for one CLK_FB edge; the memory of a kit run grows with its
+transistors (about 0.75 MB each). Fix (benches/blocks_line.py, benches/standin.py): each such
+block as its input stage, the gates behind it as capacitors; the tree in a deck of its own behind
+the line run's mux_y; bypass at reltol 5e-4; four Vernier leads; tree levels held two periods.
+The taps deck holds 3000 transistors and 2.3 GB, and one call about 196 s against 324 s of the
+earlier code side by side at tt (a shared machine: the same deck varied by up to 25 % between
+runs).
+
+## Block runs: the tree's 26 ps in the line deck is CLK_FB's receiver
+The bench tree behind the line run's own mux_y, replayed, with its leaf unloaded read 936.7 ps at
+tt against 963.0 ps in the line deck, as slow as the tree alone behind a kit buffer (938.8 ps):
+neither out_buf's drive nor the line's edges made the 26 ps of "Loop bench: the model's codes
+started the transistors off lock". The leaf drives CLK_FB's receiver, about 15 fF. Fix: the replay
+loads the leaf with okaskew_track's input stage on CLK_FB and reads 962.8 ps. The tree run, which
+gives only the bank's and the jump's steps, still leaves its leaf unloaded.
+
+## Block runs: an option changed in a paused ngspice run does not apply
+Bypass was wanted in the transient alone, since it spoils the line deck's operating point at
+ff_cold (source stepping fails, gmin stepping "completes" with the hold latch near vdd/2): "stop
+when time > 0.1n", then "option bypass=1" and "resume" gave the run without bypass to the last
+digit. Fix: bypass throughout, but for the line deck at ff_cold.
+
+## Block runs: FT codes without their kit buffers moved the fine sweep
+With the fine run's 17 code buffers left out (FT and INV straight from their sources, 102
+transistors fewer), the first taken edge after each FT change read up to 0.4 ps earlier at FT 11
+to 16 (tt): the buffers set when the load switches move against the untaken edge. Fix: the
+buffers stay.

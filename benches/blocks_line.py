@@ -68,19 +68,24 @@ TREE_STEP = float(os.environ.get("BLOCKS_TREE_STEP", "10e-12"))
 # fifth in the tree deck (tt, side by side). Against the runs without bypass, the line deck read
 # CT 27 1.1 ps early at reltol 1e-3 (tt) and 1.3 ps early at 5e-4 (ss_hot, the slowest edges);
 # at 2.5e-4 its taps, CT 0 and CT 27 moved by 0.32 ps at most at ss_hot, for 0.87 times the CPU.
-OPTIONS = "method=trap klu bypass=1 reltol=2.5e-4 abstol=1e-10 vntol=1e-5"
-# The operating points of the line and fine decks at ff_cold fail with bypass: source stepping
-# fails, and gmin stepping "completes" with the hold latch and the return path (line) or the fine
-# line's nodes (fine) near vdd/2 (skipped device loads); ngspice's transient operating point then
-# left the fine deck's FT 0 reading 1.8 ps apart before and after the sweep. Those two decks run
-# without bypass there, at the default reltol.
+# The fine, tree and treein decks pass an edge through a dozen stages, not 54: at 5e-4 the fine
+# line's delays moved by 0.38 ps at most and the tree's by 0.15 ps (ss_hot).
+OPTIONS = "method=trap klu bypass=1 abstol=1e-10 vntol=1e-5"
+RELTOL = {"line": 2.5e-4, "taps": 2.5e-4, "fine": 5e-4, "tree": 5e-4, "treein": 5e-4}
+# The fine deck's operating point at ff_cold fails with bypass: source stepping fails, gmin
+# stepping "completes" with the fine line's nodes near vdd/2 (skipped device loads), and
+# ngspice's transient operating point left FT 0 reading 1.8 ps apart before and after the sweep.
+# It runs without bypass there, at the default reltol. (The line deck's did too, until line_ic
+# held the taps.) The line deck at another CT (a check by hand, linect) keeps the options of the
+# line deck before bypass.
 OPTIONS_NO_BYPASS = "method=trap klu bypass=0 abstol=1e-10 vntol=1e-5"
-NO_BYPASS = {("line", "ff_cold"), ("fine", "ff_cold")}
-# Operating point by deck and corner: at ff_cold dynamic gmin stepping fails on the line deck and
-# true gmin stepping takes 2,700 iterations (22 s of CPU), where source stepping at once takes 800
-# (and it passes on the fine and tree decks); at tt source stepping fails on the line deck, and at
-# ff_cold on the taps deck, where dynamic gmin stepping passes.
-SOURCE_STEPPING = {("line", "ff_cold"), ("fine", "ff_cold"), ("tree", "ff_cold"), ("treein", "ff_cold")}
+NO_BYPASS = {("fine", "ff_cold"), ("linect", "tt"), ("linect", "ss_hot"), ("linect", "ff_cold")}
+# Operating point by deck and corner: at ff_cold dynamic gmin stepping failed on the line deck
+# without bypass and true gmin stepping took 2,700 iterations (22 s of CPU), where source stepping
+# at once took 800 (linect still does so; it passes on the fine and tree decks); with bypass and
+# the taps held (line_ic) dynamic gmin stepping passes there. At tt source stepping fails on the
+# line deck, and at ff_cold on the taps deck, where dynamic gmin stepping passes.
+SOURCE_STEPPING = {("linect", "ff_cold"), ("fine", "ff_cold"), ("tree", "ff_cold"), ("treein", "ff_cold")}
 
 # Upper estimates by corner (s): CLK_IN to cout at CT 27 (the falling edge must have left the
 # coarse line before TDC mode holds its return out), CLK_IN to CLK_OUT at CT 0, CLK_OUT to CLK_FB
@@ -93,7 +98,7 @@ ESTIMATE = {"tt": {"cout27": 3.98e-9, "tdc_settle": 0.35e-9, "path0": 1.12e-9, "
 # Memory pool share of each deck (deck.memory rounds up), from max resident sizes at tt (wait4's
 # ru_maxrss, as /usr/bin/time): taps 2.3 GB (3.7 GB with okaskew_tdc and the detector whole), line
 # 1.75 GB (2.35 GB with them and the bench tree), fine 0.5 GB, tree and treein 0.3 GB
-DECK_GB = {"line": 1.8, "treein": 0.3, "taps": 2.4, "fine": 0.6, "tree": 0.3}
+DECK_GB = {"line": 1.8, "linect": 1.8, "treein": 0.3, "taps": 2.4, "fine": 0.6, "tree": 0.3}
 
 KIT_USED = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
@@ -119,9 +124,10 @@ class Runs:
 
     def run(self, name, lines, saved, step, stop):
         """Run a deck to stop at a maximum step; return time and the saved nodes' waveforms."""
+        kind = re.match(r"[a-z]+", name).group(0)
         lines = list(lines) + [
-            f".options {OPTIONS_NO_BYPASS if (name.split('_')[0], self.corner) in NO_BYPASS else OPTIONS}"
-            + (" gminsteps=0" if (name.split("_")[0], self.corner) in SOURCE_STEPPING else ""),
+            f".options {OPTIONS_NO_BYPASS if (kind, self.corner) in NO_BYPASS else f'{OPTIONS} reltol={RELTOL[kind]:g}'}"
+            + (" gminsteps=0" if (kind, self.corner) in SOURCE_STEPPING else ""),
             ".save " + " ".join(f"v({n})" for n in saved),
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
@@ -132,8 +138,7 @@ class Runs:
         (self.dir / f"{name}.sp").write_text("\n".join(lines) + "\n")
         log = self.dir / f"{name}.log"
         with open(log, "w") as handle:
-            code, self.cpu[name] = deck.ngspice(["-b", f"{name}.sp"], self.dir, handle,
-                                                DECK_GB[name.split("_")[0]])
+            code, self.cpu[name] = deck.ngspice(["-b", f"{name}.sp"], self.dir, handle, DECK_GB[kind])
         deck.progress(f"run {name}: {self.cpu[name]:.1f} s of CPU")
         text = log.read_text(errors="replace")
         lowered = text.lower()
@@ -373,6 +378,16 @@ def line_ic(prefix, vdd, ct=LAST):
         ic[f"{prefix}.xline.xc{i}.{'xm' if i == 0 or i % 2 else 'xs'}"] = vdd if i < ct else 0.0
     ic[f"{prefix}.xline.hc"] = vdd
     ic.update(mux_preset(f"{prefix}.xmux", 0, False, vdd))
+    if ct == LAST:
+        # With bypass, the operating point at ff_cold "completed" gmin stepping with every tap, cout
+        # and holdb near vdd/2 (skipped device loads). At rest at CT 27 the forward taps alternate
+        # from tap 0 low (REF low through cell 0's NAND and the join), tap 27 repeats tap 26 and the
+        # return taps alternate on; cout is low, holdb high (tdc low). Held there, the operating
+        # point is the run's without bypass (within 0.1 uV).
+        for k in range(deck.N_Q):
+            ic[f"tap{k}"] = 0.0 if (k % 2 == 0 if k <= LAST - 1 else (k - LAST) % 2 == 0) else vdd
+        ic[f"{prefix}.cout"] = 0.0
+        ic[f"{prefix}.xline.holdb"] = vdd
     return preset(ic, vdd)
 
 
@@ -417,7 +432,7 @@ def line_run(r, ct=LAST):
     selects = ([f"xtrack.xline.p{i}" for i in range(deck.N_CT)]
                + ["xtrack.xmux.en_a", "xtrack.xmux.en_b", "xtrack.xline.holdb"])
     taps = deck.bus("tap", deck.N_Q)
-    name = "line" if ct == LAST else f"line_ct{ct}"
+    name = "line" if ct == LAST else f"linect{ct}"
     t, w = r.run(name, lines, list(nodes.values()) + taps + selects, LINE_STEP, stop)
 
     level = vdd / 2

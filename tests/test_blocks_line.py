@@ -191,3 +191,14 @@ def test_bench_blocks(tmp_path):
                             ("okaskew_tdc_taps", "okaskew_tdc"), ("coarse_line_held", "coarse_line"),
                             ("bench_tree_root", "bench_tree"), ("okaskew_track_fbin", "okaskew_track")):
         assert lib[variant][0] == lib[parent][0]
+
+
+def test_line_ic_holds_the_taps_at_rest():
+    lines = bl.line_ic("xtrack", 1.8)
+    rails = {line.split()[1]: line.split()[2] for line in lines if line.startswith("spreset")}
+    levels = "".join("1" if rails[f"tap{k}"] == "vdd_ip" else "0" for k in range(54))
+    # the operating point of the deck without bypass at ff_cold
+    assert levels == "010101010101010101010101010010101010101010101010101010"
+    assert rails["xtrack.cout"] == "0" and rails["xtrack.xline.holdb"] == "vdd_ip"
+    assert not any(line.split()[1].startswith("tap") for line in bl.line_ic("xtrack", 1.8, ct=13)
+                   if line.startswith("spreset"))

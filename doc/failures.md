@@ -747,10 +747,13 @@ loads the leaf with okaskew_track's input stage on CLK_FB and reads 962.8 ps. Th
 gives only the bank's and the jump's steps, still leaves its leaf unloaded.
 
 ## Block runs: an option changed in a paused ngspice run does not apply
-Bypass was wanted in the transient alone, since it spoils the line deck's operating point at
-ff_cold (source stepping fails, gmin stepping "completes" with the hold latch near vdd/2): "stop
-when time > 0.1n", then "option bypass=1" and "resume" gave the run without bypass to the last
-digit. Fix: bypass throughout, but for the line deck at ff_cold.
+Bypass was wanted in the transient alone, since it spoils the operating points of the line and
+fine decks at ff_cold (source stepping fails, gmin stepping "completes" with the taps, cout and
+the hold latch, or the fine line's nodes, near vdd/2): "stop when time > 0.1n", then "option
+bypass=1" and "resume" gave the run without bypass to the last digit. Fix: bypass throughout; the
+line deck holds its taps, cout and holdb at their rest levels through the operating point (as
+its latches), which then equals the one without bypass within 0.1 uV; the fine deck runs without
+bypass at ff_cold.
 
 ## Block runs: FT codes without their kit buffers moved the fine sweep
 With the fine run's 17 code buffers left out (FT and INV straight from their sources, 102

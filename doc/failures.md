@@ -734,9 +734,12 @@ line deck the whole bench tree (400) for one CLK_FB edge; the memory of a kit ru
 transistors (about 0.75 MB each). Fix (benches/blocks_line.py, benches/standin.py): each such
 block as its input stage, the gates behind it as capacitors; the tree in a deck of its own behind
 the line run's mux_y; bypass at reltol 5e-4; four Vernier leads; tree levels held two periods.
-The taps deck holds 3000 transistors and 2.3 GB, and one call about 196 s against 324 s of the
-earlier code side by side at tt (a shared machine: the same deck varied by up to 25 % between
-runs).
+The taps deck holds 3000 transistors and 2.3 GB, and a call took 185 s against 280 s of the
+earlier code side by side at tt (208 s against 341 s in another pair), 184 against 285 s at ss_hot
+and 209 against 316 s at ff_cold: about two thirds. On the shared machine the same deck varied by
+up to 25 % between runs. The outputs moved by 0.55 ps at most in path_ps, 0.43 ps in taps_ps,
+0.04 ps in snapshot_clock_ps, 0.58 ps in the tree's delays and 0.12 ps in its jumps, 0.25 % in
+the Vernier's lsb and 0.01 ps in its zero; the detector and flop figures did not move.
 
 ## Block runs: the tree's 26 ps in the line deck is CLK_FB's receiver
 The bench tree behind the line run's own mux_y, replayed, with its leaf unloaded read 936.7 ps at

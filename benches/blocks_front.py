@@ -16,8 +16,8 @@ holds the schema). Times in ps at 50 % of vdd, 800 MHz.
    CLK_IN at the pins, rising edges), averaged over the probe cycles, and the leaf's lead.
 2. Vernier deck: the same front end with fine_tdc on REF (stop) and FBR (start), armed through
    a kit buffer, CLK_FB's source placed with the leaf's lead and pair skew of the detector deck.
-   One lead a cycle: four wide leads (about -10, -5, +5 and +10 LSB) for the slope and three
-   2.5 ps apart where the count passes 16. Each bit is read half a period after its own flop's
+   One lead a cycle: two wide leads (about +5 and +10 LSB) for the slope and two 2.5 ps apart
+   about the count's step to 16. Each bit is read half a period after its own flop's
    clock; the count is the number of ones. lsb_ps is the inverse of
    the least-squares slope of the count against the lead (unsaturated counts); zero_ps is the
    midpoint between the leads that read 15 and 16.
@@ -43,9 +43,9 @@ Checks at tt (schematic), against longer, finer runs of the same decks:
   +180 ps (5 ps step) gives an lsb of 13.53 ps, where this bench gives 13.47 (the middle of the
   word is wider: over +-100 ps the slope gives 14.54). sizing/fine_tdc_lsb.py's mean threshold
   spacing with ideal sources is 13.35 ps.
-CPU of the nominal runs (signoff sim, on a machine shared with other runs): 60.6 s at tt, 63.9 s
-at ss_hot, 65.5 s at ff_cold, the Vernier deck two thirds of it; the same decks varied by up
-to 20 % between runs.
+CPU of the nominal runs (benches/blocks.py by hand, on a machine shared with other runs) at tt:
+detector 20 s, Vernier 36 s (seven leads took 56 s side by side), flop decks 7 s; the same decks
+varied by up to 25 % between runs.
 """
 import json
 import math
@@ -104,9 +104,15 @@ VERNIER_TMAX_PS = 5.0
 VERNIER_TAIL_PERIODS = {"tt": 1.9, "ss_hot": 2.3, "ff_cold": 1.7}
 VERNIER_TAIL_DEFAULT = 2.4
 VERNIER_RELTOL = 1e-3
-# wide leads, in LSBs from the prior zero: the slope; close leads, in ps from it: the 15 -> 16 step
-VERNIER_WIDE_LSB = (-10.4, -5.2, 5.3, 10.5)
-VERNIER_CLOSE_PS = (-2.5, 0.0, 2.5)
+# wide leads, in LSBs from the prior zero: the slope; close leads, in ps from it: the 15 -> 16 step.
+# Four leads, four periods of the deck. The seven of the first plan (wide leads also at -10.4 and
+# -5.2 LSB, a close one also at +2.5 ps) gave the same counts at tt, ss_hot and ff_cold (5, 11,
+# 15, 16, 16, 21, 26); these four give an lsb within 0.25 % of the seven's (arm A's thresholds
+# alone set the slope: the arms are mirrors) and the same bracket of the step, which lies 1.25 ps
+# under the prior zero, midway between the two close leads; a step outside them gets a further
+# deck.
+VERNIER_WIDE_LSB = (5.3, 10.5)
+VERNIER_CLOSE_PS = (-2.5, 0.0)
 VERNIER_EXTRA_RUNS = 2
 VERNIER_BRACKET_PS = 3.0            # widest bracket of the 15 -> 16 step taken: zero to +-1.5 ps
 # zero 1.25 ps above the 15 -> 16 step of this bench's nominal runs (tt -3.56, ss_hot about -6.8,
@@ -296,10 +302,16 @@ def deck_text(e, title, body, tmax_ps, stop_ps, reltol, saved, table):
 CPU = []
 
 
+# Memory pool share of a deck (deck.memory rounds up), from max resident sizes at tt (wait4's
+# ru_maxrss, as /usr/bin/time): the Vernier deck 1.2 GB, the detector deck 0.33 GB, a flop deck
+# 0.08 GB
+DECK_GB = {"vernier": 1.2, "detector": 0.4, "saff": 0.1}
+
+
 def run_deck(e, name, text, saved):
     """Run a deck; time in ps and the saved waveforms. Records the run's CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck.run_ngspice(text, e["dir"], name)
+    deck.run_ngspice(text, e["dir"], name, gigabytes=DECK_GB[name.rstrip("0123456789_").split("_")[0]])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     CPU.append((name, cpu))

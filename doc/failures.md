@@ -772,3 +772,42 @@ crash is no catch. A window under zero is a measurement (the two fine flops' thr
 crossed, and between them fe and fl both read 1), which the detector's equations already model.
 Fix: the fit keeps it (model/blocks.py; tests/test_model.py); on that run's faulted ss_hot blocks
 no case of the sweep locks (`python3 -m model.run --sweep`).
+
+## Block runs: over CI's CPU budget, and the taps deck at 3.7 GB
+The nine block measurements of a CI run (the loop and model benches at three corners and the
+fault run) took about 330 s of CPU each, and CI was 1,700 s over its 10,000 s. The decks carried
+blocks whose outputs they never read: the taps deck held the fine TDC (1442 transistors) and the
+window detector (268) whole, both big decks the carry marker (179, static at held codes), and the
+line deck the whole bench tree (400) for one CLK_FB edge; the memory of a kit run grows with its
+transistors (about 0.75 MB each). Fix (benches/blocks_line.py, benches/standin.py): each such
+block as its input stage, the gates behind it as capacitors; the tree in a deck of its own behind
+the line run's mux_y; bypass at reltol 5e-4; four Vernier leads; tree levels held two periods.
+The taps deck holds 3000 transistors and 2.3 GB, and a call took 185 s against 280 s of the
+earlier code side by side at tt (208 s against 341 s in another pair), 184 against 285 s at ss_hot
+and 209 against 316 s at ff_cold: about two thirds. On the shared machine the same deck varied by
+up to 25 % between runs. The outputs moved by 0.55 ps at most in path_ps, 0.43 ps in taps_ps,
+0.04 ps in snapshot_clock_ps, 0.58 ps in the tree's delays and 0.12 ps in its jumps, 0.25 % in
+the Vernier's lsb and 0.01 ps in its zero; the detector and flop figures did not move.
+
+## Block runs: the tree's 26 ps in the line deck is CLK_FB's receiver
+The bench tree behind the line run's own mux_y, replayed, with its leaf unloaded read 936.7 ps at
+tt against 963.0 ps in the line deck, as slow as the tree alone behind a kit buffer (938.8 ps):
+neither out_buf's drive nor the line's edges made the 26 ps of "Loop bench: the model's codes
+started the transistors off lock". The leaf drives CLK_FB's receiver, about 15 fF. Fix: the replay
+loads the leaf with okaskew_track's input stage on CLK_FB and reads 962.8 ps. The tree run, which
+gives only the bank's and the jump's steps, still leaves its leaf unloaded.
+
+## Block runs: an option changed in a paused ngspice run does not apply
+Bypass was wanted in the transient alone, since it spoils the operating points of the line and
+fine decks at ff_cold (source stepping fails, gmin stepping "completes" with the taps, cout and
+the hold latch, or the fine line's nodes, near vdd/2): "stop when time > 0.1n", then "option
+bypass=1" and "resume" gave the run without bypass to the last digit. Fix: bypass throughout; the
+line deck holds its taps, cout and holdb at their rest levels through the operating point (as
+its latches), which then equals the one without bypass within 0.1 uV; the fine deck runs without
+bypass at ff_cold.
+
+## Block runs: FT codes without their kit buffers moved the fine sweep
+With the fine run's 17 code buffers left out (FT and INV straight from their sources, 102
+transistors fewer), the first taken edge after each FT change read up to 0.4 ps earlier at FT 11
+to 16 (tt): the buffers set when the load switches move against the untaken edge. Fix: the
+buffers stay.

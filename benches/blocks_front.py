@@ -687,8 +687,9 @@ def measure_saff(e, prior):
 
 # ---------------------------------------------------------------- the part
 
-def measure_front(e):
-    """rx_ps, pair_skew_ps, pd, vernier and saff_band_ps at e's corner (deck.env())."""
+def measure_front(e, vernier=True):
+    """rx_ps, pair_skew_ps, pd, vernier and saff_band_ps at e's corner (deck.env()); with vernier
+    False the Vernier's run, which serves the TDC alone, is left out."""
     e["dir"].mkdir(parents=True, exist_ok=True)
     corner = e["corner"]
     if corner not in PD_PRIORS:
@@ -697,12 +698,16 @@ def measure_front(e):
     try:
         window, rx, pair, lead = measure_detector(e, pd_priors)
         # the Vernier's CLK_FB source is placed with the leaf's lead and the pair's skew just measured
-        vernier = measure_vernier(e, VERNIER_PRIORS.get(corner, VERNIER_PRIORS["tt"]), lead + pair)
+        fine_tdc = (measure_vernier(e, VERNIER_PRIORS.get(corner, VERNIER_PRIORS["tt"]), lead + pair)
+                    if vernier else None)
         band = measure_saff(e, SAFF_PRIORS.get(corner, SAFF_PRIORS["tt"]))
     except ValueError as error:
         # a reading the helpers could not take (MeasureError, or a level pdsearch could not class)
         raise deck.BenchError(str(error))
-    return {"rx_ps": rx, "pair_skew_ps": pair, "vernier": vernier, "pd": window, "saff_band_ps": band}
+    result = {"rx_ps": rx, "pair_skew_ps": pair, "pd": window, "saff_band_ps": band}
+    if fine_tdc is not None:
+        result["vernier"] = fine_tdc
+    return result
 
 
 def scalars(result, prefix=""):

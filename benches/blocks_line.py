@@ -953,14 +953,15 @@ def tree_run(r):
             "jump": [d - bank_delay[-1] for d in delays[count:]]}
 
 
-def measure_line(e):
-    """The blocks dict's line part at e's corner: path_ps, tree_ps, taps_ps, snapshot_clock_ps.
+def measure_line(e, taps=True):
+    """The blocks dict's line part at e's corner: path_ps, tree_ps, taps_ps, snapshot_clock_ps
+    (the last two left out with taps False: the snapshot's run serves the TDC alone).
     One run at a time, each holding its share of the memory pool (DECK_GB): CI runs benches side
     by side."""
     r = Runs(e)
     line = line_run(r)
     tree_in = tree_in_run(r, line)
-    taps = taps_run(r)
+    snapshot = taps_run(r) if taps else None
     fine = fine_run(r)
     tree = tree_run(r)
     path = path_entries(line["coarse"], line["zero"], fine["fine"], fine["legs"])
@@ -975,14 +976,17 @@ def measure_line(e):
     line.pop("mux_y")
     deck.progress("CPU by run: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in r.cpu.items())
                   + f"; {sum(r.cpu.values()):.1f} s in all")
-    return {
+    result = {
         "path_ps": path,
         "tree_ps": {"bank_counts": list(tree["bank_counts"]),
                     "delay": [round(d * 1e12, 3) for d in tree["delay"]],
                     "jump": [round(d * 1e12, 3) for d in tree["jump"]]},
-        "taps_ps": [round(a * 1e12, 3) for a in taps["taps"]],
-        "snapshot_clock_ps": round(taps["snapshot_clock"] * 1e12, 3),
-    }, {"cpu": dict(r.cpu), "line": line, "tree_in": tree_in, "taps": taps, "fine": fine, "tree": tree}
+    }
+    if snapshot is not None:
+        result["taps_ps"] = [round(a * 1e12, 3) for a in snapshot["taps"]]
+        result["snapshot_clock_ps"] = round(snapshot["snapshot_clock"] * 1e12, 3)
+    return result, {"cpu": dict(r.cpu), "line": line, "tree_in": tree_in, "taps": snapshot, "fine": fine,
+                    "tree": tree}
 
 
 def summary(blocks):

@@ -38,11 +38,13 @@ START_MARGIN = 0.4                 # fine steps kept from the ends of the start'
 HELD_CYCLES = 21                   # the run ends this many cycles after the expected LOCK at least
 SETTLE_CYCLES = 3                  # after the drift: the carry up and two readings
 # CLK_IN starts at once; the controller leaves its synchronised reset on its second CLK_CTL edge
-# and takes the preset there, so CLK_OUT runs from about two controller cycles on
+# and takes the preset there, so CLK_OUT runs from about two controller cycles on (released at
+# 18.5 / 18.9 / 10.7 ns at tt / ss_hot / ff_cold in the CI run by hand of commit af157f2, LOCK
+# registered on the third CLK_CTL edge after it)
 T_START = 1e-9
-RELEASE_BY = T_START + 3 * FRAME
+RELEASE_BY = T_START + 2.5 * FRAME
 LOCK_BY = RELEASE_BY + 3 * FRAME   # the line fills, then two readings inside the window
-JUMP_AFTER_LOCK = 1.0              # controller cycles
+JUMP_AFTER_LOCK = 0.5              # controller cycles
 # The steps to FCODE 0 (up to three), fhold's cycle, the carry, the steps after it (up to two, M
 # rounded up), and two cycles at rest for the reading before the drift. At 6 the tt run of the CI
 # run by hand of commit ced1dbb read the error before the drift while still stepping after the
@@ -437,8 +439,9 @@ def main():
     import loopmodel
 
     vddx = e["vdd"]
-    deck.progress(f"corner {e['corner']}: block runs for the model")
-    raw = blocks.measure(e)
+    deck.progress(f"corner {e['corner']}: block runs for the model (tracking blocks; the model here "
+                  f"never runs the two-step TDC)")
+    raw = blocks.measure(e, tdc=False)
     (e["dir"] / "blocks.json").write_text(json.dumps(raw, indent=1) + "\n")
     plan, delays, settle = plan_on_model(raw, e["dir"], loopmodel)
     start_codes = settle["codes"]

@@ -281,6 +281,7 @@ class Loop:
 
     def snapshot(self, ref_edge):
         """q as the decoder takes it, from the REF rising edge `ref_edge`."""
+        self.blocks.need_tdc("the snapshot")
         t = self.ref(ref_edge) + self.blocks.snapshot_clock_ps
         word = 0
         for tap in range(N_TAPS):
@@ -301,6 +302,7 @@ class Loop:
 
     def vernier(self, ref_edge):
         """fdc: flop i is 1 where FBR leads REF by more than zero + (i - 15) LSB."""
+        self.blocks.need_tdc("the Vernier")
         lead = self.vernier_lead(ref_edge)
         if lead is None:
             return 0
@@ -400,6 +402,7 @@ def thermometer_code(word, width):
 
 def fdc_count(lead_ps, blocks):
     """The Vernier's count for a lead outside every flop's band."""
+    blocks.need_tdc("the Vernier's count")
     steps = math.floor((lead_ps - blocks.vernier_zero_ps) / blocks.vernier_lsb_ps)
     return max(0, min(N_FDC, FDC_ZERO + steps))
 

@@ -11,7 +11,11 @@ FT_MAX = 16
 N_TAPS = 54
 REQUIRED_CT = (0, 1, 2, 13, 14, 25, 26, 27)
 KEYS = ("corner", "vdd", "freq_hz", "written_by", "rx_ps", "pair_skew_ps", "path_ps", "tree_ps",
-        "taps_ps", "snapshot_clock_ps", "vernier", "pd", "saff_band_ps")
+        "pd", "saff_band_ps")
+# The two-step TDC's blocks come together or not at all: a file without them (the loop bench's,
+# which only tracks from preset codes) fits a model that tracks, and a case that reads the TDC
+# stops with BlocksError
+TDC_KEYS = ("taps_ps", "snapshot_clock_ps", "vernier")
 OPTIONAL_KEYS = ("notes", "model", "taps_fall_ps")
 
 # Timing that no block bench measures, so the model assumes it; a blocks file may set any of
@@ -49,7 +53,7 @@ class Blocks:
     tree_banks: tuple
     tree_delay_ps: tuple
     tree_jump_ps: tuple            # extra delay with 1, 2, 3 jump loads on
-    taps_ps: tuple                 # FBR rising to tap k
+    taps_ps: tuple                 # FBR rising to tap k (None: a file without the TDC)
     taps_fall_ps: tuple            # FBR falling to tap k
     snapshot_clock_ps: float
     vernier_lsb_ps: float
@@ -64,6 +68,16 @@ class Blocks:
     mux_release_periods: int
     pd_pulse_ps: float
     tree_fall_less_rise_ps: float
+
+    @property
+    def has_tdc(self):
+        return self.taps_ps is not None
+
+    def need_tdc(self, what):
+        """Stop a case that reads the two-step TDC on blocks fitted without it."""
+        if not self.has_tdc:
+            raise BlocksError(f"{what} needs the two-step TDC's blocks ({', '.join(TDC_KEYS)}), "
+                              f"which this blocks file leaves out")
 
     def path(self, ct, ft, inv):
         """CLK_IN to CLK_OUT (rise, fall) at held codes, as path_ps defines them."""
@@ -234,7 +248,13 @@ def fit(raw):
     missing = [key for key in KEYS if key not in raw]
     if missing:
         raise BlocksError(f"blocks: missing {', '.join(missing)}")
-    unknown = [key for key in raw if key not in KEYS + OPTIONAL_KEYS]
+    tdc = [key for key in TDC_KEYS if key in raw]
+    if tdc and len(tdc) < len(TDC_KEYS):
+        raise BlocksError(f"blocks: the TDC's keys come together; missing "
+                          f"{', '.join(key for key in TDC_KEYS if key not in raw)}")
+    if not tdc and "taps_fall_ps" in raw:
+        raise BlocksError("blocks: taps_fall_ps without the TDC's keys")
+    unknown = [key for key in raw if key not in KEYS + TDC_KEYS + OPTIONAL_KEYS]
     if unknown:
         raise BlocksError(f"blocks: unknown keys {', '.join(unknown)}")
     if raw["corner"] not in CORNERS:
@@ -250,14 +270,18 @@ def fit(raw):
     leg_rise, leg_fall = fit_legs(codes, fine_ct)
     banks, tree_delay, jump = fit_tree(raw)
 
-    taps = numbers(raw["taps_ps"], "taps_ps", length=N_TAPS)
-    increasing(taps, "taps_ps")
-    taps_fall = taps
-    if "taps_fall_ps" in raw:
-        taps_fall = numbers(raw["taps_fall_ps"], "taps_fall_ps", length=N_TAPS)
-        increasing(taps_fall, "taps_fall_ps")
-
-    vernier = table(raw, "vernier", ("lsb_ps", "zero_ps"))
+    taps = taps_fall = snapshot_clock = lsb = zero = None
+    if tdc:
+        taps = tuple(numbers(raw["taps_ps"], "taps_ps", length=N_TAPS))
+        increasing(taps, "taps_ps")
+        taps_fall = taps
+        if "taps_fall_ps" in raw:
+            taps_fall = tuple(numbers(raw["taps_fall_ps"], "taps_fall_ps", length=N_TAPS))
+            increasing(taps_fall, "taps_fall_ps")
+        snapshot_clock = number(raw["snapshot_clock_ps"], "snapshot_clock_ps")
+        vernier = table(raw, "vernier", ("lsb_ps", "zero_ps"))
+        lsb = number(vernier["lsb_ps"], "vernier.lsb_ps", above=0.0)
+        zero = number(vernier["zero_ps"], "vernier.zero_ps")
     pd = table(raw, "pd", ("offset_ps", "window_ps", "coarse_window_ps"))
     # A window at or under zero is a measurement too: the two fine flops' thresholds have crossed
     # (a detector with too little delay between them), and between them fe and fl both read 1,
@@ -286,10 +310,8 @@ def fit(raw):
         fine_rise_ps=fine_rise, fine_fall_ps=fine_fall, fine_ct=fine_ct,
         leg_rise_ps=leg_rise, leg_fall_ps=leg_fall,
         tree_banks=banks, tree_delay_ps=tree_delay, tree_jump_ps=jump,
-        taps_ps=tuple(taps), taps_fall_ps=tuple(taps_fall),
-        snapshot_clock_ps=number(raw["snapshot_clock_ps"], "snapshot_clock_ps"),
-        vernier_lsb_ps=number(vernier["lsb_ps"], "vernier.lsb_ps", above=0.0),
-        vernier_zero_ps=number(vernier["zero_ps"], "vernier.zero_ps"),
+        taps_ps=taps, taps_fall_ps=taps_fall, snapshot_clock_ps=snapshot_clock,
+        vernier_lsb_ps=lsb, vernier_zero_ps=zero,
         pd_offset_ps=number(pd["offset_ps"], "pd.offset_ps"),
         pd_window_ps=window,
         pd_coarse_window_ps=coarse_window,
@@ -315,8 +337,10 @@ def load(path):
 
 def describe(blocks):
     """One line a figure, for a progress report."""
+    vernier = (f"Vernier LSB {blocks.vernier_lsb_ps:.2f} ps" if blocks.has_tdc
+               else "no TDC blocks (tracking only)")
     return (f"{blocks.corner}: coarse step {blocks.coarse_step_ps:.1f} ps, fine step "
-            f"{blocks.fine_step_ps:.2f} ps, Vernier LSB {blocks.vernier_lsb_ps:.2f} ps, tree "
+            f"{blocks.fine_step_ps:.2f} ps, {vernier}, tree "
             f"{blocks.tree_delay_ps[0]:.0f} to {blocks.tree_delay_ps[-1]:.0f} ps over "
             f"{blocks.tree_banks[0]} to {blocks.tree_banks[-1]} banks")
 

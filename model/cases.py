@@ -85,6 +85,7 @@ def decoded(blocks, freq_hz, phase_ps, decode):
 
 def decode_boundaries(blocks, freq_hz):
     """Pin skews at CT 0 where an FBR edge meets a tap at the snapshot clock and the decode changes."""
+    blocks.need_tdc("the decode boundaries")
     period = 1e12 / freq_hz
     rise, fall = blocks.path(0, 8, 0)
     fall_lag = fall - rise + blocks.tree_fall_less_rise_ps

@@ -383,3 +383,35 @@ def test_a_crossed_fine_window_is_kept(raw):
     """A detector whose fine flops' thresholds crossed (window under zero) is fitted as measured."""
     crossed = garble(raw, lambda b: b["pd"].__setitem__("window_ps", -8.6))
     assert blocks_module.fit(crossed).pd_window_ps == pytest.approx(-8.6)
+
+
+def tracking_only(raw):
+    return garble(raw, lambda b: [b.pop(key) for key in blocks_module.TDC_KEYS])
+
+
+def test_blocks_without_the_tdc_fit_a_tracking_model(raw, blocks):
+    """The loop bench's blocks leave out the TDC's runs: the fit keeps every tracking figure."""
+    track = blocks_module.fit(tracking_only(raw))
+    assert not track.has_tdc and blocks.has_tdc
+    assert track.path(5, 8, 1) == blocks.path(5, 8, 1)
+    assert track.pd_window_ps == blocks.pd_window_ps
+    assert track.tree(40) == blocks.tree(40)
+
+
+def test_a_tdc_reading_on_tracking_blocks_stops(raw):
+    track = blocks_module.fit(tracking_only(raw))
+    loop = analog.Loop(track, FREQ, analog.make_tree(track, tree_ps=tree_for(track, 0.0)))
+    with pytest.raises(blocks_module.BlocksError, match="two-step TDC"):
+        loop.snapshot(4)
+    with pytest.raises(blocks_module.BlocksError, match="two-step TDC"):
+        analog.fdc_count(10.0, track)
+    with pytest.raises(blocks_module.BlocksError, match="two-step TDC"):
+        cases.decode_boundaries(track, FREQ)
+
+
+@pytest.mark.parametrize("key", ["taps_ps", "snapshot_clock_ps", "vernier"])
+def test_a_partial_tdc_fails(raw, key):
+    """The TDC's keys come together: one of them alone is a garbled file."""
+    partial = garble(raw, lambda b: b.pop(key))
+    with pytest.raises(blocks_module.BlocksError, match="come together"):
+        blocks_module.fit(partial)

@@ -117,6 +117,11 @@ through both lines at INV 0, so the model takes that edge's delay and adds the I
 linear in CT from the INV 1 entries. The tree delay is interpolated against the bank count, and
 the jump loads add their measured delay.
 
+The two-step TDC's keys (`taps_ps`, `snapshot_clock_ps`, `vernier`, and `taps_fall_ps` if given)
+come together or not at all. A file without them (the loop bench's, whose model only tracks from
+preset codes) fits a model that tracks; a case that reads the snapshot or the Vernier, or the
+sweep's decode boundaries, stops with `BlocksError`.
+
 `tests/cases/blocks_tt.json` is an example written by hand from the tt figures in
 doc/datasheet.md; the figures the datasheet does not give are plausible values, listed in its
 `notes`. No figure from it is a measurement of the circuit.

@@ -5,8 +5,6 @@ import os
 import re
 import sys
 
-import numpy
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pdsearch  # noqa: E402
 from deck import memory  # noqa: E402
@@ -289,7 +287,9 @@ class Spice:
         if not pointer or not pointer.contents.v_realdata:
             raise SpiceError(f"no vector {name}")
         info = pointer.contents
-        return (numpy.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)) * scale).tolist()
+        # a slice of the C array is a list of floats; numpy's import alone took 0.4 s of CPU a run
+        values = info.v_realdata[:info.v_length]
+        return values if scale == 1.0 else [value * scale for value in values]
 
     def now(self):
         pointer = self.lib.ngGet_Vec_Info(b"time")
@@ -347,10 +347,22 @@ class SearchRun:
 
     # --- deck
 
+    @staticmethod
+    def ref_edges(count):
+        """REF source's (rise, fall) pairs in ps for the first count cycles."""
+        return [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
+
+    def ref_points(self, count):
+        """REF source's PWL points (time in ps, value) through cycle count-1's fall, low after it."""
+        points = [(0.0, 0.0)]
+        for rise, fall in self.ref_edges(count):
+            points += [(rise, 0.0), (rise + RAMP_PS, self.vdd), (fall, self.vdd), (fall + RAMP_PS, 0.0)]
+        return points
+
     def lines(self):
         vdd = self.vdd
         count = MAX_CYCLES
-        ref_edges = [(START_PS + k * PERIOD_PS, START_PS + (k + 0.5) * PERIOD_PS) for k in range(count)]
+        ref_edges = self.ref_edges(count)
         stop = START_PS + count * PERIOD_PS
         lines = deck_head(self.env, "window_pd skew search", self.files, vdd, f"{OPTIONS} {BYPASS} reltol={SEARCH_RELTOL}")
         lines += [f"Vref_source ref_source 0 pwl({pwl(ref_edges, vdd)})",
@@ -464,11 +476,17 @@ class SearchRun:
 
     # --- run
 
-    def _place(self, k):
-        """CLK_FB points of cycle k's fall (on cycle k+1's skew) and of cycle k+1's rise."""
+    def ends_quiet(self, cycle):
+        """True for a sample's tail, planned last: its run ends without its edges."""
+        return cycle.kind == "tail" and not self.queue and not self.phases
+
+    def _place(self, k, quiet=False):
+        """CLK_FB points of cycle k's fall (on cycle k+1's skew) and of cycle k+1's rise (none if quiet)."""
         rise = self.fb_rise(k + 1)
         fall = self.ref_rise(k) + PERIOD_PS / 2 + self.cycles[k + 1].skew - self.cycles[k + 1].lead
-        self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0), (rise, 0.0), (rise + LEAF_RAMP_PS, self.vdd)]
+        self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0)]
+        if not quiet:
+            self.fb_points += [(rise, 0.0), (rise + LEAF_RAMP_PS, self.vdd)]
 
     def run(self):
         spice = self.spice
@@ -502,17 +520,29 @@ class SearchRun:
                 fall = self.ref_rise(k) + 0.8 * PERIOD_PS
                 self.strobe_points += [(fall, self.vdd), (fall + RAMP_PS, 0.0)]
                 spice.alter("vstrobe", self.strobe_points)
-            self._place(k)
+            # A sample's last cycle, its tail, is never read: its edges only stood in for a next
+            # clocking edge before the last half-period probe's reads. That probe's figures
+            # come from edges before the tail's CLK_FB rise (its margins) and from levels that
+            # hold until a next clocking edge (its reads), so the tail keeps REF's edge, on
+            # which that probe's REF-clocked flops decide, and its fall, and drops the rest.
+            # With the fine line deck's end on its last edge and vectors read without numpy:
+            # 20 samples a corner side by side with commit 6f293e7 (run by hand with signoff's
+            # headers, schematic), 23.48 to 22.20 s of CPU a sample at tt, 21.36 to 20.92 at
+            # ss_hot, 28.69 to 27.96 at ff_cold (a loaded machine), every printed figure the same.
+            quiet = self.ends_quiet(cycle)
+            self._place(k, quiet)
             spice.alter("vfb_source", self.fb_points)
+            if quiet:
+                spice.alter("vref_source", self.ref_points(k + 2))
             k += 1
-        # the last cycle's CLK_FB falls on its own skew; run until every reading has landed
         last = len(self.cycles) - 1
-        fall = self.ref_rise(last) + PERIOD_PS / 2 + self.cycles[last].skew - self.cycles[last].lead
-        self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0)]
-        spice.alter("vfb_source", self.fb_points)
-        # a sample's run ends once its last half-period probe has been read: the tail only
-        # clocks that probe's CLK_FB-side flops, and its own decisions took another period
-        self.unread_tail = self.cycles[last].kind == "tail"
+        self.unread_tail = self.ends_quiet(self.cycles[last])
+        if not self.unread_tail:
+            # the last cycle's CLK_FB falls on its own skew; run until every reading has landed
+            fall = self.ref_rise(last) + PERIOD_PS / 2 + self.cycles[last].skew - self.cycles[last].lead
+            self.fb_points += [(fall, self.vdd), (fall + LEAF_RAMP_PS, 0.0)]
+            spice.alter("vfb_source", self.fb_points)
+        # a sample's run ends once its last half-period probe has been read
         read = last if self.unread_tail else last + 1
         end = max((max(self.read_times(index)) for index in range(taken, read)), default=self.waves["time"][-1])
         if self.cycles[last].kind == "hold":
@@ -652,6 +682,7 @@ def fine_step(spice, env):
     the second period's edges are timed. Codes change while the line input rests low,
     as the controller changes them. The steps depend on the clock's phases (a low phase
     57 ps short slowed the next falling edge by 3 ps), so the line runs as in the loop.
+    The run ends once the last code's rising edge has left the line.
     """
     vdd = float(env["SIGNOFF_VDD"])
     ports = fine_line_ports(env["SIGNOFF_NETLIST"])
@@ -686,11 +717,18 @@ def fine_step(spice, env):
     spice.load(lines)
     spice.run_to(1.0)
     spice.command(f"option {BYPASS}")
-    spice.run_to(stop - 1.0)
+    # the run ends once the last code's rising edge has left the line, the last edge timed:
+    # from just before it enters, wait for line_out to be low (at ss_hot the falling edge
+    # before it may still be in the line), then for line_out to rise. A line that never
+    # rises runs on to the deck's end and fails on its missing crossing below.
+    spice.run_to(timed[-1] + PERIOD_PS / 2 - 20.0)
+    half = vdd / 2
+    if spice.vector("line_out")[-1] > half:
+        spice.stop_when(f"v(line_out) < {half:.4f}")
+    spice.stop_when(f"v(line_out) > {half:.4f}")
     spice.write_log()
     t = spice.vector("time", scale=1e12)
     line_in, line_out = spice.vector("line_in"), spice.vector("line_out")
-    half = vdd / 2
     delays = {"rise": [], "fall": []}
     for index in codes:
         # the driver inverts: line_in falls on the clock's rise, rises on its fall

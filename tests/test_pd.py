@@ -18,6 +18,7 @@ def schedule(nominal=False, flips=FLIPS):
     run = pd.SearchRun(None, ENV, [], nominal)
     run.lead_measured = run.lead
     run.cycles = [pd.Cycle("warm", 0.0, run.lead), pd.Cycle("warm", 0.0, run.lead)]
+    run.quiet = []
     read = 0
     while True:
         while read < len(run.cycles) - 1:
@@ -28,6 +29,8 @@ def schedule(nominal=False, flips=FLIPS):
         cycle = run.plan_next()
         if cycle is None:
             return run
+        if run.ends_quiet(cycle):                   # as SearchRun.run judges it, once planned
+            run.quiet.append(len(run.cycles))
         run.cycles.append(cycle)
         assert len(run.cycles) < pd.MAX_CYCLES
 
@@ -62,6 +65,30 @@ def test_half_period_probes_end_a_sample_with_a_tail():
     for name in pd.COARSE:
         low, high = nominal.searches[name].bracket()
         assert low < FLIPS[name] < high and high - low <= pd.COARSE_RESOLUTION_PS
+
+
+def test_a_sample_s_tail_ends_the_run_without_its_edges():
+    run = schedule()
+    tail = len(run.cycles) - 1
+    assert run.quiet == [tail]
+    nominal = schedule(nominal=True)
+    assert nominal.quiet == []                      # the nominal run's tail is read before the hold
+    # the last half-period probe's CLK_FB falls on its own skew; the tail has no rising edge
+    run.fb_points = []
+    run._place(tail - 1, quiet=True)
+    fall = run.ref_rise(tail - 1) + pd.PERIOD_PS / 2 + run.cycles[tail - 1].skew - run.cycles[tail].lead
+    assert run.fb_points == [(pytest.approx(fall), VDD), (pytest.approx(fall + pd.LEAF_RAMP_PS), 0.0)]
+    run._place(tail - 2)
+    assert len(run.fb_points) == 6
+    # REF keeps the tail's edges, on which the last probe's REF-clocked flops decide, and no more
+    points = run.ref_points(tail + 1)
+    assert points[-4:] == [(run.ref_rise(tail), 0.0), (run.ref_rise(tail) + pd.RAMP_PS, VDD),
+                           (run.ref_rise(tail) + pd.PERIOD_PS / 2, VDD),
+                           (run.ref_rise(tail) + pd.PERIOD_PS / 2 + pd.RAMP_PS, 0.0)]
+    assert max(run.read_times(tail - 1)) < run.ref_rise(tail + 1) + pd.PERIOD_PS / 2
+    # the deck's REF source is the same waveform
+    assert pd.pwl(run.ref_edges(3), VDD).split()[:14:2] == [f"{t:.4f}p" if t else "0"
+                                                           for t, _ in run.ref_points(3)[:7]]
 
 
 def test_half_period_probes_are_read_a_period_later():
@@ -203,3 +230,108 @@ def test_a_sample_ends_without_reading_its_tail(monkeypatch):
     run.unread_tail = False
     with pytest.raises(pd.SpiceError):
         run.check_settled_end()
+
+
+class FineLineStandIn(pd.Spice):
+    """A stand-in for ngspice on the fine line's deck: line_out is line_in delayed by a delay
+    that grows with the code each edge enters with; runs stop as ngspice's stop conditions do."""
+
+    STEP = 5.0
+
+    def __init__(self, rise, fall, vdd=VDD):
+        self.rise, self.fall, self.vdd = rise, fall, vdd
+        self.output, self.checked, self.started = [], 0, False
+        self.conditions, self.end = [], None
+        self.t = 0.0
+
+    def load(self, lines):
+        tran = next(line for line in lines if line.startswith(".tran"))
+        self.end = float(tran.split()[2].rstrip("p"))
+        self.times = [k * self.STEP for k in range(int(self.end / self.STEP) + 1)]
+
+    def command(self, text):
+        pass
+
+    def write_log(self):
+        pass
+
+    def remove(self):
+        pass
+
+    def _clock_in(self, t):
+        """line_in: the clock inverted, 50 ps ramps; it falls at kT and rises at kT + T/2."""
+        phase = t % pd.PERIOD_PS
+        if phase < pd.RAMP_PS:
+            level = 1.0 - phase / pd.RAMP_PS if t >= pd.PERIOD_PS else 1.0 - phase / pd.RAMP_PS
+        elif phase < pd.PERIOD_PS / 2:
+            level = 0.0
+        elif phase < pd.PERIOD_PS / 2 + pd.RAMP_PS:
+            level = (phase - pd.PERIOD_PS / 2) / pd.RAMP_PS
+        else:
+            level = 1.0
+        return level * self.vdd
+
+    def _code(self, t):
+        return min(max(int((t - pd.PERIOD_PS / 4) // (2 * pd.PERIOD_PS)), 0), pd.FINE_CODES)
+
+    def _line_out(self, t):
+        level = self.vdd                                  # the operating point: line_in high
+        for k in range(int(t // (pd.PERIOD_PS / 2)) + 1):
+            enter = k * pd.PERIOD_PS / 2
+            rising = k % 2 == 1
+            delay = (self.rise if rising else self.fall)(self._code(enter))
+            if t >= enter + delay:
+                done = min(1.0, (t - enter - delay) / pd.RAMP_PS)
+                level += ((self.vdd if rising else 0.0) - level) * done
+        return level
+
+    def _value(self, name, t):
+        return {"timer": t * 1e-3, "line_in": self._clock_in(t), "line_out": self._line_out(t)}[name]
+
+    def stop_when(self, condition):
+        node, sense, level = condition.split()[0][2:-1], condition.split()[1], float(condition.split()[2])
+        self.conditions.append(condition)
+        start = self.times.index(self.t) + 1 if self.started else 0
+        self.started = True
+        for t in self.times[start:]:
+            self.t = t
+            value = self._value(node, t)
+            if (value > level) if sense == ">" else (value < level):
+                return
+
+    def now(self):
+        return self.t * 1e-12
+
+    def vector(self, name, scale=1.0):
+        times = [t for t in self.times if t <= self.t]
+        if name == "time":
+            return [t * 1e-12 * scale for t in times]
+        return [self._value(name, t) * scale for t in times]
+
+
+def fine_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    bits = " ".join(f"ft{i}" for i in range(16))
+    netlist.write_text(f".subckt fine_line in out {bits} vdd vss\n.ends\n")
+    return dict(ENV, SIGNOFF_NETLIST=str(netlist))
+
+
+@pytest.mark.parametrize("base", [230.0, 500.0])
+def test_fine_line_run_ends_once_its_last_rising_edge_has_left(tmp_path, base):
+    # 500 ps and up: the falling edge before the last rise is still in the line when it enters
+    spice = FineLineStandIn(lambda code: base + 20.0 * code, lambda code: base + 10.0 + 19.0 * code)
+    step, mean = pd.fine_step(spice, fine_env(tmp_path))
+    assert step == pytest.approx(20.0, abs=1e-6)
+    assert mean == pytest.approx(19.5, abs=1e-6)
+    last_rise = (2 * pd.FINE_CODES + 1) * pd.PERIOD_PS + pd.PERIOD_PS / 2
+    assert spice.t == pytest.approx(last_rise + base + 20.0 * pd.FINE_CODES + pd.RAMP_PS / 2, abs=spice.STEP)
+    assert spice.t < spice.end
+    waited_low = any("line_out) <" in condition for condition in spice.conditions)
+    assert waited_low == (base + 10.0 + 19.0 * pd.FINE_CODES > pd.PERIOD_PS / 2 - 20.0)
+
+
+def test_fine_line_that_never_rises_fails(tmp_path):
+    spice = FineLineStandIn(lambda code: 5000.0 if code == pd.FINE_CODES else 230.0, lambda code: 240.0)
+    with pytest.raises(ValueError):
+        pd.fine_step(spice, fine_env(tmp_path))
+    assert spice.t == spice.times[-1]                    # it ran on to the deck's end

@@ -539,6 +539,18 @@ ced1dbb, two runs lost) to 13257 s. The branch blocks-cpu, not merged, cuts one 
 runs by about a third (280 to 185 s at tt side by side with the old code; taps deck 3.7 to 2.3 GB)
 with every output the model reads within its tolerance; the loop has not run on it.
 
+The pd bench on the branch pd-cpu (runs by hand, not CI: each sample of each corner run twice
+side by side, the bench of commit 6f293e7 and the new one, with signoff's headers for those seeds,
+schematic, CPU from /usr/bin/time): a sample's tail, never read, keeps only REF's edge on which the
+last half-period probe's REF-clocked flops decide; the fine line deck ends once its last rising edge
+has left the line; the bench reads ngspice's vectors without importing numpy (0.4 s a run). Every
+printed figure of the 60 samples and 3 nominal runs is the same at its printed precision. CPU a
+sample: 23.48 to 22.20 s at tt (-5.5 %), 21.36 to 20.92 s at ss_hot (-2.0 %), 28.69 to 27.96 s at
+ff_cold (-2.5 %), with other runs on the machine. The 30 % asked of this bench is not reached: one
+warm cycle instead of two, a fine line deck of one period a code and larger caps all moved figures
+past what is allowed (doc/failures.md), and the search's probe count is already near what its
+conditioning cycles allow (an offline count on the tt flips gave no gain from other first steps).
+
 The earlier runs follow.
 
 From the CI run of commit de5f033 (8 cores, nothing else on the machine): the loop's runs from

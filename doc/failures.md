@@ -772,3 +772,27 @@ crash is no catch. A window under zero is a measurement (the two fine flops' thr
 crossed, and between them fe and fl both read 1), which the detector's equations already model.
 Fix: the fit keeps it (model/blocks.py; tests/test_model.py); on that run's faulted ss_hot blocks
 no case of the sweep locks (`python3 -m model.run --sweep`).
+
+## pd bench: one warm cycle instead of two moved 4 of 40 fine flips
+To save a cycle a sample, the search ran one warm cycle (the lead read on its rising edges) and made
+cycle 1 the first fl probe's conditioning cycle, so the first probe came on the third cycle
+(working tree of the branch pd-cpu on commit 6f293e7 against 6f293e7 itself, the 20 samples of
+tt and of ss_hot run by hand in pairs side by side with signoff's headers, schematic): 1.2 and 1.1
+fewer cycles a sample and 3.0 and 3.7 % less CPU, but at each corner 4 of the 40 fine flips moved
+by their 1 ps bracket (tt samples 5, 12 (both flips) and 19; ss_hot samples 1 (both), 5 and 17)
+and the half-period margin by up to 0.61 ps. Cause: every later probe sees one period less of
+settling from the operating point, which moves the flops' decisions by about a tenth of a ps, and
+a reading next to a flip then changes. A first version placed that cycle with the table's lead,
+which is 73 ps short at ss_hot, so it landed above the fl flip and conditioned nothing. Fix: none
+kept; the search keeps both warm cycles, and no change to its cycles before the last reading.
+
+## pd bench: a shorter or coarser fine line deck moved the fine step
+One period a code (the code changed a quarter period into the low phase, the next rise and fall
+timed) gave largest steps of 23.37 / 31.73 / 17.73 ps against 21.56 / 28.80 / 17.23 ps at tt /
+ss_hot / ff_cold (sample 3, the fine line deck alone, schematic): the first rising edge after a
+change is slower, as the earlier note on a shorter deck found. A 25 ps cap moved the largest step
+by up to 0.77 ps (ff_cold sample 3: 18.00 against 17.23 ps; tt sample 4: 19.16 against 18.75 ps)
+and a 30 ps cap by 2.15 ps (ff_cold sample 3), against the 0.1 ps a change may move it; abstol
+1e-10 with vntol 1e-5 moved it by 0.07 ps and saved no CPU (tt sample 2). Fix: none; the deck
+keeps two periods a code at a 20 ps cap, and ends once the last code's rising edge has left the
+line.

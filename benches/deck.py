@@ -141,7 +141,8 @@ def cosim_node_lists(inputs, outputs):
 # One thread, the kit's own settings, and the default trtol kept with d_cosim
 # present: ngspice otherwise drops trtol to 1 for every XSPICE device, which
 # multiplies the time steps of the whole deck.
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset xtrtol=7\n"
+XTRTOL = 7
+SPICEINIT = f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset xtrtol={XTRTOL}\n"
 OPTIONS = ".options method=trap klu bypass=1"
 
 
@@ -249,10 +250,11 @@ def tree_lines(jumps, bank):
     return lines
 
 
-def run_ngspice(deck_text, workdir, name, stop=False, gigabytes=1):
+def run_ngspice(deck_text, workdir, name, stop=False, gigabytes=1, pauses=0):
     """Run one deck in batch mode, holding gigabytes of the memory pool; fail on any error. With
     stop, the deck's own "stop when" condition may end the run: ngspice then reports the run
-    interrupted after "condition met"."""
+    interrupted after "condition met". pauses counts the deck's own further "stop when" halts
+    that its control section resumes from (each also reported as a met condition)."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
@@ -261,13 +263,22 @@ def run_ngspice(deck_text, workdir, name, stop=False, gigabytes=1):
     with open(log, "w") as handle:
         code, _ = ngspice(["-b", deck.name], workdir, handle, gigabytes)
     text = log.read_text(errors="replace")
-    interrupted = "simulation interrupted" in text.lower()
-    if stop and interrupted and "condition met: stop" in text.lower():
-        interrupted = text.lower().count("simulation interrupted") > 1
-    if code != 0 or interrupted or "fatal" in text.lower():
+    if code != 0 or interrupted_otherwise(text, stop, pauses) or "fatal" in text.lower():
         tail = "\n".join(text.splitlines()[-30:])
         raise BenchError(f"ngspice failed on {deck.name} (exit {code}):\n{tail}")
     return text
+
+
+def interrupted_otherwise(text, stop=False, pauses=0):
+    """True when an ngspice log shows an interruption that is not one of the deck's own halts:
+    each halt reports a met "stop when" condition, and there are at most pauses of them, and one
+    more with stop."""
+    text = text.lower()
+    halts = text.count("simulation interrupted")
+    met = text.count("condition met: stop")
+    if not (stop or pauses):
+        return halts > 0
+    return halts > met or met > pauses + (1 if stop else 0)
 
 
 def read_table(path, names):
@@ -314,19 +325,37 @@ def check_controller(t, w, vddx):
                          "its outputs are not reaching the deck")
 
 
-def tran_line(t_end, tmax):
-    """Transient with its maximum step set (design review A2)."""
+def tran_line(t_end, tmax, liftable=False):
+    """Transient with its maximum step set (design review A2). A liftable cap is TSTEP with no
+    fourth argument: ngspice caps the step at TSTEP unless the variable nostepsizelimit is set,
+    when the cap is t_end / 50; it reads the variable again at every resume."""
+    if liftable:
+        return f".tran {tmax:.3e} {t_end:.4e}"
     return f".tran {tmax:.3e} {t_end:.4e} 0 {tmax:.3e}"
 
 
+def control_run(stop=None, lift_until=None, lift_trtol=XTRTOL):
+    """The control section's run: with lift_until, the step cap is lifted (nostepsizelimit) and
+    the truncation error's factor set to lift_trtol from the start to lift_until, then the run
+    resumes at the deck's cap and XTRTOL (ngspice reads both variables again at every resume);
+    stop ends the run early."""
+    if lift_until is None:
+        return ([f"stop when {stop}"] if stop else []) + ["run"]
+    lines = ["set nostepsizelimit", f"set xtrtol={lift_trtol:g}", f"stop when time > {lift_until:.4e}", "run",
+             "unset nostepsizelimit", f"set xtrtol={XTRTOL:g}", "delete all"]
+    return lines + ([f"stop when {stop}"] if stop else []) + ["resume"]
+
+
 def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, full=True, probes=(),
-                stop=None):
+                stop=None, lift_until=None, lift_trtol=XTRTOL):
     """Run the transistor deck with the controller in d_cosim; return time and waveforms.
 
-    CLK_IN starts at start, after the register writes: the deck is static before
-    it, so ngspice passes that time quickly. stimulus holds the lines that drive
-    the bench tree's jump and drift inputs; probes are further nodes to record.
+    CLK_IN starts at start, after the register writes. stimulus holds the lines that
+    drive the bench tree's jump and drift inputs; probes are further nodes to record.
     stop, an ngspice condition such as "v(x) > 0.5", ends the run early once it holds.
+    lift_until lifts the step cap tmax from the start to that time, with the truncation
+    error's factor lift_trtol (control_run), for a stretch whose waveforms no figure reads;
+    the default keeps the cap throughout.
     """
     compile_controller(e["dir"], defines)
     lines = [f"* okaskew closed loop ({name})"] + includes(e)
@@ -343,17 +372,17 @@ def closed_loop(e, vddx, freq_hz, defines, t_end, name, start, stimulus, tmax, f
     names = list(MONITORS) + list(probes)
     lines += [
         OPTIONS,
-        tran_line(t_end, tmax),
+        tran_line(t_end, tmax, liftable=lift_until is not None),
         # keep only what is read back: all nodes of this deck fill gigabytes
         ".save " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".control",
-    ] + ([f"stop when {stop}"] if stop else []) + [
-        "run",
+    ] + control_run(stop, lift_until, lift_trtol) + [
         f"wrdata {name}.txt " + " ".join(f"v({m})" for m in names) + " i(vdd_ip)",
         ".endc", ".end",
     ]
     # max resident size at tt: 2.7 GB for the tracking deck, 4 GB and more for the whole one
-    run_ngspice("\n".join(lines) + "\n", e["dir"], name, stop=bool(stop), gigabytes=5 if full else 3)
+    run_ngspice("\n".join(lines) + "\n", e["dir"], name, stop=bool(stop), gigabytes=5 if full else 3,
+                pauses=0 if lift_until is None else 1)
     t, w = read_table(e["dir"] / f"{name}.txt", names + ["i_vdd"])
     check_controller(t, w, vddx)
     return t, w

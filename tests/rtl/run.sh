@@ -6,12 +6,15 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 status=0
 
-for bench in tb_reset tb_ctrl tb_cosim tb_preset; do
+for bench in tb_reset tb_ctrl tb_cosim tb_preset tb_start; do
     echo "== $bench: compiling"
     extra=""
     if [ "$bench" = tb_cosim ]; then
         # the bench wrapper with a preset, as benches/loop.py builds it
         extra="-DMANUAL_PRESET -DPRESET_CCODE=5 -DPRESET_FCODE=9 -DPRESET_INV=0 -DPRESET_CARRY=12 $root/benches/ctrl_cosim.sv"
+    elif [ "$bench" = tb_start ]; then
+        # the wrapper as the acquire bench builds it (no preset: the start write)
+        extra="$root/benches/ctrl_cosim.sv"
     elif [ "$bench" = tb_preset ]; then
         # the wrapper as the loop bench's transistor run builds it
         extra="-DPRESET_AT_RESET -DPRESET_CCODE=5 -DPRESET_FCODE=16 -DPRESET_INV=1 -DPRESET_CARRY=7 $root/benches/ctrl_cosim.sv"

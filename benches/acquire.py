@@ -26,16 +26,10 @@ FRAME = 8 * PERIOD
 # CLK_OUT, at 92.35 ns (tests/rtl/tb_start.sv).
 T_START = 25e-9             # CLK_IN starts once the start write is in (reg_clk 100 MHz)
 TMAX = 20e-12               # the loop bench's cap on the same blocks (datasheet, step halving)
-# Before the release no figure reads the deck's waveforms: the controller needs only CLK_CTL's
-# edges, and the TDC blocks, lines and detector are rewritten once acquisition arms them. Until
-# LIFT_UNTIL the step cap is lifted (t_end / 50) and the truncation error's factor is LIFT_TRTOL,
-# so ngspice takes the static 25 ns in a few steps and the running deck in longer ones; the deck
-# then runs 8 CLK_IN periods at TMAX and XTRTOL before the release (RELEASE_MARGIN checks it).
-LIFT_UNTIL = 82e-9
-LIFT_TRTOL = 20
-RELEASE_MARGIN = 8 * PERIOD
 T_END = T_START + 30 * FRAME    # the start write's transfer, then 20 cycles after the first CLK_FB edge
-STOP_AFTER_LOCK = 4e-9      # LOCK's rise then three CLK_IN edges of tracking, for the phase error
+# LOCK's rise then three CLK_IN edges of tracking, for the phase error: 6 ns gave four, -2.96 ps at
+# tt (run of commit 6f293e7); the first three of them give -2.94 ps, and the run ends 2 ns sooner
+STOP_AFTER_LOCK = 4e-9
 PROBES = ["m_state0", "m_state1", "m_state2", "m_state3"]
 
 
@@ -53,8 +47,7 @@ def main():
     deck.progress(f"corner {e['corner']}: acquisition from reset at 800 MHz, controller in d_cosim")
     tree = deck.tree_lines(["0"] * 3, [f"{vddx:.3f}"] * deck.N_BANK)   # every bank load on, no jump
     t, w = deck.closed_loop(e, vddx, FREQ, {}, T_END, "acquire", T_START, tree + stop_lines(vddx),
-                            TMAX, full=True, probes=PROBES + ["lk_int"], stop="v(lk_int) > 0.5",
-                            lift_until=LIFT_UNTIL, lift_trtol=LIFT_TRTOL)
+                            TMAX, full=True, probes=PROBES + ["lk_int"], stop="v(lk_int) > 0.5")
     judge(t, w, vddx)
 
 
@@ -69,10 +62,6 @@ def judge(t, w, vddx):
     if released.size == 0:
         raise deck.BenchError("off never fell: the controller never released CLK_OUT")
     start = released[0]
-    if start < LIFT_UNTIL + RELEASE_MARGIN:
-        raise deck.BenchError(f"the release at {start * 1e9:.2f} ns comes less than "
-                              f"{RELEASE_MARGIN * 1e9:.1f} ns after the step cap returns at "
-                              f"{LIFT_UNTIL * 1e9:.1f} ns")
     # Before the release CLK_OUT may pass one pulse: the deck's operating point is solved with
     # the controller's outputs at 0, so inv_mux starts with a leg enabled, and off (high from
     # reset) parks it at CLK_IN's first edges. Acquisition is judged from the release.

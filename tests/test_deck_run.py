@@ -54,11 +54,9 @@ def test_other_interruptions_fail():
     assert deck.interrupted_otherwise(LIFT_HALT + "simulation interrupted\n", stop=True, pauses=1)
 
 
-def test_acquire_lift_ends_before_the_release():
+def test_acquire_run_holds_lock_and_stop():
     # the release on CLK_CTL edge 7: the first edge 7.35 ns after CLK_IN starts (tb_start.sv)
     release = acquire.T_START + 7.35e-9 + 6 * acquire.FRAME
-    assert acquire.LIFT_UNTIL + acquire.RELEASE_MARGIN <= release
-    assert acquire.LIFT_UNTIL > acquire.T_START
     # the stop after LOCK lies inside the run
     assert acquire.T_END > release + 16 * acquire.FRAME + acquire.STOP_AFTER_LOCK
 

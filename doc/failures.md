@@ -773,24 +773,21 @@ crossed, and between them fe and fl both read 1), which the detector's equations
 Fix: the fit keeps it (model/blocks.py; tests/test_model.py); on that run's faulted ss_hot blocks
 no case of the sweep locks (`python3 -m model.run --sweep`).
 
-## Acquire bench: a start write one reg_clk cycle sooner changed the residue reading
-To cut the acquire run's CPU, the bench's register script wrote CTRL on the reg_clk edge that saw
-ID answer, so the transfer started at 51 instead of 61 ns and CLK_OUT was released at 82.5 instead
-of 92.5 ns, after 57.5 instead of 67.5 ns of CLK_IN (runs by hand at tt, `signoff sim ... acquire`,
-schematic). LOCK still came in 12 cycles with no glitch and the phase error after it moved from
--2.96 to -3.13 ps, but the first residue read one LSB less: FT after FINE 9 instead of 10, the trial
-carry to FT 1 instead of 2 (codes at CORRECT 4/3 as before). A second run of the same timeline with
-a different step sequence before the release gave the same codes (-3.16 ps), so the change comes
-with the shorter CLK_IN before the release, on a reading that sits at a decode boundary. Fix: the
-script keeps its timing (the release at 92.5 ns), and the bench's CPU cut does not move the
-release.
-
-## Acquire bench: CLK_IN as a breakpoint-free source moved CLK_FB's edges by several ps
-A pulse source makes each of CLK_IN's four corners a period an ngspice breakpoint, after which the
-step is cut to a tenth and regrown: about a sixth of the deck's time points (from the baseline's
-waveforms, 16 % of steps under 5 ps after the release). The same trapezoid written as a B source of
-time cut the time points by 18 % and the iterations by 12 % from 25 to 50 ns, and the whole run
-(with the lifted cap before the release) by 29 % of CPU against the old bench side by side at tt,
-but the first CLK_FB edge moved by 7 ps, the phase error after LOCK from -2.96 to +0.90 ps and FT
-after FINE from 10 to 9: at the 20 ps cap the step sequence around CLK_IN's corners sets edges to a
-few ps. Fix: CLK_IN stays a pulse source.
+## Acquire bench: any change to the steps before the release moved the first residue by one LSB
+Four attempts to cut the acquire run's CPU at tt (`signoff sim signoff/okaskew.toml acquire
+--corner tt`, schematic, each against the old bench's FT 10 after FINE, trial carry to 4/2, -2.96 ps
+after LOCK) all kept LOCK in 12 cycles, no glitch, CORRECT at 4/3 and fb_swing_pct 102.6, and all
+read the first residue one LSB lower: FT 9 after FINE, trial carry to 4/1.
+(1) The register script writing CTRL on the reg_clk edge that sees ID answer (release at 82.5
+instead of 92.5 ns): -3.13 ps, 1220 s of CPU. (2) The same with ngspice's step cap lifted
+(`set nostepsizelimit`, re-read at each resume) until 65 ns: -3.16 ps, 1134 s side by side with
+(1). (3) The old timeline, the cap lifted and xtrtol 20 until 82 ns (8 periods before the release),
+CLK_IN as a B source of time without breakpoints, 4 ns after LOCK: first CLK_FB edge 7 ps later,
++0.90 ps, 875 s against 1226 s for the old bench side by side. (4) As (3) with CLK_IN a pulse
+source: first CLK_FB edge unchanged, -3.32 ps, 924 s against the old bench run beside it.
+Cause: the reading sits at a decode boundary (r1 = 3 against 2 LSB at K0 11/8), and the deck's
+state at the release carries the step sequence before it; (4) changes nothing after the release
+but that history and the stop. Fix: none merged; the bench keeps its steps and timeline, and only
+the stop after LOCK is shorter (4 ns: three CLK_IN edges, -2.94 ps on the old run's waveforms).
+The lifted cap stays in benches/deck.py (closed_loop lift_until, off by default) for when the
+residue is read away from a boundary.

@@ -19,10 +19,17 @@ import loopmeasure as lm
 FREQ = 800e6
 PERIOD = 1.0 / FREQ
 FRAME = 8 * PERIOD
+# The start write: the register block leaves its reset on reg_clk edge 2 (100 MHz, from 1 ns), ID
+# answers on edge 3, the script writes CTRL from edge 5 and the transfer starts on edge 7 (61 ns).
+# CLK_CTL's first edge comes 7.35 ns after CLK_IN starts: edges 1 and 2 release the controller's
+# reset, 4 and 5 synchronise the request, 6 takes the word and 7 starts WAIT_FB and releases
+# CLK_OUT, at 92.35 ns (tests/rtl/tb_start.sv).
 T_START = 25e-9             # CLK_IN starts once the start write is in (reg_clk 100 MHz)
 TMAX = 20e-12               # the loop bench's cap on the same blocks (datasheet, step halving)
 T_END = T_START + 30 * FRAME    # the start write's transfer, then 20 cycles after the first CLK_FB edge
-STOP_AFTER_LOCK = 6e-9      # LOCK's rise then a few periods of tracking, for the phase error
+# LOCK's rise then three CLK_IN edges of tracking, for the phase error: 6 ns gave four, -2.96 ps at
+# tt (run of commit 6f293e7); the first three of them give -2.94 ps, and the run ends 2 ns sooner
+STOP_AFTER_LOCK = 4e-9
 PROBES = ["m_state0", "m_state1", "m_state2", "m_state3"]
 
 

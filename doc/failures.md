@@ -835,3 +835,22 @@ and a 30 ps cap by 2.15 ps (ff_cold sample 3), against the 0.1 ps a change may m
 1e-10 with vntol 1e-5 moved it by 0.07 ps and saved no CPU (tt sample 2). Fix: none; the deck
 keeps two periods a code at a 20 ps cap, and ends once the last code's rising edge has left the
 line.
+
+## Acquire bench: any change to the steps before the release moved the first residue by one LSB
+Four attempts to cut the acquire run's CPU at tt (`signoff sim signoff/okaskew.toml acquire
+--corner tt`, schematic, each against the old bench's FT 10 after FINE, trial carry to 4/2, -2.96 ps
+after LOCK) all kept LOCK in 12 cycles, no glitch, CORRECT at 4/3 and fb_swing_pct 102.6, and all
+read the first residue one LSB lower: FT 9 after FINE, trial carry to 4/1.
+(1) The register script writing CTRL on the reg_clk edge that sees ID answer (release at 82.5
+instead of 92.5 ns): -3.13 ps, 1220 s of CPU. (2) The same with ngspice's step cap lifted
+(`set nostepsizelimit`, re-read at each resume) until 65 ns: -3.16 ps, 1134 s side by side with
+(1). (3) The old timeline, the cap lifted and xtrtol 20 until 82 ns (8 periods before the release),
+CLK_IN as a B source of time without breakpoints, 4 ns after LOCK: first CLK_FB edge 7 ps later,
++0.90 ps, 875 s against 1226 s for the old bench side by side. (4) As (3) with CLK_IN a pulse
+source: first CLK_FB edge unchanged, -3.32 ps, 924 s against the old bench run beside it.
+Cause: the reading sits at a decode boundary (r1 = 3 against 2 LSB at K0 11/8), and the deck's
+state at the release carries the step sequence before it; (4) changes nothing after the release
+but that history and the stop. Fix: none merged; the bench keeps its steps and timeline, and only
+the stop after LOCK is shorter (4 ns: three CLK_IN edges, -2.94 ps on the old run's waveforms).
+The lifted cap stays in benches/deck.py (closed_loop lift_until, off by default) for when the
+residue is read away from a boundary.

@@ -32,8 +32,13 @@ unit:
 rtl-test:
 	bash tests/rtl/run.sh
 
+# signoff runs at most JOBS benches side by side: eight memory-heavy kit decks at once (2 to 5 GB
+# each) read more CPU for the same run than four (the loop's tt transistor run: 1546 s in the CI
+# run by hand of commit af157f2, 1284 s by hand beside six others)
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 test: build unit rtl-test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff:

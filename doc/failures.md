@@ -854,3 +854,14 @@ but that history and the stop. Fix: none merged; the bench keeps its steps and t
 the stop after LOCK is shorter (4 ns: three CLK_IN edges, -2.94 ps on the old run's waveforms).
 The lifted cap stays in benches/deck.py (closed_loop lift_until, off by default) for when the
 residue is read away from a boundary.
+
+## Loop bench: a clock without breakpoints moved the carry's displacement
+Cutting the loop's transistor runs, CLK_IN's pulse source was written as the same trapezoid in a B
+source of time, without the pulse's four breakpoints a period (branch smooth; `signoff sim` at tt
+and ff_cold, schematic, beside other runs). The runs took 929 and 1193 s of CPU against 1284 and
+1591 s for the pulse source, but ff_cold's update_displacement read 1.606 fine steps against
+1.499, tt's largest static reading 33.16 ps against 23.64 ps (one of its three readings taken while
+the codes still moved), and settle_error_pct 3.1 / 24.7 % against 18.3 / 19.7 %. The deck already
+moves its figures by more than the halving rule allows at its 20 ps step (loop_time_step), and the
+clock's corners are what hold CLK_IN's edges to the step. Fix: none merged; the pulse source stays,
+and the CPU stays over its budget (ci_cpu) rather than the loop's edges losing their breakpoints.

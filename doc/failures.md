@@ -784,7 +784,7 @@ instead of 92.5 ns): -3.13 ps, 1220 s of CPU. (2) The same with ngspice's step c
 (1). (3) The old timeline, the cap lifted and xtrtol 20 until 82 ns (8 periods before the release),
 CLK_IN as a B source of time without breakpoints, 4 ns after LOCK: first CLK_FB edge 7 ps later,
 +0.90 ps, 875 s against 1226 s for the old bench side by side. (4) As (3) with CLK_IN a pulse
-source: first CLK_FB edge unchanged, -3.32 ps, 924 s against the old bench run beside it.
+source: first CLK_FB edge unchanged, -3.32 ps, 924 s against 1136 s for the old bench beside it.
 Cause: the reading sits at a decode boundary (r1 = 3 against 2 LSB at K0 11/8), and the deck's
 state at the release carries the step sequence before it; (4) changes nothing after the release
 but that history and the stop. Fix: none merged; the bench keeps its steps and timeline, and only

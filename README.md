@@ -123,8 +123,12 @@ Other benches run one at a time at one corner, for example `make line CORNER=ss_
 
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
 ff_cold after the unit tests and the controller's testbenches, and prints its wall and CPU time.
-signoff hands out its runs in the order of the locked file's rows, the closed loop first. The CI
-run by hand of commit af157f2 (a clean clone with an empty HOME, 8 cores, nothing else on the
+signoff hands out its runs in the order of the locked file's rows, the closed loop first, at most
+four side by side (`make test` passes `-j`). The latest CI run by hand, of commit 0d106c9 (a clean
+clone with an empty HOME, 8 cores), ended SIGNOFF OPEN and printed 10924 s of CPU and 2857 s of wall
+time, still over the budget (ci_cpu): loop transistor runs 1322 / 1192 / 1636 s and block runs
+106 / 115 / 121 s, model block runs 207 to 221 s, the fault's 220 to 246 s, pd 1879 s, line 505 to
+538 s, acquire 1240 s. The table below is from the earlier CI run by hand of commit af157f2 (a clean clone with an empty HOME, 8 cores, nothing else on the
 machine) ended SIGNOFF OPEN (every failure listed in signoff/pending) and printed 13257 s of CPU
 and 2607 s of wall time: over the budget of 10,000 s (listed as ci_cpu; on a 2-core machine it
 would need about 110 minutes of CI's 120). A second run of the same benches (commit c67bcf2, docs

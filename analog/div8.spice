@@ -16,10 +16,12 @@ Xn5_1 qn1 y1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * buffered output, also the forward half of the qb keeper
 Xn6_1 q1 qb1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives next stage clock, about 5 fF
 Xp6_1 q1 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 2x for equal edges
-* weak keepers: hold x, y, qb while the reference is stopped
+* weak keepers: hold x, y, qb while the reference is stopped. x is driven whenever the clock
+* is low, so its pull-down keeper is footed by the clock and never fights the series pull-up
 Xkn1_1 xb1 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp1_1 xb1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
-Xkn2_1 x1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel, yields to the series pair
+Xkn2_1 x1 xb1 kx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel
+Xkf_1 kx1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ foot: off while the clock is low, so x rises without a fight
 Xkp2_1 x1 xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel
 Xkn3_1 yb1 y1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp3_1 yb1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
@@ -34,6 +36,7 @@ Cw_yn1 yn1 vss 0.5f $ wire estimate
 Cw_qb1 qb1 vss 0.5f $ wire estimate
 Cw_qn1 qn1 vss 0.5f $ wire estimate
 Cw_xb1 xb1 vss 0.5f $ wire estimate
+Cw_kx1 kx1 vss 0.5f $ wire estimate
 Cw_yb1 yb1 vss 0.5f $ wire estimate
 Cw_q1 q1 vss 2f $ wire estimate
 * stage 2: TSPC flop, D = qb2, clock q1
@@ -52,10 +55,11 @@ Xn5_2 qn2 y2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * buffered output, also the forward half of the qb keeper
 Xn6_2 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives next stage clock, about 5 fF
 Xp6_2 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
-* weak keepers: hold x, y, qb while the reference is stopped
+* weak keepers: hold x, y, qb while the reference is stopped; x's pull-down keeper footed by the clock
 Xkn1_2 xb2 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp1_2 xb2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
-Xkn2_2 x2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel, yields to the series pair
+Xkn2_2 x2 xb2 kx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel
+Xkf_2 kx2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ foot: off while the clock is low, so x rises without a fight
 Xkp2_2 x2 xb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel
 Xkn3_2 yb2 y2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp3_2 yb2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
@@ -70,6 +74,7 @@ Cw_yn2 yn2 vss 0.5f $ wire estimate
 Cw_qb2 qb2 vss 0.5f $ wire estimate
 Cw_qn2 qn2 vss 0.5f $ wire estimate
 Cw_xb2 xb2 vss 0.5f $ wire estimate
+Cw_kx2 kx2 vss 0.5f $ wire estimate
 Cw_yb2 yb2 vss 0.5f $ wire estimate
 Cw_q2 q2 vss 2f $ wire estimate
 * stage 3: TSPC flop, D = qb3, clock q2
@@ -88,10 +93,11 @@ Xn5_3 qn3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * buffered output, also the forward half of the qb keeper
 Xn6_3 q3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives out buffer and decode
 Xp6_3 q3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
-* weak keepers: hold x, y, qb while the reference is stopped
+* weak keepers: hold x, y, qb while the reference is stopped; x's pull-down keeper footed by the clock
 Xkn1_3 xb3 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp1_3 xb3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
-Xkn2_3 x3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel, yields to the series pair
+Xkn2_3 x3 xb3 kx3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel
+Xkf_3 kx3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ foot: off while the clock is low, so x rises without a fight
 Xkp2_3 x3 xb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: long channel
 Xkn3_3 yb3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp3_3 yb3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
@@ -106,6 +112,7 @@ Cw_yn3 yn3 vss 0.5f $ wire estimate
 Cw_qb3 qb3 vss 0.5f $ wire estimate
 Cw_qn3 qn3 vss 0.5f $ wire estimate
 Cw_xb3 xb3 vss 0.5f $ wire estimate
+Cw_kx3 kx3 vss 0.5f $ wire estimate
 Cw_yb3 yb3 vss 0.5f $ wire estimate
 Cw_q3 q3 vss 1f $ wire estimate
 * frame decode, active low: state 2 (q1=0 q2=1 q3=0), REF periods 5 to 6 after out rises

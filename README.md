@@ -67,6 +67,7 @@ those of the CI run of commit de5f033, whose circuits those benches still run.
 | inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (same run) |
 | power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.08 mW | | | met (same run) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
+| div8_slow_cold, div8_slow_cold_strobe (own rows: controller periods and strobes that are not 8 REF periods, ss at 1.71 V and -40 C, 400 and 800 MHz) | 0 | | 0 and 0 | | met (div8 bench, `signoff sim` on commit 2967dcf; every corner and crossing by `make div8-crossings`, doc/datasheet.md) |
 | tree_swing (own row, smallest CLK_FB swing, 40 to 60 % in, bank and jump on and off) | at least 90 % of vdd | 105.6 % | 105.2 % | 105.2 % | met (tree bench, same run) |
 | tree_high_change (own row, CLK_FB high phase less CLK_OUT's) | at most 2 % of T | 0.96 % | 1.31 % | 0.99 % | met (same run) |
 | tree_slew (own row, largest 20-80 % edge in the tree) | at most 15 % of T | 5.3 % | 8.7 % | 4.1 % | met (same run) |
@@ -120,6 +121,8 @@ make test
 ```
 
 Other benches run one at a time at one corner, for example `make line CORNER=ss_hot`.
+`make div8-crossings` runs the divider at 400 and 800 MHz at each corner and at the crossings of
+the specification's ranges.
 
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
 ff_cold after the unit tests and the controller's testbenches, and prints its wall and CPU time.
@@ -148,6 +151,7 @@ one ngspice thread each, so wall time is about CPU time; the rest from the bench
 | acquire | tt, one run | 1467 s | 1,300 s |
 | pd | 3 corners, nominal and 20 mismatch samples each | 1867 s in all | 1,600 s |
 | line | 3 corners, one run each | 643 / 646 / 631 s | about 550 s a corner |
+| div8 | ss at 1.71 V and -40 C, 400 and 800 MHz | 27 + 19 s (by hand on commit 2967dcf; not yet in a CI run) | |
 | tree, rxpair, rxhold, logic, the unit tests and the model's sweeps | | not read off one by one: the total less the rows above leaves about 230 s, a rough figure since the transistor runs above are timed by wall clock | 200 s with the rest |
 | all of CI, printed by .ci/run | | 13257 s (user 13085 s, system 171 s) | 10,000 s |
 
@@ -157,7 +161,7 @@ one ngspice thread each, so wall time is about CPU time; the rest from the bench
 |---|---|
 | analog/ | one subcircuit a file: rx, arm_gate, coarse_cell, coarse_line, fine_line, saff, snapshot, fine_tdc, window_pd, div8, inv_mux, out_buf, and the core okaskew with its tracking path and TDC |
 | rtl/ | the controller: sequencer, decoder, shift control, thermometer registers, register block, crossings |
-| benches/ | signoff command benches (loop, acquire, line, pd, rxpair, rxhold, tree, logic; tdc is built but not in the configuration: its CPU time), the bench clock tree, the d_cosim wrapper |
+| benches/ | signoff command benches (loop, acquire, line, pd, rxpair, rxhold, tree, div8, logic; tdc is built but not in the configuration: its CPU time), the bench clock tree, the d_cosim wrapper |
 | sizing/ | gm/ID and gate-delay tables built from kit benches, with their generator; the bench tree's fanout check |
 | tests/ | unit tests of the bench measurements, controller testbenches, cases, fixtures and faults |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -428,6 +428,43 @@ two, and every figure of the table above moved by 0.03 or less on the same corne
 
 ![coarse line tuning](tuning_curve.png)
 
+### div8
+
+div8 is a ripple of three TSPC flops with weak keepers, so it keeps its state while the
+reference is stopped. The pull-down keeper on each stage's first dynamic node is footed by that
+stage's clock, so it never fights the series pull-up while the latch is open. A NAND3 decodes
+one state of the count, and a static master-slave flop retimes it on REF's falling edge into the
+detector's strobe, one REF period wide, centred on the sixth REF rising edge after CLK_CTL
+rises.
+
+The div8 bench runs CLK_IN from a 50 ohm source with 50 ps ramps into the 150 fF pad, through rx
+and REF's arm gate, with REF and FBR wired and loaded as in okaskew_track and okaskew_tdc but for
+two kit MIM capacitors that stand in for the coarse line's entry and the fine TDC's stop (REF's
+edges within 0.5 ps of the deck with both blocks, ss at 1.71 V and -40 C). The strobe drives
+window_pd and CLK_CTL a kit clkbuf_4 and 30 fF. After two controller periods from the operating
+point it counts the REF periods in four controller periods and between four strobes (a missing
+period counts as wrong), the strobe's delay from REF's falling edge, and its slack, the least
+time from an edge of the frame decode to the REF falling edge that samples it. The rows
+div8_slow_cold and div8_slow_cold_strobe run it in CI on ss at 1.71 V and -40 C, at 400 and 800
+MHz. These figures are from `make div8-crossings` on commit 2967dcf, schematic; the
+kit's resistor and capacitor corners move only the MIM capacitors here, since the wire estimates
+are plain capacitors.
+
+| condition | REF periods a controller period / between strobes | strobe delay, 800 MHz | strobe slack, 400 / 800 MHz |
+|---|---|---|---|
+| tt, 1.80 V, 27 C | 8 / 8 at 400 and 800 MHz | 201.9 ps | 1050.4 / 425.2 ps |
+| ss, 1.71 V, 125 C, passives high (ss_hot) | 8 / 8 | 269.0 ps | 994.2 / 366.1 ps |
+| ff, 1.89 V, -40 C, passives low (ff_cold) | 8 / 8 | 154.5 ps | 1082.6 / 456.6 ps |
+| ss, 1.71 V, -40 C, passives high (div8_slow_cold) | 8 / 8 | 295.2 ps | 956.3 / 328.8 ps |
+| ss, 1.71 V, -40 C, passives low | 8 / 8 | 295.5 ps | 960.7 / 330.6 ps |
+| ff, 1.71 V, 125 C, passives low | 8 / 8 | 173.1 ps | 1057.7 / 432.1 ps |
+| ff, 1.71 V, 125 C, passives high | 8 / 8 | 173.1 ps | 1059.9 / 434.2 ps |
+
+Two further runs of the bench, by hand at 800 MHz with headers written for them, also divided by
+8: sf at 1.71 V and -40 C (strobe slack 348.9 ps) and ss at 1.62 V and -40 C, outside the
+specification's supply range (259.3 ps). Before the keeper's foot the divider gave no controller
+period at ss, 1.71 V, -40 C and 800 MHz (doc/failures.md).
+
 ## Specification rows
 
 The limits are the specification's. Every figure is from the CI run of commit de5f033 (`bash
@@ -481,6 +518,7 @@ does not meet it (below).
 | pd | 20 ps search at reltol 1e-4; 20 ps fine-line deck at reltol 1e-3 | 10 ps each | nominal: the null (offset) 0.534 against 0.554 ps, 0.02 ps of the 0.58 ps that pd_offset allows and the 1.7 ps that static_phase_error allows; coarse window 204 ps both; margin 218.19 against 218.31 ps; window 58 against 57 ps (one 1 ps bracket); the fine line's largest step 17.862 against 17.923 ps (window 3.247 against 3.236 fine steps, 0.05 allowed) |
 | rxpair | 2 ps | 1 ps | pair skew 0.09 / 5.29 / -2.31 against 0.09 / 5.27 / -2.30 ps at tt / ss_hot / ff_cold; rx lag on a 200 ps ramp 14.97 both at tt |
 | rxhold | 50 ps | not run | its figure is a count of output edges with the input held (0 at every corner) |
+| div8 | 20 ps | 10 and 5 ps | at ss, 1.71 V, -40 C, 800 MHz: strobe slack 328.8 against 331.2 ps at 10 ps and 332.1 ps at 5 ps (a tenth of its margin is 33 ps), strobe delay 295.2 against 296.0 and 295.3 ps, every count the same; 19 / 32 / 55 s of CPU (bench by hand on the corner files of `signoff sim` of commit 2967dcf, schematic) |
 | tree | 10 ps | 5 ps | at tt / ss_hot / ff_cold: fb_swing_pct 105.59 / 105.21 / 105.18 against 105.78 / 105.30 / 105.58 (1.5 allowed); high_change_pct 0.96 / 1.31 / 0.98 against 0.92 / 1.28 / 0.95 (0.10 / 0.07 / 0.10 allowed); slew_max_pct 5.27 / 8.70 / 4.14 against 5.24 / 8.68 / 4.10; delay 938.0 / 1360.9 / 704.7 against 936.9 / 1359.7 / 702.4 ps (4 ps allowed against the +-40 ps match); jump 70.48 / 103.14 / 50.23 against 70.21 / 103.24 / 50.63 ps (0.4 ps at ff_cold: under a tenth of its margin over three fine steps, 0.65 ps, but over a tenth of its 3.2 ps over the 47 ps aim); bank span within 0.8 ps. Run at every corner, by hand on commit 77d4e6a with the bench's --tmax option (43 / 39 / 48 s of CPU at 10 ps, 61 / 61 / 72 s at 5 ps) |
 | loop | 20 ps | 10 ps | not met: open loop at CCODE/FCODE 5/0, 5/8, 6/0 and 6/0 with INV 1, CLK_FB's skew 132.77, 256.30, 245.30, 919.94 against 119.77, 242.50, 233.82, 907.67 ps: 11.5 to 13.8 ps against the 1.7 ps allowed (a tenth of static_phase_error's margin); the fine and coarse steps between them moved by 0.8 and 1.5 ps. The closed-loop pair of commit 98fe9fd (below) also moved |
 
@@ -532,6 +570,7 @@ CPU time), the block runs, pd and line from their own CPU lines.
 | acquire (one run) | 1467 s | | | 1,300 s |
 | pd (nominal and 20 samples) | | | | 1867 s in all; 1,600 s |
 | line (one run) | 643 s | 646 s | 631 s | about 550 s a corner |
+| div8 (two runs at ss, 1.71 V, -40 C: 400 and 800 MHz; by hand on commit 2967dcf, not yet in a CI run) | | 27 + 19 s | | |
 
 Attempt 5 of design review B6 (this cut): the memory gate lets every run finish, and the loop's
 schedule grew by 25 ns for two cycles at rest before the drift, so CI rose from 11658 s (commit

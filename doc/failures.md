@@ -73,8 +73,21 @@ feedback devices are 0.42/2 um now.
 
 ## div8: no strobe at ss_hot, 800 MHz
 The strobe decode was a NOR3 (three series pfets) fed one inverter after the stage output, and it
-settled after the REF falling edge that samples it. It is an active-low NAND3 now, with 349 ps of
-slack at ss_hot.
+settled after the REF falling edge that samples it. It is an active-low NAND3 now, with 366 ps of
+slack at ss_hot (div8 bench, 800 MHz).
+
+## div8: no controller clock at ss, 1.71 V, -40 C, 800 MHz
+At the cold end of the slow corner the second stage's dynamic node x2 rose to only about 1.0 V in
+q1's low phase, so its keeper pulled it back when q1 rose. q2 and q3 stopped, CLK_CTL gave no
+period in 60 ns and the strobe came every second REF period. The div8 bench showed it (4 missing
+periods, 19 strobe errors), and so did a deck of the whole okaskew core with its codes held. The
+cause was the keeper's long-channel pull-down on x, which fought the two series pfets while the
+latch was open and, with slow pfets and a cold nfet, nearly matched them. Widening the series
+pfets to 0.84 um divided by 8 at ss but not at sf, 1.71 V, -40 C (periods of 14 REF periods) or
+at ss, 1.62 V, -40 C (periods of 12), in runs by hand of that deck. The x keeper's pull-down of
+each stage is footed by the stage's clock now, so it is off while the latch drives x. The divider
+divides by 8 in those two runs too, and at every crossing of the specification's ranges at 400
+and 800 MHz (`make div8-crossings`, doc/datasheet.md).
 
 ## inv_mux: an aligner between the two legs made the delays worse
 A cross-coupled aligner between a and not-a turned the legs' skew into duty error (-8 and +10 ps at

@@ -631,8 +631,8 @@ def bench_blocks(r):
     - bench_tree_root (line run): the bench tree (400 transistors) as its root stage on CLK_OUT, 5
       transistors; tree_in_run runs the whole tree on the line run's mux_y, its leaf loaded by
       okaskew_track's input stage on CLK_FB (okaskew_track_fbin: the receiver, 8 transistors).
-    The taps run holds 3000 transistors where okaskew_track and okaskew_tdc hold 5277, the line run
-    2267 where okaskew_track and the bench tree hold 3123."""
+    The taps run holds 3003 transistors where okaskew_track and okaskew_tdc hold 5280, the line run
+    2270 where okaskew_track and the bench tree hold 3126."""
     lib = standin.project_library(deck.ROOT, deck.KIT_CELLS, deck.ROOT / "benches/tree.spice")
     text = ["* bench variants of the blocks_line runs (benches/blocks_line.py, bench_blocks)"]
     for name, inputs, new_name in (("window_pd", ("ref", "fb"), "window_pd_inputs"),

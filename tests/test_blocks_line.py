@@ -184,8 +184,8 @@ def test_bench_blocks(tmp_path):
     assert count("okaskew_tdc") - count("okaskew_tdc_taps") == 1442 - 44
     assert count("bench_tree") - count("bench_tree_root") == 400 - 5      # the root clkinv_2 stays
     assert count("okaskew_track") - count("okaskew_track_tdc") == 310 + 104 + 4 + marker + stages
-    assert count("okaskew_track_tdc", "okaskew_tdc_taps") == 3000       # the taps run
-    assert count("okaskew_track_line", "bench_tree_root") == 2267       # the line run
+    assert count("okaskew_track_tdc", "okaskew_tdc_taps") == 3003       # the taps run
+    assert count("okaskew_track_line", "bench_tree_root") == 2270       # the line run
     # the variants keep their parents' ports
     for variant, parent in (("okaskew_track_line", "okaskew_track"), ("okaskew_track_tdc", "okaskew_track"),
                             ("okaskew_tdc_taps", "okaskew_tdc"), ("coarse_line_held", "coarse_line"),

@@ -795,7 +795,7 @@ line deck the whole bench tree (400) for one CLK_FB edge; the memory of a kit ru
 transistors (about 0.75 MB each). Fix (benches/blocks_line.py, benches/standin.py): each such
 block as its input stage, the gates behind it as capacitors; the tree in a deck of its own behind
 the line run's mux_y; bypass at reltol 5e-4; four Vernier leads; tree levels held two periods.
-The taps deck holds 3000 transistors and 2.3 GB, and a call took 185 s against 280 s of the
+The taps deck holds about 3,000 transistors and 2.3 GB, and a call took 185 s against 280 s of the
 earlier code side by side at tt (208 s against 341 s in another pair), 184 against 285 s at ss_hot
 and 209 against 316 s at ff_cold: about two thirds. On the shared machine the same deck varied by
 up to 25 % between runs. The outputs moved by 0.55 ps at most in path_ps, 0.43 ps in taps_ps,

@@ -307,7 +307,8 @@ def track_instance():
              + bus("tap", N_Q) + bus("ct", N_CT) + bus("ft", N_FT)
              + ["inv", "off", "tdc", "fb_clr", "fhold", "vdd_ip", "0"])
     lines = ["xtrack " + " ".join(ports) + " okaskew_track"]
-    # a snapshot saff input (about 3 fF: 2 kohm RC deck at tt) and its wire: about 4 fF a tap.
+    # 4 fF a tap for a snapshot saff input and its wire. It is heavier than the flop's input with
+    # its clock low, so the coarse steps read long.
     # 7 fF (w=1.75) stood for a tap selector that is gone, and stretched the coarse steps.
     lines += [f"xtapload{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3" for k in range(N_Q)]
     return lines

@@ -297,7 +297,7 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - medium
      - The loop deck loads each tap with 4 fF: a snapshot saff's input (about 3 fF, RC deck at tt) and its wire
      - line bench and loop bench at every corner
-     - partly fixed: the loop deck has 4 fF; the line bench with 4 fF lost an edge at the return from its carry segment at ss_hot (a run before the CI run), so it keeps 2 fF; listed as line_tap_load
+     - partly fixed: the loop deck has 4 fF; the line bench with 4 fF lost an edge at the return from its carry segment at ss_hot (a run before the CI run), so it keeps 2 fF; listed as line_tap_load. The 4 fF MIM is about twice a saff's input with its clock low, so the coarse steps and spans of the line and loop benches are upper figures
    * - C3
      - The coarse window (2a: 115 / 130 / 85 ps) was under a coarse step at every corner; after the preset the loop stepped CCODE down and up on alternate cycles at tt, ss_hot and ff_cold, and lost lock at ff_cold
      - high
@@ -327,7 +327,7 @@ Found in the loop, line and pd runs of this cut; each has its test or run.
      - high
      - A 15 fF trim (mim) on ref_in delays REF as the leaf's edge delays FBR at tt; the pd bench drives CLK_FB from a replica of the tree's leaf, so its offset is the pins' for the tree's edge; the loop plan places the lock from the pd bench's window and offset
      - rxpair bench at every corner (pair_skew_ps, own row rx_pair_skew within +-10 ps, the architecture's budget); pd bench; loop bench phase_error_ps
-     - fixed in the circuit: pair skew 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold (rxpair, own row rx_pair_skew met); pd_offset and pd_window still met at tt and ff_cold with the leaf replica; the loop's phase error at the pins 33.1 / 31.4 / 27.7 ps with the codes steady (the CI run of commit a465bdb)
+     - fixed in the circuit: pair skew 0.09 / 5.29 / -2.31 ps at tt / ss_hot / ff_cold (rxpair, own row rx_pair_skew met); pd_window still met at tt and ff_cold with the leaf replica, and pd_offset at ff_cold (at tt only with the pd bench's equal REF and FBR loads, B2); the loop's phase error at the pins 33.1 / 31.4 / 27.7 ps with the codes steady (the CI run of commit a465bdb)
    * - C8
      - The loop bench's open loop read a skew near zero as 0.6 and 1249 ps and stopped on its settling check (ss_hot, CCODE 1)
      - low
@@ -365,7 +365,7 @@ de5f033 gave the same loop figures), all schematic.
      - high
      - Larger latch nfets, tails and replica inverters in the four fine-window flops, then re-centre; a run that gives mismatch to one device group at a time first
      - pd bench, 20 samples at every corner
-     - open after three recorded attempts of the detector: pd_window 0.239 and pd_offset -18.79 to 8.13 ps at ss_hot (pd bench of commit dac2997, same seeds); the area step is next
+     - open after three recorded attempts of the detector: pd_window 0.239 and pd_offset -18.79 to 8.13 ps at ss_hot (pd bench of commit dac2997, same seeds); the area step is next. pd_offset also fails at tt with okaskew_track's unequal REF and FBR loads and div8's strobe (mean plus 3 sigma over +15 ps); the pd bench's equal 35 fF loads hide it
    * - B3
      - While LOCK is high a coarse-outside reading moves CT alone, so one edge moves by a coarse step
      - high

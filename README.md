@@ -49,15 +49,18 @@ on transistors from the model's codes; doc/datasheet.md, Closed-loop bench) on t
 clkinv stages. The loop, model, tree and acquire rows below come from the CI run by hand of commit
 af157f2 (clean clone, empty HOME, 8 cores, schematic); the line, pd, rxpair and rxhold rows are
 those of the CI run of commit de5f033, whose circuits those benches still run.
+The line bench and the loop's tracking deck load each of the coarse line's taps with a 4 fF MIM
+capacitor, which is heavier than a snapshot flop's input, so the coarse steps and the coarse and
+total spans given here are upper figures of the circuit's.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
 | fine_span (fine span over the largest coarse step) | at least 1.2 | 1.97 | 1.74 | 1.89 | met (line bench) |
-| total_span | at least 1350 ps | 3771 ps | 5138 ps | 2833 ps | met (line bench) |
-| coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | met (line bench) |
+| total_span | at least 1350 ps | 3771 ps | 5138 ps | 2833 ps | met (line bench; an upper figure, 4 fF taps) |
+| coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | met (line bench; an upper figure, 4 fF taps) |
 | supply_jitter (10 mV pp, longest codes) | at most 30 ps | 41.9 ps | 58.3 ps | 26.4 ps | open: line_bias is not built |
 | carry_displacement_line (own row, fine steps) | at most 1.5 | 1.28 | 3.76 | 1.30 | open at ss_hot (line bench; B1, three attempts) |
-| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.7 to 9.5 ps | -18.8 to 8.0 ps | -4.7 to 9.0 ps | open at ss_hot (pd bench; B2) |
+| pd_offset (mean and 3 sigma, 20 samples) | within +-15 ps | -9.7 to 9.5 ps (equal loads; fails with the core's loads) | -18.8 to 8.0 ps | -4.7 to 9.0 ps | open at tt and ss_hot (pd bench; B2). The pd bench loads REF and FBR with equal 35 fF capacitors and holds the strobe high; with okaskew_track's own, unequal loads on REF and FBR and div8's strobe, the mean plus 3 sigma at tt is over +15 ps, which the pd bench does not show (a schematic run whose deck is not kept) |
 | pd_window (mean less 3 sigma, fine steps) | at least 1 | 1.30 | 0.20 | 2.21 | open at ss_hot (pd bench; B2) |
 | lock_tt, lock_every_corner (held cycles) | at least 20 | 32 | 32 | 32 | met (loop bench, CI run by hand of af157f2) |
 | updates_in_lock | at least 3 | 19 | 19 | 13 | met (same run) |

@@ -39,8 +39,10 @@ CORNER` repeats it, and `signoff run` in CI runs every bench at tt, ss_hot and f
 | 8 | CARRY | a write sets M0 (1 to 16, reset 8: the line's coarse step over its fine step is 6.6 to 9.2 over the corners, line and loop benches), the ratio of acquisition's trial carry, and makes it the ratio in use; a read gives M in use, the fine steps in one coarse step used by every carry: M0 until state CARRY measures M, which then stays until the next acquisition or write |
 | 9 | K | read only: K in use, the fine TDC's LSBs in one fine step in eighths, measured in state CAL (K0 where CAL finds none or sets CAL_ERR) |
 
-The controller waits for a start write after reset. Writing start with CTRL.manual set loads the
-preset codes and enters tracking directly, which is how the loop bench starts from preset codes.
+The controller waits for a start write after reset. The register port takes writes from the third
+rising reg_clk edge after reg_rst_n rises, and an earlier write is ignored. Writing start with
+CTRL.manual set loads the preset codes and enters tracking directly, which is how the loop bench
+starts from preset codes.
 Writes on successive reg_clk cycles travel to the controller as one transfer, so a whole preset
 (CTRL, CCODE, FCODE, CARRY, CTRL with start) takes one handshake. Status reads trail the controller
 by the crossing handshake, about 3 reg_clk plus 3 controller cycles.
@@ -285,7 +287,9 @@ more delay at tt than the earlier tree's.
 Every figure in this table is from the CI run of commit de5f033 (`signoff run
 signoff/okaskew.toml` on a clean clone), schematic, the per-corner figures from that run's corner
 folders. The line bench drives the coarse and fine lines from a 50 ohm source at 800 MHz with the
-codes through kit buffers, each tap loaded with 4 fF, and takes a code's delay only from edges that
+codes through kit buffers, each tap loaded with a 4 fF MIM capacitor (heavier than a snapshot
+flop's input, so its coarse steps and spans are upper figures of the circuit's), and takes a
+code's delay only from edges that
 enter at least 1.3 T after the change and leave the line before the next one. The coarse steps are
 taken at FT 0 and the fine span at CT 0. The pd bench feeds CLK_IN from a 50 ohm source with 50 ps
 edges into a 150 fF pad and CLK_FB from a replica of the bench tree's leaf (a kit clkbuf_4 into
@@ -307,9 +311,9 @@ fine steps and the half-period margin by at most 0.18 ps, each under a tenth of 
 
 | block | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| coarse line | step, smallest to largest | 108.5 to 135.3 ps | 152.9 to 186.9 ps | 78.9 to 105.1 ps | line |
-| coarse line | span over 27 steps | 3504 ps | 4813 ps | 2631 ps | line |
-| coarse and fine lines | total span | 3771 ps | 5138 ps | 2833 ps | line |
+| coarse line | step, smallest to largest (upper figure, 4 fF taps) | 108.5 to 135.3 ps | 152.9 to 186.9 ps | 78.9 to 105.1 ps | line |
+| coarse line | span over 27 steps (upper figure, 4 fF taps) | 3504 ps | 4813 ps | 2631 ps | line |
+| coarse and fine lines | total span (upper figure, 4 fF taps) | 3771 ps | 5138 ps | 2833 ps | line |
 | fine line | span over the largest coarse step | 1.97 | 1.74 | 1.89 | line |
 | fine line | settling after a one-cell coarse step at FT 16 (first edge against the settled delay) | 0.84 ps | 1.97 ps | 1.16 ps | line |
 | both lines | largest edge displacement at a carry (carry segments at CT 13 and 26, each way) | 2.1 ps (1.28 fine steps of interval deviation) | 47.7 ps (3.76) | 2.9 ps (1.30) | line |
@@ -329,7 +333,7 @@ fine steps and the half-period margin by at most 0.18 ps, each under a tenth of 
 | rx | output edges with the input held, supply disturbed | 0 | 0 | 0 | rxhold |
 | tracking path | CLK_OUT high phase at lock (INV 1 at ss_hot and ff_cold) | 52.4 % | 44.8 % | 47.0 % | loop |
 | tracking path | fine step near the lock code, open loop | 17.46 ps | 25.77 ps | 14.57 ps | loop |
-| tracking path | coarse step near the lock code, open loop (4 fF taps) | 135.2 ps | 170.3 ps | 100.3 ps | loop |
+| tracking path | coarse step near the lock code, open loop (upper figure, 4 fF taps) | 135.2 ps | 170.3 ps | 100.3 ps | loop |
 | earlier bench tree | jump, in fine steps (its loads: n5 and n4; n5; all three) | 3.22 | 2.37 | 3.44 | loop |
 | bench tree | see Bench tree: swing, high phase, slews, delay, drift span, jump | | | | tree |
 
@@ -338,7 +342,7 @@ at CT 27 and FT 16. This equals the 1 MHz tone's effect because the tone's perio
 times the longest delay through the lines, so each edge sees a constant supply.
 
 The line bench with the marker and the balanced return nand (circuits of commit 761ddd8; each tap
-loaded with 4 fF as in the loop deck, a cap_mim_m3_1 of 1.3 x 1.3 um, which settles the tap load;
+loaded with 4 fF as in the loop deck, a cap_mim_m3_1 of 1.3 x 1.3 um;
 20 ps maximum step with bypass; schematic; `signoff sim signoff/okaskew.toml line --corner C` at
 tt and ss_hot; at ff_cold the same command stopped on an output crossing before the first input
 edge, and its figures are that run's tables read with the bench's code of commit 816cc6e) gave:
@@ -478,7 +482,7 @@ are read from that run's corner folders, since its report gives the worst corner
 | coarse_span | at least 1250 ps | 3504 ps | 4813 ps | 2631 ps | line |
 | supply_jitter | at most 30 ps | 41.9 ps | 58.3 ps | 26.4 ps | line |
 | carry_displacement_line (own row) | at most 1.5 fine steps | 1.28 | 3.76 | 1.30 | line |
-| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.7 to 9.5 ps | -18.8 to 8.0 ps | -4.7 to 9.0 ps | pd |
+| pd_offset, mean and 3 sigma of 20 samples | within +-15 ps | -9.7 to 9.5 ps (equal loads, below) | -18.8 to 8.0 ps | -4.7 to 9.0 ps | pd |
 | pd_window, mean less 3 sigma | at least 1 fine step | 1.30 | 0.20 | 2.21 | pd |
 | pd_half_period_pattern (own row) | 1 | 1 | 1 | 1 | pd |
 | pd_half_period_margin, 20 samples (own row) | at least 0 ps | 201.2 ps | 83.5 ps | 283.6 ps | pd |
@@ -493,8 +497,19 @@ are read from that run's corner folders, since its report gives the worst corner
 | power_mw (power_analog, tt) | at most 5 mW | 4.09 mW | 3.48 mW | 4.38 mW | loop |
 | reset_unknowns | 0 | 0 | | | logic |
 
+The line bench's 4 fF taps are heavier than the snapshot's flops, so coarse_span and total_span
+above are upper figures of the circuit's.
+
 The pd bench's mean offset at ss_hot is -5.3 ps (REF's trim centres tt, and rx lags the slower
 ss_hot leaf edge by 5 ps more), and its window's sigma there about 13 ps.
+
+pd_offset is not met at tt either. The pd bench hangs an equal 35 fF MIM capacitor on REF and on
+FBR and holds the strobe high, while in okaskew_track REF carries the line's entry, div8 and the
+fine TDC's stop, FBR carries the line's fb entry, the fine TDC's start, the fb_seen flop and its
+trim, and div8 strobes the detector. In a schematic run with REF and FBR loaded and strobed that
+way (20 mismatch samples at tt; its deck is not kept in the project), the mean plus 3 sigma is
+over the +15 ps limit, and the nominal offset moves by several ps
+between the two loadings. The pd bench's equal loads do not show this.
 
 The loop bench also printed, at tt / ss_hot / ff_cold: M 7.74 / 6.61 / 6.89; the fine step 17.47 /
 25.77 / 14.57 ps; the jump 3.22 / 2.37 / 3.44 fine steps; one carry down (at the jump) and one
@@ -669,6 +684,8 @@ run with a short transistor run (architecture, CI budget) is the next step.
   the lines add 2 to 3 % of T to the high phase.
 - The window detector's spread at ss_hot misses pd_offset and pd_window; with CLK_FB from the leaf
   replica pd_window at ss_hot is 0.20 fine steps (CI run of de5f033; window sigma about 13 ps).
+  pd_offset also fails at tt with okaskew_track's own REF and FBR loads and div8's strobe, which
+  the pd bench's equal loads do not show (Specification rows).
 - The loop bench's 20 ps step does not meet the halving rule: the open-loop deck reads CLK_FB 19 ps
   late against a 5 ps step at tt (Maximum time step, loop_time_step).
 - Supply-induced jitter misses at tt and ss_hot, since line_bias is not built.

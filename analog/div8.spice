@@ -53,8 +53,8 @@ Xp4_2 qb2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 p
 Xn4_2 qb2 q1 qn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked, 2 in series
 Xn5_2 qn2 y2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series partner
 * buffered output, also the forward half of the qb keeper
-Xn6_2 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives next stage clock, about 5 fF
-Xp6_2 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+Xn6_2 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ drives next stage clock and its keeper foot: CLK_CTL within 2 ps of the unfooted divider at tt and ss_hot
+Xp6_2 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 2x for equal edges
 * weak keepers: hold x, y, qb while the reference is stopped; x's pull-down keeper footed by the clock
 Xkn1_2 xb2 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum
 Xkp1_2 xb2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter, minimum

@@ -108,7 +108,7 @@ First round
      - medium
      - div8 works from 400 to 800 MHz at every corner, keepers included; each x keeper's pull-down is footed by its stage's clock
      - div8 bench: rows div8_slow_cold and div8_slow_cold_strobe (ss, 1.71 V, -40 C); `make div8-crossings`
-     - fixed: divides by 8, strobe every 8 REF periods, at 400 and 800 MHz at every corner and crossing (make div8-crossings on commit 2967dcf, schematic)
+     - fixed: divides by 8, strobe every 8 REF periods, at 400 and 800 MHz at every corner and crossing (make div8-crossings on commit 604873a, schematic)
    * - R14
      - Code-at-end and drift cases are undefined in lock
      - medium

@@ -70,7 +70,7 @@ total spans given here are upper figures of the circuit's.
 | inversion_exercised (ss_hot) | 1 | 0 (not judged) | 1 | 1 (not judged) | met (same run) |
 | power_analog (tt, 800 MHz, locked) | at most 5 mW | 4.08 mW | | | met (same run) |
 | rx_static | 0 edges | 0 | 0 | 0 | met (rxhold bench) |
-| div8_slow_cold, div8_slow_cold_strobe (own rows: controller periods and strobes that are not 8 REF periods, ss at 1.71 V and -40 C, 400 and 800 MHz) | 0 | | 0 and 0 | | met (div8 bench, `signoff sim` on commit 2967dcf; every corner and crossing by `make div8-crossings`, doc/datasheet.md) |
+| div8_slow_cold, div8_slow_cold_strobe (own rows: controller periods and strobes that are not 8 REF periods, ss at 1.71 V and -40 C, 400 and 800 MHz) | 0 | | 0 and 0 | | met (div8 bench, `signoff sim` on commit 604873a; every corner and crossing by `make div8-crossings`, doc/datasheet.md) |
 | tree_swing (own row, smallest CLK_FB swing, 40 to 60 % in, bank and jump on and off) | at least 90 % of vdd | 105.6 % | 105.2 % | 105.2 % | met (tree bench, same run) |
 | tree_high_change (own row, CLK_FB high phase less CLK_OUT's) | at most 2 % of T | 0.96 % | 1.31 % | 0.99 % | met (same run) |
 | tree_slew (own row, largest 20-80 % edge in the tree) | at most 15 % of T | 5.3 % | 8.7 % | 4.1 % | met (same run) |

@@ -436,7 +436,11 @@ two, and every figure of the table above moved by 0.03 or less on the same corne
 
 div8 is a ripple of three TSPC flops with weak keepers, so it keeps its state while the
 reference is stopped. The pull-down keeper on each stage's first dynamic node is footed by that
-stage's clock, so it never fights the series pull-up while the latch is open. A NAND3 decodes
+stage's clock, so it never fights the series pull-up while the latch is open. The feet load q1
+and q2, which delayed CLK_CTL by 9 / 11 / 7 ps at tt / ss_hot / ff_cold (800 MHz); q2's driver is
+7 % wider to carry them, which puts CLK_CTL's rising edge within 0.6 / 0.6 / 4.7 ps of the
+unfooted divider's (div8 bench decks at a 5 ps step, run by hand on the corner files of the CI
+run of commit dc5a6ba, schematic). A NAND3 decodes
 one state of the count, and a static master-slave flop retimes it on REF's falling edge into the
 detector's strobe, one REF period wide, centred on the sixth REF rising edge after CLK_CTL
 rises.
@@ -450,23 +454,23 @@ point it counts the REF periods in four controller periods and between four stro
 period counts as wrong), the strobe's delay from REF's falling edge, and its slack, the least
 time from an edge of the frame decode to the REF falling edge that samples it. The rows
 div8_slow_cold and div8_slow_cold_strobe run it in CI on ss at 1.71 V and -40 C, at 400 and 800
-MHz. These figures are from `make div8-crossings` on commit 2967dcf, schematic; the
+MHz. These figures are from `make div8-crossings` on commit 604873a, schematic; the
 kit's resistor and capacitor corners move only the MIM capacitors here, since the wire estimates
 are plain capacitors.
 
 | condition | REF periods a controller period / between strobes | strobe delay, 800 MHz | strobe slack, 400 / 800 MHz |
 |---|---|---|---|
 | tt, 1.80 V, 27 C | 8 / 8 at 400 and 800 MHz | 201.9 ps | 1050.4 / 425.2 ps |
-| ss, 1.71 V, 125 C, passives high (ss_hot) | 8 / 8 | 269.0 ps | 994.2 / 366.1 ps |
+| ss, 1.71 V, 125 C, passives high (ss_hot) | 8 / 8 | 269.0 ps | 994.6 / 366.3 ps |
 | ff, 1.89 V, -40 C, passives low (ff_cold) | 8 / 8 | 154.5 ps | 1082.6 / 456.6 ps |
-| ss, 1.71 V, -40 C, passives high (div8_slow_cold) | 8 / 8 | 295.2 ps | 956.3 / 328.8 ps |
-| ss, 1.71 V, -40 C, passives low | 8 / 8 | 295.5 ps | 960.7 / 330.6 ps |
-| ff, 1.71 V, 125 C, passives low | 8 / 8 | 173.1 ps | 1057.7 / 432.1 ps |
-| ff, 1.71 V, 125 C, passives high | 8 / 8 | 173.1 ps | 1059.9 / 434.2 ps |
+| ss, 1.71 V, -40 C, passives high (div8_slow_cold) | 8 / 8 | 295.2 ps | 956.3 / 329.1 ps |
+| ss, 1.71 V, -40 C, passives low | 8 / 8 | 295.5 ps | 960.7 / 330.9 ps |
+| ff, 1.71 V, 125 C, passives low | 8 / 8 | 173.1 ps | 1057.4 / 432.1 ps |
+| ff, 1.71 V, 125 C, passives high | 8 / 8 | 173.1 ps | 1059.7 / 434.0 ps |
 
 Two further runs of the bench, by hand at 800 MHz with headers written for them, also divided by
 8: sf at 1.71 V and -40 C (strobe slack 348.9 ps) and ss at 1.62 V and -40 C, outside the
-specification's supply range (259.3 ps). Before the keeper's foot the divider gave no controller
+specification's supply range (264.8 ps). Before the keeper's foot the divider gave no controller
 period at ss, 1.71 V, -40 C and 800 MHz (doc/failures.md).
 
 ## Specification rows

@@ -85,7 +85,8 @@ cause was the keeper's long-channel pull-down on x, which fought the two series 
 latch was open and, with slow pfets and a cold nfet, nearly matched them. Widening the series
 pfets to 0.84 um divided by 8 at ss but not at sf, 1.71 V, -40 C (periods of 14 REF periods) or
 at ss, 1.62 V, -40 C (periods of 12), in runs by hand of that deck. The x keeper's pull-down of
-each stage is footed by the stage's clock now, so it is off while the latch drives x. The divider
+each stage is footed by the stage's clock now, so it is off while the latch drives x, and q2's
+driver is 7 % wider to carry the feet's load, which keeps CLK_CTL's phase within 5 ps. The divider
 divides by 8 in those two runs too, and at every crossing of the specification's ranges at 400
 and 800 MHz (`make div8-crossings`, doc/datasheet.md).
 

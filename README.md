@@ -130,9 +130,12 @@ the specification's ranges.
 CI (`.ci/run`) runs `make setup` and `make test`, which is `signoff run` whole at tt, ss_hot and
 ff_cold after the unit tests and the controller's testbenches, and prints its wall and CPU time.
 signoff hands out its runs in the order of the locked file's rows, the closed loop first, at most
-four side by side (`make test` passes `-j`). The latest CI run by hand, of commit 0d106c9 (a clean
-clone with an empty HOME, 8 cores), ended SIGNOFF OPEN and printed 10924 s of CPU and 2857 s of wall
-time, still over the budget (ci_cpu): loop transistor runs 1322 / 1192 / 1636 s and block runs
+four side by side (`make test` passes `-j`). The latest CI run by hand, of commit f693392 (a clean
+clone with an empty HOME, 8 cores), ended SIGNOFF OPEN and printed 9947 s of CPU and 2610 s of wall
+time: loop transistor runs 1240 / 1102 / 1535 s (file times), div8 43 + 31 s (wall, beside other
+runs). Its run before, of commit dc5a6ba (the same benches), printed 10808 s, so ci_cpu stays
+listed. The CI run by hand of commit 0d106c9 printed 10924 s of CPU and 2857 s of wall
+time: loop transistor runs 1322 / 1192 / 1636 s and block runs
 106 / 115 / 121 s, model block runs 207 to 221 s, the fault's 220 to 246 s, pd 1879 s, line 505 to
 538 s, acquire 1240 s. The table below is from the earlier CI run by hand of commit af157f2 (a clean clone with an empty HOME, 8 cores, nothing else on the
 machine) ended SIGNOFF OPEN (every failure listed in signoff/pending) and printed 13257 s of CPU
@@ -154,7 +157,7 @@ one ngspice thread each, so wall time is about CPU time; the rest from the bench
 | acquire | tt, one run | 1467 s | 1,300 s |
 | pd | 3 corners, nominal and 20 mismatch samples each | 1867 s in all | 1,600 s |
 | line | 3 corners, one run each | 643 / 646 / 631 s | about 550 s a corner |
-| div8 | ss at 1.71 V and -40 C, 400 and 800 MHz | 27 + 19 s (by hand on commit 2967dcf; not yet in a CI run) | |
+| div8 | ss at 1.71 V and -40 C, 400 and 800 MHz | 27 + 19 s of CPU (by hand on commit 2967dcf); 43 + 31 s of wall in the CI run by hand of commit f693392 | |
 | tree, rxpair, rxhold, logic, the unit tests and the model's sweeps | | not read off one by one: the total less the rows above leaves about 230 s, a rough figure since the transistor runs above are timed by wall clock | 200 s with the rest |
 | all of CI, printed by .ci/run | | 13257 s (user 13085 s, system 171 s) | 10,000 s |
 

@@ -589,7 +589,7 @@ CPU time), the block runs, pd and line from their own CPU lines.
 | acquire (one run) | 1467 s | | | 1,300 s |
 | pd (nominal and 20 samples) | | | | 1867 s in all; 1,600 s |
 | line (one run) | 643 s | 646 s | 631 s | about 550 s a corner |
-| div8 (two runs at ss, 1.71 V, -40 C: 400 and 800 MHz; by hand on commit 2967dcf, not yet in a CI run) | | 27 + 19 s | | |
+| div8 (two runs at ss, 1.71 V, -40 C: 400 and 800 MHz; CPU by hand on commit 2967dcf; 43 + 31 s of wall beside other runs in the CI run by hand of commit f693392) | | 27 + 19 s | | |
 
 Attempt 5 of design review B6 (this cut): the memory gate lets every run finish, and the loop's
 schedule grew by 25 ns for two cycles at rest before the drift, so CI rose from 11658 s (commit

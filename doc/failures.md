@@ -88,7 +88,8 @@ at ss, 1.62 V, -40 C (periods of 12), in runs by hand of that deck. The x keeper
 each stage is footed by the stage's clock now, so it is off while the latch drives x, and q2's
 driver is 7 % wider to carry the feet's load, which keeps CLK_CTL's phase within 5 ps. The divider
 divides by 8 in those two runs too, and at every crossing of the specification's ranges at 400
-and 800 MHz (`make div8-crossings`, doc/datasheet.md).
+and 800 MHz (`make div8-crossings`, doc/datasheet.md). With the feet the loop bench's update_displacement at tt
+reads 1.878 fine steps against 1.467 before, though CLK_CTL's phase is kept (signoff/pending).
 
 ## inv_mux: an aligner between the two legs made the delays worse
 A cross-coupled aligner between a and not-a turned the legs' skew into duty error (-8 and +10 ps at
